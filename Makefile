@@ -1,0 +1,58 @@
+# Culvo build, tests and sign-off
+CXX ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
+BIN := build/bin
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all check test signoff lane bringup sweep-codes block-timing clean
+
+all: $(BIN)/culvo_lane $(BIN)/test_meas $(BIN)/channel_ifft
+
+$(BIN):
+	mkdir -p $@
+
+$(BIN)/culvo_lane: lane/culvo_lane.cpp lane/lane_deck.cpp lane/lane_deck.h meas/culvo_meas.cpp meas/culvo_meas.h | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ lane/culvo_lane.cpp lane/lane_deck.cpp meas/culvo_meas.cpp
+
+$(BIN)/test_meas: tests/test_meas.cpp meas/culvo_meas.cpp meas/culvo_meas.h | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ tests/test_meas.cpp meas/culvo_meas.cpp
+
+$(BIN)/channel_ifft: tests/channel_ifft.cpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ tests/channel_ifft.cpp
+
+# unit tests, then every sign-off configuration
+check: test signoff
+
+test: all
+	$(BIN)/test_meas
+	$(BIN)/channel_ifft
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# the whole transistor lane at one corner
+lane: $(BIN)/culvo_lane
+	signoff sim signoff/culvo.toml lane --corner $(CORNER)
+
+# the same lane on behavioural blocks, for bring-up of the benches only
+bringup: $(BIN)/culvo_lane
+	mkdir -p build/bringup
+	printf '* bring-up corner\n.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n.temp 27\n' \
+	  "$$PDK_ROOT" > build/bringup/header.sp
+	$(BIN)/culvo_lane --header build/bringup/header.sp --netlist bringup/culvo_behav.sp \
+	  --dir build/bringup/run --codes bringup/codes.txt
+
+# fixed codes for the lane, from a read sweep over the coarse taps (writes lane/codes.txt)
+sweep-codes: $(BIN)/culvo_lane
+	signoff sim signoff/culvo.toml lane_sweep --corner $(CORNER) | tee build/sweep_$(CORNER).log
+	scripts/record_codes.sh build/signoff/culvo.sim.lane_sweep/spec/lane_sweep/$(CORNER)/command.log $(CORNER)
+
+# review findings DR-2 and DR-9 at the slow and fast corners, recorded in runs/
+block-timing:
+	mkdir -p runs
+	signoff sim signoff/culvo.toml des_timing --corner tt,ss_hot,ff_cold | tee runs/des_timing.txt
+	signoff sim signoff/culvo.toml ser_timing --corner tt,ss_hot,ff_cold | tee runs/ser_timing.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,425 @@
+// Waveform measurements on ngspice wrdata output
+#include "culvo_meas.h"
+
+#include <algorithm>
+#include <cctype>
+#include <charconv>
+#include <cmath>
+#include <fstream>
+#include <limits>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace culvo {
+
+namespace {
+
+const double two_pi = 6.283185307179586;
+
+[[noreturn]] void fail(const std::string &message) { throw std::runtime_error(message); }
+
+[[noreturn]] void fail_at(const std::string &path, long line, const std::string &reason) {
+    fail(path + ":" + std::to_string(line) + ": " + reason);
+}
+
+std::string format_time(double t) {
+    std::ostringstream out;
+    out << t;
+    return out.str();
+}
+
+std::vector<std::string> split(const std::string &line) {
+    std::vector<std::string> tokens;
+    std::size_t i = 0;
+    while (i < line.size()) {
+        while (i < line.size() && std::isspace(static_cast<unsigned char>(line[i])))
+            ++i;
+        std::size_t start = i;
+        while (i < line.size() && !std::isspace(static_cast<unsigned char>(line[i])))
+            ++i;
+        if (i > start)
+            tokens.push_back(line.substr(start, i - start));
+    }
+    return tokens;
+}
+
+// from_chars is locale independent but takes no leading '+'
+bool parse_number(const std::string &token, double &number) {
+    const char *first = token.data();
+    const char *last = first + token.size();
+    if (first != last && *first == '+') {
+        ++first;
+        if (first != last && (*first == '+' || *first == '-'))
+            return false;
+    }
+    auto result = std::from_chars(first, last, number);
+    return result.ec == std::errc() && result.ptr == last;
+}
+
+void check_trace(const Trace &trace) {
+    if (trace.time.size() < 2 || trace.time.size() != trace.value.size())
+        fail("trace needs at least two points with one value each");
+}
+
+void check_inside(const Trace &trace, double t, const char *what) {
+    check_trace(trace);
+    if (!(t >= trace.time.front() && t <= trace.time.back()))
+        fail(std::string(what) + " at " + format_time(t) + " s is outside the trace (" +
+             format_time(trace.time.front()) + " to " + format_time(trace.time.back()) + " s)");
+}
+
+// smallest k with origin + k * ui at or after t
+long first_after(double origin, double ui, double t) {
+    long k = static_cast<long>(std::ceil((t - origin) / ui));
+    while (origin + (k - 1) * ui >= t)
+        --k;
+    while (origin + k * ui < t)
+        ++k;
+    return k;
+}
+
+double wrap(double t, double ui) {
+    double phase = std::fmod(t, ui);
+    if (phase < 0)
+        phase += ui;
+    if (phase >= ui)
+        phase = 0;
+    return phase;
+}
+
+}  // namespace
+
+std::map<std::string, Trace> read_wrdata(const std::string &path) {
+    std::ifstream in(path);
+    if (!in)
+        fail_at(path, 0, "cannot open waveform file");
+
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;
+    std::string line;
+    long line_number = 0;
+    long last_line = 0;
+
+    while (std::getline(in, line)) {
+        ++line_number;
+        std::vector<std::string> tokens = split(line);
+        if (tokens.empty())
+            continue;
+        last_line = line_number;
+
+        // header
+        if (names.empty()) {
+            double number;
+            if (std::all_of(tokens.begin(), tokens.end(),
+                            [&](const std::string &token) { return parse_number(token, number); }))
+                fail_at(path, line_number, "no header line of vector names (set wr_vecnames)");
+            if (tokens.size() < 2)
+                fail_at(path, line_number, "header names no vector after the scale");
+            std::set<std::string> seen;
+            for (const std::string &name : tokens) {
+                if (seen.insert(name).second)
+                    continue;
+                if (name == tokens[0])
+                    fail_at(path, line_number, "scale column '" + name + "' repeats (set wr_singlescale)");
+                fail_at(path, line_number, "duplicate column '" + name + "'");
+            }
+            names = tokens;
+            columns.resize(names.size());
+            continue;
+        }
+
+        // data row
+        if (tokens.size() != names.size())
+            fail_at(path, line_number,
+                    "row has " + std::to_string(tokens.size()) + " columns, header has " + std::to_string(names.size()));
+        for (std::size_t c = 0; c < tokens.size(); ++c) {
+            double number;
+            if (!parse_number(tokens[c], number))
+                fail_at(path, line_number, "'" + tokens[c] + "' in column '" + names[c] + "' is not a number");
+            if (!std::isfinite(number))
+                fail_at(path, line_number, "'" + tokens[c] + "' in column '" + names[c] + "' is not finite");
+            columns[c].push_back(number);
+        }
+        const std::vector<double> &time = columns[0];
+        if (time.size() > 1 && time.back() < time[time.size() - 2])
+            fail_at(path, line_number, "time decreases from " + format_time(time[time.size() - 2]) + " to " +
+                                           format_time(time.back()));
+    }
+
+    if (in.bad())
+        fail_at(path, line_number, "read error");
+    if (names.empty())
+        fail_at(path, line_number == 0 ? 1 : line_number, "empty waveform file");
+    if (columns[0].size() < 2)
+        fail_at(path, last_line, "fewer than two rows of data");
+
+    std::map<std::string, Trace> traces;
+    for (std::size_t c = 1; c < names.size(); ++c)
+        traces[names[c]] = Trace{columns[0], std::move(columns[c])};
+    return traces;
+}
+
+const Trace &column(const std::map<std::string, Trace> &traces, const std::string &name) {
+    auto found = traces.find(name);
+    if (found == traces.end()) {
+        std::string present;
+        for (const auto &entry : traces)
+            present += (present.empty() ? "" : " ") + entry.first;
+        fail("no column '" + name + "' in waveform (columns: " + present + ")");
+    }
+    return found->second;
+}
+
+double sample(const Trace &trace, double t) {
+    check_inside(trace, t, "sample");
+    const std::vector<double> &time = trace.time;
+    std::size_t i = std::upper_bound(time.begin(), time.end(), t) - time.begin();
+    if (i == time.size())
+        return trace.value.back();
+    if (i == 0)
+        return trace.value.front();
+    double t0 = time[i - 1], t1 = time[i];
+    double v0 = trace.value[i - 1], v1 = trace.value[i];
+    if (t1 == t0)
+        return v1;
+    return v0 + (v1 - v0) * (t - t0) / (t1 - t0);
+}
+
+std::vector<double> crossings(const Trace &trace, double level, Edge edge, double t_start, double t_stop) {
+    check_trace(trace);
+    if (t_stop < t_start)
+        fail("crossing window ends before it starts");
+
+    // A run of samples exactly at the level counts as one crossing at its
+    // middle, and only when the signal leaves on the other side.
+    std::vector<double> times;
+    const std::vector<double> &t = trace.time;
+    const std::vector<double> &v = trace.value;
+    long last_side = 0;
+    std::size_t last_index = 0;
+    for (std::size_t i = 0; i < t.size(); ++i) {
+        long side = v[i] > level ? 1 : (v[i] < level ? -1 : 0);
+        if (side == 0)
+            continue;
+        if (last_side != 0 && side != last_side) {
+            double when;
+            if (last_index + 1 == i)
+                when = t[last_index] + (level - v[last_index]) / (v[i] - v[last_index]) * (t[i] - t[last_index]);
+            else
+                when = 0.5 * (t[last_index + 1] + t[i - 1]);
+            bool rising = side > 0;
+            bool wanted = edge == Edge::Any || (edge == Edge::Rising) == rising;
+            if (wanted && when >= t_start && when <= t_stop)
+                times.push_back(when);
+        }
+        last_side = side;
+        last_index = i;
+    }
+    return times;
+}
+
+std::vector<int> prbs7(std::size_t count, unsigned seed) {
+    if (seed == 0 || seed > 0x7F)
+        fail("prbs7 seed must be a nonzero 7-bit value, got " + std::to_string(seed));
+    std::vector<int> bits;
+    bits.reserve(count);
+    unsigned state = seed;
+    for (std::size_t i = 0; i < count; ++i) {
+        unsigned bit = ((state >> 6) ^ (state >> 5)) & 1u;
+        state = ((state << 1) | bit) & 0x7Fu;
+        bits.push_back(static_cast<int>(bit));
+    }
+    return bits;
+}
+
+BitCompare compare_prbs(const std::vector<int> &pattern, const std::vector<int> &received) {
+    if (pattern.empty())
+        fail("compare_prbs: empty pattern");
+    if (received.empty())
+        fail("compare_prbs: no received bits");
+    for (int bit : pattern)
+        if (bit != 0 && bit != 1)
+            fail("compare_prbs: pattern holds " + std::to_string(bit) + ", not a bit");
+    for (int bit : received)
+        if (bit != 0 && bit != 1)
+            fail("compare_prbs: received bits hold " + std::to_string(bit) + ", not a bit");
+
+    const std::size_t period = pattern.size();
+    BitCompare best{std::numeric_limits<long>::max(), static_cast<long>(received.size()), 0};
+    for (std::size_t shift = 0; shift < period; ++shift) {
+        long errors = 0;
+        for (std::size_t i = 0; i < received.size(); ++i)
+            errors += received[i] != pattern[(i + shift) % period];
+        if (errors < best.errors) {
+            best.errors = errors;
+            best.shift = static_cast<long>(shift);
+        }
+    }
+    return best;
+}
+
+double phase_of(const std::vector<double> &times, double ui) {
+    if (times.empty())
+        fail("phase_of: no times");
+    if (!(ui > 0))
+        fail("phase_of: ui must be positive");
+
+    // Wrap first so that absolute times of a few microseconds keep their precision.
+    double c = 0, s = 0;
+    for (double t : times) {
+        double angle = two_pi * wrap(t, ui) / ui;
+        c += std::cos(angle);
+        s += std::sin(angle);
+    }
+    return wrap(std::atan2(s, c) / two_pi * ui, ui);
+}
+
+std::vector<int> sample_bits(const Trace &trace, double threshold, double phase, double ui, double t_start,
+                             double t_stop) {
+    if (!(ui > 0))
+        fail("sample_bits: ui must be positive");
+    check_inside(trace, t_start, "sample_bits window start");
+    check_inside(trace, t_stop, "sample_bits window end");
+
+    std::vector<int> bits;
+    for (long k = first_after(phase, ui, t_start); phase + k * ui <= t_stop; ++k)
+        bits.push_back(sample(trace, phase + k * ui) > threshold ? 1 : 0);
+    return bits;
+}
+
+Eye eye(const Trace &trace, double threshold, double ui, double t_start, double t_stop,
+        const std::vector<int> &pattern, int points) {
+    if (!(ui > 0))
+        fail("eye: ui must be positive");
+    if (points < 2)
+        fail("eye: needs at least two phase points");
+    if (pattern.empty())
+        fail("eye: empty pattern");
+    check_inside(trace, t_start, "eye window start");
+    check_inside(trace, t_stop, "eye window end");
+
+    // crossing point
+    std::vector<double> edges = crossings(trace, threshold, Edge::Any, t_start, t_stop);
+    if (edges.empty())
+        fail("eye: signal never crosses " + format_time(threshold) + " V in the window");
+    double crossing = phase_of(edges, ui);
+
+    // full bits
+    std::vector<double> starts;
+    for (long k = first_after(crossing, ui, t_start); crossing + (k + 1) * ui <= t_stop; ++k)
+        starts.push_back(crossing + k * ui);
+    if (starts.size() < 8)
+        fail("eye: only " + std::to_string(starts.size()) + " full bits in the window, needs 8");
+
+    // labels from the sent pattern
+    std::vector<int> decided;
+    for (double start : starts)
+        decided.push_back(sample(trace, start + 0.5 * ui) > threshold ? 1 : 0);
+    BitCompare match = compare_prbs(pattern, decided);
+    std::vector<int> labels;
+    for (std::size_t j = 0; j < starts.size(); ++j)
+        labels.push_back(pattern[(j + match.shift) % pattern.size()]);
+    if (std::count(labels.begin(), labels.end(), 1) == 0 || std::count(labels.begin(), labels.end(), 0) == 0)
+        fail("eye: the window holds only one bit value");
+
+    // height at each phase
+    const double step = ui / points;
+    std::vector<double> height(points);
+    double largest_swing = 0;
+    for (int p = 0; p < points; ++p) {
+        double low_of_ones = std::numeric_limits<double>::infinity();
+        double high_of_zeros = -std::numeric_limits<double>::infinity();
+        for (std::size_t j = 0; j < starts.size(); ++j) {
+            double v = sample(trace, starts[j] + p * step);
+            largest_swing = std::max(largest_swing, std::fabs(v - threshold));
+            if (labels[j])
+                low_of_ones = std::min(low_of_ones, v);
+            else
+                high_of_zeros = std::max(high_of_zeros, v);
+        }
+        height[p] = low_of_ones - high_of_zeros;
+    }
+
+    auto at = [&](long p) { return height[((p % points) + points) % points]; };
+    auto phase = [&](double offset) { return wrap(crossing + offset, ui); };
+
+    Eye result{};
+    result.shift = match.shift;
+    result.bits = static_cast<long>(starts.size());
+    long best = std::max_element(height.begin(), height.end()) - height.begin();
+    result.height = height[best];
+
+    if (result.height <= 0) {
+        result.width_ui = 0;
+        result.centre = result.left = result.right = phase(best * step);
+        return result;
+    }
+
+    // A settled eye has a flat top, so the centre is the middle of the points
+    // within a part per million of the best rather than the first of them.
+    double flat = result.height - 1e-6 * std::max(result.height, largest_swing);
+    long flat_left = 0, flat_right = 0;
+    while (flat_left < points - 1 && at(best - flat_left - 1) >= flat)
+        ++flat_left;
+    while (flat_left + flat_right < points - 1 && at(best + flat_right + 1) >= flat)
+        ++flat_right;
+    result.centre = phase((best + 0.5 * (flat_right - flat_left)) * step);
+
+    // open run around the best point
+    long open_left = 0, open_right = 0;
+    while (open_left < points - 1 && at(best - open_left - 1) > 0)
+        ++open_left;
+    while (open_left + open_right < points - 1 && at(best + open_right + 1) > 0)
+        ++open_right;
+    if (open_left + open_right == points - 1) {
+        long lowest = std::min_element(height.begin(), height.end()) - height.begin();
+        result.width_ui = 1;
+        result.left = result.right = phase(lowest * step);
+        return result;
+    }
+
+    long a = best - open_left;
+    long b = best + open_right;
+    double left = (a - 1 + -at(a - 1) / (at(a) - at(a - 1))) * step;
+    double right = (b + at(b) / (at(b) - at(b + 1))) * step;
+    result.width_ui = (right - left) / ui;
+    result.left = phase(left);
+    result.right = phase(right);
+    return result;
+}
+
+Margins sampling_margins(const Eye &eye, double sample_phase, double ui) {
+    if (!(ui > 0))
+        fail("sampling_margins: ui must be positive");
+    double left = eye.left;
+    double right = eye.left + eye.width_ui * ui;
+    double middle = 0.5 * (left + right);
+    double sample = sample_phase + std::round((middle - sample_phase) / ui) * ui;
+    return Margins{sample - left, right - sample};
+}
+
+double integrate(const Trace &trace, double t0, double t1) {
+    if (t1 < t0)
+        fail("integrate: window ends before it starts");
+    check_inside(trace, t0, "integral start");
+    check_inside(trace, t1, "integral end");
+
+    const std::vector<double> &t = trace.time;
+    std::size_t i = std::upper_bound(t.begin(), t.end(), t0) - t.begin();
+    double sum = 0;
+    double previous_t = t0, previous_v = sample(trace, t0);
+    for (; i < t.size() && t[i] < t1; ++i) {
+        sum += 0.5 * (previous_v + trace.value[i]) * (t[i] - previous_t);
+        previous_t = t[i];
+        previous_v = trace.value[i];
+    }
+    sum += 0.5 * (previous_v + sample(trace, t1)) * (t1 - previous_t);
+    return sum;
+}
+
+double supply_energy(const Trace &source_current, double volts, double t0, double t1) {
+    return -volts * integrate(source_current, t0, t1);
+}
+
+}  // namespace culvo

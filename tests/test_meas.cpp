@@ -1,0 +1,512 @@
+// Unit tests for the measurement library
+#include "../meas/culvo_meas.h"
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <random>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace culvo;
+namespace fs = std::filesystem;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+std::string cases = "tests/cases";
+fs::path scratch;
+
+const double ps = 1e-12;
+const double ns = 1e-9;
+
+void check(bool ok, const std::string &text, const char *file, int line) {
+    if (ok) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::printf("FAIL %s:%d: %s\n", file, line, text.c_str());
+}
+
+void check_near(double got, double want, double tolerance, const char *text, const char *file, int line) {
+    bool ok = std::fabs(got - want) <= tolerance;
+    check(ok, std::string(text) + " = " + std::to_string(got) + ", want " + std::to_string(want), file, line);
+}
+
+void check_throws(const std::function<void()> &body, const std::string &needle, const char *text, const char *file,
+                  int line) {
+    try {
+        body();
+    } catch (const std::runtime_error &error) {
+        std::string message = error.what();
+        check(message.find(needle) != std::string::npos,
+              std::string(text) + " threw \"" + message + "\" without \"" + needle + "\"", file, line);
+        return;
+    }
+    check(false, std::string(text) + " did not throw", file, line);
+}
+
+#define CHECK(condition) check((condition), #condition, __FILE__, __LINE__)
+#define CHECK_NEAR(got, want, tolerance) check_near((got), (want), (tolerance), #got, __FILE__, __LINE__)
+#define CHECK_THROWS(expression, needle) \
+    check_throws([&] { (void)(expression); }, (needle), #expression, __FILE__, __LINE__)
+
+std::string fixture(const std::string &name) { return cases + "/" + name; }
+
+std::string write_file(const std::string &name, const std::string &text) {
+    fs::path path = scratch / name;
+    std::ofstream(path) << text;
+    return path.string();
+}
+
+// NRZ with linear edges of rise_time centred on each bit boundary, and
+// one post-cursor: a bit's level moves by isi towards the previous bit.
+// Bit k starts at start + k * ui, and before start the line sits at bit 0.
+Trace nrz(const std::vector<int> &bits, double start, double ui, double rise_time, double swing, double isi) {
+    auto level = [&](std::size_t k) {
+        int previous = k == 0 ? bits[0] : bits[k - 1];
+        return 0.5 + swing * (2 * bits[k] - 1) + isi * (2 * previous - 1);
+    };
+    Trace trace;
+    trace.time.push_back(0);
+    trace.value.push_back(level(0));
+    for (std::size_t k = 1; k < bits.size(); ++k) {
+        double boundary = start + k * ui;
+        trace.time.push_back(boundary - rise_time / 2);
+        trace.value.push_back(level(k - 1));
+        trace.time.push_back(boundary + rise_time / 2);
+        trace.value.push_back(level(k));
+    }
+    trace.time.push_back(start + bits.size() * ui);
+    trace.value.push_back(level(bits.size() - 1));
+    return trace;
+}
+
+// wrdata files
+
+void test_read_ngspice_output() {
+    auto traces = read_wrdata(fixture("meas_ramp.txt"));
+    CHECK(traces.size() == 2);
+    CHECK(traces.count("v(pad)") == 1);
+    CHECK(traces.count("i(vvdd_tx)") == 1);
+    CHECK(traces.count("time") == 0);
+
+    const Trace &pad = column(traces, "v(pad)");
+    CHECK(pad.time.size() == 62);
+    CHECK(pad.time.size() == pad.value.size());
+    CHECK_NEAR(pad.time.front(), 0.0, 0.0);
+    CHECK_NEAR(pad.time.back(), 2 * ns, 1e-20);
+    CHECK_NEAR(column(traces, "i(vvdd_tx)").value[10], -1.8e-3, 1e-12);
+
+    CHECK_THROWS(column(traces, "v(q0)"), "'v(q0)'");
+}
+
+void test_read_garbled_fixtures() {
+    CHECK_THROWS(read_wrdata(fixture("meas_missing.txt")), fixture("meas_missing.txt") + ":0:");
+    CHECK_THROWS(read_wrdata(fixture("meas_text.txt")), fixture("meas_text.txt") + ":4:");
+    CHECK_THROWS(read_wrdata(fixture("meas_text.txt")), "'1.7q000000e+00'");
+    CHECK_THROWS(read_wrdata(fixture("meas_columns.txt")), fixture("meas_columns.txt") + ":4:");
+    CHECK_THROWS(read_wrdata(fixture("meas_columns.txt")), "2 columns");
+    CHECK_THROWS(read_wrdata(fixture("meas_time.txt")), fixture("meas_time.txt") + ":5:");
+    CHECK_THROWS(read_wrdata(fixture("meas_time.txt")), "time decreases");
+    CHECK_THROWS(read_wrdata(fixture("meas_nan.txt")), fixture("meas_nan.txt") + ":5:");
+}
+
+void test_read_written_files() {
+    std::string empty = write_file("empty.txt", "");
+    CHECK_THROWS(read_wrdata(empty), empty + ":1: empty");
+
+    std::string blank = write_file("blank.txt", "\n   \n\n");
+    CHECK_THROWS(read_wrdata(blank), blank + ":3: empty");
+
+    std::string numbers = write_file("numbers.txt", " 0 1\n 1 2\n 2 3\n");
+    CHECK_THROWS(read_wrdata(numbers), numbers + ":1: no header");
+
+    std::string header_only = write_file("header.txt", " time v(pad)\n");
+    CHECK_THROWS(read_wrdata(header_only), header_only + ":1: fewer than two rows");
+
+    std::string one_row = write_file("one_row.txt", " time v(pad)\n 0 1\n\n");
+    CHECK_THROWS(read_wrdata(one_row), one_row + ":2: fewer than two rows");
+
+    std::string scale_only = write_file("scale.txt", " time\n 0\n 1\n");
+    CHECK_THROWS(read_wrdata(scale_only), scale_only + ":1:");
+
+    std::string twice = write_file("twice.txt", " time v(pad) v(q0) v(pad)\n 0 1 2 3\n 1 1 2 3\n");
+    CHECK_THROWS(read_wrdata(twice), twice + ":1: duplicate column 'v(pad)'");
+
+    std::string scales = write_file("scales.txt", " time v(pad) time v(q0)\n 0 1 0 2\n 1 1 1 2\n");
+    CHECK_THROWS(read_wrdata(scales), scales + ":1: scale column 'time' repeats");
+
+    std::string infinite = write_file("inf.txt", " time v(pad)\n 0 1\n 1 -inf\n");
+    CHECK_THROWS(read_wrdata(infinite), infinite + ":3:");
+
+    std::string nan_time = write_file("nan_time.txt", " time v(pad)\n 0 1\n nan 1\n");
+    CHECK_THROWS(read_wrdata(nan_time), nan_time + ":3:");
+
+    // CRLF, tabs, a leading '+' and repeated times are all accepted
+    std::string loose = write_file("loose.txt", "time\tv(a)\r\n0\t+1.5\r\n1e-9\t2\r\n1e-9\t3\r\n2e-9 -4e0\r\n");
+    auto traces = read_wrdata(loose);
+    const Trace &a = column(traces, "v(a)");
+    CHECK(a.time.size() == 4);
+    CHECK_NEAR(a.value[0], 1.5, 0.0);
+    CHECK_NEAR(a.value[3], -4.0, 0.0);
+}
+
+// basic signal operations
+
+void test_sample() {
+    auto traces = read_wrdata(fixture("meas_ramp.txt"));
+    const Trace &pad = column(traces, "v(pad)");
+    CHECK_NEAR(sample(pad, 0.25 * ns), 0.45, 1e-9);
+    CHECK_NEAR(sample(pad, 1.5 * ns), 0.9, 1e-9);
+    CHECK_NEAR(sample(pad, 2 * ns), 0.0, 1e-9);
+    CHECK_NEAR(sample(pad, 0.0), 0.0, 1e-9);
+    CHECK_THROWS(sample(pad, -1 * ps), "outside the trace");
+    CHECK_THROWS(sample(pad, 2.001 * ns), "outside the trace");
+
+    Trace step{{0, 1, 1, 2}, {0, 0, 1, 1}};
+    CHECK_NEAR(sample(step, 0.5), 0.0, 0.0);
+    CHECK_NEAR(sample(step, 1.5), 1.0, 0.0);
+}
+
+void test_crossings() {
+    auto traces = read_wrdata(fixture("meas_ramp.txt"));
+    const Trace &pad = column(traces, "v(pad)");
+
+    auto rising = crossings(pad, 0.9, Edge::Rising, 0, 2 * ns);
+    CHECK(rising.size() == 1);
+    if (rising.size() == 1)
+        CHECK_NEAR(rising[0], 0.5 * ns, 1e-15);
+
+    auto falling = crossings(pad, 0.9, Edge::Falling, 0, 2 * ns);
+    CHECK(falling.size() == 1);
+    if (falling.size() == 1)
+        CHECK_NEAR(falling[0], 1.5 * ns, 1e-15);
+
+    auto low = crossings(pad, 0.45, Edge::Any, 0, 2 * ns);
+    CHECK(low.size() == 2);
+    if (low.size() == 2) {
+        CHECK_NEAR(low[0], 0.25 * ns, 1e-15);
+        CHECK_NEAR(low[1], 1.75 * ns, 1e-15);
+    }
+
+    CHECK(crossings(pad, 0.9, Edge::Any, 0, 1 * ns).size() == 1);
+    CHECK(crossings(pad, 0.9, Edge::Falling, 0, 1 * ns).empty());
+    CHECK(crossings(pad, 2.0, Edge::Any, 0, 2 * ns).empty());
+
+    // a flat run on the level is one crossing, a touch is none
+    Trace plateau{{0, 1, 2, 3}, {0, 0.5, 0.5, 1}};
+    auto through = crossings(plateau, 0.5, Edge::Rising, 0, 3);
+    CHECK(through.size() == 1);
+    if (through.size() == 1)
+        CHECK_NEAR(through[0], 1.5, 1e-12);
+    Trace touch{{0, 1, 2}, {0, 0.5, 0}};
+    CHECK(crossings(touch, 0.5, Edge::Any, 0, 2).empty());
+}
+
+void test_integrate_and_energy() {
+    auto traces = read_wrdata(fixture("meas_ramp.txt"));
+    const Trace &pad = column(traces, "v(pad)");
+    CHECK_NEAR(integrate(pad, 0, 2 * ns), 1.8 * ns, 1e-18);
+    CHECK_NEAR(integrate(pad, 0.25 * ns, 0.75 * ns), 0.45 * ns, 1e-18);
+    CHECK_NEAR(integrate(pad, 1.2 * ns, 1.2 * ns), 0.0, 0.0);
+    CHECK_THROWS(integrate(pad, -1 * ns, 1 * ns), "outside the trace");
+    CHECK_THROWS(integrate(pad, 1 * ns, 3 * ns), "outside the trace");
+    CHECK_THROWS(integrate(pad, 1 * ns, 0.5 * ns), "before it starts");
+
+    // 1.8 mA drawn from 1.8 V
+    const Trace &supply = column(traces, "i(vvdd_tx)");
+    CHECK_NEAR(supply_energy(supply, 1.8, 0, 2 * ns), 6.48e-12, 1e-18);
+    CHECK_NEAR(supply_energy(supply, 1.8, 0.5 * ns, 1.0 * ns), 1.62e-12, 1e-18);
+}
+
+// PRBS
+
+void test_prbs7() {
+    std::vector<int> start{0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1};
+    CHECK(prbs7(start.size()) == start);
+
+    std::vector<int> bits = prbs7(400);
+    bool recurrence = true;
+    for (std::size_t n = 7; n < bits.size(); ++n)
+        recurrence = recurrence && bits[n] == (bits[n - 7] ^ bits[n - 6]);
+    CHECK(recurrence);
+
+    bool periodic = true;
+    for (std::size_t n = 0; n + 127 < bits.size(); ++n)
+        periodic = periodic && bits[n] == bits[n + 127];
+    CHECK(periodic);
+
+    long ones = 0;
+    for (std::size_t n = 0; n < 127; ++n)
+        ones += bits[n];
+    CHECK(ones == 64);
+
+    // another seed is the same sequence from another point
+    BitCompare rotated = compare_prbs(prbs7(127), prbs7(127, 0x01));
+    CHECK(rotated.errors == 0);
+    CHECK(prbs7(127, 0x01) != prbs7(127));
+
+    CHECK(prbs7(0).empty());
+    CHECK_THROWS(prbs7(10, 0), "seed");
+    CHECK_THROWS(prbs7(10, 0x80), "seed");
+}
+
+void test_compare_prbs() {
+    std::vector<int> pattern = prbs7(127);
+
+    // 300 bits from position 37, with five planted errors
+    std::vector<int> received = prbs7(337);
+    received.erase(received.begin(), received.begin() + 37);
+    for (std::size_t position : {3, 50, 51, 200, 299})
+        received[position] ^= 1;
+    BitCompare found = compare_prbs(pattern, received);
+    CHECK(found.shift == 37);
+    CHECK(found.errors == 5);
+    CHECK(found.bits == 300);
+
+    // one period each way round: the shift is measured from the pattern
+    std::vector<int> later = prbs7(132);
+    later.erase(later.begin(), later.begin() + 5);
+    BitCompare forward = compare_prbs(pattern, later);
+    BitCompare backward = compare_prbs(later, pattern);
+    CHECK(forward.shift == 5 && forward.errors == 0);
+    CHECK(backward.shift == 122 && backward.errors == 0);
+
+    // inverted data is the worst match at every shift
+    std::vector<int> inverted = pattern;
+    for (int &bit : inverted)
+        bit ^= 1;
+    BitCompare opposite = compare_prbs(pattern, inverted);
+    CHECK(opposite.errors == 63);
+
+    // equal matches go to the smaller shift
+    CHECK(compare_prbs({0, 1, 0, 1}, {0, 1, 0, 1}).shift == 0);
+    CHECK(compare_prbs({0, 1, 0, 1}, {1, 0, 1, 0}).shift == 1);
+
+    CHECK_THROWS(compare_prbs({}, {0, 1}), "empty pattern");
+    CHECK_THROWS(compare_prbs({0, 1}, {}), "no received");
+    CHECK_THROWS(compare_prbs({0, 1}, {0, 2}), "not a bit");
+    CHECK_THROWS(compare_prbs({0, -1}, {0, 1}), "not a bit");
+}
+
+// timing
+
+void test_phase_of() {
+    const double ui = 500 * ps;
+
+    // around the wrap a plain mean would land near ui/2
+    CHECK_NEAR(phase_of({495 * ps, 3 * ui + 15 * ps, 7 * ui + 495 * ps, 9 * ui + 15 * ps}, ui), 5 * ps, 1e-16);
+    CHECK_NEAR(phase_of({485 * ps, ui + 5 * ps, 2 * ui + 485 * ps, 4 * ui + 5 * ps}, ui), 495 * ps, 1e-16);
+
+    CHECK_NEAR(phase_of({100 * ps, 140 * ps}, ui), 120 * ps, 1e-16);
+    CHECK_NEAR(phase_of({-380 * ps}, ui), 120 * ps, 1e-16);
+    CHECK_NEAR(phase_of({2000 * ui + 123 * ps}, ui), 123 * ps, 1e-16);
+
+    double zero = phase_of({0.0, ui}, ui);
+    CHECK(zero >= 0 && zero < ui);
+    CHECK_NEAR(zero, 0.0, 1e-16);
+
+    CHECK_THROWS(phase_of({}, ui), "no times");
+}
+
+void test_sample_bits() {
+    std::vector<int> sent = prbs7(40);
+    const double ui = 1.0;
+    Trace line = nrz(sent, 0.0, ui, 0.3, 0.4, 0.1);
+
+    // decisions at the bit middles on both window ends
+    std::vector<int> bits = sample_bits(line, 0.5, 0.5, ui, 0.5, 10.5);
+    CHECK(bits.size() == 11);
+    CHECK(bits == std::vector<int>(sent.begin(), sent.begin() + 11));
+
+    // a phase given outside [0, ui) is the same phase
+    CHECK(sample_bits(line, 0.5, 7.5, ui, 0.5, 10.5) == bits);
+
+    std::vector<int> window = sample_bits(line, 0.5, 0.5, ui, 0.6, 10.4);
+    CHECK(window.size() == 9);
+
+    // above the threshold is a one
+    Trace ramp{{0, 10}, {0, 1}};
+    CHECK(sample_bits(ramp, 0.5, 0.5, 1.0, 0.0, 10.0) == std::vector<int>({0, 0, 0, 0, 0, 1, 1, 1, 1, 1}));
+
+    CHECK_THROWS(sample_bits(line, 0.5, 0.5, ui, 0.0, 100.0), "outside the trace");
+}
+
+// We use 200 ps edges, a swing of 0.4 V and 0.1 V of isi. An edge that ends
+// a run crosses 0.5 V late by 200 ps * 0.1 / (2 * 0.4) = 25 ps, so the eye
+// opens 25 ps after the boundary and closes at the next one (0.95 UI). The
+// flat top is 2 * (0.4 - 0.1) = 0.6 V high and lasts from 100 ps to 400 ps
+// after the boundary, which puts the centre at 250 ps.
+struct KnownEye {
+    double start;
+    double left, right, centre;
+};
+
+void test_eye() {
+    const double ui = 500 * ps;
+    const std::vector<int> pattern = prbs7(127);
+    const std::vector<int> sent = prbs7(300);
+
+    for (KnownEye known : {KnownEye{480 * ps, 5 * ps, 480 * ps, 230 * ps}, KnownEye{300 * ps, 325 * ps, 300 * ps, 50 * ps},
+                           KnownEye{100 * ps, 125 * ps, 100 * ps, 350 * ps}}) {
+        Trace line = nrz(sent, known.start, ui, 200 * ps, 0.4, 0.1);
+        double begin = known.start + 10.3 * ui;
+        double end = known.start + 290.6 * ui;
+
+        Eye open = eye(line, 0.5, ui, begin, end, pattern);
+        CHECK_NEAR(open.height, 0.6, 1e-9);
+        CHECK_NEAR(open.width_ui, 0.95, 1e-6);
+        CHECK_NEAR(open.left, known.left, 0.01 * ps);
+        CHECK_NEAR(open.right, known.right, 0.01 * ps);
+        CHECK_NEAR(open.centre, known.centre, 1.5 * ps);
+        CHECK(open.bits == 279);
+        CHECK(open.shift == 11);
+
+        // 30 ps either side of the centre
+        Margins early = sampling_margins(open, known.centre - 30 * ps, ui);
+        CHECK_NEAR(early.left, 195 * ps, 0.01 * ps);
+        CHECK_NEAR(early.right, 280 * ps, 0.01 * ps);
+        Margins late = sampling_margins(open, known.centre + 30 * ps, ui);
+        CHECK_NEAR(late.left, 255 * ps, 0.01 * ps);
+        CHECK_NEAR(late.right, 220 * ps, 0.01 * ps);
+
+        // a finer grid gives the same eye
+        Eye fine = eye(line, 0.5, ui, begin, end, pattern, 1000);
+        CHECK_NEAR(fine.height, 0.6, 1e-9);
+        CHECK_NEAR(fine.width_ui, 0.95, 1e-6);
+        CHECK_NEAR(fine.centre, known.centre, 0.3 * ps);
+    }
+
+    // A slower edge (400 ps) doubles the late crossing, so the eye is 0.9 UI.
+    Trace slow = nrz(sent, 100 * ps, ui, 400 * ps, 0.4, 0.1);
+    Eye narrower = eye(slow, 0.5, ui, 10 * ui, 290 * ui, pattern);
+    CHECK_NEAR(narrower.width_ui, 0.9, 1e-6);
+    CHECK_NEAR(narrower.height, 0.6, 1e-9);
+
+    // no isi: only the crossings close the eye
+    Trace clean = nrz(sent, 100 * ps, ui, 200 * ps, 0.4, 0.0);
+    Eye wide = eye(clean, 0.5, ui, 10 * ui, 290 * ui, pattern);
+    CHECK_NEAR(wide.height, 0.8, 1e-9);
+    CHECK_NEAR(wide.width_ui, 1.0, 1e-6);
+}
+
+void test_eye_wrong_bit() {
+    const double ui = 500 * ps;
+    const std::vector<int> pattern = prbs7(127);
+    std::vector<int> sent = prbs7(300);
+    sent[146] ^= 1;
+    Trace line = nrz(sent, 100 * ps, ui, 200 * ps, 0.4, 0.1);
+
+    CHECK(compare_prbs(pattern, sample_bits(line, 0.5, 350 * ps, ui, 10 * ui, 290 * ui)).errors == 1);
+
+    // Bit 146 follows a one, so flipping it to a one puts a zero at 1.0 V
+    // against the lowest one at 0.8 V.
+    Eye closed = eye(line, 0.5, ui, 10 * ui, 290 * ui, pattern);
+    CHECK_NEAR(closed.height, -0.2, 1e-9);
+    CHECK_NEAR(closed.width_ui, 0.0, 0.0);
+    CHECK(closed.shift == 10);
+    CHECK(closed.left == closed.right);
+}
+
+void test_eye_from_file() {
+    const double ui = 500 * ps;
+    Trace line = nrz(prbs7(300), 300 * ps, ui, 200 * ps, 0.4, 0.1);
+
+    std::string path = (scratch / "eye.txt").string();
+    {
+        std::ofstream out(path);
+        out << " time            v(dq_in)        v(dummy)\n";
+        char row[128];
+        for (std::size_t i = 0; i < line.time.size(); ++i) {
+            std::snprintf(row, sizeof row, " %.17e %.17e %.1f\n", line.time[i], line.value[i], 0.0);
+            out << row;
+        }
+    }
+    Eye read = eye(column(read_wrdata(path), "v(dq_in)"), 0.5, ui, 10 * ui, 290 * ui, prbs7(127));
+    CHECK_NEAR(read.height, 0.6, 1e-9);
+    CHECK_NEAR(read.width_ui, 0.95, 1e-6);
+    CHECK_NEAR(read.left, 325 * ps, 0.01 * ps);
+}
+
+void test_eye_errors() {
+    const double ui = 500 * ps;
+    std::vector<int> sent = prbs7(300);
+    Trace line = nrz(sent, 100 * ps, ui, 200 * ps, 0.4, 0.1);
+
+    CHECK_THROWS(eye(line, 0.5, ui, 10 * ui, 17.5 * ui, prbs7(127)), "full bits");
+    CHECK_THROWS(eye(line, 0.5, ui, 10 * ui, 290 * ui, {}), "empty pattern");
+    CHECK_THROWS(eye(line, 1.5, ui, 10 * ui, 290 * ui, prbs7(127)), "never crosses");
+    CHECK_THROWS(eye(line, 0.5, ui, 10 * ui, 400 * ui, prbs7(127)), "outside the trace");
+}
+
+void test_margins_direct() {
+    const double ui = 500 * ps;
+
+    // open from 400 ps to 650 ps, a sample at 50 ps belongs at 550 ps
+    Eye wrapped{0.2, 0.5, 25 * ps, 400 * ps, 150 * ps, 0, 100};
+    Margins inside = sampling_margins(wrapped, 50 * ps, ui);
+    CHECK_NEAR(inside.left, 150 * ps, 1e-16);
+    CHECK_NEAR(inside.right, 100 * ps, 1e-16);
+
+    // outside on the right: the right margin is negative
+    Margins outside = sampling_margins(wrapped, 200 * ps, ui);
+    CHECK_NEAR(outside.left, 300 * ps, 1e-16);
+    CHECK_NEAR(outside.right, -50 * ps, 1e-16);
+
+    // outside on the left
+    Margins before = sampling_margins(wrapped, 350 * ps, ui);
+    CHECK_NEAR(before.left, -50 * ps, 1e-16);
+    CHECK_NEAR(before.right, 300 * ps, 1e-16);
+}
+
+void run(const char *name, void (*body)()) {
+    try {
+        body();
+    } catch (const std::exception &error) {
+        check(false, std::string(name) + " threw \"" + error.what() + "\"", __FILE__, __LINE__);
+    }
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    if (argc > 1)
+        cases = argv[1];
+
+    std::random_device device;
+    for (int attempt = 0; attempt < 100 && scratch.empty(); ++attempt) {
+        fs::path candidate = fs::temp_directory_path() / ("culvo_meas_" + std::to_string(device()));
+        if (fs::create_directory(candidate))
+            scratch = candidate;
+    }
+    if (scratch.empty()) {
+        std::printf("cannot make a temporary directory\n");
+        return 2;
+    }
+
+    run("read_ngspice_output", test_read_ngspice_output);
+    run("read_garbled_fixtures", test_read_garbled_fixtures);
+    run("read_written_files", test_read_written_files);
+    run("sample", test_sample);
+    run("crossings", test_crossings);
+    run("integrate_and_energy", test_integrate_and_energy);
+    run("prbs7", test_prbs7);
+    run("compare_prbs", test_compare_prbs);
+    run("phase_of", test_phase_of);
+    run("sample_bits", test_sample_bits);
+    run("eye", test_eye);
+    run("eye_wrong_bit", test_eye_wrong_bit);
+    run("eye_from_file", test_eye_from_file);
+    run("eye_errors", test_eye_errors);
+    run("margins_direct", test_margins_direct);
+
+    fs::remove_all(scratch);
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
