@@ -5,15 +5,18 @@ BIN := build/bin
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all check test signoff lane bringup sweep-codes block-timing clean
+.PHONY: all check test signoff lane bringup sweep-codes block-timing plots clean
 
-all: $(BIN)/culvo_lane $(BIN)/test_meas $(BIN)/channel_ifft
+all: $(BIN)/culvo_lane $(BIN)/eye_dump $(BIN)/test_meas $(BIN)/channel_ifft
 
 $(BIN):
 	mkdir -p $@
 
 $(BIN)/culvo_lane: lane/culvo_lane.cpp lane/lane_deck.cpp lane/lane_deck.h meas/culvo_meas.cpp meas/culvo_meas.h | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ lane/culvo_lane.cpp lane/lane_deck.cpp meas/culvo_meas.cpp
+
+$(BIN)/eye_dump: lane/eye_dump.cpp lane/lane_deck.h meas/culvo_meas.cpp meas/culvo_meas.h | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ lane/eye_dump.cpp meas/culvo_meas.cpp
 
 $(BIN)/test_meas: tests/test_meas.cpp meas/culvo_meas.cpp meas/culvo_meas.h | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tests/test_meas.cpp meas/culvo_meas.cpp
@@ -53,6 +56,16 @@ block-timing:
 	mkdir -p runs
 	signoff sim signoff/culvo.toml des_timing --corner tt,ss_hot,ff_cold | tee runs/des_timing.txt
 	signoff sim signoff/culvo.toml ser_timing --corner tt,ss_hot,ff_cold | tee runs/ser_timing.txt
+
+# committed plots, from the last `make lane` at tt and a fresh AC run (needs gnuplot)
+LANE_RUN := build/signoff/culvo.sim.lane/spec/lane/tt
+plots: $(BIN)/eye_dump
+	mkdir -p build/plots
+	ngspice -b -D channel_out=build/plots/s21.txt tests/cases/channel_ac.sp > build/plots/s21.log
+	gnuplot -e "data='build/plots/s21.txt'; out='doc/plots/channel_loss.png'" scripts/plot_channel.gp
+	$(BIN)/eye_dump $(LANE_RUN)/read.txt 14 > build/plots/eye.txt
+	gnuplot -e "data='build/plots/eye.txt'; out='doc/plots/read_eye_tt.png'; \
+	  label='read eye at the data slicer input, tt, schematic (make lane)'" scripts/plot_eye.gp
 
 clean:
 	rm -rf build

@@ -50,21 +50,21 @@ vgated_f0 fine0 sweep_f0 pwl(0 0 33n 0 33.05n {vdd} 45n {vdd} 45.05n 0 57n 0 57.
 vgated_f1 fine1 sweep_f1 pwl(0 0 33n 0 33.05n {vdd} 45n {vdd} 45.05n 0 57n 0 57.05n {vdd} 69n {vdd} 69.05n 0)
 vgated_f2 fine2 sweep_f2 pwl(0 0 33n 0 33.05n {vdd} 45n {vdd} 45.05n 0 57n 0 57.05n {vdd} 69n {vdd} 69.05n 0)
 
-* code sweep from 126 ns, a binary count with the fine bits lowest, 2.5 ns a code
+* code sweep from 126 ns, a binary count with the fine bits lowest, 3 ns a code
 * These changes are not gated. Each code is timed on the last clk edge before the next.
-vsweep_f0 sweep_f0 0 pulse(0 {vdd} 128.5n 50p 50p 2.45n 5n 64)
-vsweep_f1 sweep_f1 0 pulse(0 {vdd} 131n 50p 50p 4.95n 10n 32)
-vsweep_f2 sweep_f2 0 pulse(0 {vdd} 136n 50p 50p 9.95n 20n 16)
-vsweep_c0 sweep_c0 0 pulse(0 {vdd} 146n 50p 50p 19.95n 40n 8)
-vsweep_c1 sweep_c1 0 pulse(0 {vdd} 166n 50p 50p 39.95n 80n 4)
-vsweep_c2 sweep_c2 0 pulse(0 {vdd} 206n 50p 50p 79.95n 160n 2)
-vsweep_c3 sweep_c3 0 pulse(0 {vdd} 286n 50p 50p 159.95n 320n 1)
+vsweep_f0 sweep_f0 0 pulse(0 {vdd} 129n 50p 50p 2.95n 6n 64)
+vsweep_f1 sweep_f1 0 pulse(0 {vdd} 132n 50p 50p 5.95n 12n 32)
+vsweep_f2 sweep_f2 0 pulse(0 {vdd} 138n 50p 50p 11.95n 24n 16)
+vsweep_c0 sweep_c0 0 pulse(0 {vdd} 150n 50p 50p 23.95n 48n 8)
+vsweep_c1 sweep_c1 0 pulse(0 {vdd} 174n 50p 50p 47.95n 96n 4)
+vsweep_c2 sweep_c2 0 pulse(0 {vdd} 222n 50p 50p 95.95n 192n 2)
+vsweep_c3 sweep_c3 0 pulse(0 {vdd} 318n 50p 50p 191.95n 384n 1)
 
 .control
 set num_threads=1
 save v(vdd) v(strobe) v(clk) v(clkb)
 option klu
-tran 5p 447n
+tran 5p 511n
 
 let half = 0.5*v(vdd)[0]
 let low = 0.2*v(vdd)[0]
@@ -168,12 +168,12 @@ end
 let shift = after - before
 let swap_shift = 1e12*(shift - period*floor(shift/period))
 
-* code table, one code every 2.5 ns from 126 ns
+* code table, one code every 3 ns from 126 ns
 let phase = vector(128)
 let width = vector(128)
 let code = 0
 while code < 128
-  let start = 126n + (code + 1)*2.5n - 1.05n
+  let start = 126n + (code + 1)*3n - 1.05n
   let up = 0
   let down = 0
   meas tran up when v(clk)=$&half rise=1 td=$&start > /dev/null

@@ -8,12 +8,13 @@ xpct calt calb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 xnct calt calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * input gates, open while cal is low
-* NMOS-only LVT. A full-swing DQ high now stops about a threshold below VDD at g1p (1.4 V at tt),
-* which shortens the tail slew on the next falling edge, and the pin sees 10 um instead of a
-* 77 um transmission gate. The inn gate is 4x wider because the tail step on each DQ edge kicks
-* g1n through the pair's Cgs, and VREF must be back before the pair can switch.
-xnip inp calb g1p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnin inn calb g1n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* NMOS-only LVT. A full-swing input high stops about a threshold below VDD at the gate (1.4 V
+* at tt), which shortens the tail slew on the next falling edge. Both sides are equal because the
+* strobe copy swings both inputs, and any difference between them becomes strobe duty-cycle
+* error (4:1 gates gave a 23 % duty cycle at the strobe amplifier's output). 20 um keeps the
+* input pole low enough to hold the peaking under 1 dB at ss_cold (0.5 dB) with 110 fF on the pin.
+xnip inp calb g1p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xnin inn calb g1n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * vcal gates, closed while cal is high
 * small: they only hold a dc level during calibration
@@ -30,15 +31,21 @@ xtail1 t1 ibias vss vss sky130_fd_pr__nfet_01v8 w=210 l=0.5 nf=25 ad=31.668 as=3
 * 10x the reference, 200 uA
 xtail2 t2 ibias vss vss sky130_fd_pr__nfet_01v8 w=168 l=0.5 nf=20 ad=24.36 as=26.796 pd=173.8 ps=191.18
 
-* falling-edge tail boost
-* When g1p falls the inverter kicks bg up through the MIM cap and xbst pulls t1 down until
-* xrbst drains bg again, so the VREF-side device turns on sooner. bg rests at 0 V, so the boost takes no part in
-* the dc tail headroom. The inverter draws about 60 uA while g1p sits at mid-rail (cal, ac bias).
+* falling-edge tail boost, one for each side
+* When a gate falls its inverter kicks bg up through the MIM cap and xbst pulls t1 down until
+* xrbst drains bg again, so the other side's device turns on sooner. bg rests at 0 V, so the boost
+* takes no part in the dc tail headroom. Each inverter draws about 60 uA while its gate sits at
+* mid-rail (VREF on the data copy's inn, cal, ac bias).
 xbip bx g1p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbin bx g1p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbst bx bg sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xrbst bg vss vss sky130_fd_pr__res_high_po_0p35 l=4
 xbst t1 bg vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbipn bxn g1n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbinn bxn g1n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbstn bxn bgn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xrbstn bgn vss vss sky130_fd_pr__res_high_po_0p35 l=4
+xbstn t1 bgn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * stage-1 bleed
 * Each PMOS returns about 68 uA of the 108 uA that the DAC sinks from its side at code 64, so

@@ -1,12 +1,13 @@
 * culvo_clk: strobe clock gate with clk/clkb swap, phase splitter and slicer clock drivers
 .subckt culvo_clk in en swap rst_n clk clkb vdd vss
 
-* input buffer
+* input buffer, small to keep the load on the delay line low
 xpib in_b in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xnib in_b in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * phase splitter
 * The always-on pass gate stands in for an inverter, so both branches have two stages.
+* It has the widths of the inverter it replaces (0.84/1.68).
 xpsc1 comp_1 in_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xnsc1 comp_1 in_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpsc2 phase_comp comp_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -27,7 +28,7 @@ xnkr clock_rise in_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xpkf clock_fall clock_rise vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnkf clock_fall clock_rise vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* reset
+* reset complement
 xprst rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnrst rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -35,7 +36,7 @@ xnrst rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * en is sampled on the falling strobe edge and handed on to one flop per phase. Each
 * of those updates only while its own phase is low, so a gate never opens or closes
 * during a pulse. Reset clears all three and shuts both gates. The flops are the
-* transmission-gate master-slave type with minimum devices and weak keepers.
+* transmission-gate master-slave type with small devices and weak keepers.
 * synchroniser flop, falling strobe edge
 xpsyncck sync_ckb clock_fall vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnsyncck sync_ckb clock_fall vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

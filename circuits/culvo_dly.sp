@@ -42,9 +42,10 @@ xpft2 trim2 fine2_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.
 xnft2 trim2 fine2_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * tap chain
-* A tap is two equal inverters with equal loads, so the rising and falling edges get
-* the same delay. The 2 um MIM on every node sets the step (about 83 ps at ff_cold),
-* and the spare inverter on each mid node stands in for the mux input on the tap node.
+* A tap is two equal inverters (1.68/3.36) with equal loads, so the rising and falling
+* edges get nearly the same delay. The 2 um MIM on every node sets the step (about
+* 83 ps at ff_cold), and the spare inverter on each mid node stands in for the mux
+* input on the tap node.
 * tap 0
 xpta0 mid0 in vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xnta0 mid0 in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94

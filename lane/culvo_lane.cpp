@@ -256,7 +256,7 @@ int run_lane(const Options &options, const DeckSetup &setup) {
     return 0;
 }
 
-// fixed-code search at one corner: read runs over every coarse tap, widest margin wins
+// fixed-code search at one corner: read runs over every coarse tap, the middle of the pass region wins
 int run_sweep(const Options &options, DeckSetup setup) {
     const std::vector<int> pattern = prbs7(127);
     ReadPlan read;
@@ -271,8 +271,8 @@ int run_sweep(const Options &options, DeckSetup setup) {
         decks.push_back(base + ".sp");
     }
     run_ngspice(decks, options.jobs);
-    int best = -1;
-    double best_margin = -1;
+    std::vector<long> errors;
+    std::vector<double> margins;
     std::printf("# coarse errors bits margin_early_ps margin_late_ps\n");
     for (int coarse = 0; coarse < 16; ++coarse) {
         check_log(decks[coarse]);
@@ -281,13 +281,13 @@ int run_sweep(const Options &options, DeckSetup setup) {
         double early = std::min(r.margin_rise.left, r.margin_fall.left);
         double late = std::min(r.margin_rise.right, r.margin_fall.right);
         std::printf("%d %ld %ld %.1f %.1f\n", coarse, r.compare.errors, r.compare.bits, early * 1e12, late * 1e12);
-        double margin = std::min(early, late);
-        if (r.compare.errors == 0 && margin > best_margin) {
-            best_margin = margin;
-            best = coarse;
-        }
+        errors.push_back(r.compare.errors);
+        margins.push_back(std::min(early, late));
     }
-    if (best < 0) throw std::runtime_error("sweep: no coarse tap read without errors");
+
+    // the middle of the pass region, as training would pick it, since the slicer decides a little after its
+    // clock crossing and the margins alone would put the tap too close to the late edge
+    const int best = centre_of_pass_run(errors, margins);
     const Codes &c = setup.codes;
     std::printf("%s %d %d %d %d %d %d %d\n", options.corner.c_str(), c.vref, c.trim, c.strobe_trim, best, 0, c.swap,
                 c.slew);

@@ -422,4 +422,32 @@ double supply_energy(const Trace &source_current, double volts, double t0, doubl
     return -volts * integrate(source_current, t0, t1);
 }
 
+int centre_of_pass_run(const std::vector<long> &errors, const std::vector<double> &margins) {
+    if (errors.size() != margins.size() || errors.empty())
+        throw std::runtime_error("centre_of_pass_run: errors and margins must be non-empty and of one size");
+    int best = -1;
+    std::size_t best_length = 0;
+    for (std::size_t first = 0; first < errors.size();) {
+        if (errors[first] != 0) {
+            ++first;
+            continue;
+        }
+        std::size_t last = first;
+        while (last + 1 < errors.size() && errors[last + 1] == 0) ++last;
+        const std::size_t length = last - first + 1;
+
+        // even runs have two middle taps
+        std::size_t centre = first + (length - 1) / 2;
+        if (length % 2 == 0 && margins[centre + 1] > margins[centre]) ++centre;
+
+        if (length > best_length || (length == best_length && margins[centre] > margins[best])) {
+            best = static_cast<int>(centre);
+            best_length = length;
+        }
+        first = last + 1;
+    }
+    if (best < 0) throw std::runtime_error("centre_of_pass_run: no tap is free of errors");
+    return best;
+}
+
 }  // namespace culvo

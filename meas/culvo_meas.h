@@ -66,6 +66,11 @@ struct Margins {
 
 Margins sampling_margins(const Eye &eye, double sample_phase, double ui);
 
+// Delay sweep: the centre of the longest run of error-free taps. Between runs of
+// equal length, and between the two middle taps of an even run, the larger
+// margin wins. Throws when no tap is free of errors or the sizes differ.
+int centre_of_pass_run(const std::vector<long> &errors, const std::vector<double> &margins);
+
 double integrate(const Trace &trace, double t0, double t1);
 
 // Returns joules drawn from the supply. ngspice reports the current through a

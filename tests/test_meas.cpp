@@ -475,6 +475,36 @@ void run(const char *name, void (*body)()) {
 
 }  // namespace
 
+// sweep pick: middle of the longest error-free run
+void test_centre_of_pass_run() {
+    // the sweep at tt: runs 4-6 and 13-15 tie on length, 14 has the larger margin
+    std::vector<long> errors = {0, 0, 1, 12, 0, 0, 0, 12, 5, 0, 0, 1, 12, 0, 0, 0};
+    std::vector<double> margins = {83, 197, 126, 12, 42, 147, 174, 48, -7, 107, 223, 99, -10, 67, 174, 148};
+    CHECK(centre_of_pass_run(errors, margins) == 14);
+
+    // the same tie the other way round
+    margins[5] = 180;
+    CHECK(centre_of_pass_run(errors, margins) == 5);
+
+    // a longer run wins over a wider margin
+    std::vector<long> long_run = {0, 1, 0, 0, 0, 0, 1, 0};
+    std::vector<double> wide = {900, 0, 10, 10, 10, 10, 0, 900};
+    int pick = centre_of_pass_run(long_run, wide);
+    CHECK(pick == 3 || pick == 4);
+
+    // even run: the middle tap with the larger margin, in both orders
+    CHECK(centre_of_pass_run({1, 0, 0, 0, 0, 1}, {0, 5, 6, 9, 5, 0}) == 3);
+    CHECK(centre_of_pass_run({1, 0, 0, 0, 0, 1}, {0, 5, 9, 6, 5, 0}) == 2);
+
+    // runs at both ends of the sweep
+    CHECK(centre_of_pass_run({0, 0, 0, 1, 1}, {1, 2, 1, 0, 0}) == 1);
+    CHECK(centre_of_pass_run({1, 1, 0, 0, 0}, {0, 0, 1, 2, 1}) == 3);
+
+    CHECK_THROWS(centre_of_pass_run({1, 2, 3}, {1, 1, 1}), "no tap");
+    CHECK_THROWS(centre_of_pass_run({0, 0}, {1}), "one size");
+    CHECK_THROWS(centre_of_pass_run({}, {}), "non-empty");
+}
+
 int main(int argc, char **argv) {
     if (argc > 1)
         cases = argv[1];
@@ -505,6 +535,7 @@ int main(int argc, char **argv) {
     run("eye_from_file", test_eye_from_file);
     run("eye_errors", test_eye_errors);
     run("margins_direct", test_margins_direct);
+    run("centre_of_pass_run", test_centre_of_pass_run);
 
     fs::remove_all(scratch);
     std::printf("%d passed, %d failed\n", passed, failed);
