@@ -106,12 +106,253 @@ pads' ESD diodes sit on vdd_tx (data) and vdd_stb (strobe).
 Lane results
 ------------
 
-LANE_TABLE
+Run: ``make lane`` (``signoff sim signoff/culvo.toml lane --corner tt``),
+with both aggressors switching and the codes of ``lane/codes.txt``. Each
+direction compares 136 bits out of 167 simulated, so the run shows these bits
+error-free and proves no error rate. The waveforms are the deterministic
+transient of the schematic with estimated wire loads; ngspice adds no device
+noise, and the sources have no jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (lane bench, tt)
+     - Value
+     - Specification
+     - Source
+   * - PRBS7 write errors / bits compared
+     - 0 / 136
+     - 0 max / 127 min
+     - schematic
+   * - PRBS7 read errors / bits compared
+     - 0 / 136
+     - 0 max / 127 min
+     - schematic
+   * - Bits simulated, each direction
+     - 167
+     - 
+     - 
+   * - Read eye at the data slicer input, height
+     - 443 mV
+     - 120 mV min at ss
+     - schematic
+   * - Read eye at the data slicer input, width at 0 V
+     - 0.61 UI
+     - 0.55 UI min at ss
+     - schematic
+   * - Sampling margin, early / late (from the slicer clock crossing)
+     - 98 / 194 ps
+     - 
+     - schematic
+   * - Write eye at the memory pad, height / width at VDD/2
+     - 1798 mV / 0.89 UI
+     - 
+     - schematic
+   * - Energy: write / read / strobe path
+     - 2.37 / 1.63 / 4.09 pJ/bit
+     - 
+     - 
+   * - Energy per bit, sum
+     - 8.10 pJ/bit
+     - 48 pJ/bit max at tt
+     - schematic
+
+.. image:: plots/read_eye_tt.png
+
+The channel's loss against frequency is in ``plots/channel_loss.png``.
+
 
 Block figures
 -------------
 
-BLOCK_TABLE
+All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
+--corner CORNER`` on the files as committed (the delay line's from the same
+command on the same netlists). Empty cells were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (bench)
+     - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - Specification
+   * - Read amplifier (amp)
+     - gain_db
+     - 13.62
+     - 14.12
+     - 12.58
+     - 12.13
+     - 13.70
+     - 12 min at ss
+   * - 
+     - bandwidth_ghz
+     - 3.13
+     - 1.91
+     - 2.29
+     - 4.45
+     - 3.02
+     - 1.5 min at ss
+   * - 
+     - peaking_db
+     - 1.38
+     - 0.12
+     - 0.51
+     - 2.40
+     - 0.77
+     - 1 max at ss
+   * - 
+     - out_cm_v
+     - 0.885
+     - 0.775
+     - 0.819
+     - 0.997
+     - 0.913
+     - 
+   * - 
+     - tail_margin1_v / tail_margin2_v
+     - 0.086 / 0.152
+     - 0.012 / 0.002
+     - 0.014 / 0.059
+     - 0.179 / 0.308
+     - 0.152 / 0.196
+     - 
+   * - 
+     - delay_rise_ps / delay_fall_ps
+     - 128 / 280
+     - 152 / 316
+     - edge missed
+     - 109 / 217
+     - 106 / 178
+     - 
+   * - 
+     - cin_ff
+     - 112
+     - 109
+     - 103
+     - 111
+     - 112
+     - 
+   * - 
+     - current_ma (one copy)
+     - 0.83
+     - 0.87
+     - 0.48
+     - 0.85
+     - 1.40
+     - 
+   * - VREF ladder (vref)
+     - low_v / high_v
+     - 0.7956 / 1.0044
+     - 0.7558 / 0.9542
+     - 0.7558 / 0.9542
+     - 0.8354 / 1.0546
+     - 0.8354 / 1.0546
+     - 0.80 max / 1.00 min at tt
+   * - 
+     - steps
+     - 64
+     - 64
+     - 64
+     - 64
+     - 64
+     - 64 at tt
+   * - 
+     - settle_ns
+     - 29.6
+     - 39.7
+     - 41.7
+     - 21.8
+     - 23.8
+     - 
+   * - Channel and pad (channel)
+     - loss_db / coupling_pct / pad_ff
+     - 2.05 / 10.1 / 203.1
+     - 
+     - 
+     - 
+     - 
+     - 2.0 / 10 / 200 min at tt
+   * - Crosstalk (xtalk)
+     - fext_pct
+     - 5.28
+     - 
+     - 
+     - 5.28
+     - 5.28
+     - 12 max at ff
+   * - Delay line and clock (dline)
+     - range_ui
+     - 3.40
+     - 4.68
+     - 4.65
+     - 2.50
+     - 2.72
+     - 1.0 min at ff
+   * - 
+     - tap_ps / fine_range_taps
+     - 113 / 1.13
+     - 156 / 1.07
+     - 155 / 1.21
+     - 83 / 1.08
+     - 91 / 1.14
+     - 
+   * - 
+     - fine_reversal_ps / min_pulse_ps
+     - 17 / 533
+     - 14 / 549
+     - 36 / 532
+     - 7 / 511
+     - 14 / 535
+     - 
+   * - 
+     - duty_error_ps / swap_shift_ps
+     - 5.2 / 510
+     - 24.5 / 502
+     - 27.8 / 514
+     - 6.0 / 514
+     - 15.8 / 504
+     - 
+   * - Strobe converter (c2c)
+     - delay_ps / duty_error_ps
+     - 196 / 4.0
+     - 249 / 17.2
+     - 229 / -10.3
+     - 153 / -5.6
+     - 179 / 14.4
+     - 
+   * - Slicer (slicer)
+     - tcq_ps at 5 mV, worst common mode
+     - 312
+     - 368
+     - 418
+     - 267
+     - 262
+     - 
+   * - Driver (drv)
+     - rout_ohm / edge_ps (code 2)
+     - 41.0 / 84.0
+     - 54.5 / 115.9
+     - 54.3 / 116.7
+     - 35.4 / 62.8
+     - 39.8 / 69.2
+     - 
+   * - 
+     - edge_code0_ps / edge_code3_ps
+     - 136 / 54
+     - 184 / 80
+     - 200 / 67
+     - 103 / 39
+     - 106 / 50
+     - 
+
+The deserialiser and serialiser timing benches answer review findings DR-2 and
+DR-9. ``make block-timing`` runs them at tt, ss_hot and ff_cold and records
+the output in ``runs/``.
+
 
 Codes used by the lane
 ----------------------

@@ -60,8 +60,9 @@ Falling DQ 200 ps slower than rising
 
 Input capacitance of 0.43 pF
    The 77 um transmission gates loaded the pin with about 430 fF on top of
-   the 200 fF pad. The NMOS-only gates bring it to 83 to 96 fF. Run: the amp
-   bench's ``cin_ff``.
+   the 200 fF pad. The NMOS-only gates brought it to 83 to 96 fF (103 to
+   112 fF with the equal gates described under Lane). Run: the amp bench's
+   ``cin_ff``.
 
 Bandwidth lost through the NMOS input gate
    An NMOS-only gate in front of the large first pair dropped the bandwidth
@@ -189,13 +190,42 @@ Data amplifier slower on falling DQ again
    This is open and is listed in ``signoff/pending`` under the eye rows.
    Run: the amp bench at tt, ss_hot and ss_cold.
 
+Eye width taken away from the threshold
+   The first eye measurement took the width where the lowest one lay above
+   the highest zero, at any level. At tt the slicer input's crossing sits
+   about 150 mV above 0 V, because the amplifier is faster on rising DQ, so
+   that figure read 0.92 UI while the eye at the slicer's 0 V threshold is
+   0.61 UI wide. Width, edges and centre are now taken at the threshold (unit
+   test ``eye_off_threshold``), and the sweep and lane figures were measured
+   again from the same waveforms. Run: ``make lane`` at tt and the sweep of
+   ``make sweep-codes``.
+
+Slicer decides after its clock crossing
+   In the tt sweep a tap reads with errors once its late margin, taken from
+   the slicer clock's 50 % crossing, falls under about 50 ps, while taps with
+   early margins down to -31 ps read clean. The decision instant is therefore
+   about 40 to 50 ps after the crossing, as review finding DR-1 expects. The
+   sweep picks the middle of the longest run of error-free taps rather than
+   the widest margin for that reason. Run: ``make sweep-codes`` at tt.
+
+Deserialiser hold margin after the flop change
+   The faster culvo_dff cut the shift flops' hold margin in the des_timing
+   bench from 106 to 166 ps down to 26 to 38 ps (26 ps at ff_cold). It is
+   still positive at tt, ss_hot and ff_cold, and no word error was seen, but
+   it is thin. Run: ``make block-timing``.
+
 Lane too slow at a 2 ps step
    With ``tran 2p`` a read run cost about 19 CPU seconds a simulated
    nanosecond, and the first bring-up read took 21 minutes. The step is now
    10 ps with KLU, the runs stop once 136 bits a direction are compared, and
    the write run places its words from culvo_ser's documented reset phase
-   instead of a separate probe run. Runs: 6 ns and 14 ns timing decks of the
-   read lane.
+   instead of a separate probe run. It still costs about 4 CPU seconds a
+   simulated bit, so each of the two runs takes 11 to 12 minutes of one
+   thread, over the 10 minutes aimed at. Device evaluation dominates: a
+   longer step, looser tolerances, a softer channel model and a plain
+   resistor VREF ladder each changed a 14 ns run by 3 % or less. Runs: 6 ns
+   and 14 ns timing decks of the read and write lanes, and ``make lane``
+   (23 CPU minutes for both runs).
 
 Benches
 -------

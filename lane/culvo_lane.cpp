@@ -34,6 +34,7 @@ struct Options {
     int jobs = 2;
     bool sweep = false;
     bool write = true, read = true;
+    bool reuse = false;
     int sweep_bits = 48;
 };
 
@@ -222,7 +223,7 @@ int run_lane(const Options &options, const DeckSetup &setup) {
         write_file(dir + "/read.sp", read_deck(setup, read, pattern, dir + "/read.txt"));
         decks.push_back(dir + "/read.sp");
     }
-    run_ngspice(decks, options.jobs);
+    if (!options.reuse) run_ngspice(decks, options.jobs);
     for (const auto &deck : decks) check_log(deck);
 
     double energy_pj = 0;
@@ -270,7 +271,7 @@ int run_sweep(const Options &options, DeckSetup setup) {
         write_file(base + ".sp", read_deck(setup, read, pattern, base + ".txt"));
         decks.push_back(base + ".sp");
     }
-    run_ngspice(decks, options.jobs);
+    if (!options.reuse) run_ngspice(decks, options.jobs);
     std::vector<long> errors;
     std::vector<double> margins;
     std::printf("# coarse errors bits margin_early_ps margin_late_ps\n");
@@ -318,6 +319,7 @@ Options parse(int argc, char **argv) {
         else if (arg == "--jobs") options.jobs = std::stoi(value());
         else if (arg == "--sweep") options.sweep = true;
         else if (arg == "--read-only") options.write = false;
+        else if (arg == "--reuse") options.reuse = true;
         else if (arg == "--write-only") options.read = false;
         else throw std::runtime_error("unknown argument " + arg);
     }

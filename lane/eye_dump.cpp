@@ -18,11 +18,11 @@ int main(int argc, char **argv) {
         const double start = std::stod(argv[2]) * 1e-9;
         const double stop = p.time.back();
 
-        // windows start half a UI before a crossing, so each trace shows one whole eye
+        // windows start at a crossing, so each trace shows two whole eyes
         Trace diff = p;
         for (std::size_t i = 0; i < diff.value.size(); ++i) diff.value[i] -= n.value[i];
         const double crossing = phase_of(crossings(diff, 0.0, Edge::Any, start, stop), kUi);
-        double t0 = std::ceil((start - crossing) / kUi) * kUi + crossing - kUi / 2;
+        double t0 = std::ceil((start - crossing) / kUi) * kUi + crossing;
         for (; t0 + 2 * kUi <= stop; t0 += kUi) {
             for (double t = t0; t <= t0 + 2 * kUi + 1e-15; t += 5e-12)
                 std::printf("%.1f %.5f\n", (t - t0) * 1e12, sample(diff, t) * 1e3);

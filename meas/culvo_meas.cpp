@@ -323,9 +323,12 @@ Eye eye(const Trace &trace, double threshold, double ui, double t_start, double 
     if (std::count(labels.begin(), labels.end(), 1) == 0 || std::count(labels.begin(), labels.end(), 0) == 0)
         fail("eye: the window holds only one bit value");
 
-    // height at each phase
+    // Height is the vertical opening at each phase. The width is taken at the
+    // slicer's threshold, so it uses the smaller distance of either rail's
+    // worst bit from the threshold: an eye whose crossing sits off the
+    // threshold is narrower there than its vertical opening suggests.
     const double step = ui / points;
-    std::vector<double> height(points);
+    std::vector<double> height(points), opening(points);
     double largest_swing = 0;
     for (int p = 0; p < points; ++p) {
         double low_of_ones = std::numeric_limits<double>::infinity();
@@ -339,18 +342,20 @@ Eye eye(const Trace &trace, double threshold, double ui, double t_start, double 
                 high_of_zeros = std::max(high_of_zeros, v);
         }
         height[p] = low_of_ones - high_of_zeros;
+        opening[p] = std::min(low_of_ones - threshold, threshold - high_of_zeros);
     }
 
-    auto at = [&](long p) { return height[((p % points) + points) % points]; };
+    auto at = [&](long p) { return opening[((p % points) + points) % points]; };
     auto phase = [&](double offset) { return wrap(crossing + offset, ui); };
 
     Eye result{};
     result.shift = match.shift;
     result.bits = static_cast<long>(starts.size());
-    long best = std::max_element(height.begin(), height.end()) - height.begin();
-    result.height = height[best];
+    result.height = *std::max_element(height.begin(), height.end());
+    long best = std::max_element(opening.begin(), opening.end()) - opening.begin();
 
-    if (result.height <= 0) {
+    if (opening[best] <= 0) {
+        result.height = std::min(result.height, 0.0);
         result.width_ui = 0;
         result.centre = result.left = result.right = phase(best * step);
         return result;
@@ -358,7 +363,7 @@ Eye eye(const Trace &trace, double threshold, double ui, double t_start, double 
 
     // A settled eye has a flat top, so the centre is the middle of the points
     // within a part per million of the best rather than the first of them.
-    double flat = result.height - 1e-6 * std::max(result.height, largest_swing);
+    double flat = opening[best] - 1e-6 * std::max(opening[best], largest_swing);
     long flat_left = 0, flat_right = 0;
     while (flat_left < points - 1 && at(best - flat_left - 1) >= flat)
         ++flat_left;
@@ -373,7 +378,7 @@ Eye eye(const Trace &trace, double threshold, double ui, double t_start, double 
     while (open_left + open_right < points - 1 && at(best + open_right + 1) > 0)
         ++open_right;
     if (open_left + open_right == points - 1) {
-        long lowest = std::min_element(height.begin(), height.end()) - height.begin();
+        long lowest = std::min_element(opening.begin(), opening.end()) - opening.begin();
         result.width_ui = 1;
         result.left = result.right = phase(lowest * step);
         return result;

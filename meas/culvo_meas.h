@@ -46,7 +46,9 @@ std::vector<int> sample_bits(const Trace &trace, double threshold, double phase,
 
 // Phases (centre, left, right) are absolute times modulo ui, the same frame as
 // phase_of and sample_bits. The open region runs from left for width_ui, so it
-// can wrap past ui and right is then smaller than left.
+// can wrap past ui and right is then smaller than left. Width, edges and centre
+// are taken at the threshold; height is the largest vertical opening, and 0 or
+// less when the eye is closed at the threshold.
 struct Eye {
     double height;
     double width_ui;

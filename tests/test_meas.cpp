@@ -475,6 +475,34 @@ void run(const char *name, void (*body)()) {
 
 }  // namespace
 
+// eye width at a threshold away from the crossing
+void test_eye_off_threshold() {
+    const double ui = 500 * ps;
+    const std::vector<int> pattern = prbs7(127);
+    const std::vector<int> sent = prbs7(300);
+    Trace line = nrz(sent, 100 * ps, ui, 200 * ps, 0.4, 0.1);
+
+    // At 0.7 V the worst one is above it from 75 ps after its boundary to 66.7 ps before the
+    // next, and every zero is below it over that span: 358.3 ps, where the vertical opening
+    // (0.6 V) is the same as at 0.5 V.
+    Eye high = eye(line, 0.7, ui, 10 * ui, 290 * ui, pattern);
+    CHECK_NEAR(high.width_ui, 358.3333 * ps / ui, 1e-4);
+    CHECK_NEAR(high.left, 175 * ps, 0.01 * ps);
+    CHECK_NEAR(high.right, 33.3333 * ps, 0.01 * ps);
+    CHECK_NEAR(high.height, 0.6, 1e-9);
+
+    // At 0.3 V the zeros bind instead, with the same edges because the ISI is symmetric.
+    Eye low = eye(line, 0.3, ui, 10 * ui, 290 * ui, pattern);
+    CHECK_NEAR(low.width_ui, 358.3333 * ps / ui, 1e-4);
+    CHECK_NEAR(low.left, 175 * ps, 0.01 * ps);
+    CHECK_NEAR(low.right, 33.3333 * ps, 0.01 * ps);
+
+    // a threshold outside the vertical opening closes the eye
+    Eye outside = eye(line, 0.85, ui, 10 * ui, 290 * ui, pattern);
+    CHECK(outside.width_ui == 0);
+    CHECK(outside.height <= 0);
+}
+
 // sweep pick: middle of the longest error-free run
 void test_centre_of_pass_run() {
     // the sweep at tt: runs 4-6 and 13-15 tie on length, 14 has the larger margin
@@ -535,6 +563,7 @@ int main(int argc, char **argv) {
     run("eye_from_file", test_eye_from_file);
     run("eye_errors", test_eye_errors);
     run("margins_direct", test_margins_direct);
+    run("eye_off_threshold", test_eye_off_threshold);
     run("centre_of_pass_run", test_centre_of_pass_run);
 
     fs::remove_all(scratch);

@@ -16,7 +16,29 @@ Culvo is the host-side data-pin PHY slice of an HBM-style interface on SKY130 (s
 
 ## Results
 
-RESULTS_TABLE
+Figures from the whole transistor slice, schematic with estimated wire loads, at tt (1.80 V, 27 °C), run by `make lane`, with both aggressors switching:
+
+| Figure | Value | Specification |
+|---|---|---|
+| PRBS7 write, errors in bits compared (167 simulated) | 0 in 136 | 0, at least 127 bits |
+| PRBS7 read, errors in bits compared (167 simulated) | 0 in 136 | 0, at least 127 bits |
+| Read eye at the data slicer input, height | 443 mV | 120 mV at ss |
+| Read eye at the data slicer input, width at 0 V | 0.61 UI | 0.55 UI at ss |
+| Sampling margin, early and late | 98 ps, 194 ps | |
+| Energy per bit (write + read + strobe path) | 8.10 pJ | 48 pJ at tt |
+
+Block figures from their own benches (`signoff sim signoff/culvo.toml BENCH --corner C`, schematic):
+
+| Figure | Value | Specification |
+|---|---|---|
+| Channel loss at 1 GHz, coupling, pad (channel, tt) | 2.05 dB, 10.1 %, 203 fF | 2.0 dB, 10 %, 200 fF |
+| Far-end crosstalk, quiet victim (xtalk, ff_cold and ff_hot) | 5.28 % | 12 % max |
+| VREF range and steps (vref, tt) | 0.7956 to 1.0044 V, 64 | 0.80 to 1.00 V, 64 |
+| Strobe delay range (dline, ff_cold / ff_hot) | 2.50 / 2.72 UI | 1 UI min |
+| Amplifier gain, bandwidth, peaking (amp, ss_hot) | 14.1 dB, 1.91 GHz, 0.12 dB | 12 dB, 1.5 GHz, 1 dB |
+| Amplifier gain, bandwidth, peaking (amp, ss_cold) | 12.6 dB, 2.29 GHz, 0.51 dB | 12 dB, 1.5 GHz, 1 dB |
+
+A 136-bit run proves no low error rate. Nothing is drawn or extracted yet, and no figure comes from the model, which is not built.
 
 Only the typical corner is closed so far. The lane uses fixed codes chosen by a recorded read sweep at tt (`lane/codes.txt`), not codes trained by the logic, which is not built yet. Every open row of the specification is listed in `signoff/pending` with its reason. The datasheet (`doc/datasheet.rst`) defines each figure.
 
@@ -26,12 +48,13 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the lane runner and runs the whole transistor lane at tt (about 10 minutes, two ngspice runs in parallel) |
+| `make lane` | builds the lane runner and runs the whole transistor lane at tt (about 13 minutes: a write run and a read run of 11 to 12 CPU minutes each, in parallel) |
 | `make check` | builds everything, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make lane CORNER=ss_hot` | the lane at another corner (needs codes for it in `lane/codes.txt`) |
 | `make sweep-codes` | the read sweep over the coarse delay taps that chose the fixed codes (about 20 minutes on 8 cores) |
 | `make block-timing` | the deserialiser and serialiser timing benches at tt, ss_hot and ff_cold, recorded in `runs/` |
-| `make bringup` | the lane on behavioural blocks (`bringup/`), used only to bring up the benches |
+| `make bringup` | the lane on behavioural leaf blocks (`bringup/`), used only to bring up the benches (under a minute) |
+| `make plots` | the two committed plots in `doc/plots/`, from the last `make lane` (needs `apt-get install gnuplot-nox`) |
 
 `.ci/run` does the same as `make check` from a clean clone, after installing g++ and make from Debian if they are missing.
 
