@@ -28,9 +28,11 @@ First review
      - The model reads two measured timing tables at each corner (DQ pad to
        slicer input, RDQS pads to each slicer's sampling instant). The lane
        prints the transistor sampling margin on each side.
-     - The lane prints ``margin_early_ps`` and ``margin_late_ps`` at every
-       corner it runs. The model and its timing tables are not built yet
-       (rows model_eye_height, model_eye_width pending).
+     - The lane prints ``margin_early_ps`` and ``margin_late_ps`` (98 and
+       194 ps at tt). The tt sweep in ``lane/codes.txt`` shows the slicer
+       deciding 40 to 50 ps after its clock crossing. The model and its timing
+       tables are not built yet (rows model_eye_height, model_eye_width
+       pending).
    * - DR-2
      - With the shift registers and the /4 divider both on clk, the parallel
        load edge lands inside the load flops' setup and hold window.
@@ -38,7 +40,8 @@ First review
      - culvo_des clocks its /4 divider from clkb, so the load comes 500 ps
        after each shift.
      - ``benches/des_timing.sp`` at tt, ss_hot and ff_cold (``make
-       block-timing``, results in ``runs/des_timing.txt``) and row
+       block-timing``, results in ``runs/des_timing.txt``: load setup 632 to
+       718 ps, load hold 248 to 340 ps, no word error) and row
        prbs_read_typical.
    * - DR-3
      - Body effect on the active-inductor loads lowers the output level to
@@ -96,8 +99,9 @@ First review
      - culvo_ser captures on the next rising edge of ck250_tx, a full 4 ns
        cycle after launch.
      - ``benches/ser_timing.sp`` at tt, ss_hot and ff_cold (``make
-       block-timing``, results in ``runs/ser_timing.txt``). The flow rows are
-       pending.
+       block-timing``, results in ``runs/ser_timing.txt``: capture setup at
+       least 1924 ps with a 1.9 ns launch, hold at least 505 ps with a 0.4 ns
+       launch, no bit error). The flow rows are pending.
    * - DR-10
      - One 6-bit trim leaves half the two slicers' offset difference and has
        too small a window over temperature.
@@ -116,7 +120,9 @@ First review
        seconds a corner.
      - medium
      - Budget restated, and no planted fault is aimed at the lane.
-     - The CI run time, printed at the end of every CI run.
+     - The CI run time, printed at the end of every CI run. The tt lane costs
+       about 23 CPU minutes (two runs of 11 to 12 minutes), more than the plan
+       said, and runs at tt only until trained codes exist.
 
 Second review
 -------------
