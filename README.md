@@ -1,6 +1,6 @@
 # Culvo
 
-Culvo is the host-side data-pin PHY slice of an HBM-style interface on SKY130 (sky130A, 1.8 V devices). One slice carries one bit at 2 Gb/s, double data rate on a forwarded 1 GHz strobe, between a 3 mm silicon-interposer trace and the core logic, at 1.8 V ±5 % from -40 to 125 °C. Every block of the data path is a hand-written transistor netlist on the kit's devices, and the whole slice carries PRBS7 through pads and channel in ngspice.
+Culvo is the host-side data-pin PHY slice of an HBM-style interface on SKY130 (sky130A, 1.8 V devices). One slice carries one bit at 2 Gb/s, double data rate on a forwarded 1 GHz strobe, between a 3 mm silicon-interposer trace and the core logic, at 1.8 V ±5 % from -40 to 125 °C. Every block of the data path is a transistor netlist on the kit's devices, hand-written except the VREF ladder, which `scripts/vref_gen.py` writes, and the whole slice carries PRBS7 through pads and channel in ngspice.
 
 ```
  write                                                                     memory end (bench)
