@@ -118,13 +118,6 @@ Codes read_codes(const std::string &path, const std::string &corner) {
     throw std::runtime_error(path + ": no codes for corner " + corner);
 }
 
-Trace difference(const Trace &a, const Trace &b) {
-    if (a.time != b.time) throw std::runtime_error("traces on different time grids");
-    Trace out = a;
-    for (std::size_t i = 0; i < out.value.size(); ++i) out.value[i] -= b.value[i];
-    return out;
-}
-
 double first_after(const std::vector<double> &times, double t) {
     for (double x : times)
         if (x > t) return x;

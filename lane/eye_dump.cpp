@@ -19,8 +19,7 @@ int main(int argc, char **argv) {
         const double stop = p.time.back();
 
         // windows start at a crossing, so each trace shows two whole eyes
-        Trace diff = p;
-        for (std::size_t i = 0; i < diff.value.size(); ++i) diff.value[i] -= n.value[i];
+        Trace diff = difference(p, n);
         const double crossing = phase_of(crossings(diff, 0.0, Edge::Any, start, stop), kUi);
         double t0 = std::ceil((start - crossing) / kUi) * kUi + crossing;
         for (; t0 + 2 * kUi <= stop; t0 += kUi) {

@@ -455,4 +455,13 @@ int centre_of_pass_run(const std::vector<long> &errors, const std::vector<double
     return best;
 }
 
+Trace difference(const Trace &a, const Trace &b) {
+    if (a.time != b.time)
+        throw std::runtime_error("difference: traces on different time grids");
+    Trace out = a;
+    for (std::size_t i = 0; i < out.value.size(); ++i)
+        out.value[i] -= b.value[i];
+    return out;
+}
+
 }  // namespace culvo

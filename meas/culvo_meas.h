@@ -23,6 +23,9 @@ const Trace &column(const std::map<std::string, Trace> &traces, const std::strin
 
 double sample(const Trace &trace, double t);
 
+// a - b, point by point; both must share one time grid (one wrdata file)
+Trace difference(const Trace &a, const Trace &b);
+
 enum class Edge { Rising, Falling, Any };
 
 std::vector<double> crossings(const Trace &trace, double level, Edge edge, double t_start, double t_stop);

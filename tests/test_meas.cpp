@@ -475,6 +475,25 @@ void run(const char *name, void (*body)()) {
 
 }  // namespace
 
+// differential signal from two single-ended traces
+void test_difference() {
+    Trace p{{0, 1e-9, 2e-9}, {1.0, 0.4, 0.9}};
+    Trace n{{0, 1e-9, 2e-9}, {0.2, 0.7, 0.9}};
+    Trace d = difference(p, n);
+    CHECK(d.time == p.time);
+    CHECK_NEAR(d.value[0], 0.8, 1e-12);
+    CHECK_NEAR(d.value[1], -0.3, 1e-12);
+    CHECK_NEAR(d.value[2], 0.0, 1e-12);
+
+    // the other order flips every sign
+    Trace r = difference(n, p);
+    CHECK_NEAR(r.value[0], -0.8, 1e-12);
+    CHECK_NEAR(r.value[1], 0.3, 1e-12);
+
+    Trace shifted{{0, 1.5e-9, 2e-9}, {0.2, 0.7, 0.9}};
+    CHECK_THROWS(difference(p, shifted), "different time grids");
+}
+
 // eye width at a threshold away from the crossing
 void test_eye_off_threshold() {
     const double ui = 500 * ps;
@@ -563,6 +582,7 @@ int main(int argc, char **argv) {
     run("eye_from_file", test_eye_from_file);
     run("eye_errors", test_eye_errors);
     run("margins_direct", test_margins_direct);
+    run("difference", test_difference);
     run("eye_off_threshold", test_eye_off_threshold);
     run("centre_of_pass_run", test_centre_of_pass_run);
 
