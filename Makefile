@@ -8,7 +8,12 @@ JOBS ?= $(shell nproc)
 
 .PHONY: all check test signoff lane bringup sweep-codes block-timing plots clean
 
-all: $(BIN)/culvo_lane $(BIN)/eye_dump $(BIN)/test_meas $(BIN)/channel_ifft
+# each part adds its programs to ALL and its test commands to TESTS
+ALL := $(BIN)/culvo_lane $(BIN)/eye_dump $(BIN)/test_meas $(BIN)/channel_ifft
+TESTS := $(BIN)/test_meas $(BIN)/channel_ifft
+include $(sort $(wildcard mk/*.mk))
+
+all: $(ALL)
 
 $(BIN):
 	mkdir -p $@
@@ -29,8 +34,7 @@ $(BIN)/channel_ifft: tests/channel_ifft.cpp | $(BIN)
 check: test signoff
 
 test: all
-	$(BIN)/test_meas
-	$(BIN)/channel_ifft
+	@set -e; for command in $(TESTS); do echo "== $$command"; $$command; done
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
