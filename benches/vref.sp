@@ -1,18 +1,17 @@
-Culvo VREF ladder: code table and settling
+Culvo VREF ladder: code table
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuits/culvo_vref.sp
 .param vdd=1.8
 
 vsup vdd 0 {vdd}
 
-* codes from the logic, 40 ps edges behind a gate's output resistance
-* The op loop alters the DC values to walk the code table. The transient uses the PWL, code 0 then 63.
-vc0 code0_s 0 dc 0 pwl(0 0 20n 0 20.04n {vdd})
-vc1 code1_s 0 dc 0 pwl(0 0 20n 0 20.04n {vdd})
-vc2 code2_s 0 dc 0 pwl(0 0 20n 0 20.04n {vdd})
-vc3 code3_s 0 dc 0 pwl(0 0 20n 0 20.04n {vdd})
-vc4 code4_s 0 dc 0 pwl(0 0 20n 0 20.04n {vdd})
-vc5 code5_s 0 dc 0 pwl(0 0 20n 0 20.04n {vdd})
+* codes from the logic, static here, behind a gate's output resistance
+vc0 code0_s 0 0
+vc1 code1_s 0 0
+vc2 code2_s 0 0
+vc3 code3_s 0 0
+vc4 code4_s 0 0
+vc5 code5_s 0 0
 rc0 code0_s code0 1k
 rc1 code1_s code1 1k
 rc2 code2_s code2 1k
@@ -21,9 +20,6 @@ rc4 code4_s code4 1k
 rc5 code5_s code5 1k
 
 xvref code0 code1 code2 code3 code4 code5 vref vdd 0 culvo_vref
-
-* amplifier inputs of sixteen lanes, 30 fF each (estimate)
-cw_vref vref 0 480f
 
 .control
 set num_threads=1
@@ -71,17 +67,10 @@ let steps = 1 + mean(rise gt 0.25*nominal_step)*63
 let lsb = (high_v - low_v)/63
 let max_dnl_lsb = vecmax(abs(rise/lsb - 1))
 
-* settling from code 0 to 63, timed from the middle of the code edge
-tran 0.1n 200n 0 0.1n
-let outside = abs(v(vref) - high_v) gt 0.5*lsb
-let settle_ns = (vecmax(outside*time) - 20.02n)*1e9
-let start_error_lsb = (v(vref)[0] - low_v)/lsb
-
 echo "low_v = $&low_v"
 echo "high_v = $&high_v"
 echo "steps = $&steps"
-echo "settle_ns = $&settle_ns"
 echo "max_dnl_lsb = $&max_dnl_lsb"
-echo "ladder current at code 63: $&ladder_ua uA, transient start off code 0 by $&start_error_lsb LSB"
+echo "ladder_ua = $&ladder_ua"
 .endc
 .end

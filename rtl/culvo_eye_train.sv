@@ -1,0 +1,617 @@
+// Eye training of the shared VREF and strobe delay
+//
+// Every point gates the strobe, sets the codes with the DES divider in reset, re-enables the strobe
+// and checks 4 words of every lane after the read latency plus two words. At each VREF level we take
+// the widest run of passing coarse taps that has a failing tap on both sides and find both its edges
+// with the fine codes of the taps that hold them. VREF codes 0, 9 ... 63 come first, then single
+// codes around the widest, and the final VREF is the middle of the run of codes within one fine step
+// of the widest width.
+module culvo_eye_train #(parameter int LANES = 16) (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              start,
+  input  logic              halt,
+  input  logic [7:0]        gate_words,
+  input  logic [7:0]        read_latency,
+  input  logic [7:0]        vref_settle,
+
+  input  logic              word_valid,
+  input  logic [LANES-1:0]  lane_error,
+  input  logic [LANES-1:0]  lane_rise,
+  input  logic [LANES-1:0]  lane_fall,
+
+  output logic [5:0]        vref_code,
+  output logic [3:0]        dly_coarse,
+  output logic [2:0]        dly_fine,
+  output logic              strobe_en,
+  output logic              des_rst_n,
+
+  output logic              done,
+  output logic              fail,
+  output logic [1:0]        fail_reason,
+  output logic [LANES-1:0]  fail_lanes,
+  output logic              out_of_range,
+  output logic [6:0]        left_edge,
+  output logic [6:0]        right_edge,
+  output logic [5:0]        vref_low,
+  output logic [5:0]        vref_high
+);
+
+  localparam logic [1:0] REASON_DEAD_LANE = 2'd1;
+  localparam logic [1:0] REASON_NO_EYE    = 2'd2;
+  localparam logic [1:0] REASON_NO_CLOCK  = 2'd3;
+
+  localparam int CHECK_WORDS = 4;
+  localparam int ORDER_WORDS = 16;
+  localparam int STALL_LIMIT = 63;
+  localparam int WINDOW = 4;
+  localparam int ORDER_MARGIN = 3;
+
+  typedef enum logic [4:0] {
+    IDLE, LEVEL_START, GATE, SET_CODE, RELEASE, WAIT, CHECK, ADVANCE, FIND, FIND_END,
+    LEVEL_DONE, GRID_DONE, NEXT_WINDOW, RUN_START, RUN_DOWN, RUN_UP, RUN_END
+  } state_t;
+
+  typedef enum logic [2:0] {COARSE, BEFORE, LEFT, RIGHT, CENTRE} sweep_t;
+  typedef enum logic [1:0] {GRID, SINGLE, FINAL} stage_t;
+
+  state_t      state;
+  sweep_t      sweep;
+  stage_t      stage;
+
+  logic [7:0]  count;
+  logic [5:0]  stall;
+  logic [4:0]  words;
+  logic [4:0]  last_word;
+  logic [5:0]  target_vref;
+  logic [3:0]  target_coarse;
+  logic [2:0]  target_fine;
+  logic [3:0]  step;
+  logic        down;
+  logic [LANES-1:0] lane_failed;
+  logic [LANES-1:0][1:0] lane_rose;
+  logic [LANES-1:0][1:0] lane_fell;
+  logic [LANES-1:0] lane_passed;
+
+  // one level
+  logic [5:0]  level_vref;
+  logic [15:0] pass_taps;
+  logic [3:0]  scan_index;
+  logic        in_run;
+  logic [3:0]  run_start;
+  logic        eye_found;
+  logic [3:0]  eye_first;
+  logic [3:0]  eye_last;
+  logic        left_open;
+  logic [2:0]  left_fine;
+  logic        right_open;
+  logic [2:0]  right_fine;
+  logic [6:0]  level_left;
+  logic [6:0]  level_right;
+  logic [9:0]  rise_total;
+  logic [9:0]  fall_total;
+
+  // search over levels
+  logic [2:0]       grid_index;
+  logic [7:0][6:0]  grid_width;
+  logic [3:0]       window_index;
+  logic [2*WINDOW:0][6:0] window_width;
+  logic [2*WINDOW:0] window_measured;
+  logic [5:0]       best_code;
+  logic [1:0]       order_low;
+  logic [1:0]       order_high;
+  logic [6:0]       walk_code;
+  logic [6:0]       run_max;
+
+  // point result
+  logic        point_pass;
+  logic [4:0]  rise_lanes;
+  logic [4:0]  fall_lanes;
+  logic        next_left_open;
+  logic [2:0]  next_left_fine;
+  logic        next_right_open;
+  logic [2:0]  next_right_fine;
+
+  assign point_pass = ~|lane_failed;
+
+  // lanes that missed one direction only at this point
+  logic [LANES-1:0] rise_only;
+  logic [LANES-1:0] fall_only;
+
+  always_comb
+    for (int k = 0; k < LANES; k++) begin
+      rise_only[k] = (lane_rose[k] == 2'd3) && (lane_fell[k] == 2'd0);
+      fall_only[k] = (lane_fell[k] == 2'd3) && (lane_rose[k] == 2'd0);
+    end
+
+  always_comb begin
+    rise_lanes = '0;
+    fall_lanes = '0;
+    for (int k = 0; k < LANES; k++) begin
+      rise_lanes = rise_lanes + 5'(rise_only[k]);
+      fall_lanes = fall_lanes + 5'(fall_only[k]);
+    end
+  end
+
+  // left edge: first fine code from which every later one passes
+  always_comb begin
+    next_left_open = left_open;
+    next_left_fine = left_fine;
+    if (!point_pass)
+      next_left_open = 1'b0;
+    else if (!left_open) begin
+      next_left_open = 1'b1;
+      next_left_fine = target_fine;
+    end
+    next_right_open = right_open & point_pass;
+    next_right_fine = (right_open & point_pass) ? target_fine : right_fine;
+  end
+
+  // width of the level just measured
+  logic [6:0] level_width;
+  assign level_width = eye_found ? level_right - level_left : 7'd0;
+
+  logic [7:0] level_sum;
+  logic [6:0] level_centre;
+  assign level_sum = {1'b0, level_left} + {1'b0, level_right};
+  assign level_centre = 7'(level_sum >> 1);
+
+  // widest grid level, first of equals
+  function automatic logic [9:0] widest_grid(input logic [7:0][6:0] width);
+    logic [2:0] best;
+    logic [6:0] widest;
+    best = '0;
+    widest = width[0];
+    for (int i = 1; i < 8; i++)
+      if (width[i] > widest) begin
+        best = 3'(i);
+        widest = width[i];
+      end
+    return {best, widest};
+  endfunction
+
+  // widest single code, the grid level in the middle to start
+  function automatic logic [10:0] widest_window(input logic [2*WINDOW:0][6:0] width,
+                                                input logic [2*WINDOW:0] measured);
+    logic [3:0] best;
+    logic [6:0] widest;
+    best = 4'(WINDOW);
+    widest = width[WINDOW];
+    for (int i = 0; i <= 2*WINDOW; i++)
+      if (measured[i] && width[i] > widest) begin
+        best = 4'(i);
+        widest = width[i];
+      end
+    return {best, widest};
+  endfunction
+
+  // width at a code met while walking the run: window, grid or not measured
+  function automatic logic [7:0] walk_lookup(input logic [6:0] code, input logic [5:0] centre,
+                                             input logic [2*WINDOW:0][6:0] window,
+                                             input logic [2*WINDOW:0] measured,
+                                             input logic [7:0][6:0] grid);
+    logic [7:0] slot;
+    slot = 8'(code) - 8'(centre) + 8'(WINDOW);
+    if (slot <= 8'(2*WINDOW) && measured[slot[3:0]])
+      return {1'b1, window[slot[3:0]]};
+    for (int i = 0; i < 8; i++)
+      if (code == 7'(9 * i))
+        return {1'b1, grid[i]};
+    return '0;
+  endfunction
+
+  logic [2:0] grid_best;
+  logic [6:0] grid_best_width;
+  logic [3:0] window_best;
+  logic [6:0] window_best_width;
+  logic [6:0] walk_next;
+  logic       walk_measured;
+  logic [6:0] walk_width;
+
+  assign {grid_best, grid_best_width} = widest_grid(grid_width);
+  assign {window_best, window_best_width} = widest_window(window_width, window_measured);
+  assign walk_next = (state == RUN_DOWN) ? walk_code - 7'd1 : walk_code + 7'd1;
+  assign {walk_measured, walk_width} = walk_lookup(walk_next, best_code, window_width, window_measured, grid_width);
+
+  // VREF code of a window slot, which may fall outside 0..63
+  logic [7:0] window_code;
+  assign window_code = 8'(best_code) + 8'(window_index) - 8'(WINDOW);
+
+  // words checked at this point, more where the crossing order is counted
+  logic counting;
+  assign counting = stage == GRID && (level_vref == 6'd0 || level_vref == 6'd63) && (sweep == BEFORE || sweep == LEFT);
+  assign last_word = counting ? 5'(ORDER_WORDS - 1) : 5'(CHECK_WORDS - 1);
+
+  logic walk_qualifies;
+  assign walk_qualifies = ({1'b0, walk_width} + 8'd1) >= {1'b0, run_max};
+
+  // Out-of-range flag: at VREF 0 and 63 we sweep the fine codes of the two taps before the left edge
+  // with 16 words a point and count lanes whose first misses of a word were rising in at least three
+  // words and never falling, and the other way round. The later crossing has the larger count, and
+  // the same order at both codes puts the crossing level outside the VREF range. Deep inside the
+  // transition most words start with a miss below bit 7 and give no direction, so the three-word rule
+  // keeps the few that do from counting. Counts within ORDER_MARGIN of each other give no order, so
+  // that a stray lane can't flag a channel whose crossing level sits at the very end of the range.
+  function automatic logic [1:0] crossing_order(input logic [9:0] rise, input logic [9:0] fall);
+    if ({1'b0, rise} > {1'b0, fall} + 11'(ORDER_MARGIN))      return 2'b01;
+    else if ({1'b0, fall} > {1'b0, rise} + 11'(ORDER_MARGIN)) return 2'b10;
+    else                                                    return 2'b00;
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state           <= IDLE;
+      sweep           <= COARSE;
+      stage           <= GRID;
+      count           <= '0;
+      stall           <= '0;
+      words           <= '0;
+      target_vref     <= 6'd32;
+      target_coarse   <= '0;
+      target_fine     <= '0;
+      step            <= '0;
+      down            <= 1'b0;
+      lane_failed     <= '0;
+      lane_rose       <= '0;
+      lane_fell       <= '0;
+      lane_passed     <= '0;
+      level_vref      <= '0;
+      pass_taps       <= '0;
+      scan_index      <= '0;
+      in_run          <= 1'b0;
+      run_start       <= '0;
+      eye_found       <= 1'b0;
+      eye_first       <= '0;
+      eye_last        <= '0;
+      left_open       <= 1'b0;
+      left_fine       <= '0;
+      right_open      <= 1'b0;
+      right_fine      <= '0;
+      level_left      <= '0;
+      level_right     <= '0;
+      rise_total      <= '0;
+      fall_total      <= '0;
+      grid_index      <= '0;
+      grid_width      <= '0;
+      window_index    <= '0;
+      window_width    <= '0;
+      window_measured <= '0;
+      best_code       <= '0;
+      order_low       <= '0;
+      order_high      <= '0;
+      walk_code       <= '0;
+      run_max         <= '0;
+      vref_code       <= 6'd32;
+      dly_coarse      <= '0;
+      dly_fine        <= '0;
+      strobe_en       <= 1'b0;
+      des_rst_n       <= 1'b0;
+      done            <= 1'b0;
+      fail            <= 1'b0;
+      fail_reason     <= '0;
+      fail_lanes      <= '0;
+      out_of_range    <= 1'b0;
+      left_edge       <= '0;
+      right_edge      <= '0;
+      vref_low        <= '0;
+      vref_high       <= '0;
+    end else begin
+      done <= 1'b0;
+      fail <= 1'b0;
+
+      if (halt)
+        state <= IDLE;
+      else case (state)
+        IDLE:
+          if (start) begin
+            stage           <= GRID;
+            grid_index      <= '0;
+            level_vref      <= '0;
+            down            <= 1'b0;
+            lane_passed     <= '0;
+            order_low       <= '0;
+            order_high      <= '0;
+            window_measured <= '0;
+            out_of_range    <= 1'b0;
+            fail_reason     <= '0;
+            fail_lanes      <= '0;
+            state           <= LEVEL_START;
+          end
+
+        LEVEL_START: begin
+          sweep         <= COARSE;
+          step          <= '0;
+          rise_total    <= '0;
+          fall_total    <= '0;
+          eye_found     <= 1'b0;
+          target_vref   <= level_vref;
+          target_coarse <= down ? 4'd15 : 4'd0;
+          target_fine   <= '0;
+          count         <= gate_words;
+          strobe_en     <= 1'b0;
+          state         <= GATE;
+        end
+
+        // one point: gate, set the codes with the divider in reset, release, enable, wait, check
+        GATE:
+          if (count != 0)
+            count <= count - 8'd1;
+          else begin
+            count      <= (target_vref != vref_code) ? vref_settle : 8'd0;
+            vref_code  <= target_vref;
+            dly_coarse <= target_coarse;
+            dly_fine   <= target_fine;
+            des_rst_n  <= 1'b0;
+            state      <= SET_CODE;
+          end
+
+        SET_CODE:
+          if (count != 0)
+            count <= count - 8'd1;
+          else begin
+            des_rst_n <= 1'b1;
+            state     <= RELEASE;
+          end
+
+        RELEASE: begin
+          strobe_en <= 1'b1;
+          count     <= read_latency + 8'd1;
+          stall     <= '0;
+          state     <= WAIT;
+        end
+
+        WAIT, CHECK: begin
+          stall <= word_valid ? 6'd0 : stall + 6'd1;
+          if (stall == 6'(STALL_LIMIT)) begin
+            fail        <= 1'b1;
+            fail_reason <= REASON_NO_CLOCK;
+            state       <= IDLE;
+          end else if (state == WAIT) begin
+            if (count != 0)
+              count <= count - 8'd1;
+            else begin
+              words       <= '0;
+              lane_failed <= '0;
+              lane_rose   <= '0;
+              lane_fell   <= '0;
+              state       <= CHECK;
+            end
+          end else if (word_valid) begin
+            lane_failed <= lane_failed | lane_error;
+            for (int k = 0; k < LANES; k++) begin
+              if (lane_rise[k] && lane_rose[k] != 2'd3) lane_rose[k] <= lane_rose[k] + 2'd1;
+              if (lane_fall[k] && lane_fell[k] != 2'd3) lane_fell[k] <= lane_fell[k] + 2'd1;
+            end
+            words <= words + 5'd1;
+            if (words == last_word)
+              state <= ADVANCE;
+          end
+        end
+
+        ADVANCE: begin
+          lane_passed <= lane_passed | ~lane_failed;
+          if (counting) begin
+            rise_total <= rise_total + 10'(rise_lanes);
+            fall_total <= fall_total + 10'(fall_lanes);
+          end
+          count       <= gate_words;
+          case (sweep)
+            COARSE: begin
+              pass_taps[target_coarse] <= point_pass;
+              if (step != 4'd15) begin
+                step          <= step + 4'd1;
+                target_coarse <= down ? target_coarse - 4'd1 : target_coarse + 4'd1;
+                strobe_en     <= 1'b0;
+                state         <= GATE;
+              end else begin
+                scan_index <= '0;
+                in_run     <= 1'b0;
+                state      <= FIND;
+              end
+            end
+
+            BEFORE:
+              if (target_fine != 3'd7) begin
+                target_fine <= target_fine + 3'd1;
+                strobe_en   <= 1'b0;
+                state       <= GATE;
+              end else begin
+                sweep         <= LEFT;
+                target_coarse <= eye_first - 4'd1;
+                target_fine   <= '0;
+                strobe_en     <= 1'b0;
+                state         <= GATE;
+              end
+
+            LEFT: begin
+              left_open <= next_left_open;
+              left_fine <= next_left_fine;
+              if (target_fine != 3'd7) begin
+                target_fine <= target_fine + 3'd1;
+                strobe_en   <= 1'b0;
+                state       <= GATE;
+              end else begin
+                level_left    <= next_left_open ? {eye_first - 4'd1, next_left_fine} : {eye_first, 3'd0};
+                sweep         <= RIGHT;
+                right_open    <= 1'b1;
+                right_fine    <= '0;
+                target_coarse <= eye_last;
+                target_fine   <= 3'd1;
+                strobe_en     <= 1'b0;
+                state         <= GATE;
+              end
+            end
+
+            RIGHT: begin
+              right_open <= next_right_open;
+              right_fine <= next_right_fine;
+              if (target_fine != 3'd7) begin
+                target_fine <= target_fine + 3'd1;
+                strobe_en   <= 1'b0;
+                state       <= GATE;
+              end else begin
+                level_right <= {eye_last, next_right_fine};
+                state       <= LEVEL_DONE;
+              end
+            end
+
+            default:
+              if (point_pass) begin
+                done  <= 1'b1;
+                state <= IDLE;
+              end else begin
+                fail        <= 1'b1;
+                fail_reason <= REASON_NO_EYE;
+                state       <= IDLE;
+              end
+          endcase
+        end
+
+        // widest run of passing taps with a failing tap on both sides
+        FIND: begin
+          if (pass_taps[scan_index]) begin
+            if (!in_run) begin
+              in_run    <= 1'b1;
+              run_start <= scan_index;
+            end
+          end else if (in_run) begin
+            in_run <= 1'b0;
+            if (run_start != 0 &&
+                (!eye_found || scan_index - 4'd1 - run_start > eye_last - eye_first)) begin
+              eye_found <= 1'b1;
+              eye_first <= run_start;
+              eye_last  <= scan_index - 4'd1;
+            end
+          end
+          scan_index <= scan_index + 4'd1;
+          if (scan_index == 4'd15)
+            state <= FIND_END;
+        end
+
+        FIND_END:
+          if (eye_found) begin
+            left_open   <= 1'b0;
+            left_fine   <= '0;
+            target_fine <= '0;
+            count       <= gate_words;
+            strobe_en   <= 1'b0;
+            state       <= GATE;
+            if (stage == GRID && (level_vref == 6'd0 || level_vref == 6'd63) && eye_first >= 4'd2) begin
+              sweep         <= BEFORE;
+              target_coarse <= eye_first - 4'd2;
+            end else begin
+              sweep         <= LEFT;
+              target_coarse <= eye_first - 4'd1;
+            end
+          end else
+            state <= LEVEL_DONE;
+
+        LEVEL_DONE: begin
+          down <= ~down;
+          case (stage)
+            GRID: begin
+              grid_width[grid_index] <= level_width;
+              if (level_vref == 6'd0)
+                order_low <= eye_found ? crossing_order(rise_total, fall_total) : 2'b00;
+              if (level_vref == 6'd63)
+                order_high <= eye_found ? crossing_order(rise_total, fall_total) : 2'b00;
+              if (grid_index != 3'd7) begin
+                grid_index <= grid_index + 3'd1;
+                level_vref <= level_vref + 6'd9;
+                state      <= LEVEL_START;
+              end else
+                state <= GRID_DONE;
+            end
+
+            SINGLE: begin
+              window_width[window_index]    <= level_width;
+              window_measured[window_index] <= 1'b1;
+              window_index                  <= window_index + 4'd1;
+              state                         <= NEXT_WINDOW;
+            end
+
+            default:
+              if (!eye_found) begin
+                fail        <= 1'b1;
+                fail_reason <= REASON_NO_EYE;
+                state       <= IDLE;
+              end else begin
+                left_edge     <= level_left;
+                right_edge    <= level_right;
+                sweep         <= CENTRE;
+                target_coarse <= level_centre[6:3];
+                target_fine   <= level_centre[2:0];
+                count         <= gate_words;
+                strobe_en     <= 1'b0;
+                state         <= GATE;
+              end
+          endcase
+        end
+
+        GRID_DONE:
+          if (grid_best_width == 0) begin
+            fail        <= 1'b1;
+            fail_reason <= (&lane_passed) ? REASON_NO_EYE : REASON_DEAD_LANE;
+            fail_lanes  <= ~lane_passed;
+            state       <= IDLE;
+          end else begin
+            out_of_range            <= (order_low == order_high) && (order_low != 2'b00);
+            best_code               <= 6'(9 * grid_best);
+            window_width[WINDOW]    <= grid_best_width;
+            window_measured[WINDOW] <= 1'b1;
+            window_index            <= '0;
+            stage                   <= SINGLE;
+            state                   <= NEXT_WINDOW;
+          end
+
+        // single codes around the widest grid level
+        NEXT_WINDOW:
+          if (window_index > 4'(2*WINDOW))
+            state <= RUN_START;
+          else if (window_index == 4'(WINDOW) || window_code > 8'd63)
+            window_index <= window_index + 4'd1;
+          else begin
+            level_vref <= window_code[5:0];
+            state      <= LEVEL_START;
+          end
+
+        // run of codes within one fine step of the widest
+        RUN_START: begin
+          run_max   <= window_best_width;
+          walk_code <= 7'(best_code) + 7'(window_best) - 7'(WINDOW);
+          vref_low  <= 6'(7'(best_code) + 7'(window_best) - 7'(WINDOW));
+          vref_high <= 6'(7'(best_code) + 7'(window_best) - 7'(WINDOW));
+          state     <= RUN_DOWN;
+        end
+
+        RUN_DOWN:
+          if (walk_code == 7'd0 || (walk_measured && !walk_qualifies)) begin
+            walk_code <= 7'(vref_high);
+            state     <= RUN_UP;
+          end else begin
+            walk_code <= walk_next;
+            if (walk_measured)
+              vref_low <= walk_next[5:0];
+          end
+
+        RUN_UP:
+          if (walk_code == 7'd63 || (walk_measured && !walk_qualifies))
+            state <= RUN_END;
+          else begin
+            walk_code <= walk_next;
+            if (walk_measured)
+              vref_high <= walk_next[5:0];
+          end
+
+        RUN_END: begin
+          level_vref <= 6'((7'(vref_low) + 7'(vref_high)) >> 1);
+          stage      <= FINAL;
+          state      <= LEVEL_START;
+        end
+
+        default:
+          state <= IDLE;
+      endcase
+    end
+
+endmodule
