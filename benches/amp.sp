@@ -1,7 +1,11 @@
-culvo read amplifier: gain, bandwidth, peaking, DQ delays, input capacitance, output level and tail margins
+culvo read amplifier into two clocked slicers: AC figures, delays, kickback, trim, levels and tail margins
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuits/culvo_bias.sp
 .include circuits/culvo_amp.sp
+.include circuits/culvo_slicer.sp
+.include circuits/culvo_vref.sp
+.include circuits/culvo_pad.sp
+.include circuits/culvo_drv.sp
 .param vdd=1.8
 
 * supplies, split so the data copy can be metered on its own
@@ -12,202 +16,183 @@ vdd_bias vdd vdd_bias 0
 * shared bias
 xbias ib_data ib_strobe vdd_bias 0 culvo_bias
 
-* static codes: trim 64, cal off, vcal at the middle VREF code, and the lowest VREF level
-* for the tail check
-vcode_hi code_hi 0 {vdd}
-vcode_lo code_lo 0 0
-vvcal vcal 0 0.9
-vvref_low vref_low 0 {0.442 * vdd}
+* static levels for codes and cal
+vhigh high 0 {vdd}
+vlow low 0 0
 
-* data copy under test, driven through the memory-end source and host pads
-* The AC runs use the dc level and a differential drive. The transient run drives DQ alone
-* with the PWL (PRBS7 from all ones, after two zeros) while inn holds VREF.
-vinp src_p 0 dc 0.9 ac 0.5
-+ pwl(0p 0 2000p 0 2060p {vdd} 5500p {vdd} 5560p 0 8500p 0 8560p {vdd} 9000p {vdd} 9060p 0
-+ 11500p 0 11560p {vdd} 12500p {vdd} 12560p 0 14500p 0 14560p {vdd} 15000p {vdd} 15060p 0
-+ 15500p 0 15560p {vdd} 16000p {vdd} 16060p 0 17500p 0 17560p {vdd} 19500p {vdd} 19560p 0
-+ 20500p 0 20560p {vdd} 21000p {vdd} 21060p 0 22500p 0 22560p {vdd} 23000p {vdd} 23060p 0
-+ 23500p 0 23560p {vdd} 24500p {vdd} 24560p 0 25500p 0 25560p {vdd} 27000p {vdd} 27060p 0
-+ 27500p 0 27560p {vdd} 28000p {vdd} 28060p 0 28500p 0 28560p {vdd} 29000p {vdd} 29060p 0
-+ 30000p 0 30060p {vdd} 32500p {vdd} 32560p 0 33000p 0 33060p {vdd} 33500p {vdd} 33560p 0)
-vinn src_n 0 dc 0.9 ac 0.5 180
-rsrc_p src_p pad_p 40
-rsrc_n src_n pad_n 40
-cpad_p pad_p 0 200f
-cpad_n pad_n 0 200f
-* meter for the input current
-vsense_p pad_p in_p 0
-xdata in_p pad_n vcal outp outn ib_data code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_lo vdd_data 0 culvo_amp
+* VREF ladder at code 32, with the slice's own decoupling on inn
+vvc0 vc0 0 0
+vvc1 vc1 0 0
+vvc2 vc2 0 0
+vvc3 vc3 0 0
+vvc4 vc4 0 0
+vvc5 vc5 0 {vdd}
+xvref vc0 vc1 vc2 vc3 vc4 vc5 vref vdd 0 culvo_vref
+xcdec vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* estimate: VREF across the slice
+cw_vref vref 0 40f
 
-* two slicer inputs (6 fF each) and 10 fF of wire on each output, estimated
-cload_p outp 0 22f
-cload_n outn 0 22f
+* memory end: 40 ohm with 60 ps edges into its own 200 fF pad
+* The DC level is moved to VREF for the AC runs. The transient pattern is a long low, single
+* bits, seven ones, seven zeros and twenty ones.
+vdq dq_set 0 dc 0.9 ac 1
++ pwl(0p 0 4000p 0 4060p {vdd} 4500p {vdd} 4560p 0 5000p 0
++ 5060p {vdd} 5500p {vdd} 5560p 0 6000p 0 6060p {vdd} 9500p {vdd}
++ 9560p 0 13000p 0 13060p {vdd} 13500p {vdd} 13560p 0 14000p 0
++ 14060p {vdd} 24000p {vdd} 24060p 0 24500p 0 24560p {vdd} 25000p {vdd}
++ 25060p 0)
+* trim servo, a short at gain 0
+eservo dq_src dq_set outn outp 0
+rdq dq_src dq_pad 40
+cmem dq_pad 0 200f
+
+* host pad, idle driver and the wire to the amplifier
+xpad dq_pad dq_core vdd 0 culvo_pad
+xdrv low low high low dq_core vdd 0 culvo_drv
+* estimate: pad to amplifier
+cw_dq dq_core 0 20f
+vsense dq_core amp_in 0
+
+* data copy under test
+* The trim code comes from one source so that a single DC run can sweep it. The bit
+* sources only decode it, as the logic's static code lines would present it.
+vcode code 0 dc 64
+bt0 t0 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+bt1 t1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bt2 t2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bt3 t3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bt4 t4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bt5 t5 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+bt6 t6 0 v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+xdata amp_in vref vref outp outn ib_data t0 t1 t2 t3 t4 t5 t6 low vdd_data 0 culvo_amp
+* estimate: amplifier to slicers
+cw_outp outp 0 10f
+cw_outn outn 0 10f
+
+* slicer clocks, 1 GHz with 40 ps edges behind the clock buffers
+* The DC levels hold one slicer evaluating and one precharging for the operating point and AC.
+vclk clk_src 0 dc {vdd} pulse(0 {vdd} 4410p 40p 40p 460p 1000p)
+vclkb clkb_src 0 dc 0 pulse(0 {vdd} 4910p 40p 40p 460p 1000p)
+rclk clk_src clk 100
+rclkb clkb_src clkb 100
+* estimate: clock spines
+cw_clk clk 0 30f
+cw_clkb clkb 0 30f
+
+* rising and falling slicers
+xslr outp outn clk qr qrb vdd 0 culvo_slicer
+xslf outp outn clkb qf qfb vdd 0 culvo_slicer
+* estimate: deserialiser flop inputs and wires
+cw_qr qr 0 5f
+cw_qf qf 0 5f
 
 * strobe copy, quiet, so the bias carries both of its loads
-xstrobe vcal vcal vcal strobe_p strobe_n ib_strobe code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_lo vdd 0 culvo_amp
-cload_strobe_p strobe_p 0 10f
-cload_strobe_n strobe_n 0 10f
+xstrobe vref vref vref strobe_p strobe_n ib_strobe low low low low low low high low vdd 0 culvo_amp
+* estimate: converter input and wire
+cw_strobe_p strobe_p 0 20f
+cw_strobe_n strobe_n 0 20f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 
-* operating point at the ac bias
+* operating point with DQ on VREF
+op
+let level = v(vc5)
+set vref_code_v = $&level
+let level = v(vref)
+set vref_v = $&level
+alter vdq dc = $vref_v
 op
 let out_cm = (v(outp) + v(outn)) / 2
-* one copy: its own supply plus half of the shared bias
 let current = (i(vdd_data) + i(vdd_bias) / 2) * 1e3
 let margin1 = v(xdata.t1) - @m.xdata.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
 let margin2 = v(xdata.t2) - @m.xdata.xtail2.msky130_fd_pr__nfet_01v8[vdsat]
 set out_cm_v = $&out_cm
 set current_ma = $&current
-set margin1_ac = $&margin1
-set margin2_ac = $&margin2
-let low_level = v(vref_low)
-set vref_low_v = $&low_level
-let mid_level = v(vdd) / 2
-set vref_mid_v = $&mid_level
+set margin1_balanced = $&margin1
+set margin2_balanced = $&margin2
 
-* small-signal response
+* small-signal response at the amplifier pin
 ac dec 100 1e6 50e9
-let response = db(v(outp) - v(outn))
-let gain = response[0]
-let peaking = vecmax(response) - gain
-let corner_level = gain - 3
-set gain_db = $&gain
-set peaking_db = $&peaking
+let response = mag(v(outp) - v(outn)) / mag(v(amp_in))
+wrdata ac.txt response
 
-* -3 dB point: last crossing of the corner level, interpolated in log frequency
-* (a .meas would print its own name = value line)
-let freq = real(frequency)
-let points = length(response)
-let last = -1
-let k = 0
-while k < points
-  if response[k] >= corner_level
-    let last = k
-  end
-  let k = k + 1
-end
-set bandwidth_ghz = -1
-if last < points - 1
-  let f1 = freq[last]
-  let f2 = freq[last + 1]
-  let r1 = response[last]
-  let r2 = response[last + 1]
-  let bw_ghz = exp(ln(f1) + (ln(f2) - ln(f1)) * (r1 - corner_level) / (r1 - r2)) / 1e9
-  set bandwidth_ghz = $&bw_ghz
-end
-
-* input capacitance of inp with inn held, as VREF holds it
-alter vinn acmag = 0
+* input capacitance at the pin
 ac lin 1 0.5e9 0.5e9
-let admittance = i(vsense_p) / v(in_p)
-let cin = imag(admittance) / (2 * pi * 0.5e9) * 1e15
+let cin = imag(i(vsense) / v(amp_in)) / (2 * pi * 0.5e9) * 1e15
 set cin_ff = $&cin
-alter vinn acmag = 0.5
 
-* large-signal worst case for the tails: DQ at 0 V against the lowest VREF code
-alter vinp dc = 0
-alter vinn dc = $vref_low_v
+* trim: DC offset at every code, found by the servo
+* The solver now and then settles a code with the pad below ground and the amplifier
+* saturated, so the codes are swept both ways and the post program keeps the sane result.
+alter eservo gain = 200
+dc vcode 0 127 1
+let offset = v(amp_in) - v(vref)
+wrdata trim.txt offset
+dc vcode 127 0 -1
+let offset = v(amp_in) - v(vref)
+wrdata trim_down.txt offset
+
+* response at trim codes 9 and 119, each from its own balanced input
+alter vcode dc = 9
+op
+let level = v(dq_src)
+set balanced_v = $&level
+alter eservo gain = 0
+alter vdq dc = $balanced_v
+ac dec 100 1e6 50e9
+let response = mag(v(outp) - v(outn)) / mag(v(amp_in))
+wrdata ac_code9.txt response
+alter eservo gain = 200
+alter vcode dc = 119
+op
+let level = v(dq_src)
+set balanced_v = $&level
+alter eservo gain = 0
+alter vdq dc = $balanced_v
+ac dec 100 1e6 50e9
+let response = mag(v(outp) - v(outn)) / mag(v(amp_in))
+wrdata ac_code119.txt response
+alter vcode dc = 64
+
+* tails at the lowest VREF code with DQ at 0 V
+alter vvc5 dc = 0
+alter vdq dc = 0
 op
 let margin1 = v(xdata.t1) - @m.xdata.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
 let margin2 = v(xdata.t2) - @m.xdata.xtail2.msky130_fd_pr__nfet_01v8[vdsat]
-
-* stage 2 sees its lowest input level at the balanced point, so each margin is the worse of the two
-let margin1_ac = $margin1_ac
-let margin2_ac = $margin2_ac
+let margin1_balanced = $margin1_balanced
+let margin2_balanced = $margin2_balanced
 let tail1 = margin1
-if margin1_ac < tail1
-  let tail1 = margin1_ac
+if margin1_balanced < tail1
+  let tail1 = margin1_balanced
 end
 let tail2 = margin2
-if margin2_ac < tail2
-  let tail2 = margin2_ac
+if margin2_balanced < tail2
+  let tail2 = margin2_balanced
 end
 set tail_margin1_v = $&tail1
 set tail_margin2_v = $&tail2
+alter vvc5 dc = $vref_code_v
 
-* DQ delays against VREF at mid-supply
-alter vinn dc = $vref_mid_v
-tran 5p 35n
-linearize v(pad_p) v(outp) v(outn)
-let tstep = 5e-12
-let half = $vref_mid_v
-let dq = v(pad_p) - half
-let od = v(outp) - v(outn)
-let points = length(dq)
+* DQ pattern at code 64, and the first 14.5 ns of it at codes 9 and 119
+alter vcode dc = 64
+tran 5p 26n 0 10p
+wrdata tran.txt v(dq_pad) v(vref) v(outp) v(outn) v(clk) v(clkb) v(xslr.outp) v(xslr.outn) v(xslf.outp) v(xslf.outn)
+alter vcode dc = 9
+tran 5p 14.5n 0 10p
+wrdata tran_code9.txt v(dq_pad) v(vref) v(outp) v(outn)
+alter vcode dc = 119
+tran 5p 14.5n 0 10p
+wrdata tran_code119.txt v(dq_pad) v(vref) v(outp) v(outn)
 
-* Pair each output zero crossing with the DQ crossing before it and keep the worst delay of
-* each direction. A DQ edge that never reaches the output, or an extra output crossing, prints
-* 9999 for both.
-let pending = 0
-let t_in = 0
-let worst_rise = -1
-let worst_fall = -1
-let spoiled = 0
-let k = 1
-while k < points
-  let a = dq[k - 1]
-  let b = dq[k]
-  if a * b < 0
-    if pending ne 0
-      let spoiled = 1
-    end
-    let pending = -1
-    if b > 0
-      let pending = 1
-    end
-    let t_in = (k - 1 + a / (a - b)) * tstep
-  end
-  let a = od[k - 1]
-  let b = od[k]
-  if a * b < 0
-    let t_out = (k - 1 + a / (a - b)) * tstep
-    let delay = (t_out - t_in) * 1e12
-    let direction = -1
-    if b > 0
-      let direction = 1
-    end
-    if pending = direction
-      if b > 0
-        if delay > worst_rise
-          let worst_rise = delay
-        end
-      else
-        if delay > worst_fall
-          let worst_fall = delay
-        end
-      end
-    else
-      let spoiled = 1
-    end
-    let pending = 0
-  end
-  let k = k + 1
-end
-if pending ne 0
-  let spoiled = 1
-end
-if spoiled > 0
-  let worst_rise = 9999
-  let worst_fall = 9999
-end
-if worst_rise < 0
-  let worst_rise = 9999
-end
-if worst_fall < 0
-  let worst_fall = 9999
-end
-
-echo "gain_db = $gain_db"
-echo "bandwidth_ghz = $bandwidth_ghz"
-echo "peaking_db = $peaking_db"
 echo "out_cm_v = $out_cm_v"
 echo "tail_margin1_v = $tail_margin1_v"
 echo "tail_margin2_v = $tail_margin2_v"
 echo "current_ma = $current_ma"
-echo "delay_rise_ps = $&worst_rise"
-echo "delay_fall_ps = $&worst_fall"
 echo "cin_ff = $cin_ff"
 .endc
 .end

@@ -1,4 +1,4 @@
-Slicer: clock-to-q and resolution at 5 mV, supply current at 1 GHz
+Slicer: clock-to-q, decision time and resolution at 5 mV, supply current at 1 GHz
 .param vdd=1.8
 .param vcm=1.0
 .param vov=5m
@@ -39,6 +39,7 @@ cw_q q 0 5f
 .control
 set num_threads=1
 let tcq_worst = 0
+let decide_worst = 0
 let resolved = 1
 let current_worst = 0
 foreach cm 0.75 1.0 1.3
@@ -57,6 +58,8 @@ foreach cm 0.75 1.0 1.3
   let qch = abs(qb1[1,m] - qb1[0,m1])
   let cb = v(clk) gt hv
   let clkr = cb[1,m] * (1 - cb[0,m1])
+  let split = abs(v(xslicer.outp) - v(xslicer.outn)) gt hv
+  let split1 = split[1,m]
 
   * clock edges 2 to 5, q falls after 2 and 4 and rises after 3 and 5
   let tedge = t1 * clkr + (1 - clkr) * big
@@ -84,6 +87,18 @@ foreach cm 0.75 1.0 1.3
     if tcq > tcq_cm
       let tcq_cm = tcq
     end
+
+    * decision: the latch nodes half a supply apart
+    let ts = vecmin(t1 * split1 * window + (1 - split1 * window) * big)
+    if ts < big
+      let decide = ts - te
+    else
+      let decide = 1
+      let resolved = 0
+    end
+    if decide > decide_worst
+      let decide_worst = decide
+    end
     let k = k + 1
   end
   if tcq_cm > tcq_worst
@@ -102,8 +117,13 @@ foreach cm 0.75 1.0 1.3
 end
 
 let tcq_ps = tcq_worst * 1e12
+let decide_ps = decide_worst * 1e12
 let current_ua = current_worst * 1e6
-echo "tcq_ps = $&tcq_ps"
+* an unresolved case leaves the timing figures unprinted
+if resolved > 0
+  echo "tcq_ps = $&tcq_ps"
+  echo "decide_ps = $&decide_ps"
+end
 echo "resolves_5mv = $&resolved"
 echo "current_ua = $&current_ua"
 .endc

@@ -2,19 +2,25 @@
 .subckt culvo_amp inp inn vcal outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal vdd vss
 
 * cal complements
-xpcb calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xncb calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpct calt calb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnct calt calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpcb calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xncb calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpct calt calb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnct calt calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* input gates, open while cal is low
-* NMOS-only LVT. A full-swing input high stops about a threshold below VDD at the gate (1.4 V
-* at tt), which shortens the tail slew on the next falling edge. Both sides are equal because the
-* strobe copy swings both inputs, and any difference between them becomes strobe duty-cycle
-* error (4:1 gates gave a 23 % duty cycle at the strobe amplifier's output). 20 um keeps the
-* input pole low enough to hold the peaking under 1 dB at ss_cold (0.5 dB) with 110 fF on the pin.
-xnip inp calb g1p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xnin inn calb g1n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* input gates, gate on lim
+* The gate sits one replica Vgs above VREF + dV, so a high DQ stops near VREF + dV at g1p and the
+* stage-1 source node has little to slew back on the next falling edge. 30 um keeps the lag of g1p
+* behind the pad under 30 ps on rising DQ at ss_cold. At ss_cold lim runs close to VDD and the
+* limit falls to about VREF + 0.1 V.
+xnip inp lim g1p vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xnin inn lim g1n vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+
+* gated-node sinks
+* Each draws about 15 uA at the limit and settles g1p within a UI, so the level does not creep
+* with run length. At VREF, 0.15 V below the limit, the inn side still draws about 1 uA from
+* the shared VREF ladder at tt. They are wide to keep that down (1.4 uA at 6 um).
+xskp vss vgp g1p vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xskn vss vgp g1n vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * vcal gates, closed while cal is high
 * small: they only hold a dc level during calibration
@@ -24,66 +30,66 @@ xncn vcal calt g1n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 xpcn vcal calb g1n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias mirror, 20 uA in
-* all at 1.2 uA/um so the tails stay near weak inversion (low vdsat for headroom)
+* everything at about 1.2 uA/um so the tails stay near weak inversion (low vdsat for headroom)
 xnref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.5 nf=2 ad=2.436 as=4.872 pd=17.38 ps=34.76
-* 12.5x the reference, 250 uA: the extra current slews t1 faster after a falling DQ
-xtail1 t1 ibias vss vss sky130_fd_pr__nfet_01v8 w=210 l=0.5 nf=25 ad=31.668 as=31.668 pd=225.94 ps=225.94
-* 10x the reference, 200 uA
-xtail2 t2 ibias vss vss sky130_fd_pr__nfet_01v8 w=168 l=0.5 nf=20 ad=24.36 as=26.796 pd=173.8 ps=191.18
+* 25x the reference, 500 uA
+xtail1 t1 ibias vss vss sky130_fd_pr__nfet_01v8 w=420 l=0.5 nf=50 ad=60.9 as=63.336 pd=434.5 ps=451.88
+* 60x the reference, 1.2 mA. Stage 2 slews its common-source node on every rising DQ, and at
+* 40x the rising delay at ss_cold was 33 ps longer than the falling one.
+xtail2 t2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1008 l=0.5 nf=120 ad=146.16 as=148.596 pd=1042.8 ps=1060.18
 
-* falling-edge tail boost, one for each side
-* When a gate falls its inverter kicks bg up through the MIM cap and xbst pulls t1 down until
-* xrbst drains bg again, so the other side's device turns on sooner. bg rests at 0 V, so the boost
-* takes no part in the dc tail headroom. Each inverter draws about 60 uA while its gate sits at
-* mid-rail (VREF on the data copy's inn, cal, ac bias).
-xbip bx g1p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbin bx g1p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcbst bx bg sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xrbst bg vss vss sky130_fd_pr__res_high_po_0p35 l=4
-xbst t1 bg vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xbipn bxn g1n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbinn bxn g1n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcbstn bxn bgn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xrbstn bgn vss vss sky130_fd_pr__res_high_po_0p35 l=4
-xbstn t1 bgn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* stage-1 bleed
-* Each PMOS returns about 68 uA of the 108 uA that the DAC sinks from its side at code 64, so
-* every load keeps about 40 uA when the pair turns its side off. With the full return the off
-* side rose to VDD - Vt and its recovery added up to 150 ps of pattern-dependent delay.
-* L = 0.5 because at L = 0.25 the bleed fell a quarter short at ss_cold.
-xnpb pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.5 nf=2 ad=2.436 as=4.872 pd=17.38 ps=34.76
-xppb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xbl_s1m s1m pbias vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.5 nf=2 ad=2.465 as=4.93 pd=17.58 ps=35.16
-xbl_s1p s1p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.5 nf=2 ad=2.465 as=4.93 pd=17.58 ps=35.16
+* limit reference
+* The OTA holds fb on vcal, so rep sits I1 x R1 (dV, about 0.15 V at tt) above VREF and lim one
+* replica Vgs above that. dV tracks the pair overdrive because I1 comes from the constant-gm bias.
+xotail ot ibias vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.5 ad=4.872 as=4.872 pd=34.18 ps=34.18
+xota oa vcal ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xotb lim fb ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xopa oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xopb lim oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 2 pF: the input gates kick lim through their overlap on every DQ edge
+xclim lim vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xlimoff lim calt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the input gate's own size, at the sinks' current
+xrep vdd lim rep vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xr1 rep fb vss sky130_fd_pr__res_high_po_0p35 l=15
+xi1 fb ibias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38
+* diode for the sink gates, a third of a sink at 5 uA
+xgp vgp vgp rep vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xig vgp ibias vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xcvgp vgp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* Hold the sinks off during calibration. With lim at 0 V, vgp would fall to 0 V and the sinks
+* would load vcal (VREF) with about 50 uA.
+xgpoff vgp calb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * stage 1 pair
-* L = 0.15 at 60 um gives more W/L than the old 80/0.35 pair with a third of its gate area,
-* which keeps the pin and the tail node light. With the whole tail on one side (DQ at 0 V
-* against 0.756 V) xtail1 keeps about 12 mV of headroom at ss_cold and ss_hot.
-xin1p s1m g1p t1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xin1n s1p g1n t1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* 100/0.15 keeps the tail in saturation with DQ at 0 V against VREF code 0 at ss_cold
+xin1p s1m g1p t1 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xin1n s1p g1n t1 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+
+* standing current, 50 uA a side
+* keeps each load conducting while the pair has switched its side off
+xkeepm s1m ibias vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=4 ad=6.09 as=9.135 pd=43.16 ps=64.74
+xkeepp s1p ibias vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=4 ad=6.09 as=9.135 pd=43.16 ps=64.74
 
 * stage 1 loads
-* L = 0.5 gives enough Cgs for the gate resistor to peak against the stage-2 gates and the DAC.
-* Width and resistor give a flat response at both slow corners.
-xld_s1m vdd rg_s1m s1m vss sky130_fd_pr__nfet_01v8_lvt w=6.2 l=0.5 ad=1.798 as=1.798 pd=12.98 ps=12.98
-xrg_s1m vdd rg_s1m vss sky130_fd_pr__res_high_po_0p35 l=3.8
-xld_s1p vdd rg_s1p s1p vss sky130_fd_pr__nfet_01v8_lvt w=6.2 l=0.5 ad=1.798 as=1.798 pd=12.98 ps=12.98
-xrg_s1p vdd rg_s1p vss sky130_fd_pr__res_high_po_0p35 l=3.8
+* L = 0.5 for enough Cgs to peak against the stage-2 gates. Width and resistor give a flat
+* response at both slow corners.
+xld_s1m vdd rg_s1m s1m vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xrg_s1m vdd rg_s1m vss sky130_fd_pr__res_high_po_0p35 l=1
+xld_s1p vdd rg_s1p s1p vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xrg_s1p vdd rg_s1p vss sky130_fd_pr__res_high_po_0p35 l=1
 
 * stage 2 pair
-* 5 uA/um per side: tail headroom from a 0.83 V input level at ss_cold, small gate load on stage 1
-xin2p outn s1p t2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xin2n outp s1m t2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xin2p outn s1p t2 vss sky130_fd_pr__nfet_01v8_lvt w=78 l=0.15 nf=12 ad=11.31 as=13.195 pd=81.48 ps=95.06
+xin2n outp s1m t2 vss sky130_fd_pr__nfet_01v8_lvt w=78 l=0.15 nf=12 ad=11.31 as=13.195 pd=81.48 ps=95.06
 
 * stage 2 loads
-* width ratio 4.3 to the pair at 4x its length, narrowed to win back the gain that the stage-1
-* standing current costs (12.6 dB in all at ss_cold)
-xld_outn vdd rg_outn outn vss sky130_fd_pr__nfet_01v8_lvt w=4.7 l=0.5 ad=1.363 as=1.363 pd=9.98 ps=9.98
-xrg_outn vdd rg_outn vss sky130_fd_pr__res_high_po_0p35 l=4.5
-xld_outp vdd rg_outp outp vss sky130_fd_pr__nfet_01v8_lvt w=4.7 l=0.5 ad=1.363 as=1.363 pd=9.98 ps=9.98
-xrg_outp vdd rg_outp vss sky130_fd_pr__res_high_po_0p35 l=4.5
+* wide enough to hold the outputs near 0.78 V at ss_cold and ff_hot, the bottom of the
+* slicers' input range
+xld_outn vdd rg_outn outn vss sky130_fd_pr__nfet_01v8_lvt w=16.5 l=0.5 ad=4.785 as=4.785 pd=33.58 ps=33.58
+xrg_outn vdd rg_outn vss sky130_fd_pr__res_high_po_0p35 l=0.83
+xld_outp vdd rg_outp outp vss sky130_fd_pr__nfet_01v8_lvt w=16.5 l=0.5 ad=4.785 as=4.785 pd=33.58 ps=33.58
+xrg_outp vdd rg_outp vss sky130_fd_pr__res_high_po_0p35 l=0.83
 
 * trim code buffers
 xptb0 tb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -115,34 +121,35 @@ xntb6 tb6 trim6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xptt6 tt6 tb6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xntt6 tt6 tb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* trim DAC
-* Bit k sinks 2^k units from s1m when set and from s1p when clear, and one fixed unit always
-* comes from s1p, so code 64 is balanced and codes above 64 act as a positive input offset.
-* The unit (1.4 um, about 1.7 uA) is the mirror's own device at the mirror's density, so the
-* step tracks the tails: 1.1 mV at ss_cold (range +-71 mV) to 2.1 mV at ff_hot.
-xdac0 dc0 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xdac1 dc1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 m=2
-xdac2 dc2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 m=4
-xdac3 dc3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 m=8
-xdac4 dc4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 m=16
-xdac5 dc5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 m=32
-xdac6 dc6 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 m=64
-xdacfix s1p ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* trim DAC, sign and magnitude
+* trim6 picks the side and bits 0 to 5 the units, so code 64 adds nothing and codes above 64 act
+* as a positive input offset. Only the trimmed side carries extra current, so no load is starved
+* at the end codes. The unit (4.4 um, about 5 uA) is the mirror's own device at its density.
+xdac0 dc0 ibias vss vss sky130_fd_pr__nfet_01v8 w=4.375 l=0.5 ad=1.2687 as=1.2687 pd=9.33 ps=9.33
+xdac1 dc1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4.375 l=0.5 ad=1.2687 as=1.2687 pd=9.33 ps=9.33 m=2
+xdac2 dc2 ibias vss vss sky130_fd_pr__nfet_01v8 w=4.375 l=0.5 ad=1.2687 as=1.2687 pd=9.33 ps=9.33 m=4
+xdac3 dc3 ibias vss vss sky130_fd_pr__nfet_01v8 w=4.375 l=0.5 ad=1.2687 as=1.2687 pd=9.33 ps=9.33 m=8
+xdac4 dc4 ibias vss vss sky130_fd_pr__nfet_01v8 w=4.375 l=0.5 ad=1.2687 as=1.2687 pd=9.33 ps=9.33 m=16
+xdac5 dc5 ibias vss vss sky130_fd_pr__nfet_01v8 w=4.375 l=0.5 ad=1.2687 as=1.2687 pd=9.33 ps=9.33 m=32
+* the extra unit that makes the low half symmetric (64 - code units on s1p)
+xdacx dcx ibias vss vss sky130_fd_pr__nfet_01v8 w=4.375 l=0.5 ad=1.2687 as=1.2687 pd=9.33 ps=9.33
 
-* DAC steering switches
-* minimum for the low bits, widened with the current on bits 4 to 6
-xswm0 s1m tt0 dc0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswp0 s1p tb0 dc0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswm1 s1m tt1 dc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswp1 s1p tb1 dc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswm2 s1m tt2 dc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswp2 s1p tb2 dc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswm3 s1m tt3 dc3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswp3 s1p tb3 dc3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswm4 s1m tt4 dc4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xswp4 s1p tb4 dc4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xswm5 s1m tt5 dc5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xswp5 s1p tb5 dc5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xswm6 s1m tt6 dc6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xswp6 s1p tb6 dc6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+* sign switches, sized for the full 64 units
+xsgm s1m tt6 sm vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsgp s1p tb6 sp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* magnitude switches, widened with the current
+xswm0 sm tt0 dc0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswp0 sp tb0 dc0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswm1 sm tt1 dc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswp1 sp tb1 dc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswm2 sm tt2 dc2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xswp2 sp tb2 dc2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xswm3 sm tt3 dc3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xswp3 sp tb3 dc3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xswm4 sm tt4 dc4 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xswp4 sp tb4 dc4 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xswm5 sm tt5 dc5 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xswp5 sp tb5 dc5 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xswx sp vdd dcx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends culvo_amp

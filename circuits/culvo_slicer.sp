@@ -6,9 +6,18 @@
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * input pair
-* 24/0.3 for an offset sigma near 4 mV, LVT for headroom at the low input common mode
-xinp midn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xinn midp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* 12/0.3 halves the charge that the evaluating pair pulls from the amplifier outputs, which was
+* most of the kickback at 24/0.3. The amplifier's gain divides the larger offset. LVT for
+* headroom at the low input common mode.
+xinp midn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xinn midp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+* kickback neutralisation
+* Each input also couples to the other side's drain, so the drains' fall during evaluation
+* cancels between inp and inn. 1 um MIM is about the pair's gate-drain overlap. Larger caps
+* over-cancel, and at 1.4 um the slicer no longer decided 5 mV at 0.75 V and ss_cold.
+xcnp inp midp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcnn inn midn sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * cross-coupled pair
 * LVT nmos start regenerating while the outputs are still high, which saves 20 ps at 5 mV
