@@ -58,8 +58,13 @@ set num_threads=1
 op
 let supply = v(vdd)
 set supply = "$&supply"
-let rout_worst = $supply/2/min(abs(i(vforce_up)), abs(i(vforce_dn)))
-set rout = "$&rout_worst"
+let rout_current = min(abs(i(vforce_up)), abs(i(vforce_dn)))
+set rout_ok = 0
+if rout_current > 0
+  let rout_ohm = $supply/2/rout_current
+  set rout = "$&rout_ohm"
+  set rout_ok = 1
+end
 
 * leakage with the driver disabled
 alter voe_static dc = 0
@@ -69,7 +74,8 @@ set leak = "$&leak_worst"
 alter voe_static dc = $supply
 
 * edges at the memory-end pad for codes 2, 3 and 0
-* Each measure starts from a 1 s preset, so a failed one prints 1e12 ps. The
+* A measure that fails keeps its preset, and its figure is then left out so that its
+* row errors. Figures are kept in variables, because each tran starts a new plot. The
 * redirects keep the measures' own lines out of the figures.
 foreach code 2 3 0
   if $code = 3
@@ -83,28 +89,50 @@ foreach code 2 3 0
   tran 1p 4n
   let low = 0.2*$supply
   let high = 0.8*$supply
-  let rise_s = 1
-  let fall_s = 1
+  let rise_s = -1
+  let fall_s = -1
   meas tran rise_s trig v(far) val=$&low rise=1 targ v(far) val=$&high rise=1 > /dev/null
   meas tran fall_s trig v(far) val=$&high fall=1 targ v(far) val=$&low fall=1 > /dev/null
-  let edge_worst = 1e12*max(rise_s, fall_s)
-  set edge_$code = "$&edge_worst"
+  set edge_ok_$code = 0
+  if rise_s > 0
+    if fall_s > 0
+      let edge_worst = 1e12*max(rise_s, fall_s)
+      set edge_$code = "$&edge_worst"
+      set edge_ok_$code = 1
+    end
+  end
   if $code = 2
     * din input charge over one edge, Miller charge included
-    let q_rise = 1
-    let q_fall = 1
+    let q_rise = 0
+    let q_fall = 0
     meas tran q_rise integ i(vdin) from=0.3n to=1.5n > /dev/null
     meas tran q_fall integ i(vdin) from=2.3n to=3.5n > /dev/null
-    let cin_worst = 1e15*max(abs(q_rise), abs(q_fall))/$supply
-    set cin = "$&cin_worst"
+    set cin_ok = 0
+    if q_rise ne 0
+      if q_fall ne 0
+        let cin_worst = 1e15*max(abs(q_rise), abs(q_fall))/$supply
+        set cin = "$&cin_worst"
+        set cin_ok = 1
+      end
+    end
   end
 end
 
-echo "rout_ohm = $rout"
-echo "edge_ps = $edge_2"
-echo "edge_code0_ps = $edge_0"
-echo "edge_code3_ps = $edge_3"
+if $rout_ok = 1
+  echo "rout_ohm = $rout"
+end
+if $edge_ok_2 = 1
+  echo "edge_ps = $edge_2"
+end
+if $edge_ok_0 = 1
+  echo "edge_code0_ps = $edge_0"
+end
+if $edge_ok_3 = 1
+  echo "edge_code3_ps = $edge_3"
+end
 echo "leak_oe0_ua = $leak"
-echo "in_cap_ff = $cin"
+if $cin_ok = 1
+  echo "in_cap_ff = $cin"
+end
 .endc
 .end

@@ -162,21 +162,19 @@ foreach late 1.9n 0.4n
   end
 end
 
+* a failed measure leaves its figures unprinted, so their rows error
 if bad gt 0
-  echo "measurement failed $&bad times"
-  let setup = -1
-  let hold = -1
-  let tcq = 1
-  let errors = 9999
+  echo "measurement failed $&bad times, no figures"
+else
+  let capture_setup_ps = setup*1e12
+  let capture_hold_ps = hold*1e12
+  let dff_tcq_ps = tcq*1e12
+  let bit_errors = errors
+  echo "bits compared: $&compared"
+  echo "capture_setup_ps = $&capture_setup_ps"
+  echo "capture_hold_ps = $&capture_hold_ps"
+  echo "bit_errors = $&bit_errors"
+  echo "dff_tcq_ps = $&dff_tcq_ps"
 end
-let capture_setup_ps = setup*1e12
-let capture_hold_ps = hold*1e12
-let dff_tcq_ps = tcq*1e12
-let bit_errors = errors
-echo "bits compared: $&compared"
-echo "capture_setup_ps = $&capture_setup_ps"
-echo "capture_hold_ps = $&capture_hold_ps"
-echo "bit_errors = $&bit_errors"
-echo "dff_tcq_ps = $&dff_tcq_ps"
 .endc
 .end

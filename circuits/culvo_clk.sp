@@ -8,8 +8,10 @@ xnib in_b in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 * phase splitter
 * The always-on pass gate stands in for an inverter, so both branches have two stages.
 * It has the widths of the inverter it replaces (0.84/1.68).
+* The pass gate is slower than the inverter it matches, which brought clkb up 9 to 26 ps
+* early against clk. A 0.5 um pull-down on comp_1 delays only the edge that makes clkb rise.
 xpsc1 comp_1 in_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xnsc1 comp_1 in_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnsc1 comp_1 in_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpsc2 phase_comp comp_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xnsc2 phase_comp comp_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnst1 in_b vdd true_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -9,8 +9,11 @@ xeven2 even1 clk vdd even2 even2_b vdd vss culvo_dff
 xeven3 even2 clk vdd even3 even3_b vdd vss culvo_dff
 
 * odd bits, falling slicer
-* xodd0 retimes d_f onto clk, half a cycle after the falling slicer decided
-xodd0 d_f clk vdd odd0 odd0_b vdd vss culvo_dff
+* d_f is taken on clkb, a full strobe period after the falling slicer's own clock edge,
+* because a slow decision at 5 mV leaves too little of the half period to clk. odd_f
+* then has half a period to reach xodd0, so an odd bit shifts in beside the even bit after it.
+xoddf d_f clkb vdd odd_f odd_f_b vdd vss culvo_dff
+xodd0 odd_f clk vdd odd0 odd0_b vdd vss culvo_dff
 xodd1 odd0 clk vdd odd1 odd1_b vdd vss culvo_dff
 xodd2 odd1 clk vdd odd2 odd2_b vdd vss culvo_dff
 xodd3 odd2 clk vdd odd3 odd3_b vdd vss culvo_dff
@@ -33,17 +36,19 @@ xbufp2 ck250_rx div0_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.7
 xbufn2 ck250_rx div0_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * parallel load, q0 is the oldest bit
-xload0 even3 ck250_rx rst_n q0 q0_b vdd vss culvo_dff
-xload1 odd3 ck250_rx rst_n q1 q1_b vdd vss culvo_dff
-xload2 even2 ck250_rx rst_n q2 q2_b vdd vss culvo_dff
-xload3 odd2 ck250_rx rst_n q3 q3_b vdd vss culvo_dff
-xload4 even1 ck250_rx rst_n q4 q4_b vdd vss culvo_dff
-xload5 odd1 ck250_rx rst_n q5 q5_b vdd vss culvo_dff
-xload6 even0 ck250_rx rst_n q6 q6_b vdd vss culvo_dff
-xload7 odd0 ck250_rx rst_n q7 q7_b vdd vss culvo_dff
+* Behind the extra odd stage the oldest bit of a word is an odd one.
+xload0 odd3 ck250_rx rst_n q0 q0_b vdd vss culvo_dff
+xload1 even3 ck250_rx rst_n q1 q1_b vdd vss culvo_dff
+xload2 odd2 ck250_rx rst_n q2 q2_b vdd vss culvo_dff
+xload3 even2 ck250_rx rst_n q3 q3_b vdd vss culvo_dff
+xload4 odd1 ck250_rx rst_n q4 q4_b vdd vss culvo_dff
+xload5 even1 ck250_rx rst_n q5 q5_b vdd vss culvo_dff
+xload6 odd0 ck250_rx rst_n q6 q6_b vdd vss culvo_dff
+xload7 even0 ck250_rx rst_n q7 q7_b vdd vss culvo_dff
 
 * wire estimates
 * shift links are about 20 um of metal 1 and 2, each also runs to its load flop
+cw_odd_f odd_f vss 2f
 cw_even0 even0 vss 3f
 cw_even1 even1 vss 3f
 cw_even2 even2 vss 3f
