@@ -44,13 +44,13 @@ signoff: all
 lane: $(BIN)/culvo_lane
 	-signoff sim signoff/culvo.toml lane --corner $(CORNER)
 
-# the same lane on behavioural blocks, for bring-up of the benches only
+# the same decks on behavioural blocks and 4 words, a quick check of the benches only
 bringup: $(BIN)/culvo_lane
 	mkdir -p build/bringup
 	printf '* bring-up corner\n.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n.temp 27\n' \
 	  "$$PDK_ROOT" > build/bringup/header.sp
 	$(BIN)/culvo_lane --header build/bringup/header.sp --netlist bringup/culvo_behav.sp \
-	  --dir build/bringup/run --codes bringup/codes.txt
+	  --dir build/bringup/run --codes bringup/codes.txt --words 4
 
 # fixed codes for the lane, from a read sweep over the coarse taps (writes lane/codes.txt)
 sweep-codes: $(BIN)/culvo_lane
@@ -60,8 +60,8 @@ sweep-codes: $(BIN)/culvo_lane
 # review findings DR-2 and DR-9 at the slow and fast corners, recorded in runs/
 block-timing:
 	mkdir -p runs
-	signoff sim signoff/culvo.toml des_timing --corner tt,ss_hot,ff_cold | tee runs/des_timing.txt
-	signoff sim signoff/culvo.toml ser_timing --corner tt,ss_hot,ff_cold | tee runs/ser_timing.txt
+	signoff sim signoff/culvo.toml des_timing --corner tt,ss_hot,ss_cold,ff_cold,ff_hot | tee runs/des_timing.txt
+	signoff sim signoff/culvo.toml ser_timing --corner tt,ss_hot,ss_cold,ff_cold,ff_hot | tee runs/ser_timing.txt
 
 # committed plots, from the last `make lane` at tt and a fresh AC run (needs gnuplot)
 LANE_RUN := build/signoff/culvo.sim.lane/spec/lane/tt

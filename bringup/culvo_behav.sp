@@ -54,6 +54,13 @@ c1 vref vss 1p
 
 .subckt culvo_slicer inp inn clk q qb vdd vss
 b1 c vss v = v(inp) > v(inn) ? 1.8 : 0
+* outp and outn rest high with the clock low and part as it rises, like the StrongARM's own
+b2 outp_src vss v = v(clk) > 0.9 ? v(c) : 1.8
+b3 outn_src vss v = v(clk) > 0.9 ? 1.8 - v(c) : 1.8
+r2 outp_src outp 1k
+r3 outn_src outn 1k
+c2 outp vss 20f
+c3 outn vss 20f
 a1 [c clk] [cd ck] behav_adc
 a2 cd ck zs zr qd qbd behav_dff
 a3 [qd qbd] [q qb] behav_dac

@@ -1,4 +1,5 @@
 // culvo_lane: PRBS7 write and read through the transistor slice and its channel
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -7,9 +8,9 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
-#include <iostream>
+#include <functional>
 #include <map>
-#include <sstream>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -26,8 +27,11 @@ namespace {
 constexpr double kWriteSettle = 5e-9;
 constexpr double kReadSettle = 2 * kWordPeriod;
 
+// the idle half of each direction settles in a few words and draws a steady power
+constexpr int kBesideWords = 2;
+
 struct Options {
-    std::string header, netlist, dir, corner = "tt", codes_file = "lane/codes.txt";
+    std::string header, netlist, dir, corner = "tt", codes_file = "lane/codes.txt", model_file;
     std::vector<std::string> extra_includes;
     double vdd = 1.8;
     int words = 17;
@@ -56,16 +60,25 @@ void write_file(const std::string &path, const std::string &text) {
     if (!out) throw std::runtime_error("cannot write " + path);
 }
 
-// ngspice runs, each with one thread, at most `jobs` at a time
-void run_ngspice(const std::vector<std::string> &decks, int jobs) {
-    std::vector<std::pair<pid_t, std::string>> running;
+// ngspice runs, each with one thread, at most `jobs` at a time; returns each deck's CPU seconds
+std::map<std::string, double> run_ngspice(const std::vector<std::string> &decks, int jobs) {
+    struct Running {
+        pid_t pid;
+        std::string deck;
+    };
+    std::vector<Running> running;
     std::vector<std::string> failed;
+    std::map<std::string, double> cpu;
     auto reap = [&]() {
         int status = 0;
-        pid_t pid = wait(&status);
+        struct rusage usage {};
+        pid_t pid = wait4(-1, &status, 0, &usage);
+        if (pid < 0) throw std::runtime_error("wait4 failed");
         for (auto it = running.begin(); it != running.end(); ++it) {
-            if (it->first != pid) continue;
-            if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) failed.push_back(it->second);
+            if (it->pid != pid) continue;
+            if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) failed.push_back(it->deck);
+            cpu[it->deck] = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
+                            1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
             running.erase(it);
             break;
         }
@@ -81,41 +94,23 @@ void run_ngspice(const std::vector<std::string> &decks, int jobs) {
             execlp("ngspice", "ngspice", "-b", deck.c_str(), static_cast<char *>(nullptr));
             _exit(127);
         }
-        running.emplace_back(pid, deck);
+        running.push_back({pid, deck});
     }
     while (!running.empty()) reap();
     if (!failed.empty()) throw std::runtime_error("ngspice failed on " + failed.front() + " (see its .log)");
+    return cpu;
 }
 
-// the log must show a finished transient: ngspice can exit 0 after a convergence failure
-void check_log(const std::string &deck) {
-    std::ifstream log(deck + ".log");
-    std::string line;
-    bool finished = false;
-    while (std::getline(log, line)) {
-        if (line.find("simulation(s) aborted") != std::string::npos || line.find("Error") == 0 ||
-            line.find("ERROR") != std::string::npos || line.find("doAnalyses: TRAN") != std::string::npos)
-            throw std::runtime_error(deck + ": ngspice reported: " + line);
-        if (line.find("No. of Data Rows") != std::string::npos) finished = true;
-    }
-    if (!finished) throw std::runtime_error(deck + ": no finished transient in the log");
-}
+// adding 0 turns a -0 from an empty supply into 0
+void print(const std::string &name, double value) { std::printf("%s = %.6g\n", name.c_str(), value + 0.0); }
 
-Codes read_codes(const std::string &path, const std::string &corner) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error("cannot read codes file " + path);
-    std::string line;
-    while (std::getline(in, line)) {
-        if (line.empty() || line[0] == '#') continue;
-        std::istringstream fields(line);
-        std::string name;
-        Codes codes;
-        if (!(fields >> name >> codes.vref >> codes.trim >> codes.strobe_trim >> codes.coarse >> codes.fine >>
-              codes.swap >> codes.slew))
-            throw std::runtime_error(path + ": cannot parse '" + line + "'");
-        if (name == corner) return codes;
+// A figure that can't be measured is left out with its reason, so its row reads as missing.
+void print_measured(const std::string &name, const std::function<double()> &measure) {
+    try {
+        print(name, measure());
+    } catch (const std::exception &error) {
+        std::fprintf(stderr, "culvo_lane: %s not measured: %s\n", name.c_str(), error.what());
     }
-    throw std::runtime_error(path + ": no codes for corner " + corner);
 }
 
 double first_after(const std::vector<double> &times, double t) {
@@ -124,41 +119,119 @@ double first_after(const std::vector<double> &times, double t) {
     throw std::runtime_error("no edge after " + std::to_string(t * 1e9) + " ns");
 }
 
+// energy a bit of each supply
+struct SupplyEnergy {
+    double tx = 0, rx = 0, stb = 0;
+};
+
+SupplyEnergy supply_energies(const std::map<std::string, Trace> &traces, double vdd, const BitWindow &window) {
+    return SupplyEnergy{energy_per_bit(column(traces, "i(vtx)"), vdd, window),
+                        energy_per_bit(column(traces, "i(vrx)"), vdd, window),
+                        energy_per_bit(column(traces, "i(vstb)"), vdd, window)};
+}
+
 struct ReadResult {
     BitCompare compare{};
     Eye eye{};
-    Margins margin_rise{}, margin_fall{};
-    double energy_rx = 0, energy_stb = 0, window_bits = 0, simulated_bits = 0;
+    std::optional<double> height;
+    std::optional<Margins> margins;
+    std::optional<EdgeDelays> delays;
+    std::string margin_error, delay_error;
+    SupplyEnergy energy;
+    double simulated_bits = 0;
 };
 
-ReadResult measure_read(const std::string &wave_file, const ReadPlan &plan, const std::vector<int> &pattern,
-                        double vdd) {
-    auto traces = read_wrdata(wave_file);
+// where a read run's eye and decisions are judged
+struct ReadWindow {
+    double start, stop;
+};
+
+ReadWindow read_window(const ReadPlan &plan) { return ReadWindow{plan.enable + kWordPeriod, plan.stop - kUi}; }
+
+// each slicer's decision delay after its own clock's crossing
+struct DecisionDelays {
+    double rising, falling;
+};
+
+// The decision delay decks replay a rising edge of each slicer's clock from the read run,
+// with the slicer input at the amplifier's mean output level.
+std::vector<std::string> write_delay_decks(const DeckSetup &setup, const std::map<std::string, Trace> &traces,
+                                           const ReadWindow &window, double vdd, const std::string &base) {
+    const BitWindow bits = bit_window(window.start, window.stop, kUi);
+    const double end = bits.start + bits.bits * kUi;
+    const double common_mode = (integrate(column(traces, "v(xrx.amp_p)"), bits.start, end) +
+                                integrate(column(traces, "v(xrx.amp_n)"), bits.start, end)) /
+                               (2 * (end - bits.start));
+    std::vector<std::string> decks;
+    for (const char *slicer : {"rising", "falling"}) {
+        const Trace &clock = column(traces, std::string(slicer) == "rising" ? "v(xrx.clk)" : "v(xrx.clkb)");
+        std::vector<double> edges = crossings(clock, vdd / 2, Edge::Rising, window.start, window.stop);
+        if (edges.empty()) throw std::runtime_error(std::string("read: the ") + slicer + " slicer's clock never rises");
+        const std::string deck = base + "_" + slicer + ".sp";
+        write_file(deck, decision_delay_deck(setup, clock, edges.front(), common_mode, base + "_" + slicer + ".txt"));
+        decks.push_back(deck);
+    }
+    return decks;
+}
+
+DecisionDelays read_delays(const std::string &base) {
+    DecisionDelays delays{};
+    for (const char *slicer : {"rising", "falling"}) {
+        const std::string file = base + "_" + slicer + ".txt";
+        std::map<std::string, double> values = read_name_values(file);
+        auto found = values.find("decision_delay");
+        if (found == values.end()) throw std::runtime_error(file + ": no decision_delay");
+
+        // the sweep spans -150 to 200 ps, so a result at its ends means the decision lies outside it
+        if (found->second < -149e-12 || found->second > 199e-12)
+            throw std::runtime_error(file + ": decision delay at the end of the sweep");
+        (std::string(slicer) == "rising" ? delays.rising : delays.falling) = found->second;
+    }
+    return delays;
+}
+
+ReadResult measure_read(const std::map<std::string, Trace> &traces, const ReadPlan &plan,
+                        const std::vector<int> &pattern, double vdd, const DecisionDelays &decision) {
     ReadResult result;
     const double settle = plan.enable + kReadSettle;
-    const double stop = plan.stop - kUi;
+    const ReadWindow window = read_window(plan);
 
     // words as the logic takes them, on the falling edge of ck250_rx
     std::vector<int> stream;
     const Trace &word_clock = column(traces, "v(ck250_rx)");
-    for (double t : crossings(word_clock, vdd / 2, Edge::Falling, settle, stop))
+    for (double t : crossings(word_clock, vdd / 2, Edge::Falling, settle, window.stop))
         for (int bit = 0; bit < 8; ++bit)
             stream.push_back(sample(column(traces, "v(q" + std::to_string(bit) + ")"), t) > vdd / 2);
     if (stream.empty()) throw std::runtime_error("read: no ck250_rx edge after the settling time");
     result.compare = compare_prbs(pattern, stream);
 
-    Trace slicer_input = difference(column(traces, "v(xs.amp_p)"), column(traces, "v(xs.amp_n)"));
-    const double eye_start = plan.enable + kWordPeriod;
-    result.eye = eye(slicer_input, 0.0, kUi, eye_start, stop, pattern);
-    double rise = phase_of(crossings(column(traces, "v(xs.clk)"), vdd / 2, Edge::Rising, eye_start, stop), kUi);
-    double fall = phase_of(crossings(column(traces, "v(xs.clkb)"), vdd / 2, Edge::Rising, eye_start, stop), kUi);
-    result.margin_rise = sampling_margins(result.eye, rise, kUi);
-    result.margin_fall = sampling_margins(result.eye, fall, kUi);
+    // eye at the slicer's threshold, judged at each slicer's own decisions on every clock edge
+    Trace slicer_input = difference(column(traces, "v(xrx.amp_p)"), column(traces, "v(xrx.amp_n)"));
+    result.eye = eye(slicer_input, 0.0, kUi, window.start, window.stop, pattern);
+    try {
+        std::vector<double> rising = sampling_instants(column(traces, "v(xrx.clk)"), vdd / 2, decision.rising,
+                                                       window.start, window.stop - kUi);
+        std::vector<double> falling = sampling_instants(column(traces, "v(xrx.clkb)"), vdd / 2, decision.falling,
+                                                        window.start, window.stop - kUi);
+        result.height = std::min(height_at_instants(slicer_input, 0.0, result.eye, pattern, rising, kUi),
+                                 height_at_instants(slicer_input, 0.0, result.eye, pattern, falling, kUi));
+        result.margins = worst(decision_margins(result.eye, rising, kUi), decision_margins(result.eye, falling, kUi));
+    } catch (const std::exception &error) {
+        result.margin_error = error.what();
+    }
 
-    result.window_bits = std::floor((stop - eye_start) / kUi);
-    const double window_end = eye_start + result.window_bits * kUi;
-    result.energy_rx = supply_energy(column(traces, "i(vrx)"), vdd, eye_start, window_end);
-    result.energy_stb = supply_energy(column(traces, "i(vstb)"), vdd, eye_start, window_end);
+    // pad to slicer input, the pad taken at the VREF level the amplifier compares it with
+    const BitWindow bits = bit_window(window.start, window.stop, kUi);
+    try {
+        const double end = bits.start + bits.bits * kUi;
+        const double vref = integrate(column(traces, "v(xrx.vref)"), bits.start, end) / (end - bits.start);
+        result.delays = edge_delays(column(traces, "v(dq_pad)"), vref, slicer_input, 0.0, window.start,
+                                    window.stop - kUi);
+    } catch (const std::exception &error) {
+        result.delay_error = error.what();
+    }
+
+    result.energy = supply_energies(traces, vdd, bits);
     result.simulated_bits = std::floor(plan.stop / kUi);
     return result;
 }
@@ -166,7 +239,9 @@ ReadResult measure_read(const std::string &wave_file, const ReadPlan &plan, cons
 struct WriteResult {
     BitCompare compare{};
     Eye eye{};
-    double energy_tx = 0, window_bits = 0, simulated_bits = 0;
+    double sampler_phase = 0;
+    SupplyEnergy energy;
+    double simulated_bits = 0;
 };
 
 WriteResult measure_write(const std::string &wave_file, const WritePlan &plan, const std::vector<int> &pattern,
@@ -184,42 +259,88 @@ WriteResult measure_write(const std::string &wave_file, const WritePlan &plan, c
         throw std::runtime_error("write: ck250_tx rose at " + std::to_string(edge * 1e9) + " ns, not near " +
                                  std::to_string(plan.first_capture * 1e9) + " ns as the words assume");
 
-    // bench sampler at VDD/2, placed at the centre of the measured eye
+    // The bench sampler sits at VDD/2 in the centre of the eye measured from this same
+    // waveform, so the write errors show a closed eye, not a badly placed sampler.
     result.eye = eye(far, vdd / 2, kUi, start, stop, pattern);
     std::vector<int> bits = sample_bits(far, vdd / 2, result.eye.centre, kUi, start, stop);
     result.compare = compare_prbs(pattern, bits);
+    result.sampler_phase = std::fmod(result.eye.centre - std::fmod(result.eye.origin, kUi) + kUi, kUi);
 
-    result.window_bits = std::floor((stop - start) / kUi);
-    result.energy_tx = supply_energy(column(traces, "i(vtx)"), vdd, start, start + result.window_bits * kUi);
+    result.energy = supply_energies(traces, vdd, bit_window(start, stop, kUi));
     result.simulated_bits = std::floor(plan.stop / kUi);
     return result;
 }
 
-void print(const std::string &name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
+// The other half of the slice runs beside each direction. Its energy is metered in its own
+// short run, so each block is counted once in each direction.
+SupplyEnergy measure_beside(const std::string &wave_file, double start, double stop, double vdd) {
+    auto traces = read_wrdata(wave_file);
+    return supply_energies(traces, vdd, bit_window(start, stop, kUi));
+}
 
-int run_lane(const Options &options, const DeckSetup &setup) {
+void print_energy(const char *direction, const SupplyEnergy &energy) {
+    const std::string prefix = std::string("energy_") + direction + "_";
+    print(prefix + "tx_pj_per_bit", energy.tx * 1e12);
+    print(prefix + "rx_pj_per_bit", energy.rx * 1e12);
+    print(prefix + "stb_pj_per_bit", energy.stb * 1e12);
+    print(prefix + "pj_per_bit", (energy.tx + energy.rx + energy.stb) * 1e12);
+}
+
+int run_lane(const Options &options, const DeckSetup &setup, const std::optional<ModelResult> &model) {
     const std::vector<int> pattern = prbs7(127);
     const std::string dir = options.dir;
+    const bool both = options.write && options.read;
     std::vector<std::string> decks;
 
     WritePlan write;
     write.stop = write.first_capture + kWriteSettle + options.words * kWordPeriod + kUi;
     write.words = static_cast<int>(std::ceil((write.stop - write.first_capture) / kWordPeriod)) + 4;
-    if (options.write) {
-        write_file(dir + "/write.sp", write_deck(setup, write, pattern, dir + "/write.txt"));
-        decks.push_back(dir + "/write.sp");
-    }
     ReadPlan read;
     read.stop = read.enable + kReadSettle + options.words * kWordPeriod + 3 * kUi;
     read.bits = static_cast<int>(std::ceil(read.stop / kUi));
+
+    // the write half clocked beside a read, and the read half beside a write
+    WritePlan beside_read = write;
+    const double beside_read_start = write.first_capture + kWriteSettle;
+    beside_read.stop = beside_read_start + kBesideWords * kWordPeriod + kUi;
+    const double beside_write_start = read.enable;
+    const double beside_write_stop = beside_write_start + kBesideWords * kWordPeriod + kUi;
+
+    // longest first
     if (options.read) {
         write_file(dir + "/read.sp", read_deck(setup, read, pattern, dir + "/read.txt"));
         decks.push_back(dir + "/read.sp");
     }
-    if (!options.reuse) run_ngspice(decks, options.jobs);
-    for (const auto &deck : decks) check_log(deck);
+    if (options.write) {
+        write_file(dir + "/write.sp", write_deck(setup, write, pattern, dir + "/write.txt"));
+        decks.push_back(dir + "/write.sp");
+    }
+    if (both) {
+        write_file(dir + "/beside_read.sp", write_half_in_read_deck(setup, beside_read, dir + "/beside_read.txt"));
+        write_file(dir + "/beside_write.sp",
+                   read_half_in_write_deck(setup, beside_write_stop, pattern, dir + "/beside_write.txt"));
+        decks.push_back(dir + "/beside_read.sp");
+        decks.push_back(dir + "/beside_write.sp");
+    }
+    std::map<std::string, double> cpu;
+    if (!options.reuse) cpu = run_ngspice(decks, options.jobs);
+    for (const auto &deck : decks) check_ngspice_log(deck + ".log");
 
-    double energy_pj = 0;
+    // each slicer's decision delay, from the read run's own clock edges
+    std::map<std::string, Trace> read_traces;
+    DecisionDelays decision{};
+    if (options.read) {
+        read_traces = read_wrdata(dir + "/read.txt");
+        std::vector<std::string> delay_decks =
+            write_delay_decks(setup, read_traces, read_window(read), setup.vdd, dir + "/decision");
+        if (!options.reuse) cpu.merge(run_ngspice(delay_decks, options.jobs));
+        for (const auto &deck : delay_decks) check_ngspice_log(deck + ".log");
+        decks.insert(decks.end(), delay_decks.begin(), delay_decks.end());
+        decision = read_delays(dir + "/decision");
+    }
+
+    SupplyEnergy write_energy, read_energy;
+    double eye_height_mv = NAN, eye_width_ui = NAN;
     if (options.write) {
         WriteResult w = measure_write(dir + "/write.txt", write, pattern, setup.vdd);
         print("write_errors", w.compare.errors);
@@ -227,26 +348,65 @@ int run_lane(const Options &options, const DeckSetup &setup) {
         print("write_simulated_bits", w.simulated_bits);
         print("write_eye_height_mv", w.eye.height * 1e3);
         print("write_eye_width_ui", w.eye.width_ui);
-        const double write_pj = w.energy_tx / w.window_bits * 1e12;
-        print("energy_write_pj_per_bit", write_pj);
-        energy_pj += write_pj;
+        print("write_sampler_phase_ps", w.sampler_phase * 1e12);
+        write_energy.tx = w.energy.tx;
+        if (!cpu.empty()) print("cpu_s_per_bit_write", cpu[dir + "/write.sp"] / w.simulated_bits);
     }
     if (options.read) {
-        ReadResult r = measure_read(dir + "/read.txt", read, pattern, setup.vdd);
+        ReadResult r = measure_read(read_traces, read, pattern, setup.vdd, decision);
         print("read_errors", r.compare.errors);
         print("read_bits", r.compare.bits);
         print("read_simulated_bits", r.simulated_bits);
-        print("eye_height_mv", r.eye.height * 1e3);
         print("eye_width_ui", r.eye.width_ui);
-        print("margin_early_ps", std::min(r.margin_rise.left, r.margin_fall.left) * 1e12);
-        print("margin_late_ps", std::min(r.margin_rise.right, r.margin_fall.right) * 1e12);
-        const double read_pj = r.energy_rx / r.window_bits * 1e12;
-        const double strobe_pj = r.energy_stb / r.window_bits * 1e12;
-        print("energy_read_pj_per_bit", read_pj);
-        print("energy_strobe_pj_per_bit", strobe_pj);
-        energy_pj += read_pj + strobe_pj;
+        eye_width_ui = r.eye.width_ui;
+        if (r.margins) {
+            eye_height_mv = *r.height * 1e3;
+            print("eye_height_mv", eye_height_mv);
+            print("margin_early_ps", r.margins->left * 1e12);
+            print("margin_late_ps", r.margins->right * 1e12);
+        } else {
+            std::fprintf(stderr, "culvo_lane: eye height and margins not measured: %s\n", r.margin_error.c_str());
+        }
+        print("decision_delay_rising_ps", decision.rising * 1e12);
+        print("decision_delay_falling_ps", decision.falling * 1e12);
+        if (r.delays) {
+            print("delay_rise_ps", r.delays->rise * 1e12);
+            print("delay_fall_ps", r.delays->fall * 1e12);
+        } else {
+            std::fprintf(stderr, "culvo_lane: pad to slicer delays not measured: %s\n", r.delay_error.c_str());
+        }
+        read_energy = r.energy;
+        if (!cpu.empty()) print("cpu_s_per_bit_read", cpu[dir + "/read.sp"] / r.simulated_bits);
     }
-    if (options.write && options.read) print("energy_pj_per_bit", energy_pj);
+    if (both) {
+        SupplyEnergy read_half = measure_beside(dir + "/beside_write.txt", beside_write_start, beside_write_stop - kUi,
+                                                setup.vdd);
+        SupplyEnergy write_half = measure_beside(dir + "/beside_read.txt", beside_read_start, beside_read.stop - kUi,
+                                                 setup.vdd);
+        write_energy.rx = read_half.rx;
+        write_energy.stb = read_half.stb;
+        read_energy.tx += write_half.tx;
+        print_energy("write", write_energy);
+        print_energy("read", read_energy);
+        print("energy_pj_per_bit", (write_energy.tx + write_energy.rx + write_energy.stb + read_energy.tx +
+                                    read_energy.rx + read_energy.stb) * 1e12);
+    }
+
+    if (model) {
+        print_measured("model_height_error_pct", [&] { return error_pct(model->eye_height_mv, eye_height_mv); });
+        print_measured("model_width_error_pct", [&] { return error_pct(model->eye_width_ui, eye_width_ui); });
+    }
+
+    if (!cpu.empty()) {
+        double total = 0;
+        for (const auto &deck : decks) {
+            std::string name = deck.substr(deck.rfind('/') + 1);
+            name = name.substr(0, name.size() - 3);
+            print("cpu_s_" + name, cpu[deck]);
+            total += cpu[deck];
+        }
+        print("cpu_s", total);
+    }
     return 0;
 }
 
@@ -265,22 +425,36 @@ int run_sweep(const Options &options, DeckSetup setup) {
         decks.push_back(base + ".sp");
     }
     if (!options.reuse) run_ngspice(decks, options.jobs);
+    for (const auto &deck : decks) check_ngspice_log(deck + ".log");
+
+    // decision delays from each tap's own clock edges
+    std::vector<std::map<std::string, Trace>> traces;
+    std::vector<std::string> delay_decks;
+    for (int coarse = 0; coarse < 16; ++coarse) {
+        const std::string base = options.dir + "/sweep_c" + std::to_string(coarse);
+        traces.push_back(read_wrdata(base + ".txt"));
+        for (const auto &deck : write_delay_decks(setup, traces.back(), read_window(read), setup.vdd, base + "_decision"))
+            delay_decks.push_back(deck);
+    }
+    if (!options.reuse) run_ngspice(delay_decks, options.jobs);
+    for (const auto &deck : delay_decks) check_ngspice_log(deck + ".log");
+
     std::vector<long> errors;
     std::vector<double> margins;
     std::printf("# coarse errors bits margin_early_ps margin_late_ps\n");
     for (int coarse = 0; coarse < 16; ++coarse) {
-        check_log(decks[coarse]);
-        ReadResult r = measure_read(options.dir + "/sweep_c" + std::to_string(coarse) + ".txt", read, pattern,
-                                    setup.vdd);
-        double early = std::min(r.margin_rise.left, r.margin_fall.left);
-        double late = std::min(r.margin_rise.right, r.margin_fall.right);
+        const std::string base = options.dir + "/sweep_c" + std::to_string(coarse);
+        ReadResult r = measure_read(traces[coarse], read, pattern, setup.vdd, read_delays(base + "_decision"));
+
+        // a tap whose eye is closed at its decisions has no margin to speak of
+        const double early = r.margins ? r.margins->left : -kUi;
+        const double late = r.margins ? r.margins->right : -kUi;
         std::printf("%d %ld %ld %.1f %.1f\n", coarse, r.compare.errors, r.compare.bits, early * 1e12, late * 1e12);
         errors.push_back(r.compare.errors);
         margins.push_back(std::min(early, late));
     }
 
-    // the middle of the pass region, as training would pick it, since the slicer decides a little after its
-    // clock crossing and the margins alone would put the tap too close to the late edge
+    // the middle of the pass region, as training would pick it
     const int best = centre_of_pass_run(errors, margins);
     const Codes &c = setup.codes;
     std::printf("%s %d %d %d %d %d %d %d\n", options.corner.c_str(), c.vref, c.trim, c.strobe_trim, best, 0, c.swap,
@@ -308,6 +482,7 @@ Options parse(int argc, char **argv) {
         else if (arg == "--corner") options.corner = value();
         else if (arg == "--vdd") options.vdd = std::stod(value());
         else if (arg == "--codes") options.codes_file = value();
+        else if (arg == "--model-result") options.model_file = value();
         else if (arg == "--words") options.words = std::stoi(value());
         else if (arg == "--jobs") options.jobs = std::stoi(value());
         else if (arg == "--sweep") options.sweep = true;
@@ -319,7 +494,10 @@ Options parse(int argc, char **argv) {
     if (options.header.empty() || options.netlist.empty() || options.dir.empty())
         throw std::runtime_error("header, netlist and run folder are needed (SIGNOFF_HEADER, SIGNOFF_NETLIST, "
                                  "SIGNOFF_DIR or --header, --netlist, --dir)");
-    if (options.words < 16) throw std::runtime_error("at least 16 words are needed for 127 compared bits");
+    // short runs are for bring-up only, since the bit-count rows need 16 words
+    if (options.words < 4) throw std::runtime_error("the eye needs at least 4 words");
+    if (options.sweep && !options.model_file.empty())
+        throw std::runtime_error("--sweep searches its own delay codes and takes no --model-result");
     return options;
 }
 
@@ -334,11 +512,20 @@ int main(int argc, char **argv) {
         setup.netlist = absolute(options.netlist);
         setup.extra_includes = options.extra_includes;
         setup.vdd = options.vdd;
-        setup.codes = read_codes(options.codes_file, options.corner);
+
+        // the model's codes when it has run, the fixed codes until then
+        std::optional<ModelResult> model;
+        if (!options.model_file.empty()) {
+            model = read_model_result(options.model_file);
+            setup.codes = model->codes;
+        } else {
+            setup.codes = read_codes(options.codes_file, options.corner);
+        }
+
         std::string mkdir = "mkdir -p '" + options.dir + "'";
         if (std::system(mkdir.c_str()) != 0) throw std::runtime_error("cannot make " + options.dir);
         options.dir = absolute(options.dir);
-        return options.sweep ? run_sweep(options, setup) : run_lane(options, setup);
+        return options.sweep ? run_sweep(options, setup) : run_lane(options, setup, model);
     } catch (const std::exception &error) {
         std::fprintf(stderr, "culvo_lane: %s\n", error.what());
         return 1;

@@ -13,8 +13,8 @@ int main(int argc, char **argv) {
     try {
         if (argc != 3) throw std::runtime_error("usage: eye_dump READ_WAVEFORM START_NS");
         auto traces = read_wrdata(argv[1]);
-        const Trace &p = column(traces, "v(xs.amp_p)");
-        const Trace &n = column(traces, "v(xs.amp_n)");
+        const Trace &p = column(traces, "v(xrx.amp_p)");
+        const Trace &n = column(traces, "v(xrx.amp_n)");
         const double start = std::stod(argv[2]) * 1e-9;
         const double stop = p.time.back();
 

@@ -1,6 +1,7 @@
-// Lane decks: the transistor slice with its channel and the memory-end bench
+// Lane decks: each direction of the slice with its channel and the memory-end bench
 #include "lane_deck.h"
 
+#include <cmath>
 #include <cstdio>
 #include <map>
 #include <sstream>
@@ -15,6 +16,7 @@ constexpr double kMemoryOhms = 40.0;
 constexpr double kBenchPad = 200e-15;
 constexpr int kAggressorShift1 = 43;
 constexpr int kAggressorShift2 = 86;
+constexpr double kMeteringStep = 50e-12;
 
 std::string number(double value) {
     char text[40];
@@ -34,30 +36,42 @@ void code_bits(std::map<std::string, int> &levels, const std::string &prefix, in
     for (int bit = 0; bit < width; ++bit) levels[prefix + std::to_string(bit)] = (value >> bit) & 1;
 }
 
-const std::vector<std::string> &slice_ports() {
-    static const std::vector<std::string> ports = {
-        "dq_pad", "rdqs_t_pad", "rdqs_c_pad", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "ck1g",
-        "rst_n_tx", "ck250_tx", "q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "ck250_rx", "rst_n_rx",
-        "slew0", "slew1", "oe", "cal", "cal_stb", "vref0", "vref1", "vref2", "vref3", "vref4", "vref5",
-        "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "trim6", "strim0", "strim1", "strim2",
-        "strim3", "strim4", "strim5", "strim6", "coarse0", "coarse1", "coarse2", "coarse3", "fine0",
-        "fine1", "fine2", "swap", "en", "vdd_tx", "vdd_rx", "vdd_stb", "0"};
+const std::vector<std::string> &write_half_ports() {
+    static const std::vector<std::string> ports = {"d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "ck1g",
+                                                   "rst_n_tx", "ck250_tx", "slew0", "slew1", "oe", "dq_core",
+                                                   "vdd_tx", "0"};
     return ports;
 }
 
-void preamble(std::ostringstream &deck, const DeckSetup &setup, const char *title) {
+const std::vector<std::string> &read_half_ports() {
+    static const std::vector<std::string> ports = {
+        "dq_core", "rdqs_t_pad", "rdqs_c_pad", "q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "ck250_rx",
+        "rst_n_rx", "cal", "cal_stb", "vref0", "vref1", "vref2", "vref3", "vref4", "vref5", "trim0", "trim1",
+        "trim2", "trim3", "trim4", "trim5", "trim6", "strim0", "strim1", "strim2", "strim3", "strim4", "strim5",
+        "strim6", "coarse0", "coarse1", "coarse2", "coarse3", "fine0", "fine1", "fine2", "swap", "en", "vdd_rx",
+        "vdd_stb", "0"};
+    return ports;
+}
+
+void preamble(std::ostringstream &deck, const DeckSetup &setup, const char *title,
+              const std::vector<const char *> &parents) {
     deck << title << "\n";
     deck << ".include " << setup.header << "\n";
     deck << ".include " << setup.netlist << "\n";
     for (const auto &file : setup.extra_includes) deck << ".include " << file << "\n";
-    for (const char *parent : {"circuits/culvo_ser.sp", "circuits/culvo_des.sp", "circuits/culvo_slice.sp",
-                               "benches/culvo_channel.sp"})
-        deck << ".include " << setup.root << "/" << parent << "\n";
+    for (const char *parent : parents) deck << ".include " << setup.root << "/" << parent << "\n";
     deck << "\n* supplies, one net a path for the energy split\n";
     deck << "vtx vdd_tx 0 " << number(setup.vdd) << "\n";
     deck << "vrx vdd_rx 0 " << number(setup.vdd) << "\n";
     deck << "vstb vdd_stb 0 " << number(setup.vdd) << "\n";
     deck << "vhi code_hi 0 " << number(setup.vdd) << "\n";
+}
+
+// the DQ pad, shared by both halves
+void dq_pad(std::ostringstream &deck) {
+    deck << "\n* DQ pad and its core net, about 100 um of metal 3 to the driver and amplifier (estimate)\n";
+    deck << "xpdq dq_pad dq_core vdd_tx 0 culvo_pad\n";
+    deck << "cw_dq_core dq_core 0 20f\n";
 }
 
 // static code inputs, each through 1 kohm from a rail, as a logic output would hold them
@@ -67,24 +81,32 @@ void static_levels(std::ostringstream &deck, std::map<std::string, int> levels) 
         deck << "rc_" << port << " " << port << (level ? " code_hi" : " 0") << " 1k\n";
 }
 
-std::map<std::string, int> code_levels(const Codes &codes) {
+std::map<std::string, int> read_levels(const Codes &codes) {
+    check_codes(codes);
     std::map<std::string, int> levels;
     code_bits(levels, "vref", codes.vref, 6);
     code_bits(levels, "trim", codes.trim, 7);
     code_bits(levels, "strim", codes.strobe_trim, 7);
     code_bits(levels, "coarse", codes.coarse, 4);
     code_bits(levels, "fine", codes.fine, 3);
-    code_bits(levels, "slew", codes.slew, 2);
-    levels["swap"] = codes.swap ? 1 : 0;
+    levels["swap"] = codes.swap;
     levels["cal"] = 0;
     levels["cal_stb"] = 0;
     return levels;
 }
 
-void slice_instance(std::ostringstream &deck) {
-    deck << "\nxs";
-    int column = 3;
-    for (const auto &port : slice_ports()) {
+std::map<std::string, int> write_levels(const Codes &codes, bool output_enable) {
+    check_codes(codes);
+    std::map<std::string, int> levels;
+    code_bits(levels, "slew", codes.slew, 2);
+    levels["oe"] = output_enable ? 1 : 0;
+    return levels;
+}
+
+void instance(std::ostringstream &deck, const char *name, const std::vector<std::string> &ports, const char *cell) {
+    deck << "\n" << name;
+    std::size_t column = std::string(name).size();
+    for (const auto &port : ports) {
         if (column + port.size() > 100) {
             deck << "\n+";
             column = 1;
@@ -92,7 +114,22 @@ void slice_instance(std::ostringstream &deck) {
         deck << " " << port;
         column += port.size() + 1;
     }
-    deck << " culvo_slice\n";
+    deck << " " << cell << "\n";
+}
+
+void logic_loads(std::ostringstream &deck, bool read) {
+    deck << "\n* logic inputs\n";
+    if (read)
+        for (const char *load : {"q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "ck250_rx"})
+            deck << "cl_" << load << " " << load << " 0 5f\n";
+    else
+        deck << "cl_ck250_tx ck250_tx 0 20f\n";
+}
+
+void bench_clock(std::ostringstream &deck, double vdd) {
+    deck << "\n* 1 GHz bench clock, 30 ps edges through 50 ohm\n";
+    deck << "vck ck1g_src 0 pulse(0 " << number(vdd) << " 0.5n 30p 30p 470p 1n)\n";
+    deck << "rck ck1g_src ck1g 50\n";
 }
 
 // a slow step on a control input, through a logic output's impedance
@@ -102,11 +139,13 @@ void control_step(std::ostringstream &deck, const std::string &node, double at, 
     deck << "r_" << node << " " << node << "_src " << node << " 1k\n";
 }
 
+// The eye and the strobe timing move by 10 to 15 ps with a 25 ps step limit, so the measured
+// runs keep 10 ps. The runs that only meter energy may take longer steps.
 void control_block(std::ostringstream &deck, double stop, const std::string &wave_file,
-                   const std::vector<std::string> &vectors) {
+                   const std::vector<std::string> &vectors, double max_step = 10e-12) {
     deck << "\n.control\nset num_threads=1\n";
     deck << "option method=gear maxord=2 klu\n";
-    deck << "tran 10p " << number(stop) << "\n";
+    deck << "tran 10p " << number(stop) << " 0 " << number(max_step) << "\n";
     deck << "linearize";
     for (const auto &vector : vectors) deck << " " << vector;
     deck << "\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n";
@@ -138,12 +177,11 @@ std::string pwl_source(const std::string &name, const std::string &node, const s
 std::string write_deck(const DeckSetup &setup, const WritePlan &plan, const std::vector<int> &bits,
                        const std::string &wave_file) {
     std::ostringstream deck;
-    preamble(deck, setup, "* culvo lane, write");
+    preamble(deck, setup, "* culvo lane, write",
+             {"circuits/culvo_ser.sp", "circuits/culvo_slice_tx.sp", "circuits/culvo_amp_in.sp",
+              "benches/culvo_channel.sp"});
     const double vdd = setup.vdd;
-
-    deck << "\n* 1 GHz bench clock, 30 ps edges through 50 ohm\n";
-    deck << "vck ck1g_src 0 pulse(0 " << number(vdd) << " 0.5n 30p 30p 470p 1n)\n";
-    deck << "rck ck1g_src ck1g 50\n";
+    bench_clock(deck, vdd);
     control_step(deck, "rst_n_tx", plan.reset_release, vdd);
 
     // words launched by the logic a launch delay after each ck250_tx edge, d0 first on the line
@@ -158,12 +196,12 @@ std::string write_deck(const DeckSetup &setup, const WritePlan &plan, const std:
                            vdd);
         deck << "rd" << lane_bit << " " << node << "_src " << node << " 2k\n";
     }
+    static_levels(deck, write_levels(setup.codes, true));
 
-    std::map<std::string, int> levels = code_levels(setup.codes);
-    levels["oe"] = 1;
-    levels["en"] = 0;
-    levels["rst_n_rx"] = 0;
-    static_levels(deck, levels);
+    instance(deck, "xtx", write_half_ports(), "culvo_slice_tx");
+    dq_pad(deck);
+    deck << "\n* read half on the pad: the amplifier's input gate and what it drives\n";
+    deck << "xain dq_core vdd_rx 0 culvo_amp_in\n";
 
     deck << "\n* channel, memory end with its pads, aggressors driven by neighbouring host lanes\n";
     deck << "xch agg1_near dq_pad agg2_near agg1_far dq_far agg2_far culvo_channel\n";
@@ -180,14 +218,8 @@ std::string write_deck(const DeckSetup &setup, const WritePlan &plan, const std:
     deck << "ra1 agg1_src agg1_near " << number(kMemoryOhms) << "\n";
     deck << pwl_source("va2", "agg2_src", rotated(line_bits, kAggressorShift2), aggressor_start, kUi, kMemoryEdge, vdd);
     deck << "ra2 agg2_src agg2_near " << number(kMemoryOhms) << "\n";
+    logic_loads(deck, false);
 
-    deck << "\n* strobe inputs idle\n";
-    deck << "rst rdqs_t_pad 0 40\nrsc rdqs_c_pad code_hi 40\n";
-    for (const char *unused : {"q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "ck250_rx"})
-        deck << "cl_" << unused << " " << unused << " 0 5f\n";
-    deck << "cl_ck250_tx ck250_tx 0 20f\n";
-
-    slice_instance(deck);
     control_block(deck, plan.stop, wave_file, {"v(dq_far)", "v(dq_pad)", "v(ck250_tx)", "i(vtx)", "i(vrx)", "i(vstb)"});
     return deck.str();
 }
@@ -195,17 +227,12 @@ std::string write_deck(const DeckSetup &setup, const WritePlan &plan, const std:
 std::string read_deck(const DeckSetup &setup, const ReadPlan &plan, const std::vector<int> &bits,
                       const std::string &wave_file) {
     std::ostringstream deck;
-    preamble(deck, setup, "* culvo lane, read");
+    preamble(deck, setup, "* culvo lane, read",
+             {"circuits/culvo_des.sp", "circuits/culvo_slice_rx.sp", "circuits/culvo_drv_off.sp",
+              "benches/culvo_channel.sp"});
     const double vdd = setup.vdd;
 
-    deck << "\n* write side idle\n";
-    deck << "rck ck1g 0 1k\nrrt rst_n_tx 0 1k\n";
-    for (int lane_bit = 0; lane_bit < 8; ++lane_bit) deck << "rd" << lane_bit << " d" << lane_bit << " 0 1k\n";
-    deck << "cl_ck250_tx ck250_tx 0 20f\n";
-
-    std::map<std::string, int> levels = code_levels(setup.codes);
-    levels["oe"] = 0;
-    static_levels(deck, levels);
+    static_levels(deck, read_levels(setup.codes));
     control_step(deck, "rst_n_rx", plan.reset_release, vdd);
     control_step(deck, "en", plan.enable, vdd);
 
@@ -236,14 +263,124 @@ std::string read_deck(const DeckSetup &setup, const ReadPlan &plan, const std::v
     deck << "xch agg1_near dq_pad agg2_near agg1_far dq_far agg2_far culvo_channel\n";
     deck << "xlt rdqs_t_pad rdqs_t_far culvo_strobe_line\n";
     deck << "xlc rdqs_c_pad rdqs_c_far culvo_strobe_line\n";
-    deck << "\n* logic inputs\n";
-    for (const char *load : {"q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "ck250_rx"})
-        deck << "cl_" << load << " " << load << " 0 5f\n";
 
-    slice_instance(deck);
+    instance(deck, "xrx", read_half_ports(), "culvo_slice_rx");
+    dq_pad(deck);
+    deck << "\n* write half on the pad: the driver's output devices, off\n";
+    deck << "xdoff dq_core vdd_tx 0 culvo_drv_off\n";
+    logic_loads(deck, true);
+
     control_block(deck, plan.stop, wave_file,
-                  {"v(xs.amp_p)", "v(xs.amp_n)", "v(xs.clk)", "v(xs.clkb)", "v(q0)", "v(q1)", "v(q2)", "v(q3)",
-                   "v(q4)", "v(q5)", "v(q6)", "v(q7)", "v(ck250_rx)", "v(dq_pad)", "i(vtx)", "i(vrx)", "i(vstb)"});
+                  {"v(xrx.amp_p)", "v(xrx.amp_n)", "v(xrx.clk)", "v(xrx.clkb)", "v(xrx.xslr.outp)",
+                   "v(xrx.xslr.outn)", "v(xrx.xslf.outp)", "v(xrx.xslf.outn)", "v(xrx.vref)", "v(q0)", "v(q1)",
+                   "v(q2)", "v(q3)", "v(q4)", "v(q5)", "v(q6)", "v(q7)", "v(ck250_rx)", "v(dq_pad)", "i(vtx)",
+                   "i(vrx)", "i(vstb)"});
+    return deck.str();
+}
+
+std::string read_half_in_write_deck(const DeckSetup &setup, double stop, const std::vector<int> &bits,
+                                    const std::string &wave_file) {
+    std::ostringstream deck;
+    preamble(deck, setup, "* culvo lane, read half beside a write",
+             {"circuits/culvo_des.sp", "circuits/culvo_slice_rx.sp"});
+    const double vdd = setup.vdd;
+
+    // strobe gated and the deserialiser held, as the logic leaves them outside a read
+    std::map<std::string, int> levels = read_levels(setup.codes);
+    levels["en"] = 0;
+    levels["rst_n_rx"] = 0;
+    static_levels(deck, levels);
+
+    // The write driver is not in this deck, so a source with its impedance and edge moves the pad.
+    deck << "\n* write data at the pad, 40 ohm and 60 ps like culvo_drv at slew code 2\n";
+    std::vector<int> line_bits;
+    const int count = static_cast<int>(std::ceil(stop / kUi));
+    for (int k = 0; k < count; ++k) line_bits.push_back(bits[k % bits.size()]);
+    deck << pwl_source("vdq", "dq_src", line_bits, 1e-9, kUi, kMemoryEdge, vdd);
+    deck << "rdq dq_src dq_pad " << number(kMemoryOhms) << "\n";
+    deck << "\n* strobe pads idle, held by the memory end\n";
+    deck << "rst rdqs_t_pad 0 " << number(kMemoryOhms) << "\nrsc rdqs_c_pad code_hi " << number(kMemoryOhms) << "\n";
+
+    instance(deck, "xrx", read_half_ports(), "culvo_slice_rx");
+    dq_pad(deck);
+    logic_loads(deck, true);
+
+    control_block(deck, stop, wave_file, {"v(dq_pad)", "i(vtx)", "i(vrx)", "i(vstb)"}, kMeteringStep);
+    return deck.str();
+}
+
+std::string write_half_in_read_deck(const DeckSetup &setup, const WritePlan &plan, const std::string &wave_file) {
+    std::ostringstream deck;
+    preamble(deck, setup, "* culvo lane, write half beside a read", {"circuits/culvo_ser.sp", "circuits/culvo_slice_tx.sp"});
+    const double vdd = setup.vdd;
+
+    // ck250_tx keeps the logic's word clock running, so the serialiser stays clocked
+    bench_clock(deck, vdd);
+    control_step(deck, "rst_n_tx", plan.reset_release, vdd);
+    deck << "\n* logic outputs held low\n";
+    for (int lane_bit = 0; lane_bit < 8; ++lane_bit) deck << "rd" << lane_bit << " d" << lane_bit << " 0 2k\n";
+    static_levels(deck, write_levels(setup.codes, false));
+
+    instance(deck, "xtx", write_half_ports(), "culvo_slice_tx");
+    deck << "\n* pad side held still, the read run meters the pad's own charge\n";
+    deck << "rdq dq_core 0 1k\n";
+    logic_loads(deck, false);
+
+    control_block(deck, plan.stop, wave_file, {"v(ck250_tx)", "i(vtx)", "i(vrx)", "i(vstb)"}, kMeteringStep);
+    return deck.str();
+}
+
+std::string decision_delay_deck(const DeckSetup &setup, const Trace &clock, double crossing, double common_mode,
+                                const std::string &result_file) {
+    constexpr double kReplayed = 1e-9;
+    constexpr double kBefore = 450e-12, kAfter = 450e-12;
+    constexpr double kStep = 0.1;
+    std::ostringstream deck;
+    deck << "* culvo lane, slicer decision delay\n";
+    deck << ".include " << setup.header << "\n";
+    deck << ".include " << setup.netlist << "\n";
+    for (const auto &file : setup.extra_includes) deck << ".include " << file << "\n";
+    deck << ".param tstep=0\n";
+    deck << "vsup vdd 0 " << number(setup.vdd) << "\n";
+
+    // The clock is replayed from the read run with its crossing moved to 1 ns, so it carries
+    // the real buffer's edge and load.
+    deck << "\n* one rising edge of the slicer's clock from the read run\n";
+    deck << "vclk clk 0 pwl(0 " << number(sample(clock, crossing - kBefore));
+    int column = 0;
+    for (std::size_t i = 0; i < clock.time.size(); ++i) {
+        const double t = clock.time[i] - crossing;
+        if (t <= -kBefore || t >= kAfter) continue;
+        deck << " " << number(kReplayed + t) << " " << number(clock.value[i]);
+        if (++column % 6 == 0) deck << "\n+";
+    }
+    deck << " " << number(kReplayed + kAfter) << " " << number(sample(clock, crossing + kAfter)) << ")\n";
+
+    deck << "\n* 100 mV differential step with 20 ps edges about the amplifier's output level, through its 1 kohm\n";
+    const double low = common_mode - kStep / 4, high = common_mode + kStep / 4;
+    deck << "vp p_src 0 pwl(0 " << number(low) << " {1n+tstep-10p} " << number(low) << " {1n+tstep+10p} "
+         << number(high) << ")\n";
+    deck << "vn n_src 0 pwl(0 " << number(high) << " {1n+tstep-10p} " << number(high) << " {1n+tstep+10p} "
+         << number(low) << ")\n";
+    deck << "rp p_src inp 1k\nrn n_src inn 1k\n";
+    deck << "cw_inp inp 0 10f\ncw_inn inn 0 10f\n";
+    deck << "xs inp inn clk q qb vdd 0 culvo_slicer\n";
+    deck << "cq q 0 5f\ncqb qb 0 5f\n";
+
+    // bisection on the step time: a step before the decision is taken, one after it is not
+    deck << "\n.control\nset num_threads=1\noption method=gear maxord=2\n";
+    deck << "let early = -150p\nlet late = 200p\nlet k = 0\n";
+    deck << "while k < 12\n";
+    deck << "  let middle = (early + late) / 2\n";
+    deck << "  alterparam tstep = $&middle\n  reset\n";
+    deck << "  tran 1p " << number(kReplayed + kAfter) << "\n";
+    deck << "  meas tran decided find v(q) at=" << number(kReplayed + kAfter - 20e-12) << "\n";
+    deck << "  if decided > " << number(setup.vdd / 2) << "\n    let early = middle\n  else\n"
+         << "    let late = middle\n  end\n";
+    deck << "  let k = k + 1\nend\n";
+    deck << "let delay = (early + late) / 2\n";
+    deck << "echo \"decision_delay = $&delay\" > " << result_file << "\n";
+    deck << "quit\n.endc\n.end\n";
     return deck.str();
 }
 

@@ -1,23 +1,15 @@
-// Lane decks: the transistor slice with its channel and the memory-end bench
+// Lane decks: each direction of the slice with its channel and the memory-end bench
 #pragma once
 
 #include <string>
 #include <vector>
 
+#include "../meas/culvo_meas.h"
+
 namespace culvo {
 
 constexpr double kUi = 500e-12;
 constexpr double kWordPeriod = 4e-9;
-
-struct Codes {
-    int vref = 32;
-    int trim = 64;
-    int strobe_trim = 64;
-    int coarse = 0;
-    int fine = 0;
-    int swap = 0;
-    int slew = 2;
-};
 
 struct DeckSetup {
     std::string root;          // project root, absolute
@@ -53,6 +45,19 @@ std::string write_deck(const DeckSetup &setup, const WritePlan &plan, const std:
                        const std::string &wave_file);
 std::string read_deck(const DeckSetup &setup, const ReadPlan &plan, const std::vector<int> &bits,
                       const std::string &wave_file);
+
+// The other direction's blocks as they run beside a write or a read, for the energy
+// figure only: the read half while a write drives the pad, and the write half with its
+// clock running and the driver off while a read comes in.
+std::string read_half_in_write_deck(const DeckSetup &setup, double stop, const std::vector<int> &bits,
+                                    const std::string &wave_file);
+std::string write_half_in_read_deck(const DeckSetup &setup, const WritePlan &plan, const std::string &wave_file);
+
+// One slicer's decision delay, found by moving a sharp 100 mV step across one rising edge
+// of its clock recorded in the read run. The deck writes "decision_delay = seconds after the
+// clock's mid-level crossing" to result_file.
+std::string decision_delay_deck(const DeckSetup &setup, const Trace &clock, double crossing, double common_mode,
+                                const std::string &result_file);
 
 // PWL voltage source with linear edges, one value a bit
 std::string pwl_source(const std::string &name, const std::string &node, const std::vector<int> &bits,

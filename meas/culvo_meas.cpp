@@ -323,12 +323,12 @@ Eye eye(const Trace &trace, double threshold, double ui, double t_start, double 
     if (std::count(labels.begin(), labels.end(), 1) == 0 || std::count(labels.begin(), labels.end(), 0) == 0)
         fail("eye: the window holds only one bit value");
 
-    // Height is the vertical opening at each phase. The width is taken at the
-    // slicer's threshold, so it uses the smaller distance of either rail's
-    // worst bit from the threshold: an eye whose crossing sits off the
-    // threshold is narrower there than its vertical opening suggests.
+    // Height and width are both taken at the slicer's threshold, from the
+    // smaller distance of either rail's worst bit from it: an eye whose
+    // crossing sits off the threshold is lower and narrower there than its
+    // vertical opening suggests.
     const double step = ui / points;
-    std::vector<double> height(points), opening(points);
+    std::vector<double> opening(points);
     double largest_swing = 0;
     for (int p = 0; p < points; ++p) {
         double low_of_ones = std::numeric_limits<double>::infinity();
@@ -341,7 +341,6 @@ Eye eye(const Trace &trace, double threshold, double ui, double t_start, double 
             else
                 high_of_zeros = std::max(high_of_zeros, v);
         }
-        height[p] = low_of_ones - high_of_zeros;
         opening[p] = std::min(low_of_ones - threshold, threshold - high_of_zeros);
     }
 
@@ -351,11 +350,11 @@ Eye eye(const Trace &trace, double threshold, double ui, double t_start, double 
     Eye result{};
     result.shift = match.shift;
     result.bits = static_cast<long>(starts.size());
-    result.height = *std::max_element(height.begin(), height.end());
+    result.origin = starts.front();
     long best = std::max_element(opening.begin(), opening.end()) - opening.begin();
+    result.height = 2 * opening[best];
 
     if (opening[best] <= 0) {
-        result.height = std::min(result.height, 0.0);
         result.width_ui = 0;
         result.centre = result.left = result.right = phase(best * step);
         return result;
@@ -453,6 +452,255 @@ int centre_of_pass_run(const std::vector<long> &errors, const std::vector<double
     }
     if (best < 0) throw std::runtime_error("centre_of_pass_run: no tap is free of errors");
     return best;
+}
+
+Margins decision_margins(const Eye &eye, const std::vector<double> &instants, double ui) {
+    if (!(ui > 0))
+        fail("decision_margins: ui must be positive");
+    if (!(eye.width_ui > 0))
+        fail("decision_margins: the eye is closed at the threshold");
+    if (instants.empty())
+        fail("decision_margins: no decision instants");
+    Margins result{std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity()};
+    for (double t : instants) {
+        Margins one = sampling_margins(eye, t, ui);
+        result.left = std::min(result.left, one.left);
+        result.right = std::min(result.right, one.right);
+    }
+    return result;
+}
+
+Margins worst(const Margins &a, const Margins &b) {
+    return Margins{std::min(a.left, b.left), std::min(a.right, b.right)};
+}
+
+double height_at_instants(const Trace &trace, double threshold, const Eye &eye, const std::vector<int> &pattern,
+                          const std::vector<double> &instants, double ui) {
+    if (!(ui > 0))
+        fail("height_at_instants: ui must be positive");
+    if (pattern.empty())
+        fail("height_at_instants: empty pattern");
+    if (eye.bits <= 0)
+        fail("height_at_instants: the eye holds no bits");
+
+    // instants outside the eye's bits are left out
+    double low_of_ones = std::numeric_limits<double>::infinity();
+    double high_of_zeros = -std::numeric_limits<double>::infinity();
+    long used = 0;
+    for (double t : instants) {
+        double k = std::floor((t - eye.origin) / ui);
+        if (k < 0 || k >= eye.bits)
+            continue;
+        const long index = (static_cast<long>(k) + eye.shift) % static_cast<long>(pattern.size());
+        const double v = sample(trace, t);
+        if (pattern[index])
+            low_of_ones = std::min(low_of_ones, v);
+        else
+            high_of_zeros = std::max(high_of_zeros, v);
+        ++used;
+    }
+    if (used < 8)
+        fail("height_at_instants: only " + std::to_string(used) + " decision instants inside the eye, needs 8");
+    if (!std::isfinite(low_of_ones) || !std::isfinite(high_of_zeros))
+        fail("height_at_instants: the decisions saw only one bit value");
+    return 2 * std::min(low_of_ones - threshold, threshold - high_of_zeros);
+}
+
+std::vector<double> sampling_instants(const Trace &clock, double clock_level, double decision_delay,
+                                      double t_start, double t_stop) {
+    if (!std::isfinite(decision_delay))
+        fail("sampling_instants: the decision delay is not finite");
+    std::vector<double> instants = crossings(clock, clock_level, Edge::Rising, t_start, t_stop);
+    if (instants.empty())
+        fail("sampling_instants: no rising clock edge in the window");
+    for (double &t : instants)
+        t += decision_delay;
+    return instants;
+}
+
+EdgeDelays edge_delays(const Trace &input, double input_level, const Trace &output, double output_level,
+                       double t_start, double t_stop) {
+    EdgeDelays result{0, 0, 0, 0};
+    for (Edge direction : {Edge::Rising, Edge::Falling}) {
+        std::vector<double> in = crossings(input, input_level, direction, t_start, t_stop);
+        std::vector<double> out = crossings(output, output_level, direction, t_start, output.time.back());
+        if (in.empty())
+            fail(std::string("edge_delays: no ") + (direction == Edge::Rising ? "rising" : "falling") +
+                 " input edge in the window");
+        double sum = 0;
+        for (std::size_t k = 0; k < in.size(); ++k) {
+            const double next = k + 1 < in.size() ? in[k + 1] : std::numeric_limits<double>::infinity();
+            auto found = std::upper_bound(out.begin(), out.end(), in[k]);
+            if (found == out.end() || *found >= next)
+                fail("edge_delays: the input edge at " + format_time(in[k]) + " s never reaches the output");
+            sum += *found - in[k];
+        }
+        if (direction == Edge::Rising) {
+            result.rise = sum / in.size();
+            result.rising_edges = static_cast<long>(in.size());
+        } else {
+            result.fall = sum / in.size();
+            result.falling_edges = static_cast<long>(in.size());
+        }
+    }
+    return result;
+}
+
+BitWindow bit_window(double start, double stop, double ui) {
+    if (!(ui > 0))
+        fail("bit_window: ui must be positive");
+    const double whole = std::floor((stop - start) / ui * (1 + 1e-12));
+    if (!(whole >= 1))
+        fail("bit_window: no whole bit between " + format_time(start) + " and " + format_time(stop) + " s");
+    return BitWindow{start, static_cast<long>(whole), ui};
+}
+
+double energy_per_bit(const Trace &source_current, double volts, const BitWindow &window) {
+    if (window.bits < 1 || !(window.ui > 0))
+        fail("energy_per_bit: the window holds no bit");
+    return supply_energy(source_current, volts, window.start, window.start + window.bits * window.ui) / window.bits;
+}
+
+double error_pct(double model, double reference) {
+    if (!std::isfinite(model))
+        fail("error_pct: the model figure is not finite");
+    if (!(reference > 0) || !std::isfinite(reference))
+        fail("error_pct: the reference must be positive, got " + format_time(reference));
+    return std::fabs(model - reference) / reference * 100;
+}
+
+void check_codes(const Codes &codes) {
+    auto within = [](const char *name, int value, int count) {
+        if (value < 0 || value >= count)
+            fail(std::string("code ") + name + " = " + std::to_string(value) + " is outside 0.." +
+                 std::to_string(count - 1));
+    };
+    within("vref", codes.vref, 64);
+    within("trim", codes.trim, 128);
+    within("strobe_trim", codes.strobe_trim, 128);
+    within("coarse", codes.coarse, 16);
+    within("fine", codes.fine, 8);
+    within("swap", codes.swap, 2);
+    within("slew", codes.slew, 4);
+}
+
+Codes read_codes(const std::string &path, const std::string &corner) {
+    std::ifstream in(path);
+    if (!in)
+        fail_at(path, 0, "cannot open codes file");
+    std::string line;
+    long line_number = 0;
+    bool found = false;
+    Codes chosen;
+    while (std::getline(in, line)) {
+        ++line_number;
+        std::vector<std::string> tokens = split(line);
+        if (tokens.empty() || tokens[0][0] == '#')
+            continue;
+        if (tokens.size() != 8)
+            fail_at(path, line_number, "expected a corner and 7 codes, found " + std::to_string(tokens.size()) +
+                                           " fields");
+        int values[7];
+        for (int k = 0; k < 7; ++k) {
+            const std::string &token = tokens[k + 1];
+            auto result = std::from_chars(token.data(), token.data() + token.size(), values[k]);
+            if (result.ec != std::errc() || result.ptr != token.data() + token.size())
+                fail_at(path, line_number, "'" + token + "' is not an integer code");
+        }
+        if (tokens[0] != corner)
+            continue;
+        if (found)
+            fail_at(path, line_number, "corner " + corner + " appears twice");
+        found = true;
+        chosen = Codes{values[0], values[1], values[2], values[3], values[4], values[5], values[6]};
+        try {
+            check_codes(chosen);
+        } catch (const std::runtime_error &error) {
+            fail_at(path, line_number, error.what());
+        }
+    }
+    if (in.bad())
+        fail_at(path, line_number, "read error");
+    if (!found)
+        fail_at(path, line_number, "no codes for corner " + corner);
+    return chosen;
+}
+
+std::map<std::string, double> read_name_values(const std::string &path) {
+    std::ifstream in(path);
+    if (!in)
+        fail_at(path, 0, "cannot open");
+    std::map<std::string, double> values;
+    std::string line;
+    long line_number = 0;
+    while (std::getline(in, line)) {
+        ++line_number;
+        std::vector<std::string> tokens = split(line);
+        if (tokens.empty() || tokens[0][0] == '#')
+            continue;
+        const std::size_t equals = line.find('=');
+        if (equals == std::string::npos)
+            fail_at(path, line_number, "expected 'name = value'");
+        std::vector<std::string> name = split(line.substr(0, equals));
+        std::vector<std::string> value = split(line.substr(equals + 1));
+        double number;
+        if (name.size() != 1 || value.size() != 1)
+            fail_at(path, line_number, "expected 'name = value'");
+        if (!parse_number(value[0], number) || !std::isfinite(number))
+            fail_at(path, line_number, "'" + value[0] + "' is not a finite number");
+        if (!values.emplace(name[0], number).second)
+            fail_at(path, line_number, "'" + name[0] + "' appears twice");
+    }
+    if (in.bad())
+        fail_at(path, line_number, "read error");
+    return values;
+}
+
+ModelResult read_model_result(const std::string &path) {
+    std::map<std::string, double> values = read_name_values(path);
+    auto field = [&](const char *name) {
+        auto found = values.find(name);
+        if (found == values.end())
+            fail(path + ": no '" + name + "' in the model result");
+        return found->second;
+    };
+    auto code = [&](const char *name) {
+        double value = field(name);
+        if (value != std::round(value) || std::fabs(value) > 1e6)
+            fail(path + ": '" + name + "' is not an integer code");
+        return static_cast<int>(value);
+    };
+    ModelResult result;
+    result.codes = Codes{code("vref"), code("trim"), code("strobe_trim"), code("coarse"),
+                         code("fine"), code("swap"), code("slew")};
+    try {
+        check_codes(result.codes);
+    } catch (const std::runtime_error &error) {
+        fail(path + ": " + error.what());
+    }
+    result.eye_height_mv = field("eye_height_mv");
+    result.eye_width_ui = field("eye_width_ui");
+    return result;
+}
+
+void check_ngspice_log(const std::string &path) {
+    std::ifstream log(path);
+    if (!log)
+        fail_at(path, 0, "cannot open ngspice log");
+    std::string line;
+    long line_number = 0;
+    bool finished = false;
+    while (std::getline(log, line)) {
+        ++line_number;
+        if (line.find("simulation(s) aborted") != std::string::npos || line.rfind("Error", 0) == 0 ||
+            line.find("ERROR") != std::string::npos || line.find("doAnalyses: TRAN") != std::string::npos ||
+            line.find("Timestep too small") != std::string::npos)
+            fail_at(path, line_number, "ngspice reported: " + line);
+        if (line.find("No. of Data Rows") != std::string::npos)
+            finished = true;
+    }
+    if (!finished)
+        fail_at(path, line_number, "no finished analysis in the log");
 }
 
 Trace difference(const Trace &a, const Trace &b) {

@@ -9,7 +9,8 @@ chosen=$(grep "^$corner " "$log" | tail -n 1)
     echo "# Fixed lane codes, written by scripts/record_codes.sh from the output of culvo_lane --sweep"
     echo "# (make sweep-codes CORNER=$corner); do not edit."
     echo "# Read runs at every coarse tap with fine 0, swap 0, VREF 32, trims 64, slew 2. The kept tap is"
-    echo "# the middle of the longest run of error-free taps, the larger margin breaking ties."
+    echo "# the middle of the longest run of error-free taps, the larger margin breaking ties. Margins are"
+    echo "# taken at each slicer's decision instants, worst edge, and read -500 ps where the eye is closed."
     sed -n 's/^# coarse/# sweep: coarse/p; /^[0-9]* -*[0-9]* [0-9]* /s/^/# sweep: /p' "$log"
     grep -v "^#" lane/codes.txt 2>/dev/null | grep -v "^$corner " || true
     echo "# corner vref trim strobe_trim coarse fine swap slew"

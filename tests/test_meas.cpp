@@ -405,10 +405,11 @@ void test_eye_wrong_bit() {
 
     CHECK(compare_prbs(pattern, sample_bits(line, 0.5, 350 * ps, ui, 10 * ui, 290 * ui)).errors == 1);
 
-    // Bit 146 follows a one, so flipping it to a one puts a zero at 1.0 V
-    // against the lowest one at 0.8 V.
+    // Bit 146 follows a one, so flipping it to a one puts a zero at 1.0 V, 0.5 V
+    // above the threshold over its flat top. Its falling edge brings it nearer
+    // late in the bit, but the eye stays closed at every phase.
     Eye closed = eye(line, 0.5, ui, 10 * ui, 290 * ui, pattern);
-    CHECK_NEAR(closed.height, -0.2, 1e-9);
+    CHECK(closed.height < 0 && closed.height >= -1.0);
     CHECK_NEAR(closed.width_ui, 0.0, 0.0);
     CHECK(closed.shift == 10);
     CHECK(closed.left == closed.right);
@@ -449,7 +450,7 @@ void test_margins_direct() {
     const double ui = 500 * ps;
 
     // open from 400 ps to 650 ps, a sample at 50 ps belongs at 550 ps
-    Eye wrapped{0.2, 0.5, 25 * ps, 400 * ps, 150 * ps, 0, 100};
+    Eye wrapped{0.2, 0.5, 25 * ps, 400 * ps, 150 * ps, 0, 100, 0.0};
     Margins inside = sampling_margins(wrapped, 50 * ps, ui);
     CHECK_NEAR(inside.left, 150 * ps, 1e-16);
     CHECK_NEAR(inside.right, 100 * ps, 1e-16);
@@ -502,19 +503,20 @@ void test_eye_off_threshold() {
     Trace line = nrz(sent, 100 * ps, ui, 200 * ps, 0.4, 0.1);
 
     // At 0.7 V the worst one is above it from 75 ps after its boundary to 66.7 ps before the
-    // next, and every zero is below it over that span: 358.3 ps, where the vertical opening
-    // (0.6 V) is the same as at 0.5 V.
+    // next, and every zero is below it over that span: 358.3 ps. The height at 0.7 V is twice
+    // the worst one's 0.1 V above it, though the vertical opening is still 0.6 V.
     Eye high = eye(line, 0.7, ui, 10 * ui, 290 * ui, pattern);
     CHECK_NEAR(high.width_ui, 358.3333 * ps / ui, 1e-4);
     CHECK_NEAR(high.left, 175 * ps, 0.01 * ps);
     CHECK_NEAR(high.right, 33.3333 * ps, 0.01 * ps);
-    CHECK_NEAR(high.height, 0.6, 1e-9);
+    CHECK_NEAR(high.height, 0.2, 1e-9);
 
     // At 0.3 V the zeros bind instead, with the same edges because the ISI is symmetric.
     Eye low = eye(line, 0.3, ui, 10 * ui, 290 * ui, pattern);
     CHECK_NEAR(low.width_ui, 358.3333 * ps / ui, 1e-4);
     CHECK_NEAR(low.left, 175 * ps, 0.01 * ps);
     CHECK_NEAR(low.right, 33.3333 * ps, 0.01 * ps);
+    CHECK_NEAR(low.height, 0.2, 1e-9);
 
     // a threshold outside the vertical opening closes the eye
     Eye outside = eye(line, 0.85, ui, 10 * ui, 290 * ui, pattern);
@@ -552,6 +554,255 @@ void test_centre_of_pass_run() {
     CHECK_THROWS(centre_of_pass_run({}, {}), "non-empty");
 }
 
+// Offset eye: ones at 0.95 to 1.15 V and zeros at 0.15 to 0.35 V about a 0.5 V
+// threshold. The vertical opening is 0.6 V, centred 0.15 V above the threshold,
+// but the worst zero is only 0.15 V below it, so the height there is 0.3 V.
+void test_eye_offset() {
+    const double ui = 500 * ps;
+    const std::vector<int> pattern = prbs7(127);
+    Trace line = nrz(prbs7(300), 100 * ps, ui, 200 * ps, 0.4, 0.1);
+    Trace raised = line;
+    for (double &v : raised.value)
+        v += 0.15;
+
+    Eye offset = eye(raised, 0.5, ui, 10 * ui, 290 * ui, pattern);
+    CHECK_NEAR(offset.height, 0.3, 1e-9);
+
+    // the same eye as the unshifted one judged at 0.35 V
+    Eye same = eye(line, 0.35, ui, 10 * ui, 290 * ui, pattern);
+    CHECK_NEAR(offset.width_ui, same.width_ui, 1e-9);
+    CHECK_NEAR(offset.left, same.left, 1e-15);
+    CHECK_NEAR(offset.height, same.height, 1e-9);
+    CHECK(offset.width_ui < 0.95);
+
+    // At the bit centres the decisions see the flat tops. 50 ps after each boundary the
+    // edges are three quarters done: the lowest one is 0.15 + 0.8 * 0.75 = 0.75 V and the
+    // highest zero 1.15 - 0.8 * 0.75 = 0.55 V, so the eye is closed at those decisions.
+    std::vector<double> centres, early;
+    for (int k = 12; k < 288; ++k) {
+        centres.push_back(100 * ps + k * ui + 250 * ps);
+        early.push_back(100 * ps + k * ui + 50 * ps);
+    }
+    CHECK_NEAR(height_at_instants(raised, 0.5, offset, pattern, centres, ui), 0.3, 1e-9);
+    CHECK_NEAR(height_at_instants(raised, 0.5, offset, pattern, early, ui), -0.1, 1e-9);
+
+    // labels follow the eye's own alignment: a one-bit slip puts the wrong bits under the decisions
+    Eye slipped = offset;
+    slipped.shift = (slipped.shift + 1) % 127;
+    CHECK(height_at_instants(raised, 0.5, slipped, pattern, centres, ui) < -0.5);
+
+    CHECK_THROWS(height_at_instants(raised, 0.5, offset, pattern, {centres[0], centres[1]}, ui), "only 2");
+    CHECK_THROWS(height_at_instants(raised, 0.5, offset, pattern, {-1.0, 1.0}, ui), "only 0");
+    CHECK_THROWS(height_at_instants(raised, 0.5, offset, {}, centres, ui), "empty pattern");
+}
+
+// a 1 GHz clock with 40 ps edges, crossing 0.9 V at 0.5 ns + k ns
+void test_sampling_instants() {
+    Trace clock;
+    for (int k = 0; k < 6; ++k) {
+        for (double at : {0.48, 0.52, 0.98, 1.02}) {
+            clock.time.push_back((k + at) * ns);
+            clock.value.push_back(at == 0.48 || at == 1.02 ? 0.0 : 1.8);
+        }
+    }
+    std::vector<double> found = sampling_instants(clock, 0.9, 22 * ps, 0.2 * ns, 6.0 * ns);
+    CHECK(found.size() == 6);
+    for (std::size_t k = 0; k < found.size(); ++k)
+        CHECK_NEAR(found[k], 0.5 * ns + k * ns + 22 * ps, 1e-16);
+
+    // only rising edges in the window count, and a decision may come before the crossing
+    std::vector<double> early = sampling_instants(clock, 0.9, -5 * ps, 1.6 * ns, 3.6 * ns);
+    CHECK(early.size() == 2);
+    if (early.size() == 2)
+        CHECK_NEAR(early[0], 2.5 * ns - 5 * ps, 1e-16);
+
+    CHECK_THROWS(sampling_instants(clock, 0.9, 22 * ps, 0.6 * ns, 1.4 * ns), "no rising clock edge");
+    CHECK_THROWS(sampling_instants(clock, 0.9, std::nan(""), 0.2 * ns, 6.0 * ns), "not finite");
+}
+
+// An eye open from 100 to 400 ps (0.6 UI), with decisions at known phases.
+void test_decision_margins() {
+    const double ui = 500 * ps;
+    Eye open{0.3, 0.6, 250 * ps, 100 * ps, 400 * ps, 0, 100, 0.0};
+
+    // The decision at 120 ps sets the early margin and the one at 380 ps the late one, 20 ps
+    // each, where the mean phase (262.5 ps) would show 162.5 and 137.5 ps.
+    std::vector<double> instants = {10 * ui + 250 * ps, 11 * ui + 300 * ps, 12 * ui + 380 * ps, 13 * ui + 120 * ps};
+    Margins found = decision_margins(open, instants, ui);
+    CHECK_NEAR(found.left, 20 * ps, 1e-16);
+    CHECK_NEAR(found.right, 20 * ps, 1e-16);
+
+    std::vector<double> late = {10 * ui + 350 * ps, 11 * ui + 360 * ps};
+    Margins behind = decision_margins(open, late, ui);
+    CHECK_NEAR(behind.left, 250 * ps, 1e-16);
+    CHECK_NEAR(behind.right, 40 * ps, 1e-16);
+
+    // a decision past the eye's right edge has a negative late margin
+    Margins outside = decision_margins(open, {10 * ui + 430 * ps}, ui);
+    CHECK_NEAR(outside.right, -30 * ps, 1e-16);
+    CHECK_NEAR(outside.left, 330 * ps, 1e-16);
+
+    // worst of two slicers, each side on its own, in both orders
+    Margins a{120 * ps, 30 * ps}, b{60 * ps, 90 * ps};
+    Margins ab = worst(a, b), ba = worst(b, a);
+    CHECK_NEAR(ab.left, 60 * ps, 1e-16);
+    CHECK_NEAR(ab.right, 30 * ps, 1e-16);
+    CHECK_NEAR(ba.left, 60 * ps, 1e-16);
+    CHECK_NEAR(ba.right, 30 * ps, 1e-16);
+
+    Eye closed = open;
+    closed.width_ui = 0;
+    CHECK_THROWS(decision_margins(closed, instants, ui), "closed");
+    CHECK_THROWS(decision_margins(open, {}, ui), "no decision instants");
+}
+
+// a trace that steps between 0 and 1 V with 20 ps edges, rising edges delayed by rise and
+// falling ones by fall from the bit boundaries at k * ui
+Trace delayed_nrz(const std::vector<int> &bits, double ui, double rise, double fall) {
+    Trace trace;
+    trace.time.push_back(0);
+    trace.value.push_back(bits[0]);
+    for (std::size_t k = 1; k < bits.size(); ++k) {
+        if (bits[k] == bits[k - 1])
+            continue;
+        const double at = k * ui + (bits[k] ? rise : fall);
+        trace.time.push_back(at - 10 * ps);
+        trace.value.push_back(bits[k - 1]);
+        trace.time.push_back(at + 10 * ps);
+        trace.value.push_back(bits[k]);
+    }
+    trace.time.push_back(bits.size() * ui);
+    trace.value.push_back(bits.back());
+    return trace;
+}
+
+void test_edge_delays() {
+    const double ui = 500 * ps;
+    std::vector<int> bits = prbs7(60);
+    Trace pad = delayed_nrz(bits, ui, 0, 0);
+    Trace slicer = delayed_nrz(bits, ui, 120 * ps, 180 * ps);
+
+    EdgeDelays found = edge_delays(pad, 0.5, slicer, 0.5, 2 * ui, 50 * ui);
+    CHECK_NEAR(found.rise, 120 * ps, 1e-15);
+    CHECK_NEAR(found.fall, 180 * ps, 1e-15);
+    CHECK(found.rising_edges > 5 && found.falling_edges > 5);
+
+    // the other way round the delays swap
+    Trace other = delayed_nrz(bits, ui, 180 * ps, 120 * ps);
+    EdgeDelays swapped = edge_delays(pad, 0.5, other, 0.5, 2 * ui, 50 * ui);
+    CHECK_NEAR(swapped.rise, 180 * ps, 1e-15);
+    CHECK_NEAR(swapped.fall, 120 * ps, 1e-15);
+
+    // an output that loses the first edge after bit 20 fails
+    std::vector<int> lost = bits;
+    for (std::size_t k = 20; k < lost.size(); ++k)
+        if (lost[k] != lost[k - 1]) {
+            lost[k] = lost[k - 1];
+            break;
+        }
+    Trace missing = delayed_nrz(lost, ui, 120 * ps, 180 * ps);
+    CHECK_THROWS(edge_delays(pad, 0.5, missing, 0.5, 2 * ui, 50 * ui), "never reaches the output");
+
+    CHECK_THROWS(edge_delays(pad, 0.5, slicer, 0.5, 2 * ui, 2.1 * ui), "no rising input edge");
+}
+
+void test_energy_per_bit() {
+    // 1 mA for 1 ns, then 3 mA, from 1.8 V
+    Trace supply{{0, 1 * ns, 1 * ns, 3 * ns}, {-1e-3, -1e-3, -3e-3, -3e-3}};
+    BitWindow four = bit_window(0, 2 * ns, 500 * ps);
+    CHECK(four.bits == 4);
+    CHECK_NEAR(energy_per_bit(supply, 1.8, four), 1.8 * 4e-12 / 4, 1e-20);
+
+    // only whole bits count: 2.1 ns from 0.9 ns holds four
+    BitWindow partial = bit_window(0.9 * ns, 3.0 * ns, 500 * ps);
+    CHECK(partial.bits == 4);
+    CHECK_NEAR(partial.start, 0.9 * ns, 0);
+    CHECK_NEAR(energy_per_bit(supply, 1.8, partial), 1.8 * (0.1e-12 + 5.7e-12) / 4, 1e-20);
+
+    // the same window later draws more, earlier less
+    CHECK(energy_per_bit(supply, 1.8, bit_window(1 * ns, 3 * ns, 500 * ps)) >
+          energy_per_bit(supply, 1.8, bit_window(0, 2 * ns, 500 * ps)));
+
+    CHECK_THROWS(bit_window(1 * ns, 1.4 * ns, 500 * ps), "no whole bit");
+    CHECK_THROWS(bit_window(1 * ns, 0.5 * ns, 500 * ps), "no whole bit");
+    CHECK_THROWS(energy_per_bit(supply, 1.8, bit_window(2 * ns, 4 * ns, 500 * ps)), "outside the trace");
+    CHECK_THROWS(energy_per_bit(supply, 1.8, BitWindow{0, 0, 500 * ps}), "no bit");
+}
+
+void test_error_pct() {
+    CHECK_NEAR(error_pct(110, 100), 10, 1e-12);
+    CHECK_NEAR(error_pct(90, 100), 10, 1e-12);
+    CHECK_NEAR(error_pct(100, 110), 9.0909090909, 1e-8);
+    CHECK_NEAR(error_pct(0.55, 0.5), 10, 1e-9);
+    CHECK_THROWS(error_pct(1, 0), "positive");
+    CHECK_THROWS(error_pct(1, -3), "positive");
+    CHECK_THROWS(error_pct(std::nan(""), 1), "not finite");
+    CHECK_THROWS(error_pct(1, std::nan("")), "positive");
+}
+
+void test_read_codes() {
+    Codes tt = read_codes(fixture("lane_codes.txt"), "tt");
+    CHECK(tt.vref == 32 && tt.trim == 64 && tt.strobe_trim == 61 && tt.coarse == 14 && tt.fine == 3 &&
+          tt.swap == 0 && tt.slew == 2);
+    Codes hot = read_codes(fixture("lane_codes.txt"), "ss_hot");
+    CHECK(hot.vref == 40 && hot.trim == 70 && hot.strobe_trim == 58 && hot.coarse == 9 && hot.fine == 7 &&
+          hot.swap == 1 && hot.slew == 3);
+
+    CHECK_THROWS(read_codes(fixture("lane_codes.txt"), "ff_cold"), "no codes for corner ff_cold");
+    CHECK_THROWS(read_codes(fixture("lane_codes_garbled.txt"), "tt"), fixture("lane_codes_garbled.txt") + ":4:");
+    CHECK_THROWS(read_codes(fixture("lane_codes_garbled.txt"), "tt"), "'1x'");
+    CHECK_THROWS(read_codes(fixture("lane_absent.txt"), "tt"), ":0:");
+
+    std::string short_line = write_file("codes_short.txt", "tt 32 64 64 14 0 0\n");
+    CHECK_THROWS(read_codes(short_line, "tt"), ":1: expected a corner and 7 codes");
+    std::string range = write_file("codes_range.txt", "tt 64 64 64 14 0 0 2\n");
+    CHECK_THROWS(read_codes(range, "tt"), "vref = 64");
+    std::string fine = write_file("codes_fine.txt", "tt 32 64 64 14 8 0 2\n");
+    CHECK_THROWS(read_codes(fine, "tt"), "fine = 8");
+    std::string twice = write_file("codes_twice.txt", "tt 32 64 64 14 0 0 2\ntt 32 64 64 13 0 0 2\n");
+    CHECK_THROWS(read_codes(twice, "tt"), ":2: corner tt appears twice");
+
+    // the project's own fixed codes parse
+    CHECK(read_codes("lane/codes.txt", "tt").vref == 32);
+}
+
+void test_model_result() {
+    ModelResult model = read_model_result(fixture("lane_model.txt"));
+    CHECK(model.codes.vref == 29 && model.codes.trim == 66 && model.codes.strobe_trim == 63 &&
+          model.codes.coarse == 13 && model.codes.fine == 5 && model.codes.swap == 0 && model.codes.slew == 2);
+    CHECK_NEAR(model.eye_height_mv, 287.5, 1e-9);
+    CHECK_NEAR(model.eye_width_ui, 0.62, 1e-12);
+
+    CHECK_THROWS(read_model_result(fixture("lane_model_missing.txt")), "no 'fine'");
+    CHECK_THROWS(read_model_result(fixture("lane_model_garbled.txt")), fixture("lane_model_garbled.txt") + ":7:");
+    CHECK_THROWS(read_model_result(fixture("lane_absent.txt")), ":0:");
+
+    std::string half = write_file("model_half.txt", "vref = 29\ntrim = 64.5\nstrobe_trim = 63\ncoarse = 13\n"
+                                                    "fine = 5\nswap = 0\nslew = 2\neye_height_mv = 280\n"
+                                                    "eye_width_ui = 0.6\n");
+    CHECK_THROWS(read_model_result(half), "'trim' is not an integer code");
+    std::string range = write_file("model_range.txt", "vref = 64\ntrim = 64\nstrobe_trim = 63\ncoarse = 13\n"
+                                                      "fine = 5\nswap = 0\nslew = 2\neye_height_mv = 280\n"
+                                                      "eye_width_ui = 0.6\n");
+    CHECK_THROWS(read_model_result(range), "vref = 64");
+    std::string twice = write_file("model_twice.txt", "vref = 29\nvref = 30\n");
+    CHECK_THROWS(read_model_result(twice), ":2: 'vref' appears twice");
+    std::string bare = write_file("model_bare.txt", "vref 29\n");
+    CHECK_THROWS(read_name_values(bare), ":1: expected 'name = value'");
+    std::string two = write_file("model_two.txt", "vref = 29 30\n");
+    CHECK_THROWS(read_name_values(two), ":1: expected 'name = value'");
+}
+
+void test_ngspice_log() {
+    check_ngspice_log(fixture("lane_log_done.txt"));
+    CHECK(true);
+    CHECK_THROWS(check_ngspice_log(fixture("lane_log_aborted.txt")), fixture("lane_log_aborted.txt") + ":");
+    CHECK_THROWS(check_ngspice_log(fixture("lane_log_aborted.txt")), "Timestep too small");
+    CHECK_THROWS(check_ngspice_log(fixture("lane_absent.txt")), ":0:");
+    std::string cut = write_file("log_cut.txt", "Circuit: * culvo lane, read\n\nInitial Transient Solution\n");
+    CHECK_THROWS(check_ngspice_log(cut), "no finished analysis");
+}
+
 int main(int argc, char **argv) {
     if (argc > 1)
         cases = argv[1];
@@ -585,6 +836,15 @@ int main(int argc, char **argv) {
     run("difference", test_difference);
     run("eye_off_threshold", test_eye_off_threshold);
     run("centre_of_pass_run", test_centre_of_pass_run);
+    run("eye_offset", test_eye_offset);
+    run("sampling_instants", test_sampling_instants);
+    run("decision_margins", test_decision_margins);
+    run("edge_delays", test_edge_delays);
+    run("energy_per_bit", test_energy_per_bit);
+    run("error_pct", test_error_pct);
+    run("read_codes", test_read_codes);
+    run("model_result", test_model_result);
+    run("ngspice_log", test_ngspice_log);
 
     fs::remove_all(scratch);
     std::printf("%d passed, %d failed\n", passed, failed);
