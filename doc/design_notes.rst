@@ -69,6 +69,54 @@ Bandwidth lost through the NMOS input gate
    to 0.82 GHz at ss_cold. The smaller pair restored it. Run: the amp bench at
    ss_cold.
 
+Falling DQ slow again after the first lane
+   With the stage-1 gate allowed up to about 1.47 V, the stage-1 source
+   node slewed down on the tail current after every falling DQ (149 ps of
+   DCD at tt in the lane). The input gates are now driven from ``lim``, one
+   replica Vgs above VREF plus I1 x R1, held by an OTA and 2 pF of MIM, so
+   the gate stops near VREF + 0.15 V at tt, and the tail boost is gone.
+   Rising DQ then became the slow edge, because stage 2 slews its own
+   source node, and a stage-2 tail of 60 times the reference brought tt to
+   6.8 ps. At ss_cold ``lim`` runs into VDD, the limit falls to VREF + 0.1 V
+   and the DCD is still 46.8 ps. Run: ``signoff sim signoff/culvo.toml amp
+   --corner tt,ss_hot`` and a copy of the deck without the trim sweep at
+   the other corners.
+
+Limited level creeping with run length
+   A pass gate into a gate with no dc load keeps charging below threshold,
+   so the limited level would depend on how long DQ stayed high. PMOS sinks
+   on both gated nodes, biased from the limit replica, draw about 15 uA at
+   the limit. The falling delay after one 1, seven 1s and a long high now
+   agrees within 0.8 to 7.7 ps at every corner. Run: the amp bench.
+
+Sinks loading VREF during calibration
+   With ``lim`` pulled to 0 V in calibration the sink bias fell to 0 V and
+   the sinks drew about 50 uA from ``vcal``, so VREF sat at 0.74 V. A
+   pull-up now holds the sinks off while cal is high. In normal operation
+   each amplifier's inn side still draws about 1 uA from VREF at tt. Run:
+   the first offset-bench attempt at tt.
+
+Kickback of the slicer on the amplifier
+   The 24/0.3 slicer pair pulled the amplifier outputs by 100 to 134 mV at
+   the decision. A neutralising MOS capacitor stopped 5 mV decisions at
+   0.75 V and ss_cold. The pair is now 12/0.3 with MIM cross-capacitors,
+   which gives 3 to 31 mV at tt and the slow corners and 35 to 67 mV at the
+   fast ones. Run: the amp bench's ``kickback_mv``.
+
+Trim bleed starving a load
+   The fixed bleed against the code-dependent DAC starved the off-side load
+   outside codes of about 41 to 87. The DAC is now sign-magnitude with no
+   bleed and a 50 uA standing sink on each side. At codes 9 and 119 the
+   pair still sits 50 to 100 mV unbalanced, so the gain falls 5 to 7 dB and
+   the delays split. This stays open. Run: the amp bench at tt and ss_hot.
+
+Trim sweep runaway and its cost
+   A dc servo for the trim sweep sometimes settled with the pad below
+   ground. The codes are now swept both ways and the post program keeps
+   the consistent result. The sweeps fall back to gmin stepping at almost
+   every code, which costs 7 to 20 CPU minutes a corner. Run: the amp
+   bench.
+
 Strobe converter
 ----------------
 
@@ -88,8 +136,9 @@ VREF ladder
 Ladder too slow to settle
    A ladder of 543 units of four parallel stripes carried about 4 pF of
    poly-to-substrate capacitance and settled in 61.6 ns at tt. Each end
-   became thirty stripes in series, and settling is 29.6 ns at tt and at most
-   41.7 ns at ss_cold. Run: ``signoff sim signoff/culvo.toml vref --corner
+   became thirty stripes in series, and settling was 29.6 ns at tt and at
+   most 41.7 ns at ss_cold with one slice's load. Superseded by the sixteen
+   slice loads below. Run: ``signoff sim signoff/culvo.toml vref --corner
    tt``.
 
 Parallel resistors written as m=
@@ -100,7 +149,39 @@ Parallel resistors written as m=
 Standard-VT tap switches at ss_cold
    A standard-VT transmission gate at 0.9 V measured 377 kohm um at ss_cold,
    so a six-level tree could not settle. The tap select is two levels of LVT
-   gates with the PMOS twice the NMOS width.
+   gates.
+
+Tap switches too weak at the top of the range
+   With 16 stripes a step (4.3 kohm end to end) and 12 um LVT switches, a
+   full-scale step onto sixteen 1 pF loads took 271 ns up and 176 ns down at
+   ss_cold. Near 0.95 V the NMOS has about 0.75 V of gate drive against a
+   body-raised threshold near 0.7 V, so the 12/0.35 PMOS carried the top of
+   the range alone. The PMOS switches went to 40 um (row) and 80 um (group)
+   with a second decoder inverter to drive them, and the ladder to 24
+   stripes a step (2.9 kohm). Settling fell to 156 ns with 1 pF loads. Run:
+   ``signoff sim signoff/culvo.toml vref_load --corner ss_cold``.
+
+1 pF on each slice's inn is too small
+   Sixteen amplifiers switching alike moved VREF by 20 to 34 mV with the
+   first-lane amplifier and by 19.7 mV at ff_hot with the limited-swing
+   input gate, all with 1 pF a slice. Their charge lands on the joint
+   capacitance within about 100 ps, and the ladder recovers it only over
+   tens of ns, so only capacitance helps. 2.6 pF of MIM a slice (36 by
+   36 um) gives 9.0 mV at ff_hot and 3.4 to 5.9 mV elsewhere. Run:
+   ``vref_load`` at the five corners.
+
+Settling grew with the decoupling
+   With 2.6 pF a slice the worst full-scale settling went from 156 to 304 ns
+   (ss_cold). Training waits a register-set time after every VREF change
+   (50 word clocks, 400 ns, by default), which covers it. Run:
+   ``vref_load --corner ss_cold``.
+
+Sixteen-slice bench too slow
+   Sixteen amplifiers, 32 slicers and 16 pads cost 12 to 23 CPU seconds a
+   simulated ns, and a 36 ns pattern cost 584 CPU s at one corner. The
+   bench now starts two 6.5 ns runs from settled idle-low and idle-high
+   operating points, which stand for an arbitrarily long run, and steps the
+   code with the clocks gated. A corner costs 280 to 410 CPU s.
 
 Pad and driver
 --------------
@@ -154,6 +235,46 @@ Word clock too slow to load
    left 136 ps of hold on the load flops at tt. A two-inverter buffer in
    culvo_des drives it now (320 ps of hold). Run: ``signoff sim
    signoff/culvo.toml des_timing --corner tt``.
+
+Odd bits retimed 54 ps after they were valid
+   At ss_cold the falling slicer's 418 ps decision at 5 mV plus 27.8 ps of
+   duty error left about 54 ps before the odd shift register took d_f on
+   the next clk edge. A flop on clkb now takes d_f a full period after the
+   falling slicer's clock edge, and clk retimes it half a period later. The
+   load order became odd3, even3 ... odd0, even0, so q0 is still the oldest
+   bit. Run: ``make block-timing`` at all five corners, odd retime setup
+   409 to 437 ps.
+
+Slicer missing every 1 at 5 mV in the deserialiser bench
+   With ±5 mV at 1.0 V common mode behind 1 kohm, the rising slicer never
+   decided 1 at tt, ss_hot and ff_hot, and at ff_cold 37 of 120 bits were
+   wrong, while ss_cold worked. The cause is not isolated (hysteresis or
+   kickback memory through the 1 kohm source is likely). The bench now
+   drives 20 mV. Run: the first five-corner des_timing run.
+
+clkb rising early in culvo_clk
+   The splitter's always-on pass gate is slower than the inverter it
+   matches, so at code 0 clkb rose 9 to 26 ps early against clk and the
+   spacing was 34 ps short at ss_cold with the converter and delay line. A
+   narrower pull-down delays only the edge that makes clkb rise, and the
+   whole strobe path's duty-cycle error is now 10.1 to 22.5 ps. Run:
+   ``dline`` at all five corners.
+
+Delay line settling for two periods after a coarse step
+   With 2.5 ns a code and the edge taken 0.95 ns after the change, some
+   codes read 150 to 420 ps off at ss_cold. The second edge after a change
+   still carries a transient and the third is settled, for a reason inside
+   culvo_dly that is not isolated. The bench now holds 3.5 ns a code.
+   Training gates the strobe around each change, so the transient does not
+   reach the logic. Run: ``dline --corner ss_cold``.
+
+Strobe-path bench too slow with real loads
+   With culvo_c2c, two slicers and the whole culvo_des behind it, dline had
+   not finished in 30 minutes at tt. It now carries the eleven culvo_des
+   flops that clk and clkb clock, with a 20 ps step limit, and costs 13 to
+   26 CPU minutes a corner. The crosstalk bench with real drivers took 13
+   CPU minutes at a 2 ps step and 4 with KLU and a 5 ps limit (4.469
+   against 4.459 %). Runs: dline and xtalk at all five corners.
 
 Channel
 -------
@@ -227,6 +348,34 @@ Lane too slow at a 2 ps step
    and 14 ns timing decks of the read and write lanes, and ``make lane``
    (23 CPU minutes for both runs).
 
+Output split taken for the decision
+   Splitting the slicer's outputs at VDD/2 put decisions 90 to 125 ps after
+   the clock crossing, while a step swept across the edge flipped the
+   decision 22 to 24 ps after it (33 to 44 ps with the lane's own clock
+   edge). The StrongARM integrates while its drains discharge and only then
+   regenerates, so the split marks the end. The lane now adds each slicer's
+   decision delay, found by a 12-step bisection of a 100 mV step on a
+   replay of one read-run clock edge, to every clock crossing. Run: the
+   lane at tt.
+
+Idle halves never metered
+   The write run drew 0.98 pJ/bit on vdd_rx and 1.01 on vdd_stb that the
+   energy left out, and the read run held ck1g still although the
+   serialiser keeps running for the word clock. Short energy runs now meter
+   the idle half in each mode, and they agree with the full slice within
+   1 %. Run: the lane at tt.
+
+Step limit moving the strobe
+   A 25 ps step limit saved 8 % of the time points but moved the clock
+   phase by 13 ps and the eye height by 10 mV, so the measured runs keep
+   10 ps. The energy runs use 50 ps and 2 words and agree within 1 % with
+   10 ps and 4 words. Run: short read decks in a scratch folder.
+
+Fixed cost of a lane deck
+   A 4-word read deck spent 68 of 301 CPU s expanding subcircuits and
+   parameters and 23 s parsing 328,000 lines, about 0.5 s of every
+   simulated bit in a 167-bit run. Run: a 4-word read deck at tt.
+
 Benches
 -------
 
@@ -234,3 +383,91 @@ Measure lines taken as figures
    ``.meas`` prints its own ``name = value`` line, which signoff reads as a
    figure. The amp and crosstalk benches compute their figures with vector
    operations and print only the named figures.
+
+Logic
+-----
+
+Eyes between bits in the testbench's lane model
+   Training centred at tap (11,2) with a 28 ps margin. The behavioural lane
+   model returned the neighbouring bit cleanly outside the eye, and the
+   self-synchronising PRBS7 check accepts a cleanly shifted stream, so
+   false eyes appeared between bits. Samples inside a transition now come
+   out random. Run: ``signoff sim signoff/culvo.toml logic``, case normal
+   training.
+
+Crossing order biased towards falling
+   A crossing three codes inside the top of the VREF range set the
+   out-of-range flag. A wrong bit spoils the checker's predictions 6 and 7
+   bits later, and with x^7 + x^6 + 1 those false flags do not fall evenly
+   on rising and falling transitions. Only the first flag of a word, at bit
+   7 or later, is now classified by its predicted transition, a lane counts
+   at a point only when at least 3 of 16 words show one direction and none
+   the other, the sweep covers the two taps before the left edge, and counts
+   within 3 of each other give no order. Run: the logic bench's flag cases.
+
+Too few crossing counts at the pad's edge rate
+   At 13 mV/ps with the crossing 0.1 V outside the range and one tap swept,
+   the counts were 0 against 6, so nothing was flagged. Two taps are swept
+   and 16 words checked at each point, which gives 8 against 0. Run: the
+   logic bench's case for the pad edge rate above the range.
+
+Gate count twice the plan
+   The first synthesis gave 15,914 cells, 7,692 of them in the gearbox. The
+   slip became a staged shifter, the FIFO read and the slip combinational,
+   and sixteen error counters one counter on a selected lane. The logic is
+   still about 15,200 sky130hd cells against the plan's 8,000, because the
+   4-word FIFO (1,024 flops) and the sixteen 16-bit slip shifters are each a
+   large share of it. Run: ``tests/logic/synth.sh`` and a Yosys run with the
+   tt Liberty.
+
+Unknown read word after reset
+   The FIFO slots have no reset, so the reset test counted ``rx_word`` as
+   unknown. The word read out is held at 0 until the first word arrives.
+   Run: the logic bench's reset test.
+
+Asynchronous and synchronous use of one reset
+   Verilator flagged ``des_rst_n`` used both as an asynchronous reset and
+   in synchronous logic. A separate ``read_restart`` flop now serves the
+   synchronous side. Run: ``tests/logic/lint.sh``.
+
+Model
+-----
+
+Strobe table too dear
+   Stepping all 128 delay codes would cost about 670 CPU s at about 3 CPU s
+   a simulated ns. The 16 coarse codes are gated one by one and the fine
+   codes stepped at coarse 0 and 15, then composed, because the fine stage
+   follows the tap mux. The strobe run costs 300 to 430 CPU s. Run:
+   ``signoff sim signoff/culvo.toml model --corner tt``.
+
+Fine codes read wrong at ss_hot
+   An edge takes about 0.9 ns from the fine stage to clk at ss_hot, so the
+   windows that read each fine code were too early and the same fine code
+   differed by 49 to 59 ps between rows. Windows now open 1.1 ns after a
+   step, and the difference is 1.0 to 1.8 ps. Run: the model bench at
+   ss_hot.
+
+Gate reopening missed a clock
+   At the slow corners the gated windows missed the first clk after the
+   gate reopened. Each block is now 6.0 ns with its window from 4.8 ns.
+   Run: the model bench at ss_hot and ss_cold.
+
+Kickback in the edge responses
+   The slicers put a periodic disturbance of up to 147 mV (first-lane
+   slicer) on the measured edge responses. Its templates are taken out of
+   the responses and added back at the model's own clock phase. Run: the
+   model bench at tt.
+
+Quadratic superposition
+   A burst of bits after calibration made the superposition quadratic, two
+   minutes a training. Bits are now processed one at a time, about 12 s a
+   training. Run: the model bench at tt.
+
+Eye search blind to narrow fail regions
+   With the repaired amplifier the eye is 0.9 to 0.95 UI wide, so reads
+   fail over only 25 to 40 ps between eyes, against a coarse tap of 84 to
+   157 ps. The coarse pass at fine code 0 steps over those regions (at tt
+   every tap passes but 15 and 17 to 19), so the logic finds no eye with a
+   failing tap on both sides and training ends in fail code 4 at tt,
+   ff_cold and ff_hot. It trains at ss_hot and ss_cold. Run: the model
+   bench at every corner.

@@ -28,11 +28,12 @@ First review
      - The model reads two measured timing tables at each corner (DQ pad to
        slicer input, RDQS pads to each slicer's sampling instant). The lane
        prints the transistor sampling margin on each side.
-     - The lane prints ``margin_early_ps`` and ``margin_late_ps`` (98 and
-       194 ps at tt). The tt sweep in ``lane/codes.txt`` shows the slicer
-       deciding 40 to 50 ps after its clock crossing. The model and its timing
-       tables are not built yet (rows model_eye_height, model_eye_width
-       pending).
+     - The lane prints ``margin_early_ps`` and ``margin_late_ps`` from the
+       measured decision instants (342 and 127 ps at tt). The model bench
+       measures both tables at every corner, the RDQS pads to each slicer's
+       decision instant including culvo_c2c, culvo_clk and the slicer's own
+       decision delay (32 and 33 ps at tt). Rows model_eye_height and
+       model_eye_width stay pending until the lane bench runs the model.
    * - DR-2
      - With the shift registers and the /4 divider both on clk, the parallel
        load edge lands inside the load flops' setup and hold window.
@@ -60,8 +61,8 @@ First review
      - culvo_clk swaps clk and clkb, a shift of exactly one UI, and the line
        itself spans at least 2 UI at the fast corners (see SR-3).
      - ``benches/dline.sp`` prints ``range_ui`` and ``swap_shift_ps``. The
-       model and logic cases with the eye at each end of the range are not
-       built yet.
+       logic bench's cases with the eye centre at delay 0 and at the end of
+       the line both train with margins of 129 to 144 ps on each side.
    * - DR-5
      - Code changes on a running strobe make runt pulses, and a two-word wait
        checks words from the previous point.
@@ -70,13 +71,17 @@ First review
        delayed strobe), then resets the DES divider and re-centres the FIFO.
        The wait is the read latency plus two words.
      - ``benches/dline.sp`` prints ``min_pulse_ps`` over gated code changes.
-       The logic-bench case is not built yet.
+       The logic bench's case "no stale checked word" finds 0 of 2,560
+       checked words from before a code change (its control, with a read
+       latency of 0, finds 256 of 512).
    * - DR-6
      - The width changes by about 1 ps per VREF code, so the out-of-range flag
        depends on grid alignment.
      - high
      - Superseded by SR-4 below.
-     - Logic not built yet (row vref_out_of_range_flag pending).
+     - Logic bench cases above and below the range (flag set) and near code
+       0 and code 63 (no flag). Row vref_out_of_range_flag (model) is
+       pending.
    * - DR-7
      - MOS fine capacitors make the fine step depend on edge polarity, and a
        1.3-tap fine range reverses at tap boundaries.
@@ -108,8 +113,9 @@ First review
      - medium
      - A 7-bit trim, slicers sized for an offset sigma under 6 mV, votes from
        both slicers, and the worse slicer reported.
-     - Row offset_trimmed over 30 samples (offset bench not built yet,
-       pending).
+     - The logic bench's normal case puts every trim within 2 codes of its
+       expected value, using 32 votes from both slicers. Row offset_trimmed
+       over 30 samples (offset bench).
    * - DR-11
      - VREF ends at 44.4 and 55.6 % clear the rows by 0.8 mV.
      - medium
@@ -145,8 +151,9 @@ Second review
      - The DES divider reset is released while the strobe is gated. After
        the final codes are set, the memory sends a known word and each lane's
        slip is set to match it, or training fails.
-     - The lane releases ``rst_n_rx`` before ``en``. The logic and its bench
-       case are not built yet (listed in ``signoff/pending``).
+     - The lane releases ``rst_n_rx`` before ``en``. The logic bench's case
+       "word boundary, slips 0 to 15" reads 16'h0B3D on every lane at every
+       slip, and a lane with no matching slip ends in fail code 5.
    * - SR-2
      - Calibrating the strobe copy with cal asserted stops the slicers'
        clock, so the votes never change sign.
@@ -154,8 +161,9 @@ Second review
      - culvo_amp has a ``vcal`` input, and cal ties both stage-1 gates to it
        (VREF in the slice), so the strobe copy sees a quiet input. The logic
        votes on culvo_c2c's static output through a synchroniser.
-     - The amplifier's cal gates are built. The synchroniser, the logic and
-       its bench case are not built yet.
+     - The amplifier's cal gates are built. The logic votes on
+       ``stb_level`` through two flops, and the logic bench's case with the
+       strobe offset beyond the trim range ends in fail code 1.
    * - SR-3
      - The two swap states overlap by an unknown amount, so joining them in
        code order can centre training on an eye edge.
@@ -163,8 +171,10 @@ Second review
      - culvo_dly spans at least 2 UI at the fast corners and the search runs
        in one swap state, accepting only an eye whose two edges are both
        found.
-     - ``benches/dline.sp`` ``range_ui`` at ff_cold and ff_hot. The search
-       is not built yet.
+     - ``benches/dline.sp`` ``range_ui`` at ff_cold and ff_hot. The logic
+       takes the widest run of passing coarse taps with a failing tap on both
+       sides, with swap held at 0 (raised 0 times in the bench's case "VREF
+       settle and swap").
    * - SR-4
      - The out-of-range flag needs a width change that the eye's own slope
        rules out, so a centre just outside the range is not flagged.
@@ -172,7 +182,9 @@ Second review
      - At VREF codes 0 and 63 the errors are sorted by expected transition to
        find the rising and falling crossing delays, and the flag is set when
        their order is the same at both codes.
-     - Logic not built yet (row vref_out_of_range_flag pending).
+     - The logic bench's flag cases, including one at the pad's edge rate
+       of 13 mV/ps with the crossing 0.1 V above the range. Row
+       vref_out_of_range_flag (model) is pending.
    * - SR-5
      - culvo_des changes q just after ck250_rx rises, and the logic's clock
        tree delays its own capture past that, while the flow constrains only
@@ -180,5 +192,233 @@ Second review
      - high
      - The logic captures q on the falling edge of ck250_rx, and the flow
        constrains these inputs with culvo_des's delays at slow and fast.
-     - The lane takes its read words on the falling edge of ck250_rx. The
-       logic and flow are not built yet.
+     - The lane and the logic (culvo_gearbox) take read words on the
+       falling edge of ck250_rx. The flow and its input constraints are not
+       built yet.
+
+Lane review
+-----------
+
+The first lane, closed at tt on fixed codes, was reviewed against its own
+waveforms and the single-block benches. The plan was revised (limited
+amplifier input swing, real slicer loads, per-slice VREF decoupling, full
+period for odd bits, real crosstalk drivers, hand-written VREF, lighter lane
+decks), and the revision had one review of its own (RR rows). Figures below
+are schematic and name their bench, run with ``signoff sim
+signoff/culvo.toml BENCH --corner C``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - DQ pad to slicer input at 0 V took 220 ps rising and 369 ps falling
+       at tt in the lane, and 237 against 541 ps at ss_cold. The input gate
+       let the stage-1 gate reach about 1.47 V, so the common-source node
+       slewed down on the tail current after every falling DQ.
+     - high
+     - The input gates are driven from a replica-biased level one Vgs above
+       VREF plus the pair's switching voltage, so the stage-1 gate stops
+       near VREF + 0.15 V at tt. The tail boost is gone and the stage-2 tail
+       is six times larger.
+     - ``amp`` prints ``delay_rise_ps`` and ``delay_fall_ps``. Rise minus
+       fall is 6.8 ps at tt, -6.0 ps at ff_hot, 15.3 ps at ss_hot, 16.1 ps
+       at ff_cold and 46.8 ps at ss_cold. The plan's 10 ps is met at tt and
+       ff_hot only, so this finding stays open at three corners.
+   * - LR-2
+     - With two clocked culvo_slicer instead of 22 fF on each output, the
+       amplifier's bandwidth was 1.07 GHz at ss_hot and 1.36 GHz at ss_cold.
+     - high
+     - The amp bench loads the amplifier with two slicers on complementary
+       clocks plus wire, and the slicer's input pair went from 24/0.3 to
+       12/0.3.
+     - Rows amp_gain, amp_bandwidth and amp_peaking: 15.07 dB, 1.80 GHz,
+       0 dB at ss_hot and 12.77 dB, 1.84 GHz, 0 dB at ss_cold.
+   * - LR-3
+     - The slicer's kickback took the input difference from 330 mV at the
+       clock crossing to 221 to 243 mV at the decision.
+     - high
+     - Smaller input pair with MIM cross-capacitors that neutralise the
+       drain swing.
+     - ``amp`` prints ``kickback_mv``: 31.3 (tt), 17.1 (ss_hot), 3.4
+       (ss_cold), 66.6 (ff_cold) and 35.5 mV (ff_hot). The plan's 30 mV is
+       met at the slow corners only, so this finding stays open.
+   * - LR-4
+     - Sixteen slices switching alike moved the shared VREF by about +207 /
+       -75 mV.
+     - high
+     - 2.6 pF of MIM on each slice's inn, no series resistor, and a 2.9 kohm
+       ladder that drives all sixteen.
+     - ``vref_load`` (sixteen culvo_amp with their own pads, slicers and
+       MIM) prints ``vref_disturb_mv``: 5.6, 5.9, 3.4, 5.2 and 9.0 mV at tt,
+       ss_hot, ss_cold, ff_cold and ff_hot.
+   * - LR-5
+     - The fixed bleed starved the off-side load outside trim codes of
+       about 41 to 87, so the usable trim was about ±25 mV.
+     - medium
+     - Sign-magnitude trim DAC with a standing sink on each side and no
+       bleed.
+     - ``amp`` prints ``trim_range_mv``, ``trim_step_mv`` and gain and
+       delays at codes 9 and 119. At codes 9 and 119 the gain falls to 9.5
+       and 10.6 dB at tt (7.7 and 9.3 dB at ss_hot) and the delays split by
+       about 100 ps, the range at ss_cold is 55.6 mV and the step at ss_hot
+       3.17 mV. This finding stays open: a stage-1 pair that switches fully
+       within the limited input swing can't also stay linear over a ±60 mV
+       current trim.
+   * - LR-6
+     - culvo_des retimed d_f onto clk about 54 ps after it was valid at
+       ss_cold, and des_timing never ran at ss_cold.
+     - high
+     - A flop on clkb takes d_f a full period after the falling slicer
+       decided, and clk retimes it half a period later.
+     - ``des_timing`` at all five corners (``runs/des_timing.txt``): odd
+       retime setup 409 to 437 ps, no word error in 120 bits a corner.
+   * - LR-7
+     - The crosstalk bench drove the aggressors from ideal 60 ps sources, so
+       fext was the same 5.28 % at both fast corners.
+     - medium
+     - Aggressors are culvo_drv through culvo_pad at slew codes 2 and 3, and
+       the quiet victim is held low by its own culvo_drv, in both
+       directions.
+     - Row fext: 4.46 % at ff_cold and 4.13 % at ff_hot.
+   * - LR-8
+     - The eye height was the largest opening at any level, 443 mV centred
+       at +77 mV at tt, against 311 mV about the slicer's 0 V threshold.
+     - medium
+     - Height and width are taken at 0 V at each slicer's decision
+       instants: twice the smaller distance of the worst one and the worst
+       zero from 0 V, worse slicer.
+     - ``test_meas`` case ``eye_offset`` (an eye offset by 0.3 V and one
+       sampled 50 ps after the edges), and the lane at tt (794 mV, 0.95 UI).
+   * - LR-9
+     - Margins were taken from the clock's mean 50 % crossing, while the
+       slicer decides 40 to 50 ps later, so at ss_cold every tap printed
+       about -90 / +75 ps.
+     - high
+     - Each decision instant is that edge's clock crossing plus the
+       slicer's decision delay, found by a DQ-edge sweep on a replay of one
+       of the run's own clock edges. Margins are the worst edge's, worse
+       slicer.
+     - ``test_meas`` cases ``sampling_instants``, ``decision_margins`` and
+       ``worst`` (both orders), and the lane at tt (342 / 127 ps, decision
+       delays 39 and 44 ps).
+   * - LR-10
+     - Benches printed 9999, -1, 1e6 or 1e12 for figures they could not
+       measure.
+     - medium
+     - A figure that can't be measured is not printed, so its row errors.
+     - ``test_ac_figures`` and ``test_bench_figures`` (missing and garbled
+       inputs print nothing and fail), and the amp, drv, c2c, dline and
+       timing benches at five corners.
+   * - LR-11
+     - The benches' bandwidth interpolation, worst-of-four crosstalk and
+       delay unwrap had no tests.
+     - medium
+     - That arithmetic lives in ``meas/ac_figures`` and
+       ``meas/bench_figures`` and runs as each bench's post program.
+     - ``test_ac_figures`` and ``test_bench_figures`` (known answers,
+       unequal values in both orders, garbled input), and
+       ``tests/test_rc_post.sh``, which runs a one-pole RC deck (0.1588 GHz
+       against 0.1592 GHz) through the amp bench's post program. The lane's
+       energy windows and divisors, the worst of two slicers, the ngspice
+       log check, the codes reader and the model-result reader moved into
+       ``meas/culvo_meas`` with cases in ``test_meas`` (known answers, both
+       orders, missing and garbled files).
+   * - LR-12
+     - The delay line clocked capacitors, c2c had no culvo_dly behind it,
+       the amp bench drove inn through 40 ohm and codes came from
+       zero-impedance sources.
+     - medium
+     - Each bench loads its block with its next stage and drives codes
+       through 1 kohm. The amp bench takes inn from culvo_vref with the
+       slice's MIM.
+     - ``dline`` (culvo_c2c, culvo_dly, culvo_clk, two slicers and the DES
+       clock flops), ``c2c`` (each case into culvo_dly) and ``amp`` at five
+       corners.
+   * - LR-13
+     - The energy was called an upper bound, but the idle side of each run
+       was never metered.
+     - medium
+     - All three supplies are metered in both directions, the idle half in
+       a short run of its own, and each mode's figure is the slice's whole
+       energy per bit in that mode.
+     - The lane at tt prints ``energy_write_pj_per_bit`` (6.86),
+       ``energy_read_pj_per_bit`` (8.60) and their sum (15.46 pJ/bit, row
+       energy). The datasheet defines the figure.
+   * - LR-14
+     - culvo_vref was written by a script while every other circuit is
+       hand-written.
+     - low
+     - Hand-written with a local unit subcircuit, and the generator deleted.
+     - Rows vref_low, vref_high and vref_steps: 0.7956 V, 1.0044 V and 64
+       steps at tt.
+   * - LR-15
+     - The lane cost about 4 CPU seconds a simulated bit, because each deck
+       carried the other direction's idle blocks.
+     - medium
+     - Each direction's deck holds its own path and only the other
+       direction's loads on the pad (``culvo_amp_in``, ``culvo_drv_off``).
+       The lane prints CPU seconds of each deck and of the corner.
+     - The lane at tt: write deck 257 CPU s (1.5 s a simulated bit), read
+       deck 951 CPU s (5.7 s a bit on a machine loaded 8 to 11 on 8 cores,
+       about 2.4 s by comparison with the old deck alone), 1283 s for the
+       corner. The read deck still misses the plan's 2 s a bit.
+   * - LR-16
+     - The documents said only "sampler at VDD/2" for the write sampler.
+     - low
+     - The bench says that the sampler sits at the centre of the eye
+       measured from the same waveform, and prints its phase.
+     - The lane at tt prints ``write_sampler_phase_ps`` (314 ps). The
+       datasheet says so.
+   * - LR-17
+     - The lane's codes came from a transistor sweep, not from the logic.
+     - high
+     - The lane reads the model's result file (``--model-result``) and
+       prints ``model_height_error_pct`` and ``model_width_error_pct``. The
+       model writes that file once training finishes.
+     - ``test_meas`` cases for the result reader. Open: the lane bench does
+       not run the model first yet, so the lane still runs on
+       ``lane/codes.txt`` at tt.
+   * - RR-1
+     - A 30 ps amplifier DCD pushes the best VREF out of range and sets the
+       flag on a good channel.
+     - high
+     - DCD budget of 10 ps, separate rising and falling pad-to-slicer
+       delays in the model, and flag cases that place the crossing level
+       as the slicer sees it.
+     - The model bench measures both delays (148 / 150 ps at tt, 194 /
+       179 ps at ss_hot, 193 / 158 ps at ss_cold) and runs the flag cases
+       0.12 V outside the range. Open: the flag is set only at ss_hot.
+   * - RR-2
+     - The capacitance that holds the disturbance slows VREF settling.
+     - high
+     - Ladder sized for sixteen loads, settling measured from real code
+       drivers, and a register-set wait after every VREF change (50 word
+       clocks by default).
+     - ``vref_load`` prints ``vref_settle_ns``: 231, 299, 304, 182 and
+       182 ns at tt, ss_hot, ss_cold, ff_cold and ff_hot, under the
+       default wait of 400 ns. The logic bench's case "VREF settle and
+       swap" measures 416 ns from a VREF change to the strobe enable.
+   * - RR-3
+     - The limited input level creeps with run length.
+     - medium
+     - PMOS sinks biased from the limit replica settle the gated node
+       within a UI.
+     - ``amp`` prints the falling delay after one 1, seven 1s and a long
+       high. They agree within 0.8 to 7.7 ps at every corner.
+   * - RR-4
+     - Re-measuring the sampling-instant table by DQ-edge sweeps for every
+       code would cost about 8,000 CPU seconds a corner.
+     - high
+     - One gated code-stepping run of the strobe path (fine codes stepped
+       at coarse 0 and 15 and composed for the others) and one DQ-edge
+       sweep a slicer. Benches print their CPU seconds.
+     - The model bench's block runs cost 367 to 563 CPU s a corner
+       (``block_cpu_s``). The amp bench costs 10 to 25 CPU minutes at tt
+       and the slow corners, dline 13 to 26, and the offset bench about 18
+       for 30 samples, all over the plan's 10-minute budgets.

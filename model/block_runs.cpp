@@ -1,0 +1,907 @@
+// Block runs at one corner: ngspice decks of the slice's blocks and their measurement
+#include "block_runs.h"
+
+#include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+
+#include "../meas/culvo_meas.h"
+
+namespace culvo {
+
+namespace {
+
+constexpr double ns = 1e-9;
+constexpr double ps = 1e-12;
+constexpr double kUi = 500 * ps;
+constexpr double kPeriod = 1 * ns;
+constexpr double kGrid = 5 * ps;
+constexpr double kMemoryOhms = 40;
+constexpr double kMemoryEdge = 60 * ps;
+constexpr double kBenchPad = 200e-15;
+constexpr double kCodeEdge = 50 * ps;
+
+// edge run: each source edge, with 6 ns for the response to settle
+constexpr double kVictimRise = 3 * ns, kVictimFall = 9 * ns;
+constexpr double kAggressor1Rise = 15 * ns, kAggressor1Fall = 21 * ns;
+constexpr double kAggressor2Rise = 27 * ns, kAggressor2Fall = 33 * ns;
+constexpr double kEdgeStop = 39 * ns;
+constexpr double kResponseStart = -0.25 * ns;
+constexpr double kResponseEnd = 5.5 * ns;
+
+// decision sweep: 31 edges a slicer, 3 ps apart, around a guessed decision delay
+constexpr int kSweepSteps = 21;
+constexpr double kSweepStep = 4 * ps;
+constexpr double kDecisionGuess = 30 * ps;
+constexpr int kSweepFirstRise = 4;
+constexpr int kSweepFirstFall = 28;
+constexpr double kSweepStop = 52 * ns;
+
+// strobe run: a missing RDQS pulse marks the absolute delay, then one gated block a coarse code,
+// with the fine codes stepped after coarse codes 0 and 15
+constexpr double kStrobeStart = 2 * ns;
+constexpr double kMarker = 5 * ns;
+constexpr double kFirstBlock = 9 * ns;
+constexpr double kGateShut = 2.3 * ns;
+constexpr double kGateOpen = 2.4 * ns;
+constexpr double kGatedBlock = 6.0 * ns;
+constexpr double kGateReopened = 4.8 * ns;
+constexpr double kFineSlot = 2.2 * ns;
+constexpr double kFineSettled = 1.1 * ns;
+constexpr int kFineRows[] = {0, 15};
+
+// slicer ramp: 0.25 mV a decision over +-6 mV, up then down
+constexpr int kRampSteps = 49;
+constexpr double kRampStep = 0.25e-3;
+
+std::string number(double value) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.7g", value);
+    return text;
+}
+
+[[noreturn]] void fail(const std::string &message) { throw std::runtime_error(message); }
+
+void write_file(const std::string &path, const std::string &text) {
+    std::ofstream out(path);
+    out << text;
+    if (!out)
+        fail("cannot write " + path);
+}
+
+// a level source with linear steps: (time, level) pairs in order, level held between them
+std::string stepped_source(const std::string &name, const std::string &node,
+                           const std::vector<std::pair<double, double>> &steps, double initial, double edge) {
+    std::ostringstream line;
+    line << name << " " << node << " 0 pwl(0 " << number(initial);
+    double level = initial;
+    int column = 0;
+    for (const auto &[t, next] : steps) {
+        if (next == level)
+            continue;
+        line << " " << number(t) << " " << number(level) << " " << number(t + edge) << " " << number(next);
+        level = next;
+        if (++column % 4 == 0)
+            line << "\n+";
+    }
+    line << ")\n";
+    return line.str();
+}
+
+void preamble(std::ostringstream &deck, const RunSetup &setup, const std::string &title, bool channel) {
+    deck << title << "\n";
+    deck << ".include " << setup.header << "\n";
+    deck << ".include " << setup.netlist << "\n";
+    if (channel)
+        deck << ".include " << setup.root << "/benches/culvo_channel.sp\n";
+    deck << "\nvsup vdd 0 " << number(setup.vdd) << "\n";
+    deck << "vhi code_hi 0 " << number(setup.vdd) << "\n";
+}
+
+// static code inputs through 1 kohm from a rail, as a logic output holds them
+void code_inputs(std::ostringstream &deck, const std::string &prefix, int value, int width) {
+    for (int bit = 0; bit < width; ++bit)
+        deck << "rc_" << prefix << bit << " " << prefix << bit << ((value >> bit) & 1 ? " code_hi" : " 0")
+             << " 1k\n";
+}
+
+std::string bits(const std::string &prefix, int width) {
+    std::string text;
+    for (int bit = 0; bit < width; ++bit)
+        text += " " + prefix + std::to_string(bit);
+    return text;
+}
+
+// the read path of culvo_slice from the DQ pad to both slicers, VREF at code 32
+// code 32 of the ladder, which spans 44.2 to 55.8 % of VDD in 63 steps
+double vref_level(double vdd) { return vdd * (0.442 + 0.116 * 32 / 63); }
+
+void read_path(std::ostringstream &deck, double vdd) {
+    deck << "\n* host pad, bias, VREF and the read path, as in culvo_slice\n";
+    deck << "xpdq dq_pad dq_core vdd 0 culvo_pad\n";
+    deck << "xbias ibias_dq ibias_stb vdd 0 culvo_bias\n";
+    deck << "* VREF at code 32 from a bench level behind the ladder's output resistance (estimate), because\n"
+            "* the ladder's transistors, static in this run, would double its cost\n";
+    deck << "vvref vref_level 0 " << number(vref_level(vdd)) << "\nrvref vref_level vref 3k\n";
+    deck << "* the slice's own VREF decoupling at its amplifier, as in culvo_slice_rx\n";
+    deck << "xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22\n";
+    deck << "xamp dq_core vref vref amp_p amp_n ibias_dq" << bits("trim", 7) << " cal vdd 0 culvo_amp\n";
+    deck << "xslr amp_p amp_n clk d_r d_rb vdd 0 culvo_slicer\n";
+    deck << "xslf amp_p amp_n clkb d_f d_fb vdd 0 culvo_slicer\n";
+    deck << "* the strobe amplifier's mirror input device stands in for its bias load\n";
+    deck << "xstrobe_bias ibias_stb ibias_stb 0 0 sky130_fd_pr__nfet_01v8 w=16.8 l=0.5 nf=2 ad=2.436 as=4.872 "
+            "pd=17.38 ps=34.76\n";
+    deck << "* wire estimates of culvo_slice, and the deserialiser's first flops (estimate)\n";
+    deck << "cw_dq_core dq_core 0 20f\ncw_ibias_dq ibias_dq 0 15f\ncw_ibias_stb ibias_stb 0 15f\n";
+    deck << "cw_vref vref 0 40f\ncw_amp_p amp_p 0 10f\ncw_amp_n amp_n 0 10f\n";
+    deck << "cw_d_r d_r 0 8f\ncw_d_f d_f 0 8f\n";
+    code_inputs(deck, "trim", 64, 7);
+    deck << "rc_cal cal 0 1k\n";
+}
+
+// slicer clocks from the bench, 1 GHz with 50 ps edges through 100 ohm, clk rising at 0.25 ns + k ns
+void bench_clocks(std::ostringstream &deck, double vdd) {
+    deck << "\n* slicer clocks, as culvo_clk drives them (estimate)\n";
+    deck << "vclk clk_src 0 pulse(0 " << number(vdd) << " 0.25n 50p 50p 450p 1n)\n";
+    deck << "vclkb clkb_src 0 pulse(" << number(vdd) << " 0 0.25n 50p 50p 450p 1n)\n";
+    deck << "rclk clk_src clk 100\nrclkb clkb_src clkb 100\n";
+    deck << "cw_clk clk 0 30f\ncw_clkb clkb 0 30f\n";
+}
+
+// memory end of one line: 40 ohm Thevenin source with 60 ps edges into its own pad
+void memory_line(std::ostringstream &deck, const std::string &name, const std::string &far,
+                 const std::vector<std::pair<double, double>> &edges) {
+    deck << stepped_source("v" + name, name + "_src", edges, 0, kMemoryEdge);
+    deck << "r" << name << " " << name << "_src " << far << " " << number(kMemoryOhms) << "\n";
+    deck << "cpad_" << name << " " << far << " 0 " << number(kBenchPad) << "\n";
+}
+
+void channel(std::ostringstream &deck) {
+    deck << "\n* channel, with the host's aggressor pads\n";
+    deck << "xch agg1_near dq_pad agg2_near agg1_far dq_far agg2_far culvo_channel\n";
+    deck << "cpad_agg1_near agg1_near 0 " << number(kBenchPad) << "\n";
+    deck << "cpad_agg2_near agg2_near 0 " << number(kBenchPad) << "\n";
+}
+
+void control(std::ostringstream &deck, double stop, const std::string &wave, const std::vector<std::string> &vectors) {
+    deck << "\n.control\nset num_threads=1\noption klu\n";
+    deck << "tran 10p " << number(stop) << "\n";
+    deck << "linearize";
+    for (const auto &v : vectors)
+        deck << " " << v;
+    deck << "\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\n";
+    deck << "wrdata " << wave;
+    for (const auto &v : vectors)
+        deck << " " << v;
+    deck << "\nquit\n.endc\n.end\n";
+}
+
+std::string edge_deck(const RunSetup &s) {
+    std::ostringstream deck;
+    preamble(deck, s, "* culvo model block run: data edges and crosstalk at the slicer input", true);
+    const double v = s.vdd;
+    deck << "\n* memory end\n";
+    memory_line(deck, "dq", "dq_far", {{kVictimRise, v}, {kVictimFall, 0}});
+    memory_line(deck, "agg1", "agg1_far", {{kAggressor1Rise, v}, {kAggressor1Fall, 0}});
+    memory_line(deck, "agg2", "agg2_far", {{kAggressor2Rise, v}, {kAggressor2Fall, 0}});
+    channel(deck);
+    read_path(deck, v);
+    bench_clocks(deck, v);
+    control(deck, kEdgeStop, s.dir + "/edge.txt", {"v(dq_pad)", "v(amp_p)", "v(amp_n)", "v(vref)", "v(clk)"});
+    return deck.str();
+}
+
+// DQ edges placed so that the slicer input crosses zero at clock + guess + offset
+std::vector<std::pair<double, double>> sweep_edges(double delay_rise, double delay_fall, double vdd) {
+    std::vector<std::pair<double, double>> edges;
+    int level = 0;
+    for (int part = 0; part < 2; ++part) {
+        int first = part == 0 ? kSweepFirstRise : kSweepFirstFall;
+        double clock = 0.275 * ns + (part == 0 ? 0 : 0.5 * ns);
+        for (int k = 0; k < kSweepSteps; ++k) {
+            double offset = (k - kSweepSteps / 2) * kSweepStep;
+            level = 1 - level;
+            double t = clock + (first + k) * kPeriod + kDecisionGuess + offset - (level ? delay_rise : delay_fall);
+            edges.push_back({t, level ? vdd : 0});
+        }
+        if (level) {
+            level = 0;
+            edges.push_back({clock + (first + kSweepSteps + 1) * kPeriod, 0});
+        }
+    }
+    return edges;
+}
+
+std::string sweep_deck(const RunSetup &s, double delay_rise, double delay_fall) {
+    std::ostringstream deck;
+    preamble(deck, s, "* culvo model block run: DQ-edge sweep for the slicers' decision delay", true);
+    const double v = s.vdd;
+    deck << "\n* memory end, aggressors quiet\n";
+    memory_line(deck, "dq", "dq_far", sweep_edges(delay_rise, delay_fall, v));
+    memory_line(deck, "agg1", "agg1_far", {});
+    memory_line(deck, "agg2", "agg2_far", {});
+    channel(deck);
+    read_path(deck, v);
+    bench_clocks(deck, v);
+    control(deck, kSweepStop, s.dir + "/sweep.txt",
+            {"v(amp_p)", "v(amp_n)", "v(clk)", "v(clkb)", "v(d_r)", "v(d_f)"});
+    return deck.str();
+}
+
+// coarse * 8 + fine in force at time t of the strobe run
+struct StrobePlan {
+    std::vector<std::pair<double, double>> en;
+    std::vector<std::vector<std::pair<double, double>>> code_bits = std::vector<std::vector<std::pair<double, double>>>(7);
+    // code, and the window whose last slicer clock edge is taken for it. Windows are a little
+    // longer than the strobe period because the line's delay still creeps after a fine step, and a
+    // fine window opens 1.1 ns after the step because at ss_hot an edge takes 0.9 ns from the
+    // fine stage to clk.
+    struct Window {
+        int code;
+        double start, end;
+    };
+    std::vector<Window> windows;
+    double stop = 0;
+};
+
+StrobePlan strobe_plan(double vdd) {
+    StrobePlan plan;
+    plan.en.push_back({1.5 * ns, vdd});
+    auto set_code = [&](int code, double t) {
+        // fine bits are code bits 0 to 2, coarse bits 3 to 6
+        for (int bit = 0; bit < 7; ++bit)
+            plan.code_bits[bit].push_back({t, ((code >> bit) & 1) ? vdd : 0});
+    };
+    double block = kFirstBlock;
+    for (int coarse = 0; coarse < 16; ++coarse) {
+        plan.en.push_back({block, 0});
+        set_code(coarse * 8, block + kGateShut);
+        plan.en.push_back({block + kGateOpen, vdd});
+        plan.windows.push_back({coarse * 8, block + kGateReopened, block + kGatedBlock});
+        block += kGatedBlock;
+        if (std::find(std::begin(kFineRows), std::end(kFineRows), coarse) == std::end(kFineRows))
+            continue;
+        // fine codes switch no mux input, so they step without the gate
+        for (int fine = 1; fine < 8; ++fine) {
+            set_code(coarse * 8 + fine, block);
+            plan.windows.push_back({coarse * 8 + fine, block + kFineSettled, block + kFineSlot});
+            block += kFineSlot;
+        }
+    }
+    plan.stop = block + 0.2 * ns;
+    return plan;
+}
+
+std::string strobe_deck(const RunSetup &s, const StrobePlan &plan) {
+    std::ostringstream deck;
+    preamble(deck, s, "* culvo model block run: strobe path over every delay code", true);
+    const double v = s.vdd;
+
+    // RDQS_t rises at every whole ns from kStrobeStart, except for the marker pulse
+    std::vector<std::pair<double, double>> rise, fall;
+    for (double t = kStrobeStart; t < plan.stop; t += kPeriod) {
+        if (std::fabs(t - kMarker) < 0.1 * ns)
+            continue;
+        rise.push_back({t, v});
+        rise.push_back({t + kUi, 0});
+        fall.push_back({t, 0});
+        fall.push_back({t + kUi, v});
+    }
+    deck << "\n* memory end, RDQS_t and RDQS_c with one pulse left out at "
+         << number(kMarker / ns) << " ns to mark the absolute delay\n";
+    deck << stepped_source("vrt", "rt_src", rise, 0, kMemoryEdge);
+    deck << "rrt rt_src rdqs_t_far " << number(kMemoryOhms) << "\n";
+    deck << stepped_source("vrc", "rc_src", fall, v, kMemoryEdge);
+    deck << "rrc rc_src rdqs_c_far " << number(kMemoryOhms) << "\n";
+    deck << "cpad_t rdqs_t_far 0 " << number(kBenchPad) << "\ncpad_c rdqs_c_far 0 " << number(kBenchPad) << "\n";
+    deck << "xlt rdqs_t_pad rdqs_t_far culvo_strobe_line\nxlc rdqs_c_pad rdqs_c_far culvo_strobe_line\n";
+
+    deck << "\n* strobe path of culvo_slice\n";
+    deck << "xpst rdqs_t_pad rdqs_t vdd 0 culvo_pad\nxpsc rdqs_c_pad rdqs_c vdd 0 culvo_pad\n";
+    deck << "xbias ibias_dq ibias_stb vdd 0 culvo_bias\n";
+    deck << "* the data amplifier's mirror input device stands in for its bias load\n";
+    deck << "xdata_bias ibias_dq ibias_dq 0 0 sky130_fd_pr__nfet_01v8 w=16.8 l=0.5 nf=2 ad=2.436 as=4.872 "
+            "pd=17.38 ps=34.76\n";
+    deck << "* vcal only matters with cal_stb high, so a bench level at mid-supply holds it\n";
+    deck << "vvcal vref 0 " << number(0.5 * v) << "\n";
+    deck << "xamps rdqs_t rdqs_c vref stb_p stb_n ibias_stb" << bits("strim", 7) << " cal_stb vdd 0 culvo_amp\n";
+    deck << "xc2c stb_p stb_n stb_cmos vdd 0 culvo_c2c\n";
+    deck << "xdly stb_cmos" << bits("coarse", 4) << bits("fine", 3) << " stb_dly vdd 0 culvo_dly\n";
+    deck << "xclk stb_dly en swap rst_n clk clkb vdd 0 culvo_clk\n";
+    deck << "* slicer clock loads, slicers deciding a fixed 100 mV\n";
+    deck << "xslr slicer_p slicer_n clk d_r d_rb vdd 0 culvo_slicer\n";
+    deck << "xslf slicer_p slicer_n clkb d_f d_fb vdd 0 culvo_slicer\n";
+    deck << "vslp slicer_p_src 0 1.05\nvsln slicer_n_src 0 0.95\n";
+    deck << "rslp slicer_p_src slicer_p 1k\nrsln slicer_n_src slicer_n 1k\n";
+    deck << "* wire estimates of culvo_slice, and the deserialiser's clock pins (estimate: eight flops on clk,\n"
+            "* two on clkb)\n";
+    deck << "cw_rdqs_t rdqs_t 0 20f\ncw_rdqs_c rdqs_c 0 20f\ncw_ibias_dq ibias_dq 0 15f\n"
+            "cw_ibias_stb ibias_stb 0 15f\ncw_stb_p stb_p 0 8f\ncw_stb_n stb_n 0 8f\n"
+            "cw_stb_cmos stb_cmos 0 8f\ncw_stb_dly stb_dly 0 8f\ncw_clk clk 0 30f\ncw_clkb clkb 0 30f\n"
+            "cdes_clk clk 0 30f\ncdes_clkb clkb 0 8f\ncw_d_r d_r 0 8f\ncw_d_f d_f 0 8f\n";
+    code_inputs(deck, "strim", 64, 7);
+    deck << "rc_cal_stb cal_stb 0 1k\nrc_swap swap 0 1k\n";
+
+    deck << "\n* reset, enable and codes from the logic, 50 ps edges through 1 kohm\n";
+    deck << stepped_source("vrst", "rst_src", {{1 * ns, v}}, 0, kCodeEdge) << "rrst rst_src rst_n 1k\n";
+    deck << stepped_source("ven", "en_src", plan.en, 0, kCodeEdge) << "ren en_src en 1k\n";
+    for (int bit = 0; bit < 7; ++bit) {
+        std::string node = bit < 3 ? "fine" + std::to_string(bit) : "coarse" + std::to_string(bit - 3);
+        deck << stepped_source("v" + node, node + "_src", plan.code_bits[bit], 0, kCodeEdge);
+        deck << "r" << node << " " << node << "_src " << node << " 1k\n";
+    }
+    control(deck, plan.stop, s.dir + "/strobe.txt", {"v(rdqs_t_pad)", "v(rdqs_c_pad)", "v(clk)", "v(clkb)"});
+    return deck.str();
+}
+
+std::string vref_deck(const RunSetup &s) {
+    std::ostringstream deck;
+    preamble(deck, s, "* culvo model block run: VREF code table", false);
+    deck << "\nxvref" << bits("vref", 6) << " vref vdd 0 culvo_vref\n";
+    for (int bit = 0; bit < 6; ++bit)
+        deck << "vvref" << bit << " vref" << bit << " 0 0\n";
+    deck << "\n.control\nset num_threads=1\n";
+    for (int code = 0; code < kVrefCodes; ++code) {
+        for (int bit = 0; bit < 6; ++bit)
+            deck << "alter vvref" << bit << " dc = " << (((code >> bit) & 1) ? number(s.vdd) : "0") << "\n";
+        deck << "op\nlet level = v(vref)\necho \"figure vref_table " << code << " $&level\"\n";
+    }
+    deck << "quit\n.endc\n.end\n";
+    return deck.str();
+}
+
+// The trim DAC is binary weighted, so code 64 and each bit flipped from it give every code.
+int trim_probe(int bit) { return 64 ^ (1 << bit); }
+
+std::string dc_deck(const RunSetup &s) {
+    std::ostringstream deck;
+    preamble(deck, s, "* culvo model block run: trim steps and amplifier gain at dc", false);
+    const double v = s.vdd;
+    deck << "\nxbias ibias_dq ibias_stb vdd 0 culvo_bias\n";
+    deck << "xstrobe_bias ibias_stb ibias_stb 0 0 sky130_fd_pr__nfet_01v8 w=16.8 l=0.5 nf=2 ad=2.436 as=4.872 "
+            "pd=17.38 ps=34.76\n";
+    deck << "vvref vref_level 0 " << number(vref_level(v)) << "\nrvref vref_level vref 3k\n";
+    deck << "vin dq_core 0 " << number(0.5 * v) << "\n";
+    deck << "xamp dq_core vref vref amp_p amp_n ibias_dq" << bits("trim", 7) << " cal vdd 0 culvo_amp\n";
+    deck << "xslr amp_p amp_n clk d_r d_rb vdd 0 culvo_slicer\n";
+    deck << "xslf amp_p amp_n clkb d_f d_fb vdd 0 culvo_slicer\n";
+    deck << "rclk clk 0 1k\nrclkb clkb 0 1k\n";
+    for (int bit = 0; bit < 7; ++bit)
+        deck << "vtrim" << bit << " trim" << bit << " 0 " << (bit == 6 ? number(v) : "0") << "\n";
+    deck << "vcal cal 0 " << number(v) << "\n";
+
+    deck << "\n.control\nset num_threads=1\n";
+    deck << "op\nlet level = v(amp_p) - v(amp_n)\necho \"figure trim_probe 7 $&level\"\n";
+    deck << "let level = (v(amp_p) + v(amp_n)) / 2\necho \"figure amp_output_level 0 $&level\"\n";
+    deck << "let level = v(vref)\necho \"figure vref_run 0 $&level\"\n";
+    for (int bit = 0; bit < 7; ++bit) {
+        int code = trim_probe(bit);
+        for (int b = 0; b < 7; ++b)
+            deck << "alter vtrim" << b << " dc = " << (((code >> b) & 1) ? number(v) : "0") << "\n";
+        deck << "op\nlet level = v(amp_p) - v(amp_n)\necho \"figure trim_probe " << bit << " $&level\"\n";
+    }
+    for (int b = 0; b < 7; ++b)
+        deck << "alter vtrim" << b << " dc = " << (b == 6 ? number(v) : "0") << "\n";
+    deck << "alter vcal dc = 0\n";
+    deck << "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n";
+    deck << "dc vin 0.75 1.05 1m\nlet slicer_input = v(amp_p) - v(amp_n)\n";
+    deck << "wrdata " << s.dir << "/gain.txt slicer_input\nquit\n.endc\n.end\n";
+    return deck.str();
+}
+
+std::string slicer_deck(const RunSetup &s, double level) {
+    std::ostringstream deck;
+    preamble(deck, s, "* culvo model block run: slicer offset and sensitivity on a slow ramp", false);
+    const double v = s.vdd;
+    bench_clocks(deck, v);
+    std::vector<std::pair<double, double>> plus, minus;
+    for (int k = 0; k < 2 * kRampSteps; ++k) {
+        int step = k < kRampSteps ? k : 2 * kRampSteps - 1 - k;
+        double input = (step - kRampSteps / 2) * kRampStep;
+        double t = 0.8 * ns + k * kPeriod;
+        plus.push_back({t, level + input / 2});
+        minus.push_back({t, level - input / 2});
+    }
+    double first = -(kRampSteps / 2) * kRampStep;
+    deck << "\n* differential ramp behind the amplifier's output resistance, moving while clk is low\n";
+    deck << stepped_source("vinp", "inp_src", plus, level + first / 2, 20 * ps);
+    deck << stepped_source("vinn", "inn_src", minus, level - first / 2, 20 * ps);
+    deck << "rinp inp_src inp 1k\nrinn inn_src inn 1k\ncw_inp inp 0 10f\ncw_inn inn 0 10f\n";
+    deck << "xslicer inp inn clk q qb vdd 0 culvo_slicer\ncw_q q 0 8f\n";
+    control(deck, (2 * kRampSteps + 1) * kPeriod, s.dir + "/slicer.txt", {"v(clk)", "v(q)"});
+    return deck.str();
+}
+
+// ngspice runs, one thread each, at most jobs at a time; returns their CPU seconds
+double run_ngspice(const std::vector<std::string> &decks, int jobs) {
+    std::vector<std::pair<pid_t, std::string>> running;
+    std::vector<std::string> failed;
+    double cpu = 0;
+    auto reap = [&]() {
+        int status = 0;
+        struct rusage usage {};
+        pid_t pid = wait4(-1, &status, 0, &usage);
+        if (pid < 0)
+            fail("wait for ngspice failed");
+        double seconds = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
+                         usage.ru_stime.tv_usec * 1e-6;
+        cpu += seconds;
+        for (auto it = running.begin(); it != running.end(); ++it) {
+            if (it->first != pid)
+                continue;
+            std::printf("block run %s: %.1f CPU s\n", it->second.substr(it->second.rfind('/') + 1).c_str(), seconds);
+            if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+                failed.push_back(it->second);
+            running.erase(it);
+            break;
+        }
+    };
+    for (const auto &deck : decks) {
+        while (static_cast<int>(running.size()) >= jobs)
+            reap();
+        std::fflush(stdout);
+        pid_t pid = fork();
+        if (pid < 0)
+            fail("fork failed");
+        if (pid == 0) {
+            // ngspice's notes go to stderr and would land inside the buffered figure lines
+            std::string log = deck + ".log", err = deck + ".err";
+            if (!std::freopen(log.c_str(), "w", stdout) || !std::freopen(err.c_str(), "w", stderr))
+                _exit(127);
+            execlp("ngspice", "ngspice", "-b", deck.c_str(), static_cast<char *>(nullptr));
+            _exit(127);
+        }
+        running.emplace_back(pid, deck);
+    }
+    while (!running.empty())
+        reap();
+    if (!failed.empty())
+        fail("ngspice failed on " + failed.front() + " (see its .log)");
+    return cpu;
+}
+
+// ngspice can exit 0 after an error, so the log must be clean
+void check_log(const std::string &deck) {
+    for (const char *suffix : {".log", ".err"}) {
+        std::ifstream log(deck + suffix);
+        if (!log && std::string(suffix) == ".log")
+            fail("no log for " + deck);
+        std::string line;
+        while (std::getline(log, line)) {
+            if (line.find("simulation(s) aborted") != std::string::npos || line.rfind("Error", 0) == 0 ||
+                line.find("ERROR") != std::string::npos || line.find("doAnalyses:") != std::string::npos ||
+                line.find("Timestep too small") != std::string::npos)
+                fail(deck + ": ngspice reported: " + line);
+        }
+    }
+}
+
+// "figure NAME INDEX VALUE" lines of a log
+std::map<std::string, std::map<int, double>> log_figures(const std::string &deck) {
+    std::ifstream log(deck + ".log");
+    std::map<std::string, std::map<int, double>> found;
+    std::string line;
+    while (std::getline(log, line)) {
+        std::istringstream words(line);
+        std::string tag, name;
+        int index;
+        std::string value;
+        if (!(words >> tag) || tag != "figure")
+            continue;
+        if (!(words >> name >> index >> value))
+            fail(deck + ".log: cannot read '" + line + "'");
+        try {
+            std::size_t used = 0;
+            double number = std::stod(value, &used);
+            if (used != value.size() || !std::isfinite(number))
+                throw std::invalid_argument(value);
+            found[name][index] = number;
+        } catch (const std::exception &) {
+            fail(deck + ".log: '" + value + "' of " + name + " is not a number");
+        }
+    }
+    return found;
+}
+
+std::vector<double> table(const std::map<std::string, std::map<int, double>> &found, const std::string &name,
+                          int count, const std::string &deck) {
+    auto it = found.find(name);
+    if (it == found.end())
+        fail(deck + ": no " + name + " in its log");
+    std::vector<double> values;
+    for (int k = 0; k < count; ++k) {
+        auto value = it->second.find(k);
+        if (value == it->second.end())
+            fail(deck + ": " + name + " " + std::to_string(k) + " is missing from its log");
+        values.push_back(value->second);
+    }
+    return values;
+}
+
+double mean(const Trace &trace, double t0, double t1) {
+    double sum = 0;
+    int count = 0;
+    for (std::size_t i = 0; i < trace.time.size(); ++i)
+        if (trace.time[i] >= t0 && trace.time[i] < t1) {
+            sum += trace.value[i];
+            ++count;
+        }
+    if (count == 0)
+        fail("no samples to average");
+    return sum / count;
+}
+
+double first_crossing(const Trace &trace, double level, Edge edge, double t0, double t1, const std::string &what) {
+    std::vector<double> times = crossings(trace, level, edge, t0, t1);
+    if (times.empty())
+        fail(what + ": no crossing between " + number(t0 / ns) + " and " + number(t1 / ns) + " ns");
+    return times.front();
+}
+
+Response window(const Trace &trace, double edge) {
+    Response r;
+    r.start = kResponseStart;
+    r.step = kGrid;
+    int points = static_cast<int>(std::lround((kResponseEnd - kResponseStart) / kGrid)) + 1;
+    for (int k = 0; k < points; ++k)
+        r.values.push_back(sample(trace, edge + kResponseStart + k * kGrid));
+    return r;
+}
+
+// The slicers' kickback repeats with the bench clock, and it would reach the model at the
+// wrong instants, so the periodic part of each settled level is taken out of the responses.
+struct Kickback {
+    std::vector<double> low, high;  // one value a grid point of the clock period
+    double low_level = 0, high_level = 0;
+};
+
+std::vector<double> periodic_part(const Trace &trace, double t0, int periods, double &level) {
+    int bins = static_cast<int>(std::lround(kPeriod / kGrid));
+    level = mean(trace, t0, t0 + periods * kPeriod);
+    std::vector<double> part(bins, 0);
+    for (int p = 0; p < periods; ++p)
+        for (int b = 0; b < bins; ++b)
+            part[b] += (sample(trace, t0 + p * kPeriod + b * kGrid) - level) / periods;
+    return part;
+}
+
+Trace without_kickback(const Trace &trace, const Kickback &kick) {
+    Trace clean = trace;
+    int bins = static_cast<int>(kick.low.size());
+    for (std::size_t i = 0; i < trace.time.size(); ++i) {
+        int bin = static_cast<int>(std::lround(trace.time[i] / kGrid)) % bins;
+        double share = (trace.value[i] - kick.low_level) / (kick.high_level - kick.low_level);
+        share = std::clamp(share, 0.0, 1.0);
+        clean.value[i] -= (1 - share) * kick.low[bin] + share * kick.high[bin];
+    }
+    return clean;
+}
+
+struct EdgeResult {
+    double delay_rise = 0, delay_fall = 0;  // memory source to slicer-input crossing
+};
+
+EdgeResult measure_edges(const std::string &wave, BlockFigures &f) {
+    auto traces = read_wrdata(wave);
+    const Trace &pad = column(traces, "v(dq_pad)");
+    Trace raw = difference(column(traces, "v(amp_p)"), column(traces, "v(amp_n)"));
+    f.vref_run = mean(column(traces, "v(vref)"), 1 * ns, kVictimRise);
+
+    Kickback kick;
+    kick.low = periodic_part(raw, 1 * ns, 2, kick.low_level);
+    kick.high = periodic_part(raw, kVictimFall - 2 * ns, 2, kick.high_level);
+    if (!(kick.high_level - kick.low_level > 0.05))
+        fail("edge run: the slicer input does not rise with DQ (low " + number(kick.low_level) + " V, high " +
+             number(kick.high_level) + " V)");
+    f.kickback_low = kick.low;
+    f.kickback_high = kick.high;
+    std::vector<double> clock = crossings(column(traces, "v(clk)"), 0.5 * f.vdd, Edge::Rising, 1 * ns, kVictimRise);
+    if (clock.empty())
+        fail("edge run: no slicer clock edge before the first DQ edge");
+    f.kickback_clock = phase_of(clock, kPeriod);
+    Trace slicer = without_kickback(raw, kick);
+
+    f.pad_rise = window(pad, kVictimRise);
+    f.pad_fall = window(pad, kVictimFall);
+    f.slicer_rise = window(slicer, kVictimRise);
+    f.slicer_fall = window(slicer, kVictimFall);
+    f.pad_aggressor1_rise = window(pad, kAggressor1Rise);
+    f.pad_aggressor1_fall = window(pad, kAggressor1Fall);
+    f.pad_aggressor2_rise = window(pad, kAggressor2Rise);
+    f.pad_aggressor2_fall = window(pad, kAggressor2Fall);
+    f.slicer_aggressor1_rise = window(slicer, kAggressor1Rise);
+    f.slicer_aggressor1_fall = window(slicer, kAggressor1Fall);
+    f.slicer_aggressor2_rise = window(slicer, kAggressor2Rise);
+    f.slicer_aggressor2_fall = window(slicer, kAggressor2Fall);
+
+    double pad_up = first_crossing(pad, f.vref_run, Edge::Rising, kVictimRise, kVictimFall, "pad, rising DQ");
+    double pad_down = first_crossing(pad, f.vref_run, Edge::Falling, kVictimFall, kAggressor1Rise, "pad, falling DQ");
+    double slicer_up = first_crossing(slicer, 0, Edge::Rising, kVictimRise, kVictimFall, "slicer input, rising DQ");
+    double slicer_down =
+        first_crossing(slicer, 0, Edge::Falling, kVictimFall, kAggressor1Rise, "slicer input, falling DQ");
+    f.pad_to_slicer_rise = slicer_up - pad_up;
+    f.pad_to_slicer_fall = slicer_down - pad_down;
+    return EdgeResult{slicer_up - kVictimRise, slicer_down - kVictimFall};
+}
+
+void measure_sweep(const std::string &wave, BlockFigures &f) {
+    auto traces = read_wrdata(wave);
+    Trace input = difference(column(traces, "v(amp_p)"), column(traces, "v(amp_n)"));
+    const double half = 0.5 * f.vdd;
+    for (int part = 0; part < 2; ++part) {
+        const Trace &clock = column(traces, part == 0 ? "v(clk)" : "v(clkb)");
+        const Trace &decision = column(traces, part == 0 ? "v(d_r)" : "v(d_f)");
+        int first = part == 0 ? kSweepFirstRise : kSweepFirstFall;
+        double phase = 0.275 * ns + (part == 0 ? 0 : 0.5 * ns);
+        std::vector<double> clocks = crossings(clock, half, Edge::Rising, 0, kSweepStop);
+        std::vector<double> offsets;
+        std::vector<bool> took_new;
+        int level = 0;
+        for (int k = 0; k < kSweepSteps; ++k) {
+            level = 1 - level;
+            double nominal = phase + (first + k) * kPeriod;
+            auto nearest = std::min_element(clocks.begin(), clocks.end(), [&](double a, double b) {
+                return std::fabs(a - nominal) < std::fabs(b - nominal);
+            });
+            if (nearest == clocks.end() || std::fabs(*nearest - nominal) > 0.2 * ns)
+                fail("decision sweep: no slicer clock near " + number(nominal / ns) + " ns");
+            double t_clock = *nearest;
+            std::vector<double> cross = crossings(input, 0, level ? Edge::Rising : Edge::Falling,
+                                                  t_clock - 0.4 * ns, t_clock + 0.45 * ns);
+            if (cross.empty())
+                fail("decision sweep: slicer input does not cross zero near " + number(t_clock / ns) + " ns");
+            double t_cross = *std::min_element(cross.begin(), cross.end(), [&](double a, double b) {
+                return std::fabs(a - t_clock - kDecisionGuess) < std::fabs(b - t_clock - kDecisionGuess);
+            });
+            int q = sample(decision, t_clock + 0.85 * ns) > half ? 1 : 0;
+            offsets.push_back(t_cross - t_clock);
+            took_new.push_back((q == level) == (f.slicer_polarity > 0));
+        }
+        double delay = decision_delay(offsets, took_new);
+        (part == 0 ? f.decision_delay_rise : f.decision_delay_fall) = delay;
+    }
+}
+
+void measure_slicer(const std::string &wave, BlockFigures &f) {
+    auto traces = read_wrdata(wave);
+    const Trace &clock = column(traces, "v(clk)");
+    const Trace &q = column(traces, "v(q)");
+    std::vector<double> edges = crossings(clock, 0.5 * f.vdd, Edge::Rising, 0.5 * ns, (2 * kRampSteps + 1) * kPeriod);
+    std::vector<double> up_levels, down_levels;
+    std::vector<int> up, down;
+    for (int k = 0; k < 2 * kRampSteps; ++k) {
+        double nominal = 1.275 * ns + k * kPeriod;
+        auto it = std::find_if(edges.begin(), edges.end(), [&](double t) { return std::fabs(t - nominal) < 0.2 * ns; });
+        if (it == edges.end())
+            fail("slicer run: no clock edge near " + number(nominal / ns) + " ns");
+        int step = k < kRampSteps ? k : 2 * kRampSteps - 1 - k;
+        double input = (step - kRampSteps / 2) * kRampStep;
+        int decision = sample(q, *it + 0.6 * ns) > 0.5 * f.vdd ? 1 : 0;
+        (k < kRampSteps ? up_levels : down_levels).push_back(input);
+        (k < kRampSteps ? up : down).push_back(decision);
+    }
+    // a slicer that decides backwards is measured as it is, and the model follows it
+    if (up.back() == down.back())
+        fail("slicer run: the slicer decides " + std::to_string(up.back()) + " at both ends of the ramp");
+    f.slicer_polarity = up.back() == 1 ? 1 : -1;
+    double rising = flip_level(up_levels, up, up.back());
+    double falling = flip_level(down_levels, down, down.back());
+    f.slicer_offset = 0.5 * (rising + falling);
+    f.slicer_sensitivity = std::max(std::fabs(rising - falling), kRampStep);
+}
+
+void measure_dc(const std::string &deck, const std::string &vref, const std::string &gain_wave, BlockFigures &f) {
+    f.vref_table = table(log_figures(vref), "vref_table", kVrefCodes, vref);
+    auto found = log_figures(deck);
+    std::vector<double> probes = table(found, "trim_probe", 8, deck);
+    f.trim_table = trim_table(probes);
+    f.amp_output_level = table(found, "amp_output_level", 1, deck)[0];
+    double level = table(found, "vref_run", 1, deck)[0];
+
+    // small-signal gain at the zero crossing, and where it sits against VREF
+    auto traces = read_wrdata(gain_wave);
+    const Trace &y = column(traces, "slicer_input");
+    std::vector<double> zero = crossings(y, 0, Edge::Rising, y.time.front(), y.time.back());
+    if (zero.size() != 1)
+        fail("dc run: the slicer input crosses zero " + std::to_string(zero.size()) + " times over the input sweep");
+    f.amp_offset = zero[0] - level;
+    double dv = 2e-3;
+    f.amp_gain = (sample(y, zero[0] + dv) - sample(y, zero[0] - dv)) / (2 * dv);
+}
+
+// pad crossings of the periodic strobe, nearest to t
+double nearest(const std::vector<double> &times, double t) {
+    if (times.empty())
+        fail("strobe run: no pad crossings");
+    return *std::min_element(times.begin(), times.end(),
+                             [&](double a, double b) { return std::fabs(a - t) < std::fabs(b - t); });
+}
+
+void measure_strobe(const std::string &wave, const StrobePlan &plan, BlockFigures &f) {
+    auto traces = read_wrdata(wave);
+    Trace pad = difference(column(traces, "v(rdqs_t_pad)"), column(traces, "v(rdqs_c_pad)"));
+    const double half = 0.5 * f.vdd;
+    std::vector<double> pad_rise = crossings(pad, 0, Edge::Rising, 0, plan.stop);
+    std::vector<double> pad_fall = crossings(pad, 0, Edge::Falling, 0, plan.stop);
+
+    // memory source to pad, over the steady pulses after the marker
+    double sum_rise = 0, sum_fall = 0;
+    int count = 0;
+    for (int m = 3; m < 8; ++m) {
+        double source = kMarker + m * kPeriod;
+        sum_rise += nearest(pad_rise, source + 0.1 * ns) - source;
+        sum_fall += nearest(pad_fall, source + kUi + 0.1 * ns) - source - kUi;
+        ++count;
+    }
+    f.strobe_pad_rise = sum_rise / count;
+    f.strobe_pad_fall = sum_fall / count;
+
+    for (int side = 0; side < 2; ++side) {
+        const Trace &clock = column(traces, side == 0 ? "v(clk)" : "v(clkb)");
+        const std::vector<double> &pads = side == 0 ? pad_rise : pad_fall;
+        std::vector<double> edges = crossings(clock, half, Edge::Rising, 0, plan.stop);
+
+        // the missing pulse shows as a gap, and the edge after it belongs to the pulse after the marker
+        double after_gap = -1;
+        for (std::size_t k = 1; k < edges.size(); ++k)
+            if (edges[k] < kFirstBlock && edges[k] - edges[k - 1] > 1.5 * kPeriod)
+                after_gap = edges[k];
+        if (after_gap < 0)
+            fail(std::string("strobe run: no gap in ") + (side == 0 ? "clk" : "clkb") +
+                 " for the missing RDQS pulse (the gate may not have opened)");
+        double marker_pad = nearest(pads, kMarker + kPeriod + (side == 0 ? 0 : kUi) + f.strobe_pad_rise);
+        double absolute = after_gap - marker_pad;
+
+        std::vector<double> wrapped;
+        for (const auto &window : plan.windows) {
+            std::vector<double> in_window = crossings(clock, half, Edge::Rising, window.start, window.end);
+            if (in_window.empty())
+                fail(std::string("strobe run: no ") + (side == 0 ? "clk" : "clkb") +
+                     " edge in the window of delay code " + std::to_string(window.code));
+            wrapped.push_back(in_window.back() - nearest(pads, in_window.back() - absolute));
+        }
+        std::vector<double> measured = unwrap(wrapped, absolute, kPeriod);
+        std::map<int, double> at;
+        for (std::size_t k = 0; k < plan.windows.size(); ++k)
+            at[plan.windows[k].code] = measured[k];
+        std::vector<double> delays = compose_delays(at);
+        for (int fine = 1; fine < 8; ++fine) {
+            double first = at[kFineRows[0] * 8 + fine] - at[kFineRows[0] * 8];
+            double last = at[kFineRows[1] * 8 + fine] - at[kFineRows[1] * 8];
+            f.fine_row_difference = std::max(f.fine_row_difference, std::fabs(first - last));
+        }
+        double decision = side == 0 ? f.decision_delay_rise : f.decision_delay_fall;
+        auto &out = side == 0 ? f.decision_rise : f.decision_fall;
+        out.clear();
+        for (double d : delays)
+            out.push_back(d + decision);
+    }
+}
+
+}  // namespace
+
+double decision_delay(const std::vector<double> &offsets, const std::vector<bool> &took_new) {
+    if (offsets.size() != took_new.size() || offsets.empty())
+        fail("decision_delay: needs one decision an offset");
+    double latest_taken = -1, earliest_missed = 1;
+    bool any_taken = false, any_missed = false;
+    for (std::size_t k = 0; k < offsets.size(); ++k) {
+        if (took_new[k]) {
+            latest_taken = any_taken ? std::max(latest_taken, offsets[k]) : offsets[k];
+            any_taken = true;
+        } else {
+            earliest_missed = any_missed ? std::min(earliest_missed, offsets[k]) : offsets[k];
+            any_missed = true;
+        }
+    }
+    if (!any_taken || !any_missed)
+        fail("decision_delay: the sweep never crosses the decision instant");
+    // where the two overlap, noise near the threshold, the middle of the overlap stands
+    return 0.5 * (latest_taken + earliest_missed);
+}
+
+double flip_level(const std::vector<double> &levels, const std::vector<int> &decisions, int wanted) {
+    if (levels.size() != decisions.size() || levels.size() < 2)
+        fail("flip_level: needs one decision a level");
+    std::size_t first_wanted = levels.size();
+    for (std::size_t k = levels.size(); k-- > 0;) {
+        if (decisions[k] != wanted)
+            break;
+        first_wanted = k;
+    }
+    if (first_wanted == levels.size() || first_wanted == 0)
+        fail("flip_level: the ramp does not flip the slicer to " + std::to_string(wanted));
+    return 0.5 * (levels[first_wanted - 1] + levels[first_wanted]);
+}
+
+std::vector<double> trim_table(const std::vector<double> &probes) {
+    if (probes.size() != 8)
+        fail("trim_table: needs code 64 and the seven codes with one bit flipped from it");
+    const double middle = probes[7];
+    std::vector<double> out;
+    for (int code = 0; code < kTrimCodes; ++code) {
+        double level = middle;
+        for (int bit = 0; bit < 7; ++bit) {
+            int flipped = ((code >> bit) & 1) != ((64 >> bit) & 1);
+            if (flipped)
+                level += probes[bit] - middle;
+        }
+        out.push_back(level);
+    }
+    return out;
+}
+
+std::vector<double> compose_delays(const std::map<int, double> &measured) {
+    const int first = kFineRows[0] * 8, last = kFineRows[1] * 8;
+    for (int coarse = 0; coarse < 16; ++coarse)
+        if (!measured.count(coarse * 8))
+            fail("compose_delays: coarse code " + std::to_string(coarse) + " was not measured");
+    std::vector<double> out(kDelayCodes);
+    for (int fine = 0; fine < 8; ++fine) {
+        if (!measured.count(first + fine) || !measured.count(last + fine))
+            fail("compose_delays: fine code " + std::to_string(fine) + " was not measured at both coarse rows");
+        double step_first = measured.at(first + fine) - measured.at(first);
+        double step_last = measured.at(last + fine) - measured.at(last);
+        for (int coarse = 0; coarse < 16; ++coarse) {
+            double share = double(coarse - kFineRows[0]) / (kFineRows[1] - kFineRows[0]);
+            out[coarse * 8 + fine] = measured.at(coarse * 8) + (1 - share) * step_first + share * step_last;
+        }
+    }
+    return out;
+}
+
+std::vector<double> unwrap(const std::vector<double> &delays, double first, double period) {
+    std::vector<double> out;
+    double previous = first;
+    for (double d : delays) {
+        double k = std::round((previous - d) / period);
+        out.push_back(d + k * period);
+        previous = out.back();
+    }
+    return out;
+}
+
+BlockFigures run_blocks(const RunSetup &s) {
+    BlockFigures f;
+    f.corner = s.corner;
+    f.vdd = s.vdd;
+    auto run = [&](const std::vector<std::string> &decks) {
+        if (!s.reuse)
+            f.cpu_seconds += run_ngspice(decks, s.jobs);
+        for (const auto &deck : decks)
+            check_log(deck);
+    };
+
+    // dc first, since the slicer run needs the amplifier's output level
+    const std::string dc = s.dir + "/dc.sp", vref = s.dir + "/vref.sp";
+    write_file(dc, dc_deck(s));
+    write_file(vref, vref_deck(s));
+    run({dc, vref});
+    measure_dc(dc, vref, s.dir + "/gain.txt", f);
+
+    const std::string edge = s.dir + "/edge.sp", slicer = s.dir + "/slicer.sp";
+    write_file(edge, edge_deck(s));
+    write_file(slicer, slicer_deck(s, f.amp_output_level));
+    run({edge, slicer});
+    measure_slicer(s.dir + "/slicer.txt", f);
+    EdgeResult edges = measure_edges(s.dir + "/edge.txt", f);
+
+    StrobePlan plan = strobe_plan(s.vdd);
+    const std::string strobe = s.dir + "/strobe.sp", sweep = s.dir + "/sweep.sp";
+    write_file(strobe, strobe_deck(s, plan));
+    write_file(sweep, sweep_deck(s, edges.delay_rise, edges.delay_fall));
+    run({strobe, sweep});
+    measure_sweep(s.dir + "/sweep.txt", f);
+    measure_strobe(s.dir + "/strobe.txt", plan, f);
+    return f;
+}
+
+}  // namespace culvo

@@ -1,0 +1,49 @@
+// Block runs at one corner: ngspice decks of the slice's blocks and their measurement
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "figures.h"
+
+namespace culvo {
+
+struct RunSetup {
+    std::string root;     // project root, absolute
+    std::string header;   // models, corner, temperature and vdd
+    std::string netlist;  // leaf cells
+    std::string dir;      // run folder, absolute
+    std::string corner;
+    double vdd = 1.8;
+    int jobs = 2;
+    bool reuse = false;   // measure the waveforms of an earlier run without running ngspice
+};
+
+// Writes the decks, runs them and measures every figure. Throws when a run fails or a
+// figure cannot be measured.
+BlockFigures run_blocks(const RunSetup &setup);
+
+// measurement steps, kept apart so that the tests can feed them known waveforms
+
+// Decision delay of one slicer from a DQ-edge sweep: offsets are the slicer-input crossing
+// minus the clock crossing, took_new whether the slicer took the value after the edge.
+// The result is the offset where the decision changes over.
+double decision_delay(const std::vector<double> &offsets, const std::vector<bool> &took_new);
+
+// Input of a slicer's flip on a slow ramp: levels in the order applied, one decision each.
+// Returns the level midway between the last decision before and the first after the flip.
+double flip_level(const std::vector<double> &levels, const std::vector<int> &decisions, int wanted);
+
+// Trim table of all 128 codes from the slicer input at code 64 (last) and at the seven codes
+// with one bit flipped from it (bit order), since the DAC's bits add.
+std::vector<double> trim_table(const std::vector<double> &probes);
+
+// Every delay code from the coarse codes at fine 0 and the fine codes at coarse 0 and 15. The fine
+// stage sits after the tap mux, so its steps are taken between those two rows by coarse code.
+std::vector<double> compose_delays(const std::map<int, double> &measured);
+
+// Delays that wrap at the strobe period, unwrapped so that each lies nearest the one before.
+std::vector<double> unwrap(const std::vector<double> &delays, double first, double period);
+
+}  // namespace culvo

@@ -1,0 +1,302 @@
+// culvo_model: block runs at one corner, then training of the logic on sixteen modelled lanes
+#include <sys/resource.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "../meas/culvo_meas.h"
+#include "analog.h"
+#include "block_runs.h"
+#include "eyes.h"
+#include "figures.h"
+#include "training.h"
+
+using namespace culvo;
+
+namespace {
+
+constexpr int kLanes = 16;
+constexpr int kLaneUnderTest = 7;
+constexpr unsigned kSpreadSeed = 2026;
+constexpr unsigned kNoiseSeed = 17;
+constexpr double kMemoryPhase = 0.37e-9;
+constexpr double kBeyondRange = 0.12;  // V past the VREF range for the flag runs
+constexpr int kEyeBits = 2 * 127;
+
+struct Options {
+    std::string header, netlist, dir, corner = "tt", figures;
+    double vdd = 1.8;
+    int jobs = 2;
+    bool blocks_only = false;
+    bool reuse = false;
+};
+
+std::string env_or(const char *name, const std::string &fallback) {
+    const char *value = std::getenv(name);
+    return value && *value ? value : fallback;
+}
+
+std::string absolute(const std::string &path) {
+    if (path.empty() || path[0] == '/')
+        return path;
+    char cwd[4096];
+    if (!getcwd(cwd, sizeof cwd))
+        throw std::runtime_error("getcwd failed");
+    return std::string(cwd) + "/" + path;
+}
+
+void print(const std::string &name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
+
+double own_cpu_seconds() {
+    struct rusage usage {};
+    getrusage(RUSAGE_SELF, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
+           usage.ru_stime.tv_usec * 1e-6;
+}
+
+void print_blocks(const BlockFigures &f) {
+    const double ps = 1e-12, mv = 1e-3;
+    print("block_cpu_s", f.cpu_seconds);
+    print("pad_to_slicer_rise_ps", f.pad_to_slicer_rise / ps);
+    print("pad_to_slicer_fall_ps", f.pad_to_slicer_fall / ps);
+    double kickback = 0;
+    for (double k : f.kickback_low)
+        kickback = std::max(kickback, std::fabs(k));
+    for (double k : f.kickback_high)
+        kickback = std::max(kickback, std::fabs(k));
+    print("kickback_peak_mv", kickback / mv);
+    print("amp_gain", f.amp_gain);
+    print("amp_offset_mv", f.amp_offset / mv);
+    print("trim_step_mv", (f.trim_table[127] - f.trim_table[0]) / 127 / mv);
+    print("trim_step_input_mv", (f.trim_table[127] - f.trim_table[0]) / 127 / f.amp_gain / mv);
+    print("slicer_offset_mv", f.slicer_offset / mv);
+    print("slicer_sensitivity_mv", f.slicer_sensitivity / mv);
+    print("slicer_polarity", f.slicer_polarity);
+    print("vref_code0_v", f.vref_table[0]);
+    print("vref_code63_v", f.vref_table[63]);
+    print("strobe_pad_rise_ps", f.strobe_pad_rise / ps);
+    print("strobe_pad_fall_ps", f.strobe_pad_fall / ps);
+    print("decision_delay_rise_ps", f.decision_delay_rise / ps);
+    print("decision_delay_fall_ps", f.decision_delay_fall / ps);
+    print("decision_code0_rise_ps", f.decision_rise[0] / ps);
+    print("decision_code0_fall_ps", f.decision_fall[0] / ps);
+    print("decision_range_ui", (f.decision_rise[kDelayCodes - 1] - f.decision_rise[0]) / kBitTime);
+    print("fine_row_difference_ps", f.fine_row_difference / ps);
+}
+
+// every lane sends PRBS7, lane k delayed by 8k bits
+int prbs_bit(int lane, long n) {
+    static const std::vector<int> pattern = prbs7(127);
+    return pattern[((n - 8 * lane) % 127 + 127) % 127];
+}
+
+// phase of the clk crossing for a delay code, from the memory's rising strobe edges
+double clk_phase(const BlockFigures &f, int code) {
+    return kMemoryPhase + f.strobe_pad_rise + f.decision_rise[code] - f.decision_delay_rise;
+}
+
+struct EyeFigures {
+    Eye lane{};
+    double combined = 0;
+    double slope = 0;
+};
+
+EyeFigures eyes_at(const BlockFigures &f, const std::vector<LaneSpread> &spread, const TrainResult &trained) {
+    Impairments quiet;
+    quiet.jitter = 0;
+    quiet.noise = 0;
+    DataPath path(f, spread, quiet, kMemoryPhase, prbs_bit);
+    path.set_codes(trained.vref, trained.trims, 0);
+    path.set_clock(clk_phase(f, trained.coarse * 8 + trained.fine));
+
+    const double t0 = 40 * kBitTime, t1 = t0 + (kEyeBits + 4) * kBitTime;
+    const std::vector<int> pattern = prbs7(127);
+    std::vector<Trace> traces = lane_traces(path, t0, t1, 5e-12);
+
+    EyeFigures out;
+    std::vector<Eye> eyes;
+    for (int k = 0; k < kLanes; ++k) {
+        double threshold = f.slicer_offset + 0.5 * (spread[k].slicer_rise + spread[k].slicer_fall);
+        eyes.push_back(eye(traces[k], threshold, kBitTime, t0 + kBitTime, t1 - kBitTime, pattern));
+    }
+    out.lane = eye(traces[kLaneUnderTest], 0, kBitTime, t0 + kBitTime, t1 - kBitTime, pattern);
+    out.combined = combined_width(eyes, kBitTime);
+    out.slope = crossing_slope(traces[kLaneUnderTest], 0);
+    return out;
+}
+
+void write_result(const std::string &path, const TrainResult &r, const Eye &lane) {
+    std::ofstream out(path);
+    out << "vref = " << r.vref << "\n";
+    out << "trim = " << r.trims[kLaneUnderTest] << "\n";
+    out << "strobe_trim = " << r.strobe_trim << "\n";
+    out << "coarse = " << r.coarse << "\n";
+    out << "fine = " << r.fine << "\n";
+    out << "swap = " << r.swap << "\n";
+    out << "slew = " << r.slew << "\n";
+    char text[64];
+    std::snprintf(text, sizeof text, "%.4f", lane.height * 1e3);
+    out << "eye_height_mv = " << text << "\n";
+    std::snprintf(text, sizeof text, "%.5f", lane.width_ui);
+    out << "eye_width_ui = " << text << "\n";
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+}
+
+int run(const Options &options) {
+    BlockFigures f;
+    if (options.figures.empty()) {
+        RunSetup setup;
+        setup.root = absolute(".");
+        setup.header = absolute(options.header);
+        setup.netlist = absolute(options.netlist);
+        setup.dir = options.dir;
+        setup.corner = options.corner;
+        setup.vdd = options.vdd;
+        setup.jobs = options.jobs;
+        setup.reuse = options.reuse;
+        f = run_blocks(setup);
+        write_figures(f, options.dir + "/model_figures.txt");
+        // the model works from the file, as a later run with --figures would
+        f = read_figures(options.dir + "/model_figures.txt");
+    } else {
+        f = read_figures(options.figures);
+    }
+    print_blocks(f);
+    if (options.blocks_only)
+        return 0;
+
+    // nominal training on sixteen lanes
+    TrainSetup setup;
+    setup.spread = draw_spread(kLanes, kSpreadSeed, kLaneUnderTest);
+    setup.impairments.seed = kNoiseSeed;
+    TrainResult nominal = train(f, setup);
+    std::printf("training: %s, fail code %d, VREF %d, delay (%d, %d), swap %d, strobe trim %d, lane %d trim %d\n",
+                nominal.done ? "done" : (nominal.failed ? "failed" : "timed out"), nominal.fail_code, nominal.vref,
+                nominal.coarse, nominal.fine, nominal.swap, nominal.strobe_trim, kLaneUnderTest,
+                nominal.trims.empty() ? -1 : nominal.trims[kLaneUnderTest]);
+    for (int k = 0; k < kLanes; ++k)
+        std::printf("lane %d: trim %d, %ld errors in %ld PRBS7 bits after training\n", k,
+                    nominal.trims.empty() ? -1 : nominal.trims[k], nominal.lane_errors[k], nominal.lane_bits[k]);
+    if (nominal.done)
+        print("train_word_clocks", nominal.word_clocks);
+    print("trained_bits", nominal.passing_lanes);
+    print("nominal_out_of_range", nominal.out_of_range);
+
+    // Eye centre pushed past each end of the VREF range. Both the memory's own crossing level and
+    // the level at which the slicer sees rising and falling edges balance must clear the end, because
+    // the amplifier's rise and fall difference can put the second far from the first.
+    const double centre = balanced_level(f) + f.vref_table[32] - f.vref_run;
+    const double middle = 0.5 * (f.pad_rise.values.front() + f.pad_rise.values.back()) + f.vref_table[32] - f.vref_run;
+    print("balanced_vref_v", centre);
+    int flagged = 0;
+    for (int side = 0; side < 2; ++side) {
+        TrainSetup shifted = setup;
+        if (side == 0) {
+            double target = f.vref_table[63] + kBeyondRange;
+            shifted.memory_offset = std::max(target - centre, target - middle);
+        } else {
+            double target = f.vref_table[0] - kBeyondRange;
+            shifted.memory_offset = std::min(target - centre, target - middle);
+        }
+        TrainResult r = train(f, shifted);
+        std::printf("memory levels moved %+.3f V: training %s, fail code %d, out-of-range flag %d\n",
+                    shifted.memory_offset, r.done ? "done" : (r.failed ? "failed" : "timed out"), r.fail_code,
+                    r.out_of_range ? 1 : 0);
+        print(side == 0 ? "flag_above" : "flag_below", r.out_of_range ? 1 : 0);
+        flagged += r.out_of_range ? 1 : 0;
+    }
+    print("out_of_range_flagged", flagged == 2 ? 1 : 0);
+
+    // the eyes at the trained codes, or at VREF code 32 and the trims found when training failed
+    TrainResult codes = nominal;
+    if (!nominal.done) {
+        codes.vref = 32;
+        codes.coarse = codes.fine = 0;
+        if (codes.trims.empty())
+            codes.trims.assign(kLanes, 64);
+        std::printf("eyes below are at VREF code 32, because training did not finish\n");
+    }
+    EyeFigures eyes = eyes_at(f, setup.spread, codes);
+    Impairments stated;
+    print("model_eye_height_mv", eyes.lane.height * 1e3);
+    print("model_eye_width_ui", eyes.lane.width_ui);
+    print("combined_eye_ui", eyes.combined);
+    double at_rate = width_at_1e12(eyes.combined * kBitTime, stated.jitter, stated.noise, eyes.slope) / kBitTime;
+    std::printf("eye_width_1e12_ui is an estimate from %d PRBS7 bits a lane with %.0f ps rms random jitter and "
+                "%.1f mV rms noise at the slicer input, dual-Dirac Q %.3f\n",
+                kEyeBits, stated.jitter * 1e12, stated.noise * 1e3, kQ1e12);
+    print("eye_width_1e12_ui", at_rate);
+    if (nominal.done)
+        write_result(options.dir + "/model_result.txt", nominal, eyes.lane);
+    print("cpu_s", f.cpu_seconds + own_cpu_seconds());
+    return 0;
+}
+
+Options parse(int argc, char **argv) {
+    Options options;
+    options.header = env_or("SIGNOFF_HEADER", "");
+    options.netlist = env_or("SIGNOFF_NETLIST", "");
+    options.dir = env_or("SIGNOFF_DIR", "");
+    options.corner = env_or("SIGNOFF_CORNER", "tt");
+    options.vdd = std::stod(env_or("SIGNOFF_VDD", "1.8"));
+    for (int i = 1; i < argc; ++i) {
+        std::string arg = argv[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= argc)
+                throw std::runtime_error(arg + " needs a value");
+            return argv[++i];
+        };
+        if (arg == "--header")
+            options.header = value();
+        else if (arg == "--netlist")
+            options.netlist = value();
+        else if (arg == "--dir")
+            options.dir = value();
+        else if (arg == "--corner")
+            options.corner = value();
+        else if (arg == "--vdd")
+            options.vdd = std::stod(value());
+        else if (arg == "--jobs")
+            options.jobs = std::stoi(value());
+        else if (arg == "--figures")
+            options.figures = value();
+        else if (arg == "--blocks-only")
+            options.blocks_only = true;
+        else if (arg == "--reuse")
+            options.reuse = true;
+        else
+            throw std::runtime_error("unknown argument " + arg);
+    }
+    if (options.dir.empty())
+        throw std::runtime_error("a run folder is needed (SIGNOFF_DIR or --dir)");
+    if (options.figures.empty() && (options.header.empty() || options.netlist.empty()))
+        throw std::runtime_error("block runs need a header and a netlist (SIGNOFF_HEADER and SIGNOFF_NETLIST, or "
+                                 "--header and --netlist), or give --figures FILE");
+    if (options.jobs < 1)
+        throw std::runtime_error("--jobs must be at least 1");
+    return options;
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    try {
+        Options options = parse(argc, argv);
+        std::string mkdir = "mkdir -p '" + options.dir + "'";
+        if (std::system(mkdir.c_str()) != 0)
+            throw std::runtime_error("cannot make " + options.dir);
+        options.dir = absolute(options.dir);
+        return run(options);
+    } catch (const std::exception &error) {
+        std::fprintf(stderr, "culvo_model: %s\n", error.what());
+        return 1;
+    }
+}

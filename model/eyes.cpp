@@ -1,0 +1,92 @@
+// Eyes of the model
+#include "eyes.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace culvo {
+
+std::vector<Trace> lane_traces(DataPath &path, double t0, double t1, double step) {
+    if (!(step > 0) || !(t1 > t0))
+        throw std::runtime_error("lane_traces: empty window");
+    std::vector<Trace> traces(path.lanes());
+    const long points = static_cast<long>(std::floor((t1 - t0) / step + 0.5)) + 1;
+    for (long k = 0; k < points; ++k) {
+        double t = t0 + k * step;
+        for (int lane = 0; lane < path.lanes(); ++lane) {
+            traces[lane].time.push_back(t);
+            traces[lane].value.push_back(path.slicer_input(lane, t));
+        }
+    }
+    return traces;
+}
+
+double combined_width(const std::vector<Eye> &eyes, double ui) {
+    if (eyes.empty())
+        throw std::runtime_error("combined_width: no eyes");
+    double left = eyes[0].left;
+    double right = left + eyes[0].width_ui * ui;
+    for (std::size_t k = 1; k < eyes.size(); ++k) {
+        // the eye's left edge on the turn nearest the first eye's
+        double l = eyes[k].left + std::round((eyes[0].left - eyes[k].left) / ui) * ui;
+        left = std::max(left, l);
+        right = std::min(right, l + eyes[k].width_ui * ui);
+    }
+    return std::max(0.0, right - left) / ui;
+}
+
+double width_at_1e12(double width, double jitter, double noise, double slope) {
+    if (!(slope > 0))
+        throw std::runtime_error("width_at_1e12: the slope at the crossing must be positive");
+    double sigma = std::sqrt(jitter * jitter + (noise / slope) * (noise / slope));
+    return std::max(0.0, width - 2 * kQ1e12 * sigma);
+}
+
+double crossing_slope(const Trace &trace, double threshold) {
+    std::vector<double> times = crossings(trace, threshold, Edge::Any, trace.time.front(), trace.time.back());
+    std::vector<double> slopes;
+    for (double t : times) {
+        double dt = trace.time[1] - trace.time[0];
+        if (t - dt < trace.time.front() || t + dt > trace.time.back())
+            continue;
+        slopes.push_back(std::fabs(sample(trace, t + dt) - sample(trace, t - dt)) / (2 * dt));
+    }
+    if (slopes.empty())
+        throw std::runtime_error("crossing_slope: the trace never crosses its threshold");
+    std::nth_element(slopes.begin(), slopes.begin() + slopes.size() / 2, slopes.end());
+    return slopes[slopes.size() / 2];
+}
+
+double balanced_level(const BlockFigures &f) {
+    Response pad_up = normalised(f.pad_rise), pad_down = normalised(f.pad_fall);
+    Response amp_up = normalised(f.slicer_rise), amp_down = normalised(f.slicer_fall);
+    double pad_low = 0.5 * (f.pad_rise.values.front() + f.pad_fall.values.back());
+    double pad_swing = 0.5 * (f.pad_rise.values.back() + f.pad_fall.values.front()) - pad_low;
+    double amp_low = 0.5 * (f.slicer_rise.values.front() + f.slicer_fall.values.back());
+    double amp_swing = 0.5 * (f.slicer_rise.values.back() + f.slicer_fall.values.front()) - amp_low;
+    double share_run = (f.vref_run - pad_low) / pad_swing;
+
+    // slicer crossing after the pad's crossing of the threshold, from the run at vref_run
+    double amp_share = -amp_low / amp_swing;
+    double after_rise = shape_crossing(amp_up, amp_share) - shape_crossing(pad_up, share_run);
+    double after_fall = shape_crossing(amp_down, 1 - amp_share) - shape_crossing(pad_down, 1 - share_run);
+
+    auto lateness = [&](double share) {
+        return (shape_crossing(pad_up, share) + after_rise) - (shape_crossing(pad_down, 1 - share) + after_fall);
+    };
+    // an amplifier whose edges differ by more than the pad's edge never balances, and its centre
+    // is taken at that end of the swing
+    double low = 0.02, high = 0.98;
+    if (lateness(low) > 0)
+        return pad_low + pad_swing * low;
+    if (lateness(high) < 0)
+        return pad_low + pad_swing * high;
+    for (int k = 0; k < 60; ++k) {
+        double middle = 0.5 * (low + high);
+        (lateness(middle) > 0 ? high : low) = middle;
+    }
+    return pad_low + pad_swing * 0.5 * (low + high);
+}
+
+}  // namespace culvo

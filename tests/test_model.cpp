@@ -1,0 +1,408 @@
+// Unit tests for the model's arithmetic, its figure file and its block-run measurements
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "../model/analog.h"
+#include "../model/block_runs.h"
+#include "../model/eyes.h"
+#include "../model/figures.h"
+
+using namespace culvo;
+namespace fs = std::filesystem;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+const double ps = 1e-12;
+const double ns = 1e-9;
+
+void check(bool ok, const std::string &text, const char *file, int line) {
+    if (ok) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::printf("FAIL %s:%d: %s\n", file, line, text.c_str());
+}
+
+void check_near(double got, double want, double tolerance, const char *text, const char *file, int line) {
+    check(std::fabs(got - want) <= tolerance, std::string(text) + " = " + std::to_string(got) + ", want " +
+                                                  std::to_string(want), file, line);
+}
+
+void check_throws(const std::function<void()> &body, const std::string &needle, const char *text, const char *file,
+                  int line) {
+    try {
+        body();
+    } catch (const std::runtime_error &error) {
+        std::string message = error.what();
+        check(message.find(needle) != std::string::npos,
+              std::string(text) + " threw \"" + message + "\" without \"" + needle + "\"", file, line);
+        return;
+    }
+    check(false, std::string(text) + " did not throw", file, line);
+}
+
+#define CHECK(condition) check((condition), #condition, __FILE__, __LINE__)
+#define CHECK_NEAR(got, want, tolerance) check_near((got), (want), (tolerance), #got, __FILE__, __LINE__)
+#define CHECK_THROWS(expression, needle) \
+    check_throws([&] { (void)(expression); }, (needle), #expression, __FILE__, __LINE__)
+
+// a linear ramp from low to high, starting at begin after the source edge and lasting width
+Response ramp(double low, double high, double begin, double width) {
+    Response r;
+    r.start = -0.25 * ns;
+    r.step = 5 * ps;
+    for (int k = 0; k < 1151; ++k) {
+        double t = r.start + k * r.step;
+        double share = std::clamp((t - begin) / width, 0.0, 1.0);
+        r.values.push_back(low + (high - low) * share);
+    }
+    return r;
+}
+
+Response flat(double level) { return ramp(level, level, 0, 1); }
+
+// Pads ramp 0 to 1.8 V in 100 ps from 50 ps after the source edge (18 mV/ps, crossing 0.9 V at
+// 100 ps). The slicer input ramps -0.2 to 0.2 V in 100 ps from 150 ps, crossing 0 at 200 ps.
+BlockFigures synthetic() {
+    BlockFigures f;
+    f.corner = "tt";
+    f.vdd = 1.8;
+    f.vref_run = 0.9;
+    f.pad_rise = ramp(0, 1.8, 50 * ps, 100 * ps);
+    f.pad_fall = ramp(1.8, 0, 50 * ps, 100 * ps);
+    f.slicer_rise = ramp(-0.2, 0.2, 150 * ps, 100 * ps);
+    f.slicer_fall = ramp(0.2, -0.2, 150 * ps, 100 * ps);
+    for (Response *r : {&f.pad_aggressor1_rise, &f.pad_aggressor1_fall, &f.pad_aggressor2_rise,
+                        &f.pad_aggressor2_fall, &f.slicer_aggressor1_rise, &f.slicer_aggressor1_fall,
+                        &f.slicer_aggressor2_rise, &f.slicer_aggressor2_fall})
+        *r = flat(0);
+    f.pad_to_slicer_rise = f.pad_to_slicer_fall = 100 * ps;
+    f.amp_gain = 4;
+    f.amp_output_level = 1.0;
+    for (int code = 0; code < kTrimCodes; ++code)
+        f.trim_table.push_back(2e-3 * (code - 64));
+    for (int code = 0; code < kVrefCodes; ++code)
+        f.vref_table.push_back(0.9 + 3.6e-3 * (code - 32));
+    f.strobe_pad_rise = f.strobe_pad_fall = 30 * ps;
+    for (int code = 0; code < kDelayCodes; ++code) {
+        f.decision_rise.push_back(1 * ns + code * 10 * ps);
+        f.decision_fall.push_back(1 * ns + code * 10 * ps);
+    }
+    f.decision_delay_rise = f.decision_delay_fall = 30 * ps;
+    f.slicer_sensitivity = 1e-3;
+    f.kickback_low.assign(kKickbackBins, 0);
+    f.kickback_high.assign(kKickbackBins, 0);
+    f.kickback_clock = 0.25 * ns;
+    f.cpu_seconds = 1;
+    return f;
+}
+
+// one lane: 0 until bit 10, 1 for bits 10 to 19, then 0
+int step_bits(int, long n) { return n >= 10 && n < 20 ? 1 : 0; }
+
+std::string scratch(const std::string &name) { return (fs::temp_directory_path() / ("culvo_test_model_" + name)).string(); }
+
+void test_figure_file() {
+    BlockFigures f = synthetic();
+    f.decision_rise[5] = 1.23456789e-9;
+    std::string path = scratch("figures.txt");
+    write_figures(f, path);
+    BlockFigures back = read_figures(path);
+    CHECK(back.corner == "tt");
+    CHECK_NEAR(back.decision_rise[5], 1.23456789e-9, 1e-17);
+    CHECK_NEAR(back.vref_table[63], 0.9 + 3.6e-3 * 31, 1e-9);
+    CHECK_NEAR(back.slicer_fall.values[200], f.slicer_fall.values[200], 1e-9);
+    CHECK_NEAR(back.pad_rise.step, 5 * ps, 1e-20);
+    CHECK_NEAR(back.amp_gain, 4, 1e-9);
+
+    // a figure file that is missing, cut short, garbled or repeats a key fails by name
+    CHECK_THROWS(read_figures(scratch("absent.txt")), "cannot open");
+    CHECK_THROWS(read_figures("tests/cases/model_figures_garbled.txt"), "not a finite number");
+    CHECK_THROWS(read_figures("tests/cases/model_figures_short.txt"), "missing");
+    std::string text;
+    {
+        std::ifstream in(path);
+        text.assign(std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>());
+    }
+    auto variant = [&](const std::string &from, const std::string &to) {
+        std::string changed = text;
+        std::size_t at = changed.find(from);
+        changed.replace(at, from.size(), to);
+        std::string name = scratch("variant.txt");
+        std::ofstream(name) << changed;
+        return name;
+    };
+    CHECK_THROWS(read_figures(variant("amp_gain = 4\n", "amp_gain = 4\namp_gain = 4\n")), "repeats");
+    CHECK_THROWS(read_figures(variant("amp_gain = 4\n", "amp_gian = 4\n")), "missing amp_gain");
+    CHECK_THROWS(read_figures(variant("amp_gain = 4\n", "amp_gain = 4\nspare = 1\n")), "unknown figure");
+    CHECK_THROWS(read_figures(variant("vref_table = 0.7848", "vref_table =")), "needs 64");
+    CHECK_THROWS(read_figures(variant("amp_gain = 4\n", "amp_gain = nan\n")), "not a finite number");
+    CHECK_THROWS(read_figures(variant("amp_gain = 4\n", "amp_gain = -4\n")), "amp_gain must be positive");
+    CHECK_THROWS(read_figures(variant("slicer_polarity = 1\n", "slicer_polarity = 0\n")), "1 or -1");
+}
+
+void test_superposition() {
+    BlockFigures f = synthetic();
+    Impairments quiet;
+    quiet.jitter = 0;
+    quiet.noise = 0;
+    std::vector<LaneSpread> spread(1);
+    DataPath path(f, spread, quiet, 0, step_bits);
+    path.set_codes(32, {64}, 0);
+
+    // levels, and the slicer crossing 200 ps after each source edge
+    CHECK_NEAR(path.slicer_input(0, 3 * ns), -0.2, 1e-9);
+    CHECK_NEAR(path.slicer_input(0, 7 * ns), 0.2, 1e-9);
+    CHECK_NEAR(path.slicer_input(0, 5 * ns + 200 * ps), 0.0, 2e-3);
+    CHECK_NEAR(path.slicer_input(0, 5 * ns + 175 * ps), -0.1, 2e-3);
+    CHECK_NEAR(path.slicer_input(0, 10 * ns + 225 * ps), -0.1, 2e-3);
+    CHECK_NEAR(path.slicer_input(0, 12 * ns), -0.2, 1e-9);
+
+    // VREF 18 mV higher: the rising crossing 1 ps later, the falling one 1 ps earlier
+    DataPath high(f, spread, quiet, 0, step_bits);
+    high.set_codes(37, {64}, 0);
+    CHECK_NEAR(high.slicer_input(0, 5 * ns + 201 * ps), 0.0, 2e-3);
+    CHECK_NEAR(high.slicer_input(0, 10 * ns + 199 * ps), 0.0, 2e-3);
+
+    // memory levels 180 mV up: the rising crossing 10 ps earlier, the falling one 10 ps later
+    DataPath lifted(f, spread, quiet, 0, step_bits);
+    lifted.set_codes(32, {64}, 0.18);
+    CHECK_NEAR(lifted.slicer_input(0, 5 * ns + 190 * ps), 0.0, 2e-3);
+    CHECK_NEAR(lifted.slicer_input(0, 10 * ns + 210 * ps), 0.0, 2e-3);
+
+    // trim 10 codes up acts as 5 mV more input, so the rising crossing comes 0.28 ps earlier
+    DataPath trimmed(f, spread, quiet, 0, step_bits);
+    trimmed.set_codes(32, {74}, 0);
+    CHECK_NEAR(trimmed.slicer_input(0, 5 * ns + 200 * ps), 4e-3 * 5.0 / 18.0, 0.3e-3);
+
+    // a threshold outside the pad's swing never switches the amplifier
+    DataPath stuck(f, spread, quiet, 0, step_bits);
+    stuck.set_codes(32, {64}, -1.0);
+    CHECK_NEAR(stuck.slicer_input(0, 7 * ns), -0.2, 1e-9);
+
+    // decisions follow the slicer input, and calibration follows the trim and the offsets
+    DataPath decide(f, spread, quiet, 0, step_bits);
+    decide.set_codes(32, {64}, 0);
+    CHECK(decide.decide(0, true, 3 * ns) == 0);
+    CHECK(decide.decide(0, true, 7 * ns) == 1);
+    CHECK(decide.decide_calibration(0, true, 70) == 1);
+    CHECK(decide.decide_calibration(0, true, 58) == 0);
+    std::vector<LaneSpread> offset(1);
+    offset[0].amp_offset = 10e-3;  // 40 mV at the slicer, 20 trim codes
+    DataPath shifted(f, offset, quiet, 0, step_bits);
+    CHECK(shifted.decide_calibration(0, true, 80) == 0);
+    CHECK(shifted.decide_calibration(0, true, 88) == 1);
+
+    // a slicer that decides backwards
+    BlockFigures backwards = f;
+    backwards.slicer_polarity = -1;
+    DataPath inverted(backwards, spread, quiet, 0, step_bits);
+    inverted.set_codes(32, {64}, 0);
+    CHECK(inverted.decide(0, true, 3 * ns) == 1);
+    CHECK(inverted.decide(0, true, 7 * ns) == 0);
+    CHECK(inverted.decide_calibration(0, true, 70) == 0);
+    CHECK_THROWS(decide.set_codes(64, {64}, 0), "VREF code 64");
+
+    // kickback 100 ps after the bench's clk crossing, only while the input sits low, and only once
+    // the model's clock is known (clk at 0.6 ns, so the bump comes at 0.7 ns plus whole periods)
+    f.kickback_low[70] = 20e-3;
+    DataPath kicked(f, spread, quiet, 0, step_bits);
+    kicked.set_codes(32, {64}, 0);
+    CHECK_NEAR(kicked.slicer_input(0, 3.7 * ns), -0.2, 1e-9);
+    kicked.set_clock(0.6 * ns);
+    CHECK_NEAR(kicked.slicer_input(0, 3.7 * ns), -0.18, 1e-9);
+    CHECK_NEAR(kicked.slicer_input(0, 3.72 * ns), -0.2, 1e-9);
+    CHECK_NEAR(kicked.slicer_input(0, 7.7 * ns), 0.2, 1e-9);
+    CHECK_THROWS(decide.decide_calibration(0, true, 128), "trim code 128");
+}
+
+void test_crosstalk() {
+    BlockFigures f = synthetic();
+    // bumps that last 1 ns, as crosstalk settles back to nothing
+    auto bump = [](double height) {
+        Response r = ramp(0, height, 100 * ps, 50 * ps);
+        Response back = ramp(0, height, 1100 * ps, 50 * ps);
+        for (std::size_t k = 0; k < r.values.size(); ++k)
+            r.values[k] -= back.values[k];
+        return r;
+    };
+    f.slicer_aggressor1_rise = bump(10e-3);
+    f.slicer_aggressor1_fall = bump(-10e-3);
+    f.slicer_aggressor2_rise = bump(4e-3);
+    f.slicer_aggressor2_fall = bump(-4e-3);
+    Impairments quiet;
+    quiet.jitter = 0;
+    quiet.noise = 0;
+    // lane 0 switches, lane 1 stays low and sees lane 0 on its aggressor-1 side, lane 2 on the other
+    auto bits = [](int lane, long n) { return lane == 1 ? 0 : step_bits(lane, n); };
+    DataPath path(f, std::vector<LaneSpread>(3), quiet, 0, bits);
+    path.set_codes(32, {64, 64, 64}, 0);
+    CHECK_NEAR(path.slicer_input(1, 3 * ns), -0.2, 1e-9);
+    CHECK_NEAR(path.slicer_input(1, 5 * ns + 500 * ps), -0.2 + 14e-3, 1e-6);
+    CHECK_NEAR(path.slicer_input(1, 7 * ns), -0.2, 1e-9);
+    CHECK_NEAR(path.slicer_input(1, 10 * ns + 500 * ps), -0.2 - 14e-3, 1e-6);
+    CHECK_NEAR(path.slicer_input(1, 12 * ns), -0.2, 1e-9);
+}
+
+void test_block_measurements() {
+    // decision delay: taken while the crossing is under 7 ps after the clock, in either order
+    std::vector<double> offsets;
+    std::vector<bool> took;
+    for (int k = -10; k <= 10; ++k) {
+        offsets.push_back(k * 2 * ps);
+        took.push_back(k * 2 * ps < 7 * ps);
+    }
+    CHECK_NEAR(decision_delay(offsets, took), 7 * ps, 1.01 * ps);
+    std::vector<double> reversed(offsets.rbegin(), offsets.rend());
+    std::vector<bool> reversed_took(took.rbegin(), took.rend());
+    CHECK_NEAR(decision_delay(reversed, reversed_took), 7 * ps, 1.01 * ps);
+    CHECK_THROWS(decision_delay(offsets, std::vector<bool>(offsets.size(), true)), "never crosses");
+    CHECK_THROWS(decision_delay(offsets, {true}), "one decision");
+
+    // slicer flip on a ramp
+    std::vector<double> levels, falling;
+    std::vector<int> up, down;
+    for (int k = 0; k < 20; ++k) {
+        levels.push_back((k - 10) * 0.5e-3);
+        up.push_back(levels.back() > 1.2e-3 ? 1 : 0);
+        falling.push_back((10 - k) * 0.5e-3);
+        down.push_back(falling.back() > -0.7e-3 ? 1 : 0);
+    }
+    CHECK_NEAR(flip_level(levels, up, 1), 1.25e-3, 1e-9);
+    CHECK_NEAR(flip_level(falling, down, 0), -0.75e-3, 1e-9);
+    CHECK_THROWS(flip_level(levels, up, 0), "does not flip");
+    CHECK_THROWS(flip_level(levels, std::vector<int>(20, 0), 1), "does not flip");
+
+    // trim table from a binary DAC whose bit 3 is 10 % heavy
+    std::vector<double> probes(8);
+    auto dac = [](int code) {
+        double level = 0.01;
+        for (int bit = 0; bit < 7; ++bit)
+            level += ((code >> bit) & 1) * 1.5e-3 * (1 << bit) * (bit == 3 ? 1.1 : 1.0);
+        return level;
+    };
+    for (int bit = 0; bit < 7; ++bit)
+        probes[bit] = dac(64 ^ (1 << bit));
+    probes[7] = dac(64);
+    std::vector<double> table = trim_table(probes);
+    CHECK_NEAR(table[0], dac(0), 1e-12);
+    CHECK_NEAR(table[127], dac(127), 1e-12);
+    CHECK_NEAR(table[37], dac(37), 1e-12);
+    CHECK_THROWS(trim_table({1, 2, 3}), "needs code 64");
+
+    // unwrapping a line that passes one strobe period
+    std::vector<double> wrapped = {0.90 * ns, 0.97 * ns, 0.04 * ns, 0.11 * ns};
+    std::vector<double> delays = unwrap(wrapped, 1.90 * ns, 1 * ns);
+    CHECK_NEAR(delays[0], 1.90 * ns, 1e-15);
+    CHECK_NEAR(delays[2], 2.04 * ns, 1e-15);
+    CHECK_NEAR(delays[3], 2.11 * ns, 1e-15);
+
+    // composed delay table: coarse taps of 60 ps, fine steps of 9 ps at coarse 0 and 11 ps at 15
+    std::map<int, double> measured;
+    for (int coarse = 0; coarse < 16; ++coarse)
+        measured[coarse * 8] = 1 * ns + coarse * 60 * ps;
+    for (int fine = 1; fine < 8; ++fine) {
+        measured[fine] = 1 * ns + fine * 9 * ps;
+        measured[120 + fine] = 1 * ns + 900 * ps + fine * 11 * ps;
+    }
+    std::vector<double> composed = compose_delays(measured);
+    CHECK_NEAR(composed[0], 1 * ns, 1e-15);
+    CHECK_NEAR(composed[127], 1 * ns + 900 * ps + 77 * ps, 1e-15);
+    CHECK_NEAR(composed[8 * 6 + 5], 1 * ns + 360 * ps + 5 * (9 + 2 * 6 / 15.0) * ps, 1e-15);
+    measured.erase(64);
+    CHECK_THROWS(compose_delays(measured), "coarse code 8");
+}
+
+void test_eyes() {
+    // two eyes from 0.1 to 0.6 UI and 0.2 to 0.65 UI share 0.4 UI, in either order
+    const double ui = 500 * ps;
+    Eye a{}, b{};
+    a.left = 0.1 * ui;
+    a.width_ui = 0.5;
+    b.left = 0.2 * ui;
+    b.width_ui = 0.45;
+    CHECK_NEAR(combined_width({a, b}, ui), 0.4, 1e-9);
+    CHECK_NEAR(combined_width({b, a}, ui), 0.4, 1e-9);
+
+    // an eye that wraps past the end of the UI
+    Eye c{}, d{};
+    c.left = 0.9 * ui;
+    c.width_ui = 0.5;
+    d.left = 0.05 * ui;
+    d.width_ui = 0.5;
+    CHECK_NEAR(combined_width({c, d}, ui), 0.35, 1e-9);
+    CHECK_NEAR(combined_width({d, c}, ui), 0.35, 1e-9);
+    Eye e{};
+    e.left = 0.7 * ui;
+    e.width_ui = 0.1;
+    CHECK_NEAR(combined_width({a, e}, ui), 0.0, 1e-12);
+    CHECK_THROWS(combined_width({}, ui), "no eyes");
+
+    // 3 ps rms alone takes 2 * 7.034 * 3 ps; 20 mV rms at 10 mV/ps adds 2 ps rms
+    CHECK_NEAR(width_at_1e12(300 * ps, 3 * ps, 0, 1e10), 300 * ps - 42.204 * ps, 0.01 * ps);
+    CHECK_NEAR(width_at_1e12(300 * ps, 3 * ps, 20e-3, 1e10), 300 * ps - 2 * 7.034 * std::sqrt(13.0) * ps, 0.01 * ps);
+    CHECK_NEAR(width_at_1e12(10 * ps, 3 * ps, 0, 1e10), 0, 1e-18);
+    CHECK_THROWS(width_at_1e12(300 * ps, 3 * ps, 1e-3, 0), "slope");
+
+    // the synthetic slicer input moves 4 mV/ps through zero
+    BlockFigures f = synthetic();
+    Impairments quiet;
+    quiet.jitter = 0;
+    quiet.noise = 0;
+    DataPath path(f, std::vector<LaneSpread>(1), quiet, 0, step_bits);
+    path.set_codes(32, {64}, 0);
+    Trace still = lane_traces(path, 0, 4 * ns, 5 * ps)[0];
+    CHECK_THROWS(crossing_slope(still, 0), "never crosses");
+    Trace trace = lane_traces(path, 4 * ns, 12 * ns, 5 * ps)[0];
+    CHECK_NEAR(crossing_slope(trace, 0), 4e9, 1e6);
+    CHECK_NEAR(trace.time.back(), 12 * ns, 1e-15);
+    CHECK_THROWS(lane_traces(path, 12 * ns, 12 * ns, 5 * ps), "empty window");
+
+    // balanced level: mid-swing when both edges match, 180 mV up when falling is 20 ps slower
+    CHECK_NEAR(balanced_level(f), 0.9, 1e-3);
+    f.slicer_fall = ramp(0.2, -0.2, 170 * ps, 100 * ps);
+    CHECK_NEAR(balanced_level(f), 1.08, 2e-3);
+    f.slicer_fall = ramp(0.2, -0.2, 150 * ps, 100 * ps);
+    f.slicer_rise = ramp(-0.2, 0.2, 170 * ps, 100 * ps);
+    CHECK_NEAR(balanced_level(f), 0.72, 2e-3);
+
+    // falling 200 ps late, more than the pad's edge, leaves the centre at the top of the swing
+    f.slicer_rise = ramp(-0.2, 0.2, 150 * ps, 100 * ps);
+    f.slicer_fall = ramp(0.2, -0.2, 350 * ps, 100 * ps);
+    CHECK_NEAR(balanced_level(f), 0.98 * 1.8, 1e-9);
+}
+
+void test_spread() {
+    std::vector<LaneSpread> a = draw_spread(16, 5, 7), b = draw_spread(16, 5, 7);
+    CHECK(a[7].amp_offset == 0 && a[7].skew == 0 && a[7].slicer_rise == 0 && a[7].slicer_fall == 0);
+    CHECK(a[3].amp_offset == b[3].amp_offset && a[3].skew == b[3].skew);
+    CHECK(a[3].amp_offset != 0 && a[3].amp_offset != a[4].amp_offset);
+}
+
+}  // namespace
+
+int main() {
+    try {
+        test_figure_file();
+        test_superposition();
+        test_crosstalk();
+        test_block_measurements();
+        test_eyes();
+        test_spread();
+    } catch (const std::exception &error) {
+        ++failed;
+        std::printf("FAIL uncaught: %s\n", error.what());
+    }
+    std::printf("test_model: %d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

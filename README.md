@@ -1,6 +1,6 @@
 # Culvo
 
-Culvo is the host-side data-pin PHY slice of an HBM-style interface on SKY130 (sky130A, 1.8 V devices). One slice carries one bit at 2 Gb/s, double data rate on a forwarded 1 GHz strobe, between a 3 mm silicon-interposer trace and the core logic, at 1.8 V ±5 % from -40 to 125 °C. Every block of the data path is a transistor netlist on the kit's devices, hand-written except the VREF ladder, which `scripts/vref_gen.py` writes, and the whole slice carries PRBS7 through pads and channel in ngspice.
+Culvo is the host-side data-pin PHY slice of an HBM-style interface on SKY130 (sky130A, 1.8 V devices). One slice carries one bit at 2 Gb/s, double data rate on a forwarded 1 GHz strobe, between a 3 mm silicon-interposer trace and the core logic, at 1.8 V ±5 % from -40 to 125 °C. Every block of the data path is a hand-written transistor netlist on the kit's devices, and the whole slice carries PRBS7 through pads and channel in ngspice. The SystemVerilog logic in `rtl/` serves sixteen slices: offset calibration, eye training of the shared VREF and strobe delay, word alignment, PRBS7 and a register block.
 
 ```
  write                                                                     memory end (bench)
@@ -22,38 +22,39 @@ Figures from the whole transistor slice, schematic with estimated wire loads, at
 |---|---|---|
 | PRBS7 write, errors in bits compared (167 simulated) | 0 in 136 | 0, at least 127 bits |
 | PRBS7 read, errors in bits compared (167 simulated) | 0 in 136 | 0, at least 127 bits |
-| Read eye at the data slicer input, height | 443 mV | 120 mV at ss |
-| Read eye at the data slicer input, width at 0 V | 0.61 UI | 0.55 UI at ss |
-| Sampling margin, early and late | 98 ps, 194 ps | |
-| Energy per bit (write + read + strobe path) | 8.10 pJ | 48 pJ at tt |
+| Read eye at the slicer threshold and decision instants, height | 794 mV | 120 mV at ss |
+| Read eye at the slicer threshold, width | 0.95 UI | 0.55 UI at ss |
+| Sampling margin, early and late (worst edge) | 342 ps, 127 ps | |
+| Energy per bit (write mode + read mode, all three supplies metered in both) | 15.46 pJ | 48 pJ at tt |
 
 Block figures from their own benches (`signoff sim signoff/culvo.toml BENCH --corner C`, schematic):
 
 | Figure | Value | Specification |
 |---|---|---|
 | Channel loss at 1 GHz, coupling, pad (channel, tt) | 2.05 dB, 10.1 %, 203 fF | 2.0 dB, 10 %, 200 fF |
-| Far-end crosstalk, quiet victim (xtalk, ff_cold and ff_hot) | 5.28 % | 12 % max |
+| Far-end crosstalk, quiet victim, real drivers (xtalk, ff_cold / ff_hot) | 4.46 / 4.13 % | 12 % max |
 | VREF range and steps (vref, tt) | 0.7956 to 1.0044 V, 64 | 0.80 to 1.00 V, 64 |
-| Strobe delay range (dline, ff_cold / ff_hot) | 2.50 / 2.72 UI | 1 UI min |
-| Amplifier gain, bandwidth, peaking (amp, ss_hot) | 14.1 dB, 1.91 GHz, 0.12 dB | 12 dB, 1.5 GHz, 1 dB |
-| Amplifier gain, bandwidth, peaking (amp, ss_cold) | 12.6 dB, 2.29 GHz, 0.51 dB | 12 dB, 1.5 GHz, 1 dB |
+| VREF disturbance, sixteen slices switching alike (vref_load, worst corner ff_hot) | 9.0 mV | |
+| Strobe delay range (dline, ff_cold / ff_hot) | 2.52 / 2.75 UI | 1 UI min |
+| Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_hot) | 15.1 dB, 1.80 GHz, 0 dB | 12 dB, 1.5 GHz, 1 dB |
+| Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_cold) | 12.8 dB, 1.84 GHz, 0 dB | 12 dB, 1.5 GHz, 1 dB |
+| Offset after trim, worse slicer, 30 samples (offset, tt) | 2.74 mV worst | 12 mV max |
+| Logic testbench: failures, cases, unknown outputs after reset (logic) | 0, 20, 0 | 0, at least 4, 0 |
 
-A 136-bit run proves no low error rate. Nothing is drawn or extracted yet, and no figure comes from the model, which is not built.
-
-Only the typical corner is closed so far. The lane uses fixed codes chosen by a recorded read sweep at tt (`lane/codes.txt`), not codes trained by the logic, which is not built yet. Every open row of the specification is listed in `signoff/pending` with its reason. The datasheet (`doc/datasheet.rst`) defines each figure.
+A 136-bit run proves no low error rate. Nothing is drawn or extracted yet. The lane still runs on fixed codes from a recorded tt sweep (`lane/codes.txt`), so it runs at tt only. The model (`model/`) is in progress and its rows stand in `signoff/pending` with their reasons, as does every other open row of the specification. The datasheet (`doc/datasheet.rst`) defines each figure.
 
 ## Set-up and use
 
-The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$PDK_ROOT`, g++ and make, and `signoff`, the sign-off command that judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$PDK_ROOT`, g++ and make, Icarus Verilog, Verilator and Yosys, and `signoff`, the sign-off command that judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the lane runner and runs the whole transistor lane at tt (about 13 minutes: a write run and a read run of 11 to 12 CPU minutes each, in parallel) |
+| `make lane` | builds the lane runner and runs the whole transistor lane at tt (about 20 minutes on a busy machine: a write run, a read run, two short energy runs and two decision-delay runs) |
 | `make check` | builds everything, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make lane CORNER=ss_hot` | the lane at another corner (needs codes for it in `lane/codes.txt`) |
 | `make sweep-codes` | the read sweep over the coarse delay taps that chose the fixed codes (about 20 minutes on 8 cores) |
-| `make block-timing` | the deserialiser and serialiser timing benches at tt, ss_hot and ff_cold, recorded in `runs/` |
-| `make bringup` | the lane on behavioural leaf blocks (`bringup/`), used only to bring up the benches (under a minute) |
+| `make block-timing` | the deserialiser and serialiser timing benches at all five corners, recorded in `runs/` |
+| `make bringup` | the lane decks on behavioural leaf blocks (`bringup/`) and 4 words, a quick check of the benches |
 | `make plots` | the two committed plots in `doc/plots/`, from the last `make lane` (needs `apt-get install gnuplot-nox`) |
 
 `.ci/run` does the same as `make check` from a clean clone, after installing g++ and make from Debian if they are missing.
@@ -62,11 +63,14 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one subcircuit a file; `culvo_ser.sp`, `culvo_des.sp` and `culvo_slice.sp` are parent netlists |
+| `circuits/` | one subcircuit a file; `culvo_ser.sp`, `culvo_des.sp` and the `culvo_slice*.sp` files are parent netlists, and `culvo_amp_in.sp` and `culvo_drv_off.sp` are the other direction's loads on the pad for the lane decks |
 | `benches/` | ngspice decks for signoff, and the channel model `culvo_channel.sp` |
 | `lane/` | the lane runner (C++), which writes the write and read decks, runs ngspice and measures |
-| `meas/` | the measurement library (C++): waveform reader, bit compare, eye, margins, energy |
-| `tests/` | unit tests of the measurement code and the channel's inverse-FFT check, with their inputs in `tests/cases/` |
-| `signoff/` | `culvo.toml`, the locked `culvo.limits.toml` and the pending list |
+| `meas/` | the measurement library (C++): waveform reader, bit compare, eye, margins, energy, and the benches' post programs (`amp_post`, `bench_post`) |
+| `rtl/` | the SystemVerilog logic for sixteen slices |
+| `model/` | the bit-by-bit C++ model around the Verilated logic, with its block runs |
+| `tests/` | unit tests of the measurement code, the model and the channel's inverse-FFT check, with their inputs in `tests/cases/`; the logic testbench in `tests/logic/`; planted faults in `tests/faults/` |
+| `signoff/` | `culvo.toml`, the locked `culvo.limits.toml` and `culvo_amp.limits.toml`, and the pending list |
 | `doc/` | datasheet, design review, design notes |
-| `scripts/` | generators and small helpers |
+| `mk/` | the Makefile's parts (logic, model, benches' post programs) |
+| `scripts/` | small helpers |
