@@ -1,11 +1,12 @@
 // Eye training of the shared VREF and strobe delay
 //
 // Every point gates the strobe, sets the codes with the DES divider in reset, re-enables the strobe
-// and checks 4 words of every lane after the read latency plus two words. At each VREF level we take
-// the widest run of passing coarse taps that has a failing tap on both sides and find both its edges
-// with the fine codes of the taps that hold them. VREF codes 0, 9 ... 63 come first, then single
-// codes around the widest, and the final VREF is the middle of the run of codes within one fine step
-// of the widest width.
+// and checks 4 words of every lane after the read latency plus two words. The delay points are the
+// taps at fine codes 0 to 6, one fine step apart, and an eye counts only when a failing point lies
+// next to each of its edges. The first level with an open eye is scanned at every point, and later
+// levels walk out from the edges found before. VREF codes 0, 9 ... 63 come first, then single codes
+// around the widest, and the final VREF is the middle of the run of codes within one fine step of
+// the widest width.
 module culvo_eye_train #(parameter int LANES = 16) (
   input  logic              clk,
   input  logic              rst_n,
@@ -43,16 +44,19 @@ module culvo_eye_train #(parameter int LANES = 16) (
 
   localparam int CHECK_WORDS = 4;
   localparam int ORDER_WORDS = 16;
+  localparam int ORDER_POINTS = 14;
   localparam int STALL_LIMIT = 63;
+  localparam int WALK_LIMIT = 15;
   localparam int WINDOW = 4;
   localparam int ORDER_MARGIN = 3;
+  localparam logic [6:0] LAST_POINT = 7'd111;
 
   typedef enum logic [4:0] {
     IDLE, LEVEL_START, GATE, SET_CODE, RELEASE, WAIT, CHECK, ADVANCE, FIND, FIND_END,
     LEVEL_DONE, GRID_DONE, NEXT_WINDOW, RUN_START, RUN_DOWN, RUN_UP, RUN_END
   } state_t;
 
-  typedef enum logic [2:0] {COARSE, BEFORE, LEFT, RIGHT, CENTRE} sweep_t;
+  typedef enum logic [2:0] {COARSE, FINE, LEFT, RIGHT, INSIDE, ORDER, CENTRE} sweep_t;
   typedef enum logic [1:0] {GRID, SINGLE, FINAL} stage_t;
 
   state_t      state;
@@ -64,10 +68,7 @@ module culvo_eye_train #(parameter int LANES = 16) (
   logic [4:0]  words;
   logic [4:0]  last_word;
   logic [5:0]  target_vref;
-  logic [3:0]  target_coarse;
-  logic [2:0]  target_fine;
-  logic [3:0]  step;
-  logic        down;
+  logic [6:0]  target;
   logic [LANES-1:0] lane_failed;
   logic [LANES-1:0][1:0] lane_rose;
   logic [LANES-1:0][1:0] lane_fell;
@@ -75,21 +76,24 @@ module culvo_eye_train #(parameter int LANES = 16) (
 
   // one level
   logic [5:0]  level_vref;
-  logic [15:0] pass_taps;
-  logic [3:0]  scan_index;
+  logic [111:0] pass_map;
+  logic        any_pass;
+  logic [6:0]  scan_index;
   logic        in_run;
-  logic [3:0]  run_start;
+  logic [6:0]  run_start;
   logic        eye_found;
-  logic [3:0]  eye_first;
-  logic [3:0]  eye_last;
-  logic        left_open;
-  logic [2:0]  left_fine;
-  logic        right_open;
-  logic [2:0]  right_fine;
   logic [6:0]  level_left;
   logic [6:0]  level_right;
+  logic        walk_first;
+  logic        walk_pass;
+  logic [3:0]  walk_steps;
   logic [9:0]  rise_total;
   logic [9:0]  fall_total;
+
+  // eye followed from level to level
+  logic        tracked;
+  logic [6:0]  track_left;
+  logic [6:0]  track_right;
 
   // search over levels
   logic [2:0]       grid_index;
@@ -107,10 +111,6 @@ module culvo_eye_train #(parameter int LANES = 16) (
   logic        point_pass;
   logic [4:0]  rise_lanes;
   logic [4:0]  fall_lanes;
-  logic        next_left_open;
-  logic [2:0]  next_left_fine;
-  logic        next_right_open;
-  logic [2:0]  next_right_fine;
 
   assign point_pass = ~|lane_failed;
 
@@ -133,19 +133,24 @@ module culvo_eye_train #(parameter int LANES = 16) (
     end
   end
 
-  // left edge: first fine code from which every later one passes
-  always_comb begin
-    next_left_open = left_open;
-    next_left_fine = left_fine;
-    if (!point_pass)
-      next_left_open = 1'b0;
-    else if (!left_open) begin
-      next_left_open = 1'b1;
-      next_left_fine = target_fine;
-    end
-    next_right_open = right_open & point_pass;
-    next_right_fine = (right_open & point_pass) ? target_fine : right_fine;
-  end
+  // Fine code 7 is left out because it reaches past the next tap by up to 0.3 taps, which would put
+  // the points out of order at every tap boundary.
+  logic [3:0] target_coarse;
+  logic [2:0] target_fine;
+  assign target_coarse = 4'(target / 7'd7);
+  assign target_fine   = 3'(target % 7'd7);
+
+  // walk direction and end
+  logic walk_down;
+  logic walk_edge;
+  logic walk_lost;
+  assign walk_down = (sweep == LEFT) == (walk_first ? point_pass : walk_pass);
+  assign walk_edge = !walk_first && point_pass != walk_pass;
+  assign walk_lost = walk_steps == 4'(WALK_LIMIT) || (walk_down ? target == 7'd0 : target == LAST_POINT);
+
+  // first tap inside the eye, checked at fine code 0
+  logic [6:0] inside_first;
+  assign inside_first = 7'(7'd7 * (7'(level_left / 7'd7) + 7'd1));
 
   // width of the level just measured
   logic [6:0] level_width;
@@ -219,14 +224,14 @@ module culvo_eye_train #(parameter int LANES = 16) (
 
   // words checked at this point, more where the crossing order is counted
   logic counting;
-  assign counting = stage == GRID && (level_vref == 6'd0 || level_vref == 6'd63) && (sweep == BEFORE || sweep == LEFT);
+  assign counting = stage == GRID && (level_vref == 6'd0 || level_vref == 6'd63) && sweep == ORDER;
   assign last_word = counting ? 5'(ORDER_WORDS - 1) : 5'(CHECK_WORDS - 1);
 
   logic walk_qualifies;
   assign walk_qualifies = ({1'b0, walk_width} + 8'd1) >= {1'b0, run_max};
 
-  // Out-of-range flag: at VREF 0 and 63 we sweep the fine codes of the two taps before the left edge
-  // with 16 words a point and count lanes whose first misses of a word were rising in at least three
+  // Out-of-range flag: at VREF 0 and 63 we sweep the points of the two taps before the left edge with
+  // 16 words a point and count lanes whose first misses of a word were rising in at least three
   // words and never falling, and the other way round. The later crossing has the larger count, and
   // the same order at both codes puts the crossing level outside the VREF range. Deep inside the
   // transition most words start with a miss below bit 7 and give no direction, so the three-word rule
@@ -247,30 +252,28 @@ module culvo_eye_train #(parameter int LANES = 16) (
       stall           <= '0;
       words           <= '0;
       target_vref     <= 6'd32;
-      target_coarse   <= '0;
-      target_fine     <= '0;
-      step            <= '0;
-      down            <= 1'b0;
+      target          <= '0;
       lane_failed     <= '0;
       lane_rose       <= '0;
       lane_fell       <= '0;
       lane_passed     <= '0;
       level_vref      <= '0;
-      pass_taps       <= '0;
+      pass_map        <= '0;
+      any_pass        <= 1'b0;
       scan_index      <= '0;
       in_run          <= 1'b0;
       run_start       <= '0;
       eye_found       <= 1'b0;
-      eye_first       <= '0;
-      eye_last        <= '0;
-      left_open       <= 1'b0;
-      left_fine       <= '0;
-      right_open      <= 1'b0;
-      right_fine      <= '0;
       level_left      <= '0;
       level_right     <= '0;
+      walk_first      <= 1'b0;
+      walk_pass       <= 1'b0;
+      walk_steps      <= '0;
       rise_total      <= '0;
       fall_total      <= '0;
+      tracked         <= 1'b0;
+      track_left      <= '0;
+      track_right     <= '0;
       grid_index      <= '0;
       grid_width      <= '0;
       window_index    <= '0;
@@ -307,7 +310,7 @@ module culvo_eye_train #(parameter int LANES = 16) (
             stage           <= GRID;
             grid_index      <= '0;
             level_vref      <= '0;
-            down            <= 1'b0;
+            tracked         <= 1'b0;
             lane_passed     <= '0;
             order_low       <= '0;
             order_high      <= '0;
@@ -318,18 +321,23 @@ module culvo_eye_train #(parameter int LANES = 16) (
             state           <= LEVEL_START;
           end
 
+        // follow the last eye, or scan the line
         LEVEL_START: begin
-          sweep         <= COARSE;
-          step          <= '0;
-          rise_total    <= '0;
-          fall_total    <= '0;
-          eye_found     <= 1'b0;
-          target_vref   <= level_vref;
-          target_coarse <= down ? 4'd15 : 4'd0;
-          target_fine   <= '0;
-          count         <= gate_words;
-          strobe_en     <= 1'b0;
-          state         <= GATE;
+          rise_total  <= '0;
+          fall_total  <= '0;
+          eye_found   <= 1'b0;
+          target_vref <= level_vref;
+          walk_first  <= 1'b1;
+          walk_steps  <= '0;
+          any_pass    <= 1'b0;
+          target      <= tracked ? track_left : 7'd0;
+          count       <= gate_words;
+          strobe_en   <= 1'b0;
+          state       <= GATE;
+          if (tracked)
+            sweep <= LEFT;
+          else
+            sweep <= COARSE;
         end
 
         // one point: gate, set the codes with the divider in reset, release, enable, wait, check
@@ -394,82 +402,111 @@ module culvo_eye_train #(parameter int LANES = 16) (
             rise_total <= rise_total + 10'(rise_lanes);
             fall_total <= fall_total + 10'(fall_lanes);
           end
-          count       <= gate_words;
+
+          // Leave the strobe running after the centre point, because the bit slip reads through it.
+          if (sweep != CENTRE) begin
+            count     <= gate_words;
+            strobe_en <= 1'b0;
+            state     <= GATE;
+          end
+
           case (sweep)
+            // Taps at fine code 0 come first, so that a level where nothing passes ends after 16 points.
             COARSE: begin
-              pass_taps[target_coarse] <= point_pass;
-              if (step != 4'd15) begin
-                step          <= step + 4'd1;
-                target_coarse <= down ? target_coarse - 4'd1 : target_coarse + 4'd1;
-                strobe_en     <= 1'b0;
-                state         <= GATE;
-              end else begin
+              pass_map[target] <= point_pass;
+              any_pass         <= any_pass | point_pass;
+              if (target != 7'd105)
+                target <= target + 7'd7;
+              else if (any_pass || point_pass) begin
+                sweep  <= FINE;
+                target <= 7'd1;
+              end else
+                state <= LEVEL_DONE;
+            end
+
+            FINE: begin
+              pass_map[target] <= point_pass;
+              if (target != LAST_POINT)
+                target <= (target_fine == 3'd6) ? target + 7'd2 : target + 7'd1;
+              else begin
                 scan_index <= '0;
                 in_run     <= 1'b0;
                 state      <= FIND;
               end
             end
 
-            BEFORE:
-              if (target_fine != 3'd7) begin
-                target_fine <= target_fine + 3'd1;
-                strobe_en   <= 1'b0;
-                state       <= GATE;
-              end else begin
-                sweep         <= LEFT;
-                target_coarse <= eye_first - 4'd1;
-                target_fine   <= '0;
-                strobe_en     <= 1'b0;
-                state         <= GATE;
-              end
-
+            // first pass after a fail
             LEFT: begin
-              left_open <= next_left_open;
-              left_fine <= next_left_fine;
-              if (target_fine != 3'd7) begin
-                target_fine <= target_fine + 3'd1;
-                strobe_en   <= 1'b0;
-                state       <= GATE;
-              end else begin
-                level_left    <= next_left_open ? {eye_first - 4'd1, next_left_fine} : {eye_first, 3'd0};
-                sweep         <= RIGHT;
-                right_open    <= 1'b1;
-                right_fine    <= '0;
-                target_coarse <= eye_last;
-                target_fine   <= 3'd1;
-                strobe_en     <= 1'b0;
-                state         <= GATE;
-              end
+              walk_first <= 1'b0;
+              walk_steps <= walk_steps + 4'd1;
+              if (walk_first)
+                walk_pass <= point_pass;
+              if (walk_edge) begin
+                level_left <= walk_pass ? target + 7'd1 : target;
+                sweep      <= RIGHT;
+                target     <= track_right;
+                walk_first <= 1'b1;
+                walk_steps <= '0;
+              end else if (walk_lost) begin
+                sweep  <= COARSE;
+                target <= '0;
+              end else
+                target <= walk_down ? target - 7'd1 : target + 7'd1;
             end
 
+            // last pass before a fail
             RIGHT: begin
-              right_open <= next_right_open;
-              right_fine <= next_right_fine;
-              if (target_fine != 3'd7) begin
-                target_fine <= target_fine + 3'd1;
-                strobe_en   <= 1'b0;
-                state       <= GATE;
-              end else begin
-                level_right <= {eye_last, next_right_fine};
-                state       <= LEVEL_DONE;
-              end
+              walk_first <= 1'b0;
+              walk_steps <= walk_steps + 4'd1;
+              if (walk_first)
+                walk_pass <= point_pass;
+              if (walk_edge) begin
+                eye_found   <= 1'b1;
+                level_right <= walk_pass ? target - 7'd1 : target;
+                if (inside_first < (walk_pass ? target - 7'd1 : target)) begin
+                  sweep  <= INSIDE;
+                  target <= inside_first;
+                end else
+                  state <= FIND_END;
+              end else if (walk_lost || (walk_down && target == level_left)) begin
+                sweep  <= COARSE;
+                target <= '0;
+              end else
+                target <= walk_down ? target - 7'd1 : target + 7'd1;
             end
 
-            default:
-              if (point_pass) begin
-                done  <= 1'b1;
-                state <= IDLE;
-              end else begin
+            // taps inside, rescan on a fail
+            INSIDE:
+              if (!point_pass) begin
+                eye_found <= 1'b0;
+                sweep     <= COARSE;
+                target    <= '0;
+              end else if (target + 7'd7 < level_right)
+                target <= target + 7'd7;
+              else
+                state <= FIND_END;
+
+            ORDER:
+              if (target + 7'd1 != level_left)
+                target <= target + 7'd1;
+              else
+                state <= LEVEL_DONE;
+
+            default: begin
+              state <= IDLE;
+              if (point_pass)
+                done <= 1'b1;
+              else begin
                 fail        <= 1'b1;
                 fail_reason <= REASON_NO_EYE;
-                state       <= IDLE;
               end
+            end
           endcase
         end
 
-        // widest run of passing taps with a failing tap on both sides
+        // widest run of passes between two fails
         FIND: begin
-          if (pass_taps[scan_index]) begin
+          if (pass_map[scan_index]) begin
             if (!in_run) begin
               in_run    <= 1'b1;
               run_start <= scan_index;
@@ -477,37 +514,36 @@ module culvo_eye_train #(parameter int LANES = 16) (
           end else if (in_run) begin
             in_run <= 1'b0;
             if (run_start != 0 &&
-                (!eye_found || scan_index - 4'd1 - run_start > eye_last - eye_first)) begin
-              eye_found <= 1'b1;
-              eye_first <= run_start;
-              eye_last  <= scan_index - 4'd1;
+                (!eye_found || scan_index - 7'd1 - run_start > level_right - level_left)) begin
+              eye_found   <= 1'b1;
+              level_left  <= run_start;
+              level_right <= scan_index - 7'd1;
             end
           end
-          scan_index <= scan_index + 4'd1;
-          if (scan_index == 4'd15)
+          scan_index <= scan_index + 7'd1;
+          if (scan_index == LAST_POINT)
             state <= FIND_END;
         end
 
+        // accept, then sort the crossings at codes 0 and 63
         FIND_END:
-          if (eye_found) begin
-            left_open   <= 1'b0;
-            left_fine   <= '0;
-            target_fine <= '0;
-            count       <= gate_words;
-            strobe_en   <= 1'b0;
-            state       <= GATE;
-            if (stage == GRID && (level_vref == 6'd0 || level_vref == 6'd63) && eye_first >= 4'd2) begin
-              sweep         <= BEFORE;
-              target_coarse <= eye_first - 4'd2;
-            end else begin
-              sweep         <= LEFT;
-              target_coarse <= eye_first - 4'd1;
-            end
-          end else
+          if (!eye_found)
             state <= LEVEL_DONE;
+          else begin
+            tracked     <= 1'b1;
+            track_left  <= level_left;
+            track_right <= level_right;
+            if (stage == GRID && (level_vref == 6'd0 || level_vref == 6'd63)) begin
+              sweep     <= ORDER;
+              target    <= (level_left >= 7'(ORDER_POINTS)) ? level_left - 7'(ORDER_POINTS) : 7'd0;
+              count     <= gate_words;
+              strobe_en <= 1'b0;
+              state     <= GATE;
+            end else
+              state <= LEVEL_DONE;
+          end
 
         LEVEL_DONE: begin
-          down <= ~down;
           case (stage)
             GRID: begin
               grid_width[grid_index] <= level_width;
@@ -536,14 +572,13 @@ module culvo_eye_train #(parameter int LANES = 16) (
                 fail_reason <= REASON_NO_EYE;
                 state       <= IDLE;
               end else begin
-                left_edge     <= level_left;
-                right_edge    <= level_right;
-                sweep         <= CENTRE;
-                target_coarse <= level_centre[6:3];
-                target_fine   <= level_centre[2:0];
-                count         <= gate_words;
-                strobe_en     <= 1'b0;
-                state         <= GATE;
+                left_edge  <= level_left;
+                right_edge <= level_right;
+                sweep      <= CENTRE;
+                target     <= level_centre;
+                count      <= gate_words;
+                strobe_en  <= 1'b0;
+                state      <= GATE;
               end
           endcase
         end

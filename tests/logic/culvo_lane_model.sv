@@ -27,14 +27,14 @@ module culvo_lane_model #(parameter int LANES = 16) (
 );
 
   localparam int UI = 500;
-  localparam real TAP = 70.0;
-  localparam real FINE = TAP * 1.15 / 7.0;
   localparam real VREF_LOW = 795.6;
   localparam real VREF_STEP = (1004.4 - 795.6) / 63.0;
   localparam real TRIM_STEP = 1.0;
   localparam logic [15:0] KNOWN_WORD = 16'h0B3D;
 
-  // lane settings, written by the testbench
+  // lane and delay-line settings, written by the testbench
+  real    tap_ps;
+  real    fine_ps;
   real    centre_ps;
   real    width_ps;
   real    cross_mv;
@@ -86,7 +86,7 @@ module culvo_lane_model #(parameter int LANES = 16) (
   task automatic refresh();
     real    delay, vref, x, phase, margin, shift;
     longint r;
-    delay = TAP * real'(dly_coarse) + FINE * real'(dly_fine) + (dly_swap ? real'(UI) : 0.0);
+    delay = tap_ps * real'(dly_coarse) + fine_ps * real'(dly_fine) + (dly_swap ? real'(UI) : 0.0);
     vref = VREF_LOW + VREF_STEP * real'(vref_code);
     margin = (UI - width_ps) / 2.0;
     for (int l = 0; l < LANES; l++) begin

@@ -5,8 +5,6 @@ module culvo_tb;
 
   localparam int LANES = 16;
   localparam int UI = 500;
-  localparam real TAP = 70.0;
-  localparam real FINE = TAP * 1.15 / 7.0;
   localparam real VREF_LOW = 795.6;
   localparam real VREF_STEP = (1004.4 - 795.6) / 63.0;
   localparam int HANG_WORDS = 50000;
@@ -218,6 +216,8 @@ module culvo_tb;
 
   // lane model settings
   task automatic nominal_lanes();
+    model.tap_ps = 70.0;
+    model.fine_ps = 70.0 * 1.15 / 7.0;
     model.centre_ps = 400.0;
     model.width_ps = 300.0;
     model.cross_mv = 900.0;
@@ -232,6 +232,20 @@ module culvo_tb;
       model.dead[k] = 0;
       model.word_phase[k] = 0;
     end
+    model.refresh();
+  endtask
+
+  // An eye that fills most of the UI leaves a fail region narrower than one tap between eyes, so
+  // taps at fine code 0 step over most of them. The eye fraction is that of all lanes together at
+  // the crossing level, with the pad edge rate.
+  task automatic narrow_fail_region(input real tap, input real fine_range, input real eye_ui);
+    model.tap_ps = tap;
+    model.fine_ps = tap * fine_range / 7.0;
+    model.slope_mv_per_ps = 13.0;
+    model.isi_ps = 2.0;
+    for (int k = 0; k < LANES; k++)
+      model.skew_ps[k] = real'((k * 5) % 7 - 3);
+    model.width_ps = eye_ui * real'(UI) + 2.0 * model.isi_ps + 6.0;
     model.refresh();
   endtask
 
@@ -268,7 +282,7 @@ module culvo_tb;
     longint r;
     left = 1.0e9;
     right = 1.0e9;
-    delay = TAP * real'(dly_coarse) + FINE * real'(dly_fine);
+    delay = model.tap_ps * real'(dly_coarse) + model.fine_ps * real'(dly_fine);
     vref = VREF_LOW + VREF_STEP * real'(vref_code);
     spread = ((vref > model.cross_mv) ? vref - model.cross_mv : model.cross_mv - vref) / model.slope_mv_per_ps
            + model.isi_ps;
@@ -446,6 +460,22 @@ module culvo_tb;
                      result, vref_out_of_range, vref_code, dly_coarse, dly_fine, left, right, clocks));
   endtask
 
+  // trained and centred, with an eye width (RESULT[30:24], 7 points a tap) that matches the eye
+  task automatic expect_edges(input string name, input real eye_ps);
+    int result, clocks;
+    real left, right, expected;
+    logic [31:0] value;
+    short_vref_wait();
+    train(2'd0, result, clocks);
+    centring(left, right);
+    read_reg(ADDR_RESULT, value);
+    expected = eye_ps * 7.0 / model.tap_ps;
+    report(name, result == 1 && !vref_out_of_range && left > 0.0 && right > 0.0 && magnitude(left - right) <= 40.0
+           && magnitude(real'(value[30:24]) - expected) <= 3.0,
+           $sformatf("result %0d, vref %0d, delay (%0d,%0d), margins %.0f/%.0f ps, width %0d points (eye %.1f), %0d word clocks",
+                     result, vref_code, dly_coarse, dly_fine, left, right, value[30:24], expected, clocks));
+  endtask
+
   task automatic case_word_boundary();
     int result, clocks, bad, slips [LANES];
     logic [31:0] value;
@@ -554,6 +584,16 @@ module culvo_tb;
     nominal_lanes();
     model.centre_ps = 1100.0;
     expect_trained("eye centre at delay end", 1'b0);
+
+    reset_dut();
+    nominal_lanes();
+    narrow_fail_region(112.0, 1.1, 0.9);
+    expect_edges("0.9 UI eye, 112 ps taps", 0.9 * real'(UI));
+
+    reset_dut();
+    nominal_lanes();
+    narrow_fail_region(84.0, 1.05, 0.95);
+    expect_edges("0.95 UI eye, 84 ps taps", 0.95 * real'(UI));
 
     $display("normal training took %0d word clocks", normal_clocks);
     $display("testbench complete");
