@@ -487,6 +487,88 @@ records the output in ``runs/``. The deserialiser bench drives its slicers
 with 20 mV, because at 5 mV the rising slicer behind its 1 kohm bench source
 missed every 1 at tt, ss_hot and ff_hot.
 
+Model and training
+------------------
+
+The model (``model/``, bench ``model``) measures its block figures with
+ngspice at the corner under test, then runs the Verilated logic against
+sixteen lanes with their neighbours' crosstalk, seeded offsets (8 mV
+amplifier, 5 mV slicer) and skews (5 ps), 3 ps rms random jitter and 2.0 mV
+rms noise at the slicer input. Lane 7, the lane the transistor slice stands
+for, has no seeded offset or skew. Figures below are from ``signoff sim
+signoff/culvo.toml model --corner C`` on the committed files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - Specification
+   * - Training, word clocks until 16 lanes pass PRBS7
+     - 5485
+     - 5261
+     - 5277
+     - 5401
+     - 6445
+     - 40,000 max
+   * - Lanes trained
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+   * - Centre 0.12 V outside the VREF range flagged
+     - no
+     - no
+     - no
+     - yes
+     - no
+     - yes
+   * - Combined eye width at 1e-12, estimate
+     - 0.851 UI
+     - 0.823 UI
+     - 0.772 UI
+     - 0.822 UI
+     - 0.859 UI
+     - 0.45 UI (stretch)
+   * - Block runs, CPU seconds
+     - 431
+     - 403
+     - 425
+     - 563
+     - 447
+     - 
+
+The 1e-12 width is an estimate from 254 PRBS7 bits a lane, extrapolated by
+a dual-Dirac model (Q = 7.03) with the jitter and noise above. It is not a
+measured error rate. The out-of-range flag is missed at four corners: with
+eyes 0.9 UI wide the fail region is only two or three delay points, and too
+few lanes show a single crossing direction at VREF codes 0 and 63 for the
+logic to order them.
+
+Crossed corners
+---------------
+
+The blocks' short benches were also run once, outside CI, at nine crossings
+that the locked corners leave out: slow and cold at high supply, fast and
+hot at low supply, slow transistors with low resistors and capacitors (cold
+and hot), fast transistors with high ones (cold), and both skewed processes
+at both temperature ends at low supply. ``benches/crossed_corners.toml``
+holds these corners and ``runs/crossed_corners.txt`` the figures (schematic).
+The VREF ladder keeps 64 steps, the slicer resolves 5 mV, the deserialiser
+reads 120 bits without error and the driver stays between 36 and 55 ohm at
+every crossing. The amplifier fails at one crossing: with fast transistors
+and high resistors and capacitors at -40 °C and 1.89 V its gain is 10.4 dB
+and its bandwidth 1.03 GHz. Its tails also leave saturation by up to 48 and
+108 mV with slow transistors and low resistors at 125 °C. These stand in
+``signoff/pending``. The converter was run at four crossings, and the
+serialiser, crosstalk and strobe-path benches were not run there.
+
 Logic
 -----
 
@@ -496,10 +578,12 @@ data lane, then trains the shared VREF and strobe delay, then finds each
 lane's word boundary from the known word 16'h0B3D, and ends in done or in a
 named fail. Every phase has a word-clock time-out. Its testbench
 (``tests/logic/``, bench ``logic``) runs sixteen behavioural lanes in Icarus
-and closes the calibration and training loops around them. It passes 20
+and closes the calibration and training loops around them. It passes 22
 cases with 0 failures, and the reset test counts 0 unknown outputs. Normal
-training takes 10,680 word clocks there. Synthesis with the sky130hd tt
-Liberty gives about 15,200 cells.
+training takes 6,216 word clocks there. Yosys's generic synthesis gives
+16,670 cells (``tests/logic/synth.sh``). A sky130hd mapping of the previous
+delay search gave about 15,200 cells, and the present one has not been
+mapped.
 
 .. list-table:: Registers (8-bit address, 32-bit data)
    :header-rows: 1
@@ -519,11 +603,11 @@ Liberty gives about 15,200 cells.
    * - 0x08
      - RESULT
      - [5:0] VREF, [11:8] coarse, [14:12] fine, [22:16] strobe trim, [30:24]
-       eye width in fine steps
+       eye width in delay points
    * - 0x0C
      - MARGIN
-     - [6:0] left edge, [14:8] right edge (8 x coarse + fine), [21:16] and
-       [29:24] ends of the VREF run
+     - [6:0] left edge, [14:8] right edge (7 x coarse + fine, fine codes 0
+       to 6), [21:16] and [29:24] ends of the VREF run
    * - 0x10
      - OVERRIDE
      - [5:0] VREF (reset 32), [11:8] coarse, [14:12] fine, [16] swap, [17]
@@ -579,6 +663,7 @@ Known limits
 - The amplifier's stage-2 tail is 25 mV out of saturation at ss_hot.
 - The slicer decides in 259 to 347 ps at 5 mV at tt and the slow corners,
   against the plan's 250 ps.
-- The logic is about 15,200 sky130hd cells, against the plan's 8,000.
+- The logic is about 16,700 generic cells, against the plan's 8,000
+  sky130hd cells.
 - A lane run proves no low error rate: it compares 136 bits a direction.
 - No layout, no ESD clamping run.

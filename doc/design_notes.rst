@@ -466,8 +466,17 @@ Quadratic superposition
 Eye search blind to narrow fail regions
    With the repaired amplifier the eye is 0.9 to 0.95 UI wide, so reads
    fail over only 25 to 40 ps between eyes, against a coarse tap of 84 to
-   157 ps. The coarse pass at fine code 0 steps over those regions (at tt
-   every tap passes but 15 and 17 to 19), so the logic finds no eye with a
-   failing tap on both sides and training ends in fail code 4 at tt,
-   ff_cold and ff_hot. It trains at ss_hot and ss_cold. Run: the model
-   bench at every corner.
+   157 ps. The coarse pass at fine code 0 stepped over those regions (at tt
+   every tap passed but 15 and 17 to 19), so the logic found no eye with a
+   failing tap on both sides and training ended in fail code 4 at tt,
+   ff_cold and ff_hot. The delay points are now the taps at fine codes 0 to
+   6, 112 in all and one fine step (13 to 27 ps) apart. Fine code 7 is left
+   out because it reaches past the next tap. The first VREF level is
+   scanned on all points and takes the widest run of passes with a failing
+   point at each end. Later levels walk out from the previous edges until
+   the result changes, and a failing fine-0 tap inside the eye, a walk of
+   more than 15 points or the end of the line rescans the level. Normal
+   training in the logic bench fell from 10,680 to 6,216 word clocks. Runs:
+   the logic bench with the cases "0.9 UI eye, 112 ps taps" and "0.95 UI
+   eye, 84 ps taps" (the second fails with the old search), and the model
+   bench at tt (16 lanes in 5,485 word clocks) and ff_cold.

@@ -39,9 +39,10 @@ Block figures from their own benches (`signoff sim signoff/culvo.toml BENCH --co
 | Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_hot) | 15.1 dB, 1.80 GHz, 0 dB | 12 dB, 1.5 GHz, 1 dB |
 | Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_cold) | 12.8 dB, 1.84 GHz, 0 dB | 12 dB, 1.5 GHz, 1 dB |
 | Offset after trim, worse slicer, 30 samples (offset, tt) | 2.74 mV worst | 12 mV max |
-| Logic testbench: failures, cases, unknown outputs after reset (logic) | 0, 20, 0 | 0, at least 4, 0 |
+| Logic testbench: failures, cases, unknown outputs after reset (logic) | 0, 22, 0 | 0, at least 4, 0 |
+| Training on the model, word clocks until 16 lanes pass (model, tt / worst corner ff_hot) | 5485 / 6445 | 40,000 max |
 
-A 136-bit run proves no low error rate. Nothing is drawn or extracted yet. The lane still runs on fixed codes from a recorded tt sweep (`lane/codes.txt`), so it runs at tt only. The model (`model/`) is in progress and its rows stand in `signoff/pending` with their reasons, as does every other open row of the specification. The datasheet (`doc/datasheet.rst`) defines each figure.
+A 136-bit run proves no low error rate. Nothing is drawn or extracted yet. The lane still runs on fixed codes from a recorded tt sweep (`lane/codes.txt`), so it runs at tt only. The model (`model/`) trains all sixteen lanes at every corner, but flags a VREF centre outside the range only at ff_cold. That row, and every other open row of the specification, stands in `signoff/pending` with its reason. The datasheet (`doc/datasheet.rst`) defines each figure.
 
 ## Set-up and use
 
@@ -54,6 +55,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `make lane CORNER=ss_hot` | the lane at another corner (needs codes for it in `lane/codes.txt`) |
 | `make sweep-codes` | the read sweep over the coarse delay taps that chose the fixed codes (about 20 minutes on 8 cores) |
 | `make block-timing` | the deserialiser and serialiser timing benches at all five corners, recorded in `runs/` |
+| `make crossed` | the blocks' short benches at nine crossed corners, outside CI, recorded in `runs/crossed_corners.txt` |
 | `make bringup` | the lane decks on behavioural leaf blocks (`bringup/`) and 4 words, a quick check of the benches |
 | `make plots` | the two committed plots in `doc/plots/`, from the last `make lane` (needs `apt-get install gnuplot-nox`) |
 
