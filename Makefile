@@ -24,7 +24,7 @@ $(BIN)/culvo_lane: lane/culvo_lane.cpp lane/lane_deck.cpp lane/lane_deck.h meas/
 $(BIN)/eye_dump: lane/eye_dump.cpp lane/lane_deck.h meas/culvo_meas.cpp meas/culvo_meas.h | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ lane/eye_dump.cpp meas/culvo_meas.cpp
 
-$(BIN)/test_meas: tests/test_meas.cpp meas/culvo_meas.cpp meas/culvo_meas.h | $(BIN)
+$(BIN)/test_meas: tests/test_meas.cpp tests/check.h meas/culvo_meas.cpp meas/culvo_meas.h | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tests/test_meas.cpp meas/culvo_meas.cpp
 
 $(BIN)/channel_ifft: tests/channel_ifft.cpp | $(BIN)

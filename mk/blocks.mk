@@ -12,7 +12,7 @@ BENCH_HEADERS := meas/bench_figures.h meas/culvo_meas.h
 $(BIN)/bench_post: meas/bench_post.cpp $(BENCH_FIGURES) $(BENCH_HEADERS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ meas/bench_post.cpp $(BENCH_FIGURES)
 
-$(BIN)/test_bench_figures: tests/test_bench_figures.cpp $(BENCH_FIGURES) $(BENCH_HEADERS) | $(BIN)
+$(BIN)/test_bench_figures: tests/test_bench_figures.cpp tests/check.h $(BENCH_FIGURES) $(BENCH_HEADERS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tests/test_bench_figures.cpp $(BENCH_FIGURES)
 
 # des_timing prints its figures through the post program

@@ -18,5 +18,5 @@ $(MODEL_DIR)/Vculvo_phy: $(MODEL_RTL) $(MODEL_SOURCES) $(MODEL_HEADERS)
 $(BIN)/culvo_model: $(MODEL_DIR)/Vculvo_phy | $(BIN)
 	cp $< $@
 
-$(BIN)/test_model: tests/test_model.cpp $(MODEL_UNITS) $(MODEL_HEADERS) | $(BIN)
+$(BIN)/test_model: tests/test_model.cpp tests/check.h $(MODEL_UNITS) $(MODEL_HEADERS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tests/test_model.cpp $(MODEL_UNITS)

@@ -1,4 +1,5 @@
 // Unit tests for the amplifier figures
+#include "check.h"
 #include "../meas/ac_figures.h"
 
 #include <cmath>
@@ -14,44 +15,10 @@ using namespace culvo;
 
 namespace {
 
-int passed = 0;
-int failed = 0;
 std::string cases = "tests/cases";
 
 const double ps = 1e-12;
 const double ns = 1e-9;
-
-void check(bool ok, const std::string &text, const char *file, int line) {
-    if (ok) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::printf("FAIL %s:%d: %s\n", file, line, text.c_str());
-}
-
-void check_near(double got, double want, double tolerance, const char *text, const char *file, int line) {
-    bool ok = std::fabs(got - want) <= tolerance;
-    check(ok, std::string(text) + " = " + std::to_string(got) + ", want " + std::to_string(want), file, line);
-}
-
-void check_throws(const std::function<void()> &body, const std::string &needle, const char *text, const char *file,
-                  int line) {
-    try {
-        body();
-    } catch (const std::runtime_error &error) {
-        std::string message = error.what();
-        check(message.find(needle) != std::string::npos,
-              std::string(text) + " threw \"" + message + "\", want \"" + needle + "\"", file, line);
-        return;
-    }
-    check(false, std::string(text) + " did not throw", file, line);
-}
-
-#define CHECK(condition) check((condition), #condition, __FILE__, __LINE__)
-#define CHECK_NEAR(got, want, tolerance) check_near((got), (want), (tolerance), #got, __FILE__, __LINE__)
-#define CHECK_THROWS(expression, needle) \
-    check_throws([&] { (void)(expression); }, (needle), #expression, __FILE__, __LINE__)
 
 // 100 points a decade from 1 MHz to 100 GHz
 Trace sweep(const std::function<double(double)> &magnitude) {

@@ -1,4 +1,5 @@
 // Unit tests for the model's arithmetic, its figure file and its block-run measurements
+#include "check.h"
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -19,42 +20,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-int passed = 0;
-int failed = 0;
 const double ps = 1e-12;
 const double ns = 1e-9;
-
-void check(bool ok, const std::string &text, const char *file, int line) {
-    if (ok) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::printf("FAIL %s:%d: %s\n", file, line, text.c_str());
-}
-
-void check_near(double got, double want, double tolerance, const char *text, const char *file, int line) {
-    check(std::fabs(got - want) <= tolerance, std::string(text) + " = " + std::to_string(got) + ", want " +
-                                                  std::to_string(want), file, line);
-}
-
-void check_throws(const std::function<void()> &body, const std::string &needle, const char *text, const char *file,
-                  int line) {
-    try {
-        body();
-    } catch (const std::runtime_error &error) {
-        std::string message = error.what();
-        check(message.find(needle) != std::string::npos,
-              std::string(text) + " threw \"" + message + "\" without \"" + needle + "\"", file, line);
-        return;
-    }
-    check(false, std::string(text) + " did not throw", file, line);
-}
-
-#define CHECK(condition) check((condition), #condition, __FILE__, __LINE__)
-#define CHECK_NEAR(got, want, tolerance) check_near((got), (want), (tolerance), #got, __FILE__, __LINE__)
-#define CHECK_THROWS(expression, needle) \
-    check_throws([&] { (void)(expression); }, (needle), #expression, __FILE__, __LINE__)
 
 // a linear ramp from low to high, starting at begin after the source edge and lasting width
 Response ramp(double low, double high, double begin, double width) {
