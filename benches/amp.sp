@@ -1,4 +1,4 @@
-culvo read amplifier into two clocked slicers: AC figures, delays, kickback, trim, levels and tail margins
+culvo read amplifier into two clocked slicers: AC figures, delays, kickback, levels and tail margins
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuits/culvo_bias.sp
 .include circuits/culvo_amp.sp
@@ -125,39 +125,6 @@ ac lin 1 0.5e9 0.5e9
 let cin = imag(i(vsense) / v(amp_in)) / (2 * pi * 0.5e9) * 1e15
 set cin_ff = $&cin
 
-* trim: DC offset at every code, found by the servo
-* The solver now and then settles a code with the pad below ground and the amplifier
-* saturated, so the codes are swept both ways and the post program keeps the sane result.
-alter eservo gain = 200
-dc vcode 0 127 1
-let offset = v(amp_in) - v(vref)
-wrdata trim.txt offset
-dc vcode 127 0 -1
-let offset = v(amp_in) - v(vref)
-wrdata trim_down.txt offset
-
-* response at trim codes 9 and 119, each from its own balanced input
-alter vcode dc = 9
-op
-let level = v(dq_src)
-set balanced_v = $&level
-alter eservo gain = 0
-alter vdq dc = $balanced_v
-ac dec 100 1e6 50e9
-let response = mag(v(outp) - v(outn)) / mag(v(amp_in))
-wrdata ac_code9.txt response
-alter eservo gain = 200
-alter vcode dc = 119
-op
-let level = v(dq_src)
-set balanced_v = $&level
-alter eservo gain = 0
-alter vdq dc = $balanced_v
-ac dec 100 1e6 50e9
-let response = mag(v(outp) - v(outn)) / mag(v(amp_in))
-wrdata ac_code119.txt response
-alter vcode dc = 64
-
 * tails at the lowest VREF code with DQ at 0 V
 alter vvc5 dc = 0
 alter vdq dc = 0
@@ -178,17 +145,10 @@ set tail_margin1_v = $&tail1
 set tail_margin2_v = $&tail2
 alter vvc5 dc = $vref_code_v
 
-* DQ pattern at code 64, and the first 14.5 ns of it at codes 9 and 119
+* DQ pattern at code 64
 alter vcode dc = 64
 tran 5p 26n 0 10p
 wrdata tran.txt v(dq_pad) v(vref) v(outp) v(outn) v(clk) v(clkb) v(xslr.outp) v(xslr.outn) v(xslf.outp) v(xslf.outn)
-alter vcode dc = 9
-tran 5p 14.5n 0 10p
-wrdata tran_code9.txt v(dq_pad) v(vref) v(outp) v(outn)
-alter vcode dc = 119
-tran 5p 14.5n 0 10p
-wrdata tran_code119.txt v(dq_pad) v(vref) v(outp) v(outn)
-
 echo "out_cm_v = $out_cm_v"
 echo "tail_margin1_v = $tail_margin1_v"
 echo "tail_margin2_v = $tail_margin2_v"

@@ -336,7 +336,7 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 0.170 / 0.286
      - 0.139 / 0.163
      - 
-   * - 
+   * - Amplifier trim (amp_trim)
      - trim_range_mv / trim_step_mv
      - 75.0 / 2.13
      - 100.5 / 3.17
@@ -659,7 +659,9 @@ Known limits
   the fast corners, against 30 mV.
 - The trim keeps gain and delay only near the middle of its range. At codes
   9 and 119 the gain falls to 7.7 to 10.6 dB, and the range at ss_cold is
-  55.6 mV against the plan's 60 mV.
+  55.6 mV against the plan's 60 mV (the ss_cold range is from a copy of the
+  trim deck, because ``amp_trim`` itself had not finished there after an
+  hour).
 - The amplifier's stage-2 tail is 25 mV out of saturation at ss_hot.
 - The slicer decides in 259 to 347 ps at 5 mV at tt and the slow corners,
   against the plan's 250 ps.

@@ -263,8 +263,10 @@ signoff/culvo.toml BENCH --corner C``.
      - medium
      - Sign-magnitude trim DAC with a standing sink on each side and no
        bleed.
-     - ``amp`` prints ``trim_range_mv``, ``trim_step_mv`` and gain and
-       delays at codes 9 and 119. At codes 9 and 119 the gain falls to 9.5
+     - ``amp_trim`` (the amplifier's trim deck, kept out of CI because its
+       dc sweep had not finished at ss_cold after an hour) prints
+       ``trim_range_mv``, ``trim_step_mv`` and gain and delays at codes 9
+       and 119. At codes 9 and 119 the gain falls to 9.5
        and 10.6 dB at tt (7.7 and 9.3 dB at ss_hot) and the delays split by
        about 100 ps, the range at ss_cold is 55.6 mV and the step at ss_hot
        3.17 mV. This finding stays open: a stage-1 pair that switches fully
@@ -419,6 +421,7 @@ signoff/culvo.toml BENCH --corner C``.
        at coarse 0 and 15 and composed for the others) and one DQ-edge
        sweep a slicer. Benches print their CPU seconds.
      - The model bench's block runs cost 367 to 563 CPU s a corner
-       (``block_cpu_s``). The amp bench costs 10 to 25 CPU minutes at tt
-       and the slow corners, dline 13 to 26, and the offset bench about 18
-       for 30 samples, all over the plan's 10-minute budgets.
+       (``block_cpu_s``). The amplifier's trim deck costs 10 to 25 CPU
+       minutes at tt and ss_hot and had not finished at ss_cold after an
+       hour, dline costs 13 to 26, and the offset bench about 18 for 30
+       samples, all over the plan's 10-minute budgets.

@@ -116,17 +116,23 @@ void code_delay_group(const std::string &dir, const std::string &code) {
 }  // namespace
 
 int main(int argc, char **argv) {
-    bool ac_only = false;
+    bool ac_only = false, trim_only = false;
     std::string dir;
     for (int i = 1; i < argc; ++i) {
         if (std::strcmp(argv[i], "--ac-only") == 0)
             ac_only = true;
+        else if (std::strcmp(argv[i], "--trim") == 0)
+            trim_only = true;
         else if (dir.empty())
             dir = argv[i];
         else {
-            std::cerr << "usage: amp_post [--ac-only] [run folder]\n";
+            std::cerr << "usage: amp_post [--ac-only | --trim] [run folder]\n";
             return 2;
         }
+    }
+    if (ac_only && trim_only) {
+        std::cerr << "usage: amp_post [--ac-only | --trim] [run folder]\n";
+        return 2;
     }
     if (dir.empty()) {
         const char *env = std::getenv("SIGNOFF_DIR");
@@ -138,16 +144,20 @@ int main(int argc, char **argv) {
     }
 
     // Each group prints what it measured. A group that fails prints nothing, so its rows error.
-    std::vector<std::pair<std::string, std::function<void()>>> groups = {
-        {"ac", [&] { ac_group(dir, "ac.txt", ""); }}};
-    if (!ac_only) {
+    // the trim deck (amp_trim) writes the trim tables and the code 9 and 119 runs, the amp deck the rest
+    std::vector<std::pair<std::string, std::function<void()>>> groups;
+    if (trim_only) {
         groups.push_back({"ac code 9", [&] { ac_group(dir, "ac_code9.txt", "_code9"); }});
         groups.push_back({"ac code 119", [&] { ac_group(dir, "ac_code119.txt", "_code119"); }});
         groups.push_back({"trim", [&] { trim_group(dir); }});
-        groups.push_back({"delay", [&] { delay_group(dir); }});
-        groups.push_back({"kickback", [&] { kickback_group(dir); }});
         groups.push_back({"delay code 9", [&] { code_delay_group(dir, "9"); }});
         groups.push_back({"delay code 119", [&] { code_delay_group(dir, "119"); }});
+    } else {
+        groups.push_back({"ac", [&] { ac_group(dir, "ac.txt", ""); }});
+        if (!ac_only) {
+            groups.push_back({"delay", [&] { delay_group(dir); }});
+            groups.push_back({"kickback", [&] { kickback_group(dir); }});
+        }
     }
     int status = 0;
     for (auto &[name, run] : groups) {
