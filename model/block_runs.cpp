@@ -37,7 +37,7 @@ constexpr double kEdgeStop = 39 * ns;
 constexpr double kResponseStart = -0.25 * ns;
 constexpr double kResponseEnd = 5.5 * ns;
 
-// decision sweep: 31 edges a slicer, 3 ps apart, around a guessed decision delay
+// decision sweep: 21 edges a slicer, 4 ps apart, around a guessed decision delay
 constexpr int kSweepSteps = 21;
 constexpr double kSweepStep = 4 * ps;
 constexpr double kDecisionGuess = 30 * ps;
