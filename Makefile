@@ -63,15 +63,14 @@ block-timing:
 	signoff sim signoff/culvo.toml des_timing --corner tt,ss_hot,ss_cold,ff_cold,ff_hot | tee runs/des_timing.txt
 	signoff sim signoff/culvo.toml ser_timing --corner tt,ss_hot,ss_cold,ff_cold,ff_hot | tee runs/ser_timing.txt
 
-# committed plots, from the last `make lane` at tt and a fresh AC run (needs gnuplot)
-LANE_RUN := build/signoff/culvo.sim.lane/spec/lane/tt
+# committed plots (needs gnuplot): the channel from a fresh AC run, and the eye, training trace and
+# margin scan from the last `make lane` at CORNER
+LANE_RUN := build/signoff/culvo.sim.lane/spec/lane/$(CORNER)
 plots: $(BIN)/eye_dump
 	mkdir -p build/plots
 	ngspice -b -D channel_out=build/plots/s21.txt tests/cases/channel_ac.sp > build/plots/s21.log
 	gnuplot -e "data='build/plots/s21.txt'; out='doc/plots/channel_loss.png'" scripts/plot_channel.gp
-	$(BIN)/eye_dump $(LANE_RUN)/read.txt 14 > build/plots/eye.txt
-	gnuplot -e "data='build/plots/eye.txt'; out='doc/plots/read_eye_tt.png'; \
-	  label='read eye at the data slicer input, tt, schematic (make lane)'" scripts/plot_eye.gp
+	scripts/lane_plots.sh $(LANE_RUN) $(CORNER)
 
 clean:
 	rm -rf build

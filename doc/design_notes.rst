@@ -379,6 +379,32 @@ Fixed cost of a lane deck
    parameters and 23 s parsing 328,000 lines, about 0.5 s of every
    simulated bit in a 167-bit run. Run: a 4-word read deck at tt.
 
+First read word after the strobe gate opens
+   With trained codes at ss_hot the read run had 1 error in 144 bits, the
+   oldest bit of the first word compared. Every decision of both slicers in
+   the run was at least 550 mV from the threshold, so the slicers were not
+   at fault. The strobe reaches the slicers about 2 ns after the enable, and
+   the word read at the two-word mark still held a bit from before the first
+   strobe edges arrived. The logic checks no word until the read latency
+   plus two words, so the lane now starts comparing three words after the
+   enable, as the logic would (0 errors in 136 bits at ss_hot and ss_cold
+   on the same waveforms). Run: the lane with the model's codes at ss_hot.
+
+Model eye height compared at a different instant
+   The lane compared the model's eye height, which is taken at its best
+   phase, with its own height at the slicers' decision instants. At ss_cold
+   the decisions sit about 40 ps off the centre and the two figures differ
+   by 22 %. The comparison now uses the transistor eye's height at its best
+   phase (``eye_centre_height_mv``), 13.8 % off the model at ss_cold, and
+   the height at the decision instants stays the eye row. Run: the lane
+   with the model's codes at ss_cold, measured again with ``--reuse``.
+
+Duplicated lines from the lane runner
+   Figures printed before a run of the model or ngspice appeared twice in
+   the lane's output, because each forked child flushed a copy of the
+   unflushed buffer. The runner flushes before it forks. Run: the lane at
+   ss_cold.
+
 Benches
 -------
 

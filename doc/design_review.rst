@@ -380,12 +380,15 @@ signoff/culvo.toml BENCH --corner C``.
    * - LR-17
      - The lane's codes came from a transistor sweep, not from the logic.
      - high
-     - The lane reads the model's result file (``--model-result``) and
-       prints ``model_height_error_pct`` and ``model_width_error_pct``. The
-       model writes that file once training finishes.
-     - ``test_meas`` cases for the result reader. Open: the lane bench does
-       not run the model first yet, so the lane still runs on
-       ``lane/codes.txt`` at tt.
+     - The lane bench runs the model's block runs and training at its
+       corner first and takes the codes that the logic found for the lane
+       it simulates (lane 7, which carries no drawn offset or skew). A
+       training that leaves no codes stops the lane, so its rows are
+       missing. The fixed codes of ``lane/codes.txt`` serve only the
+       sweep and bring-up.
+     - Bench lane at all five corners (rows prbs_write, prbs_read and
+       their bit counts, eye_height and eye_width at ss, model_eye_height
+       and model_eye_width). ``test_meas`` cases for the result reader.
    * - RR-1
      - A 30 ps amplifier DCD pushes the best VREF out of range and sets the
        flag on a good channel.

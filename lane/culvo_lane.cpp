@@ -23,17 +23,21 @@ using namespace culvo;
 namespace {
 
 // word 0 is captured twice around reset, and its second copy leaves culvo_ser about 4.5 ns after
-// the capture edge; the DES needs two words after the strobe gate opens
+// the capture edge
 constexpr double kWriteSettle = 5e-9;
-constexpr double kReadSettle = 2 * kWordPeriod;
+
+// The logic checks no word until the read latency plus two words after the strobe gate opens.
+// The strobe reaches the slicers about 2 ns after the enable, and at ss_hot the word read at the
+// two-word mark still held a bad first bit although every decision of the run was clean.
+constexpr double kReadSettle = 3 * kWordPeriod;
 
 // the idle half of each direction settles in a few words and draws a steady power
 constexpr int kBesideWords = 2;
 
 struct Options {
-    std::string header, netlist, dir, corner = "tt", codes_file = "lane/codes.txt", model_file;
+    RunPlace place;
+    std::string codes_file, model_file;
     std::vector<std::string> extra_includes;
-    double vdd = 1.8;
     int words = 17;
     int jobs = 2;
     bool sweep = false;
@@ -42,16 +46,12 @@ struct Options {
     int sweep_bits = 48;
 };
 
-std::string env_or(const char *name, const std::string &fallback) {
-    const char *value = std::getenv(name);
-    return value && *value ? value : fallback;
-}
-
-std::string absolute(const std::string &path) {
-    if (path.empty() || path[0] == '/') return path;
-    char cwd[4096];
-    if (!getcwd(cwd, sizeof cwd)) throw std::runtime_error("getcwd failed");
-    return std::string(cwd) + "/" + path;
+std::string self_path() {
+    char path[4096];
+    ssize_t length = readlink("/proc/self/exe", path, sizeof path - 1);
+    if (length <= 0) throw std::runtime_error("cannot read /proc/self/exe");
+    path[length] = 0;
+    return path;
 }
 
 void write_file(const std::string &path, const std::string &text) {
@@ -60,11 +60,17 @@ void write_file(const std::string &path, const std::string &text) {
     if (!out) throw std::runtime_error("cannot write " + path);
 }
 
-// ngspice runs, each with one thread, at most `jobs` at a time; returns each deck's CPU seconds
-std::map<std::string, double> run_ngspice(const std::vector<std::string> &decks, int jobs) {
+// a child program with its output in a log
+struct Job {
+    std::vector<std::string> argv;
+    std::string log;
+};
+
+// children, at most `jobs` at a time; returns each job's CPU seconds, its own children included
+std::map<std::string, double> run_jobs(const std::vector<Job> &work, int jobs) {
     struct Running {
         pid_t pid;
-        std::string deck;
+        std::string log;
     };
     std::vector<Running> running;
     std::vector<std::string> failed;
@@ -76,28 +82,43 @@ std::map<std::string, double> run_ngspice(const std::vector<std::string> &decks,
         if (pid < 0) throw std::runtime_error("wait4 failed");
         for (auto it = running.begin(); it != running.end(); ++it) {
             if (it->pid != pid) continue;
-            if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) failed.push_back(it->deck);
-            cpu[it->deck] = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
-                            1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+            if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) failed.push_back(it->log);
+            cpu[it->log] = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
+                           1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
             running.erase(it);
             break;
         }
     };
-    for (const auto &deck : decks) {
+    for (const auto &job : work) {
         while (static_cast<int>(running.size()) >= jobs) reap();
+
+        // a child would write out our unflushed lines a second time
+        std::fflush(nullptr);
         pid_t pid = fork();
         if (pid < 0) throw std::runtime_error("fork failed");
         if (pid == 0) {
-            std::string log = deck + ".log";
-            std::FILE *out = std::freopen(log.c_str(), "w", stdout);
+            std::FILE *out = std::freopen(job.log.c_str(), "w", stdout);
             if (!out || dup2(fileno(stdout), 2) < 0) _exit(127);
-            execlp("ngspice", "ngspice", "-b", deck.c_str(), static_cast<char *>(nullptr));
+            std::vector<char *> args;
+            for (const auto &arg : job.argv) args.push_back(const_cast<char *>(arg.c_str()));
+            args.push_back(nullptr);
+            execvp(args[0], args.data());
             _exit(127);
         }
-        running.push_back({pid, deck});
+        running.push_back({pid, job.log});
     }
     while (!running.empty()) reap();
-    if (!failed.empty()) throw std::runtime_error("ngspice failed on " + failed.front() + " (see its .log)");
+    if (!failed.empty()) throw std::runtime_error("a run failed (see " + failed.front() + ")");
+    return cpu;
+}
+
+// ngspice runs, each with one thread; CPU seconds by deck
+std::map<std::string, double> run_ngspice(const std::vector<std::string> &decks, int jobs) {
+    std::vector<Job> work;
+    for (const auto &deck : decks) work.push_back({{"ngspice", "-b", deck}, deck + ".log"});
+    std::map<std::string, double> by_log = run_jobs(work, jobs);
+    std::map<std::string, double> cpu;
+    for (const auto &deck : decks) cpu[deck] = by_log[deck + ".log"];
     return cpu;
 }
 
@@ -288,7 +309,7 @@ void print_energy(const char *direction, const SupplyEnergy &energy) {
 
 int run_lane(const Options &options, const DeckSetup &setup, const std::optional<ModelResult> &model) {
     const std::vector<int> pattern = prbs7(127);
-    const std::string dir = options.dir;
+    const std::string dir = options.place.dir;
     const bool both = options.write && options.read;
     std::vector<std::string> decks;
 
@@ -340,7 +361,7 @@ int run_lane(const Options &options, const DeckSetup &setup, const std::optional
     }
 
     SupplyEnergy write_energy, read_energy;
-    double eye_height_mv = NAN, eye_width_ui = NAN;
+    double centre_height_mv = NAN, eye_width_ui = NAN;
     if (options.write) {
         WriteResult w = measure_write(dir + "/write.txt", write, pattern, setup.vdd);
         print("write_errors", w.compare.errors);
@@ -359,9 +380,12 @@ int run_lane(const Options &options, const DeckSetup &setup, const std::optional
         print("read_simulated_bits", r.simulated_bits);
         print("eye_width_ui", r.eye.width_ui);
         eye_width_ui = r.eye.width_ui;
+
+        // the model's eye is taken at its best phase, so it is compared with this one
+        print("eye_centre_height_mv", r.eye.height * 1e3);
+        centre_height_mv = r.eye.height * 1e3;
         if (r.margins) {
-            eye_height_mv = *r.height * 1e3;
-            print("eye_height_mv", eye_height_mv);
+            print("eye_height_mv", *r.height * 1e3);
             print("margin_early_ps", r.margins->left * 1e12);
             print("margin_late_ps", r.margins->right * 1e12);
         } else {
@@ -393,7 +417,7 @@ int run_lane(const Options &options, const DeckSetup &setup, const std::optional
     }
 
     if (model) {
-        print_measured("model_height_error_pct", [&] { return error_pct(model->eye_height_mv, eye_height_mv); });
+        print_measured("model_height_error_pct", [&] { return error_pct(model->eye_height_mv, centre_height_mv); });
         print_measured("model_width_error_pct", [&] { return error_pct(model->eye_width_ui, eye_width_ui); });
     }
 
@@ -410,6 +434,29 @@ int run_lane(const Options &options, const DeckSetup &setup, const std::optional
     return 0;
 }
 
+// The model's block runs and training at this corner, in a folder of their own. The lane
+// then runs on the codes that the logic found for the lane it simulates.
+ModelResult train_on_model(const Options &options, const std::string &self) {
+    const std::string dir = options.place.dir + "/model";
+    std::string mkdir = "mkdir -p '" + dir + "'";
+    if (std::system(mkdir.c_str()) != 0) throw std::runtime_error("cannot make " + dir);
+    const std::string program = self.substr(0, self.rfind('/') + 1) + "culvo_model";
+    Job model{{program, "--header", absolute_path(options.place.header), "--netlist", absolute_path(options.place.netlist), "--dir", dir,
+               "--corner", options.place.corner, "--vdd", std::to_string(options.place.vdd), "--jobs",
+               std::to_string(options.jobs)},
+              dir + "/model.log"};
+    if (!options.reuse) {
+        std::map<std::string, double> cpu = run_jobs({model}, 1);
+        print("cpu_s_model", cpu[model.log]);
+    }
+
+    // a training that did not finish leaves no result, so the lane has no codes to run
+    const std::string result_file = dir + "/model_result.txt";
+    if (access(result_file.c_str(), R_OK) != 0)
+        throw std::runtime_error("the model's training left no codes (see " + model.log + ")");
+    return read_model_result(result_file);
+}
+
 // fixed-code search at one corner: read runs over every coarse tap, the middle of the pass region wins
 int run_sweep(const Options &options, DeckSetup setup) {
     const std::vector<int> pattern = prbs7(127);
@@ -420,7 +467,7 @@ int run_sweep(const Options &options, DeckSetup setup) {
     for (int coarse = 0; coarse < 16; ++coarse) {
         setup.codes.coarse = coarse;
         setup.codes.fine = 0;
-        std::string base = options.dir + "/sweep_c" + std::to_string(coarse);
+        std::string base = options.place.dir + "/sweep_c" + std::to_string(coarse);
         write_file(base + ".sp", read_deck(setup, read, pattern, base + ".txt"));
         decks.push_back(base + ".sp");
     }
@@ -431,7 +478,7 @@ int run_sweep(const Options &options, DeckSetup setup) {
     std::vector<std::map<std::string, Trace>> traces;
     std::vector<std::string> delay_decks;
     for (int coarse = 0; coarse < 16; ++coarse) {
-        const std::string base = options.dir + "/sweep_c" + std::to_string(coarse);
+        const std::string base = options.place.dir + "/sweep_c" + std::to_string(coarse);
         traces.push_back(read_wrdata(base + ".txt"));
         for (const auto &deck : write_delay_decks(setup, traces.back(), read_window(read), setup.vdd, base + "_decision"))
             delay_decks.push_back(deck);
@@ -443,7 +490,7 @@ int run_sweep(const Options &options, DeckSetup setup) {
     std::vector<double> margins;
     std::printf("# coarse errors bits margin_early_ps margin_late_ps\n");
     for (int coarse = 0; coarse < 16; ++coarse) {
-        const std::string base = options.dir + "/sweep_c" + std::to_string(coarse);
+        const std::string base = options.place.dir + "/sweep_c" + std::to_string(coarse);
         ReadResult r = measure_read(traces[coarse], read, pattern, setup.vdd, read_delays(base + "_decision"));
 
         // a tap whose eye is closed at its decisions has no margin to speak of
@@ -457,30 +504,22 @@ int run_sweep(const Options &options, DeckSetup setup) {
     // the middle of the pass region, as training would pick it
     const int best = centre_of_pass_run(errors, margins);
     const Codes &c = setup.codes;
-    std::printf("%s %d %d %d %d %d %d %d\n", options.corner.c_str(), c.vref, c.trim, c.strobe_trim, best, 0, c.swap,
+    std::printf("%s %d %d %d %d %d %d %d\n", options.place.corner.c_str(), c.vref, c.trim, c.strobe_trim, best, 0, c.swap,
                 c.slew);
     return 0;
 }
 
 Options parse(int argc, char **argv) {
     Options options;
-    options.header = env_or("SIGNOFF_HEADER", "");
-    options.netlist = env_or("SIGNOFF_NETLIST", "");
-    options.dir = env_or("SIGNOFF_DIR", "");
-    options.corner = env_or("SIGNOFF_CORNER", "tt");
-    options.vdd = std::stod(env_or("SIGNOFF_VDD", "1.8"));
+    options.place = run_place_from_environment();
     for (int i = 1; i < argc; ++i) {
+        if (take_run_option(options.place, argc, argv, i)) continue;
         std::string arg = argv[i];
         auto value = [&]() -> std::string {
             if (i + 1 >= argc) throw std::runtime_error(arg + " needs a value");
             return argv[++i];
         };
-        if (arg == "--header") options.header = value();
-        else if (arg == "--netlist") options.netlist = value();
-        else if (arg == "--include") options.extra_includes.push_back(absolute(value()));
-        else if (arg == "--dir") options.dir = value();
-        else if (arg == "--corner") options.corner = value();
-        else if (arg == "--vdd") options.vdd = std::stod(value());
+        if (arg == "--include") options.extra_includes.push_back(absolute_path(value()));
         else if (arg == "--codes") options.codes_file = value();
         else if (arg == "--model-result") options.model_file = value();
         else if (arg == "--words") options.words = std::stoi(value());
@@ -491,13 +530,16 @@ Options parse(int argc, char **argv) {
         else if (arg == "--write-only") options.read = false;
         else throw std::runtime_error("unknown argument " + arg);
     }
-    if (options.header.empty() || options.netlist.empty() || options.dir.empty())
+    const RunPlace &place = options.place;
+    if (place.header.empty() || place.netlist.empty() || place.dir.empty())
         throw std::runtime_error("header, netlist and run folder are needed (SIGNOFF_HEADER, SIGNOFF_NETLIST, "
                                  "SIGNOFF_DIR or --header, --netlist, --dir)");
     // short runs are for bring-up only, since the bit-count rows need 16 words
     if (options.words < 4) throw std::runtime_error("the eye needs at least 4 words");
-    if (options.sweep && !options.model_file.empty())
-        throw std::runtime_error("--sweep searches its own delay codes and takes no --model-result");
+    if (options.sweep && options.codes_file.empty())
+        throw std::runtime_error("--sweep searches its own delay codes from the VREF and trims of --codes FILE");
+    if (!options.codes_file.empty() && !options.model_file.empty())
+        throw std::runtime_error("--codes and --model-result both give the codes; take one");
     return options;
 }
 
@@ -507,24 +549,30 @@ int main(int argc, char **argv) {
     try {
         Options options = parse(argc, argv);
         DeckSetup setup;
-        setup.root = absolute(".");
-        setup.header = absolute(options.header);
-        setup.netlist = absolute(options.netlist);
+        setup.root = absolute_path(".");
+        setup.header = absolute_path(options.place.header);
+        setup.netlist = absolute_path(options.place.netlist);
         setup.extra_includes = options.extra_includes;
-        setup.vdd = options.vdd;
+        setup.vdd = options.place.vdd;
 
-        // the model's codes when it has run, the fixed codes until then
+        std::string mkdir = "mkdir -p '" + options.place.dir + "'";
+        if (std::system(mkdir.c_str()) != 0) throw std::runtime_error("cannot make " + options.place.dir);
+        options.place.dir = absolute_path(options.place.dir);
+
+        // codes trained on the model at this corner, or given for bring-up and the fixed-code sweep
         std::optional<ModelResult> model;
-        if (!options.model_file.empty()) {
-            model = read_model_result(options.model_file);
-            setup.codes = model->codes;
+        if (!options.codes_file.empty()) {
+            setup.codes = read_codes(options.codes_file, options.place.corner);
         } else {
-            setup.codes = read_codes(options.codes_file, options.corner);
+            model = options.model_file.empty() ? train_on_model(options, self_path())
+                                               : read_model_result(options.model_file);
+            setup.codes = model->codes;
         }
-
-        std::string mkdir = "mkdir -p '" + options.dir + "'";
-        if (std::system(mkdir.c_str()) != 0) throw std::runtime_error("cannot make " + options.dir);
-        options.dir = absolute(options.dir);
+        const Codes &c = setup.codes;
+        std::printf("codes: VREF %d, trim %d, strobe trim %d, delay (%d, %d), swap %d, slew %d\n", c.vref, c.trim,
+                    c.strobe_trim, c.coarse, c.fine, c.swap, c.slew);
+        print("code_vref", c.vref);
+        print("code_delay", c.coarse * 8 + c.fine);
         return options.sweep ? run_sweep(options, setup) : run_lane(options, setup, model);
     } catch (const std::exception &error) {
         std::fprintf(stderr, "culvo_lane: %s\n", error.what());

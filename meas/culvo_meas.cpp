@@ -5,11 +5,14 @@
 #include <cctype>
 #include <charconv>
 #include <cmath>
+#include <cstdlib>
 #include <fstream>
 #include <limits>
 #include <set>
 #include <sstream>
 #include <stdexcept>
+
+#include <unistd.h>
 
 namespace culvo {
 
@@ -710,6 +713,51 @@ Trace difference(const Trace &a, const Trace &b) {
     for (std::size_t i = 0; i < out.value.size(); ++i)
         out.value[i] -= b.value[i];
     return out;
+}
+
+RunPlace run_place_from_environment() {
+    auto from = [](const char *name, const std::string &fallback) {
+        const char *value = std::getenv(name);
+        return value && *value ? std::string(value) : fallback;
+    };
+    RunPlace place;
+    place.header = from("SIGNOFF_HEADER", "");
+    place.netlist = from("SIGNOFF_NETLIST", "");
+    place.dir = from("SIGNOFF_DIR", "");
+    place.corner = from("SIGNOFF_CORNER", "tt");
+    const std::string vdd = from("SIGNOFF_VDD", "1.8");
+    if (!parse_number(vdd, place.vdd) || !(place.vdd > 0))
+        fail("SIGNOFF_VDD '" + vdd + "' is not a supply voltage");
+    return place;
+}
+
+bool take_run_option(RunPlace &place, int argc, char **argv, int &i) {
+    const std::string arg = argv[i];
+    std::string *text = arg == "--header"    ? &place.header
+                        : arg == "--netlist" ? &place.netlist
+                        : arg == "--dir"     ? &place.dir
+                        : arg == "--corner"  ? &place.corner
+                                             : nullptr;
+    if (!text && arg != "--vdd")
+        return false;
+    if (i + 1 >= argc)
+        fail(arg + " needs a value");
+    const std::string value = argv[++i];
+    if (text) {
+        *text = value;
+    } else if (!parse_number(value, place.vdd) || !(place.vdd > 0)) {
+        fail("--vdd '" + value + "' is not a supply voltage");
+    }
+    return true;
+}
+
+std::string absolute_path(const std::string &path) {
+    if (path.empty() || path[0] == '/')
+        return path;
+    char cwd[4096];
+    if (!getcwd(cwd, sizeof cwd))
+        fail("getcwd failed");
+    return std::string(cwd) + "/" + path;
 }
 
 }  // namespace culvo

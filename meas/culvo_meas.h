@@ -161,4 +161,20 @@ ModelResult read_model_result(const std::string &path);
 // exit 0 after a convergence failure.
 void check_ngspice_log(const std::string &path);
 
+// Where and at which corner a command bench runs: signoff's SIGNOFF_HEADER, SIGNOFF_NETLIST,
+// SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD, each of which --header, --netlist, --dir,
+// --corner and --vdd can replace.
+struct RunPlace {
+    std::string header, netlist, dir, corner = "tt";
+    double vdd = 1.8;
+};
+
+RunPlace run_place_from_environment();
+
+// Takes argv[i] (and its value) when it is one of the five options above; false otherwise.
+bool take_run_option(RunPlace &place, int argc, char **argv, int &i);
+
+// a path made absolute against the working folder
+std::string absolute_path(const std::string &path);
+
 }  // namespace culvo

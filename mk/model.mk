@@ -16,7 +16,7 @@ $(MODEL_DIR)/Vculvo_phy: $(MODEL_RTL) $(MODEL_SOURCES) $(MODEL_HEADERS)
 	  $(MODEL_RTL) $(addprefix $(CURDIR)/,$(MODEL_SOURCES))
 
 $(BIN)/culvo_model: $(MODEL_DIR)/Vculvo_phy | $(BIN)
-	cp $< $@
+	cp $< $@.new && mv $@.new $@
 
 $(BIN)/test_model: tests/test_model.cpp tests/check.h $(MODEL_UNITS) $(MODEL_HEADERS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tests/test_model.cpp $(MODEL_UNITS)

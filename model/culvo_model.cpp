@@ -29,28 +29,15 @@ constexpr unsigned kNoiseSeed = 17;
 constexpr double kMemoryPhase = 0.37e-9;
 constexpr double kBeyondRange = 0.12;  // V past the VREF range for the flag runs
 constexpr int kEyeBits = 2 * 127;
+constexpr long kScanBits = 4 * 127;
 
 struct Options {
-    std::string header, netlist, dir, corner = "tt", figures;
-    double vdd = 1.8;
+    RunPlace place;
+    std::string figures;
     int jobs = 2;
     bool blocks_only = false;
     bool reuse = false;
 };
-
-std::string env_or(const char *name, const std::string &fallback) {
-    const char *value = std::getenv(name);
-    return value && *value ? value : fallback;
-}
-
-std::string absolute(const std::string &path) {
-    if (path.empty() || path[0] == '/')
-        return path;
-    char cwd[4096];
-    if (!getcwd(cwd, sizeof cwd))
-        throw std::runtime_error("getcwd failed");
-    return std::string(cwd) + "/" + path;
-}
 
 void print(const std::string &name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
 
@@ -150,22 +137,62 @@ void write_result(const std::string &path, const TrainResult &r, const Eye &lane
         throw std::runtime_error("cannot write " + path);
 }
 
+void write_trace(const TrainResult &trained, const std::string &path) {
+    std::ofstream out(path);
+    out << "# word_clock vref delay swap, each change of the search point; the trained point last\n";
+    for (const TracePoint &p : trained.trace)
+        out << p.word << " " << p.vref << " " << p.delay << " " << p.swap << "\n";
+    out << "\n\n" << trained.word_clocks << " " << trained.vref << " " << trained.coarse * 8 + trained.fine << " "
+        << trained.swap << "\n";
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+}
+
+// Every delay code at the trained VREF and trims, on the lane that the transistor lane simulates,
+// with the stated jitter and noise; the sampling margins of the trained code come from it.
+void scan_delay(const BlockFigures &f, const std::vector<LaneSpread> &spread, const TrainResult &trained,
+                const std::string &path) {
+    Impairments stated;
+    stated.seed = kNoiseSeed;
+    const std::vector<ScanPoint> scan = margin_scan(f, spread, stated, trained.vref, trained.trims, kLaneUnderTest,
+                                                    kScanBits, kMemoryPhase, prbs_bit);
+    std::ofstream out(path);
+    out << "# code decision_ps errors bits\n";
+    for (const ScanPoint &p : scan)
+        out << p.code << " " << p.decision * 1e12 << " " << p.errors << " " << p.bits << "\n";
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+
+    print("margin_scan_bits", kScanBits);
+    if (trained.swap != 0) {
+        std::printf("margins not taken from the scan, because the scan runs with swap at 0\n");
+        return;
+    }
+    try {
+        ScanMargins margins = scan_margins(scan, trained.coarse * 8 + trained.fine);
+        print("model_margin_early_ps", margins.early * 1e12);
+        print("model_margin_late_ps", margins.late * 1e12);
+    } catch (const std::exception &error) {
+        std::printf("margins not measured: %s\n", error.what());
+    }
+}
+
 int run(const Options &options) {
     BlockFigures f;
     if (options.figures.empty()) {
         RunSetup setup;
-        setup.root = absolute(".");
-        setup.header = absolute(options.header);
-        setup.netlist = absolute(options.netlist);
-        setup.dir = options.dir;
-        setup.corner = options.corner;
-        setup.vdd = options.vdd;
+        setup.root = absolute_path(".");
+        setup.header = absolute_path(options.place.header);
+        setup.netlist = absolute_path(options.place.netlist);
+        setup.dir = options.place.dir;
+        setup.corner = options.place.corner;
+        setup.vdd = options.place.vdd;
         setup.jobs = options.jobs;
         setup.reuse = options.reuse;
         f = run_blocks(setup);
-        write_figures(f, options.dir + "/model_figures.txt");
+        write_figures(f, options.place.dir + "/model_figures.txt");
         // the model works from the file, as a later run with --figures would
-        f = read_figures(options.dir + "/model_figures.txt");
+        f = read_figures(options.place.dir + "/model_figures.txt");
     } else {
         f = read_figures(options.figures);
     }
@@ -234,37 +261,28 @@ int run(const Options &options) {
                 "%.1f mV rms noise at the slicer input, dual-Dirac Q %.3f\n",
                 kEyeBits, stated.jitter * 1e12, stated.noise * 1e3, kQ1e12);
     print("eye_width_1e12_ui", at_rate);
-    if (nominal.done)
-        write_result(options.dir + "/model_result.txt", nominal, eyes.lane);
+    if (nominal.done) {
+        write_result(options.place.dir + "/model_result.txt", nominal, eyes.lane);
+        scan_delay(f, setup.spread, nominal, options.place.dir + "/margin_scan.txt");
+        write_trace(nominal, options.place.dir + "/training_trace.txt");
+    }
     print("cpu_s", f.cpu_seconds + own_cpu_seconds());
     return 0;
 }
 
 Options parse(int argc, char **argv) {
     Options options;
-    options.header = env_or("SIGNOFF_HEADER", "");
-    options.netlist = env_or("SIGNOFF_NETLIST", "");
-    options.dir = env_or("SIGNOFF_DIR", "");
-    options.corner = env_or("SIGNOFF_CORNER", "tt");
-    options.vdd = std::stod(env_or("SIGNOFF_VDD", "1.8"));
+    options.place = run_place_from_environment();
     for (int i = 1; i < argc; ++i) {
+        if (take_run_option(options.place, argc, argv, i))
+            continue;
         std::string arg = argv[i];
         auto value = [&]() -> std::string {
             if (i + 1 >= argc)
                 throw std::runtime_error(arg + " needs a value");
             return argv[++i];
         };
-        if (arg == "--header")
-            options.header = value();
-        else if (arg == "--netlist")
-            options.netlist = value();
-        else if (arg == "--dir")
-            options.dir = value();
-        else if (arg == "--corner")
-            options.corner = value();
-        else if (arg == "--vdd")
-            options.vdd = std::stod(value());
-        else if (arg == "--jobs")
+        if (arg == "--jobs")
             options.jobs = std::stoi(value());
         else if (arg == "--figures")
             options.figures = value();
@@ -275,9 +293,9 @@ Options parse(int argc, char **argv) {
         else
             throw std::runtime_error("unknown argument " + arg);
     }
-    if (options.dir.empty())
+    if (options.place.dir.empty())
         throw std::runtime_error("a run folder is needed (SIGNOFF_DIR or --dir)");
-    if (options.figures.empty() && (options.header.empty() || options.netlist.empty()))
+    if (options.figures.empty() && (options.place.header.empty() || options.place.netlist.empty()))
         throw std::runtime_error("block runs need a header and a netlist (SIGNOFF_HEADER and SIGNOFF_NETLIST, or "
                                  "--header and --netlist), or give --figures FILE");
     if (options.jobs < 1)
@@ -290,10 +308,10 @@ Options parse(int argc, char **argv) {
 int main(int argc, char **argv) {
     try {
         Options options = parse(argc, argv);
-        std::string mkdir = "mkdir -p '" + options.dir + "'";
+        std::string mkdir = "mkdir -p '" + options.place.dir + "'";
         if (std::system(mkdir.c_str()) != 0)
-            throw std::runtime_error("cannot make " + options.dir);
-        options.dir = absolute(options.dir);
+            throw std::runtime_error("cannot make " + options.place.dir);
+        options.place.dir = absolute_path(options.place.dir);
         return run(options);
     } catch (const std::exception &error) {
         std::fprintf(stderr, "culvo_model: %s\n", error.what());

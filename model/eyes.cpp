@@ -89,4 +89,80 @@ double balanced_level(const BlockFigures &f) {
     return pad_low + pad_swing * 0.5 * (low + high);
 }
 
+long best_alignment_errors(const std::vector<int> &decisions, long first_edge, const std::function<int(long)> &bit,
+                           int max_lag) {
+    if (decisions.empty())
+        throw std::runtime_error("best_alignment_errors: no decisions");
+    if (max_lag < 0 || first_edge < 0)
+        throw std::runtime_error("best_alignment_errors: the first edge and the lags must not be negative");
+    long best = -1;
+    for (int lag = 0; lag <= max_lag; ++lag) {
+        long errors = 0;
+        for (std::size_t k = 0; k < decisions.size(); ++k)
+            errors += decisions[k] != bit(first_edge + static_cast<long>(k) + lag);
+        if (best < 0 || errors < best)
+            best = errors;
+    }
+    return best;
+}
+
+std::vector<ScanPoint> margin_scan(const BlockFigures &f, const std::vector<LaneSpread> &spread,
+                                   const Impairments &impairments, int vref, const std::vector<int> &trims,
+                                   int lane, long bits, double memory_phase, const BitSource &source) {
+    // edges before the first kept one let the channel and the kickback settle
+    constexpr long kFirstEdge = 40;
+    constexpr int kMaxLag = 24;
+    std::vector<ScanPoint> scan;
+    for (int code = 0; code < kDelayCodes; ++code) {
+        Impairments seeded = impairments;
+        seeded.seed = impairments.seed + static_cast<unsigned>(code);
+        DataPath path(f, spread, seeded, memory_phase, source);
+        path.set_codes(vref, trims, 0);
+        path.set_clock(memory_phase + f.strobe_pad_rise + f.decision_rise[code] - f.decision_delay_rise);
+
+        std::vector<int> decisions;
+        for (long k = 0; k < kFirstEdge + bits; ++k) {
+            const bool rising = k % 2 == 0;
+            const double decision = memory_phase + k * kBitTime +
+                                    (rising ? f.strobe_pad_rise + f.decision_rise[code]
+                                            : f.strobe_pad_fall + f.decision_fall[code]);
+            const int bit = path.decide(lane, rising, decision);
+            if (k >= kFirstEdge)
+                decisions.push_back(bit);
+        }
+        ScanPoint point;
+        point.code = code;
+        point.decision = f.strobe_pad_rise + f.decision_rise[code];
+        point.bits = bits;
+        point.errors = best_alignment_errors(decisions, kFirstEdge, [&](long n) { return source(lane, n); },
+                                             kMaxLag);
+        scan.push_back(point);
+    }
+    return scan;
+}
+
+ScanMargins scan_margins(const std::vector<ScanPoint> &scan, int chosen) {
+    auto at = std::find_if(scan.begin(), scan.end(), [&](const ScanPoint &p) { return p.code == chosen; });
+    if (at == scan.end())
+        throw std::runtime_error("scan_margins: code " + std::to_string(chosen) + " is not in the scan");
+    if (at->errors != 0)
+        throw std::runtime_error("scan_margins: the chosen code " + std::to_string(chosen) + " has errors");
+
+    // the nearest failing decision on each side, whatever the code order
+    double early = -1, late = -1;
+    for (const ScanPoint &p : scan) {
+        if (p.errors == 0)
+            continue;
+        const double distance = p.decision - at->decision;
+        if (distance < 0 && (early < 0 || -distance < early))
+            early = -distance;
+        if (distance > 0 && (late < 0 || distance < late))
+            late = distance;
+    }
+    if (early < 0 || late < 0)
+        throw std::runtime_error("scan_margins: no failing code on the " + std::string(early < 0 ? "early" : "late") +
+                                 " side of the scan");
+    return ScanMargins{early, late};
+}
+
 }  // namespace culvo

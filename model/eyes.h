@@ -1,6 +1,7 @@
 // Eyes of the model: one lane's eye at the slicer input and the sixteen lanes' combined eye
 #pragma once
 
+#include <functional>
 #include <vector>
 
 #include "../meas/culvo_meas.h"
@@ -31,5 +32,32 @@ double crossing_slope(const Trace &trace, double threshold);
 // their memory edges, which is the eye centre as the slicer sees it. Where they never balance
 // it is 2 % of the swing from the rail on the late edge's side.
 double balanced_level(const BlockFigures &figures);
+
+// One delay code of a margin scan: one lane's decisions on a run of strobe edges, each
+// compared with the bit at the latency that fits best.
+struct ScanPoint {
+    int code = 0;
+    double decision = 0;  // s from the rising strobe edge at the memory to the decision
+    long errors = 0;
+    long bits = 0;
+};
+
+// Every delay code with swap at 0, the lane's own threshold and trim, and seeded jitter and noise.
+std::vector<ScanPoint> margin_scan(const BlockFigures &figures, const std::vector<LaneSpread> &spread,
+                                   const Impairments &impairments, int vref, const std::vector<int> &trims,
+                                   int lane, long bits, double memory_phase, const BitSource &source);
+
+// Fewest mismatches between decisions and a bit stream over lags 0 to max_lag, where the
+// decision on strobe edge first_edge + k is compared with bit first_edge + k + lag (a decision
+// comes after its strobe edge, so it sees a later bit).
+long best_alignment_errors(const std::vector<int> &decisions, long first_edge, const std::function<int(long)> &bit,
+                           int max_lag);
+
+// Time from the chosen code's decision to the nearest failing code's on each side (early:
+// towards smaller decision times). Throws when the chosen code fails or no code fails on a side.
+struct ScanMargins {
+    double early = 0, late = 0;
+};
+ScanMargins scan_margins(const std::vector<ScanPoint> &scan, int chosen);
 
 }  // namespace culvo

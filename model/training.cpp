@@ -223,6 +223,15 @@ TrainResult train(const BlockFigures &f, const TrainSetup &setup) {
             top->reg_wdata = kStart;
             if (word == kStartWord)
                 start_word = word;
+
+            // search trace
+            if (start_word >= 0 && done_word < 0) {
+                TracePoint point{word - start_word, top->vref_code, top->dly_coarse * 8 + top->dly_fine,
+                                 top->dly_swap};
+                const TracePoint *last = result.trace.empty() ? nullptr : &result.trace.back();
+                if (!last || last->vref != point.vref || last->delay != point.delay || last->swap != point.swap)
+                    result.trace.push_back(point);
+            }
             memory.request(check_prbs ? 1 : top->mem_pattern, now);
         }
         top->ck250_tx = tx;

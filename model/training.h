@@ -16,6 +16,12 @@ struct TrainSetup {
     long check_words = 64;         // PRBS7 words a lane checked after training
 };
 
+// a point of the eye search, from the word clock on which the logic set it
+struct TracePoint {
+    long word = 0;
+    int vref = 0, delay = 0, swap = 0;
+};
+
 struct TrainResult {
     bool done = false;
     bool failed = false;
@@ -27,6 +33,7 @@ struct TrainResult {
     std::vector<long> lane_errors; // PRBS7 bit errors a lane after training
     std::vector<long> lane_bits;
     int passing_lanes = 0;
+    std::vector<TracePoint> trace;  // every change of VREF or delay code until done
 };
 
 TrainResult train(const BlockFigures &figures, const TrainSetup &setup);

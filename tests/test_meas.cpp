@@ -770,6 +770,30 @@ void test_ngspice_log() {
     CHECK_THROWS(check_ngspice_log(cut), "no finished analysis");
 }
 
+void test_run_place() {
+    std::vector<std::string> words = {"prog", "--corner", "ss_cold", "--vdd", "1.71", "--jobs", "2", "--dir"};
+    std::vector<char *> argv;
+    for (auto &word : words)
+        argv.push_back(word.data());
+    const int argc = static_cast<int>(argv.size());
+    RunPlace place;
+    int i = 1;
+    CHECK(take_run_option(place, argc, argv.data(), i) && i == 2 && place.corner == "ss_cold");
+    i = 3;
+    CHECK(take_run_option(place, argc, argv.data(), i) && i == 4);
+    CHECK_NEAR(place.vdd, 1.71, 1e-12);
+    i = 5;
+    CHECK(!take_run_option(place, argc, argv.data(), i) && i == 5);
+    i = 7;
+    CHECK_THROWS(take_run_option(place, argc, argv.data(), i), "--dir needs a value");
+    words[4] = "1.7x";
+    argv[4] = words[4].data();
+    i = 3;
+    CHECK_THROWS(take_run_option(place, argc, argv.data(), i), "not a supply voltage");
+    CHECK(absolute_path("/a/b") == "/a/b");
+    CHECK(absolute_path("b").size() > 2 && absolute_path("b")[0] == '/');
+}
+
 int main(int argc, char **argv) {
     if (argc > 1)
         cases = argv[1];
@@ -812,6 +836,7 @@ int main(int argc, char **argv) {
     run("read_codes", test_read_codes);
     run("model_result", test_model_result);
     run("ngspice_log", test_ngspice_log);
+    run("run_place", test_run_place);
 
     fs::remove_all(scratch);
     std::printf("%d passed, %d failed\n", passed, failed);

@@ -356,6 +356,60 @@ void test_spread() {
     CHECK(a[3].amp_offset != 0 && a[3].amp_offset != a[4].amp_offset);
 }
 
+void test_margin_scan() {
+    // each decision sees the bit 3 after its edge, and two are flipped
+    const std::vector<int> pattern = prbs7(127);
+    auto bit = [&](long n) { return pattern[n % 127]; };
+    std::vector<int> decisions;
+    for (long k = 30; k < 30 + 200; ++k)
+        decisions.push_back(bit(k + 3));
+    decisions[17] ^= 1;
+    decisions[150] ^= 1;
+    CHECK(best_alignment_errors(decisions, 30, bit, 8) == 2);
+    CHECK(best_alignment_errors(decisions, 30, bit, 2) > 50);
+    CHECK_THROWS(best_alignment_errors(decisions, 30, bit, -1), "must not be negative");
+    CHECK_THROWS(best_alignment_errors({}, 30, bit, 8), "no decisions");
+
+    // codes 10 ps apart failing at 2 and 9: code 5 has 30 ps early and 40 ps late, in either order
+    std::vector<ScanPoint> scan;
+    for (int code = 0; code < 12; ++code)
+        scan.push_back(ScanPoint{code, code * 10 * ps, code == 2 || code == 9 ? 3L : 0L, 100});
+    ScanMargins m = scan_margins(scan, 5);
+    CHECK_NEAR(m.early, 30 * ps, 1e-15);
+    CHECK_NEAR(m.late, 40 * ps, 1e-15);
+    std::vector<ScanPoint> reversed(scan.rbegin(), scan.rend());
+    m = scan_margins(reversed, 5);
+    CHECK_NEAR(m.early, 30 * ps, 1e-15);
+    CHECK_NEAR(m.late, 40 * ps, 1e-15);
+    CHECK_THROWS(scan_margins(scan, 9), "has errors");
+    CHECK_THROWS(scan_margins(scan, 10), "late");
+    CHECK_THROWS(scan_margins(scan, 40), "not in the scan");
+
+    // on the synthetic path with 3 ps rms jitter the margins add up to one UI less the failing codes
+    BlockFigures f = synthetic();
+    f.slicer_polarity = 1;
+    Impairments jitter;
+    jitter.noise = 0;
+    jitter.seed = 3;
+    auto prbs_source = [&](int, long n) { return pattern[n % 127]; };
+    std::vector<ScanPoint> swept = margin_scan(f, std::vector<LaneSpread>(1), jitter, 32, {64}, 0, 254, 0,
+                                               prbs_source);
+    CHECK(swept.size() == static_cast<std::size_t>(kDelayCodes));
+    long failing = 0;
+    int passing = -1;
+    for (const ScanPoint &p : swept) {
+        failing += p.errors > 0;
+        if (p.errors == 0 && p.code > 20 && p.code < 100 && passing < 0)
+            passing = p.code;
+    }
+    CHECK(failing > 0 && failing < kDelayCodes / 2);
+    CHECK(passing >= 0);
+    if (passing >= 0) {
+        ScanMargins swept_margins = scan_margins(swept, passing);
+        CHECK_NEAR(swept_margins.early + swept_margins.late, 500 * ps, 30 * ps);
+    }
+}
+
 }  // namespace
 
 int main() {
@@ -366,6 +420,7 @@ int main() {
         test_block_measurements();
         test_eyes();
         test_spread();
+        test_margin_scan();
     } catch (const std::exception &error) {
         ++failed;
         std::printf("FAIL uncaught: %s\n", error.what());

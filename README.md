@@ -50,14 +50,14 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the lane runner and runs the whole transistor lane at tt (about 20 minutes on a busy machine: a write run, a read run, two short energy runs and two decision-delay runs) |
+| `make lane` | builds the lane runner and runs the whole transistor lane at tt: the model's block runs and training, then a write run, a read run, two short energy runs and two decision-delay runs on the trained codes (about 30 minutes on a busy machine) |
 | `make check` | builds everything, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
-| `make lane CORNER=ss_hot` | the lane at another corner (needs codes for it in `lane/codes.txt`) |
-| `make sweep-codes` | the read sweep over the coarse delay taps that chose the fixed codes (about 20 minutes on 8 cores) |
+| `make lane CORNER=ss_cold` | the lane at another corner |
+| `make sweep-codes` | a read sweep over the coarse delay taps on the fixed codes of `lane/codes.txt`, as the first lane was brought up (about 20 minutes on 8 cores) |
 | `make block-timing` | the deserialiser and serialiser timing benches at all five corners, recorded in `runs/` |
 | `make crossed` | the blocks' short benches at nine crossed corners, outside CI, recorded in `runs/crossed_corners.txt` |
 | `make bringup` | the lane decks on behavioural leaf blocks (`bringup/`) and 4 words, a quick check of the benches |
-| `make plots` | the two committed plots in `doc/plots/`, from the last `make lane` (needs `apt-get install gnuplot-nox`) |
+| `make plots CORNER=ss_cold` | the committed plots in `doc/plots/`: channel loss from a fresh AC run, and the read eye, training trace and margin scan from the last `make lane` at that corner (needs `apt-get install gnuplot-nox`) |
 
 `.ci/run` does the same as `make check` from a clean clone, after installing g++ and make from Debian if they are missing.
 
