@@ -523,11 +523,11 @@ signoff/culvo.toml model --corner C`` on the committed files.
      - 16
      - 16
    * - Centre 0.12 V outside the VREF range flagged
-     - no
-     - no
-     - no
      - yes
-     - no
+     - yes
+     - yes
+     - yes
+     - yes
      - yes
    * - Combined eye width at 1e-12, estimate
      - 0.851 UI
@@ -546,10 +546,12 @@ signoff/culvo.toml model --corner C`` on the committed files.
 
 The 1e-12 width is an estimate from 254 PRBS7 bits a lane, extrapolated by
 a dual-Dirac model (Q = 7.03) with the jitter and noise above. It is not a
-measured error rate. The out-of-range flag is missed at four corners: with
-eyes 0.9 UI wide the fail region is only two or three delay points, and too
-few lanes show a single crossing direction at VREF codes 0 and 63 for the
-logic to order them.
+measured error rate. The out-of-range flag is set at every corner when the
+eye centre is moved 0.12 V past either end of the VREF range. On the
+nominal channel it is also set at ss_hot, ss_cold and ff_cold. The
+amplifier's rising edge reaches the slicer 12 to 35 ps after its falling
+edge there, so the level at which the slicer sees both edges balance lies
+0.10 to 0.28 V below VREF code 0, and the flag reports that correctly.
 
 Crossed corners
 ---------------
@@ -578,10 +580,10 @@ data lane, then trains the shared VREF and strobe delay, then finds each
 lane's word boundary from the known word 16'h0B3D, and ends in done or in a
 named fail. Every phase has a word-clock time-out. Its testbench
 (``tests/logic/``, bench ``logic``) runs sixteen behavioural lanes in Icarus
-and closes the calibration and training loops around them. It passes 22
+and closes the calibration and training loops around them. It passes 26
 cases with 0 failures, and the reset test counts 0 unknown outputs. Normal
 training takes 6,216 word clocks there. Yosys's generic synthesis gives
-16,670 cells (``tests/logic/synth.sh``). A sky130hd mapping of the previous
+16,809 cells (``tests/logic/synth.sh``). A sky130hd mapping of the previous
 delay search gave about 15,200 cells, and the present one has not been
 mapped.
 

@@ -440,6 +440,61 @@ Too few crossing counts at the pad's edge rate
    and 16 words checked at each point, which gives 8 against 0. Run: the
    logic bench's case for the pad edge rate above the range.
 
+Crossing order lost in a narrow fail region
+   With eyes about 0.9 UI wide the flag was missed at tt, ss_hot, ss_cold
+   and ff_hot. At VREF codes 0 and 63 the fail region was two to four delay
+   points, and the lane counts stayed at or under the margin of 3 (at tt, 2
+   against 0 at both codes with the centre above the range, and 6 and 3 with
+   it below). The checker gives a word a direction only when its first flag
+   comes at bit 7 or later, which needs sparse misses. A point between the
+   rising and falling crossings misses every edge of one kind, so every word
+   is flagged early and none gets a direction. Only lanes whose point landed
+   within a few picoseconds of a crossing counted. The order points now
+   compare the ones received with the ones sent. Each lane counts 254 bits a
+   point, two PRBS7 periods with exactly 128 ones, so a shortfall means that
+   1s were read as 0 (the rising crossing is the later one) and a surplus
+   means the opposite. A point that misses every edge of one kind and a point
+   that misses a few at random both give the right sign. Totals within 128
+   bits give no order. The checkers no longer sort their flags, and generic
+   synthesis went from 16,670 to 16,809 cells. In the model's flag runs the
+   nearer end now reads 515 to 2,175 bits away from the sent count, and the
+   flag is set at all five corners. A copy of the model whose flag runs put
+   the slicer's balanced level 20 mV inside either end, run once outside the
+   project, left the flag clear at all five corners. The testbench's lane
+   model also changed. It took a sample between the bit boundary and a
+   crossing more than half the closure away as if the edge had crossed at
+   the boundary, and it now reads such a sample by the crossing. Runs:
+   ``build/bin/culvo_model --figures`` with each corner's block figures, and
+   the logic bench cases "sharp edges, above range" and "sharp edges, below
+   range", which fail with the lane counts.
+
+Flag run short of 0.12 V at ff_hot
+   The flag runs moved the middle of the pad's swing and the slicer's
+   balanced level 0.12 V past each end. The pad's edges are not mirror
+   images, so its eye crosses about 0.06 V below the middle of the swing,
+   and at ff_hot, where the balanced level sits above the middle, that
+   crossing was left only 0.061 V above code 63. The runs now move the
+   crossing as well, which takes the memory levels up by 0.287 V instead of
+   0.228 V there. Run: the model at ff_hot.
+
+Flag set on the nominal channel at three corners
+   Once the flag worked, it was also set on the nominal channel at ss_hot,
+   ss_cold and ff_cold. There the rising DQ edge reaches the slicer 14.9,
+   35.4 and 12.1 ps later than the falling one, which puts the level at
+   which the slicer sees both edges balance at 0.642, 0.477 and 0.735 V,
+   below VREF code 0 (0.756 V at the slow corners and 0.835 V at the fast
+   ones). The flag is right. The model's noiseless eye at the slicer widens
+   steadily towards code 0 at these corners (at ss_hot from 466.6 ps at code
+   63 to 483.8 ps at code 0), while at tt and ff_hot it peaks inside the
+   range. The pad eye crosses only 43 to 53 mV above code 0 and its edges
+   move 23 to 28 mV/ps there, so a rising edge more than about 4 ps later
+   than the falling one at the slicer puts the centre below the range. The
+   amplifier's 10 ps DCD budget alone is too loose for that, and it is the
+   budget's other half, the widest VREF within codes 16 to 47 on the nominal
+   channel, that keeps the flag clear. This is still open. Runs: the model
+   at the five corners, and a noiseless eye of one lane at nine VREF codes
+   from each corner's block figures.
+
 Gate count twice the plan
    The first synthesis gave 15,914 cells, 7,692 of them in the gearbox. The
    slip became a staged shifter, the FIFO read and the slip combinational,

@@ -398,7 +398,11 @@ signoff/culvo.toml BENCH --corner C``.
        as the slicer sees it.
      - The model bench measures both delays (148 / 150 ps at tt, 194 /
        179 ps at ss_hot, 193 / 158 ps at ss_cold) and runs the flag cases
-       0.12 V outside the range. Open: the flag is set only at ss_hot.
+       0.12 V outside the range, where the flag is now set at all five
+       corners. Open: with the amplifier's rising edge 12 to 35 ps late at
+       the slicer, the flag is also set on the nominal channel at ss_hot,
+       ss_cold and ff_cold, where the slicer's balanced level lies below
+       VREF code 0.
    * - RR-2
      - The capacitance that holds the disturbance slows VREF settling.
      - high

@@ -217,22 +217,26 @@ int run(const Options &options) {
     print("trained_bits", nominal.passing_lanes);
     print("nominal_out_of_range", nominal.out_of_range);
 
-    // Eye centre pushed past each end of the VREF range. Both the memory's own crossing level and
-    // the level at which the slicer sees rising and falling edges balance must clear the end, because
-    // the amplifier's rise and fall difference can put the second far from the first.
-    const double centre = balanced_level(f) + f.vref_table[32] - f.vref_run;
-    const double middle = 0.5 * (f.pad_rise.values.front() + f.pad_rise.values.back()) + f.vref_table[32] - f.vref_run;
+    // Eye centre pushed past each end of the VREF range. The middle of the pad's swing, the level
+    // where its rising and falling edges cross and the level at which the slicer sees them balance
+    // must all clear the end, because the amplifier's rise and fall difference can put the last far
+    // from the others.
+    const double shift = f.vref_table[32] - f.vref_run;
+    const double centre = balanced_level(f) + shift;
+    const double middle = 0.5 * (f.pad_rise.values.front() + f.pad_rise.values.back()) + shift;
+
+    // The pad's edges are not mirror images, so its eye crosses away from the middle of the swing.
+    const double crossing = pad_crossing_level(f) + shift;
+
     print("balanced_vref_v", centre);
+    print("pad_crossing_v", crossing);
     int flagged = 0;
     for (int side = 0; side < 2; ++side) {
         TrainSetup shifted = setup;
-        if (side == 0) {
-            double target = f.vref_table[63] + kBeyondRange;
-            shifted.memory_offset = std::max(target - centre, target - middle);
-        } else {
-            double target = f.vref_table[0] - kBeyondRange;
-            shifted.memory_offset = std::min(target - centre, target - middle);
-        }
+        if (side == 0)
+            shifted.memory_offset = f.vref_table[63] + kBeyondRange - std::min({centre, middle, crossing});
+        else
+            shifted.memory_offset = f.vref_table[0] - kBeyondRange - std::max({centre, middle, crossing});
         TrainResult r = train(f, shifted);
         std::printf("memory levels moved %+.3f V: training %s, fail code %d, out-of-range flag %d\n",
                     shifted.memory_offset, r.done ? "done" : (r.failed ? "failed" : "timed out"), r.fail_code,

@@ -89,6 +89,18 @@ double balanced_level(const BlockFigures &f) {
     return pad_low + pad_swing * 0.5 * (low + high);
 }
 
+double pad_crossing_level(const BlockFigures &f) {
+    const Response up = normalised(f.pad_rise), down = normalised(f.pad_fall);
+    const double low_level = 0.5 * (f.pad_rise.values.front() + f.pad_fall.values.back());
+    const double swing = 0.5 * (f.pad_rise.values.back() + f.pad_fall.values.front()) - low_level;
+    double low = 0.02, high = 0.98;
+    for (int k = 0; k < 60; ++k) {
+        double share = 0.5 * (low + high);
+        (shape_crossing(up, share) > shape_crossing(down, 1 - share) ? high : low) = share;
+    }
+    return low_level + swing * 0.5 * (low + high);
+}
+
 long best_alignment_errors(const std::vector<int> &decisions, long first_edge, const std::function<int(long)> &bit,
                            int max_lag) {
     if (decisions.empty())

@@ -33,6 +33,9 @@ double crossing_slope(const Trace &trace, double threshold);
 // it is 2 % of the swing from the rail on the late edge's side.
 double balanced_level(const BlockFigures &figures);
 
+// Pad level at which its rising and falling edges cross, measured from the memory's edges.
+double pad_crossing_level(const BlockFigures &figures);
+
 // One delay code of a margin scan: one lane's decisions on a run of strobe edges, each
 // compared with the bit at the latency that fits best.
 struct ScanPoint {

@@ -17,9 +17,8 @@ module culvo_eye_train #(parameter int LANES = 16) (
   input  logic [7:0]        vref_settle,
 
   input  logic              word_valid,
+  input  logic [LANES*16-1:0] raw_word,
   input  logic [LANES-1:0]  lane_error,
-  input  logic [LANES-1:0]  lane_rise,
-  input  logic [LANES-1:0]  lane_fall,
 
   output logic [5:0]        vref_code,
   output logic [3:0]        dly_coarse,
@@ -48,7 +47,8 @@ module culvo_eye_train #(parameter int LANES = 16) (
   localparam int STALL_LIMIT = 63;
   localparam int WALK_LIMIT = 15;
   localparam int WINDOW = 4;
-  localparam int ORDER_MARGIN = 3;
+  localparam int ORDER_MARGIN = 128;
+  localparam int PERIOD_ONES = 64;
   localparam logic [6:0] LAST_POINT = 7'd111;
 
   typedef enum logic [4:0] {
@@ -70,8 +70,6 @@ module culvo_eye_train #(parameter int LANES = 16) (
   logic [5:0]  target_vref;
   logic [6:0]  target;
   logic [LANES-1:0] lane_failed;
-  logic [LANES-1:0][1:0] lane_rose;
-  logic [LANES-1:0][1:0] lane_fell;
   logic [LANES-1:0] lane_passed;
 
   // one level
@@ -87,8 +85,8 @@ module culvo_eye_train #(parameter int LANES = 16) (
   logic        walk_first;
   logic        walk_pass;
   logic [3:0]  walk_steps;
-  logic [9:0]  rise_total;
-  logic [9:0]  fall_total;
+  logic [15:0] ones_sent;
+  logic [15:0] ones_seen;
 
   // eye followed from level to level
   logic        tracked;
@@ -109,29 +107,8 @@ module culvo_eye_train #(parameter int LANES = 16) (
 
   // point result
   logic        point_pass;
-  logic [4:0]  rise_lanes;
-  logic [4:0]  fall_lanes;
 
   assign point_pass = ~|lane_failed;
-
-  // lanes that missed one direction only at this point
-  logic [LANES-1:0] rise_only;
-  logic [LANES-1:0] fall_only;
-
-  always_comb
-    for (int k = 0; k < LANES; k++) begin
-      rise_only[k] = (lane_rose[k] == 2'd3) && (lane_fell[k] == 2'd0);
-      fall_only[k] = (lane_fell[k] == 2'd3) && (lane_rose[k] == 2'd0);
-    end
-
-  always_comb begin
-    rise_lanes = '0;
-    fall_lanes = '0;
-    for (int k = 0; k < LANES; k++) begin
-      rise_lanes = rise_lanes + 5'(rise_only[k]);
-      fall_lanes = fall_lanes + 5'(fall_only[k]);
-    end
-  end
 
   // Fine code 7 is left out because it reaches past the next tap by up to 0.3 taps, which would put
   // the points out of order at every tap boundary.
@@ -227,19 +204,54 @@ module culvo_eye_train #(parameter int LANES = 16) (
   assign counting = stage == GRID && (level_vref == 6'd0 || level_vref == 6'd63) && sweep == ORDER;
   assign last_word = counting ? 5'(ORDER_WORDS - 1) : 5'(CHECK_WORDS - 1);
 
+  // Ones received at the order points. The last word of a point drops its two latest bits, so every
+  // lane counts 254 bits, two whole PRBS7 periods with exactly 128 ones when nothing is missed. Each
+  // lane's count is registered and the sixteen are summed a cycle later, for timing.
+  logic [15:0] count_mask;
+  logic [LANES-1:0][4:0] lane_ones;
+  logic        ones_valid;
+  logic [8:0]  word_ones;
+
+  assign count_mask = (words == last_word) ? 16'h3FFF : 16'hFFFF;
+
+  function automatic logic [4:0] ones_in(input logic [15:0] bits);
+    logic [4:0] total;
+    total = '0;
+    for (int i = 0; i < 16; i++)
+      total = total + 5'(bits[i]);
+    return total;
+  endfunction
+
+  always_comb begin
+    word_ones = '0;
+    for (int k = 0; k < LANES; k++)
+      word_ones = word_ones + 9'(lane_ones[k]);
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      lane_ones  <= '0;
+      ones_valid <= 1'b0;
+    end else begin
+      ones_valid <= state == CHECK && counting && word_valid && stall != 6'(STALL_LIMIT) && !halt;
+      for (int k = 0; k < LANES; k++)
+        lane_ones[k] <= ones_in(raw_word[16*k +: 16] & count_mask);
+    end
+
   logic walk_qualifies;
   assign walk_qualifies = ({1'b0, walk_width} + 8'd1) >= {1'b0, run_max};
 
   // Out-of-range flag: at VREF 0 and 63 we sweep the points of the two taps before the left edge with
-  // 16 words a point and count lanes whose first misses of a word were rising in at least three
-  // words and never falling, and the other way round. The later crossing has the larger count, and
-  // the same order at both codes puts the crossing level outside the VREF range. Deep inside the
-  // transition most words start with a miss below bit 7 and give no direction, so the three-word rule
-  // keeps the few that do from counting. Counts within ORDER_MARGIN of each other give no order, so
-  // that a stray lane can't flag a channel whose crossing level sits at the very end of the range.
-  function automatic logic [1:0] crossing_order(input logic [9:0] rise, input logic [9:0] fall);
-    if ({1'b0, rise} > {1'b0, fall} + 11'(ORDER_MARGIN))      return 2'b01;
-    else if ({1'b0, fall} > {1'b0, rise} + 11'(ORDER_MARGIN)) return 2'b10;
+  // 16 words a point and compare the ones received with the ones sent. A 1 read as 0 is a rising edge
+  // that crossed VREF late or a falling one that crossed early, so too few ones means the rising
+  // crossing is the later one and too many means the falling one. Unlike the checker's flags, this
+  // still gives a direction where a point misses every edge of one kind. The same order at both codes
+  // puts the crossing level outside the VREF range. Totals within ORDER_MARGIN bits (two lanes that
+  // miss every edge of one kind at one point) give no order, so that random misses can't flag a
+  // channel whose crossing level sits at the very end of the range.
+  function automatic logic [1:0] crossing_order(input logic [15:0] sent, input logic [15:0] seen);
+    if ({1'b0, sent} > {1'b0, seen} + 17'(ORDER_MARGIN))      return 2'b01;
+    else if ({1'b0, seen} > {1'b0, sent} + 17'(ORDER_MARGIN)) return 2'b10;
     else                                                    return 2'b00;
   endfunction
 
@@ -254,8 +266,6 @@ module culvo_eye_train #(parameter int LANES = 16) (
       target_vref     <= 6'd32;
       target          <= '0;
       lane_failed     <= '0;
-      lane_rose       <= '0;
-      lane_fell       <= '0;
       lane_passed     <= '0;
       level_vref      <= '0;
       pass_map        <= '0;
@@ -269,8 +279,8 @@ module culvo_eye_train #(parameter int LANES = 16) (
       walk_first      <= 1'b0;
       walk_pass       <= 1'b0;
       walk_steps      <= '0;
-      rise_total      <= '0;
-      fall_total      <= '0;
+      ones_sent       <= '0;
+      ones_seen       <= '0;
       tracked         <= 1'b0;
       track_left      <= '0;
       track_right     <= '0;
@@ -302,6 +312,9 @@ module culvo_eye_train #(parameter int LANES = 16) (
       done <= 1'b0;
       fail <= 1'b0;
 
+      if (ones_valid)
+        ones_seen <= ones_seen + 16'(word_ones);
+
       if (halt)
         state <= IDLE;
       else case (state)
@@ -323,8 +336,8 @@ module culvo_eye_train #(parameter int LANES = 16) (
 
         // follow the last eye, or scan the line
         LEVEL_START: begin
-          rise_total  <= '0;
-          fall_total  <= '0;
+          ones_sent   <= '0;
+          ones_seen   <= '0;
           eye_found   <= 1'b0;
           target_vref <= level_vref;
           walk_first  <= 1'b1;
@@ -380,17 +393,11 @@ module culvo_eye_train #(parameter int LANES = 16) (
             else begin
               words       <= '0;
               lane_failed <= '0;
-              lane_rose   <= '0;
-              lane_fell   <= '0;
               state       <= CHECK;
             end
           end else if (word_valid) begin
             lane_failed <= lane_failed | lane_error;
-            for (int k = 0; k < LANES; k++) begin
-              if (lane_rise[k] && lane_rose[k] != 2'd3) lane_rose[k] <= lane_rose[k] + 2'd1;
-              if (lane_fall[k] && lane_fell[k] != 2'd3) lane_fell[k] <= lane_fell[k] + 2'd1;
-            end
-            words <= words + 5'd1;
+            words       <= words + 5'd1;
             if (words == last_word)
               state <= ADVANCE;
           end
@@ -398,10 +405,8 @@ module culvo_eye_train #(parameter int LANES = 16) (
 
         ADVANCE: begin
           lane_passed <= lane_passed | ~lane_failed;
-          if (counting) begin
-            rise_total <= rise_total + 10'(rise_lanes);
-            fall_total <= fall_total + 10'(fall_lanes);
-          end
+          if (counting)
+            ones_sent <= ones_sent + 16'(LANES * 2 * PERIOD_ONES);
 
           // Leave the strobe running after the centre point, because the bit slip reads through it.
           if (sweep != CENTRE) begin
@@ -548,9 +553,9 @@ module culvo_eye_train #(parameter int LANES = 16) (
             GRID: begin
               grid_width[grid_index] <= level_width;
               if (level_vref == 6'd0)
-                order_low <= eye_found ? crossing_order(rise_total, fall_total) : 2'b00;
+                order_low <= eye_found ? crossing_order(ones_sent, ones_seen) : 2'b00;
               if (level_vref == 6'd63)
-                order_high <= eye_found ? crossing_order(rise_total, fall_total) : 2'b00;
+                order_high <= eye_found ? crossing_order(ones_sent, ones_seen) : 2'b00;
               if (grid_index != 3'd7) begin
                 grid_index <= grid_index + 3'd1;
                 level_vref <= level_vref + 6'd9;

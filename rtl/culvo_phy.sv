@@ -132,8 +132,6 @@ module culvo_phy #(parameter int LANES = 16) (
   logic [LANES*16-1:0]  tx_source;
   logic [LANES*16-1:0]  prbs_word;
   logic [LANES-1:0]     lane_error;
-  logic [LANES-1:0]     lane_rise;
-  logic [LANES-1:0]     lane_fall;
   logic [15:0]          lane_errors;
   logic [LANES-1:0]     error_lanes;
   logic [LANES*4-1:0]   cal_samples;
@@ -282,9 +280,8 @@ module culvo_phy #(parameter int LANES = 16) (
     .read_latency (read_latency),
     .vref_settle  (vref_settle),
     .word_valid   (raw_valid),
+    .raw_word     (raw_word),
     .lane_error   (lane_error),
-    .lane_rise    (lane_rise),
-    .lane_fall    (lane_fall),
     .vref_code    (eye_vref),
     .dly_coarse   (eye_coarse),
     .dly_fine     (eye_fine),
@@ -321,8 +318,6 @@ module culvo_phy #(parameter int LANES = 16) (
       .check_valid (raw_valid),
       .count_clear (1'b0),
       .word_error  (lane_error[k]),
-      .rise_miss   (lane_rise[k]),
-      .fall_miss   (lane_fall[k]),
       .error_count (unused_count)
     );
 
@@ -335,8 +330,6 @@ module culvo_phy #(parameter int LANES = 16) (
   // bit errors of the lane picked in CTRL; reselecting costs a few false counts, so clear after it
   logic [15:0] unused_gen_word;
   logic        unused_flags;
-  logic        unused_rise;
-  logic        unused_fall;
 
   culvo_prbs7 #(.COUNTER(1'b1), .COUNT_BITS(16)) u_prbs_count (
     .clk         (clk_word),
@@ -346,8 +339,6 @@ module culvo_phy #(parameter int LANES = 16) (
     .check_valid (raw_valid),
     .count_clear (count_clear),
     .word_error  (unused_flags),
-    .rise_miss   (unused_rise),
-    .fall_miss   (unused_fall),
     .error_count (lane_errors)
   );
 

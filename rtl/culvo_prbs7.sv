@@ -13,8 +13,6 @@ module culvo_prbs7 #(
   input  logic                  check_valid,
   input  logic                  count_clear,
   output logic                  word_error,
-  output logic                  rise_miss,
-  output logic                  fall_miss,
   output logic [COUNT_BITS-1:0] error_count
 );
 
@@ -40,37 +38,23 @@ module culvo_prbs7 #(
     else        gen_state <= gen_next;
 
   // checker: every bit is predicted from the seven received before it
-  logic [7:0]  history;
-  logic [23:0] stream;
-  logic [16:0] expected;
+  logic [6:0]  history;
+  logic [22:0] stream;
+  logic [15:0] expected;
   logic [15:0] error_bits;
-  logic [15:0] rise_bits;
-  logic [15:0] fall_bits;
   logic        no_transition;
 
   assign stream = {check_word, history};
-  assign expected = stream[16:0] ^ stream[17:1];
-  assign error_bits = stream[23:8] ^ expected[16:1];
-
-  // Misses are sorted by the predicted transition, and only the first flag of a word counts. A wrong
-  // bit also spoils the predictions 6 and 7 bits later, and those false flags are not shared evenly
-  // between rising and falling with x^7 + x^6 + 1. A first flag below bit 7 may come from the word
-  // before, so it gives no class.
-  logic [15:0] first_flag;
-
-  assign rise_bits = error_bits & ~expected[15:0] & expected[16:1];
-  assign fall_bits = error_bits & expected[15:0] & ~expected[16:1];
-  assign first_flag = error_bits & (~error_bits + 16'd1) & 16'hFF80;
+  assign expected = stream[15:0] ^ stream[16:1];
+  assign error_bits = stream[22:7] ^ expected;
 
   // a lane stuck low satisfies the recurrence, so a word without a transition also counts
-  assign no_transition = (&stream[23:7]) | ~(|stream[23:7]);
+  assign no_transition = (&stream[22:6]) | ~(|stream[22:6]);
   assign word_error = (|error_bits) | no_transition;
-  assign rise_miss = |(first_flag & rise_bits);
-  assign fall_miss = |(first_flag & fall_bits);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)           history <= '0;
-    else if (check_valid) history <= check_word[15:8];
+    else if (check_valid) history <= check_word[15:9];
 
   // bit error counter, saturating
   if (COUNTER) begin : g_counter

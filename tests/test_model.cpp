@@ -343,6 +343,16 @@ void test_eyes() {
     f.slicer_rise = ramp(-0.2, 0.2, 170 * ps, 100 * ps);
     CHECK_NEAR(balanced_level(f), 0.72, 2e-3);
 
+    // pad edges that mirror each other cross mid-swing; a falling edge 20 ps later moves it up 0.18 V
+    f = synthetic();
+    CHECK_NEAR(pad_crossing_level(f), 0.9, 1e-3);
+    f.pad_fall = ramp(1.8, 0, 70 * ps, 100 * ps);
+    CHECK_NEAR(pad_crossing_level(f), 1.08, 2e-3);
+    f.pad_fall = ramp(1.8, 0, 50 * ps, 100 * ps);
+    f.pad_rise = ramp(0, 1.8, 70 * ps, 100 * ps);
+    CHECK_NEAR(pad_crossing_level(f), 0.72, 2e-3);
+    f = synthetic();
+
     // falling 200 ps late, more than the pad's edge, leaves the centre at the top of the swing
     f.slicer_rise = ramp(-0.2, 0.2, 150 * ps, 100 * ps);
     f.slicer_fall = ramp(0.2, -0.2, 350 * ps, 100 * ps);

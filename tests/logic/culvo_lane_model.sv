@@ -1,8 +1,9 @@
 // Behavioural lane model of the testbench: sixteen analog slices and the memory end
 //
 // Each lane has an eye centre in delay-line picoseconds, a width, a crossing level against VREF, an
-// offset on each slicer against its trim, a skew and a dead-lane switch. A sample outside the eye of
-// its bit, next to a transition, comes out random. Samples are taken every UI
+// offset on each slicer against its trim, a skew and a dead-lane switch. A sample within half the
+// eye's closure of a transition's crossing comes out random, and one taken before the crossing reads
+// the bit before it. Samples are taken every UI
 // while the gated strobe runs and leave through a DES model whose divider loads its first byte after
 // two strobe cycles, so that byte still holds bits from before the gate. des_tag carries the time of
 // the oldest sample in the byte on des_q.
@@ -77,11 +78,14 @@ module culvo_lane_model #(parameter int LANES = 16) (
       switch_bit = int'($time / UI) + 1001;
     end
 
-  // per lane and code: bit offset, and whether each kind of transition is still missed at the left
-  // edge or already taken at the right edge; kinds are {rising, after a run}
+  // per lane and code: bit offset, and for each kind of transition into the bit whether the sample
+  // falls inside its crossing or still before it, and for each kind out of the bit whether the sample
+  // falls inside its crossing or already after it; kinds are {rising, after a run}
   longint lane_shift [LANES];
   logic   left_miss [LANES][4];
+  logic   left_before [LANES][4];
   logic   right_early [LANES][4];
+  logic   right_after [LANES][4];
 
   task automatic refresh();
     real    delay, vref, x, phase, margin, shift;
@@ -98,8 +102,10 @@ module culvo_lane_model #(parameter int LANES = 16) (
         shift = (vref - cross_mv) / slope_mv_per_ps;
         if (kind < 2) shift = -shift;
         shift = shift + ((kind % 2 == 1) ? isi_ps : -isi_ps);
-        left_miss[l][kind] = phase < -UI / 2.0 + margin + shift;
-        right_early[l][kind] = phase > UI / 2.0 - margin + shift;
+        left_before[l][kind] = phase < -UI / 2.0 - margin + shift;
+        left_miss[l][kind] = !left_before[l][kind] && phase < -UI / 2.0 + margin + shift;
+        right_after[l][kind] = phase > UI / 2.0 + margin + shift;
+        right_early[l][kind] = !right_after[l][kind] && phase > UI / 2.0 - margin + shift;
       end
     end
   endtask
@@ -198,9 +204,15 @@ module culvo_lane_model #(parameter int LANES = 16) (
             else
               window[l] = {sent_bit(l, n + 1), sent_bit(l, n), sent_bit(l, n - 1), sent_bit(l, n - 2)};
             window_n[l] = n;
-            // inside a transition the slicer resolves either way
-            if ((window[l][1] != window[l][2] && left_miss[l][{window[l][2], window[l][0] == window[l][1]}]) ||
-                (window[l][3] != window[l][2] && right_early[l][{window[l][3], window[l][1] == window[l][2]}])) begin
+            // Inside a transition the slicer resolves either way. A crossing that lies more than half
+            // the closure from the bit boundary leaves the samples next to the boundary on its far
+            // side, so they read the neighbouring bit.
+            if (window[l][1] != window[l][2] && left_before[l][{window[l][2], window[l][0] == window[l][1]}])
+              value = window[l][1];
+            else if (window[l][3] != window[l][2] && right_after[l][{window[l][3], window[l][1] == window[l][2]}])
+              value = window[l][3];
+            else if ((window[l][1] != window[l][2] && left_miss[l][{window[l][2], window[l][0] == window[l][1]}]) ||
+                     (window[l][3] != window[l][2] && right_early[l][{window[l][3], window[l][1] == window[l][2]}])) begin
               dither = (dither * 1103515245 + 12345) & 32'h7FFFFFFF;
               value = dither[16];
             end else

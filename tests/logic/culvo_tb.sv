@@ -237,12 +237,12 @@ module culvo_tb;
 
   // An eye that fills most of the UI leaves a fail region narrower than one tap between eyes, so
   // taps at fine code 0 step over most of them. The eye fraction is that of all lanes together at
-  // the crossing level, with the pad edge rate.
-  task automatic narrow_fail_region(input real tap, input real fine_range, input real eye_ui);
+  // the crossing level, with the pad edge rate and the given shift of an edge by the run before it.
+  task automatic narrow_fail_region(input real tap, input real fine_range, input real eye_ui, input real isi);
     model.tap_ps = tap;
     model.fine_ps = tap * fine_range / 7.0;
     model.slope_mv_per_ps = 13.0;
-    model.isi_ps = 2.0;
+    model.isi_ps = isi;
     for (int k = 0; k < LANES; k++)
       model.skew_ps[k] = real'((k * 5) % 7 - 3);
     model.width_ps = eye_ui * real'(UI) + 2.0 * model.isi_ps + 6.0;
@@ -587,13 +587,39 @@ module culvo_tb;
 
     reset_dut();
     nominal_lanes();
-    narrow_fail_region(112.0, 1.1, 0.9);
+    narrow_fail_region(112.0, 1.1, 0.9, 2.0);
     expect_edges("0.9 UI eye, 112 ps taps", 0.9 * real'(UI));
 
     reset_dut();
     nominal_lanes();
-    narrow_fail_region(84.0, 1.05, 0.95);
+    narrow_fail_region(84.0, 1.05, 0.95, 2.0);
     expect_edges("0.95 UI eye, 84 ps taps", 0.95 * real'(UI));
+
+    // Sharp edges leave a fail region of two or three points at VREF codes 0 and 63, where most
+    // misses are of one kind only and the random ones are few.
+    reset_dut();
+    nominal_lanes();
+    narrow_fail_region(112.0, 1.1, 0.96, 4.0);
+    model.cross_mv = 1004.4 + 120.0;
+    expect_trained("sharp edges, above range", 1'b1);
+
+    reset_dut();
+    nominal_lanes();
+    narrow_fail_region(84.0, 1.05, 0.96, 4.0);
+    model.cross_mv = 795.6 - 120.0;
+    expect_trained("sharp edges, below range", 1'b1);
+
+    reset_dut();
+    nominal_lanes();
+    narrow_fail_region(112.0, 1.1, 0.96, 4.0);
+    model.cross_mv = VREF_LOW + 60.0 * VREF_STEP;
+    expect_trained("sharp edges, near code 63", 1'b0);
+
+    reset_dut();
+    nominal_lanes();
+    narrow_fail_region(84.0, 1.05, 0.96, 4.0);
+    model.cross_mv = VREF_LOW + 3.0 * VREF_STEP;
+    expect_trained("sharp edges, near code 0", 1'b0);
 
     $display("normal training took %0d word clocks", normal_clocks);
     $display("testbench complete");

@@ -39,7 +39,7 @@ Block figures from their own benches (`signoff sim signoff/culvo.toml BENCH --co
 | Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_hot) | 15.1 dB, 1.80 GHz, 0 dB | 12 dB, 1.5 GHz, 1 dB |
 | Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_cold) | 12.8 dB, 1.84 GHz, 0 dB | 12 dB, 1.5 GHz, 1 dB |
 | Offset after trim, worse slicer, 30 samples (offset, tt) | 2.74 mV worst | 12 mV max |
-| Logic testbench: failures, cases, unknown outputs after reset (logic) | 0, 22, 0 | 0, at least 4, 0 |
+| Logic testbench: failures, cases, unknown outputs after reset (logic) | 0, 26, 0 | 0, at least 4, 0 |
 | Training on the model, word clocks until 16 lanes pass (model, tt / worst corner ff_hot) | 5485 / 6445 | 40,000 max |
 
 A 136-bit run proves no low error rate. Nothing is drawn or extracted yet. The lane still runs on fixed codes from a recorded tt sweep (`lane/codes.txt`), so it runs at tt only. The model (`model/`) trains all sixteen lanes at every corner, but flags a VREF centre outside the range only at ff_cold. That row, and every other open row of the specification, stands in `signoff/pending` with its reason. The datasheet (`doc/datasheet.rst`) defines each figure.
