@@ -141,10 +141,13 @@ void control_step(std::ostringstream &deck, const std::string &node, double at, 
 
 // The eye and the strobe timing move by 10 to 15 ps with a 25 ps step limit, so the measured
 // runs keep 10 ps. The runs that only meter energy may take longer steps.
+// Plain Newton misses the decks' operating point (at ss_cold even with 1,000 iterations), and
+// ngspice's dynamic gmin stepping then took 19,000 iterations and 165 CPU s on the read deck at
+// tt. The older stepping of gminsteps reaches it in 180 to 350 iterations.
 void control_block(std::ostringstream &deck, double stop, const std::string &wave_file,
                    const std::vector<std::string> &vectors, double max_step = 10e-12) {
     deck << "\n.control\nset num_threads=1\n";
-    deck << "option method=gear maxord=2 klu\n";
+    deck << "option method=gear maxord=2 klu noopiter gminsteps=20\n";
     deck << "tran 10p " << number(stop) << " 0 " << number(max_step) << "\n";
     deck << "linearize";
     for (const auto &vector : vectors) deck << " " << vector;

@@ -171,8 +171,11 @@ void channel(std::ostringstream &deck) {
     deck << "cpad_agg2_near agg2_near 0 " << number(kBenchPad) << "\n";
 }
 
+// The strobe run's operating point fails plain Newton even with 1,000 iterations, and ngspice's
+// dynamic gmin stepping then took 17,000 iterations and 65 CPU s at tt. The older stepping of
+// gminsteps reaches the same point (within 0.2 mV) in about 300.
 void control(std::ostringstream &deck, double stop, const std::string &wave, const std::vector<std::string> &vectors) {
-    deck << "\n.control\nset num_threads=1\noption klu\n";
+    deck << "\n.control\nset num_threads=1\noption klu noopiter gminsteps=20\n";
     deck << "tran 10p " << number(stop) << "\n";
     deck << "linearize";
     for (const auto &v : vectors)
