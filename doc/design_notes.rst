@@ -399,6 +399,22 @@ Model eye height compared at a different instant
    the height at the decision instants stays the eye row. Run: the lane
    with the model's codes at ss_cold, measured again with ``--reuse``.
 
+Operating point by dynamic gmin stepping
+   ngspice's accounting of a short read deck showed 185 of its 356 CPU s
+   in the operating point. Plain Newton stopped at the default 100
+   iterations (the read deck needs about 150 at tt, and at ss_cold 1,000
+   were not enough), and dynamic gmin stepping then took 19,000 iterations.
+   The strobe block run of the model spent 65 CPU s the same way. The lane
+   decks and the model's transient block runs now ask for the older gmin
+   stepping (``noopiter gminsteps=20``), which reaches the operating point
+   in 180 to 350 iterations. The strobe run's operating point agrees within
+   0.2 mV, and the model's block figures at tt within 0.3 % (the fine-row
+   difference within 0.3 ps). The deserialiser's flops can start in another
+   state, which the reset and the three settling words clear. Runs: the
+   read deck at tt with ``rusage all``, operating points of the read and
+   write decks at ss_cold and of the strobe run at tt, and the model's
+   block runs at tt.
+
 Duplicated lines from the lane runner
    Figures printed before a run of the model or ngspice appeared twice in
    the lane's output, because each forked child flushed a copy of the
