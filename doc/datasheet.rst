@@ -556,20 +556,76 @@ edge there, so the level at which the slicer sees both edges balance lies
 Crossed corners
 ---------------
 
-The blocks' short benches were also run once, outside CI, at nine crossings
-that the locked corners leave out: slow and cold at high supply, fast and
-hot at low supply, slow transistors with low resistors and capacitors (cold
-and hot), fast transistors with high ones (cold), and both skewed processes
-at both temperature ends at low supply. ``benches/crossed_corners.toml``
-holds these corners and ``runs/crossed_corners.txt`` the figures (schematic).
-The VREF ladder keeps 64 steps, the slicer resolves 5 mV, the deserialiser
-reads 120 bits without error and the driver stays between 36 and 55 ohm at
-every crossing. The amplifier fails at one crossing: with fast transistors
-and high resistors and capacitors at -40 °C and 1.89 V its gain is 10.4 dB
-and its bandwidth 1.03 GHz. Its tails also leave saturation by up to 48 and
-108 mV with slow transistors and low resistors at 125 °C. These stand in
-``signoff/pending``. The converter was run at four crossings, and the
-serialiser, crosstalk and strobe-path benches were not run there.
+A second configuration, ``signoff/culvo_cross.toml``, holds the blocks'
+short benches at nine crossings that the locked corners leave out: slow and
+cold at high supply, fast and hot at low supply, slow transistors with low
+resistors and capacitors (cold and hot), fast transistors with high ones
+(cold), and both skewed processes at both temperature ends at low supply.
+Every bench in it has been run at all nine by hand (``make crossed`` does
+this), and ``runs/crossed_corners.txt`` keeps the figures (schematic). To
+keep CI short, the amplifier and slicer rows are judged at all nine and the
+other rows only at the crossings where those runs found their block
+weakest, which costs about 30 CPU minutes a run. The worst figures over all nine are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (bench)
+     - Figure
+     - Worst crossing
+     - Bound
+   * - VREF ladder (vref)
+     - steps / DNL
+     - 64 / 0.0027 LSB (ss_cold_hv)
+     - 64 / 0.5 LSB max
+   * - Slicer (slicer)
+     - resolves 5 mV
+     - yes at all nine
+     - yes
+   * - Read amplifier (amp)
+     - gain_db / bandwidth_ghz
+     - 10.4 / 1.03 (ff_cold_hrc)
+     - 12 / 1.5 min
+   * - 
+     - peaking_db
+     - 0.95 (ss_cold_hv)
+     - 1 max
+   * - 
+     - tail_margin1_v / tail_margin2_v
+     - -0.048 / -0.108 (ss_hot_lrc)
+     - 0 min
+   * - 
+     - delay_spread_ps / kickback_mv
+     - 82.8 / 54.3 (ff_cold_hrc)
+     - 10 / 30 max
+   * - Deserialiser (des_timing)
+     - shift hold (ps), word errors
+     - 23.6, 0 (sf_cold)
+     - 0 min, 0
+   * - Driver (drv)
+     - rout_ohm / edge_ps (code 2)
+     - 36.2 to 55.2 / 71.7 to 108.0
+     - 20 to 60 / 60 to 120
+   * - Crosstalk (xtalk)
+     - fext_pct
+     - 4.36 (ff_cold_hrc)
+     - 12 max
+   * - Strobe converter (c2c)
+     - duty_error_ps
+     - -25.2 (sf_cold), +23.9 (fs_hot)
+     - -25 to 25
+   * - Serialiser (ser_timing)
+     - capture setup / hold (ps)
+     - 1924 (ss_hot_lrc) / 505 (ff_cold_hrc)
+     - no row
+
+The amplifier misses its gain and bandwidth at ff_cold_hrc, and its tails
+leave saturation with slow transistors and low passives and at both fs
+crossings. Its delay spread misses at all nine and its kickback at five, as
+both do at the locked corners. At sf_cold the converter alone gives
+-25.2 ps of duty error, more than the 25 ps allowed for the whole strobe
+path. These rows stand in ``signoff/pending``. The strobe-path bench
+(dline) has not been run at these corners.
 
 Logic
 -----

@@ -421,6 +421,35 @@ Duplicated lines from the lane runner
    unflushed buffer. The runner flushes before it forks. Run: the lane at
    ss_cold.
 
+Crossed corners
+---------------
+
+Amplifier short of gain and bandwidth at ff_cold_hrc
+   With fast transistors and high resistors and capacitors at -40 °C and
+   1.89 V the amplifier gives 10.4 dB and 1.03 GHz, and its edge delays
+   spread by 83 ps. It also draws its least current there (1.19 mA, against
+   1.37 to 2.61 mA at the other crossings), because the bias follows 1/R of
+   res_high_po. Whether that alone costs the gain is not isolated, and
+   nothing has been changed yet. Runs: the amp bench at all nine crossings
+   and ``signoff run signoff/culvo_cross.toml``.
+
+Amplifier tails out of saturation with low resistors
+   With slow transistors and low resistors and capacitors at 1.71 V, the
+   stage-1 and stage-2 tails sit 16 and 23 mV below saturation at -40 °C
+   and 48 and 108 mV below at 125 °C. At fs_hot they are 14 and 51 mV below,
+   and at fs_cold stage 1 is 1.5 mV below. Gain and bandwidth still hold at
+   these crossings. Not changed yet. Runs: the amp bench at all nine
+   crossings and ``signoff run signoff/culvo_cross.toml``.
+
+Converter duty error at sf_cold
+   With slow NMOS and fast PMOS at -40 °C, culvo_c2c alone gives -16 to
+   -25 ps of duty error over its six cases, and -25.2 ps at 1.3 V common
+   mode with +-150 mV, more than the 25 ps allowed for the whole strobe path. At
+   fs_hot it is +23.9 ps, while the other seven crossings stay within 17 ps.
+   The error follows the skew between the converter's NMOS and PMOS. Not
+   changed yet. Runs: the c2c bench at all nine crossings and ``signoff run
+   signoff/culvo_cross.toml``.
+
 Benches
 -------
 

@@ -1,9 +1,10 @@
-# crossed corners of the blocks' short benches, outside CI (about 3 CPU hours with the amplifier's trim sweep)
+# every bench of culvo_cross at all nine crossings, by hand (about two CPU hours)
 CROSSED := ss_cold_hv,ff_hot_lv,ss_cold_lrc,ss_hot_lrc,ff_cold_hrc,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSED_BENCHES := vref slicer amp des_timing drv xtalk c2c ser_timing
 
 .PHONY: crossed
 crossed: $(BIN)/amp_post $(BIN)/bench_post
-	mkdir -p runs
-	for bench in vref slicer amp des_timing drv c2c ser_timing xtalk dline; do \
-	  signoff sim benches/crossed_corners.toml $$bench --corner $(CROSSED) -j $(JOBS); \
-	done | tee runs/crossed_corners.txt
+	mkdir -p build
+	for bench in $(CROSSED_BENCHES); do \
+	  signoff sim signoff/culvo_cross.toml $$bench --corner $(CROSSED) -j $(JOBS); \
+	done | tee build/crossed_corners.txt

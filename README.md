@@ -55,7 +55,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `make lane CORNER=ss_cold` | the lane at another corner |
 | `make sweep-codes` | a read sweep over the coarse delay taps on the fixed codes of `lane/codes.txt`, as the first lane was brought up (about 20 minutes on 8 cores) |
 | `make block-timing` | the deserialiser and serialiser timing benches at all five corners, recorded in `runs/` |
-| `make crossed` | the blocks' short benches at nine crossed corners, outside CI, recorded in `runs/crossed_corners.txt` |
+| `make crossed` | every bench of `signoff/culvo_cross.toml` at all nine crossed corners, by hand, into `build/crossed_corners.txt` (CI judges that configuration's rows at their own corners; the record is `runs/crossed_corners.txt`) |
 | `make bringup` | the lane decks on behavioural leaf blocks (`bringup/`) and 4 words, a quick check of the benches |
 | `make plots CORNER=ss_cold` | the committed plots in `doc/plots/`: channel loss from a fresh AC run, and the read eye, training trace and margin scan from the last `make lane` at that corner (needs `apt-get install gnuplot-nox`) |
 
@@ -72,7 +72,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `rtl/` | the SystemVerilog logic for sixteen slices |
 | `model/` | the bit-by-bit C++ model around the Verilated logic, with its block runs |
 | `tests/` | unit tests of the measurement code, the model and the channel's inverse-FFT check, with their inputs in `tests/cases/`; the logic testbench in `tests/logic/`; planted faults in `tests/faults/` |
-| `signoff/` | `culvo.toml`, the locked `culvo.limits.toml` and `culvo_amp.limits.toml`, and the pending list |
+| `signoff/` | `culvo.toml`, the locked `culvo.limits.toml` and `culvo_amp.limits.toml`, `culvo_cross.toml` with the crossed corners and their rows, and the pending list |
 | `doc/` | datasheet, design review, design notes |
 | `mk/` | the Makefile's parts (logic, model, benches' post programs) |
 | `scripts/` | small helpers |
