@@ -415,6 +415,19 @@ Operating point by dynamic gmin stepping
    write decks at ss_cold and of the strobe run at tt, and the model's
    block runs at tt.
 
+Decision delay read from a latch still moving
+   With trained codes at ss_hot the lane stopped with the rising slicer's
+   decision delay at the end of its sweep (200 ps). The bisection read the
+   slicer's output latch 20 ps before the end of the replayed clock pulse.
+   The latch starts at its metastable operating point, and with a step
+   near the decision instant the StrongARM resolved only about 350 ps after
+   the clock crossing, so the latch still showed its start-up drift and
+   every step looked taken. The first lane at ss_hot had passed with the
+   same flaw, because there the drift went the other way. The bisection
+   now reads which side of the StrongARM fell during the pulse, which gave
+   95 and 92 ps for the two slicers at ss_hot. Run: the lane at ss_hot,
+   decision decks run again and the run measured with ``--reuse``.
+
 Duplicated lines from the lane runner
    Figures printed before a run of the model or ngspice appeared twice in
    the lane's output, because each forked child flushed a copy of the

@@ -370,15 +370,21 @@ std::string decision_delay_deck(const DeckSetup &setup, const Trace &clock, doub
     deck << "xs inp inn clk q qb vdd 0 culvo_slicer\n";
     deck << "cq q 0 5f\ncqb qb 0 5f\n";
 
-    // bisection on the step time: a step before the decision is taken, one after it is not
+    // Bisection on the step time: a step before the decision is taken (outn falls), one after it
+    // is not. The decision is read from the side of the StrongARM that fell, because with a step
+    // near the decision instant the output latch can still be moving when the clock falls. At
+    // ss_hot it had not flipped from its start-up state by then.
     deck << "\n.control\nset num_threads=1\noption method=gear maxord=2\n";
     deck << "let early = -150p\nlet late = 200p\nlet k = 0\n";
     deck << "while k < 12\n";
     deck << "  let middle = (early + late) / 2\n";
     deck << "  alterparam tstep = $&middle\n  reset\n";
     deck << "  tran 1p " << number(kReplayed + kAfter) << "\n";
-    deck << "  meas tran decided find v(q) at=" << number(kReplayed + kAfter - 20e-12) << "\n";
-    deck << "  if decided > " << number(setup.vdd / 2) << "\n    let early = middle\n  else\n"
+    deck << "  meas tran lowest_p min v(xs.outp) from=" << number(kReplayed) << " to=" << number(kReplayed + kAfter)
+         << "\n";
+    deck << "  meas tran lowest_n min v(xs.outn) from=" << number(kReplayed) << " to=" << number(kReplayed + kAfter)
+         << "\n";
+    deck << "  if lowest_n < lowest_p\n    let early = middle\n  else\n"
          << "    let late = middle\n  end\n";
     deck << "  let k = k + 1\nend\n";
     deck << "let delay = (early + late) / 2\n";
