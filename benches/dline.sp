@@ -101,23 +101,25 @@ rfine1 fine1_src fine1 1k
 vgated_f2 fine2_src sweep_f2 pwl(0 0 33n 0 33.05n {vdd} 45n {vdd} 45.05n 0 57n 0 57.05n {vdd} 69n {vdd} 69.05n 0)
 rfine2 fine2_src fine2 1k
 
-* code sweep from 126 ns, a binary count with the fine bits lowest, 3.5 ns a code
+* code sweep from 126 ns: (0,0) (0,7) (1,0) (1,7) ... (15,7), 3.5 ns a code
 * These changes are not gated. After a coarse step the line needs up to two strobe
 * periods to settle at ss_cold, so each code is timed on the clk pulse that rises 2 to
-* 3 ns after its change.
-vsweep_f0 sweep_f0 0 pulse(0 {vdd} 129.5n 50p 50p 3.45n 7n 64)
-vsweep_f1 sweep_f1 0 pulse(0 {vdd} 133n 50p 50p 6.95n 14n 32)
-vsweep_f2 sweep_f2 0 pulse(0 {vdd} 140n 50p 50p 13.95n 28n 16)
-vsweep_c0 sweep_c0 0 pulse(0 {vdd} 154n 50p 50p 27.95n 56n 8)
-vsweep_c1 sweep_c1 0 pulse(0 {vdd} 182n 50p 50p 55.95n 112n 4)
-vsweep_c2 sweep_c2 0 pulse(0 {vdd} 238n 50p 50p 111.95n 224n 2)
-vsweep_c3 sweep_c3 0 pulse(0 {vdd} 350n 50p 50p 223.95n 448n 1)
+* 3 ns after its change. Only the ends of each tap's fine range are stepped. The range,
+* the tap and the fine ranges need no other code, and in full 128-code runs every backward
+* step fell at a tap boundary.
+vsweep_f0 sweep_f0 0 pulse(0 {vdd} 129.5n 50p 50p 3.45n 7n 16)
+vsweep_f1 sweep_f1 0 pulse(0 {vdd} 129.5n 50p 50p 3.45n 7n 16)
+vsweep_f2 sweep_f2 0 pulse(0 {vdd} 129.5n 50p 50p 3.45n 7n 16)
+vsweep_c0 sweep_c0 0 pulse(0 {vdd} 133n 50p 50p 6.95n 14n 8)
+vsweep_c1 sweep_c1 0 pulse(0 {vdd} 140n 50p 50p 13.95n 28n 4)
+vsweep_c2 sweep_c2 0 pulse(0 {vdd} 154n 50p 50p 27.95n 56n 2)
+vsweep_c3 sweep_c3 0 pulse(0 {vdd} 182n 50p 50p 55.95n 112n 1)
 
 .control
 set num_threads=1
 save v(vdd) v(strobe_p) v(strobe_n) v(clk) v(clkb)
 option klu
-tran 5p 574.5n 0 20p
+tran 5p 238.5n 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

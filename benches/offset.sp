@@ -52,6 +52,7 @@ cw_qf qf 0 5f
 
 .control
 set num_threads=1
+option klu
 option numdgt=7
 
 * VREF as the amplifier loads it with cal released
@@ -60,26 +61,52 @@ let level = v(vref)
 set vref_v = $&level
 let level = v(vdd)
 set supply_v = $&level
-
-* output difference at every code with cal asserted (plot dc1)
-alter vcal dc = $supply_v
-dc vcode 0 127 1
-let calibrated = v(outp) - v(outn)
-
-* DC transfer at code 64 with cal released (plot dc2)
-alter vcal dc = 0
-alter vdq dc = $vref_v
 let start = $vref_v - 0.04
-let stop = $vref_v + 0.04
 set start_v = $&start
-set stop_v = $&stop
-dc vdq $start_v $stop_v 0.5m
-let transfer = v(outp) - v(outn)
+
+* DC transfer at code 64 with cal released, on a 0.5 mV grid from VREF - 40 mV (points 0 to 160)
+* We take each point as its own operating point and bisect for the first one at or above 0 V.
+* A dc sweep over all 161 points fell back to gmin stepping at about 23 of them and cost as
+* much as the ramp.
+set target_v = 0
+set low_i = 0
+set high_i = 160
+let grid = $start_v + $low_i * 0.5m
+set grid_v = $&grid
+alter vdq dc = $grid_v
+op
+let difference = v(outp) - v(outn)
+set low_d = $&difference
+let grid = $start_v + $high_i * 0.5m
+set grid_v = $&grid
+alter vdq dc = $grid_v
+op
+let difference = v(outp) - v(outn)
+set high_d = $&difference
+let bracket = ($low_d lt $target_v) * ($high_d ge $target_v)
+set bracket_v = $&bracket
+repeat 9
+  if $high_i - $low_i > 1
+    let middle = floor(($low_i + $high_i) / 2)
+    set middle_i = $&middle
+    let grid = $start_v + $middle_i * 0.5m
+    set grid_v = $&grid
+    alter vdq dc = $grid_v
+    op
+    let difference = v(outp) - v(outn)
+    set middle_d = $&difference
+    if $middle_d < $target_v
+      set low_i = $middle_i
+      set low_d = $middle_d
+    else
+      set high_i = $middle_i
+      set high_d = $middle_d
+    end
+  end
+end
 
 * centre the ramp on the amplifier's own crossing
-let below = transfer lt 0
-let k = mean(below) * length(below)
-let crossing = $start_v + (k - 1) * 0.5m - transfer[k - 1] * 0.5m / (transfer[k] - transfer[k - 1])
+let crossing = $start_v + $low_i * 0.5m + ($target_v - $low_d) * 0.5m / ($high_d - $low_d)
 set crossing_v = $&crossing
 alter vdq dc = $crossing_v
 
@@ -98,62 +125,130 @@ while k < 40
 end
 let low_r = 40 - high_r
 let low_f = 40 - high_f
+let inside = $bracket_v * (low_r gt 0) * (low_r lt 40) * (low_f gt 0) * (low_f lt 40)
+set inside_v = $&inside
+let threshold_r = $crossing_v - 10m + (0.46n + (low_r - 0.5) * 1n) * 0.5m / 1n
+let threshold_f = $crossing_v - 10m + (0.96n + (low_f - 0.5) * 1n) * 0.5m / 1n
+set threshold_r = $&threshold_r
+set threshold_f = $&threshold_f
 
 * a threshold outside the ramp leaves the figures unprinted
-let inside = (low_r gt 0) * (low_r lt 40) * (low_f gt 0) * (low_f lt 40)
-if inside > 0
-  let threshold_r = $crossing_v - 10m + (0.46n + (low_r - 0.5) * 1n) * 0.5m / 1n
-  let threshold_f = $crossing_v - 10m + (0.96n + (low_f - 0.5) * 1n) * 0.5m / 1n
+if $inside_v > 0
 
-  * each threshold as an output difference, through the code-64 transfer
-  let index = (threshold_r - $start_v) / 0.5m
+  * each threshold as an output difference, through the code-64 transfer between its two
+  * grid points
+  let index = ($threshold_r - $start_v) / 0.5m
   let i = floor(index)
-  let level_r = dc2.transfer[i] + (index - i) * (dc2.transfer[i + 1] - dc2.transfer[i])
-  let index = (threshold_f - $start_v) / 0.5m
+  set index_v = $&index
+  set i_v = $&i
+  let grid = $start_v + $i_v * 0.5m
+  set grid_v = $&grid
+  alter vdq dc = $grid_v
+  op
+  let difference = v(outp) - v(outn)
+  set below_d = $&difference
+  let grid = $start_v + ($i_v + 1) * 0.5m
+  set grid_v = $&grid
+  alter vdq dc = $grid_v
+  op
+  let difference = v(outp) - v(outn)
+  let level = $below_d + ($index_v - $i_v) * (difference - $below_d)
+  set level_r = $&level
+  let index = ($threshold_f - $start_v) / 0.5m
   let i = floor(index)
-  let level_f = dc2.transfer[i] + (index - i) * (dc2.transfer[i + 1] - dc2.transfer[i])
-
-  * binary search as the calibration runs it: a step's bit stays set while fewer than half of
-  * the 32 votes (16 from each slicer) are high, so a split vote counts as high
-  let code = 0
-  let bit = 64
-  while bit >= 1
-    let trial = code + bit
-    let high = (dc1.calibrated[trial] gt level_r) + (dc1.calibrated[trial] gt level_f)
-    if high = 0
-      let code = trial
-    end
-    let bit = bit / 2
-  end
-  set code_v = $&code
-  set level_r = $&level_r
-  set level_f = $&level_f
-  let untrimmed = threshold_r - $vref_v
-  if abs(threshold_f - $vref_v) > abs(untrimmed)
-    let untrimmed = threshold_f - $vref_v
+  set index_v = $&index
+  set i_v = $&i
+  let grid = $start_v + $i_v * 0.5m
+  set grid_v = $&grid
+  alter vdq dc = $grid_v
+  op
+  let difference = v(outp) - v(outn)
+  set below_d = $&difference
+  let grid = $start_v + ($i_v + 1) * 0.5m
+  set grid_v = $&grid
+  alter vdq dc = $grid_v
+  op
+  let difference = v(outp) - v(outn)
+  let level = $below_d + ($index_v - $i_v) * (difference - $below_d)
+  set level_f = $&level
+  let untrimmed = $threshold_r - $vref_v
+  if abs($threshold_f - $vref_v) > abs(untrimmed)
+    let untrimmed = $threshold_f - $vref_v
   end
   let untrimmed_mv = untrimmed * 1e3
   set untrimmed_mv = $&untrimmed_mv
 
-  * trimmed thresholds from the DC transfer at the found code (plot dc3)
-  alter vcode dc = $code_v
-  alter vdq dc = $vref_v
-  dc vdq $start_v $stop_v 0.5m
-  let after = v(outp) - v(outn)
-  let below = after lt $level_r
-  let k = mean(below) * length(below)
-  let dq_r = $start_v + (k - 1) * 0.5m + ($level_r - after[k - 1]) * 0.5m / (after[k] - after[k - 1])
-  let below = after lt $level_f
-  let k = mean(below) * length(below)
-  let dq_f = $start_v + (k - 1) * 0.5m + ($level_f - after[k - 1]) * 0.5m / (after[k] - after[k - 1])
-  let worse = dq_r - $vref_v
-  if abs(dq_f - $vref_v) > abs(worse)
-    let worse = dq_f - $vref_v
+  * binary search as the calibration runs it, one operating point a step with cal asserted
+  * A step's bit stays set while fewer than half of the 32 votes (16 from each slicer) are
+  * high, so a split vote counts as high.
+  alter vcal dc = $supply_v
+  set code_v = 0
+  foreach bit_v 64 32 16 8 4 2 1
+    let trial = $code_v + $bit_v
+    set trial_v = $&trial
+    alter vcode dc = $trial_v
+    op
+    let calibrated = v(outp) - v(outn)
+    let high = (calibrated gt $level_r) + (calibrated gt $level_f)
+    set high_v = $&high
+    if $high_v = 0
+      set code_v = $trial_v
+    end
   end
-  let trimmed_mv = worse * 1e3
+
+  * trimmed thresholds at the found code with cal released, each by bisection on the same grid
+  alter vcal dc = 0
+  alter vcode dc = $code_v
+  set worse_v = 0
+  set found_v = 1
+  foreach target_v $level_r $level_f
+    set low_i = 0
+    set high_i = 160
+    let grid = $start_v + $low_i * 0.5m
+    set grid_v = $&grid
+    alter vdq dc = $grid_v
+    op
+    let difference = v(outp) - v(outn)
+    set low_d = $&difference
+    let grid = $start_v + $high_i * 0.5m
+    set grid_v = $&grid
+    alter vdq dc = $grid_v
+    op
+    let difference = v(outp) - v(outn)
+    set high_d = $&difference
+    let found = $found_v * ($low_d lt $target_v) * ($high_d ge $target_v)
+    set found_v = $&found
+    repeat 9
+      if $high_i - $low_i > 1
+        let middle = floor(($low_i + $high_i) / 2)
+        set middle_i = $&middle
+        let grid = $start_v + $middle_i * 0.5m
+        set grid_v = $&grid
+        alter vdq dc = $grid_v
+        op
+        let difference = v(outp) - v(outn)
+        set middle_d = $&difference
+        if $middle_d < $target_v
+          set low_i = $middle_i
+          set low_d = $middle_d
+        else
+          set high_i = $middle_i
+          set high_d = $middle_d
+        end
+      end
+    end
+    let dq = $start_v + $low_i * 0.5m + ($target_v - $low_d) * 0.5m / ($high_d - $low_d)
+    let offset = dq - $vref_v
+    if abs(offset) > abs($worse_v)
+      set worse_v = $&offset
+    end
+  end
+  let trimmed_mv = $worse_v * 1e3
   echo "trim_code = $code_v"
   echo "untrimmed_mv = $untrimmed_mv"
-  echo "trimmed_mv = $&trimmed_mv"
+  if $found_v > 0
+    echo "trimmed_mv = $&trimmed_mv"
+  end
 end
 .endc
 .end

@@ -357,7 +357,7 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 0.63 to 2.74 / 2.43
      - 
      - 
-     - 
+     - -0.19 to 2.87 / 2.48
      - 
      - 12 max
    * - VREF ladder (vref)
@@ -410,27 +410,27 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 1.0 min at ff
    * - 
      - tap_ps / fine range (taps)
-     - 114 / 1.13
+     - 114 / 1.12
      - 157 / 1.05
-     - 156 / 1.20
+     - 156 / 1.21
      - 84 / 1.08
      - 92 / 1.13
      - 
    * - 
      - fine_reversal_ps / min_pulse_ps
-     - 20.1 / 530
-     - 11.7 / 524
-     - 39.4 / 534
-     - 10.9 / 510
-     - 15.4 / 522
+     - 20.7 / 530
+     - 11.6 / 524
+     - 40.6 / 534
+     - 13.3 / 510
+     - 15.3 / 522
      - 
    * - 
-     - duty_error_ps (converter to slicer clocks) / swap_shift_ps
-     - 15.4 / 517
-     - 11.6 / 534
-     - 22.5 / 514
-     - 19.0 / 510
-     - 10.1 / 526
+     - duty_error_ps (converter to slicer clocks, fine codes 0 and 7) / swap_shift_ps
+     - 15.2 / 517
+     - 11.0 / 534
+     - 21.4 / 514
+     - 18.0 / 510
+     - 8.4 / 526
      - 
    * - Strobe converter (c2c)
      - delay_ps / duty_error_ps

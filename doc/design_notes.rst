@@ -279,6 +279,49 @@ Strobe-path bench too slow with real loads
    CPU minutes at a 2 ps step and 4 with KLU and a 5 ps limit (4.469
    against 4.459 %). Runs: dline and xtalk at all five corners.
 
+Strobe-path bench over its CI budget
+   Stepping all 128 codes, dline cost 1031 CPU s at tt, 997 s at ss_cold and
+   1096 s at ff_cold, far more than a block bench can take in CI. A looser
+   step did not help. With a 50 ps limit instead of 20 ps over the first
+   60 ns at tt, the run rejected more steps, took slightly more CPU time and
+   moved clk edges by up to 18 ps. The sweep now steps only fine codes 0 and
+   7 of every tap (32 codes) with the same 3.5 ns a code and the same
+   sampling pulse, and the gated changes are unchanged. The range, the tap
+   and the fine ranges read no other code, so they are measured as before.
+   In the full tables at tt, ss_cold and ff_cold every backward step fell at
+   a tap boundary, which the short sweep still steps. The duty error is now
+   the worst of 32 codes instead of 128, and at ss_cold the worst code of
+   the full table was (1,3). A code's delay and clk high time differ by up
+   to 4 and 5 ps between two runs that reach it from different codes, so
+   the fine figures and the duty error carry that much numerical spread.
+   Over the five corners a run now costs 322 to 574 CPU s. In the table each
+   cell gives the 128-code run, then the 32-code run. Runs: dline at tt,
+   ss_cold and ff_cold before and after, and at ss_hot and ff_hot after.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - range_ui
+        - fine_reversal_ps
+        - duty_error_ps
+        - CPU s
+      * - tt
+        - 3.4209 / 3.4209
+        - 20.1 / 20.7
+        - 15.4 / 15.2
+        - 1031 / 426
+      * - ss_cold
+        - 4.6672 / 4.6659
+        - 39.4 / 40.6
+        - 22.5 / 21.4
+        - 997 / 412
+      * - ff_cold
+        - 2.5206 / 2.5217
+        - 10.9 / 13.3
+        - 19.0 / 18.0
+        - 1096 / 574
+
 Channel
 -------
 
@@ -470,6 +513,23 @@ Measure lines taken as figures
    ``.meas`` prints its own ``name = value`` line, which signoff reads as a
    figure. The amp and crosstalk benches compute their figures with vector
    operations and print only the named figures.
+
+Offset bench over its CPU budget
+   Thirty samples of the offset bench cost 1118 CPU s at tt, and a sample
+   cost about 52 CPU s at ff_cold, the dearest corner. About two thirds of a
+   sample went to three dc sweeps (the 128 trim codes with cal asserted and
+   two 161-point sweeps of DQ), which fell back to gmin stepping at about 23
+   points in each DQ sweep. The trim search now takes one operating point at
+   each of the seven codes that the binary search visits. The ramp's
+   centre, the two threshold levels and the trimmed thresholds come from
+   operating points on the same 0.5 mV grid, found by bisection, so the
+   interpolation is the same as before. The ramp and the search rule did
+   not change, and the deck now uses KLU. Every sample compared gave the
+   same trim code and untrimmed offset as before and a trimmed offset within
+   0.00001 mV (all 30 at tt, the first 12 at ff_cold). Thirty samples now
+   cost 385 CPU s at tt and 391 s at ff_cold. Runs: ``offset --corner tt``
+   before and after, ``offset --corner ff_cold --samples 12`` before and
+   ``offset --corner ff_cold`` after.
 
 Logic
 -----

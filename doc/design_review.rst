@@ -426,9 +426,13 @@ signoff/culvo.toml BENCH --corner C``.
      - high
      - One gated code-stepping run of the strobe path (fine codes stepped
        at coarse 0 and 15 and composed for the others) and one DQ-edge
-       sweep a slicer. Benches print their CPU seconds.
+       sweep a slicer. The model and the lane print their CPU seconds.
      - The model bench's block runs cost 367 to 563 CPU s a corner
-       (``block_cpu_s``). The amplifier's trim deck costs 10 to 25 CPU
-       minutes at tt and ss_hot and had not finished at ss_cold after an
-       hour, dline costs 13 to 26, and the offset bench about 18 for 30
-       samples, all over the plan's 10-minute budgets.
+       (``block_cpu_s``) on a loaded machine, and 331 s for the strobe run
+       at tt once its operating point took the older gmin stepping. dline
+       now steps fine codes 0 and 7 of every tap and costs 322 to 574 CPU s
+       a corner, and the offset bench 385 to 391 CPU s for 30 samples
+       (measured with signoff's timing of each run, not printed by the
+       benches). The amplifier's trim deck costs 10 to 25 CPU minutes at tt
+       and ss_hot and had not finished at ss_cold after an hour, so it stays
+       out of CI.

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <iterator>
 #include <limits>
 #include <map>
 #include <stdexcept>
@@ -190,6 +191,8 @@ const double sweep_step = 3.5 * ns;
 const double strobe_period = 1 * ns;
 const int coarse_codes = 16;
 const int fine_codes = 8;
+const int fine_ends[] = {0, fine_codes - 1};
+const int fine_steps = static_cast<int>(std::size(fine_ends));
 
 // des_timing deck: the divider runs and the shift registers are full from here on
 const double des_begin = 9 * ns;
@@ -257,8 +260,8 @@ Report dline_report(const std::string &file) {
     double after = first(crossings(clk, half, Edge::Rising, swap_after, stop), "clk edge with swap");
     double swap_shift = wrapped(after - before, strobe_period);
 
-    // sampling edge of every code, on the clk pulse that rises 2 to 3 ns after the change
-    const int codes = coarse_codes * fine_codes;
+    // sampling edge of each stepped code, on the clk pulse that rises 2 to 3 ns after the change
+    const int codes = coarse_codes * fine_steps;
     std::vector<double> phases, high_time, clkb_lag;
     for (int code = 0; code < codes; ++code) {
         double start = sweep_start + code * sweep_step + 2 * ns;
@@ -271,7 +274,7 @@ Report dline_report(const std::string &file) {
         clkb_lag.push_back(other - up);
     }
     DelayTable table = unwrap_delays(phases, strobe_period);
-    FineSpan span = fine_span(table.delay, coarse_codes, fine_codes);
+    FineSpan span = fine_span(table.delay, coarse_codes, fine_steps);
 
     Report report;
     double duty_error = 0;
@@ -279,8 +282,9 @@ Report dline_report(const std::string &file) {
         duty_error = std::max(duty_error, std::fabs(high_time[code] - 0.5 * strobe_period));
         duty_error = std::max(duty_error, std::fabs(clkb_lag[code] - 0.5 * strobe_period));
         char row[120];
+        const int coarse = code / fine_steps, fine = fine_ends[code % fine_steps];
         std::snprintf(row, sizeof row, "code %3d (%2d,%d) delay %8.2f ps, clk high %7.2f ps, clkb after %7.2f ps",
-                      code, code / fine_codes, code % fine_codes, table.delay[code] / ps, high_time[code] / ps,
+                      coarse * fine_codes + fine, coarse, fine, table.delay[code] / ps, high_time[code] / ps,
                       clkb_lag[code] / ps);
         report.notes.push_back(row);
     }

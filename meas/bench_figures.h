@@ -42,7 +42,8 @@ struct DelayTable {
 
 DelayTable unwrap_delays(const std::vector<double> &phases, double period);
 
-// codes numbered coarse * fine_codes + fine; the tap is the mean coarse step at fine 0
+// delays in order of coarse code, then of the fine codes stepped at each coarse code; the tap is
+// the mean coarse step at the first fine code and a fine range runs from the first to the last
 struct FineSpan {
     double range, tap, least, mean, most;
 };
@@ -82,7 +83,8 @@ struct Report {
 // xtalk: one wrdata file a slew code, each with v(w_dq_far), v(r_dq_near) and v(vdd)
 Report xtalk_report(const std::vector<std::string> &files);
 
-// dline: v(clk), v(clkb), v(strobe_p), v(strobe_n) and v(vdd) on the deck's code schedule
+// dline: v(clk), v(clkb), v(strobe_p), v(strobe_n) and v(vdd) on the deck's code schedule, which
+// steps fine codes 0 and 7 at every coarse code
 Report dline_report(const std::string &file);
 
 // des_timing: clocks, slicer outputs, shift and load nets and q0 to q7 of the des_timing deck

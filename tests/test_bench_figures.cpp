@@ -211,11 +211,11 @@ void test_narrowest_pulse() {
 
 // synthetic dline run: the deck's schedule with a known code table and one runt
 std::string synthetic_dline(int slow_coarse) {
-    const double stop = 574.5 * ns;
+    const double stop = 238.5 * ns;
     Wave clk, clkb, strobe_p, strobe_n;
     std::vector<std::pair<double, double>> clock_pulses;
     auto clock_pulse = [&](double rise, double high) { clock_pulses.push_back({rise, high}); };
-    for (int m = 0; m < 574; ++m) {
+    for (int m = 0; m < 238; ++m) {
         strobe_p.pulse(0.3 * ns + m * ns, 0.8 * ns + m * ns, 0.3);
         strobe_n.pulse(0.8 * ns + m * ns, 1.3 * ns + m * ns, 0.3);
     }
@@ -235,13 +235,14 @@ std::string synthetic_dline(int slow_coarse) {
     for (int m = 106; m < 116; ++m)
         clock_pulse(m * ns + 0.1 * ns, 510 * ps);
 
-    // code sweep
-    for (int code = 0; code < 128; ++code) {
-        double step = code / 8 == slow_coarse ? 14 * ps : 12 * ps;
-        double delay = 80 * ps * (code / 8) + step * (code % 8);
-        double from = 126 * ns + 3.5 * ns * code + 0.6 * ns;
-        double to = 126 * ns + 3.5 * ns * code + 3 * ns;
-        for (int m = 120; m < 574; ++m) {
+    // code sweep over fine codes 0 and 7 of every coarse code
+    for (int slot = 0; slot < 32; ++slot) {
+        int coarse = slot / 2, fine = 7 * (slot % 2);
+        double step = coarse == slow_coarse ? 14 * ps : 12 * ps;
+        double delay = 80 * ps * coarse + step * fine;
+        double from = 126 * ns + 3.5 * ns * slot + 0.6 * ns;
+        double to = 126 * ns + 3.5 * ns * slot + 3 * ns;
+        for (int m = 120; m < 238; ++m) {
             double rise = m * ns + 0.65 * ns + delay;
             if (rise >= from && rise < to)
                 clock_pulse(rise, 510 * ps);
@@ -274,7 +275,8 @@ void test_dline_report_known_answer() {
     CHECK_NEAR(figure(report, "duty_error_ps"), 10, 1e-3);
     CHECK_NEAR(figure(report, "swap_shift_ps"), 500, 1e-3);
     CHECK_NEAR(figure(report, "gate_errors"), 0, 0);
-    CHECK(report.notes.size() == 128);
+    CHECK(report.notes.size() == 32);
+    CHECK(report.notes[11].find("code  47 ( 5,7)") == 0);
 }
 
 void test_dline_report_bad_input() {
