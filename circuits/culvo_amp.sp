@@ -9,18 +9,20 @@ xnct calt calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 
 * input gates, gate on lim
 * The gate sits one replica Vgs above VREF + dV, so a high DQ stops near VREF + dV at g1p and the
-* stage-1 source node has little to slew back on the next falling edge. 30 um keeps the lag of g1p
-* behind the pad under 30 ps on rising DQ at ss_cold. At ss_cold lim runs close to VDD and the
-* limit falls to about VREF + 0.1 V.
-xnip inp lim g1p vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-xnin inn lim g1n vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+* stage-1 source node has little to slew back on the next falling edge. Near VREF the gate has
+* only about dV of overdrive, and lim can't rise past VDD at ss_cold, so width is what sets the
+* lag of g1p on rising DQ there. 60 um brings it from 57 ps at 30 um to 39 ps. At 75 um the
+* gate sat below threshold at VREF at ff_cold, where the small-signal bandwidth fell to 1.4 GHz.
+xnip inp lim g1p vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xnin inn lim g1n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * gated-node sinks
 * Each draws about 15 uA at the limit and settles g1p within a UI, so the level does not creep
-* with run length. At VREF, 0.15 V below the limit, the inn side still draws about 1 uA from
-* the shared VREF ladder at tt. They are wide to keep that down (1.4 uA at 6 um).
-xskp vss vgp g1p vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xskn vss vgp g1n vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* with run length. At VREF, below the limit, the inn side still draws about 1.3 uA from the
+* shared VREF ladder at tt (1.0 uA at 24 um, 1.4 uA at 6 um). 12 um rather than 24 takes about
+* 25 fF of gate off g1p, which charges through the input gate on every rising DQ.
+xskp vss vgp g1p vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xskn vss vgp g1n vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * vcal gates, closed while cal is high
 * small: they only hold a dc level during calibration
@@ -44,17 +46,21 @@ xtail2 t2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1008 l=0.5 nf=120 ad=146.16 as
 xotail ot ibias vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.5 ad=4.872 as=4.872 pd=34.18 ps=34.18
 xota oa vcal ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xotb lim fb ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xopa oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xopb lim oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Wide mirror so lim reaches within about 40 mV of VDD at ss_cold, where the loop asks for more
+* than the supply. At 4 um lim stopped 70 mV short and the limit fell to VREF + 0.1 V.
+xopa oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xopb lim oa vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * about 2 pF: the input gates kick lim through their overlap on every DQ edge
 xclim lim vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xlimoff lim calt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the input gate's own size, at the sinks' current
-xrep vdd lim rep vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-xr1 rep fb vss sky130_fd_pr__res_high_po_0p35 l=15
+xrep vdd lim rep vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+* Sets dV, which trades the rising delay (small dV) against the falling one (large dV). dV grows
+* with temperature, so the length centres the cold corners' slow rise on the hot corners' slow fall.
+xr1 rep fb vss sky130_fd_pr__res_high_po_0p35 l=13.4
 xi1 fb ibias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38
 * diode for the sink gates, a third of a sink at 5 uA
-xgp vgp vgp rep vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgp vgp vgp rep vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xig vgp ibias vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xcvgp vgp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * Hold the sinks off during calibration. With lim at 0 V, vgp would fall to 0 V and the sinks

@@ -2,22 +2,19 @@
 .subckt culvo_slicer inp inn clk q qb vdd vss
 
 * clocked tail
-* wide so the pair sees its full input at the 0.75 V common mode at ss_cold
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 12 um still gives the pair its full input at the 0.75 V common mode at ss_cold. The tail node
+* falls more slowly than at 16 um, which took the kickback at ff_cold from 51 to 43 mV.
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * input pair
-* 12/0.3 halves the charge that the evaluating pair pulls from the amplifier outputs, which was
-* most of the kickback at 24/0.3. The amplifier's gain divides the larger offset. LVT for
+* 8/0.3 keeps the charge that the evaluating pair pulls from the amplifier outputs small, which
+* set the kickback at 24/0.3 and 12/0.3. The amplifier's gain divides the larger offset. LVT for
 * headroom at the low input common mode.
-xinp midn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xinn midp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xinp midn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinn midp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* kickback neutralisation
-* Each input also couples to the other side's drain, so the drains' fall during evaluation
-* cancels between inp and inn. 1 um MIM is about the pair's gate-drain overlap. Larger caps
-* over-cancel, and at 1.4 um the slicer no longer decided 5 mV at 0.75 V and ss_cold.
-xcnp inp midp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcnn inn midn sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* No cross-neutralising capacitors. The smallest MIM (1 um) over-cancels this pair, and with
+* it the slicer no longer decided 5 mV at 0.75 V and ss_cold.
 
 * cross-coupled pair
 * LVT nmos start regenerating while the outputs are still high, which saves 20 ps at 5 mV

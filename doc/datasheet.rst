@@ -584,11 +584,11 @@ weakest, which costs about 30 CPU minutes a run. The worst figures over all nine
      - yes
    * - Read amplifier (amp)
      - gain_db / bandwidth_ghz
-     - 10.4 / 1.03 (ff_cold_hrc)
+     - 10.07 / 0.63 (ff_cold_hrc)
      - 12 / 1.5 min
    * - 
      - peaking_db
-     - 0.95 (ss_cold_hv)
+     - 0.997 (ss_cold_hv)
      - 1 max
    * - 
      - tail_margin1_v / tail_margin2_v
@@ -596,7 +596,7 @@ weakest, which costs about 30 CPU minutes a run. The worst figures over all nine
      - 0 min
    * - 
      - delay_spread_ps / kickback_mv
-     - 82.8 / 54.3 (ff_cold_hrc)
+     - 73.5 (ff_cold_hrc) / 41.2 (sf_cold)
      - 10 / 30 max
    * - Deserialiser (des_timing)
      - shift hold (ps), word errors
@@ -621,11 +621,19 @@ weakest, which costs about 30 CPU minutes a run. The worst figures over all nine
 
 The amplifier misses its gain and bandwidth at ff_cold_hrc, and its tails
 leave saturation with slow transistors and low passives and at both fs
-crossings. Its delay spread misses at all nine and its kickback at five, as
-both do at the locked corners. At sf_cold the converter alone gives
+crossings. Its delay spread misses at all nine and its kickback at three,
+as both do at the locked corners. The amplifier figures are from ``signoff
+run signoff/culvo_cross.toml`` on the present amplifier and slicer. The
+changes that cut the amplifier's DCD at ss_cold (a wider input gate among
+them) took its bandwidth at ff_cold_hrc from 1.03 to 0.63 GHz. At sf_cold the converter alone gives
 -25.2 ps of duty error, more than the 25 ps allowed for the whole strobe
 path. These rows stand in ``signoff/pending``. The strobe-path bench
-(dline) has not been run at these corners.
+(dline) was run by hand at all nine and has no row there, because it costs
+about 440 CPU s a corner. Its fine range falls short of one tap at
+ss_hot_lrc, fs_cold and fs_hot (0.914 taps at the least, so up to about
+11 ps of the delay axis is not reached), and its duty error over fine
+codes 0 and 7 is 36.6 ps at sf_cold and 26.6 ps at sf_hot, against the
+plan's 25 ps. These also stand in ``signoff/pending``.
 
 Logic
 -----
@@ -712,18 +720,18 @@ Known limits
 ------------
 
 - The amplifier's rise and fall delays from pad to slicer input differ by
-  15 to 47 ps at ss_hot, ss_cold and ff_cold (amp bench), against the
-  plan's 10 ps, and its kickback at the decision is 31 to 67 mV at tt and
-  the fast corners, against 30 mV.
+  13.8 ps at ss_hot (falling slower) and 10.8 ps at ff_cold (amp bench),
+  against the plan's 10 ps, after eleven recorded attempts. Its kickback
+  at the decision is 33.1 mV at tt and 43.5 mV at ff_cold, against 30 mV.
 - The trim keeps gain and delay only near the middle of its range. At codes
-  9 and 119 the gain falls to 7.7 to 10.6 dB, and the range at ss_cold is
-  55.6 mV against the plan's 60 mV (the ss_cold range is from a copy of the
-  trim deck, because ``amp_trim`` itself had not finished there after an
-  hour).
+  9 and 119 the gain falls to 9.2 and 10.6 dB at tt (``amp_trim``, tt
+  only). The range at ss_cold was 55.6 mV against the plan's 60 mV before
+  the last amplifier change and has not been measured since, because
+  ``amp_trim`` had not finished there after an hour.
 - The amplifier's stage-2 tail is 25 mV out of saturation at ss_hot.
-- The slicer decides in 259 to 347 ps at 5 mV at tt and the slow corners,
+- The slicer decides in 258 to 351 ps at 5 mV at tt and the slow corners,
   against the plan's 250 ps.
-- The logic is about 16,700 generic cells, against the plan's 8,000
+- The logic is about 16,800 generic cells, against the plan's 8,000
   sky130hd cells.
 - A lane run proves no low error rate: it compares 136 bits a direction.
 - No layout, no ESD clamping run.

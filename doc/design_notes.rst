@@ -82,6 +82,137 @@ Falling DQ slow again after the first lane
    --corner tt,ss_hot`` and a copy of the deck without the trim sweep at
    the other corners.
 
+Rising DQ slow at the cold corners
+   With the limit in place, rising DQ was still slower than falling DQ by
+   46.4 ps at ss_cold, 15.3 ps at ss_hot and 16.5 ps at ff_cold. As g1p
+   passes VREF on a rising edge the input gate has only about dV of
+   overdrive, and at ss_cold the OTA's 4 um mirror stopped ``lim`` 70 mV
+   below VDD, so g1p lagged the pad by 57 ps against 12 ps on falling DQ.
+   The gate and its replica are now 60 um, the OTA mirror 12 um, the sinks
+   12 um with a 4 um diode (the same 15 uA at the limit, with about 25 fF
+   less on g1p) and R1 13.4 um long. The lag at ss_cold is now 39 ps.
+
+   What is left is a temperature trade. dV comes from the constant-gm
+   current, so it is about 0.13 V at the cold corners and 0.2 to 0.24 V at
+   the hot ones. A small dV slows the rising edge through the gate, and a
+   large one makes the stage-1 source node slew further after a falling
+   edge. None of the changes we tried moved the cold corners against the
+   hot ones in the right direction, so the spread stays at 22 to 25 ps. The
+   best version misses the 10 ps
+   budget at ss_hot (-13.8 ps, falling slower) and ff_cold (+10.8 ps). A dV
+   that does not grow with temperature is the way to close it.
+
+   The wider gate also costs small-signal bandwidth at ff_cold (1.72 GHz,
+   was 2.18 GHz). There the gate sits just below threshold at VREF, because
+   ``lim`` is one gate Vgs at the limit current above the limit, and that
+   Vgs falls with width. At 75 um the figure was 1.40 GHz. At the crossed
+   corner ff_cold_hrc the same effect takes the bandwidth from 1.03 to
+   0.63 GHz and the gain from 10.4 to 10.1 dB (0.79 GHz at 45 um). The pin
+   capacitance went from 151 to 168 fF to 180 to 220 fF, and with sixteen
+   slices the VREF disturbance is 9.7 mV at ff_hot (was 9.0 mV) and 6.1 mV
+   at tt (``vref_load`` at these two corners only). The trim at tt still
+   spans 75.1 mV in steps of at most 2.25 mV (``amp_trim`` at tt only).
+
+   The attempts, as rising minus falling delay in ps (runs: copies of the
+   amp bench deck with the listed change, transient only, then ``signoff
+   sim signoff/culvo.toml amp`` at the five corners for the first and last
+   rows):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+        - ff_hot
+      * - none (30 um gate, 4 um mirror, 24 um sinks, R1 15 um)
+        - 6.8
+        - 15.3
+        - 46.4
+        - 16.5
+        - -5.0
+      * - gate and replica 60 um
+        - -10.0
+        -
+        - 12.9
+        -
+        - -17.0
+      * - same, half the limit current
+        - 26.0
+        -
+        - 79.9
+        -
+        - 0.1
+      * - 60 um, 12 um sinks, 12 um mirror
+        - -15.8
+        -
+        - -1.3
+        -
+        - -20.2
+      * - same, R1 14 um
+        - -7.2
+        - -16.6
+        - 7.6
+        - 6.9
+        - -13.3
+      * - 75 um, R1 14 um
+        - -12.3
+        - -23.0
+        - -1.8
+        - 1.3
+        - -16.7
+      * - 90 um, R1 13 um
+        - -9.5
+        - -19.6
+        - -4.0
+        - 2.5
+        - -11.7
+      * - same, 10 fF MIM from each input to the stage-1 source node
+        - 6.5
+        - -5.9
+        - 26.0
+        -
+        -
+      * - same, 20 fF
+        - 21.7
+        - 6.2
+        - 53.1
+        -
+        -
+      * - 75 um, R1 12.8 um
+        - -2.9
+        - -13.8
+        - 5.4
+        - 10.3
+        - -6.4
+      * - 75 um, twice the limit current, R1 6.4 um
+        -
+        - -33.7
+        -
+        - -5.7
+        -
+      * - 45 um, R1 14 um
+        - -2.9
+        - -9.6
+        - 14.2
+        - 12.5
+        - -8.9
+      * - 60 um, R1 13.4 um (kept)
+        - -3.6
+        - -13.8
+        - 9.8
+        - 10.8
+        - -8.3
+
+   The slicer load changed between rows (see the kickback entry below),
+   which moves these figures by up to 2 ps. The capacitors to the source
+   node sped the falling edge at ss_hot, but
+   the rising pad lifted the node by as much, which is why ss_cold went the
+   other way. Half the limit current lowered ``lim`` with the replica's Vgs
+   and slowed every rising edge, and twice the current did the reverse.
+
 Limited level creeping with run length
    A pass gate into a gate with no dc load keeps charging below threshold,
    so the limited level would depend on how long DQ stayed high. PMOS sinks
@@ -93,15 +224,77 @@ Sinks loading VREF during calibration
    With ``lim`` pulled to 0 V in calibration the sink bias fell to 0 V and
    the sinks drew about 50 uA from ``vcal``, so VREF sat at 0.74 V. A
    pull-up now holds the sinks off while cal is high. In normal operation
-   each amplifier's inn side still draws about 1 uA from VREF at tt. Run:
+   each amplifier's inn side still draws about 1 uA from VREF at tt (1.3 uA
+   with the 12 um sinks described above). Run:
    the first offset-bench attempt at tt.
 
 Kickback of the slicer on the amplifier
    The 24/0.3 slicer pair pulled the amplifier outputs by 100 to 134 mV at
    the decision. A neutralising MOS capacitor stopped 5 mV decisions at
-   0.75 V and ss_cold. The pair is now 12/0.3 with MIM cross-capacitors,
-   which gives 3 to 31 mV at tt and the slow corners and 35 to 67 mV at the
-   fast ones. Run: the amp bench's ``kickback_mv``.
+   0.75 V and ss_cold. The pair then became 12/0.3 with 1 um MIM
+   cross-capacitors, which gave 3.9 to 31.3 mV at tt and the slow corners
+   and 34.3 to 66.4 mV at the fast ones, over the 30 mV budget at tt,
+   ff_cold and ff_hot. The worst case is ff_cold, where the tail falls
+   fastest and the slicer decides about 47 ps after its clock, before the
+   amplifier outputs have recovered.
+
+   A smaller pair helps most, but below 12 um even the smallest MIM
+   cross-capacitor (1 um) over-cancels, and the slicer bench no longer
+   resolved 5 mV at 0.75 V and ss_cold. The slicer now has an 8/0.3 pair, a
+   12 um tail and no cross-capacitors. This gives 4.8 to 15.6 mV at ss_hot,
+   ss_cold and ff_hot, but 33.1 mV at tt and 43.5 mV at ff_cold, so the
+   budget is still missed at those two corners. Decision times at 5 mV are
+   within 9 ps of the 12/0.3 slicer at every corner. The attempts, as
+   kickback in mV:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Slicer
+        - tt
+        - ff_cold
+        - 5 mV at 0.75 V, ss_cold
+      * - 12/0.3 pair, 16 um tail, 1 um MIM (before)
+        - 31.3
+        - 66.4
+        - resolved
+      * - pair at L = 0.15 um
+        - 36.0
+        - 70.6
+        -
+      * - 1.2 um MIM
+        - 15.3
+        - 60.1
+        -
+      * - 8 um tail
+        - 6.2
+        - 47.1
+        -
+      * - 8/0.3 pair
+        - 9.5
+        - 32.4
+        - missed
+      * - 8/0.3 pair, 12 um tail
+        - 15.9
+        - 23.5
+        - missed
+      * - 10/0.3 pair, 14 um tail
+        -
+        -
+        - missed
+      * - 8/0.3 pair, no MIM
+        -
+        - 51.3
+        - resolved
+      * - 8/0.3 pair, 12 um tail, no MIM (kept)
+        - 33.1
+        - 43.5
+        - resolved
+
+   Runs: the amp bench's ``kickback_mv`` (copies of its deck for the
+   attempts, ``signoff sim signoff/culvo.toml amp`` at the five corners for
+   the first and last rows) and ``signoff sim signoff/culvo.toml slicer`` at
+   the five corners.
 
 Trim bleed starving a load
    The fixed bleed against the code-dependent DAC starved the off-side load
