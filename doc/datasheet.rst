@@ -170,27 +170,31 @@ is counted whole in this one slice.
 Lane results
 ------------
 
-Run: ``make lane`` (``signoff sim signoff/culvo.toml lane --corner tt``),
-schematic, with both aggressors switching and the codes of
-``lane/codes.txt``. Each direction compares 136 bits out of 167 simulated,
-so the run shows these bits error-free and proves no error rate. The
-waveforms are the deterministic transient of the schematic with estimated
-wire loads. ngspice adds no device noise, and the sources have no jitter.
+The lane bench runs at every corner in CI (``make lane CORNER=C`` runs one
+corner by hand). It first makes the model's block runs at its corner and
+trains the logic on the model, then runs the write and read decks of the
+transistor slice on the codes that the logic found for lane 7, the lane
+that the slice stands for (it carries no drawn offset or skew). Both
+aggressors switch, driven by their own culvo_drv. Each direction compares
+136 to 144 bits out of 167 to 175 simulated, so a run shows these bits
+error-free and proves no error rate. The waveforms are the deterministic
+transient of the schematic with estimated wire loads. ngspice adds no
+device noise, and the sources have no jitter. The read comparison starts
+three words after the strobe enable, as the logic's own check does.
 
 The read eye is judged at the slicer's threshold (0 V differential) at the
 instants the slicers decide. Each instant is the slicer's clock crossing on
 that edge plus the slicer's decision delay, which the lane measures with a
-DQ-edge sweep on a replay of one of its own clock edges (39 ps for the
-rising and 44 ps for the falling slicer at tt). The height is twice the
+DQ-edge sweep on a replay of one of its own clock edges (see the table). The height is twice the
 smaller distance of the worst one and the worst zero from 0 V over all
 decisions of each slicer, for the worse slicer. The margins are the worst
 edge's distance to the eye's edges, for the worse slicer.
 
 On write the memory end is a 200 fF pad with a bench sampler at VDD/2. The
 sampler is placed at the centre of the eye measured from the same far-end
-waveform (``write_sampler_phase_ps`` after the mean crossing, 314 ps at tt),
-so the write errors show whether that eye is open, not whether a memory's
-own strobe would find it.
+waveform (``write_sampler_phase_ps`` after the mean crossing), so the write
+errors show whether that eye is open, not whether a memory's own strobe
+would find it.
 
 .. list-table::
    :header-rows: 1
@@ -274,51 +278,51 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - Specification
    * - Read amplifier into two clocked slicers (amp)
      - gain_db
-     - 14.76
-     - 15.07
-     - 12.77
-     - 13.17
-     - 15.22
+     - 14.74
+     - 15.15
+     - 12.92
+     - 13.00
+     - 15.20
      - 12 min at ss
    * - 
      - bandwidth_ghz
-     - 2.37
-     - 1.80
-     - 1.84
-     - 2.19
-     - 2.51
+     - 2.46
+     - 2.12
+     - 2.14
+     - 1.72
+     - 2.59
      - 1.5 min at ss
    * - 
      - peaking_db
-     - 0.28
+     - 0.38
+     - 0.39
+     - 0.10
      - 0
-     - 0
-     - 0
-     - 0.13
+     - 0.19
      - 1 max at ss
    * - 
      - delay_rise_ps / delay_fall_ps
-     - 150.9 / 144.2
-     - 190.4 / 175.1
-     - 198.3 / 151.5
-     - 130.6 / 114.6
-     - 124.5 / 130.4
+     - 136.4 / 140.0
+     - 159.8 / 173.5
+     - 163.6 / 153.8
+     - 122.5 / 111.7
+     - 117.1 / 125.4
      - 
    * - 
      - falling delay after one 1 / seven 1s / long high (ps)
-     - 143.5 / 145.6 / 145.4
-     - 174.5 / 176.8 / 175.8
-     - 149.0 / 156.7 / 156.3
-     - 114.0 / 115.8 / 115.5
-     - 130.2 / 131.0 / 130.9
+     - 139.2 / 142.0 / 141.1
+     - 172.0 / 177.0 / 176.1
+     - 151.4 / 158.9 / 158.4
+     - 111.1 / 113.6 / 112.4
+     - 125.1 / 126.3 / 125.5
      - 
    * - 
      - kickback_mv
-     - 31.3
-     - 17.1
-     - 3.4
-     - 66.6
-     - 35.5
+     - 33.1
+     - 4.8
+     - 15.6
+     - 43.5
+     - 13.2
      - 
    * - 
      - out_cm_v
@@ -326,31 +330,31 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 0.706
      - 0.775
      - 0.937
-     - 0.790
+     - 0.793
      - 
    * - 
      - tail_margin1_v / tail_margin2_v
-     - 0.077 / 0.124
-     - 0.001 / -0.025
-     - 0.007 / 0.036
-     - 0.170 / 0.286
-     - 0.139 / 0.163
+     - 0.076 / 0.124
+     - 0.000 / -0.025
+     - 0.006 / 0.036
+     - 0.169 / 0.282
+     - 0.138 / 0.162
      - 
    * - Amplifier trim (amp_trim)
      - trim_range_mv / trim_step_mv
-     - 75.0 / 2.13
-     - 100.5 / 3.17
-     - 55.6 / 2.18
+     - 75.1 / 2.25
+     - 
+     - 
      - 
      - 
      - 
    * - 
      - cin_ff / current_ma (one copy)
-     - 167 / 1.92
-     - 168 / 1.89
-     - 153 / 1.29
-     - 152 / 1.84
-     - 169 / 2.94
+     - 210 / 1.92
+     - 220 / 1.89
+     - 206 / 1.30
+     - 180 / 1.83
+     - 209 / 2.92
      - 
    * - Offset (offset, 30 samples)
      - trimmed_mv, worse slicer / untrimmed sigma
@@ -378,11 +382,11 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 64 at tt
    * - Sixteen slices on VREF (vref_load)
      - vref_disturb_mv / vref_settle_ns
-     - 5.6 / 231
-     - 5.9 / 299
-     - 3.4 / 304
-     - 5.2 / 182
-     - 9.0 / 182
+     - 6.1 / 245
+     - 5.9 / 299 (a)
+     - 3.4 / 304 (a)
+     - 5.2 / 182 (a)
+     - 9.7 / 204
      - 
    * - Channel and pad (channel)
      - loss_db / coupling_pct / pad_ff
@@ -480,6 +484,10 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 1992 / 505
      - 1983 / 513
      - 
+
+(a) From the amplifier and slicer before their last change, which moved
+the disturbance at tt and ff_hot by 0.6 and 0.7 mV. These corners have not
+been run again.
 
 The deserialiser and serialiser timing benches answer review findings DR-2,
 DR-9 and LR-6. ``make block-timing`` runs them at all five corners and

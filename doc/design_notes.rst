@@ -664,6 +664,23 @@ Decision delay read from a latch still moving
    95 and 92 ps for the two slicers at ss_hot. Run: the lane at ss_hot,
    decision decks run again and the run measured with ``--reuse``.
 
+Trim table composed as if the DAC were binary
+   With the present amplifier the lane at ss_hot met every row but the
+   model's eye height, 22.2 % above the transistors (1183 against 968 mV at
+   the best phase). The model built its trim table from code 64 and the
+   seven codes with one bit flipped from it, as for a binary DAC. The trim
+   DAC is sign and magnitude, so codes below 64 put 64 less the code units
+   on the other side, and those units weigh about 5.0 mV at the slicer
+   input against 6.7 mV on the upper side. The table read code 48 as
+   -7 mV where the transistors give about -80 mV, so calibration picked
+   trim 48 for the lane at ss_hot and the transistor eye sat off the
+   threshold. The table now comes from code 64 with each of bits 0 to 5
+   set, code 63 with each cleared, and the two codes themselves, 14
+   operating points instead of 8. Calibration then picks trim 63 at
+   ss_hot and the model is within 0.7 % of the transistors on height and
+   1.0 % on width. Runs: the lane bench in CI at ss_hot, then the model and
+   the lane at ss_hot with the new table.
+
 Duplicated lines from the lane runner
    Figures printed before a run of the model or ngspice appeared twice in
    the lane's output, because each forked child flushed a copy of the

@@ -225,29 +225,34 @@ signoff/culvo.toml BENCH --corner C``.
      - The input gates are driven from a replica-biased level one Vgs above
        VREF plus the pair's switching voltage, so the stage-1 gate stops
        near VREF + 0.15 V at tt. The tail boost is gone and the stage-2 tail
-       is six times larger.
+       is six times larger. A 60 um input gate, a 12 um limit mirror that
+       lets the limit reach VDD less 40 mV at ss_cold, and 12 um sinks
+       speed the rising edge at the cold corners.
      - ``amp`` prints ``delay_rise_ps`` and ``delay_fall_ps``. Rise minus
-       fall is 6.8 ps at tt, -6.0 ps at ff_hot, 15.3 ps at ss_hot, 16.1 ps
-       at ff_cold and 46.8 ps at ss_cold. The plan's 10 ps is met at tt and
-       ff_hot only, so this finding stays open at three corners.
+       fall is -3.6 ps at tt, -13.8 ps at ss_hot, 9.8 ps at ss_cold,
+       10.8 ps at ff_cold and -8.3 ps at ff_hot (46.8 ps at ss_cold before
+       the last change). The plan's 10 ps is missed at ss_hot and ff_cold
+       after eleven recorded attempts, so this finding stays open there.
+       The lane prints the same delays from its own read run.
    * - LR-2
      - With two clocked culvo_slicer instead of 22 fF on each output, the
        amplifier's bandwidth was 1.07 GHz at ss_hot and 1.36 GHz at ss_cold.
      - high
      - The amp bench loads the amplifier with two slicers on complementary
        clocks plus wire, and the slicer's input pair went from 24/0.3 to
-       12/0.3.
+       12/0.3 and later to 8/0.3.
      - Rows amp_gain, amp_bandwidth and amp_peaking: 15.07 dB, 1.80 GHz,
        0 dB at ss_hot and 12.77 dB, 1.84 GHz, 0 dB at ss_cold.
    * - LR-3
      - The slicer's kickback took the input difference from 330 mV at the
        clock crossing to 221 to 243 mV at the decision.
      - high
-     - Smaller input pair with MIM cross-capacitors that neutralise the
-       drain swing.
-     - ``amp`` prints ``kickback_mv``: 31.3 (tt), 17.1 (ss_hot), 3.4
-       (ss_cold), 66.6 (ff_cold) and 35.5 mV (ff_hot). The plan's 30 mV is
-       met at the slow corners only, so this finding stays open.
+     - An 8/0.3 input pair with a 12 um tail and no cross-capacitors,
+       because the smallest MIM over-cancels a pair that small.
+     - ``amp`` prints ``kickback_mv``: 33.1 (tt), 4.8 (ss_hot), 15.6
+       (ss_cold), 43.5 (ff_cold) and 13.2 mV (ff_hot). The plan's 30 mV is
+       missed at tt and ff_cold after eight recorded attempts, so this
+       finding stays open there.
    * - LR-4
      - Sixteen slices switching alike moved the shared VREF by about +207 /
        -75 mV.
@@ -256,7 +261,9 @@ signoff/culvo.toml BENCH --corner C``.
        ladder that drives all sixteen.
      - ``vref_load`` (sixteen culvo_amp with their own pads, slicers and
        MIM) prints ``vref_disturb_mv``: 5.6, 5.9, 3.4, 5.2 and 9.0 mV at tt,
-       ss_hot, ss_cold, ff_cold and ff_hot.
+       ss_hot, ss_cold, ff_cold and ff_hot before the last amplifier and
+       slicer change, and 6.15 and 9.73 mV at tt and ff_hot after it (the
+       other three corners not run again).
    * - LR-5
      - The fixed bleed starved the off-side load outside trim codes of
        about 41 to 87, so the usable trim was about ±25 mV.
@@ -266,10 +273,11 @@ signoff/culvo.toml BENCH --corner C``.
      - ``amp_trim`` (the amplifier's trim deck, kept out of CI because its
        dc sweep had not finished at ss_cold after an hour) prints
        ``trim_range_mv``, ``trim_step_mv`` and gain and delays at codes 9
-       and 119. At codes 9 and 119 the gain falls to 9.5
-       and 10.6 dB at tt (7.7 and 9.3 dB at ss_hot) and the delays split by
-       about 100 ps, the range at ss_cold is 55.6 mV and the step at ss_hot
-       3.17 mV. This finding stays open: a stage-1 pair that switches fully
+       and 119. At codes 9 and 119 the gain falls to 9.2 and 10.6 dB at tt
+       on the present amplifier (range 75.1 mV, step 2.25 mV there). Before
+       the last change the gain at those codes was 7.7 and 9.3 dB at
+       ss_hot, the delays split by about 100 ps, the range at ss_cold was
+       55.6 mV and the step at ss_hot 3.17 mV. This finding stays open: a stage-1 pair that switches fully
        within the limited input swing can't also stay linear over a ±60 mV
        current trim.
    * - LR-6

@@ -361,8 +361,17 @@ std::string vref_deck(const RunSetup &s) {
     return deck.str();
 }
 
-// The trim DAC is binary weighted, so code 64 and each bit flipped from it give every code.
-int trim_probe(int bit) { return 64 ^ (1 << bit); }
+// The trim DAC is sign and magnitude, and its two sides carry units of different weight. Codes 64
+// and up add the units of bits 0 to 5 to one side, and codes below 64 add one extra unit plus the
+// units of the bits that are clear to the other. Code 64, code 63 and each bit taken from them give
+// every code.
+int trim_probe(int index) {
+    if (index < 6)
+        return 64 | (1 << index);
+    if (index < 12)
+        return 63 & ~(1 << (index - 6));
+    return index == 12 ? 64 : 63;
+}
 
 std::string dc_deck(const RunSetup &s) {
     std::ostringstream deck;
@@ -382,14 +391,16 @@ std::string dc_deck(const RunSetup &s) {
     deck << "vcal cal 0 " << number(v) << "\n";
 
     deck << "\n.control\nset num_threads=1\n";
-    deck << "op\nlet level = v(amp_p) - v(amp_n)\necho \"figure trim_probe 7 $&level\"\n";
+    deck << "op\nlet level = v(amp_p) - v(amp_n)\necho \"figure trim_probe " << kTrimProbes - 2 << " $&level\"\n";
     deck << "let level = (v(amp_p) + v(amp_n)) / 2\necho \"figure amp_output_level 0 $&level\"\n";
     deck << "let level = v(vref)\necho \"figure vref_run 0 $&level\"\n";
-    for (int bit = 0; bit < 7; ++bit) {
-        int code = trim_probe(bit);
+    for (int index = 0; index < kTrimProbes; ++index) {
+        if (index == kTrimProbes - 2)
+            continue;
+        int code = trim_probe(index);
         for (int b = 0; b < 7; ++b)
             deck << "alter vtrim" << b << " dc = " << (((code >> b) & 1) ? number(v) : "0") << "\n";
-        deck << "op\nlet level = v(amp_p) - v(amp_n)\necho \"figure trim_probe " << bit << " $&level\"\n";
+        deck << "op\nlet level = v(amp_p) - v(amp_n)\necho \"figure trim_probe " << index << " $&level\"\n";
     }
     for (int b = 0; b < 7; ++b)
         deck << "alter vtrim" << b << " dc = " << (b == 6 ? number(v) : "0") << "\n";
@@ -704,7 +715,7 @@ void measure_slicer(const std::string &wave, BlockFigures &f) {
 void measure_dc(const std::string &deck, const std::string &vref, const std::string &gain_wave, BlockFigures &f) {
     f.vref_table = table(log_figures(vref), "vref_table", kVrefCodes, vref);
     auto found = log_figures(deck);
-    std::vector<double> probes = table(found, "trim_probe", 8, deck);
+    std::vector<double> probes = table(found, "trim_probe", kTrimProbes, deck);
     f.trim_table = trim_table(probes);
     f.amp_output_level = table(found, "amp_output_level", 1, deck)[0];
     double level = table(found, "vref_run", 1, deck)[0];
@@ -826,16 +837,17 @@ double flip_level(const std::vector<double> &levels, const std::vector<int> &dec
 }
 
 std::vector<double> trim_table(const std::vector<double> &probes) {
-    if (probes.size() != 8)
-        fail("trim_table: needs code 64 and the seven codes with one bit flipped from it");
-    const double middle = probes[7];
+    if (static_cast<int>(probes.size()) != kTrimProbes)
+        fail("trim_table: needs codes 64 and 63 and the six codes with one bit taken from each");
+    const double upper = probes[12], lower = probes[13];
     std::vector<double> out;
     for (int code = 0; code < kTrimCodes; ++code) {
-        double level = middle;
-        for (int bit = 0; bit < 7; ++bit) {
-            int flipped = ((code >> bit) & 1) != ((64 >> bit) & 1);
-            if (flipped)
-                level += probes[bit] - middle;
+        double level = code >= 64 ? upper : lower;
+        for (int bit = 0; bit < 6; ++bit) {
+            if (code >= 64 && ((code >> bit) & 1))
+                level += probes[bit] - upper;
+            if (code < 64 && !((code >> bit) & 1))
+                level += probes[6 + bit] - lower;
         }
         out.push_back(level);
     }

@@ -35,8 +35,9 @@ double decision_delay(const std::vector<double> &offsets, const std::vector<bool
 // Returns the level midway between the last decision before and the first after the flip.
 double flip_level(const std::vector<double> &levels, const std::vector<int> &decisions, int wanted);
 
-// Trim table of all 128 codes from the slicer input at code 64 (last) and at the seven codes
-// with one bit flipped from it (bit order), since the DAC's bits add.
+// Trim table of all 128 codes from the slicer input at the codes of trim_probe: 64 with each of
+// bits 0 to 5 set, 63 with each of bits 0 to 5 cleared, then 64 and 63.
+constexpr int kTrimProbes = 14;
 std::vector<double> trim_table(const std::vector<double> &probes);
 
 // Every delay code from the coarse codes at fine 0 and the fine codes at coarse 0 and 15. The fine

@@ -250,22 +250,29 @@ void test_block_measurements() {
     CHECK_THROWS(flip_level(levels, up, 0), "does not flip");
     CHECK_THROWS(flip_level(levels, std::vector<int>(20, 0), 1), "does not flip");
 
-    // trim table from a binary DAC whose bit 3 is 10 % heavy
-    std::vector<double> probes(8);
+    // trim table of a sign-magnitude DAC: 6 mV units on the upper side, 5 mV on the lower, with
+    // bit 3 of the upper side 10 % heavy
     auto dac = [](int code) {
-        double level = 0.01;
-        for (int bit = 0; bit < 7; ++bit)
-            level += ((code >> bit) & 1) * 1.5e-3 * (1 << bit) * (bit == 3 ? 1.1 : 1.0);
-        return level;
+        if (code >= 64) {
+            double level = 0.01;
+            for (int bit = 0; bit < 6; ++bit)
+                level += ((code >> bit) & 1) * 6e-3 * (1 << bit) * (bit == 3 ? 1.1 : 1.0);
+            return level;
+        }
+        return 0.01 - 5e-3 * (64 - code);
     };
-    for (int bit = 0; bit < 7; ++bit)
-        probes[bit] = dac(64 ^ (1 << bit));
-    probes[7] = dac(64);
+    std::vector<double> probes;
+    for (int bit = 0; bit < 6; ++bit)
+        probes.push_back(dac(64 | (1 << bit)));
+    for (int bit = 0; bit < 6; ++bit)
+        probes.push_back(dac(63 & ~(1 << bit)));
+    probes.push_back(dac(64));
+    probes.push_back(dac(63));
     std::vector<double> table = trim_table(probes);
-    CHECK_NEAR(table[0], dac(0), 1e-12);
-    CHECK_NEAR(table[127], dac(127), 1e-12);
-    CHECK_NEAR(table[37], dac(37), 1e-12);
-    CHECK_THROWS(trim_table({1, 2, 3}), "needs code 64");
+    for (int code : {0, 37, 48, 63, 64, 65, 100, 127})
+        CHECK_NEAR(table[code], dac(code), 1e-12);
+    CHECK_NEAR(table[48], 0.01 - 0.08, 1e-12);
+    CHECK_THROWS(trim_table({1, 2, 3}), "needs codes 64 and 63");
 
     // unwrapping a line that passes one strobe period
     std::vector<double> wrapped = {0.90 * ns, 0.97 * ns, 0.04 * ns, 0.11 * ns};
