@@ -165,7 +165,9 @@ slice's whole energy per bit in each mode, and ``energy_pj_per_bit`` is
 their sum. A pin carries one direction at a time, so the sum bounds the
 energy per bit of any mix of reads and writes. The write figure includes the
 charge into the channel and the memory-end pad, and the shared VREF ladder
-is counted whole in this one slice.
+is counted whole in this one slice. At tt (lane bench in CI) the write mode
+takes 2.45, 2.35 and 2.09 pJ/bit from vdd_tx, vdd_rx and vdd_stb, and the
+read mode 0.59, 2.90 and 5.13 pJ/bit.
 
 Lane results
 ------------
@@ -185,8 +187,8 @@ three words after the strobe enable, as the logic's own check does.
 The read eye is judged at the slicer's threshold (0 V differential) at the
 instants the slicers decide. Each instant is the slicer's clock crossing on
 that edge plus the slicer's decision delay, which the lane measures with a
-DQ-edge sweep on a replay of one of its own clock edges (see the table). The height is twice the
-smaller distance of the worst one and the worst zero from 0 V over all
+DQ-edge sweep on a replay of one of its own clock edges (see the table).
+The height is twice the smaller distance of the worst one and the worst zero from 0 V over all
 decisions of each slicer, for the worse slicer. The margins are the worst
 edge's distance to the eye's edges, for the worse slicer.
 
@@ -199,64 +201,146 @@ would find it.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (lane bench, tt)
-     - Value
+   * - Figure (lane bench)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
      - Specification
      - Source
+   * - Trained VREF code / delay code (coarse x 8 + fine)
+     - 1 / 34
+     - 31 / 30
+     - 31 / 33
+     - 0 / 28
+     - 31 / 58
+     - 
+     - model
    * - PRBS7 write errors / bits compared
+     - 0 / 136
+     - 0 / 136
+     - 0 / 136
+     - 0 / 136
      - 0 / 136
      - 0 max / 127 min
      - schematic
    * - PRBS7 read errors / bits compared
      - 0 / 136
+     - 0 / 144
+     - 0 / 144
+     - 0 / 144
+     - 0 / 136
      - 0 max / 127 min
      - schematic
-   * - Bits simulated, each direction
-     - 167
+   * - Bits simulated, write / read
+     - 167 / 175
+     - 167 / 175
+     - 167 / 175
+     - 167 / 175
+     - 167 / 175
      - 
      - 
-   * - Read eye at the slicer threshold and decision instants, height
-     - 794 mV
-     - 120 mV min at ss
+   * - Read eye height at the slicer threshold and decision instants (mV)
+     - 790
+     - 1142
+     - 544
+     - 609
+     - 1238
+     - 120 min at ss
      - schematic
-   * - Read eye at the slicer threshold, width
-     - 0.95 UI
-     - 0.55 UI min at ss
+   * - Read eye width at the slicer threshold (UI)
+     - 0.969
+     - 0.960
+     - 0.915
+     - 0.945
+     - 0.970
+     - 0.55 min at ss
      - schematic
-   * - Sampling margin, early / late (worst edge, worse slicer)
-     - 342 / 127 ps
+   * - Read eye height at its best phase (mV)
+     - 923
+     - 1174
+     - 610
+     - 725
+     - 1389
      - 
      - schematic
-   * - DQ pad to slicer input, rising / falling DQ
-     - 159 / 148 ps
+   * - Model against transistors, height / width (%)
+     - 3.1 / 1.3
+     - 0.8 / 0.7
+     - 3.1 / 6.0
+     - 3.5 / 3.9
+     - 1.7 / 0.5
+     - 20 max
+     - model and schematic
+   * - Sampling margin, early / late (ps)
+     - 243 / 227
+     - 285 / 177
+     - 242 / 193
+     - 241 / 221
+     - 244 / 237
      - 
      - schematic
-   * - Energy, write mode (tx / rx / strobe supply)
-     - 2.41 / 2.35 / 2.10 pJ/bit
+   * - Slicer decision delay, rising / falling slicer (ps)
+     - 43 / 43
+     - 90 / 91
+     - 82 / 78
+     - 16 / 17
+     - 26 / 32
      - 
      - schematic
-   * - Energy, read mode (tx / rx / strobe supply)
-     - 0.59 / 2.96 / 5.06 pJ/bit
+   * - DQ pad to slicer input, rising / falling DQ (ps)
+     - 148.6 / 144.6
+     - 172.8 / 169.6
+     - 177.3 / 156.2
+     - 136.8 / 117.9
+     - 126.5 / 124.6
      - 
      - schematic
-   * - Energy per bit, sum of both modes
-     - 15.46 pJ/bit
-     - 48 pJ/bit max at tt
+   * - Energy per bit, write mode + read mode (pJ)
+     - 15.50
+     - 15.04
+     - 11.81
+     - 16.58
+     - 21.55
+     - 48 max at tt
      - schematic
-   * - CPU seconds of the corner (read deck, write deck)
-     - 1283 (951, 257)
+   * - CPU seconds: model, read deck, write deck
+     - 527, 932, 300
+     - 500, 915, 296
+     - 503, 933, 298
+     - 651, 1153, 310
+     - 521, 966, 303
+     - 
+     - 
+   * - CPU seconds a simulated read bit
+     - 5.32
+     - 5.23
+     - 5.33
+     - 6.59
+     - 5.52
      - 
      - 
 
-The early margin is much larger than the late one because the fixed tap was
-chosen by a sweep with the first-lane amplifier, about 70 ps slower than the
-present one. The lane takes trained codes from the model once the lane bench
-runs the model first.
+Source: the lane bench in ``signoff run signoff/culvo.toml`` (CI) on the
+committed files. The model comparison takes the transistor eye's height
+at its best phase, because that is where the model takes its own, and the
+eye row takes it at the decision instants.
 
-.. image:: plots/read_eye_tt.png
+The read eye at ss_cold, with each slicer's decision instants marked, the
+eye search of the logic on the model at the same corner and the model's
+margin scan around the trained delay code are below. The scan runs every
+delay code at the trained VREF and trims on lane 7 with 3 ps rms jitter
+and 2 mV rms noise, 508 bits a code, and counts a code as failing at its
+first error, so its margins are estimates for that run length only.
 
-The channel's loss against frequency is in ``plots/channel_loss.png``. The
-eye plot is from the first lane and has not been redrawn since.
+.. image:: plots/read_eye_ss_cold.png
+
+.. image:: plots/training_ss_cold.png
+
+.. image:: plots/margin_scan_ss_cold.png
+
+The channel's loss against frequency is in ``plots/channel_loss.png``.
 
 
 Block figures
@@ -503,8 +587,8 @@ ngspice at the corner under test, then runs the Verilated logic against
 sixteen lanes with their neighbours' crosstalk, seeded offsets (8 mV
 amplifier, 5 mV slicer) and skews (5 ps), 3 ps rms random jitter and 2.0 mV
 rms noise at the slicer input. Lane 7, the lane the transistor slice stands
-for, has no seeded offset or skew. Figures below are from ``signoff sim
-signoff/culvo.toml model --corner C`` on the committed files.
+for, has no seeded offset or skew. Figures below are from the model bench
+in ``signoff run signoff/culvo.toml`` (CI) on the committed files.
 
 .. list-table::
    :header-rows: 1
@@ -517,11 +601,11 @@ signoff/culvo.toml model --corner C`` on the committed files.
      - ff_hot
      - Specification
    * - Training, word clocks until 16 lanes pass PRBS7
-     - 5485
+     - 5421
      - 5261
      - 5277
-     - 5401
-     - 6445
+     - 5330
+     - 5641
      - 40,000 max
    * - Lanes trained
      - 16
@@ -537,29 +621,43 @@ signoff/culvo.toml model --corner C`` on the committed files.
      - yes
      - yes
      - yes
+   * - Flag set on the nominal channel
+     - no
+     - no
+     - no
+     - no
+     - no
+     - 
    * - Combined eye width at 1e-12, estimate
-     - 0.851 UI
-     - 0.823 UI
-     - 0.772 UI
-     - 0.822 UI
-     - 0.859 UI
+     - 0.832 UI
+     - 0.842 UI
+     - 0.843 UI
+     - 0.856 UI
+     - 0.850 UI
      - 0.45 UI (stretch)
+   * - Sampling margin of lane 7 from the margin scan, early / late, estimate
+     - 228 / 264 ps
+     - 232 / 233 ps
+     - 226 / 266 ps
+     - 250 / 237 ps
+     - 243 / 246 ps
+     - 
    * - Block runs, CPU seconds
-     - 431
-     - 403
-     - 425
-     - 563
-     - 447
+     - 520
+     - 469
+     - 506
+     - 598
+     - 438
      - 
 
 The 1e-12 width is an estimate from 254 PRBS7 bits a lane, extrapolated by
 a dual-Dirac model (Q = 7.03) with the jitter and noise above. It is not a
 measured error rate. The out-of-range flag is set at every corner when the
-eye centre is moved 0.12 V past either end of the VREF range. On the
-nominal channel it is also set at ss_hot, ss_cold and ff_cold. The
-amplifier's rising edge reaches the slicer 12 to 35 ps after its falling
-edge there, so the level at which the slicer sees both edges balance lies
-0.10 to 0.28 V below VREF code 0, and the flag reports that correctly.
+eye centre is moved 0.12 V past either end of the VREF range, and it stays
+clear on the nominal channel. Before the last amplifier change the rising
+edge reached the slicer 12 to 35 ps after the falling one at ss_hot,
+ss_cold and ff_cold, which put the slicer's balanced level below VREF code
+0 and set the flag on the nominal channel there.
 
 Crossed corners
 ---------------

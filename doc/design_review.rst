@@ -374,10 +374,12 @@ signoff/culvo.toml BENCH --corner C``.
      - Each direction's deck holds its own path and only the other
        direction's loads on the pad (``culvo_amp_in``, ``culvo_drv_off``).
        The lane prints CPU seconds of each deck and of the corner.
-     - The lane at tt: write deck 257 CPU s (1.5 s a simulated bit), read
-       deck 951 CPU s (5.7 s a bit on a machine loaded 8 to 11 on 8 cores,
-       about 2.4 s by comparison with the old deck alone), 1283 s for the
-       corner. The read deck still misses the plan's 2 s a bit.
+     - The lane in CI at five corners: read deck 915 to 1153 CPU s (5.2 to
+       6.6 s a simulated bit on the loaded CI machine), write deck about
+       285 s, the model's block runs and training 500 to 651 s, 1286 to
+       1565 s a corner. The read deck's operating point now takes the older
+       gmin stepping, which saved about 165 CPU s a deck. The read deck
+       still misses the plan's 2 s a bit, so this finding stays open.
    * - LR-16
      - The documents said only "sampler at VDD/2" for the write sampler.
      - low
@@ -407,10 +409,11 @@ signoff/culvo.toml BENCH --corner C``.
      - The model bench measures both delays (148 / 150 ps at tt, 194 /
        179 ps at ss_hot, 193 / 158 ps at ss_cold) and runs the flag cases
        0.12 V outside the range, where the flag is now set at all five
-       corners. Open: with the amplifier's rising edge 12 to 35 ps late at
-       the slicer, the flag is also set on the nominal channel at ss_hot,
-       ss_cold and ff_cold, where the slicer's balanced level lies below
-       VREF code 0.
+       corners. With the present amplifier it stays clear on the nominal
+       channel at all five (CI). Before its last change, with the rising
+       edge 12 to 35 ps late at the slicer, it was set there at ss_hot,
+       ss_cold and ff_cold. The amplifier's DCD still misses 10 ps at
+       ss_hot and ff_cold.
    * - RR-2
      - The capacitance that holds the disturbance slows VREF settling.
      - high

@@ -16,33 +16,33 @@ Culvo is the host-side data-pin PHY slice of an HBM-style interface on SKY130 (s
 
 ## Results
 
-Figures from the whole transistor slice, schematic with estimated wire loads, at tt (1.80 V, 27 °C), run by `make lane`, with both aggressors switching:
+The lane bench runs the whole transistor slice, schematic with estimated wire loads, at all five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) with both aggressors switching. At each corner it first trains the logic on the model and then runs on the codes that the logic found. Figures from the lane bench in CI (`signoff run signoff/culvo.toml`):
 
 | Figure | Value | Specification |
 |---|---|---|
-| PRBS7 write, errors in bits compared (167 simulated) | 0 in 136 | 0, at least 127 bits |
-| PRBS7 read, errors in bits compared (167 simulated) | 0 in 136 | 0, at least 127 bits |
-| Read eye at the slicer threshold and decision instants, height | 794 mV | 120 mV at ss |
-| Read eye at the slicer threshold, width | 0.95 UI | 0.55 UI at ss |
-| Sampling margin, early and late (worst edge) | 342 ps, 127 ps | |
-| Energy per bit (write mode + read mode, all three supplies metered in both) | 15.46 pJ | 48 pJ at tt |
+| PRBS7 write, errors in bits compared (167 simulated), every corner | 0 in 136 | 0, at least 127 bits |
+| PRBS7 read, errors in bits compared (175 simulated), every corner | 0 in 136 to 144 | 0, at least 127 bits |
+| Read eye at the slicer threshold and decision instants, height (ss_hot / ss_cold) | 1142 / 544 mV | 120 mV at ss |
+| Read eye at the slicer threshold, width (ss_hot / ss_cold) | 0.960 / 0.915 UI | 0.55 UI at ss |
+| Model against transistors, eye height and width, worst corner | 3.5 %, 6.0 % | 20 % |
+| Energy per bit (write mode + read mode, all three supplies metered in both, tt) | 15.50 pJ | 48 pJ at tt |
 
-Block figures from their own benches (`signoff sim signoff/culvo.toml BENCH --corner C`, schematic):
+Block figures from their own benches in CI (schematic):
 
 | Figure | Value | Specification |
 |---|---|---|
 | Channel loss at 1 GHz, coupling, pad (channel, tt) | 2.05 dB, 10.1 %, 203 fF | 2.0 dB, 10 %, 200 fF |
 | Far-end crosstalk, quiet victim, real drivers (xtalk, ff_cold / ff_hot) | 4.46 / 4.13 % | 12 % max |
 | VREF range and steps (vref, tt) | 0.7956 to 1.0044 V, 64 | 0.80 to 1.00 V, 64 |
-| VREF disturbance, sixteen slices switching alike (vref_load, worst corner ff_hot) | 9.0 mV | |
 | Strobe delay range (dline, ff_cold / ff_hot) | 2.52 / 2.75 UI | 1 UI min |
-| Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_hot) | 15.1 dB, 1.80 GHz, 0 dB | 12 dB, 1.5 GHz, 1 dB |
-| Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_cold) | 12.8 dB, 1.84 GHz, 0 dB | 12 dB, 1.5 GHz, 1 dB |
-| Offset after trim, worse slicer, 30 samples (offset, tt) | 2.74 mV worst | 12 mV max |
+| Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_hot) | 15.1 dB, 2.12 GHz, 0.39 dB | 12 dB, 1.5 GHz, 1 dB |
+| Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_cold) | 12.9 dB, 2.14 GHz, 0.10 dB | 12 dB, 1.5 GHz, 1 dB |
+| Offset after trim, worse slicer, 30 samples (offset, tt) | 0.47 to 4.02 mV | 12 mV max |
 | Logic testbench: failures, cases, unknown outputs after reset (logic) | 0, 26, 0 | 0, at least 4, 0 |
-| Training on the model, word clocks until 16 lanes pass (model, tt / worst corner ff_hot) | 5485 / 6445 | 40,000 max |
+| Training on the model, word clocks until 16 lanes pass (model, worst corner) | 5641 (ff_hot) | 40,000 max |
+| Eye centre 0.12 V outside the VREF range flagged (model) | every corner | every corner |
 
-A 136-bit run proves no low error rate. Nothing is drawn or extracted yet. The lane still runs on fixed codes from a recorded tt sweep (`lane/codes.txt`), so it runs at tt only. The model (`model/`) trains all sixteen lanes at every corner, but flags a VREF centre outside the range only at ff_cold. That row, and every other open row of the specification, stands in `signoff/pending` with its reason. The datasheet (`doc/datasheet.rst`) defines each figure.
+A run of 136 bits proves no low error rate. Nothing is drawn or extracted yet, so the amplifier is still the schematic. The amplifier's DCD (10.8 and 13.8 ps at ff_cold and ss_hot) and the slicer's kickback at tt and ff_cold (33 and 44 mV) miss the plan's budgets, and the crossed corners in `signoff/culvo_cross.toml` show the amplifier short of gain and bandwidth at ff, 1.89 V, -40 °C with high resistors and capacitors. These, the layout, IBIS and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure. CI takes about an hour on 8 cores, twice the aim, because the lane runs its model and two transistor decks at five corners.
 
 ## Set-up and use
 
