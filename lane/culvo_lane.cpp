@@ -38,7 +38,7 @@ struct Options {
     RunPlace place;
     std::string codes_file, model_file;
     std::vector<std::string> extra_includes;
-    int words = 17;
+    int words = 16;
     int jobs = 2;
     bool sweep = false;
     bool write = true, read = true;

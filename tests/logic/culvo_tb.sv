@@ -123,6 +123,17 @@ module culvo_tb;
     data = reg_rdata;
   endtask
 
+  // Case groups. With +group=N only every GROUPS-th case from N runs, so run.sh can start the
+  // groups side by side; without it every case runs in order.
+  localparam int GROUPS = 4;
+  int group = -1;
+  int next_case = 0;
+
+  function automatic bit take_case();
+    take_case = group < 0 || next_case % GROUPS == group;
+    next_case++;
+  endfunction
+
   // results
   int failures;
   int cases;
@@ -512,120 +523,163 @@ module culvo_tb;
     reg_wdata = '0;
     reg_write = 1'b0;
     word_number = '0;
+    if (!$value$plusargs("group=%d", group))
+      group = -1;
     nominal_lanes();
 
-    case_reset();
-    case_write_bytes();
-    case_write_prbs();
-    case_normal();
-    case_stale_control();
+    if (take_case()) begin
+      case_reset();
+      case_write_bytes();
+      case_write_prbs();
+      case_normal();
+      case_stale_control();
+    end
 
-    reset_dut();
-    nominal_lanes();
-    model.amp_offset_mv[5] = 90.0;
-    expect_fail("offset beyond trim range", 4'd2, 16'h0020);
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      model.amp_offset_mv[5] = 90.0;
+      expect_fail("offset beyond trim range", 4'd2, 16'h0020);
+    end
 
-    reset_dut();
-    nominal_lanes();
-    model.strobe_offset_mv = -100.0;
-    expect_fail("strobe offset beyond range", 4'd1, 16'h0000);
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      model.strobe_offset_mv = -100.0;
+      expect_fail("strobe offset beyond range", 4'd1, 16'h0000);
+    end
 
-    reset_dut();
-    nominal_lanes();
-    model.dead[9] = 1;
-    expect_fail("dead lane", 4'd3, 16'h0200);
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      model.dead[9] = 1;
+      expect_fail("dead lane", 4'd3, 16'h0200);
+    end
 
-    reset_dut();
-    nominal_lanes();
-    model.cross_mv = 1004.4 + 100.0;
-    expect_trained("crossing above VREF range", 1'b1);
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      model.cross_mv = 1004.4 + 100.0;
+      expect_trained("crossing above VREF range", 1'b1);
+    end
 
-    reset_dut();
-    nominal_lanes();
-    model.cross_mv = 795.6 - 100.0;
-    expect_trained("crossing below VREF range", 1'b1);
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      model.cross_mv = 795.6 - 100.0;
+      expect_trained("crossing below VREF range", 1'b1);
+    end
 
-    reset_dut();
-    nominal_lanes();
-    model.cross_mv = VREF_LOW + 60.0 * VREF_STEP;
-    expect_trained("crossing near code 63", 1'b0);
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      model.cross_mv = VREF_LOW + 60.0 * VREF_STEP;
+      expect_trained("crossing near code 63", 1'b0);
+    end
 
-    reset_dut();
-    nominal_lanes();
-    model.cross_mv = VREF_LOW + 3.0 * VREF_STEP;
-    expect_trained("crossing near code 0", 1'b0);
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      model.cross_mv = VREF_LOW + 3.0 * VREF_STEP;
+      expect_trained("crossing near code 0", 1'b0);
+    end
 
     // the edge rate at the pad, 13 mV/ps, moves a crossing by only about 8 ps over the VREF range
-    reset_dut();
-    nominal_lanes();
-    model.slope_mv_per_ps = 13.0;
-    model.cross_mv = 1004.4 + 100.0;
-    expect_trained("pad edge rate, above range", 1'b1);
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      model.slope_mv_per_ps = 13.0;
+      model.cross_mv = 1004.4 + 100.0;
+      expect_trained("pad edge rate, above range", 1'b1);
+    end
 
-    reset_dut();
-    nominal_lanes();
-    model.slope_mv_per_ps = 13.0;
-    model.cross_mv = VREF_LOW + 60.0 * VREF_STEP;
-    expect_trained("pad edge rate, near code 63", 1'b0);
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      model.slope_mv_per_ps = 13.0;
+      model.cross_mv = VREF_LOW + 60.0 * VREF_STEP;
+      expect_trained("pad edge rate, near code 63", 1'b0);
+    end
 
-    case_word_boundary();
+    if (take_case()) begin
+      case_word_boundary();
+    end
 
-    reset_dut();
-    nominal_lanes();
-    for (int k = 0; k < LANES; k++) model.skew_ps[k] = real'(8 * k - 60);
-    expect_trained("skewed lanes", 1'b0);
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      for (int k = 0; k < LANES; k++) model.skew_ps[k] = real'(8 * k - 60);
+      expect_trained("skewed lanes", 1'b0);
+    end
 
-    reset_dut();
-    nominal_lanes();
-    model.centre_ps = 20.0;
-    expect_trained("eye centre at delay 0", 1'b0);
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      model.centre_ps = 20.0;
+      expect_trained("eye centre at delay 0", 1'b0);
+    end
 
-    reset_dut();
-    nominal_lanes();
-    model.centre_ps = 1100.0;
-    expect_trained("eye centre at delay end", 1'b0);
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      model.centre_ps = 1100.0;
+      expect_trained("eye centre at delay end", 1'b0);
+    end
 
-    reset_dut();
-    nominal_lanes();
-    narrow_fail_region(112.0, 1.1, 0.9, 2.0);
-    expect_edges("0.9 UI eye, 112 ps taps", 0.9 * real'(UI));
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      narrow_fail_region(112.0, 1.1, 0.9, 2.0);
+      expect_edges("0.9 UI eye, 112 ps taps", 0.9 * real'(UI));
+    end
 
-    reset_dut();
-    nominal_lanes();
-    narrow_fail_region(84.0, 1.05, 0.95, 2.0);
-    expect_edges("0.95 UI eye, 84 ps taps", 0.95 * real'(UI));
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      narrow_fail_region(84.0, 1.05, 0.95, 2.0);
+      expect_edges("0.95 UI eye, 84 ps taps", 0.95 * real'(UI));
+    end
 
     // Sharp edges leave a fail region of two or three points at VREF codes 0 and 63, where most
     // misses are of one kind only and the random ones are few.
-    reset_dut();
-    nominal_lanes();
-    narrow_fail_region(112.0, 1.1, 0.96, 4.0);
-    model.cross_mv = 1004.4 + 120.0;
-    expect_trained("sharp edges, above range", 1'b1);
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      narrow_fail_region(112.0, 1.1, 0.96, 4.0);
+      model.cross_mv = 1004.4 + 120.0;
+      expect_trained("sharp edges, above range", 1'b1);
+    end
 
-    reset_dut();
-    nominal_lanes();
-    narrow_fail_region(84.0, 1.05, 0.96, 4.0);
-    model.cross_mv = 795.6 - 120.0;
-    expect_trained("sharp edges, below range", 1'b1);
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      narrow_fail_region(84.0, 1.05, 0.96, 4.0);
+      model.cross_mv = 795.6 - 120.0;
+      expect_trained("sharp edges, below range", 1'b1);
+    end
 
-    reset_dut();
-    nominal_lanes();
-    narrow_fail_region(112.0, 1.1, 0.96, 4.0);
-    model.cross_mv = VREF_LOW + 60.0 * VREF_STEP;
-    expect_trained("sharp edges, near code 63", 1'b0);
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      narrow_fail_region(112.0, 1.1, 0.96, 4.0);
+      model.cross_mv = VREF_LOW + 60.0 * VREF_STEP;
+      expect_trained("sharp edges, near code 63", 1'b0);
+    end
 
-    reset_dut();
-    nominal_lanes();
-    narrow_fail_region(84.0, 1.05, 0.96, 4.0);
-    model.cross_mv = VREF_LOW + 3.0 * VREF_STEP;
-    expect_trained("sharp edges, near code 0", 1'b0);
+    if (take_case()) begin
+      reset_dut();
+      nominal_lanes();
+      narrow_fail_region(84.0, 1.05, 0.96, 4.0);
+      model.cross_mv = VREF_LOW + 3.0 * VREF_STEP;
+      expect_trained("sharp edges, near code 0", 1'b0);
+    end
 
     $display("normal training took %0d word clocks", normal_clocks);
     $display("testbench complete");
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
-    $display("reset_unknowns = %0d", reset_unknowns);
+    if (reset_unknowns >= 0)
+      $display("reset_unknowns = %0d", reset_unknowns);
     $finish;
   end
 

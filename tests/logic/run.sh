@@ -1,8 +1,10 @@
 #!/bin/sh
-# Logic testbench: compile with Icarus, run, and print the bench's figures only from a complete run
+# Logic testbench: compile with Icarus, run the four case groups side by side, and print the
+# bench's figures only when every group completed
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/logic}
+groups=4
 mkdir -p "$work" || exit 1
 
 if ! iverilog -g2012 -Wall -Wno-timescale -o "$work/culvo_tb.vvp" -s culvo_tb "$root"/rtl/*.sv \
@@ -13,14 +15,44 @@ if ! iverilog -g2012 -Wall -Wno-timescale -o "$work/culvo_tb.vvp" -s culvo_tb "$
   exit 1
 fi
 
-vvp -n "$work/culvo_tb.vvp" > "$work/run.log" 2>&1
-status=$?
-figures=$(grep -cE '^(failures|cases|reset_unknowns) = [0-9]+$' "$work/run.log")
-if [ "$status" -ne 0 ] || ! grep -q '^testbench complete$' "$work/run.log" || [ "$figures" -ne 3 ]; then
-  grep -v ' = ' "$work/run.log" >&2
-  echo "logic bench: simulation did not complete (vvp status $status)" >&2
+# one vvp a group
+pids=""
+group=0
+while [ "$group" -lt "$groups" ]; do
+  vvp -n "$work/culvo_tb.vvp" +group=$group > "$work/run_$group.log" 2>&1 &
+  pids="$pids $!"
+  group=$((group + 1))
+done
+
+failed=0
+group=0
+for pid in $pids; do
+  wait "$pid"
+  status=$?
+  log="$work/run_$group.log"
+  figures=$(grep -cE '^(failures|cases) = [0-9]+$' "$log")
+  if [ "$status" -ne 0 ] || ! grep -q '^testbench complete$' "$log" || [ "$figures" -ne 2 ]; then
+    grep -v ' = ' "$log" >&2
+    echo "logic bench: group $group did not complete (vvp status $status)" >&2
+    failed=1
+  fi
+  group=$((group + 1))
+done
+[ "$failed" -eq 0 ] || exit 1
+
+# the reset test runs in exactly one group
+if [ "$(cat "$work"/run_*.log | grep -cE '^reset_unknowns = [0-9]+$')" -ne 1 ]; then
+  echo "logic bench: no single group printed reset_unknowns" >&2
   exit 1
 fi
 
-grep -v ' = ' "$work/run.log"
-grep -E '^(failures|cases|reset_unknowns) = [0-9]+$' "$work/run.log"
+cat "$work"/run_*.log | grep -v ' = '
+cat "$work"/run_*.log | awk -F' = ' '
+  /^failures = [0-9]+$/ { failures += $2 }
+  /^cases = [0-9]+$/ { cases += $2 }
+  /^reset_unknowns = [0-9]+$/ { reset = $2 }
+  END {
+    print "failures = " failures
+    print "cases = " cases
+    print "reset_unknowns = " reset
+  }'
