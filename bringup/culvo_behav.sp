@@ -54,9 +54,10 @@ c1 vref vss 1p
 
 .subckt culvo_slicer inp inn clk q qb vdd vss
 b1 c vss v = v(inp) > v(inn) ? 1.8 : 0
-* outp and outn rest high with the clock low and part as it rises, like the StrongARM's own
-b2 outp_src vss v = v(clk) > 0.9 ? v(c) : 1.8
-b3 outn_src vss v = v(clk) > 0.9 ? 1.8 - v(c) : 1.8
+* outp and outn rest high with the clock low and part as it rises, like the StrongARM's own,
+* from the decision latched on the edge, since the lane reads the decision instant off them
+b2 outp_src vss v = v(clk) > 0.9 ? v(q) : 1.8
+b3 outn_src vss v = v(clk) > 0.9 ? v(qb) : 1.8
 r2 outp_src outp 1k
 r3 outn_src outn 1k
 c2 outp vss 20f

@@ -1,6 +1,4 @@
 // culvo_lane: PRBS7 write and read through the transistor slice and its channel
-#include <sys/resource.h>
-#include <sys/wait.h>
 #include <unistd.h>
 
 #include <algorithm>
@@ -60,62 +58,10 @@ void write_file(const std::string &path, const std::string &text) {
     if (!out) throw std::runtime_error("cannot write " + path);
 }
 
-// a child program with its output in a log
-struct Job {
-    std::vector<std::string> argv;
-    std::string log;
-};
-
-// children, at most `jobs` at a time; returns each job's CPU seconds, its own children included
-std::map<std::string, double> run_jobs(const std::vector<Job> &work, int jobs) {
-    struct Running {
-        pid_t pid;
-        std::string log;
-    };
-    std::vector<Running> running;
-    std::vector<std::string> failed;
-    std::map<std::string, double> cpu;
-    auto reap = [&]() {
-        int status = 0;
-        struct rusage usage {};
-        pid_t pid = wait4(-1, &status, 0, &usage);
-        if (pid < 0) throw std::runtime_error("wait4 failed");
-        for (auto it = running.begin(); it != running.end(); ++it) {
-            if (it->pid != pid) continue;
-            if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) failed.push_back(it->log);
-            cpu[it->log] = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
-                           1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-            running.erase(it);
-            break;
-        }
-    };
-    for (const auto &job : work) {
-        while (static_cast<int>(running.size()) >= jobs) reap();
-
-        // a child would write out our unflushed lines a second time
-        std::fflush(nullptr);
-        pid_t pid = fork();
-        if (pid < 0) throw std::runtime_error("fork failed");
-        if (pid == 0) {
-            std::FILE *out = std::freopen(job.log.c_str(), "w", stdout);
-            if (!out || dup2(fileno(stdout), 2) < 0) _exit(127);
-            std::vector<char *> args;
-            for (const auto &arg : job.argv) args.push_back(const_cast<char *>(arg.c_str()));
-            args.push_back(nullptr);
-            execvp(args[0], args.data());
-            _exit(127);
-        }
-        running.push_back({pid, job.log});
-    }
-    while (!running.empty()) reap();
-    if (!failed.empty()) throw std::runtime_error("a run failed (see " + failed.front() + ")");
-    return cpu;
-}
-
 // ngspice runs, each with one thread; CPU seconds by deck
 std::map<std::string, double> run_ngspice(const std::vector<std::string> &decks, int jobs) {
     std::vector<Job> work;
-    for (const auto &deck : decks) work.push_back({{"ngspice", "-b", deck}, deck + ".log"});
+    for (const auto &deck : decks) work.push_back({{"ngspice", "-b", deck}, deck + ".log", ""});
     std::map<std::string, double> by_log = run_jobs(work, jobs);
     std::map<std::string, double> cpu;
     for (const auto &deck : decks) cpu[deck] = by_log[deck + ".log"];
@@ -444,7 +390,7 @@ ModelResult train_on_model(const Options &options, const std::string &self) {
     Job model{{program, "--header", absolute_path(options.place.header), "--netlist", absolute_path(options.place.netlist), "--dir", dir,
                "--corner", options.place.corner, "--vdd", std::to_string(options.place.vdd), "--jobs",
                std::to_string(options.jobs)},
-              dir + "/model.log"};
+              dir + "/model.log", ""};
     if (!options.reuse) {
         std::map<std::string, double> cpu = run_jobs({model}, 1);
         print("cpu_s_model", cpu[model.log]);

@@ -12,6 +12,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include <sys/resource.h>
+#include <sys/wait.h>
 #include <unistd.h>
 
 namespace culvo {
@@ -758,6 +760,64 @@ std::string absolute_path(const std::string &path) {
     if (!getcwd(cwd, sizeof cwd))
         fail("getcwd failed");
     return std::string(cwd) + "/" + path;
+}
+
+std::map<std::string, double> run_jobs(const std::vector<Job> &work, int jobs) {
+    struct Running {
+        pid_t pid;
+        std::string log;
+    };
+    std::vector<Running> running;
+    std::vector<std::string> failed;
+    std::map<std::string, double> cpu;
+    auto reap = [&]() {
+        int status = 0;
+        struct rusage usage {};
+        pid_t pid = wait4(-1, &status, 0, &usage);
+        if (pid < 0)
+            fail("wait4 failed");
+        for (auto it = running.begin(); it != running.end(); ++it) {
+            if (it->pid != pid)
+                continue;
+            if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+                failed.push_back(it->log);
+            cpu[it->log] = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
+                           1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+            running.erase(it);
+            break;
+        }
+    };
+    for (const auto &job : work) {
+        while (static_cast<int>(running.size()) >= std::max(jobs, 1))
+            reap();
+
+        // a child would write out our unflushed lines a second time
+        std::fflush(nullptr);
+        pid_t pid = fork();
+        if (pid < 0)
+            fail("fork failed");
+        if (pid == 0) {
+            bool opened = std::freopen(job.log.c_str(), "w", stdout) != nullptr;
+            if (job.err.empty())
+                opened = opened && dup2(fileno(stdout), 2) >= 0;
+            else
+                opened = opened && std::freopen(job.err.c_str(), "w", stderr) != nullptr;
+            if (!opened || job.argv.empty())
+                _exit(127);
+            std::vector<char *> args;
+            for (const auto &arg : job.argv)
+                args.push_back(const_cast<char *>(arg.c_str()));
+            args.push_back(nullptr);
+            execvp(args[0], args.data());
+            _exit(127);
+        }
+        running.push_back({pid, job.log});
+    }
+    while (!running.empty())
+        reap();
+    if (!failed.empty())
+        fail("a run failed (see " + failed.front() + ")");
+    return cpu;
 }
 
 }  // namespace culvo

@@ -177,4 +177,15 @@ bool take_run_option(RunPlace &place, int argc, char **argv, int &i);
 // a path made absolute against the working folder
 std::string absolute_path(const std::string &path);
 
+// A child program whose standard output goes to log and its standard error to err (the same
+// file when err is empty).
+struct Job {
+    std::vector<std::string> argv;
+    std::string log, err;
+};
+
+// Runs the jobs, at most `jobs` at a time, and returns each one's CPU seconds by log, its own
+// children included. Throws once all have ended if any exited non-zero.
+std::map<std::string, double> run_jobs(const std::vector<Job> &work, int jobs);
+
 }  // namespace culvo

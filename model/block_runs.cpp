@@ -1,8 +1,6 @@
 // Block runs at one corner: ngspice decks of the slice's blocks and their measurement
 #include "block_runs.h"
 
-#include <sys/resource.h>
-#include <sys/wait.h>
 #include <unistd.h>
 
 #include <algorithm>
@@ -436,49 +434,17 @@ std::string slicer_deck(const RunSetup &s, double level) {
 
 // ngspice runs, one thread each, at most jobs at a time; returns their CPU seconds
 double run_ngspice(const std::vector<std::string> &decks, int jobs) {
-    std::vector<std::pair<pid_t, std::string>> running;
-    std::vector<std::string> failed;
+    // ngspice's notes go to stderr and would land inside the buffered figure lines
+    std::vector<Job> work;
+    for (const auto &deck : decks)
+        work.push_back({{"ngspice", "-b", deck}, deck + ".log", deck + ".err"});
+    std::map<std::string, double> by_log = run_jobs(work, jobs);
     double cpu = 0;
-    auto reap = [&]() {
-        int status = 0;
-        struct rusage usage {};
-        pid_t pid = wait4(-1, &status, 0, &usage);
-        if (pid < 0)
-            fail("wait for ngspice failed");
-        double seconds = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
-                         usage.ru_stime.tv_usec * 1e-6;
-        cpu += seconds;
-        for (auto it = running.begin(); it != running.end(); ++it) {
-            if (it->first != pid)
-                continue;
-            std::printf("block run %s: %.1f CPU s\n", it->second.substr(it->second.rfind('/') + 1).c_str(), seconds);
-            if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
-                failed.push_back(it->second);
-            running.erase(it);
-            break;
-        }
-    };
     for (const auto &deck : decks) {
-        while (static_cast<int>(running.size()) >= jobs)
-            reap();
-        std::fflush(stdout);
-        pid_t pid = fork();
-        if (pid < 0)
-            fail("fork failed");
-        if (pid == 0) {
-            // ngspice's notes go to stderr and would land inside the buffered figure lines
-            std::string log = deck + ".log", err = deck + ".err";
-            if (!std::freopen(log.c_str(), "w", stdout) || !std::freopen(err.c_str(), "w", stderr))
-                _exit(127);
-            execlp("ngspice", "ngspice", "-b", deck.c_str(), static_cast<char *>(nullptr));
-            _exit(127);
-        }
-        running.emplace_back(pid, deck);
+        double seconds = by_log[deck + ".log"];
+        std::printf("block run %s: %.1f CPU s\n", deck.substr(deck.rfind('/') + 1).c_str(), seconds);
+        cpu += seconds;
     }
-    while (!running.empty())
-        reap();
-    if (!failed.empty())
-        fail("ngspice failed on " + failed.front() + " (see its .log)");
     return cpu;
 }
 

@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <sstream>
 #include <functional>
 #include <random>
 #include <stdexcept>
@@ -794,6 +795,27 @@ void test_run_place() {
     CHECK(absolute_path("b").size() > 2 && absolute_path("b")[0] == '/');
 }
 
+std::string read_text(const std::string &path) {
+    std::ifstream in(path);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+void test_run_jobs() {
+    const std::string out = (scratch / "job_out.txt").string(), err = (scratch / "job_err.txt").string(),
+                      bad = (scratch / "job_bad.txt").string();
+    auto cpu = run_jobs({{{"sh", "-c", "echo out; echo err >&2"}, out, err}, {{"sh", "-c", "echo both >&2"}, bad, ""}}, 1);
+    CHECK(cpu.size() == 2 && cpu.count(out) == 1 && cpu.count(bad) == 1 && cpu[out] >= 0);
+    CHECK(read_text(out) == "out\n" && read_text(err) == "err\n" && read_text(bad) == "both\n");
+
+    // a failed child fails the call, but only after the others ran
+    const std::string later = (scratch / "job_later.txt").string();
+    CHECK_THROWS(run_jobs({{{"false"}, bad, ""}, {{"sh", "-c", "echo later"}, later, ""}}, 2), "job_bad.txt");
+    CHECK(read_text(later) == "later\n");
+    CHECK_THROWS(run_jobs({{{"/nonexistent/program"}, bad, ""}}, 1), "a run failed");
+}
+
 int main(int argc, char **argv) {
     if (argc > 1)
         cases = argv[1];
@@ -837,6 +859,7 @@ int main(int argc, char **argv) {
     run("model_result", test_model_result);
     run("ngspice_log", test_ngspice_log);
     run("run_place", test_run_place);
+    run("run_jobs", test_run_jobs);
 
     fs::remove_all(scratch);
     std::printf("%d passed, %d failed\n", passed, failed);
