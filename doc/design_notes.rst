@@ -864,6 +864,51 @@ Gate reopening missed a clock
    gate reopened. Each block is now 6.0 ns with its window from 4.8 ns.
    Run: the model bench at ss_hot and ss_cold.
 
+Strobe run the largest share of CI
+   CI runs the model's block runs 15 times, and the strobe run took 340 to
+   470 CPU s of them a corner, most of it in the 16 gated blocks of 6 ns.
+   culvo_clk has a phase splitter and enable flops but no divider, so we
+   tried stepping the coarse codes with the gate open. In a trial deck with
+   4.2 ns coarse slots at ss_hot and ss_cold, the edges within 1.6 ns of a
+   coarse step read up to 370 ps off, because the tap mux passes through
+   other taps while its selects move. From 2.0 ns on, every edge was within
+   1.3 ps of the slot's last edge. A coarse slot is now 3.1 ns with its
+   window from 2.0 ns, and the run is 89.6 ns long instead of 136 ns. Near
+   a coarse step, clk or clkb pulses come out as short as 127 ps (ff_cold),
+   and one reached only 1.49 V (ss_cold). Every pulse that passed 20 % of
+   VDD passed 50 %, clkb kept its place against clk within 11 ps, and
+   en_sync, en_true and en_comp stayed at VDD at ss_hot, ss_cold and
+   ff_cold. The run takes 35 % fewer time points at every corner, and it cost
+   198 to 317 CPU s against 343 to 470 s before on a shared machine. The
+   old and new decks run side by side took 363 and 253 CPU s at tt (30 %
+   less) and 421 and 269 s at ff_cold (36 % less). Every per-code delay is
+   within 2.3 ps of the gated run (1.5 ps outside ff_cold). Ending each
+   window a little after the next step, while the old code's edges are
+   still in flight, was looked at and left out. At ff_cold the first clk
+   edge that moves by more than 2 ps comes 0.40 ns after a coarse step and
+   0.45 ns after a fine one, which leaves too little room, and a step's own
+   time points move nearby edges by about 1 ps. Runs: the trial deck at
+   ss_hot and ss_cold, the new strobe deck at ss_cold and ff_cold with the
+   enable nodes saved, and the model bench at the five corners before and
+   after.
+
+Training at tt and ff_cold turns on sub-picosecond changes
+   With the strobe run changed, training at tt chose VREF 31 and delay
+   (8, 5) instead of VREF 1 and (4, 2), and at ff_cold VREF 31 instead of
+   0, with the eye estimate 0.85 against 0.83 UI and 0.84 against 0.86 UI.
+   The model alone, run from the old tt figures with every per-code delay
+   moved by 0.2 ps either way, also chose VREF 31 and took about 6,200
+   word clocks instead of 5,421. These training figures therefore move with
+   changes far below the model's accuracy. Runs: the model bench at tt and
+   ff_cold, and ``culvo_model --figures`` on the old tt figures.
+
+Strobe figures depend on the run length
+   Cutting only the stop time of the old strobe deck from 136 to 12 ns moved
+   the clk edges before 9 ns by 1.8 to 2.1 ps at ss_hot, with the stimulus
+   unchanged there. ngspice takes other time points, so the strobe figures
+   carry about 2 ps of numerical spread. Run: the model bench's strobe deck
+   at ss_hot, stopped at 12 ns.
+
 Kickback in the edge responses
    The slicers put a periodic disturbance of up to 147 mV (first-lane
    slicer) on the measured edge responses. Its templates are taken out of

@@ -435,15 +435,16 @@ signoff/culvo.toml BENCH --corner C``.
      - Re-measuring the sampling-instant table by DQ-edge sweeps for every
        code would cost about 8,000 CPU seconds a corner.
      - high
-     - One gated code-stepping run of the strobe path (fine codes stepped
-       at coarse 0 and 15 and composed for the others) and one DQ-edge
-       sweep a slicer. The model and the lane print their CPU seconds.
+     - One code-stepping run of the strobe path (fine codes stepped at
+       coarse 0 and 15 and composed for the others) and one DQ-edge sweep a
+       slicer. The model and the lane print their CPU seconds.
      - The model bench's block runs cost 367 to 563 CPU s a corner
        (``block_cpu_s``) on a loaded machine, and 331 s for the strobe run
-       at tt once its operating point took the older gmin stepping. dline
-       now steps fine codes 0 and 7 of every tap and costs 322 to 574 CPU s
-       a corner, and the offset bench 385 to 391 CPU s for 30 samples
-       (measured with signoff's timing of each run, not printed by the
-       benches). The amplifier's trim deck costs 10 to 25 CPU minutes at tt
-       and ss_hot and had not finished at ss_cold after an hour, so it stays
-       out of CI.
+       at tt once its operating point took the older gmin stepping. With
+       the coarse codes stepped with the gate open, the strobe run costs
+       198 to 317 CPU s and the block runs 262 to 468 s. dline now steps
+       fine codes 0 and 7 of every tap and costs 322 to 574 CPU s a corner,
+       and the offset bench 385 to 391 CPU s for 30 samples (measured with
+       signoff's timing of each run, not printed by the benches). The
+       amplifier's trim deck costs 10 to 25 CPU minutes at tt and ss_hot and
+       had not finished at ss_cold after an hour, so it stays out of CI.

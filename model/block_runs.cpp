@@ -43,17 +43,15 @@ constexpr int kSweepFirstRise = 4;
 constexpr int kSweepFirstFall = 28;
 constexpr double kSweepStop = 52 * ns;
 
-// strobe run: a missing RDQS pulse marks the absolute delay, then one gated block a coarse code,
-// with the fine codes stepped after coarse codes 0 and 15
+// strobe run: a missing RDQS pulse marks the absolute delay, then one slot a delay code with the
+// clock gate open, the fine codes stepped after coarse codes 0 and 15
 constexpr double kStrobeStart = 2 * ns;
 constexpr double kMarker = 5 * ns;
-constexpr double kFirstBlock = 9 * ns;
-constexpr double kGateShut = 2.3 * ns;
-constexpr double kGateOpen = 2.4 * ns;
-constexpr double kGatedBlock = 6.0 * ns;
-constexpr double kGateReopened = 4.8 * ns;
+constexpr double kFirstSlot = 9 * ns;
+constexpr double kWindow = 1.1 * ns;
 constexpr double kFineSlot = 2.2 * ns;
-constexpr double kFineSettled = 1.1 * ns;
+// edges within 1.6 ns of a coarse step read up to 370 ps off at ss, so its window opens at 2.0 ns
+constexpr double kCoarseSlot = 3.1 * ns;
 constexpr int kFineRows[] = {0, 15};
 
 // slicer ramp: 0.25 mV a decision over +-6 mV, up then down
@@ -235,50 +233,6 @@ std::string sweep_deck(const RunSetup &s, double delay_rise, double delay_fall) 
     control(deck, kSweepStop, s.dir + "/sweep.txt",
             {"v(amp_p)", "v(amp_n)", "v(clk)", "v(clkb)", "v(d_r)", "v(d_f)"});
     return deck.str();
-}
-
-// coarse * 8 + fine in force at time t of the strobe run
-struct StrobePlan {
-    std::vector<std::pair<double, double>> en;
-    std::vector<std::vector<std::pair<double, double>>> code_bits = std::vector<std::vector<std::pair<double, double>>>(7);
-    // code, and the window whose last slicer clock edge is taken for it. Windows are a little
-    // longer than the strobe period because the line's delay still creeps after a fine step, and a
-    // fine window opens 1.1 ns after the step because at ss_hot an edge takes 0.9 ns from the
-    // fine stage to clk.
-    struct Window {
-        int code;
-        double start, end;
-    };
-    std::vector<Window> windows;
-    double stop = 0;
-};
-
-StrobePlan strobe_plan(double vdd) {
-    StrobePlan plan;
-    plan.en.push_back({1.5 * ns, vdd});
-    auto set_code = [&](int code, double t) {
-        // fine bits are code bits 0 to 2, coarse bits 3 to 6
-        for (int bit = 0; bit < 7; ++bit)
-            plan.code_bits[bit].push_back({t, ((code >> bit) & 1) ? vdd : 0});
-    };
-    double block = kFirstBlock;
-    for (int coarse = 0; coarse < 16; ++coarse) {
-        plan.en.push_back({block, 0});
-        set_code(coarse * 8, block + kGateShut);
-        plan.en.push_back({block + kGateOpen, vdd});
-        plan.windows.push_back({coarse * 8, block + kGateReopened, block + kGatedBlock});
-        block += kGatedBlock;
-        if (std::find(std::begin(kFineRows), std::end(kFineRows), coarse) == std::end(kFineRows))
-            continue;
-        // fine codes switch no mux input, so they step without the gate
-        for (int fine = 1; fine < 8; ++fine) {
-            set_code(coarse * 8 + fine, block);
-            plan.windows.push_back({coarse * 8 + fine, block + kFineSettled, block + kFineSlot});
-            block += kFineSlot;
-        }
-    }
-    plan.stop = block + 0.2 * ns;
-    return plan;
 }
 
 std::string strobe_deck(const RunSetup &s, const StrobePlan &plan) {
@@ -732,7 +686,7 @@ void measure_strobe(const std::string &wave, const StrobePlan &plan, BlockFigure
         // the missing pulse shows as a gap, and the edge after it belongs to the pulse after the marker
         double after_gap = -1;
         for (std::size_t k = 1; k < edges.size(); ++k)
-            if (edges[k] < kFirstBlock && edges[k] - edges[k - 1] > 1.5 * kPeriod)
+            if (edges[k] < kFirstSlot && edges[k] - edges[k - 1] > 1.5 * kPeriod)
                 after_gap = edges[k];
         if (after_gap < 0)
             fail(std::string("strobe run: no gap in ") + (side == 0 ? "clk" : "clkb") +
@@ -848,6 +802,28 @@ std::vector<double> unwrap(const std::vector<double> &delays, double first, doub
         previous = out.back();
     }
     return out;
+}
+
+StrobePlan strobe_plan(double vdd) {
+    StrobePlan plan;
+    plan.en.push_back({1.5 * ns, vdd});
+    double slot = kFirstSlot;
+    auto step = [&](int code, double length) {
+        // fine bits are code bits 0 to 2, coarse bits 3 to 6
+        for (int bit = 0; bit < 7; ++bit)
+            plan.code_bits[bit].push_back({slot, ((code >> bit) & 1) ? vdd : 0});
+        slot += length;
+        plan.windows.push_back({code, slot - kWindow, slot});
+    };
+    for (int coarse = 0; coarse < 16; ++coarse) {
+        step(coarse * 8, kCoarseSlot);
+        if (std::find(std::begin(kFineRows), std::end(kFineRows), coarse) == std::end(kFineRows))
+            continue;
+        for (int fine = 1; fine < 8; ++fine)
+            step(coarse * 8 + fine, kFineSlot);
+    }
+    plan.stop = slot + 0.2 * ns;
+    return plan;
 }
 
 BlockFigures run_blocks(const RunSetup &s) {

@@ -3,6 +3,7 @@
 
 #include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "figures.h"
@@ -23,6 +24,23 @@ struct RunSetup {
 // Writes the decks, runs them and measures every figure. Throws when a run fails or a
 // figure cannot be measured.
 BlockFigures run_blocks(const RunSetup &setup);
+
+// Stimulus of the strobe run: en and the seven code bits as (time, level) steps, and for each
+// delay code the window whose last slicer clock edge is taken for it. Windows are a little longer
+// than the strobe period because the line's delay still creeps after a step, and a fine window
+// opens 1.1 ns after its step because at ss_hot an edge takes 0.9 ns from the fine stage to clk.
+struct StrobePlan {
+    struct Window {
+        int code;
+        double start, end;
+    };
+    std::vector<std::pair<double, double>> en;
+    std::vector<std::vector<std::pair<double, double>>> code_bits = std::vector<std::vector<std::pair<double, double>>>(7);
+    std::vector<Window> windows;
+    double stop = 0;
+};
+
+StrobePlan strobe_plan(double vdd);
 
 // measurement steps, kept apart so that the tests can feed them known waveforms
 

@@ -297,6 +297,56 @@ void test_block_measurements() {
     CHECK_THROWS(compose_delays(measured), "coarse code 8");
 }
 
+// code of the strobe run in force at t, from the last step of each bit at or before t
+int strobe_code_at(const StrobePlan &plan, double t, double vdd) {
+    int code = 0;
+    for (int bit = 0; bit < 7; ++bit) {
+        double level = 0;
+        for (const auto &[time, next] : plan.code_bits[bit])
+            if (time <= t)
+                level = next;
+        code |= (level > 0.5 * vdd ? 1 : 0) << bit;
+    }
+    return code;
+}
+
+void test_strobe_plan() {
+    const double vdd = 1.8;
+    StrobePlan plan = strobe_plan(vdd);
+
+    // coarse 0, its fine codes, coarse 1 to 15, then the fine codes of coarse 15
+    std::vector<int> order = {0, 1, 2, 3, 4, 5, 6, 7};
+    for (int coarse = 1; coarse < 16; ++coarse)
+        order.push_back(coarse * 8);
+    for (int fine = 1; fine < 8; ++fine)
+        order.push_back(120 + fine);
+    CHECK(plan.windows.size() == order.size());
+    for (std::size_t k = 0; k < plan.windows.size() && k < order.size(); ++k)
+        CHECK(plan.windows[k].code == order[k]);
+
+    // code 8 steps after 3.1 ns of code 0 and seven 2.2 ns fine slots, and is read 2.0 to 3.1 ns on
+    CHECK_NEAR(plan.windows[8].start, 9 * ns + 3.1 * ns + 7 * 2.2 * ns + 2.0 * ns, 1 * ps);
+    CHECK_NEAR(plan.windows[8].end, 9 * ns + 3.1 * ns + 7 * 2.2 * ns + 3.1 * ns, 1 * ps);
+    CHECK_NEAR(plan.stop, 9 * ns + 16 * 3.1 * ns + 14 * 2.2 * ns + 0.2 * ns, 1 * ps);
+
+    // each window holds one code, which stepped 2.0 ns (coarse) or 1.1 ns (fine) before it opens
+    double previous_end = 0;
+    for (const auto &window : plan.windows) {
+        double settle = window.code % 8 == 0 ? 2.0 * ns : 1.1 * ns;
+        CHECK(window.end - window.start > 1 * ns);
+        CHECK(window.start >= previous_end);
+        CHECK(strobe_code_at(plan, window.start - settle + 1 * ps, vdd) == window.code);
+        CHECK(strobe_code_at(plan, window.end - 1 * ps, vdd) == window.code);
+        if (window.code != 0)
+            CHECK(strobe_code_at(plan, window.start - settle - 1 * ps, vdd) != window.code);
+        previous_end = window.end;
+    }
+    CHECK(plan.stop > previous_end);
+
+    // the gate opens once, before the marker, and stays open
+    CHECK(plan.en.size() == 1 && plan.en[0].first < 5 * ns && plan.en[0].second == vdd);
+}
+
 void test_eyes() {
     // two eyes from 0.1 to 0.6 UI and 0.2 to 0.65 UI share 0.4 UI, in either order
     const double ui = 500 * ps;
@@ -435,6 +485,7 @@ int main() {
         test_superposition();
         test_crosstalk();
         test_block_measurements();
+        test_strobe_plan();
         test_eyes();
         test_spread();
         test_margin_scan();
