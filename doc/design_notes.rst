@@ -741,6 +741,28 @@ Offset bench over its CPU budget
    before and after, ``offset --corner ff_cold --samples 12`` before and
    ``offset --corner ff_cold`` after.
 
+Bring-up lane stopped at the decision sweep
+   ``make bringup`` ended with "decision delay at the end of the sweep"
+   after the lane began to read each slicer's decision from which
+   StrongARM output falls. The behavioural slicer drove its outputs from
+   the comparison itself while the clock was high, so a step after the
+   clock edge still turned them and the bisection ran to +200 ps. The
+   behavioural outputs now follow the decision latched on the edge, and the
+   bring-up reads 0 errors in 32 bits each way with a decision delay of
+   about -8 ps (the behavioural latch's own delays). Run: ``make
+   bringup``.
+
+Logic bench on one thread
+   The logic testbench ran its 26 cases one after another in Icarus, about
+   600 s, and the logic fault reruns it, so it stood twice on CI's path.
+   The cases now fall into four groups (every fourth case, with the reset
+   test and the first training in the first group) that ``run.sh`` starts
+   side by side and sums. Each group resets the design and sets the
+   nominal lanes before its first case, as every case did before. The four
+   groups simulate 235, 166, 177 and 187 us and took about 200 s together,
+   and the logic fault still fails 12 of the 26 cases. Runs:
+   ``tests/logic/run.sh`` with and without the logic fault's patch.
+
 Logic
 -----
 
