@@ -108,12 +108,16 @@ alter vdq dc = $vref_v
 op
 let out_cm = (v(outp) + v(outn)) / 2
 let current = (i(vdd_data) + i(vdd_bias) / 2) * 1e3
-let margin1 = v(xdata.t1) - @m.xdata.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
-let margin2 = v(xdata.t2) - @m.xdata.xtail2.msky130_fd_pr__nfet_01v8[vdsat]
 set out_cm_v = $&out_cm
 set current_ma = $&current
-set margin1_balanced = $&margin1
-set margin2_balanced = $&margin2
+* An extracted amplifier has renumbered devices, so the tail margins are read on the
+* schematic only. signoff/culvo_amp.toml sets drawn_amp for its runs.
+if $?drawn_amp = 0
+  let margin1 = v(xdata.t1) - @m.xdata.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin2 = v(xdata.t2) - @m.xdata.xtail2.msky130_fd_pr__nfet_01v8[vdsat]
+  set margin1_balanced = $&margin1
+  set margin2_balanced = $&margin2
+end
 
 * small-signal response at the amplifier pin
 ac dec 100 1e6 50e9
@@ -129,20 +133,22 @@ set cin_ff = $&cin
 alter vvc5 dc = 0
 alter vdq dc = 0
 op
-let margin1 = v(xdata.t1) - @m.xdata.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
-let margin2 = v(xdata.t2) - @m.xdata.xtail2.msky130_fd_pr__nfet_01v8[vdsat]
-let margin1_balanced = $margin1_balanced
-let margin2_balanced = $margin2_balanced
-let tail1 = margin1
-if margin1_balanced < tail1
-  let tail1 = margin1_balanced
+if $?drawn_amp = 0
+  let margin1 = v(xdata.t1) - @m.xdata.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin2 = v(xdata.t2) - @m.xdata.xtail2.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin1_balanced = $margin1_balanced
+  let margin2_balanced = $margin2_balanced
+  let tail1 = margin1
+  if margin1_balanced < tail1
+    let tail1 = margin1_balanced
+  end
+  let tail2 = margin2
+  if margin2_balanced < tail2
+    let tail2 = margin2_balanced
+  end
+  set tail_margin1_v = $&tail1
+  set tail_margin2_v = $&tail2
 end
-let tail2 = margin2
-if margin2_balanced < tail2
-  let tail2 = margin2_balanced
-end
-set tail_margin1_v = $&tail1
-set tail_margin2_v = $&tail2
 alter vvc5 dc = $vref_code_v
 
 * DQ pattern at code 64
@@ -150,8 +156,10 @@ alter vcode dc = 64
 tran 5p 26n 0 10p
 wrdata tran.txt v(dq_pad) v(vref) v(outp) v(outn) v(clk) v(clkb) v(xslr.outp) v(xslr.outn) v(xslf.outp) v(xslf.outn)
 echo "out_cm_v = $out_cm_v"
-echo "tail_margin1_v = $tail_margin1_v"
-echo "tail_margin2_v = $tail_margin2_v"
+if $?drawn_amp = 0
+  echo "tail_margin1_v = $tail_margin1_v"
+  echo "tail_margin2_v = $tail_margin2_v"
+end
 echo "current_ma = $current_ma"
 echo "cin_ff = $cin_ff"
 .endc

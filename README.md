@@ -42,11 +42,11 @@ Block figures from their own benches in CI (schematic):
 | Training on the model, word clocks until 16 lanes pass (model, worst corner) | 5641 (ff_hot) | 40,000 max |
 | Eye centre 0.12 V outside the VREF range flagged (model) | every corner | every corner |
 
-A run of 136 bits proves no low error rate. Nothing is drawn or extracted yet, so the amplifier is still the schematic. The amplifier's DCD (10.8 and 13.8 ps at ff_cold and ss_hot) and the slicer's kickback at tt and ff_cold (33 and 44 mV) miss the plan's budgets, and the crossed corners in `signoff/culvo_cross.toml` show the amplifier short of gain and bandwidth at ff, 1.89 V, -40 °C with high resistors and capacitors. These, the layout, IBIS and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure. CI takes about an hour on 8 cores, twice the aim, because the lane runs its model and two transistor decks at five corners.
+A run of 136 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`) and its extracted netlist meets the bandwidth row of `signoff/culvo_amp.toml` (1.61 GHz at ss_hot and ss_cold), but the slice's benches in `signoff/culvo.toml` still simulate its schematic. The amplifier's DCD (10.8 and 13.8 ps at ff_cold and ss_hot) and the slicer's kickback at tt and ff_cold (33 and 44 mV) miss the plan's budgets, and the crossed corners in `signoff/culvo_cross.toml` show the amplifier short of gain and bandwidth at ff, 1.89 V, -40 °C with high resistors and capacitors. These, the layout, IBIS and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure. CI takes about an hour on 8 cores, twice the aim, because the lane runs its model and two transistor decks at five corners.
 
 ## Set-up and use
 
-The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$PDK_ROOT`, g++ and make, Icarus Verilog, Verilator and Yosys, and `signoff`, the sign-off command that judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$PDK_ROOT`, g++ and make, Icarus Verilog, Verilator, Yosys, Magic and the KLayout Python module, and `signoff`, the sign-off command that judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -57,6 +57,8 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `make block-timing` | the deserialiser and serialiser timing benches at all five corners, recorded in `runs/` |
 | `make crossed` | every bench of `signoff/culvo_cross.toml` at all nine crossed corners, by hand, into `build/crossed_corners.txt` (CI judges that configuration's rows at their own corners; the record is `runs/crossed_corners.txt`) |
 | `make bringup` | the lane decks on behavioural leaf blocks (`bringup/`) and 4 words, a quick check of the benches |
+| `make layout` | draws the read amplifier with Magic into `build/layout/culvo_amp.gds` and fails on any error of Magic's own DRC (part of `make all`) |
+| `make layout-png` | the committed `doc/plots/culvo_amp_layout.png` from that GDS, drawn by KLayout |
 | `make plots CORNER=ss_cold` | the committed plots in `doc/plots/`: channel loss from a fresh AC run, and the read eye, training trace and margin scan from the last `make lane` at that corner (needs `apt-get install gnuplot-nox`) |
 
 `.ci/run` does the same as `make check` from a clean clone, after installing g++ and make from Debian if they are missing.
