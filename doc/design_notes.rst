@@ -392,6 +392,34 @@ Bandwidth lost to the drawn wires
    pins. Runs: ``signoff sim signoff/culvo_amp.toml amp`` at ss_hot, ss_cold
    and tt, and the ss_hot deck rerun with the wiring capacitors removed.
 
+Extracted netlist four times slower than the schematic
+   Magic writes every finger as its own transistor, so the extracted
+   amplifier has 395 devices against the schematic's 93, and one amp bench
+   run cost 4.0 to 5.1 CPU minutes against 1.5. In the lane, with two
+   copies, that would add about a third to the read deck. ``make layout``
+   now extracts a flat copy itself (C only, as signoff does) and
+   ``merge_fingers`` folds the fingers that share every net and size into
+   one device with ``m`` and ``mult`` equal to their count and the mean of
+   their junction areas and perimeters, which keeps every sum and scales
+   the kit's mismatch to the whole device. signoff/culvo_amp.toml names
+   that netlist as ``extracted``, and signoff matches it against the
+   schematic (93 devices and 16 ports) and reads its wiring. The amp bench
+   gives the same figures within 2 MHz and 0.3 ps (1.614 GHz, 12.86 dB,
+   187.8 and 184.8 ps at ss_cold) in about 2 CPU minutes. Run:
+   ``signoff sim signoff/culvo_amp.toml amp`` at ss_hot and ss_cold on both
+   netlists.
+
+Floating dummy poly in the extracted netlist
+   With the first merged netlist the amp bench at ss_cold printed no
+   bandwidth: ngspice reported a singular matrix at a net of a poly-only
+   dummy gate, which has capacitors and no dc path, and its ac response was
+   wrong. signoff's own extraction of the same layout had simulated. Such a
+   net (16 of them) is now taken out exactly, its capacitors put in series
+   between every pair of its neighbours, and capacitors between one pair
+   of nets are summed into one. The wiring falls from 1.05 to 1.03 pF,
+   since series capacitors are smaller, and the singular matrix is gone.
+   Run: ``signoff sim signoff/culvo_amp.toml amp --corner ss_cold``.
+
 Strobe converter
 ----------------
 

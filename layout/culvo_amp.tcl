@@ -675,6 +675,21 @@ portlabel vss 13.2 50.0 m3
 
 # the GDS is written first: after a full DRC, Magic's GDS output loses the resistor implant (86/20)
 gds write culvo_amp.gds
+
+# C-only extraction for the slice's simulations, where merge_fingers folds the fingers again.
+# A flat copy is extracted, because the kit's resistor cells extract to nothing as subcells.
+flatten culvo_amp_flat
+load culvo_amp_flat
+extract do local
+extract no resistance
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+extract all
+ext2spice -o culvo_amp_magic.spice
+load culvo_amp
+
 select top cell
 drc style drc(full)
 drc check

@@ -4,10 +4,22 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png
 
-# signoff/culvo_amp.toml judges this GDS, so `make all` draws it
-ALL += build/layout/culvo_amp.gds
+# signoff/culvo_amp.toml judges this GDS and simulates the extracted netlist, so `make all`
+# draws and extracts it
+ALL += build/layout/culvo_amp.gds build/layout/culvo_amp.spice $(BIN)/test_fingers
+TESTS += $(BIN)/test_fingers
 
-layout: build/layout/culvo_amp.gds
+layout: build/layout/culvo_amp.gds build/layout/culvo_amp.spice
+
+$(BIN)/merge_fingers: layout/merge_fingers.cpp layout/fingers.cpp layout/fingers.h | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ layout/merge_fingers.cpp layout/fingers.cpp
+
+$(BIN)/test_fingers: tests/test_fingers.cpp tests/check.h layout/fingers.cpp layout/fingers.h | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ tests/test_fingers.cpp layout/fingers.cpp
+
+# Magic's flat extraction, written beside the GDS, with its fingers folded into m
+build/layout/culvo_amp.spice: build/layout/culvo_amp.gds $(BIN)/merge_fingers circuits/culvo_amp.sp
+	$(BIN)/merge_fingers build/layout/culvo_amp_magic.spice circuits/culvo_amp.sp culvo_amp $@
 
 # Magic's own DRC runs at the end of the script. A GDS with errors is renamed, so
 # that the next make draws it again.

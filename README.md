@@ -57,7 +57,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `make block-timing` | the deserialiser and serialiser timing benches at all five corners, recorded in `runs/` |
 | `make crossed` | every bench of `signoff/culvo_cross.toml` at all nine crossed corners, by hand, into `build/crossed_corners.txt` (CI judges that configuration's rows at their own corners; the record is `runs/crossed_corners.txt`) |
 | `make bringup` | the lane decks on behavioural leaf blocks (`bringup/`) and 4 words, a quick check of the benches |
-| `make layout` | draws the read amplifier with Magic into `build/layout/culvo_amp.gds` and fails on any error of Magic's own DRC (part of `make all`) |
+| `make layout` | draws the read amplifier with Magic into `build/layout/culvo_amp.gds`, fails on any error of Magic's own DRC, and extracts it into `build/layout/culvo_amp.spice` with its fingers merged (part of `make all`) |
 | `make layout-png` | the committed `doc/plots/culvo_amp_layout.png` from that GDS, drawn by KLayout |
 | `make plots CORNER=ss_cold` | the committed plots in `doc/plots/`: channel loss from a fresh AC run, and the read eye, training trace and margin scan from the last `make lane` at that corner (needs `apt-get install gnuplot-nox`) |
 
