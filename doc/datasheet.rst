@@ -9,8 +9,10 @@ sixteen slices and makes 16 bits at 125 MHz from two such words. Every block of 
 is a transistor netlist on the kit's 1.8 V devices.
 
 Every figure below says where it comes from. *Schematic* means a simulation
-of the hand-written netlists with estimated wire loads. Nothing is drawn or
-extracted yet. *Model* means the bit-by-bit C++ model around the Verilated
+of the hand-written netlists with estimated wire loads. *Extracted* means
+the drawn read amplifier's netlist from its layout, with its wiring
+capacitance. Only the amplifier is drawn, and the slice benches still
+simulate its schematic. *Model* means the bit-by-bit C++ model around the Verilated
 logic, whose block figures come from ngspice runs at the same corner.
 
 Operating conditions
@@ -166,8 +168,8 @@ their sum. A pin carries one direction at a time, so the sum bounds the
 energy per bit of any mix of reads and writes. The write figure includes the
 charge into the channel and the memory-end pad, and the shared VREF ladder
 is counted whole in this one slice. At tt (lane bench in CI) the write mode
-takes 2.45, 2.35 and 2.09 pJ/bit from vdd_tx, vdd_rx and vdd_stb, and the
-read mode 0.59, 2.90 and 5.13 pJ/bit.
+takes 2.50, 2.36 and 2.11 pJ/bit from vdd_tx, vdd_rx and vdd_stb, and the
+read mode 0.59, 2.91 and 5.28 pJ/bit.
 
 Lane results
 ------------
@@ -178,7 +180,7 @@ trains the logic on the model, then runs the write and read decks of the
 transistor slice on the codes that the logic found for lane 7, the lane
 that the slice stands for (it carries no drawn offset or skew). Both
 aggressors switch, driven by their own culvo_drv. Each direction compares
-136 to 144 bits out of 167 to 175 simulated, so a run shows these bits
+128 to 136 bits (write 128 of 159 simulated, read 128 to 136 of 167), so a run shows these bits
 error-free and proves no error rate. The waveforms are the deterministic
 transient of the schematic with estimated wire loads. ngspice adds no
 device noise, and the sources have no jitter. The read comparison starts
@@ -210,79 +212,79 @@ would find it.
      - Specification
      - Source
    * - Trained VREF code / delay code (coarse x 8 + fine)
-     - 1 / 34
+     - 31 / 69
      - 31 / 30
      - 31 / 33
-     - 0 / 28
+     - 31 / 27
      - 31 / 58
      - 
      - model
    * - PRBS7 write errors / bits compared
-     - 0 / 136
-     - 0 / 136
-     - 0 / 136
-     - 0 / 136
-     - 0 / 136
+     - 0 / 128
+     - 0 / 128
+     - 0 / 128
+     - 0 / 128
+     - 0 / 128
      - 0 max / 127 min
      - schematic
    * - PRBS7 read errors / bits compared
      - 0 / 136
-     - 0 / 144
-     - 0 / 144
-     - 0 / 144
      - 0 / 136
+     - 0 / 136
+     - 0 / 136
+     - 0 / 128
      - 0 max / 127 min
      - schematic
    * - Bits simulated, write / read
-     - 167 / 175
-     - 167 / 175
-     - 167 / 175
-     - 167 / 175
-     - 167 / 175
+     - 159 / 167
+     - 159 / 167
+     - 159 / 167
+     - 159 / 167
+     - 159 / 167
      - 
      - 
    * - Read eye height at the slicer threshold and decision instants (mV)
-     - 790
-     - 1142
+     - 795
+     - 1141
      - 544
-     - 609
+     - 610
      - 1238
      - 120 min at ss
      - schematic
    * - Read eye width at the slicer threshold (UI)
+     - 0.941
+     - 0.959
+     - 0.909
+     - 0.919
      - 0.969
-     - 0.960
-     - 0.915
-     - 0.945
-     - 0.970
      - 0.55 min at ss
      - schematic
    * - Read eye height at its best phase (mV)
-     - 923
+     - 926
      - 1174
-     - 610
-     - 725
+     - 611
+     - 728
      - 1389
      - 
      - schematic
    * - Model against transistors, height / width (%)
-     - 3.1 / 1.3
-     - 0.8 / 0.7
-     - 3.1 / 6.0
-     - 3.5 / 3.9
-     - 1.7 / 0.5
+     - 2.8 / 3.6
+     - 0.7 / 0.8
+     - 2.9 / 6.7
+     - 3.1 / 5.0
+     - 1.7 / 0.6
      - 20 max
      - model and schematic
    * - Sampling margin, early / late (ps)
-     - 243 / 227
+     - 242 / 213
      - 285 / 177
-     - 242 / 193
-     - 241 / 221
-     - 244 / 237
+     - 240 / 191
+     - 222 / 226
+     - 244 / 236
      - 
      - schematic
    * - Slicer decision delay, rising / falling slicer (ps)
-     - 43 / 43
+     - 42 / 43
      - 90 / 91
      - 82 / 78
      - 16 / 17
@@ -290,37 +292,40 @@ would find it.
      - 
      - schematic
    * - DQ pad to slicer input, rising / falling DQ (ps)
-     - 148.6 / 144.6
+     - 150.0 / 139.2
      - 172.8 / 169.6
-     - 177.3 / 156.2
-     - 136.8 / 117.9
-     - 126.5 / 124.6
+     - 177.2 / 156.4
+     - 134.7 / 113.7
+     - 126.4 / 124.6
      - 
      - schematic
    * - Energy per bit, write mode + read mode (pJ)
-     - 15.50
-     - 15.04
-     - 11.81
-     - 16.58
-     - 21.55
+     - 15.74
+     - 15.09
+     - 11.85
+     - 16.63
+     - 21.60
      - 48 max at tt
      - schematic
    * - CPU seconds: model, read deck, write deck
-     - 527, 932, 300
-     - 500, 915, 296
-     - 503, 933, 298
-     - 651, 1153, 310
-     - 521, 966, 303
+     - 386, 920, 296
+     - 368, 928, 296
+     - 389, 906, 290
+     - 489, 1169, 306
+     - 402, 982, 298
      - 
      - 
    * - CPU seconds a simulated read bit
-     - 5.32
-     - 5.23
-     - 5.33
-     - 6.59
-     - 5.52
+     - 5.51
+     - 5.55
+     - 5.43
+     - 7.00
+     - 5.88
      - 
      - 
+
+tt energy write tx/rx/stb 2.50/2.36/2.11 read 0.59/2.91/5.28
+tt sampler phase 317.5
 
 Source: the lane bench in ``signoff run signoff/culvo.toml`` (CI) on the
 committed files. The model comparison takes the transistor eye's height
@@ -579,6 +584,78 @@ records the output in ``runs/``. The deserialiser bench drives its slicers
 with 20 mV, because at 5 mV the rising slicer behind its 1 kohm bench source
 missed every 1 at tt, ss_hot and ff_hot.
 
+Drawn read amplifier
+--------------------
+
+The read amplifier is the slice's one drawn block (``layout/culvo_amp.tcl``,
+``make layout``). One Magic script places the kit's devices and draws its
+own wires. The tail mirror, the standing-current pair, stage 1 (A B B A,
+20 fingers) and stage 2 (common centroid, 24 fingers), the loads and the
+input gates sit in one column, mirrored about the centre line, with
+poly-only dummies at the pairs and loads so that no dummy gate loads a
+signal node. The trim DAC's 64 units form one array of two rows with end
+dummies, beside the code buffers and the two MIM capacitors. A substrate
+guard ring surrounds the block, and every port is labelled on metal in the
+top cell. The block is 67.5 by 160 um (10,809 um2), DRC clean in the kit's
+KLayout deck and Magic's full rules, and matches its schematic (93 devices
+and 16 ports) in signoff's LVS.
+
+.. image:: plots/culvo_amp_layout.png
+   :width: 200
+
+``make layout`` also extracts the layout (C only) and folds the fingers of
+each device back into one with ``m`` (``merge_fingers``), which keeps every
+device and capacitor and simulates at the schematic's cost.
+``signoff/culvo_amp.toml`` judges that netlist in the amp bench, loaded by
+two clocked slicers. Its wiring is about 1.03 pF in all. The figures below
+are from ``signoff sim signoff/culvo.toml amp`` (schematic) and ``signoff
+sim signoff/culvo_amp.toml amp`` (extracted) at the slow corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (amp bench)
+     - ss_hot, schematic
+     - ss_hot, extracted
+     - ss_cold, schematic
+     - ss_cold, extracted
+     - Specification
+   * - Gain (dB)
+     - 15.14
+     - 15.10
+     - 12.92
+     - 12.86
+     - 12 min
+   * - Bandwidth (GHz)
+     - 2.12
+     - 1.61
+     - 2.14
+     - 1.61
+     - 1.5 min
+   * - Peaking (dB)
+     - 0.39
+     - 0
+     - 0.10
+     - 0
+     - 1 max
+   * - Pad to slicer input, rising / falling DQ (ps)
+     - 159.8 / 173.5
+     - 189.0 / 214.3
+     - 163.6 / 153.8
+     - 187.8 / 184.8
+     - 
+   * - DCD, rising less falling (ps)
+     - -13.7
+     - -25.3
+     - 9.8
+     - 2.9
+     - 10 (plan)
+
+The wiring costs the bandwidth. The same extracted netlist without its
+wiring capacitors gives 2.08 GHz at ss_hot. Most of it lies inside the
+finger rows, where drain and source straps run side by side (s1m and s1p
+each about 18 fF to t1, outp and outn about 13 fF to t2).
+
 Model and training
 ------------------
 
@@ -601,11 +678,11 @@ in ``signoff run signoff/culvo.toml`` (CI) on the committed files.
      - ff_hot
      - Specification
    * - Training, word clocks until 16 lanes pass PRBS7
-     - 5421
+     - 5453
      - 5261
-     - 5277
-     - 5330
-     - 5641
+     - 5261
+     - 5437
+     - 6461
      - 40,000 max
    * - Lanes trained
      - 16
@@ -629,25 +706,25 @@ in ``signoff run signoff/culvo.toml`` (CI) on the committed files.
      - no
      - 
    * - Combined eye width at 1e-12, estimate
-     - 0.832 UI
+     - 0.850 UI
      - 0.842 UI
      - 0.843 UI
-     - 0.856 UI
+     - 0.839 UI
      - 0.850 UI
      - 0.45 UI (stretch)
    * - Sampling margin of lane 7 from the margin scan, early / late, estimate
-     - 228 / 264 ps
-     - 232 / 233 ps
-     - 226 / 266 ps
-     - 250 / 237 ps
+     - 243 / 247 ps
+     - 233 / 232 ps
+     - 226 / 264 ps
+     - 237 / 250 ps
      - 243 / 246 ps
      - 
    * - Block runs, CPU seconds
-     - 520
-     - 469
-     - 506
-     - 598
-     - 438
+     - 402
+     - 358
+     - 378
+     - 493
+     - 397
      - 
 
 The 1e-12 width is an estimate from 254 PRBS7 bits a lane, extrapolated by
@@ -839,5 +916,9 @@ Known limits
   against the plan's 250 ps.
 - The logic is about 16,800 generic cells, against the plan's 8,000
   sky130hd cells.
-- A lane run proves no low error rate: it compares 136 bits a direction.
-- No layout, no ESD clamping run.
+- A lane run proves no low error rate: it compares 128 to 136 bits a
+  direction.
+- Only the read amplifier is drawn, and the lane, model, offset and amp
+  rows of the slice still run on its schematic. Its wiring slows both
+  edges by 20 to 40 ps and widens the DCD at ss_hot from 13.7 to 25.3 ps.
+- No ESD clamping run.

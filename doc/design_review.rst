@@ -374,12 +374,21 @@ signoff/culvo.toml BENCH --corner C``.
      - Each direction's deck holds its own path and only the other
        direction's loads on the pad (``culvo_amp_in``, ``culvo_drv_off``).
        The lane prints CPU seconds of each deck and of the corner.
-     - The lane in CI at five corners: read deck 915 to 1153 CPU s (5.2 to
-       6.6 s a simulated bit on the loaded CI machine), write deck about
-       285 s, the model's block runs and training 500 to 651 s, 1286 to
-       1565 s a corner. The read deck's operating point now takes the older
-       gmin stepping, which saved about 165 CPU s a deck. The read deck
-       still misses the plan's 2 s a bit, so this finding stays open.
+     - The lane in CI at five corners, with 16 words a direction: read
+       deck 906 to 1169 CPU s for 167 simulated bits (5.4 to 7.0 s a bit on
+       the loaded CI machine), write deck 290 to 306 s, the model's block
+       runs and training 368 to 489 s, 1284 to 1580 s a corner. The read
+       deck's operating point takes the older gmin stepping, which saved
+       about 165 CPU s a deck. A 12 ns piece of the ss_cold read deck run
+       alone cost 155 CPU s, 88 s of it in reading the netlist and
+       expanding the kit's per-instance models, and 58 of the 79 s of
+       transient in loading its 1,543 BSIM4 instances (about 9 ms a Newton
+       iteration). Six variants run side by side (reltol 2e-3, trtol 20,
+       device bypass, the trapezoidal method, no KLU, xmu 0.49) took 74 to
+       118 s of transient against 79 s for the plain piece run alone, so
+       none gave a clear gain. As a speed probe only, one stripe a step in the VREF ladder
+       instead of 24 cut it to 119 CPU s. The read deck still misses the
+       plan's 2 s a bit, so this finding stays open.
    * - LR-16
      - The documents said only "sampler at VDD/2" for the write sampler.
      - low
@@ -413,7 +422,8 @@ signoff/culvo.toml BENCH --corner C``.
        channel at all five (CI). Before its last change, with the rising
        edge 12 to 35 ps late at the slicer, it was set there at ss_hot,
        ss_cold and ff_cold. The amplifier's DCD still misses 10 ps at
-       ss_hot and ff_cold.
+       ss_hot and ff_cold. Training on the nominal channel picks VREF code
+       31 at all five corners (CI), inside codes 16 to 47.
    * - RR-2
      - The capacitance that holds the disturbance slows VREF settling.
      - high

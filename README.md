@@ -20,12 +20,12 @@ The lane bench runs the whole transistor slice, schematic with estimated wire lo
 
 | Figure | Value | Specification |
 |---|---|---|
-| PRBS7 write, errors in bits compared (167 simulated), every corner | 0 in 136 | 0, at least 127 bits |
-| PRBS7 read, errors in bits compared (175 simulated), every corner | 0 in 136 to 144 | 0, at least 127 bits |
-| Read eye at the slicer threshold and decision instants, height (ss_hot / ss_cold) | 1142 / 544 mV | 120 mV at ss |
-| Read eye at the slicer threshold, width (ss_hot / ss_cold) | 0.960 / 0.915 UI | 0.55 UI at ss |
-| Model against transistors, eye height and width, worst corner | 3.5 %, 6.0 % | 20 % |
-| Energy per bit (write mode + read mode, all three supplies metered in both, tt) | 15.50 pJ | 48 pJ at tt |
+| PRBS7 write, errors in bits compared (159 simulated), every corner | 0 in 128 | 0, at least 127 bits |
+| PRBS7 read, errors in bits compared (167 simulated), every corner | 0 in 128 to 136 | 0, at least 127 bits |
+| Read eye at the slicer threshold and decision instants, height (ss_hot / ss_cold) | 1141 / 544 mV | 120 mV at ss |
+| Read eye at the slicer threshold, width (ss_hot / ss_cold) | 0.959 / 0.909 UI | 0.55 UI at ss |
+| Model against transistors, eye height and width, worst corner | 3.1 %, 6.7 % | 20 % |
+| Energy per bit (write mode + read mode, all three supplies metered in both, tt) | 15.74 pJ | 48 pJ at tt |
 
 Block figures from their own benches in CI (schematic):
 
@@ -38,11 +38,12 @@ Block figures from their own benches in CI (schematic):
 | Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_hot) | 15.1 dB, 2.12 GHz, 0.39 dB | 12 dB, 1.5 GHz, 1 dB |
 | Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_cold) | 12.9 dB, 2.14 GHz, 0.10 dB | 12 dB, 1.5 GHz, 1 dB |
 | Offset after trim, worse slicer, 30 samples (offset, tt) | 0.47 to 4.02 mV | 12 mV max |
+| Drawn amplifier on its extracted netlist, bandwidth into two clocked slicers (culvo_amp, ss_hot / ss_cold) | 1.61 / 1.61 GHz | 1.5 GHz min |
 | Logic testbench: failures, cases, unknown outputs after reset (logic) | 0, 26, 0 | 0, at least 4, 0 |
-| Training on the model, word clocks until 16 lanes pass (model, worst corner) | 5641 (ff_hot) | 40,000 max |
+| Training on the model, word clocks until 16 lanes pass (model, worst corner) | 6461 (ff_hot) | 40,000 max |
 | Eye centre 0.12 V outside the VREF range flagged (model) | every corner | every corner |
 
-A run of 136 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`) and its extracted netlist meets the bandwidth row of `signoff/culvo_amp.toml` (1.61 GHz at ss_hot and ss_cold), but the slice's benches in `signoff/culvo.toml` still simulate its schematic. The amplifier's DCD (10.8 and 13.8 ps at ff_cold and ss_hot) and the slicer's kickback at tt and ff_cold (33 and 44 mV) miss the plan's budgets, and the crossed corners in `signoff/culvo_cross.toml` show the amplifier short of gain and bandwidth at ff, 1.89 V, -40 °C with high resistors and capacitors. These, the layout, IBIS and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure. CI takes about an hour on 8 cores, twice the aim, because the lane runs its model and two transistor decks at five corners.
+A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`) and its extracted netlist meets the bandwidth row of `signoff/culvo_amp.toml` (1.61 GHz at ss_hot and ss_cold), but the slice's benches in `signoff/culvo.toml` still simulate its schematic. The amplifier's DCD (10.8 and 13.8 ps at ff_cold and ss_hot) and the slicer's kickback at tt and ff_cold (33 and 44 mV) miss the plan's budgets, and the crossed corners in `signoff/culvo_cross.toml` show the amplifier short of gain and bandwidth at ff, 1.89 V, -40 °C with high resistors and capacitors. These, the layout, IBIS and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure. CI takes about an hour on 8 cores, twice the aim, because the lane runs its model and two transistor decks at five corners.
 
 ## Set-up and use
 
