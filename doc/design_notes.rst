@@ -409,6 +409,25 @@ Extracted netlist four times slower than the schematic
    ``signoff sim signoff/culvo_amp.toml amp`` at ss_hot and ss_cold on both
    netlists.
 
+Lane on signoff's extraction of the drawn amplifier
+   As a trial, culvo.toml was given the amplifier's layout key (not
+   committed), so that both amplifier copies in the lane and the model ran
+   on signoff's own extraction (395 devices and 551 capacitors each). At
+   ss_hot and ff_cold the lane carried 0 errors each way (136 read and 128
+   write bits) on the same trained codes as the schematic, with the read
+   eye 1133 mV / 0.951 UI at ss_hot and the model within 1.6 % (height)
+   and 5.8 % (width). The amplifier added 20 to 35 ps from pad to slicer,
+   and the strobe copy slowed alike. At ss_cold the read deck's operating
+   point failed (gmin and source stepping, then the transient op), so
+   signoff measured nothing there. The same deck with dynamic gmin
+   stepping reached the point and gave 0 errors in 136 bits and 547 mV /
+   0.911 UI. The model's block runs cost about twice the schematic's
+   (761 to 993 CPU s) and the read deck 12 to 31 % more. The netlist that
+   ``make layout`` writes has its fingers folded and its capacitor-only
+   nets taken out (below), and the lane has not been run on it yet. Runs:
+   ``signoff sim signoff/culvo.toml lane`` at ss_hot, ss_cold and ff_cold
+   with the trial key, and the ss_cold read deck with ``optran`` by hand.
+
 Floating dummy poly in the extracted netlist
    With the first merged netlist the amp bench at ss_cold printed no
    bandwidth: ngspice reported a singular matrix at a net of a poly-only
