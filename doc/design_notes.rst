@@ -428,6 +428,19 @@ Lane on signoff's extraction of the drawn amplifier
    ``signoff sim signoff/culvo.toml lane`` at ss_hot, ss_cold and ff_cold
    with the trial key, and the ss_cold read deck with ``optran`` by hand.
 
+Lane on the merged netlist of the drawn amplifier
+   With the trial key pointing at the netlist that ``make layout`` writes,
+   the ss_cold read deck reached its operating point by gmin stepping and
+   the lane carried 0 errors each way (136 read and 128 write bits) on the
+   schematic's trained codes, with the read eye at 547 mV / 0.911 UI and
+   the model within 1.6 % (height) and 6.7 % (width). The model's block
+   runs cost 372 CPU s and the read deck 857 s, the schematic's cost. At
+   ff_cold the read deck's operating point still failed (gmin and source
+   stepping, then the transient op), so the read half of the lane needs a
+   surer operating point before culvo.toml can take the key. Runs:
+   ``signoff sim signoff/culvo.toml lane`` at ss_cold and ff_cold with the
+   trial key.
+
 Floating dummy poly in the extracted netlist
    With the first merged netlist the amp bench at ss_cold printed no
    bandwidth: ngspice reported a singular matrix at a net of a poly-only
