@@ -296,27 +296,28 @@ mos n 7.5 $y 8 0.15 {tt6/t tt6/t} {sm s1m sm} {{s1m 3.0} {sm 5.0}}
 mos n 10.5 $y 8 0.15 {tb6/t tb6/t} {sp s1p sp} {{sp 1.0} {s1p 7.0}}
 tap p [expr {$mx-0.3}] [expr {$y-0.9}] 13.8 [expr {$y-0.4}] vss
 
+# gate and region lists of a differential pair row: two fingers a letter around a shared tail
+proc pair_row {order tail gate_a drain_a gate_b drain_b} {
+    set gates {}
+    set regions [list $tail]
+    foreach o $order {
+        if {$o eq "A"} { lappend gates $gate_a $gate_a; lappend regions $drain_a $tail } \
+        else { lappend gates $gate_b $gate_b; lappend regions $drain_b $tail }
+    }
+    return [list $gates $regions]
+}
+
 # Stage 1, interdigitated A B B A. The dummies are poly only, here and in
 # stage 2: dummy transistors at the ends put their gates on the tail node,
 # which stage 2 slews on every rising DQ.
-set gates {}
-set regions {t1}
-foreach o {A B B A A B B A A B} {
-    if {$o eq "A"} { lappend gates g1p/t g1p/t; lappend regions s1m t1 } \
-    else { lappend gates g1n/b g1n/b; lappend regions s1p t1 }
-}
+lassign [pair_row {A B B A A B B A A B} t1 g1p/t s1m g1n/b s1p] gates regions
 set y 74.6
 mos nl -4.965 $y 10 0.15 $gates $regions {{t1 1.5} {s1m 5.0} {s1p 8.5}}
 foreach x {-5.19 5.04} { rect poly $x [expr {$y-0.13}] [expr {$x+0.15}] [expr {$y+10.13}] }
 tap p [expr {$mx-0.3}] [expr {$y-1.4}] 13.8 [expr {$y-0.9}] vss
 
 # stage 2
-set gates {}
-set regions {t2}
-foreach o {A B B A A B B A A B B A} {
-    if {$o eq "A"} { lappend gates s1p/t s1p/t; lappend regions outn t2 } \
-    else { lappend gates s1m/b s1m/b; lappend regions outp t2 }
-}
+lassign [pair_row {A B B A A B B A A B B A} t2 s1p/t outn s1m/b outp] gates regions
 set y 87.5
 mos nl -5.925 $y 6.5 0.15 $gates $regions {{t2 1.2} {outn 3.25} {outp 5.3}}
 foreach x {-6.15 6.0} { rect poly $x [expr {$y-0.13}] [expr {$x+0.15}] [expr {$y+6.63}] }
