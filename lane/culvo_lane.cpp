@@ -308,6 +308,7 @@ int run_lane(const Options &options, const DeckSetup &setup, const std::optional
 
     SupplyEnergy write_energy, read_energy;
     double centre_height_mv = NAN, eye_width_ui = NAN;
+    std::optional<Margins> lane_margins;
     if (options.write) {
         WriteResult w = measure_write(dir + "/write.txt", write, pattern, setup.vdd);
         print("write_errors", w.compare.errors);
@@ -330,6 +331,7 @@ int run_lane(const Options &options, const DeckSetup &setup, const std::optional
         // the model's eye is taken at its best phase, so it is compared with this one
         print("eye_centre_height_mv", r.eye.height * 1e3);
         centre_height_mv = r.eye.height * 1e3;
+        lane_margins = r.margins;
         if (r.margins) {
             print("eye_height_mv", *r.height * 1e3);
             print("margin_early_ps", r.margins->left * 1e12);
@@ -365,6 +367,11 @@ int run_lane(const Options &options, const DeckSetup &setup, const std::optional
     if (model) {
         print_measured("model_height_error_pct", [&] { return error_pct(model->eye_height_mv, centre_height_mv); });
         print_measured("model_width_error_pct", [&] { return error_pct(model->eye_width_ui, eye_width_ui); });
+        print_measured("model_margin_error_ps", [&] {
+            if (!model->margins) throw std::runtime_error("the model took no sampling margins");
+            if (!lane_margins) throw std::runtime_error("the read run took no sampling margins");
+            return margin_error(*model->margins, *lane_margins) * 1e12;
+        });
     }
 
     if (!cpu.empty()) {

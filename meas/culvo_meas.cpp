@@ -574,6 +574,13 @@ double error_pct(double model, double reference) {
     return std::fabs(model - reference) / reference * 100;
 }
 
+double margin_error(const Margins &model, const Margins &reference) {
+    for (double t : {model.left, model.right, reference.left, reference.right})
+        if (!std::isfinite(t))
+            fail("margin_error: a margin is not finite");
+    return std::max(std::fabs(model.left - reference.left), std::fabs(model.right - reference.right));
+}
+
 void check_codes(const Codes &codes) {
     auto within = [](const char *name, int value, int count) {
         if (value < 0 || value >= count)
@@ -685,6 +692,11 @@ ModelResult read_model_result(const std::string &path) {
     }
     result.eye_height_mv = field("eye_height_mv");
     result.eye_width_ui = field("eye_width_ui");
+    const bool early = values.count("margin_early_ps") > 0, late = values.count("margin_late_ps") > 0;
+    if (early != late)
+        fail(path + ": the model result holds one sampling margin without the other");
+    if (early)
+        result.margins = Margins{field("margin_early_ps") * 1e-12, field("margin_late_ps") * 1e-12};
     return result;
 }
 

@@ -3,6 +3,7 @@
 
 #include <cstddef>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -127,6 +128,9 @@ double energy_per_bit(const Trace &source_current, double volts, const BitWindow
 // |model - reference| in percent of the reference, which must be positive
 double error_pct(double model, double reference);
 
+// the worse of the early and late margin differences, model against transistors, in seconds
+double margin_error(const Margins &model, const Margins &reference);
+
 // lane codes, as the logic sets them
 struct Codes {
     int vref = 32;
@@ -153,6 +157,8 @@ struct ModelResult {
     Codes codes;
     double eye_height_mv;
     double eye_width_ui;
+    // sampling margins of the trained code, absent when the model could not take them
+    std::optional<Margins> margins;
 };
 
 ModelResult read_model_result(const std::string &path);

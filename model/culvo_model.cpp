@@ -119,7 +119,8 @@ EyeFigures eyes_at(const BlockFigures &f, const std::vector<LaneSpread> &spread,
     return out;
 }
 
-void write_result(const std::string &path, const TrainResult &r, const Eye &lane) {
+void write_result(const std::string &path, const TrainResult &r, const Eye &lane,
+                  const std::optional<ScanMargins> &margins) {
     std::ofstream out(path);
     out << "vref = " << r.vref << "\n";
     out << "trim = " << r.trims[kLaneUnderTest] << "\n";
@@ -133,6 +134,12 @@ void write_result(const std::string &path, const TrainResult &r, const Eye &lane
     out << "eye_height_mv = " << text << "\n";
     std::snprintf(text, sizeof text, "%.5f", lane.width_ui);
     out << "eye_width_ui = " << text << "\n";
+    if (margins) {
+        std::snprintf(text, sizeof text, "%.3f", margins->early * 1e12);
+        out << "margin_early_ps = " << text << "\n";
+        std::snprintf(text, sizeof text, "%.3f", margins->late * 1e12);
+        out << "margin_late_ps = " << text << "\n";
+    }
     if (!out)
         throw std::runtime_error("cannot write " + path);
 }
@@ -150,8 +157,8 @@ void write_trace(const TrainResult &trained, const std::string &path) {
 
 // Every delay code at the trained VREF and trims, on the lane that the transistor lane simulates,
 // with the stated jitter and noise; the sampling margins of the trained code come from it.
-void scan_delay(const BlockFigures &f, const std::vector<LaneSpread> &spread, const TrainResult &trained,
-                const std::string &path) {
+std::optional<ScanMargins> scan_delay(const BlockFigures &f, const std::vector<LaneSpread> &spread,
+                                      const TrainResult &trained, const std::string &path) {
     Impairments stated;
     stated.seed = kNoiseSeed;
     const std::vector<ScanPoint> scan = margin_scan(f, spread, stated, trained.vref, trained.trims, kLaneUnderTest,
@@ -166,14 +173,16 @@ void scan_delay(const BlockFigures &f, const std::vector<LaneSpread> &spread, co
     print("margin_scan_bits", kScanBits);
     if (trained.swap != 0) {
         std::printf("margins not taken from the scan, because the scan runs with swap at 0\n");
-        return;
+        return std::nullopt;
     }
     try {
         ScanMargins margins = scan_margins(scan, trained.coarse * 8 + trained.fine);
         print("model_margin_early_ps", margins.early * 1e12);
         print("model_margin_late_ps", margins.late * 1e12);
+        return margins;
     } catch (const std::exception &error) {
         std::printf("margins not measured: %s\n", error.what());
+        return std::nullopt;
     }
 }
 
@@ -266,8 +275,9 @@ int run(const Options &options) {
                 kEyeBits, stated.jitter * 1e12, stated.noise * 1e3, kQ1e12);
     print("eye_width_1e12_ui", at_rate);
     if (nominal.done) {
-        write_result(options.place.dir + "/model_result.txt", nominal, eyes.lane);
-        scan_delay(f, setup.spread, nominal, options.place.dir + "/margin_scan.txt");
+        const std::optional<ScanMargins> margins =
+            scan_delay(f, setup.spread, nominal, options.place.dir + "/margin_scan.txt");
+        write_result(options.place.dir + "/model_result.txt", nominal, eyes.lane, margins);
         write_trace(nominal, options.place.dir + "/training_trace.txt");
     }
     print("cpu_s", f.cpu_seconds + own_cpu_seconds());

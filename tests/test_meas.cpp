@@ -708,6 +708,18 @@ void test_error_pct() {
     CHECK_THROWS(error_pct(1, std::nan("")), "positive");
 }
 
+// early 233 against 177 ps is the worse side in one order, late 40 against 10 ps in the other
+void test_margin_error() {
+    CHECK_NEAR(margin_error(Margins{233 * ps, 264 * ps}, Margins{177 * ps, 255 * ps}), 56 * ps, 1e-18);
+    CHECK_NEAR(margin_error(Margins{177 * ps, 255 * ps}, Margins{233 * ps, 264 * ps}), 56 * ps, 1e-18);
+    CHECK_NEAR(margin_error(Margins{100 * ps, 40 * ps}, Margins{102 * ps, 10 * ps}), 30 * ps, 1e-18);
+    CHECK_NEAR(margin_error(Margins{102 * ps, 10 * ps}, Margins{100 * ps, 40 * ps}), 30 * ps, 1e-18);
+    CHECK_NEAR(margin_error(Margins{-20 * ps, 50 * ps}, Margins{20 * ps, 50 * ps}), 40 * ps, 1e-18);
+    CHECK_NEAR(margin_error(Margins{150 * ps, 150 * ps}, Margins{150 * ps, 150 * ps}), 0, 1e-18);
+    CHECK_THROWS(margin_error(Margins{std::nan(""), 1 * ps}, Margins{1 * ps, 1 * ps}), "not finite");
+    CHECK_THROWS(margin_error(Margins{1 * ps, 1 * ps}, Margins{1 * ps, INFINITY}), "not finite");
+}
+
 void test_read_codes() {
     Codes tt = read_codes(fixture("lane_codes.txt"), "tt");
     CHECK(tt.vref == 32 && tt.trim == 64 && tt.strobe_trim == 61 && tt.coarse == 14 && tt.fine == 3 &&
@@ -740,6 +752,19 @@ void test_model_result() {
           model.codes.coarse == 13 && model.codes.fine == 5 && model.codes.swap == 0 && model.codes.slew == 2);
     CHECK_NEAR(model.eye_height_mv, 287.5, 1e-9);
     CHECK_NEAR(model.eye_width_ui, 0.62, 1e-12);
+    CHECK(!model.margins);
+
+    std::string both = write_file("model_margins.txt", "vref = 29\ntrim = 64\nstrobe_trim = 63\ncoarse = 13\n"
+                                                        "fine = 5\nswap = 0\nslew = 2\neye_height_mv = 280\n"
+                                                        "eye_width_ui = 0.6\nmargin_early_ps = 180.5\n"
+                                                        "margin_late_ps = 233.25\n");
+    ModelResult scanned = read_model_result(both);
+    CHECK(scanned.margins && std::fabs(scanned.margins->left - 180.5 * ps) < 1e-18 &&
+          std::fabs(scanned.margins->right - 233.25 * ps) < 1e-18);
+    std::string one = write_file("model_one_margin.txt", "vref = 29\ntrim = 64\nstrobe_trim = 63\ncoarse = 13\n"
+                                                          "fine = 5\nswap = 0\nslew = 2\neye_height_mv = 280\n"
+                                                          "eye_width_ui = 0.6\nmargin_late_ps = 233\n");
+    CHECK_THROWS(read_model_result(one), "one sampling margin without the other");
 
     CHECK_THROWS(read_model_result(fixture("lane_model_missing.txt")), "no 'fine'");
     CHECK_THROWS(read_model_result(fixture("lane_model_garbled.txt")), fixture("lane_model_garbled.txt") + ":7:");
@@ -855,6 +880,7 @@ int main(int argc, char **argv) {
     run("edge_delays", test_edge_delays);
     run("energy_per_bit", test_energy_per_bit);
     run("error_pct", test_error_pct);
+    run("margin_error", test_margin_error);
     run("read_codes", test_read_codes);
     run("model_result", test_model_result);
     run("ngspice_log", test_ngspice_log);
