@@ -56,3 +56,15 @@ cat "$work"/run_*.log | awk -F' = ' '
     print "cases = " cases
     print "reset_unknowns = " reset
   }'
+
+# compile and groups together, user plus system; times runs in this shell, not in a pipe
+times > "$work/times.txt"
+awk 'NR == 2 {
+  total = 0
+  for (i = 1; i <= 2; i++) {
+    split($i, part, "m")
+    sub(/s$/, "", part[2])
+    total += part[1] * 60 + part[2]
+  }
+  printf "cpu_s = %.1f\n", total
+}' "$work/times.txt"
