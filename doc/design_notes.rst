@@ -1098,3 +1098,26 @@ Eye search blind to narrow fail regions
    the logic bench with the cases "0.9 UI eye, 112 ps taps" and "0.95 UI
    eye, 84 ps taps" (the second fails with the old search), and the model
    bench at tt (16 lanes in 5,485 word clocks) and ff_cold.
+
+Logic bench over its CPU budget
+   The logic testbench took 418 CPU s against a budget of 300. To see where
+   the time went, a copy of the testbench ran a second instance of one part
+   beside the first on the same inputs, in the case "crossing below VREF
+   range" (19 s alone). A second lane model added 10.5 s and a second
+   culvo_phy 9.5 s. The lane model worked out every lane at every UI with
+   real arithmetic and a window of sent bits. Whenever the codes change it
+   now tabulates what each lane reads at each bit of one pattern period,
+   and it takes up to a byte of samples at once as a slice of that table.
+   Random samples draw from the dither in the same order as before, and
+   samples within a few bits of a pattern switch still go one at a time,
+   so the model's outputs stay exactly as they were. A copy of the
+   testbench that ran the old model beside the new one saw no difference
+   in des_q, ck250_rx, des_tag or stb_level in any group, and every results
+   line is the same as before. The bench took 166 CPU s at a machine load
+   of about 6 and 210 s at about 8 (``run.sh`` now prints its own
+   ``cpu_s``), and the logic fault still fails the same 12 cases, in 213 s
+   instead of 375 s. What remains is almost all RTL. The sixteen lane
+   PRBS7 generators take about half of it (4.5 of 9.5 s in that case),
+   because Icarus runs the loop of ``prbs_step`` in each of them every word
+   clock. Runs: the four groups of the logic bench, two at a time, with and
+   without the logic fault's patch and with the old and the new lane model.
