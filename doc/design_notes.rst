@@ -1098,3 +1098,47 @@ Eye search blind to narrow fail regions
    the logic bench with the cases "0.9 UI eye, 112 ps taps" and "0.95 UI
    eye, 84 ps taps" (the second fails with the old search), and the model
    bench at tt (16 lanes in 5,485 word clocks) and ff_cold.
+
+IBIS
+----
+
+Driver timing that follows the data at ss_hot
+   The IBIS-driven write eye at the memory pad is 0.966 UI wide at ss_hot,
+   against 0.787 UI on the transistors, an error of 22.7 % where the row
+   allows 20 %. On the transistors a falling edge after a single 1 crosses
+   VDD/2 at the pad 85 ps earlier than one after a long run, and a single 1
+   peaks at 1.62 V instead of 1.71 V. The stagger node lag3 of culvo_drv
+   swings only between 0.51 and 1.34 V during a one-bit pulse and needs about
+   another bit to recover, so segment 3 never turns fully on. An IBIS driver
+   keeps no memory of earlier bits, so no waveform table can carry this. The
+   row stays pending. A stagger that settles within a bit at ss_hot
+   (stronger lag inverters or smaller MIM loads at code 2) or a model with
+   memory (IBIS-AMI) would close it. Runs: ``signoff sim signoff/culvo.toml
+   ibis --corner ss_hot``, and its transistor deck rerun with the lag nodes
+   saved.
+
+Waveform tables longer than a bit
+   At ss_hot the pad starts to move 480 to 490 ps after the driver's input
+   edge, about one bit time. The first IBIS drive switched to a new edge's
+   waveform table at its input edge. That cut off the previous transition
+   and put the pin at the new table's starting state, which read 0.726 UI at
+   ss_hot (7.8 %) and met the row only through that artefact. A new edge now
+   takes over when its own switching coefficients start to move (its dead
+   time, 386 to 461 ps at ss_hot), which is the same as trimming the dead
+   time off both tables. Run: the ibis bench at ss_hot before and after.
+
+V-I tables end 1 V beyond the rails
+   Through the 1 ohm sweep source the ESD diodes, which carry no series
+   resistance (rs_int = 0), drew 0.83 A at a source of -1.8 V and held the
+   pad at -0.97 V at tt. The tables therefore run from about -0.9 to 2.6 V at
+   the pin and not from -Vcc to 2 Vcc, and the file says so. Run: ``make
+   ibis``.
+
+C_comp on the heavy side
+   C_comp is 563 fF for DQ and 489 fF for RDQS at tt. At 1 GHz and mid-rail
+   the pad alone gives 203 fF, the disabled driver adds 75 fF and
+   culvo_amp_in 265 fF. culvo_amp_in holds the input gate's gate at VDD, so
+   g1p and the stage-1 gate sit on the pin, while the amp bench reads 103 to
+   112 fF for the real input. C_comp therefore errs high by about 150 fF, as
+   the load in the lane decks does. Run: an AC deck at tt of the pad with and
+   without culvo_amp_in and culvo_drv_off.

@@ -165,8 +165,10 @@ void header(Text &text, const std::string &command) {
         "| from 50 ohm fixtures, with a 40 ps input edge at time 0 through 100 ohm",
         "| and two inverters. [Ramp] takes the rising edge into 50 ohm to ground and",
         "| the falling edge into 50 ohm to Vcc. C_comp is the pin's admittance at",
-        "| 1 GHz and mid-rail with the driver disabled. Values carry four",
-        "| significant digits.",
+        "| 1 GHz and mid-rail with the driver disabled. The read amplifier's input",
+        "| is taken with its gate at VDD, as in the lane decks, which puts its",
+        "| internal node on the pin and makes C_comp err high by about 150 fF.",
+        "| Values carry four significant digits.",
         "|",
     };
     for (const char *line : lines) text.line(line);

@@ -60,11 +60,12 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `make block-timing` | the deserialiser and serialiser timing benches at all five corners, recorded in `runs/` |
 | `make crossed` | every bench of `signoff/culvo_cross.toml` at all nine crossed corners, by hand, into `build/crossed_corners.txt` (CI judges that configuration's rows at their own corners; the record is `runs/crossed_corners.txt`) |
 | `make bringup` | the lane decks on behavioural leaf blocks (`bringup/`) and 4 words, a quick check of the benches |
+| `make ibis` | writes `ibis/culvo.ibs`, the IBIS 5.0 file of the DQ pin (I/O at slew code 2) and the RDQS pins (inputs), from ngspice sweeps and edges at tt, ss_hot and ff_cold in about 35 CPU s; `make all` writes the same file into `build/ibis/`, and signoff's rebuilt check holds the two equal |
 | `make layout` | draws the read amplifier with Magic into `build/layout/culvo_amp.gds`, fails on any error of Magic's own DRC, and extracts it into `build/layout/culvo_amp.spice` with its fingers merged (part of `make all`) |
 | `make layout-png` | the committed `doc/plots/culvo_amp_layout.png` from that GDS, drawn by KLayout |
 | `make plots CORNER=ss_cold` | the committed plots in `doc/plots/`: channel loss from a fresh AC run, and the read eye, training trace and margin scan from the last `make lane` at that corner (needs `apt-get install gnuplot-nox`) |
 
-`.ci/run` does the same as `make check` from a clean clone, after installing g++ and make from Debian if they are missing.
+`.ci/run` does the same as `make check` from a clean clone, after installing g++ and make from Debian if they are missing and pyibis-ami from PyPI into `build/venv`, whose IBIS parser reads `ibis/culvo.ibs` in the tests.
 
 ## Layout of the repository
 
@@ -75,6 +76,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `lane/` | the lane runner (C++), which writes the write and read decks, runs ngspice and measures |
 | `meas/` | the measurement library (C++): waveform reader, bit compare, eye, margins, energy, and the benches' post programs (`amp_post`, `bench_post`) |
 | `rtl/` | the SystemVerilog logic for sixteen slices |
+| `ibis/` | the IBIS writer (C++) with the committed `culvo.ibs`, and the bench that drives the channel from that file |
 | `model/` | the bit-by-bit C++ model around the Verilated logic, with its block runs |
 | `tests/` | unit tests of the measurement code, the model and the channel's inverse-FFT check, with their inputs in `tests/cases/`; the logic testbench in `tests/logic/`; planted faults in `tests/faults/` |
 | `signoff/` | `culvo.toml`, the locked `culvo.limits.toml` and `culvo_amp.limits.toml`, `culvo_cross.toml` with the crossed corners and their rows, and the pending list |
