@@ -297,6 +297,38 @@ CornerRuns ideal_runs(double vcc, double c_comp) {
     return r;
 }
 
+void test_run_files() {
+    // a sweep row cut short, an admittance with three numbers, a missing folder
+    CHECK_THROWS(read_sweep("tests/cases/ibis_runs_garbled/dc_high.txt", "v(bump)", "i(vfix)"), "dc_high.txt:4:");
+    CHECK_THROWS(read_corner_runs("tests/cases/ibis_runs_garbled"), "dc_high.txt");
+    CHECK_THROWS(read_corner_runs("tests/cases/no_such_folder"), "no_such_folder");
+    CHECK_THROWS(read_sweep("tests/cases/meas_ramp.txt", "v(bump)", "i(vfix)"), "v(bump)");
+}
+
+void test_edge_window() {
+    // The window opens 20 ps before the earliest movement of 0.2 % of the swing and closes 50 ps
+    // after the latest, whichever edge comes first.
+    auto edge = [](double start, double stop) {
+        Edge50 e;
+        for (int k = 0; k <= 2000; ++k) {
+            double t = k * 1e-12;
+            e.time.push_back(t);
+            e.volts.push_back(t < start ? 0.0 : t > stop ? 1.0 : (t - start) / (stop - start));
+        }
+        return e;
+    };
+    Edge50 early = edge(300e-12, 500e-12), late = edge(400e-12, 900e-12);
+    for (const auto &pair : {std::vector<const Edge50 *>{&early, &late}, std::vector<const Edge50 *>{&late, &early}}) {
+        std::vector<double> times = edge_table_times(pair);
+        CHECK(times.size() == 100);
+        CHECK_NEAR(times[1] * 1e12, 281, 1);
+        CHECK_NEAR(times.back() * 1e12, 948, 1);
+    }
+    Edge50 flat = early;
+    flat.volts.assign(flat.volts.size(), 0.2);
+    CHECK_THROWS(edge_table_times({&early, &flat}), "does not move");
+}
+
 void test_file() {
     std::vector<CornerRuns> runs = {ideal_runs(1.8, 5e-13), ideal_runs(1.71, 6e-13), ideal_runs(1.89, 4e-13)};
     std::string text = ibis_file_text(runs, "make ibis");
@@ -357,6 +389,8 @@ int main() {
         test_formatting();
         test_reader();
         test_drive();
+        test_run_files();
+        test_edge_window();
         test_file();
     } catch (const std::exception &error) {
         ++failed;
