@@ -1106,10 +1106,11 @@ Driver timing that follows the data at ss_hot
    The IBIS-driven write eye at the memory pad is 0.966 UI wide at ss_hot,
    against 0.787 UI on the transistors, an error of 22.7 % where the row
    allows 20 %. On the transistors a falling edge after a single 1 crosses
-   VDD/2 at the pad 85 ps earlier than one after a long run, and a single 1
-   peaks at 1.62 V instead of 1.71 V. The stagger node lag3 of culvo_drv
-   swings only between 0.51 and 1.34 V during a one-bit pulse and needs about
-   another bit to recover, so segment 3 never turns fully on. An IBIS driver
+   VDD/2 at the host pad 85 ps earlier than one after a long run, and a
+   single 1 peaks at 1.62 V instead of 1.71 V. The stagger node lag3 of
+   culvo_drv swings only between 0.51 and 1.34 V during a one-bit pulse and
+   is still 0.2 V below the supply a bit later, so segment 3 never turns
+   fully on and the next edges start from a history. An IBIS driver
    keeps no memory of earlier bits, so no waveform table can carry this. The
    row stays pending. A stagger that settles within a bit at ss_hot
    (stronger lag inverters or smaller MIM loads at code 2) or a model with
