@@ -50,7 +50,8 @@ Polarity        Non-Inverting
 Enable          Active-High
 Vinl = 7.800e-01
 Vinh = 1.020e+00
-| Vinl and Vinh: the VREF range (44.2 to 55.8 % of VDD) and 12 mV of offset.
+| Vinl and Vinh span the VREF range (44.2 to 55.8 % of VDD) and 12 mV of
+| offset.
 | variable      typ          min          max
 C_comp          5.632e-13    5.923e-13    5.308e-13
 |

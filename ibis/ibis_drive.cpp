@@ -31,7 +31,7 @@ Switching switching_of(const Driver &driver, const std::vector<Waveform> &waves,
         std::size_t lo = k == 0 ? 0 : k - 1, hi = k + 1 < w.time.size() ? k + 1 : k;
         return (w.volts[hi] - w.volts[lo]) / (w.time[hi] - w.time[lo]);
     };
-    // the pin current that neither pull-up nor pull-down carries: the clamps and C_comp
+    // the rest of the pin current, in the clamps and C_comp
     auto rest = [&](const Waveform &w, std::size_t k) {
         const double v = w.volts[k];
         return (w.v_fixture - v) / w.r_fixture - interpolate(driver.gnd_clamp, v) -
@@ -143,7 +143,7 @@ Drive drive_load(const Driver &driver, const LoadResponse &load, const std::vect
     const std::size_t last = length - 1;
     const double r1 = load.near[1], r_end = load.near[last], f_end = load.far[last];
 
-    // Norton current into the load for a pin voltage: the driver's current out of the pin,
+    // Norton current into the load for a pin voltage, the driver's current out of the pin
     // plus what the run's shunt would have taken
     auto norton = [&](double ku, double kd, double v) { return -pin_current(driver, ku, kd, v) + v / load.shunt_ohms; };
 

@@ -82,8 +82,7 @@ Span common_span(const std::vector<const Sweep *> &sweeps) {
     return span;
 }
 
-// V-I tables of a pin. The grid keeps to what every corner's sweeps reached: pin voltages for
-// [Pulldown] and [GND Clamp], Vcc - Vpin for [Pullup] and [POWER Clamp].
+// clamp tables of a pin, on grids that every corner's sweep reached
 void clamp_tables(Text &text, const std::vector<CornerRuns> &runs, const std::function<const Sweep &(const CornerRuns &)> &off) {
     Span gnd{-1e9, 1e9}, power{-1e9, 0};
     for (std::size_t c = 0; c < runs.size(); ++c) {
@@ -95,8 +94,8 @@ void clamp_tables(Text &text, const std::vector<CornerRuns> &runs, const std::fu
     }
     gnd.hi = std::min(gnd.hi, ibis_corners()[0].vdd);
 
-    // The disabled pin's current is split at Vcc: [GND Clamp] holds it up to Vcc and [POWER Clamp]
-    // what it adds above, so that the two tables summed give the sweep back.
+    // The disabled pin's current is split at Vcc. [GND Clamp] holds it up to Vcc and [POWER Clamp]
+    // what it adds above, so the two tables summed give the sweep back.
     Sweep zero;
     std::vector<double> gnd_grid = round_grid(gnd.lo, gnd.hi, kMaxRows);
     std::vector<double> power_grid = round_grid(power.lo, 0, kMaxRows);
@@ -238,14 +237,15 @@ std::string ibis_file_text(const std::vector<CornerRuns> &runs, const std::strin
     const auto vcc = per_corner(runs, [](const CornerRuns &, const IbisCorner &c) { return c.vdd; });
     const auto temp = per_corner(runs, [](const CornerRuns &, const IbisCorner &c) { return c.temp; });
 
-    // DQ: I/O at slew code 2
+    // DQ, an I/O at slew code 2
     text.line("[Model]         culvo_dq");
     text.line("Model_type      I/O");
     text.line("Polarity        Non-Inverting");
     text.line("Enable          Active-High");
     text.line("Vinl = " + ibis_number(kVinl));
     text.line("Vinh = " + ibis_number(kVinh));
-    text.line("| Vinl and Vinh: the VREF range (44.2 to 55.8 % of VDD) and 12 mV of offset.");
+    text.line("| Vinl and Vinh span the VREF range (44.2 to 55.8 % of VDD) and 12 mV of");
+    text.line("| offset.");
     text.line("| variable      typ          min          max");
     text.line(three("C_comp", 15, per_corner(runs, [](const CornerRuns &r, const IbisCorner &) { return r.c_comp_dq; })));
     text.line("|");
@@ -253,6 +253,7 @@ std::string ibis_file_text(const std::vector<CornerRuns> &runs, const std::strin
     text.line(three("[Voltage Range]", 19, vcc));
     text.line("|");
 
+    // pin voltages for [Pulldown], Vcc - Vpin for [Pullup], as far as every corner's sweeps reached
     Span pin{-1e9, 1e9}, relative{-1e9, 1e9};
     for (std::size_t c = 0; c < runs.size(); ++c) {
         Span span = common_span({&runs[c].high, &runs[c].low, &runs[c].off});
@@ -286,7 +287,7 @@ std::string ibis_file_text(const std::vector<CornerRuns> &runs, const std::strin
     waveforms(text, runs, true);
     waveforms(text, runs, false);
 
-    // RDQS: pad and amplifier input, no driver
+    // RDQS, pad and amplifier input without a driver
     text.line("[Model]         culvo_rdqs");
     text.line("Model_type      Input");
     text.line("Vinl = " + ibis_number(kVinl));
