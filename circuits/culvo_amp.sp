@@ -17,9 +17,9 @@ xnip inp lim g1p vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13.0
 xnin inn lim g1n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * gated-node sinks
-* Each draws about 15 uA at the limit and settles g1p within a UI, so the level does not creep
-* with run length. At VREF, below the limit, the inn side still draws about 1.3 uA from the
-* shared VREF ladder at tt (1.0 uA at 24 um, 1.4 uA at 6 um). 12 um rather than 24 takes about
+* Each draws about 30 uA at the limit and settles g1p within a UI, so the level does not creep
+* with run length. The input gate's conductance at VREF scales with this current for a given
+* limit, which is what holds the bandwidth at the hot corners. 12 um rather than 24 keeps about
 * 25 fF of gate off g1p, which charges through the input gate on every rising DQ.
 xskp vss vgp g1p vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xskn vss vgp g1n vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -41,25 +41,51 @@ xtail1 t1 ibias vss vss sky130_fd_pr__nfet_01v8 w=420 l=0.5 nf=50 ad=60.9 as=63.
 xtail2 t2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1008 l=0.5 nf=120 ad=146.16 as=148.596 pd=1042.8 ps=1060.18
 
 * limit reference
-* The OTA holds fb on vcal, so rep sits I1 x R1 (dV, about 0.15 V at tt) above VREF and lim one
-* replica Vgs above that. dV tracks the pair overdrive because I1 comes from the constant-gm bias.
+* The OTA holds fb on vcal, so rep sits dV = (I1 + I2) x R1 above VREF and lim one replica Vgs
+* above that. I2 is the divider tap forced across R2 = 2 R1, so its share of dV (about 54 mV) is a
+* resistor ratio times VDD. I1 from the constant-gm bias adds about 0.1 V that rises with
+* temperature, which the hot corners need for their rise delay and bandwidth. A dV with no
+* temperature slope left the cold corners 29 ps slower falling and the hot ones 26 ps slower rising.
 xotail ot ibias vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.5 ad=4.872 as=4.872 pd=34.18 ps=34.18
 xota oa vcal ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xotb lim fb ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Wide mirror so lim reaches within about 40 mV of VDD at ss_cold, where the loop asks for more
-* than the supply. At 4 um lim stopped 70 mV short and the limit fell to VREF + 0.1 V.
-xopa oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xopb lim oa vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* At ss_cold the loop asks for more than the supply, and this width sets how close lim gets to
+* VDD there (about 75 mV short at 6 um). At 12 um the gate was more open at VREF and the response
+* peaked by 0.81 dB at ss_cold, with falling DQ 8 ps slower than rising.
+xopa oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xopb lim oa vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * about 2 pF: the input gates kick lim through their overlap on every DQ edge
 xclim lim vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xlimoff lim calt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the input gate's own size, at the sinks' current
+* the input gate's own size, at about the sinks' current
 xrep vdd lim rep vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-* Sets dV, which trades the rising delay (small dV) against the falling one (large dV). dV grows
-* with temperature, so the length centres the cold corners' slow rise on the hot corners' slow fall.
-xr1 rep fb vss sky130_fd_pr__res_high_po_0p35 l=13.4
+* Sets dV, which trades the rising delay (small dV) against the falling one (large dV)
+xr1 rep fb vss sky130_fd_pr__res_high_po_0p35 l=8
+* 10 uA from the bias mirror
 xi1 fb ibias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38
-* diode for the sink gates, a third of a sink at 5 uA
+
+* resistor-ratio current
+* VDD / 16.7 at vdiv: four 32 um stripes over one of R1's length, about 10 uA
+xrd0 vdd dv1 vss sky130_fd_pr__res_high_po_0p35 l=32
+xrd1 dv1 dv2 vss sky130_fd_pr__res_high_po_0p35 l=32
+xrd2 dv2 dv3 vss sky130_fd_pr__res_high_po_0p35 l=32
+xrd3 dv3 vdiv vss sky130_fd_pr__res_high_po_0p35 l=32
+xrd4 vdiv vss vss sky130_fd_pr__res_high_po_0p35 l=8
+* R2, two stripes of R1's length
+xr2a sref r2m vss sky130_fd_pr__res_high_po_0p35 l=8
+xr2b r2m vss vss sky130_fd_pr__res_high_po_0p35 l=8
+* LVT and wide so gref stays low enough for the PMOS pair at ss_cold
+xi2 fb gref sref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* PMOS pair for the 0.1 V input, 5 uA tail from the bias
+xrbn pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xrbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrtail rtail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpa rmir vdiv rtail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpb gref sref rtail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrna rmir rmir vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrnb gref rmir vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* diode for the sink gates, a third of a sink at 10 uA
 xgp vgp vgp rep vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xig vgp ibias vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xcvgp vgp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
