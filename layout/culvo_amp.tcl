@@ -256,6 +256,16 @@ proc mim {x y w l} {
     rect m4 [expr {$x+0.195}] [expr {$y+0.195}] [expr {$x+$w-0.195}] [expr {$y+$l-0.195}]
 }
 
+# diode tie in local interconnect, from a region's edge to its gate head
+proc tie {xc yedge xhead yhead} {
+    if {$yhead > $yedge} {
+        rect li [expr {$xc-0.085}] $yedge [expr {$xc+0.085}] [expr {$yhead+0.085}]
+    } else {
+        rect li [expr {$xc-0.085}] [expr {$yhead-0.085}] [expr {$xc+0.085}] $yedge
+    }
+    rect li [expr {min($xc,$xhead)-0.085}] [expr {$yhead-0.085}] [expr {max($xc,$xhead)+0.085}] [expr {$yhead+0.085}]
+}
+
 proc rep {n args} {
     set out {}
     for {set i 0} {$i < $n} {incr i} { lappend out {*}$args }
@@ -351,11 +361,14 @@ foreach x {-7.0 -2.45 1.95 6.5} { tap p $x [expr {$y-1.65}] [expr {$x+0.5}] [exp
 # p-channel row in one well
 set y 136.5
 rect nwell -14.6 [expr {$y-1.0}] 14.6 [expr {$y+13.3}]
-mos p -11.0 $y 12 0.5 {oa/b oa/b} {oa vdd lim} {{oa 2.0} {vdd 6.0} {lim 10.0}}
+mos p -11.0 $y 6 0.5 {oa/b oa/b} {oa vdd lim} {{oa 1.0} {vdd 3.0} {lim 5.0}}
 mos pl -4.2 $y 4 0.35 {vgp/b} {rep vgp} {{vgp 1.0} {rep 3.0}}
 mos pl -0.845 $y 12 0.35 {vgp/b vgp/b} {g1p vss g1n} {{g1p 2.0} {vss 6.0} {g1n 10.0}}
-foreach {x l} {-11.575 0.5 -8.935 0.5 -1.27 0.35 0.92 0.35} {
-    rect poly $x [expr {$y-0.13}] [expr {$x+$l}] [expr {$y+12.13}]
+foreach {x w} {-11.575 6 -8.935 6} {
+    rect poly $x [expr {$y-0.13}] [expr {$x+0.5}] [expr {$y+$w+0.13}]
+}
+foreach x {-1.27 0.92} {
+    rect poly $x [expr {$y-0.13}] [expr {$x+0.35}] [expr {$y+12.13}]
 }
 mos p 2.6 $y 1 0.15 {calb/b} {vgp vdd} {{vgp 0.25} {vdd 0.75}} {} 0.7
 mos pl 5.0 $y 1 0.35 {calb/b calb/b} {g1p vcal g1n} {{g1p 0.25} {g1n 0.25} {vcal 0.75}} {} 0.7
@@ -440,7 +453,7 @@ tap n [expr {$dx-0.3}] [expr {$ly+3.44}] [expr {$dx+29.3}] [expr {$ly+3.94}] vdd
 # ---------------------------------------------------------------- passives
 
 # gate resistors and the limit-reference resistor
-res xr1 -11.0 113.5 13.4 rep fb
+res xr1 -11.0 118.9 8 rep fb
 res xrg_s1m -11.0 97.0 1 rg_s1m vdd
 res xrg_s1p -8.0 97.0 1 rg_s1p vdd
 res xrg_outp 11.0 97.0 0.83 rg_outp vdd
@@ -663,6 +676,101 @@ v34 51.7 152.515
 rect m4 4.4 152.365 51.7 152.665
 v34 4.4 152.515
 up m1 4.4 152.515
+
+# ---------------------------------------------------------------- limit reference current
+
+# divider, its tap stripe and R2
+res xrd0 33.0 111.0 32 vdd dv1
+res xrd1 36.0 111.0 32 dv2 dv1
+res xrd2 39.0 111.0 32 dv2 dv3
+res xrd3 42.0 111.0 32 vdiv dv3
+res xrd4 42.0 46.405 8 vdiv vss
+res xr2b 45.0 46.405 8 r2m vss
+res xr2a 45.0 59.0 8 sref r2m
+
+# bias and mirror row, then the current source
+set y 42.0
+mos n 19.5 $y 4.2 0.5 {ibias/t} {vss pbias} {} {vss b}
+mos n 21.6 $y 2 0.5 {rmir/t rmir/t} {rmir vss gref} {} {vss b}
+mos nl 25.0 $y 10 0.5 {gref/t} {fb sref}
+tap p 19.0 [expr {$y-0.9}] 26.5 [expr {$y-0.4}] vss
+
+# p-channel bias and the pair, in one well
+set y 58.0
+rect nwell 18.9 [expr {$y-1.1}] 25.0 [expr {$y+6.6}]
+mos p 19.5 $y 4 0.5 {pbias/b pbias/b} {pbias vdd rtail} {} {vdd t 1.9}
+mos p 22.5 $y 4 0.5 {vdiv/b sref/t} {rmir rtail gref}
+tap n 19.2 [expr {$y+5.7}] 21.3 [expr {$y+6.2}] vdd
+
+# diode ties
+tie 21.765 44.0 22.1 44.515
+tie 19.665 58.0 20.0 57.485
+
+# pbias, rmir, gref and rtail between the rows
+up m1 20.495 44.5
+path 20.495 44.5 20.495 54.0 19.665 54.0 19.665 60.0
+up m1 19.665 60.0
+up m1 21.765 43.0
+path 21.765 43.0 21.765 55.5 22.665 55.5 22.665 60.0
+up m1 22.665 60.0
+up m1 23.425 43.0
+path 23.425 43.0 23.425 56.0 24.325 56.0 24.325 60.0
+up m1 24.325 60.0
+v23 23.425 52.515
+rect m2 23.425 52.365 25.58 52.665
+v12 25.58 52.515
+v12 21.325 61.5
+v12 23.495 61.5
+rect m2 21.325 61.35 23.495 61.65
+
+# sref: source, pair gate and the top of R2
+up m1 25.995 50.0
+path 25.995 50.0 25.995 70.08 45.175 70.08
+v12 45.175 70.08
+v23 25.995 62.515
+rect m2 23.91 62.365 25.995 62.665
+v12 23.91 62.515
+rect m1 45.05 57.3 45.3 60.3
+
+# vdiv from the pair gate to the divider tap and on to the divider's top. It passes
+# under the capacitors on metal2, the one layer free there.
+v12 23.08 57.485
+rect m2 23.08 57.335 42.175 57.635
+up m1 42.175 57.485
+rect m3 42.025 57.485 42.325 73.3
+v23 42.175 73.3
+rect m2 42.035 73.3 42.315 108.7
+v23 42.175 108.7
+rect m3 42.025 108.7 42.325 146.08
+up m1 42.175 146.08
+
+# divider chain
+rect m1 33.05 111.93 36.3 112.23
+rect m1 36.05 145.93 39.3 146.23
+rect m1 39.05 111.93 42.3 112.23
+
+# supplies
+rect m1 42.05 47.335 49.6 47.635
+v23 13.2 41.35
+rect m2 13.2 41.2 19.3 41.5
+v12 19.3 41.35
+v23 14.0 64.0
+rect m2 14.0 63.85 19.4 64.15
+v12 19.4 64.0
+v34 14.0 146.08
+rect m4 14.0 145.93 33.175 146.23
+v34 33.175 146.08
+up m1 33.175 146.08
+
+# ibias along the mirror row's bar, fb from its spine on metal4
+rect m2 10.0 47.25 20.26 47.55
+v12 20.08 47.4
+rect m1 19.95 46.6 20.21 47.5
+v34 -13.4 58.5
+rect m4 -13.4 58.35 25.165 58.65
+v34 25.165 58.5
+rect m3 25.015 51.0 25.315 58.5
+up m1 25.165 51.0
 
 # ports
 portlabel inp -4.4 127.5 m2
