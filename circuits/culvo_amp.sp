@@ -17,10 +17,11 @@ xnip inp lim g1p vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13.0
 xnin inn lim g1n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * gated-node sinks
-* Each draws about 30 uA at the limit and settles g1p within a UI, so the level does not creep
-* with run length. The input gate's conductance at VREF scales with this current for a given
-* limit, which is what holds the bandwidth at the hot corners. 12 um rather than 24 keeps about
-* 25 fF of gate off g1p, which charges through the input gate on every rising DQ.
+* Each draws about 22 uA at the limit and settles g1p within a UI, so the level does not creep
+* with run length. With the replica's current this sets the input gate's conductance at VREF for a
+* given limit: at 15 uA the drawn amplifier had 1.51 GHz at ss_hot. At VREF the inn side draws
+* about 2.3 uA from the shared VREF ladder at tt. 12 um rather than 24 keeps about 25 fF of gate
+* off g1p, which charges through the input gate on every rising DQ.
 xskp vss vgp g1p vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xskn vss vgp g1n vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
@@ -85,9 +86,9 @@ xrpb gref sref rtail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 xrna rmir rmir vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrnb gref rmir vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* diode for the sink gates, a third of a sink at 10 uA
+* diode for the sink gates, a third of a sink at 7.5 uA
 xgp vgp vgp rep vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xig vgp ibias vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xig vgp ibias vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.5 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xcvgp vgp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * Hold the sinks off during calibration. With lim at 0 V, vgp would fall to 0 V and the sinks
 * would load vcal (VREF) with about 50 uA.

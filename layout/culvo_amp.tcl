@@ -300,7 +300,7 @@ tap p [expr {$mx-0.3}] [expr {$y-0.9}] 13.8 [expr {$y-0.4}] vss
 set y 61.8
 mos n -4.315 $y 10.5 0.5 [list -/t {*}[rep 8 ibias/t] -/t] \
     {vss vss s1m vss s1p vss s1p vss s1m vss vss} {{s1m 3.0} {s1p 7.0}} {vss b}
-mos n -10.0 $y 4.2 0.5 {ibias/t} {vgp vss} {{vgp 2.1}} {vss b}
+mos n -10.0 $y 6.3 0.5 {ibias/t} {vgp vss} {{vgp 3.15}} {vss b}
 # sign switches of the trim DAC, next to the nodes they load
 mos n 7.5 $y 8 0.15 {tt6/t tt6/t} {sm s1m sm} {{s1m 3.0} {sm 5.0}}
 mos n 10.5 $y 8 0.15 {tb6/t tb6/t} {sp s1p sp} {{sp 1.0} {s1p 7.0}}
@@ -478,7 +478,7 @@ spine t1 -4.9
 spine t1 4.9
 spine ibias 2.5 0 73
 spine ibias 9.955 47 51
-spine ibias -9.42 60 67
+spine ibias -9.42 60 69
 up m1 12.0 8.915
 v34 12.0 8.915
 rect m4 12.0 8.765 43.0 9.065
