@@ -130,7 +130,10 @@ with two changes noted below.
      - inp inn vcal outp outn ibias trim0..trim6 cal vdd vss
      - ``vcal`` is new: with cal asserted both stage-1 gates are tied to it
        (VREF in the slice), so the strobe copy also calibrates on a quiet
-       input
+       input. The input gates stop a high DQ near VREF + dV, where dV is
+       R1 times a VDD divider tap forced across R2 plus a current from the
+       bias (0.161 V at tt, 0.185 V at ss_hot and 0.146 V at ss_cold_hv,
+       amp bench operating point)
    * - culvo_vref
      - code0..code5 vref vdd vss
      - 64 identical res_high_po units in a local unit subcircuit, two-level
@@ -367,51 +370,51 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - Specification
    * - Read amplifier into two clocked slicers (amp)
      - gain_db
-     - 14.74
-     - 15.15
-     - 12.92
-     - 13.00
-     - 15.20
+     - 14.62
+     - 14.91
+     - 12.83
+     - 13.08
+     - 14.91
      - 12 min at ss
    * - 
      - bandwidth_ghz
-     - 2.46
-     - 2.12
-     - 2.14
-     - 1.72
-     - 2.59
+     - 2.66
+     - 2.05
+     - 2.50
+     - 2.85
+     - 2.51
      - 1.5 min at ss
    * - 
      - peaking_db
-     - 0.38
-     - 0.39
-     - 0.10
-     - 0
-     - 0.19
+     - 0.66
+     - 0.29
+     - 0.78
+     - 0.21
+     - 0.12
      - 1 max at ss
    * - 
      - delay_rise_ps / delay_fall_ps
-     - 136.4 / 140.0
-     - 159.8 / 173.5
-     - 163.6 / 153.8
-     - 122.5 / 111.7
-     - 117.1 / 125.4
+     - 130.9 / 137.6
+     - 165.8 / 166.7
+     - 150.5 / 153.3
+     - 107.5 / 111.6
+     - 120.6 / 120.9
      - 
    * - 
      - falling delay after one 1 / seven 1s / long high (ps)
-     - 139.2 / 142.0 / 141.1
-     - 172.0 / 177.0 / 176.1
-     - 151.4 / 158.9 / 158.4
-     - 111.1 / 113.6 / 112.4
-     - 125.1 / 126.3 / 125.5
+     - 137.3 / 139.0 / 137.4
+     - 166.0 / 169.1 / 167.2
+     - 152.1 / 156.3 / 154.9
+     - 111.2 / 113.0 / 111.5
+     - 120.9 / 121.4 / 120.1
      - 
    * - 
      - kickback_mv
-     - 33.1
-     - 4.8
-     - 15.6
-     - 43.5
-     - 13.2
+     - 32.0
+     - 1.1
+     - 15.2
+     - 45.4
+     - 9.9
      - 
    * - 
      - out_cm_v
@@ -423,15 +426,15 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 
    * - 
      - tail_margin1_v / tail_margin2_v
-     - 0.076 / 0.124
-     - 0.000 / -0.025
-     - 0.006 / 0.036
-     - 0.169 / 0.282
-     - 0.138 / 0.162
+     - 0.073 / 0.124
+     - -0.005 / -0.025
+     - 0.005 / 0.036
+     - 0.168 / 0.282
+     - 0.130 / 0.162
      - 
    * - Amplifier trim (amp_trim)
      - trim_range_mv / trim_step_mv
-     - 75.1 / 2.25
+     - 75.1 / 2.25 (b)
      - 
      - 
      - 
@@ -439,18 +442,18 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 
    * - 
      - cin_ff / current_ma (one copy)
-     - 210 / 1.92
-     - 220 / 1.89
-     - 206 / 1.30
-     - 180 / 1.83
-     - 209 / 2.92
+     - 210 / 1.95
+     - 214 / 1.92
+     - 210 / 1.32
+     - 197 / 1.86
+     - 202 / 2.96
      - 
    * - Offset (offset, 30 samples)
      - trimmed_mv, worse slicer / untrimmed sigma
      - 0.63 to 2.74 / 2.43
      - 
      - 
-     - -0.19 to 2.87 / 2.48
+     - -0.19 to 2.87 / 2.48 (b)
      - 
      - 12 max
    * - VREF ladder (vref)
@@ -471,11 +474,11 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 64 at tt
    * - Sixteen slices on VREF (vref_load)
      - vref_disturb_mv / vref_settle_ns
-     - 6.1 / 245
+     - 6.1 / 245 (b)
      - 5.9 / 299 (a)
      - 3.4 / 304 (a)
      - 5.2 / 182 (a)
-     - 9.7 / 204
+     - 9.7 / 204 (b)
      - 
    * - Channel and pad (channel)
      - loss_db / coupling_pct / pad_ff
@@ -578,6 +581,10 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
 the disturbance at tt and ff_hot by 0.6 and 0.7 mV. These corners have not
 been run again.
 
+(b) From the amplifier before its limit reference took a resistor-ratio
+current, which changed the input gates' limit and the sinks' current. These
+have not been run again.
+
 The deserialiser and serialiser timing benches answer review findings DR-2,
 DR-9 and LR-6. ``make block-timing`` runs them at all five corners and
 records the output in ``runs/``. The deserialiser bench drives its slicers
@@ -594,10 +601,13 @@ own wires. The tail mirror, the standing-current pair, stage 1 (A B B A,
 input gates sit in one column, mirrored about the centre line, with
 poly-only dummies at the pairs and loads so that no dummy gate loads a
 signal node. The trim DAC's 64 units form one array of two rows with end
-dummies, beside the code buffers and the two MIM capacitors. A substrate
+dummies, beside the code buffers and the two MIM capacitors. The limit
+reference's own current source (its OTA and bias devices and R2) sits above
+the code buffers, and its divider's four 32 um stripes above the capacitors.
+A substrate
 guard ring surrounds the block, and every port is labelled on metal in the
 top cell. The block is 67.5 by 160 um (10,809 um2), DRC clean in the kit's
-KLayout deck and Magic's full rules, and matches its schematic (93 devices
+KLayout deck and Magic's full rules, and matches its schematic (108 devices
 and 16 ports) in signoff's LVS.
 
 .. image:: plots/culvo_amp_layout.png
@@ -607,9 +617,9 @@ and 16 ports) in signoff's LVS.
 each device back into one with ``m`` (``merge_fingers``), which keeps every
 device and capacitor and simulates at the schematic's cost.
 ``signoff/culvo_amp.toml`` judges that netlist in the amp bench, loaded by
-two clocked slicers. Its wiring is about 1.03 pF in all. The figures below
+two clocked slicers. Its wiring is about 1.08 pF in all. The figures below
 are from ``signoff sim signoff/culvo.toml amp`` (schematic) and ``signoff
-sim signoff/culvo_amp.toml amp`` (extracted) at the slow corners.
+run signoff/culvo_amp.toml`` (extracted) at the slow corners.
 
 .. list-table::
    :header-rows: 1
@@ -621,38 +631,41 @@ sim signoff/culvo_amp.toml amp`` (extracted) at the slow corners.
      - ss_cold, extracted
      - Specification
    * - Gain (dB)
-     - 15.14
-     - 15.10
-     - 12.92
-     - 12.86
+     - 14.91
+     - 14.87
+     - 12.83
+     - 12.77
      - 12 min
    * - Bandwidth (GHz)
-     - 2.12
-     - 1.61
-     - 2.14
-     - 1.61
+     - 2.05
+     - 1.56
+     - 2.50
+     - 1.89
      - 1.5 min
    * - Peaking (dB)
-     - 0.39
+     - 0.29
      - 0
-     - 0.10
-     - 0
+     - 0.78
+     - 0.15
      - 1 max
    * - Pad to slicer input, rising / falling DQ (ps)
-     - 159.8 / 173.5
-     - 189.0 / 214.3
-     - 163.6 / 153.8
-     - 187.8 / 184.8
+     - 165.8 / 166.7
+     - 196.3 / 205.0
+     - 150.5 / 153.3
+     - 173.7 / 185.4
      - 
    * - DCD, rising less falling (ps)
-     - -13.7
-     - -25.3
-     - 9.8
-     - 2.9
+     - -0.9
+     - -8.7
+     - -2.8
+     - -11.7
      - 10 (plan)
 
-The wiring costs the bandwidth. The same extracted netlist without its
-wiring capacitors gives 2.08 GHz at ss_hot. Most of it lies inside the
+The wiring costs the bandwidth, and ss_hot, where the input gates conduct
+least at VREF, keeps only 56 MHz over the row (the plan's budget is
+2.0 GHz). Before the limit reference changed, the same extracted netlist
+without its wiring capacitors gave 2.08 GHz at ss_hot. Most of the wiring
+lies inside the
 finger rows, where drain and source straps run side by side (s1m and s1p
 each about 18 fF to t1, outp and outn about 13 fF to t2).
 
@@ -767,19 +780,19 @@ weakest, which costs about 30 CPU minutes a run. The worst figures over all nine
      - yes
    * - Read amplifier (amp)
      - gain_db / bandwidth_ghz
-     - 10.07 / 0.63 (ff_cold_hrc)
+     - 10.51 / 2.04 (ff_cold_hrc)
      - 12 / 1.5 min
    * - 
      - peaking_db
-     - 0.997 (ss_cold_hv)
+     - 1.76 (ss_cold_hv)
      - 1 max
    * - 
      - tail_margin1_v / tail_margin2_v
-     - -0.048 / -0.108 (ss_hot_lrc)
+     - -0.054 / -0.108 (ss_hot_lrc)
      - 0 min
    * - 
      - delay_spread_ps / kickback_mv
-     - 73.5 (ff_cold_hrc) / 41.2 (sf_cold)
+     - 34.2 (ss_cold_hv) / 43.6 (sf_cold)
      - 10 / 30 max
    * - Deserialiser (des_timing)
      - shift hold (ps), word errors
@@ -802,13 +815,14 @@ weakest, which costs about 30 CPU minutes a run. The worst figures over all nine
      - 1924 (ss_hot_lrc) / 505 (ff_cold_hrc)
      - no row
 
-The amplifier misses its gain and bandwidth at ff_cold_hrc, and its tails
-leave saturation with slow transistors and low passives and at both fs
-crossings. Its delay spread misses at all nine and its kickback at three,
-as both do at the locked corners. The amplifier figures are from ``signoff
-run signoff/culvo_cross.toml`` on the present amplifier and slicer. The
-changes that cut the amplifier's DCD at ss_cold (a wider input gate among
-them) took its bandwidth at ff_cold_hrc from 1.03 to 0.63 GHz. At sf_cold the converter alone gives
+The amplifier meets its bandwidth at all nine crossings (2.04 GHz at the
+least, at ff_cold_hrc) but misses its gain there. Its response peaks by
+1.76 dB at ss_cold_hv, where the input gates conduct most at VREF. Its
+tails leave saturation with slow transistors and low passives and at both
+fs crossings. Its delay spread misses at all nine and its kickback at
+three, as both do at the locked corners. The amplifier figures are from
+``signoff sim signoff/culvo_cross.toml amp`` at each crossing on the
+present amplifier and slicer. At sf_cold the converter alone gives
 -25.2 ps of duty error, more than the 25 ps allowed for the whole strobe
 path. These rows stand in ``signoff/pending``. The strobe-path bench
 (dline) was run by hand at all nine and has no row there, because it costs
@@ -903,15 +917,18 @@ Known limits
 ------------
 
 - The amplifier's rise and fall delays from pad to slicer input differ by
-  13.8 ps at ss_hot (falling slower) and 10.8 ps at ff_cold (amp bench),
-  against the plan's 10 ps, after eleven recorded attempts. Its kickback
-  at the decision is 33.1 mV at tt and 43.5 mV at ff_cold, against 30 mV.
+  at most 6.8 ps on the schematic at the five corners (amp bench), but by
+  11.7 ps at ss_cold on the drawn amplifier, against the plan's 10 ps. Its
+  kickback at the decision is 32.0 mV at tt and 45.4 mV at ff_cold,
+  against 30 mV.
+- The drawn amplifier's bandwidth at ss_hot is 1.56 GHz, 56 MHz over its
+  row and well short of the plan's 2.0 GHz.
 - The trim keeps gain and delay only near the middle of its range. At codes
   9 and 119 the gain falls to 9.2 and 10.6 dB at tt (``amp_trim``, tt
   only). The range at ss_cold was 55.6 mV against the plan's 60 mV before
   the last amplifier change and has not been measured since, because
   ``amp_trim`` had not finished there after an hour.
-- The amplifier's stage-2 tail is 25 mV out of saturation at ss_hot.
+- The amplifier's tails are 5 and 25 mV out of saturation at ss_hot.
 - The slicer decides in 258 to 351 ps at 5 mV at tt and the slow corners,
   against the plan's 250 ps.
 - The logic is about 16,800 generic cells, against the plan's 8,000
@@ -920,5 +937,6 @@ Known limits
   direction.
 - Only the read amplifier is drawn, and the lane, model, offset and amp
   rows of the slice still run on its schematic. Its wiring slows both
-  edges by 20 to 40 ps and widens the DCD at ss_hot from 13.7 to 25.3 ps.
+  edges by 20 to 40 ps and widens the DCD by 8 to 9 ps at ss_hot and
+  ss_cold.
 - No ESD clamping run.

@@ -1098,3 +1098,86 @@ Eye search blind to narrow fail regions
    the logic bench with the cases "0.9 UI eye, 112 ps taps" and "0.95 UI
    eye, 84 ps taps" (the second fails with the old search), and the model
    bench at tt (16 lanes in 5,485 word clocks) and ff_cold.
+
+Read amplifier limit reference
+------------------------------
+
+Input gate below threshold at VREF with fast devices and high resistors
+   At ff_cold_hrc the amplifier gave 10.07 dB and 0.63 GHz. The limit dV
+   was I1 x R1 with I1 from the constant-gm mirror, so it fell as
+   1/(uCox R), to 0.117 V there against 0.165 V at tt. The replica runs at
+   about 0.84 V of Vds, where DIBL puts its threshold about 80 mV below the
+   input gate's at VREF, so the gate sat 51 mV below threshold and its
+   resistance into about 130 fF was a 0.73 GHz pole. A second current now
+   sinks from fb: a small PMOS-input OTA forces the tap of a VDD divider
+   (VDD / 16.7) across R2, two stripes of R1's length, so this share of
+   dV (about 57 mV) is a resistor ratio times VDD. The constant-gm share
+   is halved by the shorter R1 (8 um). dV is now 0.161 V at tt, 0.146 V
+   at ss_cold_hv and 0.185 to 0.189 V hot, and at ff_cold_hrc the
+   bandwidth is 2.04 GHz. Runs: ``signoff sim signoff/culvo_cross.toml amp
+   --corner ff_cold_hrc`` before and after, and operating points of the
+   amp deck at the fourteen corners.
+
+Limit with no temperature slope
+   The first version took all of dV from the divider (0.169 V at ss, 0.186 V
+   at ff). It gave 3.27 GHz at ff_cold_hrc, but the hot corners lost
+   bandwidth (1.69 GHz at ss_hot, was 2.12) and the DCD turned over: falling
+   DQ 29.2 ps slower at ss_cold and rising DQ 25.9 ps slower at ss_hot,
+   with 1.42 dB of peaking at ss_cold. Below threshold the gate's
+   conductance at VREF goes as I_rep exp(dV / n Ut), so a fixed dV opens
+   the gate wide when cold and leaves it nearly shut when hot. The
+   constant-gm share gives back part of the slope. Splitting dV about
+   equally between the two shares left every corner within 10 ps. Runs:
+   copies of the amp deck on the trial netlists at tt, ss_hot, ss_cold,
+   ff_cold and ff_cold_hrc.
+
+Peaking at ss_cold from the limit OTA
+   At ss_cold the loop asks for more than the supply, and ``lim`` stops
+   where the 12 um mirror runs out of headroom. With the new dV the OTA is
+   driven harder there, ``lim`` came within 50 mV of VDD, and the response
+   peaked by 0.81 dB with falling DQ 8.1 ps slower. With a 6 um mirror the
+   peaking is 0.59 dB and the difference 1.9 ps. Only the corners where the
+   loop saturates see the change. Run: copies of the amp deck at ss_cold.
+
+Drawn amplifier at 1.51 GHz at ss_hot
+   With 15 uA sinks the drawn amplifier met its row at ss_hot by only
+   5 MHz (1.506 GHz, 1.98 GHz on the schematic). Twice the sink current,
+   with dV about 10 mV lower, gave 2.07 GHz on the schematic, but each inn
+   side then drew 5.4 uA from
+   the VREF ladder at tt and 11.6 uA hot, up to 0.19 mA for sixteen
+   slices on a 2.9 kohm ladder. The sink diode is now 7.5 uA (sinks about
+   22 uA at the limit): 2.05 GHz on the schematic and 1.556 GHz drawn at
+   ss_hot, 2.3 uA drawn from VREF at tt. Runs: ``signoff run
+   signoff/culvo_amp.toml`` with both sink currents, and operating points
+   of the amp deck.
+
+Limit reference too close to the capacitors
+   The first drawing of the reference failed Magic's capm.11 rule: the
+   via stacks where the divider line leaves metal3 for metal2 under the
+   MIM capacitors sat 1.17 um from the capacitor, against 1.34 um. They
+   moved 0.2 um out. Run: ``make layout``.
+
+Peaking at ss_cold_hv
+   With the new limit the crossed corner ss_cold_hv (ss, 1.89 V, -40 C,
+   high resistors and capacitors) peaks by 1.76 dB, against 1 dB (1.00 dB
+   before). At 1.89 V the limit loop does not saturate, so the input gate
+   is wider open at VREF than at ss_cold, and its pole no longer damps the
+   active-inductor loads. The gate's conductance still depends on the
+   process through the replica current and the constant-gm share, and it
+   is lowest at ff_cold_hrc, where a dV 20 mV smaller brought ss_cold_hv
+   to 0.77 dB but ff_cold_hrc to 0.80 GHz (10 mV smaller: 1.28 dB). A
+   replica and sink current that do not follow the constant-gm bias would
+   be the next step. The row stands in the pending list. Runs: ``signoff
+   sim signoff/culvo_cross.toml amp --corner ss_cold_hv`` and AC-only
+   copies of the amp deck at ss_cold_hv, ss_hot and ff_cold_hrc.
+
+Gain at ff_cold_hrc with the gate repaired
+   The gain at ff_cold_hrc rose only from 10.07 to 10.51 dB. The pair sits
+   in weak inversion there, so the gain is about I / (n Ut gm_load), and the
+   constant-gm tail current falls as 1/(uCox R^2) while gm_load follows
+   1/R. A tail current of its own that scales as 1/R would hold the gain,
+   but the loads would then carry a current whose gm no longer follows
+   1/R, and the gate resistors that keep the response flat at both slow
+   corners depend on that. It was not tried, and the row stands in the
+   pending list. Run: ``signoff sim signoff/culvo_cross.toml amp --corner
+   ff_cold_hrc``.

@@ -35,15 +35,15 @@ Block figures from their own benches in CI (schematic):
 | Far-end crosstalk, quiet victim, real drivers (xtalk, ff_cold / ff_hot) | 4.46 / 4.13 % | 12 % max |
 | VREF range and steps (vref, tt) | 0.7956 to 1.0044 V, 64 | 0.80 to 1.00 V, 64 |
 | Strobe delay range (dline, ff_cold / ff_hot) | 2.52 / 2.75 UI | 1 UI min |
-| Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_hot) | 15.1 dB, 2.12 GHz, 0.39 dB | 12 dB, 1.5 GHz, 1 dB |
-| Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_cold) | 12.9 dB, 2.14 GHz, 0.10 dB | 12 dB, 1.5 GHz, 1 dB |
+| Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_hot) | 14.9 dB, 2.05 GHz, 0.29 dB | 12 dB, 1.5 GHz, 1 dB |
+| Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_cold) | 12.8 dB, 2.50 GHz, 0.78 dB | 12 dB, 1.5 GHz, 1 dB |
 | Offset after trim, worse slicer, 30 samples (offset, tt) | 0.47 to 4.02 mV | 12 mV max |
-| Drawn amplifier on its extracted netlist, bandwidth into two clocked slicers (culvo_amp, ss_hot / ss_cold) | 1.61 / 1.61 GHz | 1.5 GHz min |
+| Drawn amplifier on its extracted netlist, bandwidth into two clocked slicers (culvo_amp, ss_hot / ss_cold) | 1.56 / 1.89 GHz | 1.5 GHz min |
 | Logic testbench: failures, cases, unknown outputs after reset (logic) | 0, 26, 0 | 0, at least 4, 0 |
 | Training on the model, word clocks until 16 lanes pass (model, worst corner) | 6461 (ff_hot) | 40,000 max |
 | Eye centre 0.12 V outside the VREF range flagged (model) | every corner | every corner |
 
-A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2) and its extracted netlist, 1.03 pF of wiring, meets the bandwidth row of `signoff/culvo_amp.toml` (1.61 GHz at ss_hot and ss_cold), but the slice's benches in `signoff/culvo.toml` still simulate its schematic. The amplifier's DCD (10.8 and 13.8 ps at ff_cold and ss_hot) and the slicer's kickback at tt and ff_cold (33 and 44 mV) miss the plan's budgets, and the crossed corners in `signoff/culvo_cross.toml` show the amplifier short of gain and bandwidth at ff, 1.89 V, -40 °C with high resistors and capacitors. These, the drawn amplifier in the slice's benches, IBIS and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure.
+A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2) and its extracted netlist, 1.08 pF of wiring, meets the bandwidth row of `signoff/culvo_amp.toml` (1.56 GHz at ss_hot and 1.89 GHz at ss_cold), but the slice's benches in `signoff/culvo.toml` still simulate its schematic. The drawn amplifier's DCD at ss_cold (11.7 ps) and the slicer's kickback at tt and ff_cold (32 and 45 mV) miss the plan's budgets, and the crossed corners in `signoff/culvo_cross.toml` show the amplifier short of gain at ff, 1.89 V, -40 °C with high resistors and capacitors, and peaking by 1.76 dB at ss, 1.89 V, -40 °C with high ones. These, the drawn amplifier in the slice's benches, IBIS and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure.
 
 CI took 3,483 s (58 minutes) on an otherwise idle 8-core machine for commit eec9d18, against an aim of 30 minutes, and 19,011 CPU seconds in all, so a 2-core machine would need well over an hour and a half. Most of it is the lane at five corners: its model's block runs, then a read deck of about 930 to 1,140 CPU s (5.5 to 6.8 s a simulated bit under CI's load, against the plan's 2) and a write deck of about 300 s.
 
