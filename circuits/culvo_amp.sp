@@ -20,7 +20,7 @@ xnin inn lim g1n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13.0
 * Each draws about 22 uA at the limit and settles g1p within a UI, so the level does not creep
 * with run length. With the replica's current this sets the input gate's conductance at VREF for a
 * given limit: at 15 uA the drawn amplifier had 1.51 GHz at ss_hot. At VREF the inn side draws
-* about 2.3 uA from the shared VREF ladder at tt. 12 um rather than 24 keeps about 25 fF of gate
+* about 3.1 uA from the shared VREF ladder at tt. 12 um rather than 24 keeps about 25 fF of gate
 * off g1p, which charges through the input gate on every rising DQ.
 xskp vss vgp g1p vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xskn vss vgp g1n vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -1127,16 +1127,19 @@ Limit with no temperature slope
    conductance at VREF goes as I_rep exp(dV / n Ut), so a fixed dV opens
    the gate wide when cold and leaves it nearly shut when hot. The
    constant-gm share gives back part of the slope. Splitting dV about
-   equally between the two shares left every corner within 10 ps. Runs:
+   equally between the two shares left rising and falling DQ within 7 ps
+   of each other at the five corners and within 20 ps at the crossings.
+   Runs:
    copies of the amp deck on the trial netlists at tt, ss_hot, ss_cold,
    ff_cold and ff_cold_hrc.
 
 Peaking at ss_cold from the limit OTA
    At ss_cold the loop asks for more than the supply, and ``lim`` stops
    where the 12 um mirror runs out of headroom. With the new dV the OTA is
-   driven harder there, ``lim`` came within 50 mV of VDD, and the response
-   peaked by 0.81 dB with falling DQ 8.1 ps slower. With a 6 um mirror the
-   peaking is 0.59 dB and the difference 1.9 ps. Only the corners where the
+   driven harder there, ``lim`` came closer to VDD, and the response
+   peaked by 0.81 dB with falling DQ 8.1 ps slower. With a 6 um mirror
+   ``lim`` stops about 75 mV short, the peaking is 0.59 dB and the
+   difference 1.9 ps. Only the corners where the
    loop saturates see the change. Run: copies of the amp deck at ss_cold.
 
 Drawn amplifier at 1.51 GHz at ss_hot
@@ -1147,7 +1150,9 @@ Drawn amplifier at 1.51 GHz at ss_hot
    the VREF ladder at tt and 11.6 uA hot, up to 0.19 mA for sixteen
    slices on a 2.9 kohm ladder. The sink diode is now 7.5 uA (sinks about
    22 uA at the limit): 2.05 GHz on the schematic and 1.556 GHz drawn at
-   ss_hot, 2.3 uA drawn from VREF at tt. Runs: ``signoff run
+   ss_hot. Each inn side now draws 3.1 uA from VREF at tt and 3.9 uA at
+   ss_hot (1.5 and 2.1 uA with 15 uA sinks), and ``vref_load`` has not been
+   run again. Runs: ``signoff run
    signoff/culvo_amp.toml`` with both sink currents, and operating points
    of the amp deck.
 
