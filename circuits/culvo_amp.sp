@@ -43,7 +43,7 @@ xtail2 t2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1008 l=0.5 nf=120 ad=146.16 as
 
 * limit reference
 * The OTA holds fb on vcal, so rep sits dV = (I1 + I2) x R1 above VREF and lim one replica Vgs
-* above that. I2 is the divider tap forced across R2 = 2 R1, so its share of dV (about 54 mV) is a
+* above that. I2 is the divider tap forced across R2 = 2 R1, so its share of dV (about 57 mV) is a
 * resistor ratio times VDD. I1 from the constant-gm bias adds about 0.1 V that rises with
 * temperature, which the hot corners need for their rise delay and bandwidth. A dV with no
 * temperature slope left the cold corners 29 ps slower falling and the hot ones 26 ps slower rising.
@@ -66,7 +66,9 @@ xr1 rep fb vss sky130_fd_pr__res_high_po_0p35 l=8
 xi1 fb ibias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38
 
 * resistor-ratio current
-* VDD / 16.7 at vdiv: four 32 um stripes over one of R1's length, about 10 uA
+* The loop needs no compensation capacitor, because gref's own load is the dominant pole. It
+* settled without ringing after cal fell, at ss_cold and ff_hot.
+* VDD / 15.7 at vdiv from four 32 um stripes over one of R1's length, about 13 uA
 xrd0 vdd dv1 vss sky130_fd_pr__res_high_po_0p35 l=32
 xrd1 dv1 dv2 vss sky130_fd_pr__res_high_po_0p35 l=32
 xrd2 dv2 dv3 vss sky130_fd_pr__res_high_po_0p35 l=32

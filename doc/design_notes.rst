@@ -1110,7 +1110,7 @@ Input gate below threshold at VREF with fast devices and high resistors
    input gate's at VREF, so the gate sat 51 mV below threshold and its
    resistance into about 130 fF was a 0.73 GHz pole. A second current now
    sinks from fb: a small PMOS-input OTA forces the tap of a VDD divider
-   (VDD / 16.7) across R2, two stripes of R1's length, so this share of
+   (VDD / 15.7) across R2, two stripes of R1's length, so this share of
    dV (about 57 mV) is a resistor ratio times VDD. The constant-gm share
    is halved by the shorter R1 (8 um). dV is now 0.161 V at tt, 0.146 V
    at ss_cold_hv and 0.185 to 0.189 V hot, and at ff_cold_hrc the
