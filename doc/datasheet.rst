@@ -450,7 +450,7 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 
    * - Offset (offset, 30 samples)
      - trimmed_mv, worse slicer / untrimmed sigma
-     - 0.63 to 2.74 / 2.43
+     - -0.20 to 4.59 / 3.28
      - 
      - 
      - -0.19 to 2.87 / 2.48 (b)

@@ -1186,3 +1186,11 @@ Gain at ff_cold_hrc with the gate repaired
    corners depend on that. It was not tried, and the row stands in the
    pending list. Run: ``signoff sim signoff/culvo_cross.toml amp --corner
    ff_cold_hrc``.
+
+Offset after the limit reference change
+   At tt the trimmed offset of the worse slicer now spans -0.20 to
+   4.59 mV over 30 samples, against the plan's 4 mV (0.63 to 2.74 mV
+   before), and the untrimmed sigma rose from 2.43 to 3.28 mV. The sinks
+   now carry 22 uA instead of 15 uA, and their mismatch reaches g1p and g1n
+   through the input gates. The row's 12 mV still holds. Run: ``signoff
+   sim signoff/culvo.toml offset --corner tt``.

@@ -37,7 +37,7 @@ Block figures from their own benches in CI (schematic):
 | Strobe delay range (dline, ff_cold / ff_hot) | 2.52 / 2.75 UI | 1 UI min |
 | Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_hot) | 14.9 dB, 2.05 GHz, 0.29 dB | 12 dB, 1.5 GHz, 1 dB |
 | Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_cold) | 12.8 dB, 2.50 GHz, 0.78 dB | 12 dB, 1.5 GHz, 1 dB |
-| Offset after trim, worse slicer, 30 samples (offset, tt) | 0.47 to 4.02 mV | 12 mV max |
+| Offset after trim, worse slicer, 30 samples (offset, tt) | -0.20 to 4.59 mV | 12 mV max |
 | Drawn amplifier on its extracted netlist, bandwidth into two clocked slicers (culvo_amp, ss_hot / ss_cold) | 1.56 / 1.89 GHz | 1.5 GHz min |
 | Logic testbench: failures, cases, unknown outputs after reset (logic) | 0, 26, 0 | 0, at least 4, 0 |
 | Training on the model, word clocks until 16 lanes pass (model, worst corner) | 6461 (ff_hot) | 40,000 max |
