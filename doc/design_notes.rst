@@ -1190,7 +1190,7 @@ Gain at ff_cold_hrc with the gate repaired
 Offset after the limit reference change
    At tt the trimmed offset of the worse slicer now spans -0.20 to
    4.59 mV over 30 samples, against the plan's 4 mV (0.63 to 2.74 mV
-   before), and the untrimmed sigma rose from 2.43 to 3.28 mV. The sinks
-   now carry 22 uA instead of 15 uA, and their mismatch reaches g1p and g1n
-   through the input gates. The row's 12 mV still holds. Run: ``signoff
+   before), and the untrimmed sigma rose from 2.43 to 3.28 mV. The likely
+   cause is the sinks, which now carry 22 uA instead of 15 uA into g1p and
+   g1n, but this was not checked. The row's 12 mV still holds. Run: ``signoff
    sim signoff/culvo.toml offset --corner tt``.
