@@ -474,11 +474,11 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 64 at tt
    * - Sixteen slices on VREF (vref_load)
      - vref_disturb_mv / vref_settle_ns
-     - 6.1 / 245 (b)
+     - 6.1 / 258
      - 5.9 / 299 (a)
      - 3.4 / 304 (a)
      - 5.2 / 182 (a)
-     - 9.7 / 204 (b)
+     - 9.2 / 228
      - 
    * - Channel and pad (channel)
      - loss_db / coupling_pct / pad_ff

@@ -1151,10 +1151,12 @@ Drawn amplifier at 1.51 GHz at ss_hot
    slices on a 2.9 kohm ladder. The sink diode is now 7.5 uA (sinks about
    22 uA at the limit): 2.05 GHz on the schematic and 1.556 GHz drawn at
    ss_hot. Each inn side now draws 3.1 uA from VREF at tt and 3.9 uA at
-   ss_hot (1.5 and 2.1 uA with 15 uA sinks), and ``vref_load`` has not been
-   run again. Runs: ``signoff run
-   signoff/culvo_amp.toml`` with both sink currents, and operating points
-   of the amp deck.
+   ss_hot (1.5 and 2.1 uA with 15 uA sinks). With sixteen slices the VREF
+   disturbance is 6.1 mV at tt and 9.2 mV at ff_hot (``vref_load``, 6.1
+   and 9.7 mV before), under the plan's 10 mV. Runs: ``signoff run
+   signoff/culvo_amp.toml`` with both sink currents, operating points of
+   the amp deck, and ``signoff sim signoff/culvo.toml vref_load --corner
+   tt,ff_hot``.
 
 Limit reference too close to the capacitors
    The first drawing of the reference failed Magic's capm.11 rule: the
