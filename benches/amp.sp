@@ -162,5 +162,7 @@ if $?drawn_amp = 0
 end
 echo "current_ma = $current_ma"
 echo "cin_ff = $cin_ff"
+let cpu_s = (`cut -d " " -f 14 /proc/$$/stat` + `cut -d " " -f 15 /proc/$$/stat`) / 100
+echo "cpu_s = $&cpu_s"
 .endc
 .end

@@ -52,5 +52,10 @@ let pad_ff = 1e15*imag(-i(vpad))/omega
 
 echo "coupling_pct = $&coupling_pct"
 echo "pad_ff = $&pad_ff"
+
+* CPU seconds of this run
+* /proc gives user and system time in ticks of 100 Hz, and ngspice's own rusage reports wall time
+let cpu_s = (`cut -d " " -f 14 /proc/$$/stat` + `cut -d " " -f 15 /proc/$$/stat`) / 100
+echo "cpu_s = $&cpu_s"
 .endc
 .end

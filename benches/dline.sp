@@ -124,5 +124,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata dline.txt v(vdd) v(strobe_p) v(strobe_n) v(clk) v(clkb)
+
+* CPU seconds of this run
+* /proc gives user and system time in ticks of 100 Hz, and ngspice's own rusage reports wall time
+let cpu_s = (`cut -d " " -f 14 /proc/$$/stat` + `cut -d " " -f 15 /proc/$$/stat`) / 100
+echo "cpu_s = $&cpu_s"
 .endc
 .end

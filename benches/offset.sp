@@ -250,5 +250,10 @@ if $inside_v > 0
     echo "trimmed_mv = $&trimmed_mv"
   end
 end
+
+* CPU seconds of this run
+* /proc gives user and system time in ticks of 100 Hz, and ngspice's own rusage reports wall time
+let cpu_s = (`cut -d " " -f 14 /proc/$$/stat` + `cut -d " " -f 15 /proc/$$/stat`) / 100
+echo "cpu_s = $&cpu_s"
 .endc
 .end

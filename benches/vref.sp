@@ -72,5 +72,10 @@ echo "high_v = $&high_v"
 echo "steps = $&steps"
 echo "max_dnl_lsb = $&max_dnl_lsb"
 echo "ladder_ua = $&ladder_ua"
+
+* CPU seconds of this run
+* /proc gives user and system time in ticks of 100 Hz, and ngspice's own rusage reports wall time
+let cpu_s = (`cut -d " " -f 14 /proc/$$/stat` + `cut -d " " -f 15 /proc/$$/stat`) / 100
+echo "cpu_s = $&cpu_s"
 .endc
 .end

@@ -221,5 +221,10 @@ end
 if good_up * good_down
   echo "vref_settle_ns = $&settle"
 end
+
+* CPU seconds of this run
+* /proc gives user and system time in ticks of 100 Hz, and ngspice's own rusage reports wall time
+let cpu_s = (`cut -d " " -f 14 /proc/$$/stat` + `cut -d " " -f 15 /proc/$$/stat`) / 100
+echo "cpu_s = $&cpu_s"
 .endc
 .end
