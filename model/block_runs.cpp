@@ -170,9 +170,18 @@ void channel(std::ostringstream &deck) {
 // The strobe run's operating point fails plain Newton even with 1,000 iterations, and ngspice's
 // dynamic gmin stepping then took 17,000 iterations and 65 CPU s at tt. The older stepping of
 // gminsteps reaches the same point (within 0.2 mV) in about 300.
-void control(std::ostringstream &deck, double stop, const std::string &wave, const std::vector<std::string> &vectors) {
-    deck << "\n.control\nset num_threads=1\noption klu noopiter gminsteps=20\n";
-    deck << "tran 10p " << number(stop) << "\n";
+// With reltol at 5e-3 the 10 ps step limit, not the truncation error, sets the time points, and
+// the strobe run needs a third fewer iterations. Leave the step limit alone, because at 20 ps
+// the clk edges move by up to 10 ps. The edge run keeps the default, because the model takes its
+// waveforms as they are.
+void control(std::ostringstream &deck, double stop, const std::string &wave, const std::vector<std::string> &vectors,
+             bool loose = true) {
+    deck << "\n.control\nset num_threads=1\noption klu noopiter gminsteps=20" << (loose ? " reltol=5e-3" : "")
+         << "\n";
+    deck << "save";
+    for (const auto &v : vectors)
+        deck << " " << v;
+    deck << "\ntran 10p " << number(stop) << "\n";
     deck << "linearize";
     for (const auto &v : vectors)
         deck << " " << v;
@@ -194,7 +203,7 @@ std::string edge_deck(const RunSetup &s) {
     channel(deck);
     read_path(deck, v);
     bench_clocks(deck, v);
-    control(deck, kEdgeStop, s.dir + "/edge.txt", {"v(dq_pad)", "v(amp_p)", "v(amp_n)", "v(vref)", "v(clk)"});
+    control(deck, kEdgeStop, s.dir + "/edge.txt", {"v(dq_pad)", "v(amp_p)", "v(amp_n)", "v(vref)", "v(clk)"}, false);
     return deck.str();
 }
 
@@ -297,18 +306,20 @@ std::string strobe_deck(const RunSetup &s, const StrobePlan &plan) {
     return deck.str();
 }
 
+// One dc sweep of the code takes half the CPU of 64 operating points, which ngspice sets
+// up again one by one. The code bits are bench levels worked out from the swept code.
 std::string vref_deck(const RunSetup &s) {
     std::ostringstream deck;
     preamble(deck, s, "* culvo model block run: VREF code table", false);
     deck << "\nxvref" << bits("vref", 6) << " vref vdd 0 culvo_vref\n";
+    deck << "vcode code 0 0\n";
     for (int bit = 0; bit < 6; ++bit)
-        deck << "vvref" << bit << " vref" << bit << " 0 0\n";
+        deck << "bvref" << bit << " vref" << bit << " 0 v = " << number(s.vdd) << " * (floor((v(code) + 0.25) / "
+             << (1 << bit) << ") - 2 * floor((v(code) + 0.25) / " << (2 << bit) << "))\n";
     deck << "\n.control\nset num_threads=1\n";
-    for (int code = 0; code < kVrefCodes; ++code) {
-        for (int bit = 0; bit < 6; ++bit)
-            deck << "alter vvref" << bit << " dc = " << (((code >> bit) & 1) ? number(s.vdd) : "0") << "\n";
-        deck << "op\nlet level = v(vref)\necho \"figure vref_table " << code << " $&level\"\n";
-    }
+    deck << "dc vcode 0 " << kVrefCodes - 1 << " 1\nlet table = v(vref)\n";
+    for (int code = 0; code < kVrefCodes; ++code)
+        deck << "let level = table[" << code << "]\necho \"figure vref_table " << code << " $&level\"\n";
     deck << "quit\n.endc\n.end\n";
     return deck.str();
 }
@@ -342,7 +353,7 @@ std::string dc_deck(const RunSetup &s) {
         deck << "vtrim" << bit << " trim" << bit << " 0 " << (bit == 6 ? number(v) : "0") << "\n";
     deck << "vcal cal 0 " << number(v) << "\n";
 
-    deck << "\n.control\nset num_threads=1\n";
+    deck << "\n.control\nset num_threads=1\noption klu\n";
     deck << "op\nlet level = v(amp_p) - v(amp_n)\necho \"figure trim_probe " << kTrimProbes - 2 << " $&level\"\n";
     deck << "let level = (v(amp_p) + v(amp_n)) / 2\necho \"figure amp_output_level 0 $&level\"\n";
     deck << "let level = v(vref)\necho \"figure vref_run 0 $&level\"\n";
@@ -358,7 +369,10 @@ std::string dc_deck(const RunSetup &s) {
         deck << "alter vtrim" << b << " dc = " << (b == 6 ? number(v) : "0") << "\n";
     deck << "alter vcal dc = 0\n";
     deck << "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n";
-    deck << "dc vin 0.75 1.05 1m\nlet slicer_input = v(amp_p) - v(amp_n)\n";
+    // the amplifier limits far from VREF, where every dc point falls back to gmin stepping
+    const double centre = vref_level(v);
+    deck << "dc vin " << number(centre - 0.05) << " " << number(centre + 0.05) << " 1m\n";
+    deck << "let slicer_input = v(amp_p) - v(amp_n)\n";
     deck << "wrdata " << s.dir << "/gain.txt slicer_input\nquit\n.endc\n.end\n";
     return deck.str();
 }
