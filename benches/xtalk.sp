@@ -92,16 +92,16 @@ option numdgt=7
 save v(vdd) v(w_dq_far) v(r_dq_near)
 
 * slew code 2
-* A 20 ps step limit lets the truncation error set the time points, which halves the CPU and
-* moves fext_pct by 0.1 % and fext_read_pct by 0.7 % at ff_cold against 5 ps.
-tran 5p 20.5n 0 20p
+* A 10 ps step limit, against the 5 ps that the print step set, halves the CPU and moves
+* fext_pct by at most 1.3 %. At 20 ps the peak at ff_hot came out 3.4 % low.
+tran 5p 20.5n 0 10p
 wrdata xtalk_code2.txt v(vdd) v(w_dq_far) v(r_dq_near)
 
 * slew code 3
 let supply = v(vdd)[0]
 set supply = "$&supply"
 alter vslew0 dc = $supply
-tran 5p 20.5n 0 20p
+tran 5p 20.5n 0 10p
 wrdata xtalk_code3.txt v(vdd) v(w_dq_far) v(r_dq_near)
 
 * CPU seconds of this run
