@@ -1098,3 +1098,105 @@ Eye search blind to narrow fail regions
    the logic bench with the cases "0.9 UI eye, 112 ps taps" and "0.95 UI
    eye, 84 ps taps" (the second fails with the old search), and the model
    bench at tt (16 lanes in 5,485 word clocks) and ff_cold.
+
+Model bench over its CPU budget
+   The model bench cost 271 CPU s at tt and 270 s at ss_cold against a
+   budget of 150, and CI runs its block runs fifteen times. The strobe run
+   took 195 and 192 s of that. Its time points were set by the truncation
+   error, about 6.5 ps apart against a 10 ps limit, and ngspice kept every
+   node of its 3,428 equations at every point. The trim deck swept DQ from
+   0.75 to 1.05 V, and far from VREF, where the amplifier limits, most dc
+   points fell back to gmin stepping. The VREF table took 64 operating
+   points, which ngspice sets up again one by one.
+
+   Every transient block run now saves only the vectors that it measures,
+   and all of them except the edge run use reltol 5e-3. The 10 ps step
+   limit then sets the time points, and over the first 30 ns of the strobe
+   run at tt the iterations fell from 19,728 to 13,071 while the clk edges
+   moved by 0.9 ps on average. We kept the step limit, because at 20 ps the
+   edges moved by 7.8 ps on average. The edge run keeps the default
+   tolerance, because the model takes its waveforms as they are, and with
+   the shorter vector list its responses are unchanged to the last digit.
+   The trim deck uses KLU and sweeps DQ 50 mV either side of VREF on the
+   same 1 mV grid. The VREF table comes from one dc sweep of a code source,
+   with the six code bits as bench levels worked out from it, and gives the
+   same 64 levels.
+
+   Model bench before and after, schematic, run side by side with other
+   work on the machine:
+
+   ==============================  ===============  ===============
+   Figure                          tt               ss_cold
+   ==============================  ===============  ===============
+   Block runs, CPU s               250 / 135        242 / 137
+   Strobe run, CPU s               195 / 103        192 / 106
+   Whole bench (cpu_s)             271 / 166        270 / 161
+   Decision delay rise, ps         31.96 / 31.68    46.37 / 45.92
+   Delay code 0 rise, ps           1388.1 / 1389.3  1747.7 / 1749.3
+   Worst per-code delay change     3.0 ps           2.4 ps
+   Pad to slicer rise / fall, ps   unchanged        unchanged
+   Model eye height, mV            952.8 / 954.0    629.2 / 629.2
+   Model eye width, UI             0.9752 / 0.9752  0.9701 / 0.9701
+   Margin early, ps                242.5 / 246.6    226.0 / 227.1
+   Margin late, ps                 247.1 / 244.7    264.1 / 262.7
+   Trained VREF, delay             31, (8, 5) /     31, (4, 1) /
+                                   31, (4, 3)       31, (4, 1)
+   Word clocks to train 16 lanes   5453 / 6253      5261 / 5277
+   ==============================  ===============  ===============
+
+   Every eye, margin and delay figure is within 2 %, and every delay within
+   3 ps (0.13 %). At tt training moved to a point one UI away, as it does for
+   sub-picosecond changes (see the entry above on training at tt). At the
+   old and the new point the margins read from the two scans agree within
+   2.1 ps, except for the late margin of code (8, 5), which moves by one
+   fine step (247.1 against 253.4 ps) because a code at its edge now passes.
+   After the change the bench cost 166, 130, 161, 168 and 160 CPU s at tt,
+   ss_hot, ss_cold, ff_cold and ff_hot on the loaded machine, and training
+   passed all 16 lanes at each corner in 5,257 to 6,253 word clocks. That is
+   still over 150 at four corners. The model's own training and scans take
+   about 25 s of it, and at ff_cold every point of the VREF sweep falls back
+   to dynamic gmin stepping (27 CPU s, as with the 64 operating points
+   before, and no better with the codes in Gray order or with spice3 gmin
+   stepping). Runs: the model bench at tt and ss_cold before (``signoff
+   sim``) and after (``culvo_model`` on the same header and cells), after at
+   ss_hot, ff_cold and ff_hot (``signoff sim``), the strobe deck stopped at
+   30 ns with each setting, and the VREF deck at ff_cold in each form.
+
+Coarse codes in Gray order
+   Stepping the coarse codes in Gray order moves one mux select at a time,
+   and we hoped that the coarse windows could then open as early as the
+   fine ones. With 2.4 ns slots, at ss_cold the mux swallowed the clk pulse
+   that met the switch from coarse 3 to 2, and the window of code 16 held no
+   edge. With 2.7 ns slots the first edge after the switch from coarse 9 to
+   8 still read 7 ps early against the edges after it. A coarse window has
+   to take the second edge after the switch, about 2 ns on, so the coarse
+   slots stay at 3.1 ns in binary order. Runs: the model bench at tt and
+   ss_cold with each slot.
+
+Crosstalk bench over its CPU budget
+   The crosstalk deck ran both slew codes at a 5 ps step, which its print
+   step set, and cost 178 CPU s at ff_cold and 164 s at ff_hot. With a 10 ps
+   limit it costs 118 and 86 s. fext_pct moves from 4.459 to 4.442 % at
+   ff_cold and from 4.126 to 4.072 % at ff_hot (1.3 %), and fext_read_pct by
+   0.4 and 0.1 %. A 20 ps limit cost 97 and 64 s, but it took 3.4 % off the
+   peak at ff_hot. Runs: ``signoff sim signoff/culvo.toml xtalk`` at ff_cold
+   and ff_hot, and the same decks with each step limit.
+
+Strobe-line bench over its CPU budget
+   The dline deck costs 454 CPU s at ff_cold against 150. Its 238.5 ns hold
+   the gated code changes and the swap (126 ns) and the code sweep (112 ns).
+   With reltol 5e-3 the run had used 399 CPU s when it was stopped, so
+   the tolerance alone does not bring it near the budget. A 10 ps step
+   limit, as in the model's strobe run, would take more time points than
+   the 18,198 that the deck takes now at 20 ps. The deck needs a cut of its
+   own, for example 2.2 ns slots for the fine codes of the sweep and shorter
+   gated blocks, checked against every figure. Runs: ``signoff sim
+   signoff/culvo.toml dline --corner ff_cold``, and the same deck at
+   reltol 5e-3.
+
+CPU seconds from the decks
+   ngspice's ``rusage`` reports elapsed time in this build, which is made
+   with OpenMP, so under load it overstates a run. Each deck bench instead
+   prints cpu_s from the user and system times of its own process in
+   ``/proc``, read with a shell command inside the control section. Run:
+   ``signoff sim signoff/culvo.toml channel --corner tt``.
