@@ -172,11 +172,11 @@ void channel(std::ostringstream &deck) {
 // gminsteps reaches the same point (within 0.2 mV) in about 300.
 // With reltol at 5e-3 the 10 ps step limit, not the truncation error, sets the time points, and
 // the strobe run needs a third fewer iterations. Leave the step limit alone, because at 20 ps
-// the clk edges move by up to 10 ps. The edge run keeps the default, because the model takes its
-// waveforms as they are.
+// the clk edges moved by about 8 ps on average. The edge run keeps the default, because the model
+// takes its waveforms as they are.
 void control(std::ostringstream &deck, double stop, const std::string &wave, const std::vector<std::string> &vectors,
-             bool loose = true) {
-    deck << "\n.control\nset num_threads=1\noption klu noopiter gminsteps=20" << (loose ? " reltol=5e-3" : "")
+             bool relaxed = true) {
+    deck << "\n.control\nset num_threads=1\noption klu noopiter gminsteps=20" << (relaxed ? " reltol=5e-3" : "")
          << "\n";
     deck << "save";
     for (const auto &v : vectors)
@@ -306,7 +306,7 @@ std::string strobe_deck(const RunSetup &s, const StrobePlan &plan) {
     return deck.str();
 }
 
-// One dc sweep of the code takes half the CPU of 64 operating points, which ngspice sets
+// One dc sweep of the code takes about half the CPU of 64 operating points, which ngspice sets
 // up again one by one. The code bits are bench levels worked out from the swept code.
 std::string vref_deck(const RunSetup &s) {
     std::ostringstream deck;
@@ -369,7 +369,7 @@ std::string dc_deck(const RunSetup &s) {
         deck << "alter vtrim" << b << " dc = " << (b == 6 ? number(v) : "0") << "\n";
     deck << "alter vcal dc = 0\n";
     deck << "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n";
-    // the amplifier limits far from VREF, where every dc point falls back to gmin stepping
+    // the amplifier limits far from VREF, where most dc points fall back to gmin stepping
     const double centre = vref_level(v);
     deck << "dc vin " << number(centre - 0.05) << " " << number(centre + 0.05) << " 1m\n";
     deck << "let slicer_input = v(amp_p) - v(amp_n)\n";
