@@ -1153,8 +1153,11 @@ Model bench over its CPU budget
    After the change the bench cost 166, 130, 161, 168 and 160 CPU s at tt,
    ss_hot, ss_cold, ff_cold and ff_hot on the loaded machine, and training
    passed all 16 lanes at each corner in 5,257 to 6,253 word clocks. That is
-   still over 150 at four corners. The model's own training and scans take
-   about 25 s of it, and at ff_cold every point of the VREF sweep falls back
+   still over 150 at four corners. The same strobe deck took 103 and 126
+   CPU s in two runs at tt, so these figures carry about 20 % of load noise.
+   Run side by side, the old and new strobe decks took 183 and 123 CPU s at
+   tt (a third less). The model's own training and scans take about 25 s of
+   the bench, and at ff_cold every point of the VREF sweep falls back
    to dynamic gmin stepping (27 CPU s, as with the 64 operating points
    before, and no better with the codes in Gray order or with spice3 gmin
    stepping). Runs: the model bench at tt and ss_cold before (``signoff
@@ -1176,7 +1179,7 @@ Coarse codes in Gray order
 Crosstalk bench over its CPU budget
    The crosstalk deck ran both slew codes at a 5 ps step, which its print
    step set, and cost 178 CPU s at ff_cold and 164 s at ff_hot. With a 10 ps
-   limit it costs 118 and 86 s. fext_pct moves from 4.459 to 4.442 % at
+   limit it costs 125 and 90 s. fext_pct moves from 4.459 to 4.442 % at
    ff_cold and from 4.126 to 4.072 % at ff_hot (1.3 %), and fext_read_pct by
    0.4 and 0.1 %. A 20 ps limit cost 97 and 64 s, but it took 3.4 % off the
    peak at ff_hot. Runs: ``signoff sim signoff/culvo.toml xtalk`` at ff_cold
@@ -1185,7 +1188,7 @@ Crosstalk bench over its CPU budget
 Strobe-line bench over its CPU budget
    The dline deck costs 454 CPU s at ff_cold against 150. Its 238.5 ns hold
    the gated code changes and the swap (126 ns) and the code sweep (112 ns).
-   With reltol 5e-3 the run had used 399 CPU s when it was stopped, so
+   With reltol 5e-3 the run had used 426 CPU s when it was stopped, so
    the tolerance alone does not bring it near the budget. A 10 ps step
    limit, as in the model's strobe run, would take more time points than
    the 18,198 that the deck takes now at 20 ps. The deck needs a cut of its
