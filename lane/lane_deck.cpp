@@ -132,6 +132,37 @@ void bench_clock(std::ostringstream &deck, double vdd) {
     deck << "rck ck1g_src ck1g 50\n";
 }
 
+// A neighbouring host lane's serialiser output, 100 ohm into an inverter pair whose second
+// stage is culvo_mux2's output inverter, as in the crosstalk bench.
+void mux_output_subckt(std::ostringstream &deck) {
+    deck << "\n* serialiser output stand-in for the lanes beside this one\n";
+    deck << ".subckt mux_output in out vdd vss\n";
+    deck << "rsource in in_r 100\n";
+    deck << "xp1 mid in_r vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94\n";
+    deck << "xn1 mid in_r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26\n";
+    deck << "xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3\n";
+    deck << "xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94\n";
+    deck << "* estimate: wire to din\n";
+    deck << "cw_out out vss 5f\n";
+    deck << ".ends mux_output\n";
+}
+
+// One host lane's write driver at a given slew code, from bits placed like the victim's, through
+// its own pad to near_node. The lanes beside this one run from their own supply, so the
+// slice's energy stays its own.
+void host_driver(std::ostringstream &deck, const std::string &name, const std::string &near_node,
+                 const std::string &supply, const std::vector<int> &bits, double start, int slew, double vdd) {
+    deck << pwl_source("v" + name, name + "_src", bits, start, kUi, kMemoryEdge, vdd);
+    deck << "x" << name << "_mux " << name << "_src " << name << "_din " << supply << " 0 mux_output\n";
+    deck << "r" << name << "_slew0 " << name << "_slew0 " << (slew & 1 ? supply : "0") << " 1k\n";
+    deck << "r" << name << "_slew1 " << name << "_slew1 " << (slew & 2 ? supply : "0") << " 1k\n";
+    deck << "r" << name << "_oe " << name << "_oe " << supply << " 1k\n";
+    deck << "x" << name << "_drv " << name << "_din " << name << "_slew0 " << name << "_slew1 " << name << "_oe "
+         << name << "_core " << supply << " 0 culvo_drv\n";
+    deck << "x" << name << "_pad " << near_node << " " << name << "_core " << supply << " 0 culvo_pad\n";
+    deck << "cw_" << name << "_core " << name << "_core 0 20f\n";
+}
+
 // a slow step on a control input, through a logic output's impedance
 void control_step(std::ostringstream &deck, const std::string &node, double at, double vdd) {
     deck << "v_" << node << " " << node << "_src 0 pwl(0 0 " << number(at) << " 0 " << number(at + 100e-12) << " "
@@ -206,21 +237,22 @@ std::string write_deck(const DeckSetup &setup, const WritePlan &plan, const std:
     deck << "\n* read half on the pad: the amplifier's input gate and what it drives\n";
     deck << "xain dq_core vdd_rx 0 culvo_amp_in\n";
 
-    deck << "\n* channel, memory end with its pads, aggressors driven by neighbouring host lanes\n";
+    deck << "\n* channel and the memory end's pads\n";
     deck << "xch agg1_near dq_pad agg2_near agg1_far dq_far agg2_far culvo_channel\n";
     deck << "cpad_mem dq_far 0 " << number(kBenchPad) << "\n";
     deck << "cpad_a1 agg1_far 0 " << number(kBenchPad) << "\n";
     deck << "cpad_a2 agg2_far 0 " << number(kBenchPad) << "\n";
-    deck << "cpad_a1n agg1_near 0 " << number(kBenchPad) << "\n";
-    deck << "cpad_a2n agg2_near 0 " << number(kBenchPad) << "\n";
+
+    // aggressor bits start where the victim's first captured word leaves culvo_ser
+    mux_output_subckt(deck);
+    deck << "\n* host lanes beside DQ, culvo_drv at slew codes 2 and 3 from shifted PRBS7\n";
+    deck << "vagg vdd_agg 0 " << number(vdd) << "\n";
     const double aggressor_start = plan.first_capture;
     const int aggressor_bits = static_cast<int>((plan.stop - aggressor_start) / kUi) + 1;
     std::vector<int> line_bits;
     for (int k = 0; k < aggressor_bits; ++k) line_bits.push_back(bits[k % bits.size()]);
-    deck << pwl_source("va1", "agg1_src", rotated(line_bits, kAggressorShift1), aggressor_start, kUi, kMemoryEdge, vdd);
-    deck << "ra1 agg1_src agg1_near " << number(kMemoryOhms) << "\n";
-    deck << pwl_source("va2", "agg2_src", rotated(line_bits, kAggressorShift2), aggressor_start, kUi, kMemoryEdge, vdd);
-    deck << "ra2 agg2_src agg2_near " << number(kMemoryOhms) << "\n";
+    host_driver(deck, "agg1", "agg1_near", "vdd_agg", rotated(line_bits, kAggressorShift1), aggressor_start, 2, vdd);
+    host_driver(deck, "agg2", "agg2_near", "vdd_agg", rotated(line_bits, kAggressorShift2), aggressor_start, 3, vdd);
     logic_loads(deck, false);
 
     control_block(deck, plan.stop, wave_file, {"v(dq_far)", "v(dq_pad)", "v(ck250_tx)", "i(vtx)", "i(vrx)", "i(vstb)"});
@@ -285,22 +317,29 @@ std::string read_half_in_write_deck(const DeckSetup &setup, double stop, const s
                                     const std::string &wave_file) {
     std::ostringstream deck;
     preamble(deck, setup, "* culvo lane, read half beside a write",
-             {"circuits/culvo_des.sp", "circuits/culvo_slice_rx.sp"});
+             {"circuits/culvo_des.sp", "circuits/culvo_slice_rx.sp", "benches/culvo_channel.sp"});
     const double vdd = setup.vdd;
 
     // strobe gated and the deserialiser held, as the logic leaves them outside a read
     std::map<std::string, int> levels = read_levels(setup.codes);
     levels["en"] = 0;
     levels["rst_n_rx"] = 0;
+    for (const auto &[port, level] : write_levels(setup.codes, true)) levels[port] = level;
     static_levels(deck, levels);
 
-    // The write driver is not in this deck, so a source with its impedance and edge moves the pad.
-    deck << "\n* write data at the pad, 40 ohm and 60 ps like culvo_drv at slew code 2\n";
+    // The serialiser is left out, so a stand-in for its output mux feeds the write driver. Only
+    // the read half's supplies are metered here.
+    mux_output_subckt(deck);
+    deck << "\n* write data from culvo_drv at the trained slew code, into the channel and the memory pad\n";
     std::vector<int> line_bits;
     const int count = static_cast<int>(std::ceil(stop / kUi));
     for (int k = 0; k < count; ++k) line_bits.push_back(bits[k % bits.size()]);
     deck << pwl_source("vdq", "dq_src", line_bits, 1e-9, kUi, kMemoryEdge, vdd);
-    deck << "rdq dq_src dq_pad " << number(kMemoryOhms) << "\n";
+    deck << "xdq_mux dq_src dq_din vdd_tx 0 mux_output\n";
+    deck << "xdrv dq_din slew0 slew1 oe dq_core vdd_tx 0 culvo_drv\n";
+    deck << "xch agg1_near dq_pad agg2_near agg1_far dq_far agg2_far culvo_channel\n";
+    for (const char *node : {"dq_far", "agg1_far", "agg2_far", "agg1_near", "agg2_near"})
+        deck << "cpad_" << node << " " << node << " 0 " << number(kBenchPad) << "\n";
     deck << "\n* strobe pads idle, held by the memory end\n";
     deck << "rst rdqs_t_pad 0 " << number(kMemoryOhms) << "\nrsc rdqs_c_pad code_hi " << number(kMemoryOhms) << "\n";
 
