@@ -1,12 +1,10 @@
 * culvo_vref: 64-step VREF ladder, 44.2 to 55.8 % of VDD, two-level tap select
 .subckt culvo_vref code0 code1 code2 code3 code4 code5 vref vdd vss
 
-* one tap step, twenty-four 5p73 stripes in parallel
-* The ladder is 543 of these steps, about 2.9 kohm end to end (0.61 mA at tt). It charges the
-* inn decoupling of sixteen slices (about 2.6 pF each) to 1/2 LSB after a full-scale code step
-* in about 0.3 us at the slow corners. Every resistor is the same l=1 stripe (about 126 ohm, 59
-* ohm of it in the poly head), so the end ratios hold with the heads counted. The kit's
-* res_high_po ignores m=, so the stripes are written out.
+* one tap step, six 5p73 stripes in parallel
+* Every resistor in the ladder is this same l=1 stripe (about 126 ohm, 59 ohm of it in the poly
+* head), so the end ratios hold with the heads counted at every corner. The kit's res_high_po
+* ignores m=, so the stripes are written out.
 .subckt culvo_vref_unit a b vss
 xr0 a b vss sky130_fd_pr__res_high_po_5p73 l=1
 xr1 a b vss sky130_fd_pr__res_high_po_5p73 l=1
@@ -14,24 +12,6 @@ xr2 a b vss sky130_fd_pr__res_high_po_5p73 l=1
 xr3 a b vss sky130_fd_pr__res_high_po_5p73 l=1
 xr4 a b vss sky130_fd_pr__res_high_po_5p73 l=1
 xr5 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr6 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr7 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr8 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr9 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr10 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr11 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr12 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr13 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr14 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr15 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr16 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr17 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr18 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr19 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr20 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr21 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr22 a b vss sky130_fd_pr__res_high_po_5p73 l=1
-xr23 a b vss sky130_fd_pr__res_high_po_5p73 l=1
 .ends culvo_vref_unit
 
 * code buffers, minimum size for the decoder gates alone
@@ -376,11 +356,21 @@ xpg6 mid6 grp6_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.
 xng7 mid7 grp7 vref vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xpg7 mid7 grp7_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* decoupling at the switch output, about 0.5 pF
+* decoupling at the switch output, about 3.9 pF
 * It takes the switches' charge on a code change. The main decoupling is on each slice's inn.
-xcd vref vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* It also makes up for the poly capacitance of the stripes that the bypass saved: with 0.5 pF
+* here sixteen slices moved VREF by 10.4 mV at ff_hot, and with 2.6 pF by 10.0 mV.
+xcd vref vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
-* lower end, ten stripes in series, 240 steps
+* ladder sections
+* The taps span 63 steps of a sixth of a stripe (10.5 stripes), and a bypass of 3.5 stripes
+* beside them brings the section to 2.625 stripes. With ten stripes in each end the ladder is
+* 22.6 stripes (2.9 kohm, 0.61 mA at tt) and the taps sit at 44.2 to 55.8 % of VDD. The bypass
+* carries three quarters of the current, so the taps need a quarter of the stripes that steps of
+* 24 did. The middle taps see about 1.0 kohm and the end taps 0.7 kohm, and sixteen slices' inn
+* decoupling (about 2.6 pF each) settles to 1/2 LSB within about 340 ns at ss_cold.
+
+* lower end, ten stripes in series
 xrl1 vss low1 vss sky130_fd_pr__res_high_po_5p73 l=1
 xrl2 low1 low2 vss sky130_fd_pr__res_high_po_5p73 l=1
 xrl3 low2 low3 vss sky130_fd_pr__res_high_po_5p73 l=1
@@ -457,7 +447,14 @@ xu61 tap60 tap61 vss culvo_vref_unit
 xu62 tap61 tap62 vss culvo_vref_unit
 xu63 tap62 tap63 vss culvo_vref_unit
 
-* upper end, ten stripes in series, 240 steps
+* bypass of the tap section, three stripes in series and two in parallel
+xrb1 tap0 bypass1 vss sky130_fd_pr__res_high_po_5p73 l=1
+xrb2 bypass1 bypass2 vss sky130_fd_pr__res_high_po_5p73 l=1
+xrb3 bypass2 bypass3 vss sky130_fd_pr__res_high_po_5p73 l=1
+xrb4 bypass3 tap63 vss sky130_fd_pr__res_high_po_5p73 l=1
+xrb5 bypass3 tap63 vss sky130_fd_pr__res_high_po_5p73 l=1
+
+* upper end, ten stripes in series
 xrh1 tap63 high1 vss sky130_fd_pr__res_high_po_5p73 l=1
 xrh2 high1 high2 vss sky130_fd_pr__res_high_po_5p73 l=1
 xrh3 high2 high3 vss sky130_fd_pr__res_high_po_5p73 l=1

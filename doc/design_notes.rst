@@ -1098,3 +1098,53 @@ Eye search blind to narrow fail regions
    the logic bench with the cases "0.9 UI eye, 112 ps taps" and "0.95 UI
    eye, 84 ps taps" (the second fails with the old search), and the model
    bench at tt (16 lanes in 5,485 word clocks) and ff_cold.
+
+Lane decks and the drawn amplifier
+----------------------------------
+
+Write aggressors from ideal sources
+   The write deck drove its two aggressors from PWL sources with 60 ps
+   edges through 40 ohm, while the crosstalk bench had used culvo_drv since
+   LR-7. Each aggressor is now a culvo_drv behind its own culvo_pad, one at
+   slew code 2 and one at code 3, fed with PRBS7 shifted by 43 and 86 bits
+   through the crosstalk bench's serialiser output stand-in. They run from
+   a supply of their own, so the slice's energy stays its own. The read
+   half's energy run, which had a 40 ohm source on the pad, now has the
+   slice's culvo_drv at the trained slew code driving the channel. The write
+   deck costs about a quarter more (298 CPU s at ff_cold). Run: the lane at
+   ff_cold on the extracted amplifier.
+
+VREF ladder a fifth of the read deck
+   The ladder had 63 tap steps of 24 stripes in parallel and ten stripes
+   in each end, 1,532 res_high_po stripes, each an internal node, two
+   resistors and two capacitors. They were 152,000 of the read deck's
+   389,000 expanded lines, and ngspice's subcircuit expansion grows faster
+   than the line count (69 to 98 s of every read deck on a shared
+   machine). The tap steps are now six stripes each, and a bypass of 3.5
+   stripes beside the tap section carries three quarters of its current,
+   so the section is the same 2.625 stripes and the ends and levels are
+   unchanged (403 stripes). The middle taps see about 1.0 kohm instead of
+   0.7, the end taps the same. With fewer stripes VREF lost their poly
+   capacitance: sixteen slices moved it by 10.4 mV at ff_hot with the old
+   0.5 pF at the switch output and 10.0 mV with 2.6 pF, so it is now 3.9 pF.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (schematic)
+        - Old ladder
+        - New ladder
+      * - vref low / high / steps, tt
+        - 0.7956 / 1.0044 V / 64
+        - 0.7956 / 1.0044 V / 64
+      * - vref_load disturbance / settling, ss_cold
+        - 3.4 mV / 304 ns
+        - 4.2 mV / 334 ns
+      * - vref_load disturbance / settling, ff_hot
+        - 9.7 mV / 204 ns
+        - 9.8 mV / 216 ns
+
+   Settling stays inside the training's 400 ns VREF wait. The planted
+   fault with crossed row lines still reads 63 steps. Runs: ``signoff sim
+   signoff/culvo.toml vref --corner tt`` with and without the fault, and
+   ``vref_load`` at ss_cold and ff_hot with each decoupling.
