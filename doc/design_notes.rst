@@ -1123,10 +1123,14 @@ VREF ladder a fifth of the read deck
    machine). The tap steps are now six stripes each, and a bypass of 3.5
    stripes beside the tap section carries three quarters of its current,
    so the section is the same 2.625 stripes and the ends and levels are
-   unchanged (403 stripes). The middle taps see about 1.0 kohm instead of
-   0.7, the end taps the same. With fewer stripes VREF lost their poly
-   capacitance: sixteen slices moved it by 10.4 mV at ff_hot with the old
-   0.5 pF at the switch output and 10.0 mV with 2.6 pF, so it is now 3.9 pF.
+   unchanged (403 stripes). The read deck at tt now expands to 330,764
+   lines instead of 392,859 and 9,140 equations instead of 10,266, and
+   its parsing and expansion took 74 instead of 97 s, a saving that the
+   energy run of the read half and the model's block runs share. The
+   middle taps see about 1.0 kohm instead of 0.7, the end taps the same.
+   VREF also lost the stripes' poly capacitance: sixteen slices moved it
+   by 10.4 mV at ff_hot with the old 0.5 pF at the switch output and by
+   10.0 mV with 2.6 pF, so that capacitor is now 3.9 pF.
 
    .. list-table::
       :header-rows: 1
@@ -1146,5 +1150,66 @@ VREF ladder a fifth of the read deck
 
    Settling stays inside the training's 400 ns VREF wait. The planted
    fault with crossed row lines still reads 63 steps. Runs: ``signoff sim
-   signoff/culvo.toml vref --corner tt`` with and without the fault, and
-   ``vref_load`` at ss_cold and ff_hot with each decoupling.
+   signoff/culvo.toml vref --corner tt`` with and without the fault,
+   ``vref_load`` at ss_cold and ff_hot with each decoupling, and the read
+   deck's operating point at tt with ``rusage all`` on both ladders.
+
+Read deck's operating point at ff_cold
+   With the drawn amplifier the read deck had failed to find its operating
+   point at ff_cold (gmin stepping, source stepping and the transient op
+   all failed). The amplifier is not the cause. At ff_cold no gmin
+   stepping converges on the lane decks, with the schematic amplifier as
+   well, and neither on the VREF ladder, the deserialiser, culvo_clk or
+   culvo_dly alone, while at tt, ss_hot, ss_cold and ff_hot the stepping of
+   ``gminsteps=20`` completes. Only at ff_cold does ngspice warn of
+   negative Eta0 and Pdibl in the kit's short-channel bins, so the static
+   logic's off devices carry almost no conductance there. Steps of 3 and 2
+   instead of 10, a 1 pS shunt on every node and the dynamic and true gmin
+   stepping of ``gminsteps=1`` all failed on the whole read deck as well.
+   The deck therefore reaches its point by source stepping, which is
+   fragile: after gmin stepping in steps of 2 with a 1 pS shunt on every
+   node it failed on the same deck. When
+   source stepping is skipped, ngspice's transient operating point (10 us
+   in 100 ns steps by default) reaches the same point within 0.1 mV in
+   1,845 iterations, while one of 2 ns with a 1 ns supply ramp ended with
+   the bias not started (ibias 0.11 V against 0.68 V) and was still taken
+   as converged. With the present netlist the read deck reaches its point
+   at all five corners (table), and the lane is error-free at ss_cold and
+   ff_cold. The earlier failure could not be reproduced.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner (read deck, extracted amplifier)
+        - Method that converged
+        - Iterations
+      * - tt / ss_hot / ss_cold / ff_hot
+        - gmin stepping
+        - 366 / 291 / 268 / 397
+      * - ff_cold
+        - source stepping after gmin stepping failed
+        - 1,459
+
+   Runs: operating points of the read deck at the five corners with the
+   lane's codes, of the amplifier with its bias, VREF and slicers alone,
+   and of each static block alone at ff_cold, ff_hot, tt and ss_cold.
+
+Lane decks over their CPU budget
+   The lane's own decks cost 1,082 CPU s at tt before these changes (read
+   770, write 234, the two energy runs 35 each, the two decision-delay runs
+   7), against about 450 s. A 15 ns read deck at tt took 2,169 time points
+   and 8,529 Newton iterations (3.9 a point, 10.7 ms each, three quarters
+   of it device evaluation) after 93 s of parsing and subcircuit expansion.
+   The strobe path alone (bias, VREF, strobe pads, amplifier copy,
+   culvo_c2c, culvo_dly and culvo_clk) took 2,183 points and 8,637
+   iterations over the same 15 ns, so the staggered edges of the delay
+   line's taps and of the clock buffers set the time step, and the data
+   path only adds devices to each iteration. Sources without breakpoints
+   (behavioural PWL) saved 6 % of the iterations, trapezoidal integration
+   took 10 % more points and moved clk by 9.5 ps, and ``trtol=14`` saved
+   14 % of the iterations and moved clk by up to 1.75 ps, close to the
+   strobe figures' own 2 ps of numerical spread. None of them was kept.
+   With the VREF ladder's stripes cut and the write aggressors on
+   culvo_drv, the decks cost 892 CPU s at ss_cold and 1,087 at ff_cold on
+   the drawn amplifier. Runs: 15 ns read decks and strobe-path decks at tt
+   with ``rusage all``, and the lane at ss_cold and ff_cold.

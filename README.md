@@ -43,7 +43,7 @@ Block figures from their own benches in CI (schematic):
 | Training on the model, word clocks until 16 lanes pass (model, worst corner) | 6461 (ff_hot) | 40,000 max |
 | Eye centre 0.12 V outside the VREF range flagged (model) | every corner | every corner |
 
-A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2) and its extracted netlist, 1.03 pF of wiring, meets the bandwidth row of `signoff/culvo_amp.toml` (1.61 GHz at ss_hot and ss_cold), but the slice's benches in `signoff/culvo.toml` still simulate its schematic. The amplifier's DCD (10.8 and 13.8 ps at ff_cold and ss_hot) and the slicer's kickback at tt and ff_cold (33 and 44 mV) miss the plan's budgets, and the crossed corners in `signoff/culvo_cross.toml` show the amplifier short of gain and bandwidth at ff, 1.89 V, -40 °C with high resistors and capacitors. These, the drawn amplifier in the slice's benches, IBIS and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure.
+A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2) and its extracted netlist, 1.03 pF of wiring, meets the bandwidth row of `signoff/culvo_amp.toml` (1.61 GHz at ss_hot and ss_cold). The slice's benches in `signoff/culvo.toml` simulate that netlist too, and the lane on it was error-free each way at ss_cold and ff_cold (by hand), while the figures above are still those of CI on the schematic. The amplifier's DCD (10.8 and 13.8 ps at ff_cold and ss_hot) and the slicer's kickback at tt and ff_cold (33 and 44 mV) miss the plan's budgets, and the crossed corners in `signoff/culvo_cross.toml` show the amplifier short of gain and bandwidth at ff, 1.89 V, -40 °C with high resistors and capacitors. These, the drawn amplifier in the slice's benches, IBIS and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure.
 
 CI took 3,483 s (58 minutes) on an otherwise idle 8-core machine for commit eec9d18, against an aim of 30 minutes, and 19,011 CPU seconds in all, so a 2-core machine would need well over an hour and a half. Most of it is the lane at five corners: its model's block runs, then a read deck of about 930 to 1,140 CPU s (5.5 to 6.8 s a simulated bit under CI's load, against the plan's 2) and a write deck of about 300 s.
 
