@@ -1111,8 +1111,32 @@ Write aggressors from ideal sources
    a supply of their own, so the slice's energy stays its own. The read
    half's energy run, which had a 40 ohm source on the pad, now has the
    slice's culvo_drv at the trained slew code driving the channel. The write
-   deck costs about a quarter more (298 CPU s at ff_cold). Run: the lane at
-   ff_cold on the extracted amplifier.
+   deck costs up to a quarter more. Every corner still writes 128 bits
+   without error (table, extracted amplifier). Runs: the lane at tt,
+   ss_cold and ff_cold, and the write deck alone at ss_hot and ff_hot on
+   the fixed codes.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Write run
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+        - ff_hot
+      * - Errors / bits
+        - 0 / 128
+        - 0 / 128
+        - 0 / 128
+        - 0 / 128
+        - 0 / 128
+      * - Far-end eye, mV / UI
+        - 1795 / 0.905
+        - 1648 / 0.833
+        - 1670 / 0.806
+        - 1887 / 0.917
+        - 1885 / 0.911
 
 VREF ladder a fifth of the read deck
    The ladder had 63 tap steps of 24 stripes in parallel and ten stripes
@@ -1174,8 +1198,10 @@ Read deck's operating point at ff_cold
    1,845 iterations, while one of 2 ns with a 1 ns supply ramp ended with
    the bias not started (ibias 0.11 V against 0.68 V) and was still taken
    as converged. With the present netlist the read deck reaches its point
-   at all five corners (table), and the lane is error-free at ss_cold and
-   ff_cold. The earlier failure could not be reproduced.
+   at all five corners (table), and the lane is error-free each way at
+   tt, ss_cold and ff_cold. At ff_cold the lane's write deck lost source
+   stepping as well and started from the transient operating point. The
+   earlier failure of all three could not be reproduced.
 
    .. list-table::
       :header-rows: 1
@@ -1210,6 +1236,50 @@ Lane decks over their CPU budget
    14 % of the iterations and moved clk by up to 1.75 ps, close to the
    strobe figures' own 2 ps of numerical spread. None of them was kept.
    With the VREF ladder's stripes cut and the write aggressors on
-   culvo_drv, the decks cost 892 CPU s at ss_cold and 1,087 at ff_cold on
-   the drawn amplifier. Runs: 15 ns read decks and strobe-path decks at tt
-   with ``rusage all``, and the lane at ss_cold and ff_cold.
+   culvo_drv, the decks on the drawn amplifier cost as below, still about
+   twice the budget. CPU seconds on this shared machine vary by up to a
+   third for the same work (the read deck's expansion took 69 and 98 s in
+   two runs).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - CPU s (lane decks)
+        - tt, before
+        - tt
+        - ss_cold
+        - ff_cold
+      * - read
+        - 770
+        - 626
+        - 576
+        - 652
+      * - write
+        - 234
+        - 219
+        - 239
+        - 256
+      * - energy runs (write half, read half)
+        - 35 / 35
+        - 38 / 109
+        - 30 / 40
+        - 24 / 44
+      * - decision delay runs
+        - 7
+        - 8
+        - 7
+        - 7
+      * - all
+        - 1,082
+        - 1,001
+        - 892
+        - 983
+      * - model's block runs and training
+        - 268
+        - 193
+        - 245
+        - 284
+
+   Runs: 15 ns read decks and strobe-path decks at tt with ``rusage
+   all``, and the lane at tt (schematic amplifier before, drawn after),
+   ss_cold and ff_cold.
