@@ -1186,18 +1186,17 @@ Read deck's operating point at ff_cold
    well, and neither on the VREF ladder, the deserialiser, culvo_clk or
    culvo_dly alone, while at tt, ss_hot, ss_cold and ff_hot the stepping of
    ``gminsteps=20`` completes. Only at ff_cold does ngspice warn of
-   negative Eta0 and Pdibl in the kit's short-channel bins, so the static
-   logic's off devices carry almost no conductance there. Steps of 3 and 2
-   instead of 10, a 1 pS shunt on every node and the dynamic and true gmin
-   stepping of ``gminsteps=1`` all failed on the whole read deck as well.
-   The deck therefore reaches its point by source stepping, which is
-   fragile: after gmin stepping in steps of 2 with a 1 pS shunt on every
-   node it failed on the same deck. When
-   source stepping is skipped, ngspice's transient operating point (10 us
-   in 100 ns steps by default) reaches the same point within 0.1 mV in
-   1,845 iterations, while one of 2 ns with a 1 ns supply ramp ended with
-   the bias not started (ibias 0.11 V against 0.68 V) and was still taken
-   as converged. With the present netlist the read deck reaches its point
+   negative Eta0 and Pdibl in the kit's short-channel bins, and every
+   block that fails alone is static logic. Steps of 3 and 2 instead of 10,
+   a 1 pS shunt on every node and the dynamic and true gmin stepping of
+   ``gminsteps=1`` all failed on the whole read deck as well. The deck
+   therefore reaches its point by source stepping, which is fragile: after
+   gmin stepping in steps of 2 with a 1 pS shunt on every node it failed
+   on the same deck. When source stepping is skipped, ngspice's transient
+   operating point (10 us in 100 ns steps by default) reaches the same
+   point within 0.1 mV in 1,845 iterations, while one of 2 ns with a 1 ns
+   supply ramp ended with the bias not started (ibias 0.11 V against
+   0.68 V) and was still taken as converged. With the present netlist the read deck reaches its point
    at all five corners (table), and the lane is error-free each way at
    tt, ss_cold and ff_cold. At ff_cold the lane's write deck lost source
    stepping as well and started from the transient operating point. The
