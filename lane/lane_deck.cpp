@@ -243,7 +243,7 @@ std::string write_deck(const DeckSetup &setup, const WritePlan &plan, const std:
     deck << "cpad_a1 agg1_far 0 " << number(kBenchPad) << "\n";
     deck << "cpad_a2 agg2_far 0 " << number(kBenchPad) << "\n";
 
-    // aggressor bits start where the victim's first captured word leaves culvo_ser
+    // aggressors switch from the first capture edge on
     mux_output_subckt(deck);
     deck << "\n* host lanes beside DQ, culvo_drv at slew codes 2 and 3 from shifted PRBS7\n";
     deck << "vagg vdd_agg 0 " << number(vdd) << "\n";
