@@ -1232,8 +1232,44 @@ Lane decks over their CPU budget
    path only adds devices to each iteration. Sources without breakpoints
    (behavioural PWL) saved 6 % of the iterations, trapezoidal integration
    took 10 % more points and moved clk by 9.5 ps, and ``trtol=14`` saved
-   14 % of the iterations and moved clk by up to 1.75 ps, close to the
-   strobe figures' own 2 ps of numerical spread. None of them was kept.
+   14 % of the iterations and moved clk by up to 1.75 ps. In whole read
+   decks on the drawn amplifier ``trtol=14`` cut 22 % of the CPU seconds at
+   tt and 16 % at ss_cold, with no errors, but it moved the ss_cold
+   margins by more than 2 ps (table), so none of these settings was kept.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Read deck, trained codes
+        - tt, default
+        - tt, trtol=14
+        - ss_cold, default
+        - ss_cold, trtol=14
+      * - Eye height / centre height, mV
+        - 813.1 / 916.7
+        - 813.0 / 917.2
+        - 547.6 / 600.0
+        - 546.7 / 599.7
+      * - Eye width, UI
+        - 0.9413
+        - 0.9424
+        - 0.9117
+        - 0.9141
+      * - Margins early / late, ps
+        - 242.2 / 213.0
+        - 243.8 / 212.3
+        - 243.7 / 189.4
+        - 246.0 / 187.3
+      * - Delay rise / fall, ps
+        - 175.4 / 165.7
+        - 174.6 / 165.6
+        - 202.3 / 185.4
+        - 201.4 / 185.6
+      * - CPU s
+        - 626
+        - 487
+        - 576
+        - 484
    With the VREF ladder's stripes cut and the write aggressors on
    culvo_drv, the decks on the drawn amplifier cost as below, still about
    twice the budget. CPU seconds on this shared machine vary by up to a
@@ -1280,5 +1316,6 @@ Lane decks over their CPU budget
         - 284
 
    Runs: 15 ns read decks and strobe-path decks at tt with ``rusage
-   all``, and the lane at tt (schematic amplifier before, drawn after),
-   ss_cold and ff_cold.
+   all``, the lane at tt (schematic amplifier before, drawn after),
+   ss_cold and ff_cold, and its read and write decks with ``trtol=14`` on
+   the same trained codes at tt and ss_cold.
