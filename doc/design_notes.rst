@@ -1291,7 +1291,7 @@ Model bench over its CPU budget
    Model bench before and after, schematic, run side by side with other
    work on the machine:
 
-   ==============================  ===============  ===============
+   ==============================  ===============  ========
    Figure                          tt               ss_cold
    ==============================  ===============  ===============
    Block runs, CPU s               250 / 135        242 / 137
@@ -1369,3 +1369,224 @@ CPU seconds from the decks
    prints cpu_s from the user and system times of its own process in
    ``/proc``, read with a shell command inside the control section. Run:
    ``signoff sim signoff/culvo.toml channel --corner tt``.
+=======
+Lane decks and the drawn amplifier
+----------------------------------
+
+Write aggressors from ideal sources
+   The write deck drove its two aggressors from PWL sources with 60 ps
+   edges through 40 ohm, while the crosstalk bench had used culvo_drv since
+   LR-7. Each aggressor is now a culvo_drv behind its own culvo_pad, one at
+   slew code 2 and one at code 3, fed with PRBS7 shifted by 43 and 86 bits
+   through the crosstalk bench's serialiser output stand-in. They run from
+   a supply of their own, so the slice's energy stays its own. The read
+   half's energy run, which had a 40 ohm source on the pad, now has the
+   slice's culvo_drv at the trained slew code driving the channel. The write
+   deck costs up to a quarter more. Every corner still writes 128 bits
+   without error (table, extracted amplifier). Runs: the lane at tt,
+   ss_cold and ff_cold, and the write deck alone at ss_hot and ff_hot on
+   the fixed codes.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Write run
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+        - ff_hot
+      * - Errors / bits
+        - 0 / 128
+        - 0 / 128
+        - 0 / 128
+        - 0 / 128
+        - 0 / 128
+      * - Far-end eye, mV / UI
+        - 1795 / 0.905
+        - 1648 / 0.833
+        - 1670 / 0.806
+        - 1887 / 0.917
+        - 1885 / 0.911
+
+VREF ladder a fifth of the read deck
+   The ladder had 63 tap steps of 24 stripes in parallel and ten stripes
+   in each end, 1,532 res_high_po stripes, each an internal node, two
+   resistors and two capacitors. They were 152,000 of the read deck's
+   389,000 expanded lines, and ngspice's subcircuit expansion grows faster
+   than the line count (69 to 98 s of every read deck on a shared
+   machine). The tap steps are now six stripes each, and a bypass of 3.5
+   stripes beside the tap section carries three quarters of its current,
+   so the section is the same 2.625 stripes and the ends and levels are
+   unchanged (403 stripes). The read deck at tt now expands to 330,764
+   lines instead of 392,859 and 9,140 equations instead of 10,266, and
+   its parsing and expansion took 74 instead of 97 s, a saving that the
+   energy run of the read half and the model's block runs share. The
+   middle taps see about 1.0 kohm instead of 0.7, the end taps the same.
+   VREF also lost the stripes' poly capacitance: sixteen slices moved it
+   by 10.4 mV at ff_hot with the old 0.5 pF at the switch output and by
+   10.0 mV with 2.6 pF, so that capacitor is now 3.9 pF.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (schematic)
+        - Old ladder
+        - New ladder
+      * - vref low / high / steps, tt
+        - 0.7956 / 1.0044 V / 64
+        - 0.7956 / 1.0044 V / 64
+      * - vref_load disturbance / settling, ss_cold
+        - 3.4 mV / 304 ns
+        - 4.2 mV / 334 ns
+      * - vref_load disturbance / settling, ff_hot
+        - 9.7 mV / 204 ns
+        - 9.8 mV / 216 ns
+
+   Settling stays inside the training's 400 ns VREF wait. The planted
+   fault with crossed row lines still reads 63 steps. Runs: ``signoff sim
+   signoff/culvo.toml vref --corner tt`` with and without the fault,
+   ``vref_load`` at ss_cold and ff_hot with each decoupling, and the read
+   deck's operating point at tt with ``rusage all`` on both ladders.
+
+Read deck's operating point at ff_cold
+   With the drawn amplifier the read deck had failed to find its operating
+   point at ff_cold (gmin stepping, source stepping and the transient op
+   all failed). The amplifier is not the cause. At ff_cold no gmin
+   stepping converges on the lane decks, with the schematic amplifier as
+   well, and neither on the VREF ladder, the deserialiser, culvo_clk or
+   culvo_dly alone, while at tt, ss_hot, ss_cold and ff_hot the stepping of
+   ``gminsteps=20`` completes. Only at ff_cold does ngspice warn of
+   negative Eta0 and Pdibl in the kit's short-channel bins, and every
+   block that fails alone is static logic. Steps of 3 and 2 instead of 10,
+   a 1 pS shunt on every node and the dynamic and true gmin stepping of
+   ``gminsteps=1`` all failed on the whole read deck as well. The deck
+   therefore reaches its point by source stepping, which is fragile: after
+   gmin stepping in steps of 2 with a 1 pS shunt on every node it failed
+   on the same deck. When source stepping is skipped, ngspice's transient
+   operating point (10 us in 100 ns steps by default) reaches the same
+   point within 0.1 mV in 1,845 iterations, while one of 2 ns with a 1 ns
+   supply ramp ended with the bias not started (ibias 0.11 V against
+   0.68 V) and was still taken as converged. With the present netlist the read deck reaches its point
+   at all five corners (table), and the lane is error-free each way at
+   tt, ss_cold and ff_cold. At ff_cold the lane's write deck lost source
+   stepping as well and started from the transient operating point. The
+   earlier failure of all three could not be reproduced.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner (read deck, extracted amplifier)
+        - Method that converged
+        - Iterations
+      * - tt / ss_hot / ss_cold / ff_hot
+        - gmin stepping
+        - 366 / 291 / 268 / 397
+      * - ff_cold
+        - source stepping after gmin stepping failed
+        - 1,459
+
+   Runs: operating points of the read deck at the five corners with the
+   lane's codes, of the amplifier with its bias, VREF and slicers alone,
+   and of each static block alone at ff_cold, ff_hot, tt and ss_cold.
+
+Lane decks over their CPU budget
+   The lane's own decks cost 1,082 CPU s at tt before these changes (read
+   770, write 234, the two energy runs 35 each, the two decision-delay runs
+   7), against about 450 s. A 15 ns read deck at tt took 2,169 time points
+   and 8,529 Newton iterations (3.9 a point, 10.7 ms each, three quarters
+   of it device evaluation) after 93 s of parsing and subcircuit expansion.
+   The strobe path alone (bias, VREF, strobe pads, amplifier copy,
+   culvo_c2c, culvo_dly and culvo_clk) took 2,183 points and 8,637
+   iterations over the same 15 ns, so the staggered edges of the delay
+   line's taps and of the clock buffers set the time step, and the data
+   path only adds devices to each iteration. Sources without breakpoints
+   (behavioural PWL) saved 6 % of the iterations, trapezoidal integration
+   took 10 % more points and moved clk by 9.5 ps, and ``trtol=14`` saved
+   14 % of the iterations and moved clk by up to 1.75 ps. In whole read
+   decks on the drawn amplifier ``trtol=14`` cut 22 % of the CPU seconds at
+   tt and 16 % at ss_cold, with no errors, but it moved the ss_cold
+   margins by more than 2 ps (table), so none of these settings was kept.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Read deck, trained codes
+        - tt, default
+        - tt, trtol=14
+        - ss_cold, default
+        - ss_cold, trtol=14
+      * - Eye height / centre height, mV
+        - 813.1 / 916.7
+        - 813.0 / 917.2
+        - 547.6 / 600.0
+        - 546.7 / 599.7
+      * - Eye width, UI
+        - 0.9413
+        - 0.9424
+        - 0.9117
+        - 0.9141
+      * - Margins early / late, ps
+        - 242.2 / 213.0
+        - 243.8 / 212.3
+        - 243.7 / 189.4
+        - 246.0 / 187.3
+      * - Delay rise / fall, ps
+        - 175.4 / 165.7
+        - 174.6 / 165.6
+        - 202.3 / 185.4
+        - 201.4 / 185.6
+      * - CPU s
+        - 626
+        - 487
+        - 576
+        - 484
+   With the VREF ladder's stripes cut and the write aggressors on
+   culvo_drv, the decks on the drawn amplifier cost as below, still about
+   twice the budget. CPU seconds on this shared machine vary by up to a
+   third for the same work (the read deck's expansion took 69 and 98 s in
+   two runs).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - CPU s (lane decks)
+        - tt, before
+        - tt
+        - ss_cold
+        - ff_cold
+      * - read
+        - 770
+        - 626
+        - 576
+        - 652
+      * - write
+        - 234
+        - 219
+        - 239
+        - 256
+      * - energy runs (write half, read half)
+        - 35 / 35
+        - 38 / 109
+        - 30 / 40
+        - 24 / 44
+      * - decision delay runs
+        - 7
+        - 8
+        - 7
+        - 7
+      * - all
+        - 1,082
+        - 1,001
+        - 892
+        - 983
+      * - model's block runs and training
+        - 268
+        - 193
+        - 245
+        - 284
+
+   Runs: 15 ns read decks and strobe-path decks at tt with ``rusage
+   all``, the lane at tt (schematic amplifier before, drawn after),
+   ss_cold and ff_cold, and its read and write decks with ``trtol=14`` on
+   the same trained codes at tt and ss_cold.
