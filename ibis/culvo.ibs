@@ -250,7 +250,7 @@ C_comp          5.632e-13    5.923e-13    5.308e-13
 1.150e+00      -5.884e-10   -5.623e-08   -1.412e-11
 1.200e+00      -4.943e-10   -5.228e-08   -8.397e-12
 1.250e+00      -4.146e-10   -4.860e-08   -3.953e-12
-1.300e+00      -3.464e-10   -4.518e-08   -5.397e-13
+1.300e+00      -3.464e-10   -4.518e-08   -5.400e-13
 1.350e+00      -2.887e-10   -4.199e-08    2.172e-12
 1.400e+00      -2.394e-10   -3.899e-08    4.325e-12
 1.450e+00      -1.976e-10   -3.605e-08    6.102e-12
@@ -343,17 +343,17 @@ C_comp          5.632e-13    5.923e-13    5.308e-13
 -7.000e-02      8.742e-10    1.457e-07    5.661e-12
 -6.000e-02      5.523e-10    1.054e-07    2.938e-12
 -5.000e-02      3.929e-10    7.933e-08    2.147e-12
--4.000e-02      2.335e-10    5.325e-08    1.355e-12
--3.000e-02      1.540e-10    3.658e-08    9.363e-13
--2.000e-02      7.458e-11    1.991e-08    5.171e-13
--1.000e-02      3.729e-11    9.954e-09    2.586e-13
+-4.000e-02      2.335e-10    5.325e-08    1.356e-12
+-3.000e-02      1.540e-10    3.658e-08    9.366e-13
+-2.000e-02      7.458e-11    1.991e-08    5.176e-13
+-1.000e-02      3.729e-11    9.954e-09    2.588e-13
 0.000e+00       0.000e+00    0.000e+00    0.000e+00
 |
 [Ramp]
 R_load = 5.000e+01
 | variable  typ                  min                  max
-dV/dt_r     6.168e-01/1.036e-10  5.434e-01/1.463e-10  7.014e-01/7.349e-11
-dV/dt_f     6.398e-01/1.637e-10  4.951e-01/1.839e-10  8.343e-01/1.189e-10
+dV/dt_r     6.168e-01/9.803e-11  5.434e-01/1.301e-10  7.013e-01/7.515e-11
+dV/dt_f     6.398e-01/1.110e-10  4.951e-01/1.065e-10  8.343e-01/8.067e-11
 |
 [Rising Waveform]
 R_fixture = 5.000e+01
@@ -362,105 +362,105 @@ V_fixture_min = 0.000e+00
 V_fixture_max = 0.000e+00
 | time        V(typ)       V(min)       V(max)
 0.000e+00       1.992e-07    4.169e-06    3.153e-08
-2.150e-10      -2.594e-06   -9.258e-06    8.740e-05
-2.228e-10       5.979e-06   -2.258e-05    1.309e-04
-2.306e-10       1.190e-05   -3.222e-05    1.867e-04
-2.384e-10       1.805e-05   -3.603e-05    2.638e-04
-2.462e-10       2.700e-05   -3.268e-05    3.389e-04
-2.540e-10       4.091e-05   -2.341e-05    1.837e-04
-2.618e-10       6.173e-05   -1.206e-05   -7.428e-04
-2.696e-10       9.305e-05   -1.368e-06   -2.156e-03
-2.774e-10       1.347e-04    7.315e-06   -4.092e-03
-2.852e-10       1.823e-04    1.419e-05   -7.104e-03
-2.930e-10       2.440e-04    1.984e-05   -9.180e-03
-3.008e-10       3.193e-04    2.510e-05   -1.302e-02
-3.086e-10       3.920e-04    3.075e-05   -1.843e-02
-3.163e-10       4.137e-04    3.739e-05   -2.269e-02
-3.241e-10       1.765e-04    4.572e-05   -2.187e-02
-3.319e-10      -4.974e-04    5.558e-05   -1.173e-03
-3.397e-10      -1.617e-03    7.000e-05    3.659e-02
-3.475e-10      -3.146e-03    9.065e-05    8.798e-02
-3.553e-10      -5.286e-03    1.197e-04    1.500e-01
-3.631e-10      -7.927e-03    1.538e-04    2.169e-01
-3.709e-10      -9.338e-03    1.893e-04    2.849e-01
-3.787e-10      -1.184e-02    2.278e-04    3.547e-01
-3.865e-10      -1.652e-02    2.681e-04    4.295e-01
-3.943e-10      -2.068e-02    3.105e-04    5.096e-01
-4.021e-10      -2.250e-02    3.509e-04    5.910e-01
-4.099e-10      -1.835e-02    3.576e-04    6.704e-01
-4.177e-10      -2.161e-03    2.482e-04    7.474e-01
-4.255e-10       2.425e-02   -8.511e-05    8.214e-01
-4.333e-10       5.830e-02   -6.588e-04    8.909e-01
-4.411e-10       9.778e-02   -1.524e-03    9.561e-01
-4.489e-10       1.403e-01   -2.613e-03    1.017e+00
-4.567e-10       1.843e-01   -3.946e-03    1.069e+00
-4.645e-10       2.291e-01   -5.596e-03    1.108e+00
-4.723e-10       2.747e-01   -7.134e-03    1.133e+00
-4.801e-10       3.215e-01   -8.036e-03    1.147e+00
-4.879e-10       3.703e-01   -9.509e-03    1.155e+00
-4.957e-10       4.209e-01   -1.186e-02    1.160e+00
-5.034e-10       4.718e-01   -1.479e-02    1.162e+00
-5.112e-10       5.233e-01   -1.703e-02    1.164e+00
-5.190e-10       5.741e-01   -1.607e-02    1.165e+00
-5.268e-10       6.234e-01   -1.087e-02    1.166e+00
-5.346e-10       6.701e-01   -1.106e-03    1.166e+00
-5.424e-10       7.136e-01    1.394e-02    1.167e+00
-5.502e-10       7.543e-01    3.454e-02    1.167e+00
-5.580e-10       7.931e-01    5.903e-02    1.167e+00
-5.658e-10       8.310e-01    8.629e-02    1.167e+00
-5.736e-10       8.682e-01    1.155e-01    1.167e+00
-5.814e-10       9.039e-01    1.460e-01    1.168e+00
-5.892e-10       9.358e-01    1.774e-01    1.168e+00
-5.970e-10       9.619e-01    2.094e-01    1.168e+00
-6.048e-10       9.816e-01    2.418e-01    1.168e+00
-6.126e-10       9.956e-01    2.746e-01    1.168e+00
-6.204e-10       1.005e+00    3.076e-01    1.168e+00
-6.282e-10       1.012e+00    3.406e-01    1.168e+00
-6.360e-10       1.016e+00    3.734e-01    1.168e+00
-6.438e-10       1.019e+00    4.059e-01    1.168e+00
-6.516e-10       1.021e+00    4.380e-01    1.168e+00
-6.594e-10       1.023e+00    4.698e-01    1.168e+00
-6.672e-10       1.024e+00    5.013e-01    1.168e+00
-6.750e-10       1.024e+00    5.323e-01    1.168e+00
-6.828e-10       1.025e+00    5.624e-01    1.168e+00
-6.906e-10       1.025e+00    5.910e-01    1.168e+00
-6.983e-10       1.026e+00    6.172e-01    1.168e+00
-7.061e-10       1.026e+00    6.416e-01    1.168e+00
-7.139e-10       1.026e+00    6.642e-01    1.168e+00
-7.217e-10       1.026e+00    6.855e-01    1.168e+00
-7.295e-10       1.026e+00    7.063e-01    1.168e+00
-7.373e-10       1.026e+00    7.269e-01    1.168e+00
-7.451e-10       1.027e+00    7.477e-01    1.168e+00
-7.529e-10       1.027e+00    7.686e-01    1.168e+00
-7.607e-10       1.027e+00    7.894e-01    1.169e+00
-7.685e-10       1.027e+00    8.093e-01    1.169e+00
-7.763e-10       1.027e+00    8.275e-01    1.169e+00
-7.841e-10       1.027e+00    8.433e-01    1.169e+00
-7.919e-10       1.027e+00    8.566e-01    1.169e+00
-7.997e-10       1.027e+00    8.673e-01    1.169e+00
-8.075e-10       1.027e+00    8.757e-01    1.169e+00
-8.153e-10       1.027e+00    8.823e-01    1.169e+00
-8.231e-10       1.027e+00    8.873e-01    1.169e+00
-8.309e-10       1.027e+00    8.912e-01    1.169e+00
-8.387e-10       1.027e+00    8.941e-01    1.169e+00
-8.465e-10       1.027e+00    8.964e-01    1.169e+00
-8.543e-10       1.027e+00    8.981e-01    1.169e+00
-8.621e-10       1.027e+00    8.995e-01    1.169e+00
-8.699e-10       1.027e+00    9.005e-01    1.169e+00
-8.777e-10       1.027e+00    9.013e-01    1.169e+00
-8.854e-10       1.027e+00    9.020e-01    1.169e+00
-8.932e-10       1.027e+00    9.025e-01    1.169e+00
-9.010e-10       1.028e+00    9.029e-01    1.169e+00
-9.088e-10       1.028e+00    9.033e-01    1.169e+00
-9.166e-10       1.028e+00    9.035e-01    1.169e+00
-9.244e-10       1.028e+00    9.038e-01    1.169e+00
-9.322e-10       1.028e+00    9.040e-01    1.169e+00
-9.400e-10       1.028e+00    9.041e-01    1.169e+00
-9.478e-10       1.028e+00    9.043e-01    1.169e+00
-9.556e-10       1.028e+00    9.044e-01    1.169e+00
-9.634e-10       1.028e+00    9.045e-01    1.169e+00
-9.712e-10       1.028e+00    9.046e-01    1.169e+00
-9.790e-10       1.028e+00    9.047e-01    1.169e+00
+2.720e-10       1.142e-06   -4.675e-06    7.201e-05
+2.797e-10       3.662e-06   -5.554e-06    9.697e-05
+2.873e-10       7.656e-06   -6.085e-06    1.067e-04
+2.950e-10       1.359e-05   -5.932e-06    1.165e-04
+3.027e-10       2.103e-05   -4.799e-06    1.354e-04
+3.104e-10       2.947e-05   -2.967e-06    1.753e-04
+3.180e-10       3.930e-05   -8.175e-07    2.271e-04
+3.257e-10       5.367e-05    1.417e-06   -6.653e-05
+3.334e-10       7.466e-05    3.651e-06   -9.685e-04
+3.411e-10       9.656e-05    5.921e-06   -3.065e-03
+3.487e-10       1.144e-04    8.341e-06   -6.365e-03
+3.564e-10       1.254e-04    1.122e-05   -9.108e-03
+3.641e-10       1.359e-04    1.481e-05   -9.844e-03
+3.718e-10       1.532e-04    1.917e-05   -2.704e-04
+3.794e-10       1.810e-04    2.418e-05    1.695e-02
+3.871e-10       2.381e-04    3.003e-05    4.562e-02
+3.948e-10       3.204e-04    3.640e-05    8.862e-02
+4.024e-10       2.711e-04    4.362e-05    1.495e-01
+4.101e-10      -5.852e-05    5.237e-05    2.143e-01
+4.178e-10      -8.460e-04    6.320e-05    2.766e-01
+4.255e-10      -2.602e-03    7.553e-05    3.373e-01
+4.331e-10      -5.298e-03    8.820e-05    3.995e-01
+4.408e-10      -8.497e-03    1.005e-04    4.691e-01
+4.485e-10      -1.170e-02    1.116e-04    5.441e-01
+4.562e-10      -1.280e-02    1.202e-04    6.203e-01
+4.638e-10      -6.160e-03    1.287e-04    6.963e-01
+4.715e-10       5.473e-03    1.411e-04    7.752e-01
+4.792e-10       2.226e-02    1.582e-04    8.534e-01
+4.869e-10       4.755e-02    1.820e-04    9.284e-01
+4.945e-10       7.957e-02    2.179e-04    9.969e-01
+5.022e-10       1.199e-01    2.673e-04    1.056e+00
+5.099e-10       1.621e-01    2.698e-04    1.100e+00
+5.176e-10       2.035e-01    1.655e-04    1.128e+00
+5.252e-10       2.434e-01   -9.385e-05    1.144e+00
+5.329e-10       2.838e-01   -6.470e-04    1.154e+00
+5.406e-10       3.256e-01   -1.701e-03    1.159e+00
+5.482e-10       3.698e-01   -3.376e-03    1.162e+00
+5.559e-10       4.180e-01   -5.549e-03    1.164e+00
+5.636e-10       4.685e-01   -7.791e-03    1.165e+00
+5.713e-10       5.198e-01   -9.678e-03    1.166e+00
+5.789e-10       5.709e-01   -1.058e-02    1.166e+00
+5.866e-10       6.236e-01   -8.135e-03    1.166e+00
+5.943e-10       6.769e-01   -1.739e-03    1.167e+00
+6.020e-10       7.298e-01    6.911e-03    1.167e+00
+6.096e-10       7.808e-01    1.797e-02    1.167e+00
+6.173e-10       8.304e-01    3.299e-02    1.167e+00
+6.250e-10       8.766e-01    5.236e-02    1.167e+00
+6.327e-10       9.168e-01    7.492e-02    1.168e+00
+6.403e-10       9.488e-01    1.009e-01    1.168e+00
+6.480e-10       9.730e-01    1.289e-01    1.168e+00
+6.557e-10       9.901e-01    1.569e-01    1.168e+00
+6.633e-10       1.002e+00    1.841e-01    1.168e+00
+6.710e-10       1.009e+00    2.113e-01    1.168e+00
+6.787e-10       1.015e+00    2.384e-01    1.168e+00
+6.864e-10       1.018e+00    2.661e-01    1.168e+00
+6.940e-10       1.020e+00    2.944e-01    1.168e+00
+7.017e-10       1.022e+00    3.244e-01    1.168e+00
+7.094e-10       1.023e+00    3.559e-01    1.168e+00
+7.171e-10       1.024e+00    3.885e-01    1.168e+00
+7.247e-10       1.025e+00    4.215e-01    1.168e+00
+7.324e-10       1.025e+00    4.553e-01    1.168e+00
+7.401e-10       1.025e+00    4.896e-01    1.168e+00
+7.478e-10       1.026e+00    5.243e-01    1.168e+00
+7.554e-10       1.026e+00    5.590e-01    1.168e+00
+7.631e-10       1.026e+00    5.943e-01    1.168e+00
+7.708e-10       1.026e+00    6.295e-01    1.168e+00
+7.784e-10       1.026e+00    6.636e-01    1.168e+00
+7.861e-10       1.027e+00    6.973e-01    1.168e+00
+7.938e-10       1.027e+00    7.297e-01    1.168e+00
+8.015e-10       1.027e+00    7.602e-01    1.168e+00
+8.091e-10       1.027e+00    7.876e-01    1.169e+00
+8.168e-10       1.027e+00    8.118e-01    1.169e+00
+8.245e-10       1.027e+00    8.322e-01    1.169e+00
+8.322e-10       1.027e+00    8.487e-01    1.169e+00
+8.398e-10       1.027e+00    8.615e-01    1.169e+00
+8.475e-10       1.027e+00    8.716e-01    1.169e+00
+8.552e-10       1.027e+00    8.793e-01    1.169e+00
+8.629e-10       1.027e+00    8.851e-01    1.169e+00
+8.705e-10       1.027e+00    8.895e-01    1.169e+00
+8.782e-10       1.027e+00    8.929e-01    1.169e+00
+8.859e-10       1.027e+00    8.954e-01    1.169e+00
+8.936e-10       1.027e+00    8.973e-01    1.169e+00
+9.012e-10       1.027e+00    8.988e-01    1.169e+00
+9.089e-10       1.027e+00    9.000e-01    1.169e+00
+9.166e-10       1.027e+00    9.009e-01    1.169e+00
+9.242e-10       1.027e+00    9.016e-01    1.169e+00
+9.319e-10       1.027e+00    9.022e-01    1.169e+00
+9.396e-10       1.028e+00    9.027e-01    1.169e+00
+9.473e-10       1.028e+00    9.030e-01    1.169e+00
+9.549e-10       1.028e+00    9.033e-01    1.169e+00
+9.626e-10       1.028e+00    9.036e-01    1.169e+00
+9.703e-10       1.028e+00    9.038e-01    1.169e+00
+9.780e-10       1.028e+00    9.040e-01    1.169e+00
+9.856e-10       1.028e+00    9.042e-01    1.169e+00
+9.933e-10       1.028e+00    9.043e-01    1.169e+00
+1.001e-09       1.028e+00    9.044e-01    1.169e+00
+1.009e-09       1.028e+00    9.045e-01    1.169e+00
+1.016e-09       1.028e+00    9.046e-01    1.169e+00
+1.024e-09       1.028e+00    9.047e-01    1.169e+00
 |
 [Rising Waveform]
 R_fixture = 5.000e+01
@@ -469,105 +469,105 @@ V_fixture_min = 1.710e+00
 V_fixture_max = 1.890e+00
 | time        V(typ)       V(min)       V(max)
 0.000e+00       7.337e-01    8.848e-01    4.996e-01
-2.150e-10       7.352e-01    8.846e-01    4.998e-01
-2.228e-10       7.353e-01    8.847e-01    4.990e-01
-2.306e-10       7.354e-01    8.849e-01    4.977e-01
-2.384e-10       7.353e-01    8.852e-01    4.959e-01
-2.462e-10       7.352e-01    8.855e-01    4.935e-01
-2.540e-10       7.350e-01    8.857e-01    4.905e-01
-2.618e-10       7.346e-01    8.860e-01    4.896e-01
-2.696e-10       7.341e-01    8.862e-01    4.985e-01
-2.774e-10       7.332e-01    8.863e-01    5.270e-01
-2.852e-10       7.320e-01    8.863e-01    5.799e-01
-2.930e-10       7.304e-01    8.863e-01    6.518e-01
-3.008e-10       7.281e-01    8.862e-01    7.660e-01
-3.086e-10       7.253e-01    8.861e-01    9.211e-01
-3.163e-10       7.218e-01    8.859e-01    1.108e+00
-3.241e-10       7.183e-01    8.857e-01    1.321e+00
-3.319e-10       7.170e-01    8.854e-01    1.512e+00
-3.397e-10       7.222e-01    8.850e-01    1.660e+00
-3.475e-10       7.391e-01    8.845e-01    1.752e+00
-3.553e-10       7.719e-01    8.838e-01    1.805e+00
-3.631e-10       8.151e-01    8.830e-01    1.833e+00
-3.709e-10       8.685e-01    8.819e-01    1.850e+00
-3.787e-10       9.445e-01    8.805e-01    1.858e+00
-3.865e-10       1.048e+00    8.789e-01    1.862e+00
-3.943e-10       1.175e+00    8.769e-01    1.865e+00
-4.021e-10       1.327e+00    8.746e-01    1.869e+00
-4.099e-10       1.470e+00    8.719e-01    1.872e+00
-4.177e-10       1.579e+00    8.694e-01    1.873e+00
-4.255e-10       1.655e+00    8.679e-01    1.875e+00
-4.333e-10       1.704e+00    8.692e-01    1.878e+00
-4.411e-10       1.734e+00    8.751e-01    1.880e+00
-4.489e-10       1.752e+00    8.882e-01    1.881e+00
-4.567e-10       1.763e+00    9.098e-01    1.883e+00
-4.645e-10       1.770e+00    9.387e-01    1.885e+00
-4.723e-10       1.775e+00    9.685e-01    1.887e+00
-4.801e-10       1.777e+00    1.003e+00    1.888e+00
-4.879e-10       1.779e+00    1.050e+00    1.889e+00
-4.957e-10       1.780e+00    1.113e+00    1.889e+00
-5.034e-10       1.782e+00    1.194e+00    1.889e+00
-5.112e-10       1.784e+00    1.284e+00    1.889e+00
-5.190e-10       1.785e+00    1.373e+00    1.889e+00
-5.268e-10       1.786e+00    1.457e+00    1.889e+00
-5.346e-10       1.787e+00    1.531e+00    1.890e+00
-5.424e-10       1.788e+00    1.585e+00    1.890e+00
-5.502e-10       1.789e+00    1.621e+00    1.890e+00
-5.580e-10       1.790e+00    1.646e+00    1.890e+00
-5.658e-10       1.791e+00    1.662e+00    1.890e+00
-5.736e-10       1.792e+00    1.672e+00    1.890e+00
-5.814e-10       1.793e+00    1.679e+00    1.890e+00
-5.892e-10       1.794e+00    1.684e+00    1.890e+00
-5.970e-10       1.796e+00    1.688e+00    1.890e+00
-6.048e-10       1.797e+00    1.690e+00    1.890e+00
-6.126e-10       1.797e+00    1.691e+00    1.890e+00
-6.204e-10       1.798e+00    1.693e+00    1.890e+00
-6.282e-10       1.798e+00    1.694e+00    1.890e+00
-6.360e-10       1.799e+00    1.695e+00    1.890e+00
-6.438e-10       1.799e+00    1.696e+00    1.890e+00
-6.516e-10       1.799e+00    1.697e+00    1.890e+00
-6.594e-10       1.799e+00    1.698e+00    1.890e+00
-6.672e-10       1.799e+00    1.698e+00    1.890e+00
-6.750e-10       1.799e+00    1.699e+00    1.890e+00
-6.828e-10       1.800e+00    1.700e+00    1.890e+00
-6.906e-10       1.800e+00    1.700e+00    1.890e+00
-6.983e-10       1.800e+00    1.701e+00    1.890e+00
-7.061e-10       1.800e+00    1.701e+00    1.890e+00
-7.139e-10       1.800e+00    1.701e+00    1.890e+00
-7.217e-10       1.800e+00    1.702e+00    1.890e+00
-7.295e-10       1.800e+00    1.702e+00    1.890e+00
-7.373e-10       1.800e+00    1.703e+00    1.890e+00
-7.451e-10       1.800e+00    1.703e+00    1.890e+00
-7.529e-10       1.800e+00    1.704e+00    1.890e+00
-7.607e-10       1.800e+00    1.704e+00    1.890e+00
-7.685e-10       1.800e+00    1.705e+00    1.890e+00
-7.763e-10       1.800e+00    1.705e+00    1.890e+00
-7.841e-10       1.800e+00    1.706e+00    1.890e+00
-7.919e-10       1.800e+00    1.706e+00    1.890e+00
-7.997e-10       1.800e+00    1.707e+00    1.890e+00
-8.075e-10       1.800e+00    1.708e+00    1.890e+00
-8.153e-10       1.800e+00    1.708e+00    1.890e+00
-8.231e-10       1.800e+00    1.708e+00    1.890e+00
-8.309e-10       1.800e+00    1.709e+00    1.890e+00
-8.387e-10       1.800e+00    1.709e+00    1.890e+00
-8.465e-10       1.800e+00    1.709e+00    1.890e+00
-8.543e-10       1.800e+00    1.709e+00    1.890e+00
-8.621e-10       1.800e+00    1.709e+00    1.890e+00
-8.699e-10       1.800e+00    1.709e+00    1.890e+00
-8.777e-10       1.800e+00    1.709e+00    1.890e+00
-8.854e-10       1.800e+00    1.709e+00    1.890e+00
-8.932e-10       1.800e+00    1.709e+00    1.890e+00
-9.010e-10       1.800e+00    1.709e+00    1.890e+00
-9.088e-10       1.800e+00    1.710e+00    1.890e+00
-9.166e-10       1.800e+00    1.710e+00    1.890e+00
-9.244e-10       1.800e+00    1.710e+00    1.890e+00
-9.322e-10       1.800e+00    1.710e+00    1.890e+00
-9.400e-10       1.800e+00    1.710e+00    1.890e+00
-9.478e-10       1.800e+00    1.710e+00    1.890e+00
-9.556e-10       1.800e+00    1.710e+00    1.890e+00
-9.634e-10       1.800e+00    1.710e+00    1.890e+00
-9.712e-10       1.800e+00    1.710e+00    1.890e+00
-9.790e-10       1.800e+00    1.710e+00    1.890e+00
+2.720e-10       7.343e-01    8.848e-01    4.989e-01
+2.797e-10       7.343e-01    8.849e-01    4.983e-01
+2.873e-10       7.343e-01    8.849e-01    4.974e-01
+2.950e-10       7.343e-01    8.850e-01    4.964e-01
+3.027e-10       7.342e-01    8.851e-01    4.953e-01
+3.104e-10       7.340e-01    8.852e-01    4.941e-01
+3.180e-10       7.338e-01    8.853e-01    4.924e-01
+3.257e-10       7.335e-01    8.853e-01    4.900e-01
+3.334e-10       7.331e-01    8.853e-01    4.894e-01
+3.411e-10       7.325e-01    8.854e-01    4.957e-01
+3.487e-10       7.316e-01    8.854e-01    5.221e-01
+3.564e-10       7.306e-01    8.854e-01    5.886e-01
+3.641e-10       7.295e-01    8.853e-01    6.927e-01
+3.718e-10       7.282e-01    8.853e-01    8.097e-01
+3.794e-10       7.268e-01    8.852e-01    9.598e-01
+3.871e-10       7.250e-01    8.850e-01    1.151e+00
+3.948e-10       7.228e-01    8.849e-01    1.371e+00
+4.024e-10       7.198e-01    8.847e-01    1.587e+00
+4.101e-10       7.168e-01    8.844e-01    1.722e+00
+4.178e-10       7.157e-01    8.841e-01    1.795e+00
+4.255e-10       7.201e-01    8.837e-01    1.833e+00
+4.331e-10       7.385e-01    8.832e-01    1.850e+00
+4.408e-10       7.811e-01    8.826e-01    1.858e+00
+4.485e-10       8.510e-01    8.819e-01    1.863e+00
+4.562e-10       9.301e-01    8.811e-01    1.867e+00
+4.638e-10       1.012e+00    8.802e-01    1.869e+00
+4.715e-10       1.117e+00    8.793e-01    1.872e+00
+4.792e-10       1.252e+00    8.782e-01    1.875e+00
+4.869e-10       1.395e+00    8.770e-01    1.878e+00
+4.945e-10       1.522e+00    8.756e-01    1.880e+00
+5.022e-10       1.627e+00    8.739e-01    1.883e+00
+5.099e-10       1.693e+00    8.716e-01    1.885e+00
+5.176e-10       1.731e+00    8.692e-01    1.887e+00
+5.252e-10       1.753e+00    8.670e-01    1.888e+00
+5.329e-10       1.765e+00    8.660e-01    1.888e+00
+5.406e-10       1.772e+00    8.681e-01    1.889e+00
+5.482e-10       1.775e+00    8.769e-01    1.889e+00
+5.559e-10       1.777e+00    8.975e-01    1.889e+00
+5.636e-10       1.779e+00    9.339e-01    1.889e+00
+5.713e-10       1.781e+00    9.867e-01    1.889e+00
+5.789e-10       1.782e+00    1.046e+00    1.889e+00
+5.866e-10       1.783e+00    1.103e+00    1.889e+00
+5.943e-10       1.785e+00    1.164e+00    1.890e+00
+6.020e-10       1.787e+00    1.238e+00    1.890e+00
+6.096e-10       1.788e+00    1.323e+00    1.890e+00
+6.173e-10       1.790e+00    1.406e+00    1.890e+00
+6.250e-10       1.792e+00    1.478e+00    1.890e+00
+6.327e-10       1.793e+00    1.542e+00    1.890e+00
+6.403e-10       1.795e+00    1.595e+00    1.890e+00
+6.480e-10       1.796e+00    1.632e+00    1.890e+00
+6.557e-10       1.797e+00    1.655e+00    1.890e+00
+6.633e-10       1.798e+00    1.670e+00    1.890e+00
+6.710e-10       1.798e+00    1.679e+00    1.890e+00
+6.787e-10       1.799e+00    1.684e+00    1.890e+00
+6.864e-10       1.799e+00    1.688e+00    1.890e+00
+6.940e-10       1.799e+00    1.689e+00    1.890e+00
+7.017e-10       1.799e+00    1.691e+00    1.890e+00
+7.094e-10       1.799e+00    1.692e+00    1.890e+00
+7.171e-10       1.799e+00    1.693e+00    1.890e+00
+7.247e-10       1.799e+00    1.694e+00    1.890e+00
+7.324e-10       1.799e+00    1.694e+00    1.890e+00
+7.401e-10       1.799e+00    1.695e+00    1.890e+00
+7.478e-10       1.800e+00    1.696e+00    1.890e+00
+7.554e-10       1.800e+00    1.696e+00    1.890e+00
+7.631e-10       1.800e+00    1.697e+00    1.890e+00
+7.708e-10       1.800e+00    1.698e+00    1.890e+00
+7.784e-10       1.800e+00    1.699e+00    1.890e+00
+7.861e-10       1.800e+00    1.700e+00    1.890e+00
+7.938e-10       1.800e+00    1.701e+00    1.890e+00
+8.015e-10       1.800e+00    1.702e+00    1.890e+00
+8.091e-10       1.800e+00    1.703e+00    1.890e+00
+8.168e-10       1.800e+00    1.704e+00    1.890e+00
+8.245e-10       1.800e+00    1.705e+00    1.890e+00
+8.322e-10       1.800e+00    1.706e+00    1.890e+00
+8.398e-10       1.800e+00    1.707e+00    1.890e+00
+8.475e-10       1.800e+00    1.707e+00    1.890e+00
+8.552e-10       1.800e+00    1.708e+00    1.890e+00
+8.629e-10       1.800e+00    1.708e+00    1.890e+00
+8.705e-10       1.800e+00    1.708e+00    1.890e+00
+8.782e-10       1.800e+00    1.709e+00    1.890e+00
+8.859e-10       1.800e+00    1.709e+00    1.890e+00
+8.936e-10       1.800e+00    1.709e+00    1.890e+00
+9.012e-10       1.800e+00    1.709e+00    1.890e+00
+9.089e-10       1.800e+00    1.709e+00    1.890e+00
+9.166e-10       1.800e+00    1.709e+00    1.890e+00
+9.242e-10       1.800e+00    1.709e+00    1.890e+00
+9.319e-10       1.800e+00    1.709e+00    1.890e+00
+9.396e-10       1.800e+00    1.709e+00    1.890e+00
+9.473e-10       1.800e+00    1.709e+00    1.890e+00
+9.549e-10       1.800e+00    1.709e+00    1.890e+00
+9.626e-10       1.800e+00    1.709e+00    1.890e+00
+9.703e-10       1.800e+00    1.710e+00    1.890e+00
+9.780e-10       1.800e+00    1.710e+00    1.890e+00
+9.856e-10       1.800e+00    1.710e+00    1.890e+00
+9.933e-10       1.800e+00    1.710e+00    1.890e+00
+1.001e-09       1.800e+00    1.710e+00    1.890e+00
+1.009e-09       1.800e+00    1.710e+00    1.890e+00
+1.016e-09       1.800e+00    1.710e+00    1.890e+00
+1.024e-09       1.800e+00    1.710e+00    1.890e+00
 |
 [Falling Waveform]
 R_fixture = 5.000e+01
@@ -576,105 +576,105 @@ V_fixture_min = 0.000e+00
 V_fixture_max = 0.000e+00
 | time        V(typ)       V(min)       V(max)
 0.000e+00       1.028e+00    9.057e-01    1.169e+00
-2.540e-10       1.028e+00    9.052e-01    1.170e+00
-2.623e-10       1.028e+00    9.051e-01    1.170e+00
-2.706e-10       1.028e+00    9.050e-01    1.171e+00
-2.789e-10       1.028e+00    9.050e-01    1.172e+00
-2.871e-10       1.028e+00    9.050e-01    1.175e+00
-2.954e-10       1.028e+00    9.051e-01    1.177e+00
-3.037e-10       1.028e+00    9.051e-01    1.175e+00
-3.120e-10       1.029e+00    9.052e-01    1.153e+00
-3.203e-10       1.029e+00    9.052e-01    1.109e+00
-3.286e-10       1.030e+00    9.053e-01    1.035e+00
-3.369e-10       1.031e+00    9.054e-01    9.378e-01
-3.451e-10       1.033e+00    9.056e-01    8.282e-01
-3.534e-10       1.035e+00    9.057e-01    6.851e-01
-3.617e-10       1.037e+00    9.059e-01    5.078e-01
-3.700e-10       1.037e+00    9.061e-01    3.186e-01
-3.783e-10       1.028e+00    9.063e-01    1.573e-01
-3.866e-10       1.006e+00    9.066e-01    6.674e-02
-3.949e-10       9.670e-01    9.070e-01    2.779e-02
-4.031e-10       9.113e-01    9.075e-01    1.256e-02
-4.114e-10       8.435e-01    9.082e-01    6.282e-03
-4.197e-10       7.697e-01    9.092e-01    3.769e-03
-4.280e-10       6.839e-01    9.104e-01    2.770e-03
-4.363e-10       5.781e-01    9.117e-01    2.375e-03
-4.446e-10       4.568e-01    9.130e-01    2.197e-03
-4.529e-10       3.300e-01    9.137e-01    2.259e-03
-4.611e-10       2.175e-01    9.121e-01    2.354e-03
-4.694e-10       1.321e-01    9.051e-01    2.146e-03
-4.777e-10       7.616e-02    8.914e-01    1.845e-03
-4.860e-10       4.328e-02    8.705e-01    1.555e-03
-4.943e-10       2.480e-02    8.412e-01    1.280e-03
-5.026e-10       1.440e-02    8.031e-01    1.030e-03
-5.109e-10       8.668e-03    7.574e-01    8.141e-04
-5.191e-10       5.602e-03    7.064e-01    6.348e-04
-5.274e-10       3.934e-03    6.496e-01    4.863e-04
-5.357e-10       3.084e-03    5.869e-01    3.674e-04
-5.440e-10       2.679e-03    5.171e-01    2.743e-04
-5.523e-10       2.514e-03    4.411e-01    2.030e-04
-5.606e-10       2.556e-03    3.622e-01    1.491e-04
-5.689e-10       2.661e-03    2.854e-01    1.089e-04
-5.771e-10       2.621e-03    2.166e-01    7.952e-05
-5.854e-10       2.440e-03    1.578e-01    5.768e-05
-5.937e-10       2.188e-03    1.108e-01    4.174e-05
-6.020e-10       1.903e-03    7.524e-02    3.015e-05
-6.103e-10       1.611e-03    5.029e-02    2.176e-05
-6.186e-10       1.338e-03    3.341e-02    1.569e-05
-6.269e-10       1.096e-03    2.207e-02    1.131e-05
-6.351e-10       8.894e-04    1.469e-02    8.179e-06
-6.434e-10       7.126e-04    9.885e-03    5.893e-06
-6.517e-10       5.657e-04    6.835e-03    4.246e-06
-6.600e-10       4.456e-04    4.909e-03    3.060e-06
-6.683e-10       3.487e-04    3.719e-03    2.207e-06
-6.766e-10       2.714e-04    3.019e-03    1.593e-06
-6.849e-10       2.102e-04    2.631e-03    1.152e-06
-6.931e-10       1.628e-04    2.457e-03    8.383e-07
-7.014e-10       1.254e-04    2.429e-03    6.097e-07
-7.097e-10       9.630e-05    2.475e-03    4.455e-07
-7.180e-10       7.385e-05    2.511e-03    3.277e-07
-7.263e-10       5.659e-05    2.481e-03    2.434e-07
-7.346e-10       4.332e-05    2.380e-03    1.830e-07
-7.429e-10       3.315e-05    2.220e-03    1.399e-07
-7.511e-10       2.544e-05    2.017e-03    1.094e-07
-7.594e-10       1.947e-05    1.787e-03    8.748e-08
-7.677e-10       1.490e-05    1.554e-03    7.192e-08
-7.760e-10       1.141e-05    1.334e-03    6.094e-08
-7.843e-10       8.749e-06    1.131e-03    5.325e-08
-7.926e-10       6.717e-06    9.509e-04    4.788e-08
-8.009e-10       5.167e-06    7.928e-04    4.417e-08
-8.091e-10       3.997e-06    6.581e-04    4.166e-08
-8.174e-10       3.092e-06    5.419e-04    3.995e-08
-8.257e-10       2.402e-06    4.440e-04    3.881e-08
-8.340e-10       1.876e-06    3.623e-04    3.808e-08
-8.423e-10       1.475e-06    2.947e-04    3.762e-08
-8.506e-10       1.170e-06    2.391e-04    3.735e-08
-8.589e-10       9.372e-07    1.937e-04    3.720e-08
-8.671e-10       7.618e-07    1.571e-04    3.713e-08
-8.754e-10       6.265e-07    1.271e-04    3.710e-08
-8.837e-10       5.235e-07    1.028e-04    3.710e-08
-8.920e-10       4.451e-07    8.319e-05    3.710e-08
-9.003e-10       3.857e-07    6.745e-05    3.711e-08
-9.086e-10       3.405e-07    5.481e-05    3.711e-08
-9.169e-10       3.063e-07    4.467e-05    3.710e-08
-9.251e-10       2.806e-07    3.664e-05    3.709e-08
-9.334e-10       2.610e-07    3.012e-05    3.705e-08
-9.417e-10       2.462e-07    2.491e-05    3.701e-08
-9.500e-10       2.351e-07    2.074e-05    3.696e-08
-9.583e-10       2.268e-07    1.740e-05    3.689e-08
-9.666e-10       2.206e-07    1.474e-05    3.681e-08
-9.749e-10       2.160e-07    1.261e-05    3.673e-08
-9.831e-10       2.126e-07    1.093e-05    3.664e-08
-9.914e-10       2.102e-07    9.570e-06    3.654e-08
-9.997e-10       2.084e-07    8.482e-06    3.643e-08
-1.008e-09       2.071e-07    7.613e-06    3.632e-08
-1.016e-09       2.063e-07    6.919e-06    3.621e-08
-1.025e-09       2.057e-07    6.365e-06    3.609e-08
-1.033e-09       2.053e-07    5.922e-06    3.598e-08
-1.041e-09       2.051e-07    5.572e-06    3.586e-08
-1.049e-09       2.050e-07    5.289e-06    3.574e-08
-1.058e-09       2.049e-07    5.063e-06    3.561e-08
-1.066e-09       2.049e-07    4.882e-06    3.549e-08
+2.920e-10       1.028e+00    9.056e-01    1.170e+00
+2.997e-10       1.028e+00    9.055e-01    1.170e+00
+3.074e-10       1.028e+00    9.054e-01    1.170e+00
+3.151e-10       1.028e+00    9.054e-01    1.172e+00
+3.228e-10       1.028e+00    9.054e-01    1.174e+00
+3.305e-10       1.028e+00    9.054e-01    1.176e+00
+3.382e-10       1.028e+00    9.054e-01    1.176e+00
+3.459e-10       1.028e+00    9.054e-01    1.159e+00
+3.536e-10       1.029e+00    9.054e-01    1.122e+00
+3.612e-10       1.029e+00    9.054e-01    1.056e+00
+3.689e-10       1.029e+00    9.054e-01    9.663e-01
+3.766e-10       1.030e+00    9.055e-01    8.668e-01
+3.843e-10       1.031e+00    9.055e-01    7.450e-01
+3.920e-10       1.033e+00    9.056e-01    5.888e-01
+3.997e-10       1.034e+00    9.057e-01    4.163e-01
+4.074e-10       1.036e+00    9.059e-01    2.462e-01
+4.151e-10       1.035e+00    9.060e-01    1.144e-01
+4.228e-10       1.026e+00    9.062e-01    4.632e-02
+4.305e-10       1.008e+00    9.063e-01    1.896e-02
+4.382e-10       9.754e-01    9.065e-01    9.005e-03
+4.459e-10       9.254e-01    9.066e-01    5.160e-03
+4.536e-10       8.621e-01    9.069e-01    3.512e-03
+4.613e-10       7.929e-01    9.072e-01    2.639e-03
+4.690e-10       7.154e-01    9.077e-01    2.054e-03
+4.767e-10       6.216e-01    9.084e-01    1.608e-03
+4.843e-10       5.144e-01    9.093e-01    1.260e-03
+4.920e-10       3.979e-01    9.103e-01    9.769e-04
+4.997e-10       2.840e-01    9.114e-01    7.515e-04
+5.074e-10       1.858e-01    9.121e-01    5.735e-04
+5.151e-10       1.118e-01    9.110e-01    4.343e-04
+5.228e-10       6.358e-02    9.063e-01    3.268e-04
+5.305e-10       3.544e-02    8.971e-01    2.447e-04
+5.382e-10       2.025e-02    8.838e-01    1.824e-04
+5.459e-10       1.221e-02    8.654e-01    1.355e-04
+5.536e-10       7.856e-03    8.397e-01    1.005e-04
+5.613e-10       5.435e-03    8.053e-01    7.432e-05
+5.690e-10       4.015e-03    7.627e-01    5.490e-05
+5.767e-10       3.101e-03    7.139e-01    4.053e-05
+5.844e-10       2.451e-03    6.600e-01    2.989e-05
+5.921e-10       1.960e-03    6.003e-01    2.204e-05
+5.998e-10       1.573e-03    5.341e-01    1.624e-05
+6.074e-10       1.265e-03    4.629e-01    1.202e-05
+6.151e-10       1.011e-03    3.870e-01    8.859e-06
+6.228e-10       8.058e-04    3.115e-01    6.532e-06
+6.305e-10       6.395e-04    2.415e-01    4.818e-06
+6.382e-10       5.055e-04    1.795e-01    3.556e-06
+6.459e-10       3.984e-04    1.271e-01    2.627e-06
+6.536e-10       3.130e-04    8.619e-02    1.943e-06
+6.613e-10       2.454e-04    5.705e-02    1.439e-06
+6.690e-10       1.920e-04    3.752e-02    1.068e-06
+6.767e-10       1.500e-04    2.492e-02    7.956e-07
+6.844e-10       1.170e-04    1.683e-02    5.946e-07
+6.921e-10       9.125e-05    1.162e-02    4.466e-07
+6.998e-10       7.110e-05    8.260e-03    3.376e-07
+7.075e-10       5.538e-05    6.081e-03    2.573e-07
+7.152e-10       4.312e-05    4.629e-03    1.981e-07
+7.229e-10       3.358e-05    3.621e-03    1.545e-07
+7.306e-10       2.615e-05    2.893e-03    1.223e-07
+7.382e-10       2.044e-05    2.352e-03    9.890e-08
+7.459e-10       1.593e-05    1.924e-03    8.134e-08
+7.536e-10       1.242e-05    1.582e-03    6.839e-08
+7.613e-10       9.699e-06    1.304e-03    5.883e-08
+7.690e-10       7.581e-06    1.075e-03    5.177e-08
+7.767e-10       5.937e-06    8.858e-04    4.655e-08
+7.844e-10       4.658e-06    7.289e-04    4.269e-08
+7.921e-10       3.665e-06    5.988e-04    3.984e-08
+7.998e-10       2.893e-06    4.913e-04    3.773e-08
+8.075e-10       2.294e-06    4.025e-04    3.616e-08
+8.152e-10       1.827e-06    3.294e-04    3.500e-08
+8.229e-10       1.465e-06    2.694e-04    3.413e-08
+8.306e-10       1.184e-06    2.202e-04    3.349e-08
+8.383e-10       9.651e-07    1.800e-04    3.301e-08
+8.460e-10       7.950e-07    1.471e-04    3.266e-08
+8.537e-10       6.628e-07    1.203e-04    3.239e-08
+8.613e-10       5.612e-07    9.873e-05    3.220e-08
+8.690e-10       4.810e-07    8.092e-05    3.204e-08
+8.767e-10       4.186e-07    6.645e-05    3.193e-08
+8.844e-10       3.701e-07    5.470e-05    3.185e-08
+8.921e-10       3.324e-07    4.515e-05    3.178e-08
+8.998e-10       3.030e-07    3.740e-05    3.173e-08
+9.075e-10       2.801e-07    3.112e-05    3.170e-08
+9.152e-10       2.623e-07    2.602e-05    3.167e-08
+9.229e-10       2.485e-07    2.189e-05    3.164e-08
+9.306e-10       2.377e-07    1.854e-05    3.163e-08
+9.383e-10       2.293e-07    1.582e-05    3.161e-08
+9.460e-10       2.227e-07    1.362e-05    3.160e-08
+9.537e-10       2.176e-07    1.183e-05    3.160e-08
+9.614e-10       2.136e-07    1.038e-05    3.159e-08
+9.691e-10       2.105e-07    9.209e-06    3.158e-08
+9.768e-10       2.081e-07    8.257e-06    3.158e-08
+9.844e-10       2.062e-07    7.494e-06    3.157e-08
+9.921e-10       2.047e-07    6.867e-06    3.157e-08
+9.998e-10       2.035e-07    6.358e-06    3.157e-08
+1.008e-09       2.026e-07    5.946e-06    3.157e-08
+1.015e-09       2.019e-07    5.611e-06    3.157e-08
+1.023e-09       2.013e-07    5.339e-06    3.156e-08
+1.031e-09       2.009e-07    5.119e-06    3.156e-08
+1.038e-09       2.006e-07    4.941e-06    3.156e-08
+1.046e-09       2.003e-07    4.796e-06    3.156e-08
 |
 [Falling Waveform]
 R_fixture = 5.000e+01
@@ -683,105 +683,105 @@ V_fixture_min = 1.710e+00
 V_fixture_max = 1.890e+00
 | time        V(typ)       V(min)       V(max)
 0.000e+00       1.800e+00    1.710e+00    1.890e+00
-2.540e-10       1.800e+00    1.710e+00    1.890e+00
-2.623e-10       1.800e+00    1.710e+00    1.890e+00
-2.706e-10       1.800e+00    1.710e+00    1.890e+00
-2.789e-10       1.800e+00    1.710e+00    1.890e+00
-2.871e-10       1.800e+00    1.710e+00    1.891e+00
-2.954e-10       1.800e+00    1.710e+00    1.891e+00
-3.037e-10       1.800e+00    1.710e+00    1.889e+00
-3.120e-10       1.800e+00    1.710e+00    1.876e+00
-3.203e-10       1.800e+00    1.710e+00    1.863e+00
-3.286e-10       1.800e+00    1.710e+00    1.852e+00
-3.369e-10       1.800e+00    1.710e+00    1.832e+00
-3.451e-10       1.800e+00    1.710e+00    1.792e+00
-3.534e-10       1.801e+00    1.710e+00    1.734e+00
-3.617e-10       1.801e+00    1.710e+00    1.660e+00
-3.700e-10       1.800e+00    1.710e+00    1.556e+00
-3.783e-10       1.796e+00    1.710e+00    1.439e+00
-3.866e-10       1.789e+00    1.710e+00    1.340e+00
-3.949e-10       1.781e+00    1.710e+00    1.269e+00
-4.031e-10       1.773e+00    1.710e+00    1.220e+00
-4.114e-10       1.763e+00    1.710e+00    1.178e+00
-4.197e-10       1.746e+00    1.710e+00    1.142e+00
-4.280e-10       1.721e+00    1.710e+00    1.109e+00
-4.363e-10       1.687e+00    1.711e+00    1.078e+00
-4.446e-10       1.647e+00    1.711e+00    1.040e+00
-4.529e-10       1.597e+00    1.711e+00    9.880e-01
-4.611e-10       1.536e+00    1.710e+00    9.355e-01
-4.694e-10       1.468e+00    1.707e+00    8.805e-01
-4.777e-10       1.407e+00    1.701e+00    8.244e-01
-4.860e-10       1.359e+00    1.696e+00    7.699e-01
-4.943e-10       1.319e+00    1.690e+00    7.191e-01
-5.026e-10       1.281e+00    1.685e+00    6.739e-01
-5.109e-10       1.241e+00    1.679e+00    6.354e-01
-5.191e-10       1.202e+00    1.670e+00    6.041e-01
-5.274e-10       1.166e+00    1.658e+00    5.788e-01
-5.357e-10       1.137e+00    1.641e+00    5.592e-01
-5.440e-10       1.115e+00    1.621e+00    5.442e-01
-5.523e-10       1.099e+00    1.599e+00    5.329e-01
-5.606e-10       1.086e+00    1.575e+00    5.245e-01
-5.689e-10       1.075e+00    1.548e+00    5.183e-01
-5.771e-10       1.062e+00    1.518e+00    5.137e-01
-5.854e-10       1.045e+00    1.483e+00    5.102e-01
-5.937e-10       1.024e+00    1.447e+00    5.076e-01
-6.020e-10       1.002e+00    1.411e+00    5.057e-01
-6.103e-10       9.763e-01    1.379e+00    5.042e-01
-6.186e-10       9.451e-01    1.351e+00    5.031e-01
-6.269e-10       9.119e-01    1.324e+00    5.023e-01
-6.351e-10       8.809e-01    1.297e+00    5.016e-01
-6.434e-10       8.534e-01    1.270e+00    5.011e-01
-6.517e-10       8.302e-01    1.243e+00    5.008e-01
-6.600e-10       8.112e-01    1.219e+00    5.005e-01
-6.683e-10       7.957e-01    1.196e+00    5.003e-01
-6.766e-10       7.832e-01    1.177e+00    5.001e-01
-6.849e-10       7.732e-01    1.160e+00    5.000e-01
-6.931e-10       7.653e-01    1.146e+00    4.999e-01
-7.014e-10       7.589e-01    1.134e+00    4.998e-01
-7.097e-10       7.538e-01    1.124e+00    4.998e-01
-7.180e-10       7.497e-01    1.115e+00    4.997e-01
-7.263e-10       7.465e-01    1.103e+00    4.997e-01
-7.346e-10       7.439e-01    1.089e+00    4.997e-01
-7.429e-10       7.419e-01    1.072e+00    4.996e-01
-7.511e-10       7.403e-01    1.055e+00    4.996e-01
-7.594e-10       7.390e-01    1.039e+00    4.996e-01
-7.677e-10       7.379e-01    1.024e+00    4.996e-01
-7.760e-10       7.371e-01    1.012e+00    4.996e-01
-7.843e-10       7.364e-01    1.001e+00    4.996e-01
-7.926e-10       7.359e-01    9.921e-01    4.996e-01
-8.009e-10       7.354e-01    9.845e-01    4.996e-01
-8.091e-10       7.351e-01    9.780e-01    4.996e-01
-8.174e-10       7.348e-01    9.723e-01    4.996e-01
-8.257e-10       7.346e-01    9.670e-01    4.996e-01
-8.340e-10       7.344e-01    9.617e-01    4.996e-01
-8.423e-10       7.343e-01    9.558e-01    4.996e-01
-8.506e-10       7.342e-01    9.491e-01    4.996e-01
-8.589e-10       7.341e-01    9.419e-01    4.996e-01
-8.671e-10       7.340e-01    9.346e-01    4.996e-01
-8.754e-10       7.339e-01    9.275e-01    4.996e-01
-8.837e-10       7.339e-01    9.208e-01    4.996e-01
-8.920e-10       7.338e-01    9.149e-01    4.996e-01
-9.003e-10       7.338e-01    9.098e-01    4.996e-01
-9.086e-10       7.338e-01    9.055e-01    4.996e-01
-9.169e-10       7.338e-01    9.018e-01    4.996e-01
-9.251e-10       7.337e-01    8.988e-01    4.996e-01
-9.334e-10       7.337e-01    8.963e-01    4.996e-01
-9.417e-10       7.337e-01    8.943e-01    4.996e-01
-9.500e-10       7.337e-01    8.926e-01    4.996e-01
-9.583e-10       7.337e-01    8.912e-01    4.996e-01
-9.666e-10       7.337e-01    8.900e-01    4.996e-01
-9.749e-10       7.337e-01    8.891e-01    4.996e-01
-9.831e-10       7.337e-01    8.884e-01    4.996e-01
-9.914e-10       7.337e-01    8.877e-01    4.996e-01
-9.997e-10       7.337e-01    8.872e-01    4.996e-01
-1.008e-09       7.337e-01    8.868e-01    4.996e-01
-1.016e-09       7.337e-01    8.864e-01    4.996e-01
-1.025e-09       7.337e-01    8.861e-01    4.996e-01
-1.033e-09       7.337e-01    8.859e-01    4.996e-01
-1.041e-09       7.337e-01    8.857e-01    4.996e-01
-1.049e-09       7.337e-01    8.855e-01    4.996e-01
-1.058e-09       7.337e-01    8.854e-01    4.996e-01
-1.066e-09       7.337e-01    8.853e-01    4.996e-01
+2.920e-10       1.800e+00    1.710e+00    1.890e+00
+2.997e-10       1.800e+00    1.710e+00    1.890e+00
+3.074e-10       1.800e+00    1.710e+00    1.890e+00
+3.151e-10       1.800e+00    1.710e+00    1.890e+00
+3.228e-10       1.800e+00    1.710e+00    1.890e+00
+3.305e-10       1.800e+00    1.710e+00    1.891e+00
+3.382e-10       1.800e+00    1.710e+00    1.889e+00
+3.459e-10       1.800e+00    1.710e+00    1.879e+00
+3.536e-10       1.800e+00    1.710e+00    1.867e+00
+3.612e-10       1.800e+00    1.710e+00    1.857e+00
+3.689e-10       1.800e+00    1.710e+00    1.841e+00
+3.766e-10       1.800e+00    1.710e+00    1.809e+00
+3.843e-10       1.800e+00    1.710e+00    1.760e+00
+3.920e-10       1.800e+00    1.710e+00    1.693e+00
+3.997e-10       1.801e+00    1.710e+00    1.606e+00
+4.074e-10       1.801e+00    1.710e+00    1.492e+00
+4.151e-10       1.798e+00    1.710e+00    1.361e+00
+4.228e-10       1.793e+00    1.710e+00    1.248e+00
+4.305e-10       1.786e+00    1.710e+00    1.175e+00
+4.382e-10       1.779e+00    1.710e+00    1.126e+00
+4.459e-10       1.773e+00    1.710e+00    1.079e+00
+4.536e-10       1.766e+00    1.710e+00    1.031e+00
+4.613e-10       1.756e+00    1.710e+00    9.684e-01
+4.690e-10       1.738e+00    1.710e+00    8.863e-01
+4.767e-10       1.710e+00    1.710e+00    8.073e-01
+4.843e-10       1.674e+00    1.710e+00    7.406e-01
+4.920e-10       1.628e+00    1.711e+00    6.851e-01
+4.997e-10       1.575e+00    1.711e+00    6.410e-01
+5.074e-10       1.509e+00    1.711e+00    6.066e-01
+5.151e-10       1.432e+00    1.709e+00    5.802e-01
+5.228e-10       1.359e+00    1.705e+00    5.603e-01
+5.305e-10       1.293e+00    1.700e+00    5.453e-01
+5.382e-10       1.235e+00    1.695e+00    5.340e-01
+5.459e-10       1.184e+00    1.690e+00    5.257e-01
+5.536e-10       1.137e+00    1.685e+00    5.194e-01
+5.613e-10       1.097e+00    1.681e+00    5.147e-01
+5.690e-10       1.065e+00    1.678e+00    5.112e-01
+5.767e-10       1.038e+00    1.673e+00    5.085e-01
+5.844e-10       1.015e+00    1.667e+00    5.065e-01
+5.921e-10       9.948e-01    1.657e+00    5.049e-01
+5.998e-10       9.758e-01    1.641e+00    5.037e-01
+6.074e-10       9.531e-01    1.621e+00    5.028e-01
+6.151e-10       9.234e-01    1.596e+00    5.021e-01
+6.228e-10       8.916e-01    1.569e+00    5.015e-01
+6.305e-10       8.624e-01    1.537e+00    5.011e-01
+6.382e-10       8.375e-01    1.501e+00    5.008e-01
+6.459e-10       8.171e-01    1.458e+00    5.005e-01
+6.536e-10       8.005e-01    1.409e+00    5.003e-01
+6.613e-10       7.872e-01    1.362e+00    5.001e-01
+6.690e-10       7.766e-01    1.319e+00    5.000e-01
+6.767e-10       7.682e-01    1.280e+00    4.999e-01
+6.844e-10       7.614e-01    1.246e+00    4.998e-01
+6.921e-10       7.560e-01    1.212e+00    4.998e-01
+6.998e-10       7.517e-01    1.179e+00    4.997e-01
+7.075e-10       7.482e-01    1.146e+00    4.997e-01
+7.152e-10       7.455e-01    1.115e+00    4.997e-01
+7.229e-10       7.432e-01    1.087e+00    4.997e-01
+7.306e-10       7.414e-01    1.062e+00    4.996e-01
+7.382e-10       7.400e-01    1.042e+00    4.996e-01
+7.459e-10       7.388e-01    1.026e+00    4.996e-01
+7.536e-10       7.378e-01    1.013e+00    4.996e-01
+7.613e-10       7.371e-01    1.002e+00    4.996e-01
+7.690e-10       7.364e-01    9.931e-01    4.996e-01
+7.767e-10       7.359e-01    9.857e-01    4.996e-01
+7.844e-10       7.355e-01    9.795e-01    4.996e-01
+7.921e-10       7.352e-01    9.741e-01    4.996e-01
+7.998e-10       7.349e-01    9.694e-01    4.996e-01
+8.075e-10       7.347e-01    9.649e-01    4.996e-01
+8.152e-10       7.345e-01    9.604e-01    4.996e-01
+8.229e-10       7.343e-01    9.554e-01    4.996e-01
+8.306e-10       7.342e-01    9.496e-01    4.996e-01
+8.383e-10       7.341e-01    9.432e-01    4.996e-01
+8.460e-10       7.340e-01    9.364e-01    4.996e-01
+8.537e-10       7.340e-01    9.297e-01    4.996e-01
+8.613e-10       7.339e-01    9.235e-01    4.996e-01
+8.690e-10       7.339e-01    9.177e-01    4.996e-01
+8.767e-10       7.338e-01    9.125e-01    4.996e-01
+8.844e-10       7.338e-01    9.080e-01    4.996e-01
+8.921e-10       7.338e-01    9.042e-01    4.996e-01
+8.998e-10       7.338e-01    9.010e-01    4.996e-01
+9.075e-10       7.337e-01    8.983e-01    4.996e-01
+9.152e-10       7.337e-01    8.960e-01    4.996e-01
+9.229e-10       7.337e-01    8.941e-01    4.996e-01
+9.306e-10       7.337e-01    8.925e-01    4.996e-01
+9.383e-10       7.337e-01    8.912e-01    4.996e-01
+9.460e-10       7.337e-01    8.902e-01    4.996e-01
+9.537e-10       7.337e-01    8.893e-01    4.996e-01
+9.614e-10       7.337e-01    8.885e-01    4.996e-01
+9.691e-10       7.337e-01    8.879e-01    4.996e-01
+9.768e-10       7.337e-01    8.874e-01    4.996e-01
+9.844e-10       7.337e-01    8.870e-01    4.996e-01
+9.921e-10       7.337e-01    8.866e-01    4.996e-01
+9.998e-10       7.337e-01    8.863e-01    4.996e-01
+1.008e-09       7.337e-01    8.860e-01    4.996e-01
+1.015e-09       7.337e-01    8.858e-01    4.996e-01
+1.023e-09       7.337e-01    8.857e-01    4.996e-01
+1.031e-09       7.337e-01    8.855e-01    4.996e-01
+1.038e-09       7.337e-01    8.854e-01    4.996e-01
+1.046e-09       7.337e-01    8.853e-01    4.996e-01
 |
 [Model]         culvo_rdqs
 Model_type      Input
