@@ -543,19 +543,19 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 
    * - Driver (drv)
      - rout_ohm / edge_ps (code 2)
-     - 41.0 / 84.0
-     - 54.5 / 115.9
-     - 54.3 / 116.7
-     - 35.4 / 62.8
-     - 39.8 / 69.2
+     - 41.0 / 82.1
+     - 54.5 / 106.1
+     - 54.3 / 105.5
+     - 35.4 / 63.7
+     - 39.8 / 68.4
      - 
    * - 
      - edge_code0_ps / edge_code3_ps
-     - 136 / 54
-     - 184 / 80
-     - 200 / 67
-     - 103 / 39
-     - 106 / 50
+     - 98 / 76
+     - 125 / 99
+     - 124 / 99
+     - 78 / 59
+     - 82 / 63
      - 
    * - Deserialiser (des_timing)
      - odd retime setup / shift hold / load setup (ps)
@@ -787,11 +787,11 @@ weakest, which costs about 30 CPU minutes a run. The worst figures over all nine
      - 0 min, 0
    * - Driver (drv)
      - rout_ohm / edge_ps (code 2)
-     - 36.2 to 55.2 / 71.7 to 108.0
+     - 36.2 to 55.2 / 64.9 to 104.3
      - 20 to 60 / 60 to 120
    * - Crosstalk (xtalk)
      - fext_pct
-     - 4.36 (ff_cold_hrc)
+     - 3.43 (ff_cold_hrc, the one crossing run again with the present driver)
      - 12 max
    * - Strobe converter (c2c)
      - duty_error_ps

@@ -1166,3 +1166,89 @@ C_comp on the heavy side
    112 fF for the real input. C_comp therefore errs high by about 150 fF, as
    the load in the lane decks does. Run: an AC deck at tt of the pad with and
    without culvo_amp_in and culvo_drv_off.
+
+Stagger nodes that did not settle within a bit
+   The history behind the ss_hot IBIS error above was in culvo_drv's
+   stagger nodes. Each was a weak inverter loaded with MIM capacitors
+   through transmission gates, and at ss_hot those gates have several
+   kilohms at mid-rail, so the capacitors followed their node with time
+   constants of hundreds of ps. A transistor deck of the driver, pad and
+   channel (the drv bench's loads) with single 1s, single 0s and a 1010 run
+   showed lag3 ending a one-bit pulse 531 mV short of its rail at code 2 and
+   1.2 V short at code 0 (ss_hot), with its capacitor node 843 mV and 1.3 V
+   short, and lag3 still 297 mV short at ff_cold, code 2. Falling edges at
+   the host pad moved by 83 ps with the bits before them at code 2 and by
+   188 ps at code 0. Smaller loads alone do not help, because the unsettled
+   swing was what shaped the edge. With the capacitors at 0.35 and their
+   switches at 0.6 of their size, a capacitor node at ss_hot still fell 355
+   mV short, while code 2 at ff_cold had already dropped to 48 ps against
+   the 60 ps floor.
+
+   Each of segments 1 to 3 now has a delay cell. Data charges a ramp node
+   through an always-on leg and two legs enabled by slew0 and slew1, against
+   k units of NMOS and PMOS gate capacitance. A small restoring inverter
+   drives the lag inverter and closes a completion stack that takes the ramp
+   to the rail, and the stack is also gated by data, so it lets go at the
+   next edge. The code now changes drive only, and no switch sits between a
+   node and its load. We chose gate capacitance over MIM because it falls at
+   the slow corner and does not follow the capacitor corner. On the deck
+   above, with the same legs, MIM loads that gave code 2 a 56 ps edge at
+   ff_cold gave 112 ps at ss_hot, and gate loads that gave 56 ps gave 98 ps,
+   which leaves room at both ends of the 60 to 120 ps window. The data
+   inverter went from 4.2/2.1 to 6/3 um to drive the cells.
+
+   On the same deck every ramp and lag node now ends each bit within 43 mV
+   of its rail at every code and corner (ramp 3 at code 0, ss_cold), and
+   lag0 within 29 mV. The host-pad edges at code 2 move by at most 4.9 ps
+   with the bits before them (ss_hot). The codes are closer together than
+   before, and at ff_cold the far-end rising edge is now 15 ps slower than
+   the falling one at code 2, so the transistor write eye of the ibis bench
+   narrowed at tt and ff_cold. Figures (schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (bench)
+        - Corner
+        - Before
+        - After
+      * - edge_ps, code 2 (drv)
+        - tt / ss_hot / ss_cold / ff_cold / ff_hot
+        - 84.0 / 115.9 / 116.7 / 62.8 / 69.2
+        - 82.1 / 106.1 / 105.5 / 63.7 / 68.4
+      * - edge_code0_ps / edge_code3_ps (drv)
+        - ss_hot
+        - 184 / 80
+        - 125 / 99
+      * - edge_code0_ps / edge_code3_ps (drv)
+        - ff_cold
+        - 103 / 39
+        - 78 / 59
+      * - rout_ohm (drv)
+        - every corner
+        - 41.0 to 54.5
+        - unchanged
+      * - width_error_pct (ibis)
+        - tt / ss_hot / ff_cold
+        - 3.29 / 22.7 / 0.02
+        - 0.47 / 1.17 / 1.01
+      * - transistor_eye_width_ui (ibis)
+        - tt / ss_hot / ff_cold
+        - 0.946 / 0.787 / 0.981
+        - 0.923 / 0.897 / 0.948
+      * - edge_ps, code 2 (drv, crossed corners)
+        - all nine
+        - 71.7 to 108.0
+        - 64.9 to 104.3
+      * - fext_pct (xtalk)
+        - ff_cold / ff_hot / ff_cold_hrc
+        - 4.46 / 4.13 / 4.36
+        - 3.41 / 3.22 / 3.43
+
+   The ibis_eye_width row is met at its three corners and left the pending
+   list. Runs: the deck above at the five corners and four codes, ``signoff
+   sim signoff/culvo.toml drv`` at the five corners, ``make ibis``, ``signoff
+   sim signoff/culvo.toml ibis`` at tt, ss_hot and ff_cold, ``signoff sim
+   signoff/culvo.toml xtalk`` at ff_cold and ff_hot, and ``signoff sim
+   signoff/culvo_cross.toml`` with drv at all nine crossings and xtalk at
+   ff_cold_hrc.

@@ -32,7 +32,8 @@ Block figures from their own benches in CI (schematic):
 | Figure | Value | Specification |
 |---|---|---|
 | Channel loss at 1 GHz, coupling, pad (channel, tt) | 2.05 dB, 10.1 %, 203 fF | 2.0 dB, 10 %, 200 fF |
-| Far-end crosstalk, quiet victim, real drivers (xtalk, ff_cold / ff_hot) | 4.46 / 4.13 % | 12 % max |
+| Far-end crosstalk, quiet victim, real drivers (xtalk, ff_cold / ff_hot) | 3.41 / 3.22 % | 12 % max |
+| Write eye width, driver of `ibis/culvo.ibs` against the transistors (ibis, tt / ss_hot / ff_cold) | 0.47 / 1.17 / 1.01 % | 20 % |
 | VREF range and steps (vref, tt) | 0.7956 to 1.0044 V, 64 | 0.80 to 1.00 V, 64 |
 | Strobe delay range (dline, ff_cold / ff_hot) | 2.52 / 2.75 UI | 1 UI min |
 | Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_hot) | 15.1 dB, 2.12 GHz, 0.39 dB | 12 dB, 1.5 GHz, 1 dB |
@@ -43,7 +44,7 @@ Block figures from their own benches in CI (schematic):
 | Training on the model, word clocks until 16 lanes pass (model, worst corner) | 6461 (ff_hot) | 40,000 max |
 | Eye centre 0.12 V outside the VREF range flagged (model) | every corner | every corner |
 
-A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2) and its extracted netlist, 1.03 pF of wiring, meets the bandwidth row of `signoff/culvo_amp.toml` (1.61 GHz at ss_hot and ss_cold), but the slice's benches in `signoff/culvo.toml` still simulate its schematic. The amplifier's DCD (10.8 and 13.8 ps at ff_cold and ss_hot) and the slicer's kickback at tt and ff_cold (33 and 44 mV) miss the plan's budgets, and the crossed corners in `signoff/culvo_cross.toml` show the amplifier short of gain and bandwidth at ff, 1.89 V, -40 °C with high resistors and capacitors. These, the drawn amplifier in the slice's benches, IBIS and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure.
+A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2) and its extracted netlist, 1.03 pF of wiring, meets the bandwidth row of `signoff/culvo_amp.toml` (1.61 GHz at ss_hot and ss_cold), but the slice's benches in `signoff/culvo.toml` still simulate its schematic. The amplifier's DCD (10.8 and 13.8 ps at ff_cold and ss_hot) and the slicer's kickback at tt and ff_cold (33 and 44 mV) miss the plan's budgets, and the crossed corners in `signoff/culvo_cross.toml` show the amplifier short of gain and bandwidth at ff, 1.89 V, -40 °C with high resistors and capacitors. These, the drawn amplifier in the slice's benches and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure.
 
 CI took 3,483 s (58 minutes) on an otherwise idle 8-core machine for commit eec9d18, against an aim of 30 minutes, and 19,011 CPU seconds in all, so a 2-core machine would need well over an hour and a half. Most of it is the lane at five corners: its model's block runs, then a read deck of about 930 to 1,140 CPU s (5.5 to 6.8 s a simulated bit under CI's load, against the plan's 2) and a write deck of about 300 s.
 
@@ -60,7 +61,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `make block-timing` | the deserialiser and serialiser timing benches at all five corners, recorded in `runs/` |
 | `make crossed` | every bench of `signoff/culvo_cross.toml` at all nine crossed corners, by hand, into `build/crossed_corners.txt` (CI judges that configuration's rows at their own corners; the record is `runs/crossed_corners.txt`) |
 | `make bringup` | the lane decks on behavioural leaf blocks (`bringup/`) and 4 words, a quick check of the benches |
-| `make ibis` | writes `ibis/culvo.ibs`, the IBIS 5.0 file of the DQ pin (I/O at slew code 2) and the RDQS pins (inputs), from ngspice sweeps and edges at tt, ss_hot and ff_cold in about 35 CPU s; `make all` writes the same file into `build/ibis/`, and signoff's rebuilt check holds the two equal |
+| `make ibis` | writes `ibis/culvo.ibs`, the IBIS 5.0 file of the DQ pin (I/O at slew code 2) and the RDQS pins (inputs), from ngspice sweeps and edges at tt, ss_hot and ff_cold in about 45 CPU s; `make all` writes the same file into `build/ibis/`, and signoff's rebuilt check holds the two equal |
 | `make layout` | draws the read amplifier with Magic into `build/layout/culvo_amp.gds`, fails on any error of Magic's own DRC, and extracts it into `build/layout/culvo_amp.spice` with its fingers merged (part of `make all`) |
 | `make layout-png` | the committed `doc/plots/culvo_amp_layout.png` from that GDS, drawn by KLayout |
 | `make plots CORNER=ss_cold` | the committed plots in `doc/plots/`: channel loss from a fresh AC run, and the read eye, training trace and margin scan from the last `make lane` at that corner (needs `apt-get install gnuplot-nox`) |
