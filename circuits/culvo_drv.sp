@@ -18,7 +18,7 @@ xpbuf data data_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=
 xnbuf data data_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * segment 0 timing reference
-* wider than the lag drivers because lag0 also turns segments 1 to 3 off
+* lag0 also turns segments 1 to 3 off, so it drives the gate logic of all four
 xplag0 lag0 data vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xnlag0 lag0 data vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
@@ -47,10 +47,10 @@ xnenable1b leg_n1b slew1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 a
 * load, one unit of NMOS and PMOS gate
 xncap1 vss ramp1 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xpcap1 vdd ramp1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-* restoring inverter kept small, the ramp's only gate load besides its own
+* restoring inverter kept small, the ramp's only gate load besides the capacitors
 xprestore1 restore1 ramp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xnrestore1 restore1 ramp1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* completion stack
+* completion stack, small because the ramp is already past the restoring threshold
 xpfinish1a finish_p1 data vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpfinish1b ramp1 restore1 finish_p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnfinish1b ramp1 restore1 finish_n1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
