@@ -487,11 +487,11 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 2.0 / 10 / 200 min at tt
    * - Crosstalk, real drivers (xtalk)
      - fext_pct
-     - 3.65
-     - 3.02
-     - 2.84
-     - 4.46
-     - 4.13
+     - 2.69
+     - 2.27
+     - 2.12
+     - 3.41
+     - 3.22
      - 12 max at ff
    * - Strobe path (dline)
      - range_ui

@@ -1179,10 +1179,11 @@ Stagger nodes that did not settle within a bit
    short, and lag3 still 297 mV short at ff_cold, code 2. Falling edges at
    the host pad moved by 83 ps with the bits before them at code 2 and by
    188 ps at code 0. Smaller loads alone do not help, because the unsettled
-   swing was what shaped the edge. With the capacitors at 0.35 and their
-   switches at 0.6 of their size, a capacitor node at ss_hot still fell 355
-   mV short, while code 2 at ff_cold had already dropped to 48 ps against
-   the 60 ps floor.
+   swing was what shaped the edge. In a trial with the capacitors at 0.35
+   and their switches at 0.6 of their size (the deck then carried the IBIS
+   bench's pin load), a capacitor node at ss_hot still fell 355 mV short,
+   while code 2 at ff_cold had already dropped to 48 ps against the 60 ps
+   floor.
 
    Each of segments 1 to 3 now has a delay cell. Data charges a ramp node
    through an always-on leg and two legs enabled by slew0 and slew1, against
@@ -1241,14 +1242,18 @@ Stagger nodes that did not settle within a bit
         - 71.7 to 108.0
         - 64.9 to 104.3
       * - fext_pct (xtalk)
-        - ff_cold / ff_hot / ff_cold_hrc
-        - 4.46 / 4.13 / 4.36
-        - 3.41 / 3.22 / 3.43
+        - tt / ss_hot / ss_cold / ff_cold / ff_hot
+        - 3.65 / 3.02 / 2.84 / 4.46 / 4.13
+        - 2.69 / 2.27 / 2.12 / 3.41 / 3.22
+      * - fext_pct (xtalk, crossed corners)
+        - ff_cold_hrc
+        - 4.36
+        - 3.43
 
    The ibis_eye_width row is met at its three corners and left the pending
    list. Runs: the deck above at the five corners and four codes, ``signoff
    sim signoff/culvo.toml drv`` at the five corners, ``make ibis``, ``signoff
    sim signoff/culvo.toml ibis`` at tt, ss_hot and ff_cold, ``signoff sim
-   signoff/culvo.toml xtalk`` at ff_cold and ff_hot, and ``signoff sim
+   signoff/culvo.toml xtalk`` at the five corners, and ``signoff sim
    signoff/culvo_cross.toml`` with drv at all nine crossings and xtalk at
    ff_cold_hrc.
