@@ -32,7 +32,8 @@ Block figures from their own benches in CI (schematic):
 | Figure | Value | Specification |
 |---|---|---|
 | Channel loss at 1 GHz, coupling, pad (channel, tt) | 2.05 dB, 10.1 %, 203 fF | 2.0 dB, 10 %, 200 fF |
-| Far-end crosstalk, quiet victim, real drivers (xtalk, ff_cold / ff_hot) | 4.46 / 4.13 % | 12 % max |
+| Far-end crosstalk, quiet victim, real drivers (xtalk, ff_cold / ff_hot) | 3.41 / 3.22 % | 12 % max |
+| Write eye width, driver of `ibis/culvo.ibs` against the transistors (ibis, tt / ss_hot / ff_cold) | 0.47 / 1.17 / 1.01 % | 20 % |
 | VREF range and steps (vref, tt) | 0.7956 to 1.0044 V, 64 | 0.80 to 1.00 V, 64 |
 | Strobe delay range (dline, ff_cold / ff_hot) | 2.52 / 2.75 UI | 1 UI min |
 | Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_hot) | 14.9 dB, 2.05 GHz, 0.29 dB | 12 dB, 1.5 GHz, 1 dB |
@@ -60,7 +61,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `make block-timing` | the deserialiser and serialiser timing benches at all five corners, recorded in `runs/` |
 | `make crossed` | every bench of `signoff/culvo_cross.toml` at all nine crossed corners, by hand, into `build/crossed_corners.txt` (CI judges that configuration's rows at their own corners; the record is `runs/crossed_corners.txt`) |
 | `make bringup` | the lane decks on behavioural leaf blocks (`bringup/`) and 4 words, a quick check of the benches |
-| `make ibis` | writes `ibis/culvo.ibs`, the IBIS 5.0 file of the DQ pin (I/O at slew code 2) and the RDQS pins (inputs), from ngspice sweeps and edges at tt, ss_hot and ff_cold in about 35 CPU s; `make all` writes the same file into `build/ibis/`, and signoff's rebuilt check holds the two equal |
+| `make ibis` | writes `ibis/culvo.ibs`, the IBIS 5.0 file of the DQ pin (I/O at slew code 2) and the RDQS pins (inputs), from ngspice sweeps and edges at tt, ss_hot and ff_cold in about 45 CPU s; `make all` writes the same file into `build/ibis/`, and signoff's rebuilt check holds the two equal |
 | `make layout` | draws the read amplifier with Magic into `build/layout/culvo_amp.gds`, fails on any error of Magic's own DRC, and extracts it into `build/layout/culvo_amp.spice` with its fingers merged (part of `make all`) |
 | `make layout-png` | the committed `doc/plots/culvo_amp_layout.png` from that GDS, drawn by KLayout |
 | `make plots CORNER=ss_cold` | the committed plots in `doc/plots/`: channel loss from a fresh AC run, and the read eye, training trace and margin scan from the last `make lane` at that corner (needs `apt-get install gnuplot-nox`) |
