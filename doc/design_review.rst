@@ -458,3 +458,141 @@ signoff/culvo.toml BENCH --corner C``.
        signoff's timing of each run, not printed by the benches). The
        amplifier's trim deck costs 10 to 25 CPU minutes at tt and ss_hot and
        had not finished at ss_cold after an hour, so it stays out of CI.
+
+Corner review
+-------------
+
+The slice at five corners on the schematic, the crossed corners and the
+drawn amplifier were reviewed against a clean-clone CI run, the netlists,
+the lane's waveforms and logs, and operating points of the amplifier. The
+rows below give each finding with its fix. Figures name their run: ``signoff
+sim`` of one bench and corner while the fix was made, and CI where stated.
+The driver row (CR-10) was found later, when the IBIS-driven eye was first
+compared with the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - At ff_cold_hrc the amplifier gave 10.07 dB and 0.63 GHz. The limit
+       dV = I1·R1 took I1 from the constant-gm mirror and fell to 0.117 V,
+       so the input gate sat 51 mV below threshold at VREF.
+     - high
+     - dV is R1 times the sum of two currents: a VDD/15.7 divider tap
+       forced across R2 = 2·R1 by a small PMOS-input OTA (about 57 mV of
+       dV), and a 10 uA constant-gm share that keeps part of the
+       temperature slope. A pure resistor ratio was tried first and opened
+       the gate too far when cold (1.42 dB peaking at ss_cold) and too
+       little when hot (1.69 GHz at ss_hot), because the gate's
+       subthreshold conductance goes as exp(dV/nUt). dV is 0.146 to
+       0.189 V over the corners. The limit OTA's mirror is 6 um and the
+       sinks draw about 22 uA.
+     - ``culvo_cross`` row amp_bandwidth at all nine crossings (2.04 GHz
+       at the least, ff_cold_hrc). ``culvo_amp.toml`` row
+       amp_drawn_bandwidth on the extracted netlist. The peaking this
+       brought at ss_cold_hv is in the design notes.
+   * - CR-2
+     - The model's decision delay is 51.9 ps against 90.3 ps in the lane
+       at ss_hot, and its late margin 233 against 177 ps. No locked row
+       compared the margins.
+     - high
+     - Not repaired yet. The lane prints ``model_margin_error_ps``, the
+       worse of the early and late margin differences at the trained code,
+       from margins that the model now writes into its result.
+     - Row model_margin, listed in ``signoff/pending`` with its figure.
+   * - CR-3
+     - prbs_write, prbs_read and the amp rows name the extracted amplifier
+       but were judged on its schematic. The read deck's operating point
+       failed at ff_cold in a trial on the merged netlist.
+     - high
+     - ``culvo.toml`` carries the amplifier's layout key with the merged
+       extracted netlist, so the amp, offset, model and lane benches
+       simulate it for both copies. At ff_cold no gmin stepping converges
+       on the lane decks with either amplifier netlist, and the ladder,
+       deserialiser, culvo_clk and culvo_dly each fail it alone too. The
+       decks reach their point by source stepping or ngspice's transient
+       operating point, which agree within 0.1 mV. The earlier failure of
+       all three could not be reproduced.
+     - Rows prbs_write, prbs_read, amp_gain, amp_bandwidth, amp_peaking,
+       eye_height, eye_width, model_eye_height and model_eye_width in CI,
+       whose values say which netlist they came from.
+   * - CR-4
+     - The write deck drove its aggressors from PWL sources with 60 ps
+       edges through 40 ohm.
+     - medium
+     - Two culvo_drv at slew codes 2 and 3, each through its own
+       culvo_pad, driven with PRBS7 shifted by 43 and 86 bits. The read
+       half's energy run drives the channel with the slice's culvo_drv.
+     - Row prbs_write at every corner in CI.
+   * - CR-5
+     - culvo_c2c gives -25.2 ps of duty error at sf_cold and the strobe
+       path 36.6 ps, against 25 ps. Both slicers take the two edges of
+       one strobe, so the odd sampling point moves.
+     - medium
+     - Not repaired yet.
+     - ``culvo_cross:spec:c2c_duty_error`` and ``crossed_dline`` in
+       ``signoff/pending``.
+   * - CR-6
+     - The kickback budget measured the excursion at the decision, which
+       no decision sees. Under 1 mV of 32 mV is left when the other
+       slicer samples.
+     - medium
+     - Not restated yet. The figure at the decision stays pending against
+       the old budget.
+     - ``amp_kickback`` and ``culvo_cross:spec:amp_kickback`` in
+       ``signoff/pending``.
+   * - CR-7
+     - With the gate repaired, ff_cold_hrc still gives about 10.5 dB,
+       because the pair is in weak inversion and the constant-gm tail
+       falls as 1/(µCox·R²).
+     - medium
+     - None yet. A tail current of its own would take the loads' gm off
+       the 1/R tracking that keeps the response flat at both slow corners,
+       and a 2-bit tail trim from a resistor measurement is the remaining
+       option.
+     - ``culvo_cross:spec:amp_gain`` in ``signoff/pending`` with its
+       figure.
+   * - CR-8
+     - The out-of-range flag's guard band is not stated, and a failed
+       training still printed eye figures.
+     - low
+     - Not repaired yet.
+     - Training rows in CI at every corner. The guard band is not
+       measured.
+   * - CR-9
+     - CI used 10,582 CPU s on an idle eight-core machine, which leaves no
+       room on two cores.
+     - high
+     - ``.ci/run`` prints its CPU seconds, and every bench prints
+       ``cpu_s``. The VREF ladder has 403 stripes instead of 1,532, with a
+       bypass beside its taps. The model's block runs keep only the
+       waveforms they measure, run at reltol 5e-3 except the edge run,
+       and take the VREF table from one dc sweep. The crosstalk deck has a
+       10 ps step limit instead of 5 ps. The logic bench's lane model
+       resolves a byte of samples at once. Before and after figures are in
+       the design notes.
+     - The CPU seconds printed by ``.ci/run`` and each bench's ``cpu_s``.
+       The lane decks still cost 892 to 1,001 CPU s a corner against the
+       plan's 450, because the strobe path's edges set the time step
+       (``lane_cpu`` in ``signoff/pending``).
+   * - CR-10
+     - culvo_drv's stagger nodes did not finish their swing within a bit
+       at ss_hot (lag3 531 mV short at code 2), because their MIM loads sat
+       behind transmission gates of several kilohms. A falling edge after
+       a single 1 came 83 ps early at the pad, and the IBIS-driven write
+       eye read 0.966 UI against the transistors' 0.787 UI (22.7 %).
+     - high
+     - Each of segments 1 to 3 has a delay cell: code-enabled legs charge
+       a ramp node against transistor gate capacitance with no switch in
+       between, and a data-gated completion stack takes the ramp to the
+       rail, so no node carries the bits before it.
+     - Row ibis_eye_width at tt, ss_hot and ff_cold (0.47, 1.17 and
+       1.01 % by ``signoff sim``). No bench prints the stagger nodes'
+       residual swing; the deck in the design notes shows every node within
+       43 mV of its rail at the end of each bit.
