@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 
 # each part adds its programs to ALL and its test commands to TESTS
 ALL := $(BIN)/culvo_lane $(BIN)/eye_dump $(BIN)/test_meas $(BIN)/channel_ifft
-TESTS := $(BIN)/test_meas $(BIN)/channel_ifft
+TESTS := $(BIN)/test_meas $(BIN)/channel_ifft tests/test_drawn_in_slice.sh
 include $(sort $(wildcard mk/*.mk))
 
 all: $(ALL)
@@ -36,8 +36,11 @@ check: test signoff
 test: all
 	@set -e; for command in $(TESTS); do echo "== $$command"; $$command; done
 
+# signoff labels a value schematic while any cell of its bench is, so the slice's runs are read for
+# the drawn amplifier afterwards
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
+	  scripts/drawn_in_slice.sh || status=1; exit $$status
 
 # the whole transistor lane at one corner
 # signoff sim exits non-zero while the bench's model rows print nothing, so its row lines are the verdict here
