@@ -1,0 +1,4 @@
+# Hold repair alone after the clock tree
+repair_timing_helper -hold
+detailed_placement
+check_placement -verbose
