@@ -1098,3 +1098,44 @@ Eye search blind to narrow fail regions
    the logic bench with the cases "0.9 UI eye, 112 ps taps" and "0.95 UI
    eye, 84 ps taps" (the second fails with the old search), and the model
    bench at tt (16 lanes in 5,485 word clocks) and ff_cold.
+
+Flow
+----
+
+Logic too deep for the word clock
+   The first run of culvo_phy through the stock flow (15,897 cells from
+   synthesis) failed setup at 3,156 endpoints at the slow corner, the kit's
+   ss view at 1.60 V and 100 °C, with a worst slack of -28.0 ns on the 8 ns
+   clk_word before repair. The deepest paths do in one word clock what
+   spans dozens of gate levels. Eye training searches the whole window table
+   for the widest window and looks the walk up in it in one cycle
+   (walk_code, vref_low, vref_high and run_max, about 30 ns at that corner).
+   The PRBS error count adds up sixteen lanes straight from the FIFO's
+   output (error_count), and the per-lane ones counts and the sequencer's
+   bit-slip search are 6 to 8 ns over. The fast corner missed by 1.6 ns at
+   placement. No setting of the flow closes this, so the setup rows stay
+   pending until the searches step through the table one entry a word clock
+   and the counts get a register after the FIFO read. Run: ``make flow``,
+   placement and CTS reports of the first run.
+
+Setup repair that cannot converge
+   With setup repair after the clock tree, CTS took 442 s, 405 s of them in
+   repair_timing, and took the worst slow slack only from -28.0 to -21.1 ns
+   with 3,152 of the 3,156 endpoints still failing. The flow now places
+   without timing, repairs hold alone after the tree (``flow/post_cts.tcl``)
+   and skips the repair after global routing, with 0.1 ns of hold margin
+   for the routed parasitics. Run: ``make flow``, first run.
+
+Read crossing bounded by the wrong clock
+   The first SDC bounded paths from ck250_rx into clk_word by one ck250_rx
+   period (4 ns), and the FIFO's slots into error_count missed it by
+   16.6 ns at placement. A slot is written two words before the reader
+   selects it, so the bound is now one word clock (8 ns). Run: ``make
+   flow``, placement report of the first run.
+
+Removal check on the reset input
+   rst_n had an input delay on clk_word, so hold repair buffered it to meet a
+   removal check against the 2 ns clock tree (-2.03 ns before repair).
+   rst_n is released through the reset synchroniser, so it now has a bound
+   of one word clock and no hold or removal check, as stb_level does. Run:
+   ``make flow``, CTS hold repair of the first run.

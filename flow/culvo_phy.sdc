@@ -33,13 +33,13 @@ set_output_delay -clock ck250_tx -min -0.4 $ser_inputs
 # q0 to q7 change after the rising ck250_rx edge and are captured here on the falling one. The
 # deserialiser's timing bench gives 114.28 and 126.21 ps as the latest q at ss_hot and ss_cold,
 # and 39.832 and 47.36 ps as the earliest at ff_cold and ff_hot, from ck250_rx rising at the
-# logic's pin.
+# logic's pin. Both ends are rounded outward.
 set des_outputs [get_ports {des_q[*]}]
 set_input_delay -clock ck250_rx -max 0.127 $des_outputs
 set_input_delay -clock ck250_rx -min 0.039 $des_outputs
 
 # core side, 20 % of the word clock each way
-set core_inputs [get_ports {rst_n reg_addr[*] reg_wdata[*] reg_write tx_word[*]}]
+set core_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_write tx_word[*]}]
 set core_outputs [get_ports {reg_rdata[*] rx_word[*] rx_valid des_rst_n vref_code[*] dly_coarse[*]
   dly_fine[*] dly_swap strobe_en trim[*] strobe_trim[*] cal cal_stb slew[*] oe mem_pattern[*]
   train_done train_fail fail_code[*] vref_out_of_range}]
@@ -48,11 +48,13 @@ set_input_delay -clock clk_word -min 0 $core_inputs
 set_output_delay -clock clk_word -max [expr {0.2 * $word_period}] $core_outputs
 set_output_delay -clock clk_word -min 0 $core_outputs
 
-# strobe copy level
-# stb_level is culvo_c2c's static output during strobe calibration and enters through a two-flop
-# synchroniser, so it gets a bound of one word clock and no hold check.
-set_max_delay $word_period -from [get_ports stb_level]
-set_false_path -hold -from [get_ports stb_level]
+# asynchronous inputs
+# rst_n is released through the reset synchroniser, and stb_level (culvo_c2c's static output
+# during strobe calibration) enters through a two-flop synchroniser. Both get a bound of one word
+# clock and no hold or removal check.
+set async_inputs [get_ports {rst_n stb_level}]
+set_max_delay $word_period -from $async_inputs
+set_false_path -hold -from $async_inputs
 
 # read clock crossings
 # The FIFO's Gray pointer and its slots cross into clk_word. A slot is written two words before

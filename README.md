@@ -49,7 +49,7 @@ CI took 3,483 s (58 minutes) on an otherwise idle 8-core machine for commit eec9
 
 ## Set-up and use
 
-The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$PDK_ROOT`, g++ and make, Icarus Verilog, Verilator, Yosys, Magic and the KLayout Python module, and `signoff`, the sign-off command that judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$PDK_ROOT`, g++ and make, Icarus Verilog, Verilator, Yosys, Magic and the KLayout Python module, the stock OpenROAD flow in `$FLOW_HOME`, and `signoff`, the sign-off command that judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -58,6 +58,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `make lane CORNER=ss_cold` | the lane at another corner |
 | `make sweep-codes` | a read sweep over the coarse delay taps on the fixed codes of `lane/codes.txt`, as the first lane was brought up (about 20 minutes on 8 cores) |
 | `make block-timing` | the deserialiser and serialiser timing benches at all five corners, recorded in `runs/` |
+| `make flow` | runs the logic through the stock OpenROAD flow (`$FLOW_HOME`) on sky130hd into `build/flow` with two threads, at the kit's slow and fast Liberty corners with a 5 % derate, and prints the flow bench's slack, derate, route violations and CPU seconds |
 | `make crossed` | every bench of `signoff/culvo_cross.toml` at all nine crossed corners, by hand, into `build/crossed_corners.txt` (CI judges that configuration's rows at their own corners; the record is `runs/crossed_corners.txt`) |
 | `make bringup` | the lane decks on behavioural leaf blocks (`bringup/`) and 4 words, a quick check of the benches |
 | `make layout` | draws the read amplifier with Magic into `build/layout/culvo_amp.gds`, fails on any error of Magic's own DRC, and extracts it into `build/layout/culvo_amp.spice` with its fingers merged (part of `make all`) |
@@ -75,6 +76,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `lane/` | the lane runner (C++), which writes the write and read decks, runs ngspice and measures |
 | `meas/` | the measurement library (C++): waveform reader, bit compare, eye, margins, energy, and the benches' post programs (`amp_post`, `bench_post`) |
 | `rtl/` | the SystemVerilog logic for sixteen slices |
+| `flow/` | the logic's flow set-up for the stock OpenROAD flow (design configuration, SDC, two hooks) and the C++ reader of its reports |
 | `model/` | the bit-by-bit C++ model around the Verilated logic, with its block runs |
 | `tests/` | unit tests of the measurement code, the model and the channel's inverse-FFT check, with their inputs in `tests/cases/`; the logic testbench in `tests/logic/`; planted faults in `tests/faults/` |
 | `signoff/` | `culvo.toml`, the locked `culvo.limits.toml` and `culvo_amp.limits.toml`, `culvo_cross.toml` with the crossed corners and their rows, and the pending list |
