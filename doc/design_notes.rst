@@ -1139,3 +1139,23 @@ Removal check on the reset input
    rst_n is released through the reset synchroniser, so it now has a bound
    of one word clock and no hold or removal check, as stb_level does. Run:
    ``make flow``, CTS hold repair of the first run.
+
+Flow bench stopped at its time-out
+   ``signoff sim signoff/culvo.toml flow`` stopped the bench after its 30
+   minutes in the first pass of detailed routing. Pin access alone took
+   588 CPU s in global routing and 533 CPU s again in detailed routing,
+   and the shared machine gave the two threads about 1.8 cores. The bench
+   now has 120 minutes. Run: that ``signoff sim``.
+
+Write word late at the slow corner
+   With setup repair only on the paths outside clk_word (a trial on the
+   global-routing database of the stopped run, placement parasitics), the
+   ck250_rx paths came within 0.06 ns, but ser_d still left 0.56 ns after
+   the 1.9 ns that the serialiser's timing bench proves. The clock tree on
+   ck250_tx takes 1.15 ns, the launching flop 0.80 ns, and hold repair puts
+   a delay buffer of up to 0.86 ns on each output to keep the word 0.4 ns
+   past the edge at the fast corner. The serialiser bench kept 1.92 ns of
+   setup at a 1.9 ns launch, so running it again with a launch near 3 ns
+   would show whether the budget can be widened. Run: ``openroad`` on
+   ``5_1_grt.odb`` of that run with clk_word's own paths set false for the
+   repair only.
