@@ -1150,8 +1150,9 @@ Flow bench stopped at its time-out
 Write word late at the slow corner
    With setup repair only on the paths outside clk_word (a trial on the
    global-routing database of the stopped run, placement parasitics), the
-   ck250_rx paths came within 0.06 ns, but ser_d still left 0.56 ns after
-   the 1.9 ns that the serialiser's timing bench proves. The clock tree on
+   ck250_rx paths came within 0.06 ns, but ser_d still missed by 0.56 ns
+   against the 1.9 ns that the serialiser's timing bench proves, less 0.1 ns
+   of clock uncertainty. The clock tree on
    ck250_tx takes 1.15 ns, the launching flop 0.80 ns, and hold repair puts
    a delay buffer of up to 0.86 ns on each output to keep the word 0.4 ns
    past the edge at the fast corner. The serialiser bench kept 1.92 ns of
@@ -1159,3 +1160,14 @@ Write word late at the slow corner
    would show whether the budget can be widened. Run: ``openroad`` on
    ``5_1_grt.odb`` of that run with clk_word's own paths set false for the
    repair only.
+
+Detailed routing slow to converge
+   The bench's second run left 11,818, 6,316 and 6,107 violations after the
+   first three passes of detailed routing, each of 6 to 10 minutes on two
+   threads, mostly shorts and spacing on met1 (4,288 and 1,089 after the
+   third) and met2. Global routing had filled met1 and met2 to 58 and 64 %
+   but met3 and met4 only to 19 and 27 %, at 45 % utilisation and a
+   placement density of 0.60. The run was stopped there. The next run
+   should spread the cells or raise the global router's adjustment on met1
+   and met2 so that more wiring goes up to met3 and met4. Run: ``signoff
+   sim signoff/culvo.toml flow``.
