@@ -1163,11 +1163,12 @@ Write word late at the slow corner
 
 Detailed routing slow to converge
    The bench's second run left 11,818, 6,316 and 6,107 violations after the
-   first three passes of detailed routing, each of 6 to 10 minutes on two
-   threads, mostly shorts and spacing on met1 (4,288 and 1,089 after the
-   third) and met2. Global routing had filled met1 and met2 to 58 and 64 %
-   but met3 and met4 only to 19 and 27 %, at 45 % utilisation and a
-   placement density of 0.60. The run was stopped there. The next run
-   should spread the cells or raise the global router's adjustment on met1
-   and met2 so that more wiring goes up to met3 and met4. Run: ``signoff
-   sim signoff/culvo.toml flow``.
+   first three passes of detailed routing, mostly shorts and spacing on met1
+   (4,288 and 1,089 after the third) and met2, and then 679, 59, 5, 5 and 0.
+   The eight passes took 69 CPU minutes (37 minutes on two threads). Global
+   routing had filled met1 and met2 to 58 and 64 % but met3 and met4 only to
+   19 and 27 %, at 45 % utilisation and a placement density of 0.60, so
+   spreading the cells or raising the global router's adjustment on met1
+   and met2 should shorten the early passes. The antenna repair after
+   routing then started a second detailed route. Run: ``signoff sim
+   signoff/culvo.toml flow``.
