@@ -45,7 +45,7 @@ Block figures from their own benches in CI (schematic):
 
 A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2) and its extracted netlist, 1.03 pF of wiring, meets the bandwidth row of `signoff/culvo_amp.toml` (1.61 GHz at ss_hot and ss_cold), but the slice's benches in `signoff/culvo.toml` still simulate its schematic. The amplifier's DCD (10.8 and 13.8 ps at ff_cold and ss_hot) and the slicer's kickback at tt and ff_cold (33 and 44 mV) miss the plan's budgets, and the crossed corners in `signoff/culvo_cross.toml` show the amplifier short of gain and bandwidth at ff, 1.89 V, -40 °C with high resistors and capacitors. These, the drawn amplifier in the slice's benches, IBIS and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure.
 
-The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, bench `flow`) at the kit's slow view (ss, 1.60 V, 100 °C) and fast view (ff, 1.95 V, -40 °C) with a 5 % derate. Yosys maps it to 15,897 cells (171,034 um2), about twice the plan's 8,000. After global routing, with placement parasitics, the worst setup slack is -27.97 ns at the slow view and -2.78 ns at the fast one, because eye training's window search, the PRBS error count and the bit-slip search take up to 36 ns in one 8 ns clk_word cycle. Hold is met at both (0.40 and 0.098 ns). The flow takes more than an hour on two threads of a busy machine and had used about 5,300 CPU s when detailed routing first reached 0 violations, against the plan's 900 CPU s. Pin access (about 600 CPU s in global and again in detailed routing) and detailed routing take most of it.
+The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, bench `flow`) at the kit's slow view (ss, 1.60 V, 100 °C) and fast view (ff, 1.95 V, -40 °C) with a 5 % derate. Yosys maps it to 15,897 cells (171,034 um2), about twice the plan's 8,000. It routes with 0 violations and meets hold at both views (0.39 and 0.11 ns), but the worst setup slack is -28.31 ns at the slow view and -2.83 ns at the fast one, because eye training's window search, the PRBS error count and the bit-slip search take up to 36 ns in one 8 ns clk_word cycle. The bench took 7,156 CPU s against the plan's 900, more than an hour on two threads of a busy machine. Pin access (about 600 CPU s in global and again in detailed routing) and detailed routing take most of it.
 
 CI took 3,483 s (58 minutes) on an otherwise idle 8-core machine for commit eec9d18, against an aim of 30 minutes, and 19,011 CPU seconds in all, so a 2-core machine would need well over an hour and a half. Most of it is the lane at five corners: its model's block runs, then a read deck of about 930 to 1,140 CPU s (5.5 to 6.8 s a simulated bit under CI's load, against the plan's 2) and a write deck of about 300 s.
 
