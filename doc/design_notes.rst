@@ -1293,7 +1293,7 @@ Model bench over its CPU budget
 
    ==============================  ===============  =
    Figure                          tt               ss_cold
-   ==============================  ===============  ===============
+   ==============================  ===============  ========
    Block runs, CPU s               250 / 135        242 / 137
    Strobe run, CPU s               195 / 103        192 / 106
    Whole bench (cpu_s)             271 / 166        270 / 161
@@ -1678,3 +1678,77 @@ Lane decks over their CPU budget
    signoff/culvo.toml xtalk`` at the five corners, and ``signoff sim
    signoff/culvo_cross.toml`` with drv at all nine crossings and xtalk at
    ff_cold_hrc.
+=======
+Flow
+----
+
+Logic too deep for the word clock
+   The first run of culvo_phy through the stock flow (15,897 cells from
+   synthesis) failed setup at 3,156 endpoints at the slow corner, the kit's
+   ss view at 1.60 V and 100 °C, with a worst slack of -28.0 ns on the 8 ns
+   clk_word before repair. The deepest paths do in one word clock what
+   spans dozens of gate levels. Eye training searches the whole window table
+   for the widest window and looks the walk up in it in one cycle
+   (walk_code, vref_low, vref_high and run_max, about 30 ns at that corner).
+   The PRBS error count adds up sixteen lanes straight from the FIFO's
+   output (error_count), and the per-lane ones counts and the sequencer's
+   bit-slip search are 6 to 8 ns over. The fast corner missed by 1.6 ns at
+   placement. No setting of the flow closes this, so the setup rows stay
+   pending until the searches step through the table one entry a word clock
+   and the counts get a register after the FIFO read. Run: ``make flow``,
+   placement and CTS reports of the first run.
+
+Setup repair that cannot converge
+   With setup repair after the clock tree, CTS took 442 s, 405 s of them in
+   repair_timing, and took the worst slow slack only from -28.0 to -21.1 ns
+   with 3,152 of the 3,156 endpoints still failing. The flow now places
+   without timing, repairs hold alone after the tree (``flow/post_cts.tcl``)
+   and skips the repair after global routing, with 0.1 ns of hold margin
+   for the routed parasitics. Run: ``make flow``, first run.
+
+Read crossing bounded by the wrong clock
+   The first SDC bounded paths from ck250_rx into clk_word by one ck250_rx
+   period (4 ns), and the FIFO's slots into error_count missed it by
+   16.6 ns at placement. A slot is written two words before the reader
+   selects it, so the bound is now one word clock (8 ns). Run: ``make
+   flow``, placement report of the first run.
+
+Removal check on the reset input
+   rst_n had an input delay on clk_word, so hold repair buffered it to meet a
+   removal check against the 2 ns clock tree (-2.03 ns before repair).
+   rst_n is released through the reset synchroniser, so it now has a bound
+   of one word clock and no hold or removal check, as stb_level does. Run:
+   ``make flow``, CTS hold repair of the first run.
+
+Flow bench stopped at its time-out
+   ``signoff sim signoff/culvo.toml flow`` stopped the bench after its 30
+   minutes in the first pass of detailed routing. Pin access alone took
+   588 CPU s in global routing and 533 CPU s again in detailed routing,
+   and the shared machine gave the two threads about 1.8 cores. The bench
+   now has 120 minutes. Run: that ``signoff sim``.
+
+Write word late at the slow corner
+   With setup repair only on the paths outside clk_word (a trial on the
+   global-routing database of the stopped run, placement parasitics), the
+   ck250_rx paths came within 0.06 ns, but ser_d still missed by 0.56 ns
+   against the 1.9 ns that the serialiser's timing bench proves, less 0.1 ns
+   of clock uncertainty. The clock tree on
+   ck250_tx takes 1.15 ns, the launching flop 0.80 ns, and hold repair puts
+   a delay buffer of up to 0.86 ns on each output to keep the word 0.4 ns
+   past the edge at the fast corner. The serialiser bench kept 1.92 ns of
+   setup at a 1.9 ns launch, so running it again with a launch near 3 ns
+   would show whether the budget can be widened. Run: ``openroad`` on
+   ``5_1_grt.odb`` of that run with clk_word's own paths set false for the
+   repair only.
+
+Detailed routing slow to converge
+   The bench's second run left 11,818, 6,316 and 6,107 violations after the
+   first three passes of detailed routing, mostly shorts and spacing on met1
+   (4,288 and 1,089 after the third) and met2, and then 679, 59, 5, 5 and 0.
+   The eight passes took 69 CPU minutes (37 minutes on two threads). Global
+   routing had filled met1 and met2 to 58 and 64 % but met3 and met4 only to
+   19 and 27 %, at 45 % utilisation and a placement density of 0.60, so
+   spreading the cells or raising the global router's adjustment on met1
+   and met2 should shorten the early passes. The antenna repair after
+   routing then started a second detailed route. Run: ``signoff sim
+   signoff/culvo.toml flow``.

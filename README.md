@@ -46,11 +46,13 @@ Block figures from their own benches in CI (schematic):
 
 A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2) and its extracted netlist, 1.08 pF of wiring, meets the bandwidth row of `signoff/culvo_amp.toml` (1.56 GHz at ss_hot and 1.89 GHz at ss_cold). The slice's benches in `signoff/culvo.toml` simulate that netlist too. The drawn amplifier's DCD at ss_cold (11.7 ps) and the slicer's kickback at tt and ff_cold (32 and 45 mV) miss the plan's budgets, and the crossed corners in `signoff/culvo_cross.toml` show the amplifier short of gain at ff, 1.89 V, -40 °C with high resistors and capacitors, and peaking by 1.76 dB at ss, 1.89 V, -40 °C with high ones. These stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure.
 
+The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, recorded in `runs/flow.txt`, outside CI) at the kit's slow view (ss, 1.60 V, 100 °C) and fast view (ff, 1.95 V, -40 °C) with a 5 % derate. Yosys maps it to 15,897 cells (171,034 um2), about twice the plan's 8,000. It routes with 0 violations and meets hold at both views (0.39 and 0.11 ns), but the worst setup slack is -28.31 ns at the slow view and -2.83 ns at the fast one, because eye training's window search, the PRBS error count and the bit-slip search take up to 36 ns in one 8 ns clk_word cycle. The run took 7,156 CPU s against the plan's 900, more than an hour on two threads of a busy machine, so it is not a bench of CI and its rows stand in `signoff/pending`. Pin access (about 600 CPU s in global and again in detailed routing) and detailed routing take most of it.
+
 CI took 3,483 s (58 minutes) on an otherwise idle 8-core machine for commit eec9d18, against an aim of 30 minutes, and 19,011 CPU seconds in all, so a 2-core machine would need well over an hour and a half. Most of it is the lane at five corners: its model's block runs, then a read deck of about 930 to 1,140 CPU s (5.5 to 6.8 s a simulated bit under CI's load, against the plan's 2) and a write deck of about 300 s.
 
 ## Set-up and use
 
-The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$PDK_ROOT`, g++ and make, Icarus Verilog, Verilator, Yosys, Magic and the KLayout Python module, and `signoff`, the sign-off command that judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$PDK_ROOT`, g++ and make, Icarus Verilog, Verilator, Yosys, Magic and the KLayout Python module, the stock OpenROAD flow in `$FLOW_HOME`, and `signoff`, the sign-off command that judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -59,6 +61,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `make lane CORNER=ss_cold` | the lane at another corner |
 | `make sweep-codes` | a read sweep over the coarse delay taps on the fixed codes of `lane/codes.txt`, as the first lane was brought up (about 20 minutes on 8 cores) |
 | `make block-timing` | the deserialiser and serialiser timing benches at all five corners, recorded in `runs/` |
+| `make flow` | runs the logic through the stock OpenROAD flow (`$FLOW_HOME`) on sky130hd into `build/flow` with two threads, at the kit's slow and fast Liberty corners with a 5 % derate, and prints its slack, derate, route violations and CPU seconds (about 7,200 CPU s; the record is `runs/flow.txt`) |
 | `make crossed` | every bench of `signoff/culvo_cross.toml` at all nine crossed corners, by hand, into `build/crossed_corners.txt` (CI judges that configuration's rows at their own corners; the record is `runs/crossed_corners.txt`) |
 | `make bringup` | the lane decks on behavioural leaf blocks (`bringup/`) and 4 words, a quick check of the benches |
 | `make ibis` | writes `ibis/culvo.ibs`, the IBIS 5.0 file of the DQ pin (I/O at slew code 2) and the RDQS pins (inputs), from ngspice sweeps and edges at tt, ss_hot and ff_cold in about 45 CPU s; `make all` writes the same file into `build/ibis/`, and signoff's rebuilt check holds the two equal |
@@ -78,6 +81,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `meas/` | the measurement library (C++): waveform reader, bit compare, eye, margins, energy, and the benches' post programs (`amp_post`, `bench_post`) |
 | `rtl/` | the SystemVerilog logic for sixteen slices |
 | `ibis/` | the IBIS writer (C++) with the committed `culvo.ibs`, and the bench that drives the channel from that file |
+| `flow/` | the logic's flow set-up for the stock OpenROAD flow (design configuration, SDC, two hooks) and the C++ reader of its reports |
 | `model/` | the bit-by-bit C++ model around the Verilated logic, with its block runs |
 | `tests/` | unit tests of the measurement code, the model and the channel's inverse-FFT check, with their inputs in `tests/cases/`; the logic testbench in `tests/logic/`; planted faults in `tests/faults/` |
 | `signoff/` | `culvo.toml`, the locked `culvo.limits.toml` and `culvo_amp.limits.toml`, `culvo_cross.toml` with the crossed corners and their rows, and the pending list |
