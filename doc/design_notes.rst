@@ -1293,7 +1293,7 @@ Model bench over its CPU budget
 
    ==============================  ===============  =
    Figure                          tt               ss_cold
-   ==============================  ===============  ========
+   ==============================  ===============  =
    Block runs, CPU s               250 / 135        242 / 137
    Strobe run, CPU s               195 / 103        192 / 106
    Whole bench (cpu_s)             271 / 166        270 / 161
@@ -1425,6 +1425,16 @@ Stagger nodes that did not settle within a bit
    before, and at ff_cold the far-end rising edge is now 15 ps slower than
    the falling one at code 2, so the transistor write eye of the ibis bench
    narrowed at tt and ff_cold. Figures (schematic):
+=======
+Peaking at ss_cold_hv traced to the second stage
+   The amplifier was split at its internal nodes in AC copies of the amp
+   deck (schematic, DQ at VREF), which give the input gate (pin to g1p and
+   g1n), stage 1 (to s1p and s1m) and stage 2 (to the outputs) on their
+   own. On its own the second stage peaks by 4 to 5 dB near 3 GHz at every
+   corner, and the first stage by 0.1 dB hot and 0.6 dB cold. The flat
+   overall response comes from the input gate's pole, which sits on top of
+   both. At ss_cold_hv that pole is at 3.9 GHz, so the second stage's
+   peaking reaches the output.
 
    .. list-table::
       :header-rows: 1
@@ -1465,6 +1475,66 @@ VREF ladder a fifth of the read deck
    VREF also lost the stripes' poly capacitance: sixteen slices moved it
    by 10.4 mV at ff_hot with the old 0.5 pF at the switch output and by
    10.0 mV with 2.6 pF, so that capacitor is now 3.9 pF.
+
+      * - Corner
+        - Gate gds (mS)
+        - Gate pole (GHz)
+        - Stage 1 peak (dB)
+        - Stage 2 peak (dB)
+        - Peaking (dB)
+        - Bandwidth (GHz)
+      * - ss_cold_hv
+        - 4.72
+        - 3.91
+        - 0.58
+        - 5.20
+        - 1.76
+        - 3.09
+      * - ss_cold
+        - 2.82
+        - 2.16
+        - 0.43
+        - 4.96
+        - 0.79
+        - 2.50
+      * - ss_hot
+        - 3.11
+        - 2.52
+        - 0.09
+        - 4.06
+        - 0.30
+        - 2.05
+      * - tt
+        - 3.69
+        - 2.97
+        - 0.27
+        - 4.40
+        - 0.67
+        - 2.66
+      * - ff_cold_hrc
+        - 1.52
+        - 1.15
+        - 0.74
+        - 4.70
+        - 0.00
+        - 2.04
+
+   The gate is this open at ss_cold_hv for two reasons. At 1.89 V the
+   limit loop reaches its target (lim at 1.762 V), while at ss_cold it runs
+   out of supply (lim at 1.636 V) and the gate stays nearly shut. The other
+   is DIBL. The replica runs at about 0.82 V of Vds and the input gate near
+   0 V, and the threshold gap between them is 31 mV at ss_cold_hv but 75 mV
+   at ff_cold_hrc. The gate is therefore 30 mV above threshold at VREF at
+   ss_cold_hv and 15 mV below it at ff_cold_hrc, with the same dV within
+   13 mV. A single dV can't serve both, because the gate's pole must come
+   down to about 2 GHz at ss_cold_hv while ff_cold_hrc already leans on
+   the stages' peaking to reach 2.04 GHz. Runs: AC copies of the amp deck at
+   each corner in the table, about 19 CPU s each, and ``signoff sim
+   signoff/culvo_cross.toml amp --corner ss_cold_hv`` (1.76 dB, 89 CPU s).
+
+Attempts at the ss_cold_hv peaking
+   None of these met every row, so the amplifier is unchanged. Figures are
+   schematic, from the AC copies of the amp deck.
 
    .. list-table::
       :header-rows: 1
@@ -1678,7 +1748,7 @@ Lane decks over their CPU budget
    signoff/culvo.toml xtalk`` at the five corners, and ``signoff sim
    signoff/culvo_cross.toml`` with drv at all nine crossings and xtalk at
    ff_cold_hrc.
-=======
+
 Flow
 ----
 
@@ -1752,3 +1822,72 @@ Detailed routing slow to converge
    and met2 should shorten the early passes. The antenna repair after
    routing then started a second detailed route. Run: ``signoff sim
    signoff/culvo.toml flow``.
+=======
+      * - Change
+        - ss_cold_hv peaking (dB)
+        - ss_hot bandwidth (GHz)
+        - ff_cold_hrc bandwidth (GHz)
+      * - none
+        - 1.76
+        - 2.05
+        - 2.04
+      * - stage-2 gate resistors 0.7 um (0.83)
+        - 1.51
+        - 1.99
+        -
+      * - stage-1 gate resistors 0.85 um (1.0)
+        - 1.55
+        - 2.03
+        -
+      * - both resistors shorter
+        - 1.31
+        - 1.98
+        -
+      * - R1 7.5 um (8)
+        - 1.55
+        -
+        - 1.78
+      * - 16 um resistor in the replica's drain
+        - 2.09
+        - 2.22
+        - 2.91
+      * - that, with R2 stripes of 24 um (8)
+        - 0.80
+        - 1.94
+        -
+      * - that, with R2 stripes of 32 um, R1 5.5 um and 15 uA more
+          replica current
+        - 0.72
+        - 2.41
+        - 1.64
+
+   Shorter gate resistors flatten the stages but take bandwidth at ss_hot,
+   where the drawn amplifier has only 56 MHz to spare. A resistor in the
+   replica's drain lowers its Vds and cuts the DIBL gap to 13 mV at
+   ss_cold_hv and 42 mV at ff_cold_hrc, so the gate opens more at ff than
+   at ss. Extra replica current that does not pass
+   R1 opens the gate more hot than cold, because below threshold the
+   replica's Vgs moves by n Ut ln of the current ratio. Together they turn
+   the hot-to-cold ratio of the gate pole from 0.64 to above 1, and the last
+   row meets the peaking and bandwidth figures. It fails on gain, though:
+   8.48 dB at ff_cold_hrc (10.49 before) and 11.83 dB at ss_cold (12.86
+   before). With the gate at 1.1 kohm at ff_cold_hrc, its resistance
+   against the sinks' source conductance on g1p takes 2.5 dB at low
+   frequency (0.5 dB before). The sinks also draw more from VREF, because
+   their gate follows rep and a smaller dV leaves them more Vsg (13.6 uA
+   against 3.9 uA for each inn side at ss_hot). The gate's conductance is thus held between the gain
+   loss below and the second stage's peaking above, and the peaking row
+   stays in the pending list. A second stage that is flat on its own at
+   ss_cold_hv and still reaches 2 GHz at ss_hot would remove the upper
+   bound, which points at the load temperature slope of review row DR-8. Runs: AC copies
+   of the amp deck at ss_cold_hv, ss_hot, ss_cold and ff_cold_hrc for each
+   change, about 19 CPU s each.
+
+Diffusion gate resistors not adopted
+   Replacing the four load gate resistors with n+ diffusion (res_generic_nd,
+   0.5 um wide, 7 and 8.6 um long) held Rg·gm in the cold and gave 0.78 dB at
+   ss_cold_hv with every crossing's bandwidth above 1.98 GHz (``signoff sim
+   signoff/culvo_cross.toml amp``). It was not adopted, because the
+   specification gates the active-inductor loads through res_high_po, and it
+   raised the peaking at ff_hot from 0.12 to 0.88 dB. The peaking row at
+   ss_cold_hv stays open with its figure.
