@@ -68,58 +68,63 @@ cw_div1_b div1_b 0 2f
 * reset, enable and swap from the logic, through 1 kohm
 * Training shuts the gate around every code change and reopens it after, with en
 * moving at a different strobe phase each time. Reset is released while the gate is shut.
+* The gate shuts within two strobe periods of en falling and opens within three of en
+* rising, so en falls 3.1 to 3.9 ns ahead of each change and rises 2.5 to 3.3 ns after it.
 vreset rst_n_src 0 pwl(0 0 4n 0 4.05n {vdd})
 rreset rst_n_src rst_n 1k
 venable en_src 0 pwl(0 0 6.37n 0 6.42n {vdd}
-+ 16.12n {vdd} 16.17n 0 23.9n 0 23.95n {vdd}
-+ 28.31n {vdd} 28.36n 0 36.33n 0 36.38n {vdd}
-+ 40.5n {vdd} 40.55n 0 47.52n 0 47.57n {vdd}
-+ 52.69n {vdd} 52.74n 0 60.1n 0 60.15n {vdd}
-+ 64.88n {vdd} 64.93n 0 71.77n 0 71.82n {vdd}
-+ 76.97n {vdd} 77.02n 0 84.43n 0 84.48n {vdd}
-+ 88.05n {vdd} 88.1n 0 95.65n 0 95.7n {vdd}
-+ 100.45n {vdd} 100.5n 0 107.71n 0 107.76n {vdd}
-+ 112.58n {vdd} 112.63n 0 119.36n 0 119.41n {vdd})
++ 10.12n {vdd} 10.17n 0 16.9n 0 16.95n {vdd}
++ 19.31n {vdd} 19.36n 0 25.52n 0 25.57n {vdd}
++ 28.88n {vdd} 28.93n 0 35.33n 0 35.38n {vdd}
++ 37.5n {vdd} 37.55n 0 43.77n 0 43.82n {vdd}
++ 46.69n {vdd} 46.74n 0 53.1n 0 53.15n {vdd})
 renable en_src en 1k
-vswap swap_src 0 pwl(0 0 104.5n 0 104.55n {vdd} 116.5n {vdd} 116.55n 0)
+vswap swap_src 0 pwl(0 0 23.5n 0 23.55n {vdd} 32.5n {vdd} 32.55n 0)
 rswap swap_src swap 1k
 
-* gated code changes, up to 100 ns, each code through 1 kohm
-* (0,0) (1,0) (15,7) (0,0) (7,7) (8,0) (15,0) (0,0), one every 12 ns from 21 ns
-vgated_c0 coarse0_src sweep_c0 pwl(0 0 21n 0 21.05n {vdd} 45n {vdd} 45.05n 0 57n 0 57.05n {vdd} 69n {vdd} 69.05n 0 81n 0 81.05n {vdd} 93n {vdd} 93.05n 0)
+* gated code changes, one every 9 ns from 14 ns, each code through 1 kohm
+* (0,0) (15,7) (0,0) (7,7) (8,0) (7,7): the jump to the end of the row and back, then
+* one tap up and one tap down with every bit toggling. Swap turns on with the jump back
+* and off with the next change. The sweep's first step takes the code back to (0,0).
+vgated_c0 coarse0_src sweep_c0 pwl(0 0 14n 0 14.05n {vdd} 23n {vdd} 23.05n 0 32n 0 32.05n {vdd} 41n {vdd} 41.05n 0 50n 0 50.05n {vdd} 58n {vdd} 58.05n 0)
 rcoarse0 coarse0_src coarse0 1k
-vgated_c1 coarse1_src sweep_c1 pwl(0 0 33n 0 33.05n {vdd} 45n {vdd} 45.05n 0 57n 0 57.05n {vdd} 69n {vdd} 69.05n 0 81n 0 81.05n {vdd} 93n {vdd} 93.05n 0)
+vgated_c1 coarse1_src sweep_c1 pwl(0 0 14n 0 14.05n {vdd} 23n {vdd} 23.05n 0 32n 0 32.05n {vdd} 41n {vdd} 41.05n 0 50n 0 50.05n {vdd} 58n {vdd} 58.05n 0)
 rcoarse1 coarse1_src coarse1 1k
-vgated_c2 coarse2_src sweep_c2 pwl(0 0 33n 0 33.05n {vdd} 45n {vdd} 45.05n 0 57n 0 57.05n {vdd} 69n {vdd} 69.05n 0 81n 0 81.05n {vdd} 93n {vdd} 93.05n 0)
+vgated_c2 coarse2_src sweep_c2 pwl(0 0 14n 0 14.05n {vdd} 23n {vdd} 23.05n 0 32n 0 32.05n {vdd} 41n {vdd} 41.05n 0 50n 0 50.05n {vdd} 58n {vdd} 58.05n 0)
 rcoarse2 coarse2_src coarse2 1k
-vgated_c3 coarse3_src sweep_c3 pwl(0 0 33n 0 33.05n {vdd} 45n {vdd} 45.05n 0 69n 0 69.05n {vdd} 93n {vdd} 93.05n 0)
+vgated_c3 coarse3_src sweep_c3 pwl(0 0 14n 0 14.05n {vdd} 23n {vdd} 23.05n 0 41n 0 41.05n {vdd} 50n {vdd} 50.05n 0)
 rcoarse3 coarse3_src coarse3 1k
-vgated_f0 fine0_src sweep_f0 pwl(0 0 33n 0 33.05n {vdd} 45n {vdd} 45.05n 0 57n 0 57.05n {vdd} 69n {vdd} 69.05n 0)
+vgated_f0 fine0_src sweep_f0 pwl(0 0 14n 0 14.05n {vdd} 23n {vdd} 23.05n 0 32n 0 32.05n {vdd} 41n {vdd} 41.05n 0 50n 0 50.05n {vdd} 58n {vdd} 58.05n 0)
 rfine0 fine0_src fine0 1k
-vgated_f1 fine1_src sweep_f1 pwl(0 0 33n 0 33.05n {vdd} 45n {vdd} 45.05n 0 57n 0 57.05n {vdd} 69n {vdd} 69.05n 0)
+vgated_f1 fine1_src sweep_f1 pwl(0 0 14n 0 14.05n {vdd} 23n {vdd} 23.05n 0 32n 0 32.05n {vdd} 41n {vdd} 41.05n 0 50n 0 50.05n {vdd} 58n {vdd} 58.05n 0)
 rfine1 fine1_src fine1 1k
-vgated_f2 fine2_src sweep_f2 pwl(0 0 33n 0 33.05n {vdd} 45n {vdd} 45.05n 0 57n 0 57.05n {vdd} 69n {vdd} 69.05n 0)
+vgated_f2 fine2_src sweep_f2 pwl(0 0 14n 0 14.05n {vdd} 23n {vdd} 23.05n 0 32n 0 32.05n {vdd} 41n {vdd} 41.05n 0 50n 0 50.05n {vdd} 58n {vdd} 58.05n 0)
 rfine2 fine2_src fine2 1k
 
-* code sweep from 126 ns: (0,0) (0,7) (1,0) (1,7) ... (15,7), 3.5 ns a code
+* code sweep from 58 ns: (0,0) (0,7) (1,0) (1,7) ... (15,7), 6.2 ns a coarse code
 * These changes are not gated. After a coarse step the line needs up to two strobe
-* periods to settle at ss_cold, so each code is timed on the clk pulse that rises 2 to
-* 3 ns after its change. Only the ends of each tap's fine range are stepped. The range,
-* the tap and the fine ranges need no other code, and in full 128-code runs every backward
-* step fell at a tap boundary.
-vsweep_f0 sweep_f0 0 pulse(0 {vdd} 129.5n 50p 50p 3.45n 7n 16)
-vsweep_f1 sweep_f1 0 pulse(0 {vdd} 129.5n 50p 50p 3.45n 7n 16)
-vsweep_f2 sweep_f2 0 pulse(0 {vdd} 129.5n 50p 50p 3.45n 7n 16)
-vsweep_c0 sweep_c0 0 pulse(0 {vdd} 133n 50p 50p 6.95n 14n 8)
-vsweep_c1 sweep_c1 0 pulse(0 {vdd} 140n 50p 50p 13.95n 28n 4)
-vsweep_c2 sweep_c2 0 pulse(0 {vdd} 154n 50p 50p 27.95n 56n 2)
-vsweep_c3 sweep_c3 0 pulse(0 {vdd} 182n 50p 50p 55.95n 112n 1)
+* periods to settle at ss_cold, so a coarse step gets 3.2 ns and is timed on the clk pulse
+* that rises 2 to 3 ns after it. A fine step reaches clk 0.5 to 0.65 ns after it at ff_cold
+* and 0.75 to 0.9 ns after it at tt, so it gets 3 ns and is timed on the pulse that rises
+* 1.5 to 2.5 ns after. Each slot ends before the next step can reach the pulse it times.
+* Only the ends of each tap's fine range are stepped. The range, the tap and the fine
+* ranges need no other code, and in full 128-code runs every backward step fell at a tap
+* boundary.
+vsweep_f0 sweep_f0 0 pulse(0 {vdd} 61.2n 50p 50p 2.95n 6.2n 16)
+vsweep_f1 sweep_f1 0 pulse(0 {vdd} 61.2n 50p 50p 2.95n 6.2n 16)
+vsweep_f2 sweep_f2 0 pulse(0 {vdd} 61.2n 50p 50p 2.95n 6.2n 16)
+vsweep_c0 sweep_c0 0 pulse(0 {vdd} 64.2n 50p 50p 6.15n 12.4n 8)
+vsweep_c1 sweep_c1 0 pulse(0 {vdd} 70.4n 50p 50p 12.35n 24.8n 4)
+vsweep_c2 sweep_c2 0 pulse(0 {vdd} 82.8n 50p 50p 24.75n 49.6n 2)
+vsweep_c3 sweep_c3 0 pulse(0 {vdd} 107.6n 50p 50p 49.55n 99.2n 1)
 
 .control
 set num_threads=1
 save v(vdd) v(strobe_p) v(strobe_n) v(clk) v(clkb)
-option klu
-tran 5p 238.5n 0 20p
+* Device bypass skips the model evaluation of a transistor whose bias has not moved, which
+* takes about 40 % off the run. No code's delay moved by more than 2.3 ps with it at ss_cold.
+option klu bypass=1 vntol=1e-5 abstol=1e-10
+tran 5p 157.5n 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

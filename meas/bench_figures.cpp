@@ -180,14 +180,15 @@ double first(const std::vector<double> &times, const std::string &what) {
 double wrapped(double t, double period) { return t - period * std::floor(t / period); }
 
 // dline deck schedule
-const double gate_first = 16 * ns;
-const double gate_spacing = 12 * ns;
-const int gate_changes = 7;
-const double gated_end = 124 * ns;
-const double swap_before = 13 * ns;
-const double swap_after = 111 * ns;
-const double sweep_start = 126 * ns;
-const double sweep_step = 3.5 * ns;
+const double gate_first = 9 * ns;
+const double gate_spacing = 9 * ns;
+const int gate_changes = 5;
+const double gated_end = 58 * ns;
+const double swap_before = 9 * ns;
+const double swap_after = 27 * ns;
+const double sweep_start = 58 * ns;
+const double coarse_slot = 3.2 * ns;
+const double fine_slot = 3 * ns;
 const double strobe_period = 1 * ns;
 const int coarse_codes = 16;
 const int fine_codes = 8;
@@ -239,8 +240,8 @@ Report dline_report(const std::string &file) {
     // runts over the gated changes
     Pulses at_clk = narrowest_pulses(clk, low, high, 0, gated_end);
     Pulses at_clkb = narrowest_pulses(clkb, low, high, 0, gated_end);
-    if (at_clk.count < 20 || at_clkb.count < 20)
-        fail("fewer than 20 clock pulses over the gated changes");
+    if (at_clk.count < 10 || at_clkb.count < 10)
+        fail("fewer than 10 clock pulses over the gated changes");
     double narrowest = std::min(std::min(at_clk.narrowest_high, at_clk.narrowest_low),
                                 std::min(at_clkb.narrowest_high, at_clkb.narrowest_low));
 
@@ -260,11 +261,13 @@ Report dline_report(const std::string &file) {
     double after = first(crossings(clk, half, Edge::Rising, swap_after, stop), "clk edge with swap");
     double swap_shift = wrapped(after - before, strobe_period);
 
-    // sampling edge of each stepped code, on the clk pulse that rises 2 to 3 ns after the change
+    // sampling edge of each stepped code, on the clk pulse that rises 2 to 3 ns after a coarse
+    // step and 1.5 to 2.5 ns after a fine step
     const int codes = coarse_codes * fine_steps;
     std::vector<double> phases, high_time, clkb_lag;
     for (int code = 0; code < codes; ++code) {
-        double start = sweep_start + code * sweep_step + 2 * ns;
+        double slot = sweep_start + (code / fine_steps) * (coarse_slot + fine_slot);
+        double start = code % fine_steps == 0 ? slot + 2 * ns : slot + coarse_slot + 1.5 * ns;
         std::string where = " for code " + std::to_string(code);
         double up = first(crossings(clk, half, Edge::Rising, start, stop), "clk rise" + where);
         double down = first(crossings(clk, half, Edge::Falling, up, stop), "clk fall" + where);

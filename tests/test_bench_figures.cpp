@@ -211,41 +211,44 @@ void test_narrowest_pulse() {
 
 // synthetic dline run: the deck's schedule with a known code table and one runt
 std::string synthetic_dline(int slow_coarse) {
-    const double stop = 238.5 * ns;
+    const double stop = 157.5 * ns;
     Wave clk, clkb, strobe_p, strobe_n;
     std::vector<std::pair<double, double>> clock_pulses;
     auto clock_pulse = [&](double rise, double high) { clock_pulses.push_back({rise, high}); };
-    for (int m = 0; m < 238; ++m) {
+    for (int m = 0; m < 157; ++m) {
         strobe_p.pulse(0.3 * ns + m * ns, 0.8 * ns + m * ns, 0.3);
         strobe_n.pulse(0.8 * ns + m * ns, 1.3 * ns + m * ns, 0.3);
     }
 
     // gated changes, swap and one runt
-    for (int m = 1; m < 124; ++m) {
+    for (int m = 1; m < 58; ++m) {
         double rise = m * ns + 0.6 * ns;
         bool shut = false;
-        for (int change = 0; change < 7; ++change) {
-            double base = 16 * ns + change * 12 * ns;
+        for (int change = 0; change < 5; ++change) {
+            double base = 9 * ns + change * 9 * ns;
             shut = shut || (rise > base + 4 * ns - 1 * ns && rise < base + 8 * ns);
         }
-        if (shut || (rise > 105 * ns && rise < 117 * ns) || rise + 1 * ns > 124 * ns)
+        if (shut || (rise > 25 * ns && rise < 31 * ns) || rise + 1 * ns > 58 * ns)
             continue;
-        clock_pulse(rise, m == 50 ? 150 * ps : 510 * ps);
+        clock_pulse(rise, m == 45 ? 150 * ps : 510 * ps);
     }
-    for (int m = 106; m < 116; ++m)
+    for (int m = 26; m < 30; ++m)
         clock_pulse(m * ns + 0.1 * ns, 510 * ps);
 
     // code sweep over fine codes 0 and 7 of every coarse code
+    // Edges before the line settles come 200 ps early, so a pulse timed too early shows.
     for (int slot = 0; slot < 32; ++slot) {
         int coarse = slot / 2, fine = 7 * (slot % 2);
         double step = coarse == slow_coarse ? 14 * ps : 12 * ps;
         double delay = 80 * ps * coarse + step * fine;
-        double from = 126 * ns + 3.5 * ns * slot + 0.6 * ns;
-        double to = 126 * ns + 3.5 * ns * slot + 3 * ns;
-        for (int m = 120; m < 238; ++m) {
+        double begin = 58 * ns + 6.2 * ns * coarse + (fine ? 3.2 * ns : 0);
+        double settled = begin + (fine ? 1.5 * ns : 2 * ns);
+        double from = begin + 0.6 * ns;
+        double to = begin + (fine ? 2.5 * ns : 3 * ns);
+        for (int m = 50; m < 157; ++m) {
             double rise = m * ns + 0.65 * ns + delay;
             if (rise >= from && rise < to)
-                clock_pulse(rise, 510 * ps);
+                clock_pulse(rise < settled ? rise - 200 * ps : rise, 510 * ps);
         }
     }
 
