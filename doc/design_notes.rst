@@ -1369,3 +1369,210 @@ CPU seconds from the decks
    prints cpu_s from the user and system times of its own process in
    ``/proc``, read with a shell command inside the control section. Run:
    ``signoff sim signoff/culvo.toml channel --corner tt``.
+
+Strobe-line bench cut to 157.5 ns with device bypass
+   We profiled the old dline deck at ff_cold before cutting it. Over its
+   first 30 ns it took 2,211 time points, rejected 262 and ran 13,164
+   Newton iterations, six a point, and the model evaluation took 43 of the
+   53 CPU s. Of the whole run's 18,198 steps, 5,544 sat at the 20 ps limit
+   and 3,409 were under 5 ps, most of them after the strobe source's
+   corners. Every block switches on every strobe edge, so the cost follows
+   the simulated time and the iterations per point, and neither the limit
+   nor reltol helps much on its own.
+
+   Each option below was run over the first 20 ns of the old deck at
+   ff_cold and compared with the same window at the default settings
+   (1,469 points, 35 to 39 CPU s on the shared machine). The shift is the
+   largest move of a clk or clkb edge.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Option
+        - CPU s
+        - Points
+        - Largest shift (ps)
+      * - method=gear
+        - 37.1
+        - 1,879
+        - 9.3
+      * - reltol 3e-3
+        - 39.9
+        - 1,355
+        - 9.7
+      * - vntol 1e-5, abstol 1e-10
+        - 38.4
+        - 1,469
+        - 0.1
+      * - rshunt 1e12
+        - 35.3
+        - 1,469
+        - 0.2
+      * - bypass=1
+        - 26.3
+        - 1,471
+        - 2.2
+      * - bypass=1, vntol 1e-5, abstol 1e-10
+        - 23.6
+        - 1,476
+        - 2.2
+      * - the same with a 30 ps limit
+        - 19.6
+        - 1,462
+        - 5.4
+      * - the same with trtol 10
+        - 14.8
+        - 1,385
+        - 7.3
+      * - amplifier held still (DC inputs)
+        - 31.6
+        - 1,396
+        - 4.2
+
+   The deck now uses device bypass with vntol 1e-5 and abstol 1e-10. Over
+   the whole run bypass changed no code's delay by more than 2.3 ps at
+   ss_cold and cut that run from 221.5 to 130.1 CPU s. The slicers and
+   flops keep switching, because holding the amplifier still moved clk
+   edges by up to 3.6 ps and clkb edges by up to 4.2 ps.
+
+   The deck holds 157.5 ns instead of 238.5 ns. The gated part has five
+   changes 9 ns apart instead of seven code changes and two swap windows
+   12 ns apart. It
+   covers the jump to the end of the row, (0,0) to (15,7), and back, and
+   one tap up and one tap down with every bit toggling, (7,7) to (8,0) and
+   back. The jump through half the row, (0,0) to (7,7), stays as the way
+   in. Swap turns on with the jump back and off with the next change, so
+   it still moves only while the gate is shut. The one-bit coarse step
+   (0,0) to (1,0) and the coarse-only steps (8,0) to (15,0) and (15,0) to
+   (0,0) are no longer gated. En now falls 3.1 to 3.9 ns ahead of a change
+   instead of 4.0 to 5.0 ns, because at ff_cold the gate had shut within
+   1.6 ns of en falling. The sweep gives a coarse step 3.2 ns and a fine
+   step 3 ns. A coarse code is still timed on the clk pulse 2 to 3 ns after
+   its step. A fine code is timed 1.5 to 2.5 ns after, because in the old
+   runs a fine step reached clk 0.5 to 0.65 ns after it at ff_cold and
+   0.75 to 0.9 ns after it at tt. The gated part now has about 15 whole
+   clock pulses, so the post program asks for at least 10.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt after
+        - ff_cold before
+        - ff_cold after
+      * - range_ui
+        - 3.4214
+        - 3.4157
+        - 2.5201
+        - 2.5225
+      * - tap_ps
+        - 114.05
+        - 113.86
+        - 84.00
+        - 84.08
+      * - fine_range_taps
+        - 1.1226
+        - 1.1333
+        - 1.0716
+        - 1.0892
+      * - fine_range_min_taps
+        - 1.0987
+        - 1.1046
+        - 0.9993
+        - 1.0333
+      * - fine_range_max_taps
+        - 1.1571
+        - 1.1612
+        - 1.1247
+        - 1.1546
+      * - fine_reversal_ps
+        - 20.37
+        - 19.83
+        - 10.11
+        - 16.39
+      * - min_pulse_ps
+        - 526.65
+        - 528.01
+        - 507.22
+        - 511.53
+      * - duty_error_ps
+        - 15.25
+        - 16.98
+        - 18.75
+        - 16.14
+      * - swap_shift_ps
+        - 516.68
+        - 521.01
+        - 512.09
+        - 514.12
+      * - gate_errors
+        - 0
+        - 0
+        - 0
+        - 0
+      * - CPU s
+        - 309.5
+        - 163.9
+        - 454.2
+        - 207.5
+
+   At tt every figure stays within 2 % or 2 ps. At ff_cold the fine range
+   extremes moved by 2.5 and 2.9 ps (3.4 and 2.7 %), the worst reversal by
+   6.3 ps and the duty error by 2.6 ps. Single codes moved by up to 7 ps in
+   delay and 8.5 ps in clkb lag, against the 4 to 5 ps that two runs
+   reaching a code from different codes already differed by.
+
+   The other corners after the change read as follows. The ff_cold run
+   still costs 207.5 CPU s against 150, while the other four fit.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - range_ui
+        - fine_range_taps (least, most)
+        - fine_reversal_ps
+        - min_pulse_ps
+        - duty_error_ps
+        - CPU s
+      * - ss_hot
+        - 4.3544
+        - 1.0771 (1.0504, 1.0919)
+        - 16.44
+        - 522.74
+        - 12.82
+        - 142.2
+      * - ss_cold
+        - 4.1823
+        - 1.2254 (1.1978, 1.2566)
+        - 34.38
+        - 527.62
+        - 24.50
+        - 130.1
+      * - ff_hot
+        - 2.9109
+        - 1.1151 (1.0598, 1.1463)
+        - 12.56
+        - 523.45
+        - 8.85
+        - 134.3
+
+   Every corner reads gate_errors 0, and swap_shift_ps is 518.5 at ss_cold,
+   534.1 at ss_hot and 521.3 at ff_hot. Runs: ``signoff sim
+   signoff/culvo.toml dline`` at tt and ff_cold before, and at ff_cold
+   after. The tt, ss_cold, ss_hot and ff_hot runs after are the same
+   deck under the corner headers that ``signoff sim`` writes. All on the
+   schematic.
+
+Strobe-line figures at ss_cold from an older circuit
+   The range of 4.666 UI at ss_cold in the table of the 32-code change no
+   longer holds. The old deck with device bypass gives 4.177 UI there
+   today, and the new deck 4.182 UI, while tt and ff_cold still agree with
+   that table. Run: the old dline deck with bypass at ss_cold.
+
+Transient tolerance trtol 10 in the strobe-line bench
+   With trtol 10 the new deck ran at ff_cold in 141 CPU s, but range_ui
+   read 2.736 instead of 2.522 and the tap 91.2 ps instead of 84.1 ps,
+   because the delay error grows along the line. The deck keeps the
+   default trtol. Run: the new dline deck at ff_cold with trtol 10.
