@@ -1371,19 +1371,19 @@ CPU seconds from the decks
    ``signoff sim signoff/culvo.toml channel --corner tt``.
 
 Strobe-line bench cut to 157.5 ns with device bypass
-   We profiled the old dline deck at ff_cold before cutting it. Over its
-   first 30 ns it took 2,211 time points, rejected 262 and ran 13,164
-   Newton iterations, six a point, and the model evaluation took 43 of the
-   53 CPU s. Of the whole run's 18,198 steps, 5,544 sat at the 20 ps limit
-   and 3,409 were under 5 ps, most of them after the strobe source's
-   corners. Every block switches on every strobe edge, so the cost follows
-   the simulated time and the iterations per point, and neither the limit
-   nor reltol helps much on its own.
+   Every block of the strobe path switches on every strobe edge, so the
+   deck's cost follows the simulated time and the Newton iterations a time
+   point. Of the old deck's 18,198 steps at ff_cold, 5,544 sat at the 20 ps
+   limit and 3,409 were under 5 ps, most of them after the strobe source's
+   corners. We profiled the first 30 ns with ``rusage all``. It took 2,211
+   time points, rejected 262 and ran 13,164 iterations, six a point, and
+   the model evaluation took 43 of the 53 CPU s.
 
-   Each option below was run over the first 20 ns of the old deck at
-   ff_cold and compared with the same window at the default settings
-   (1,469 points, 35 to 39 CPU s on the shared machine). The shift is the
-   largest move of a clk or clkb edge.
+   Each option below was run over the first 20 ns of the old deck and
+   compared with the same window at the default settings (1,469 points, 35
+   to 39 CPU s on the shared machine). These short runs and the profile
+   carried the ff models at -40 C with a 1.8 V supply (see the next note). The shift is the largest move
+   of a clk or clkb edge.
 
    .. list-table::
       :header-rows: 1
@@ -1429,27 +1429,30 @@ Strobe-line bench cut to 157.5 ns with device bypass
         - 1,396
         - 4.2
 
-   The deck now uses device bypass with vntol 1e-5 and abstol 1e-10. Over
-   the whole run bypass changed no code's delay by more than 2.3 ps at
-   ss_cold and cut that run from 221.5 to 130.1 CPU s. The slicers and
-   flops keep switching, because holding the amplifier still moved clk
-   edges by up to 3.6 ps and clkb edges by up to 4.2 ps.
+   The deck now uses device bypass with vntol 1e-5 and abstol 1e-10. On the
+   new schedule with the ss models at -40 C and 1.8 V, bypass changed no
+   code's delay by more than 2.3 ps and cut the run from 221.5 to 130.1
+   CPU s. The slicers and flops keep switching, because holding the
+   amplifier still moved clk edges by up to 3.6 ps and clkb edges by up to
+   4.2 ps. With trtol 10 as well, the new deck at the same 1.8 V, ff and
+   -40 C took 141.3 CPU s against 241.6 s at the default settings. It moved
+   range_ui by 0.2 %, but the worst reversal by 5.1 ps and swap_shift_ps by
+   10.3 ps, so the deck keeps the default trtol.
 
    The deck holds 157.5 ns instead of 238.5 ns. The gated part has five
    changes 9 ns apart instead of seven code changes and two swap windows
-   12 ns apart. It
-   covers the jump to the end of the row, (0,0) to (15,7), and back, and
-   one tap up and one tap down with every bit toggling, (7,7) to (8,0) and
-   back. The jump through half the row, (0,0) to (7,7), stays as the way
-   in. Swap turns on with the jump back and off with the next change, so
-   it still moves only while the gate is shut. The one-bit coarse step
-   (0,0) to (1,0) and the coarse-only steps (8,0) to (15,0) and (15,0) to
-   (0,0) are no longer gated. En now falls 3.1 to 3.9 ns ahead of a change
-   instead of 4.0 to 5.0 ns, because at ff_cold the gate had shut within
-   1.6 ns of en falling. The sweep gives a coarse step 3.2 ns and a fine
-   step 3 ns. A coarse code is still timed on the clk pulse 2 to 3 ns after
-   its step. A fine code is timed 1.5 to 2.5 ns after, because in the old
-   runs a fine step reached clk 0.5 to 0.65 ns after it at ff_cold and
+   12 ns apart. It covers the jump to the end of the row, (0,0) to (15,7),
+   and back, and one tap up and one tap down with every bit toggling, (7,7)
+   to (8,0) and back. The jump through half the row, (0,0) to (7,7), stays
+   as the way in. Swap turns on with the jump back and off with the next
+   change, so it still moves only while the gate is shut. The one-bit
+   coarse step (0,0) to (1,0) and the coarse-only steps (8,0) to (15,0) and
+   (15,0) to (0,0) are no longer gated. En now falls 3.1 to 3.9 ns ahead of
+   a change instead of 4.0 to 5.0 ns, because at ff_cold the gate had shut
+   within 1.6 ns of en falling. The sweep gives a coarse step 3.2 ns and a
+   fine step 3 ns. A coarse code is still timed on the clk pulse 2 to 3 ns
+   after its step. A fine code is timed 1.5 to 2.5 ns after, because in the
+   old runs a fine step reached clk 0.5 to 0.65 ns after it at ff_cold and
    0.75 to 0.9 ns after it at tt. The gated part now has about 15 whole
    clock pulses, so the post program asks for at least 10.
 
@@ -1521,58 +1524,17 @@ Strobe-line bench cut to 157.5 ns with device bypass
    extremes moved by 2.5 and 2.9 ps (3.4 and 2.7 %), the worst reversal by
    6.3 ps and the duty error by 2.6 ps. Single codes moved by up to 7 ps in
    delay and 8.5 ps in clkb lag, against the 4 to 5 ps that two runs
-   reaching a code from different codes already differed by.
+   reaching a code from different codes already differed by. The ff_cold
+   run still costs 207.5 CPU s against 150.
 
-   The other corners after the change read as follows. The ff_cold run
-   still costs 207.5 CPU s against 150, while the other four fit.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Corner
-        - range_ui
-        - fine_range_taps (least, most)
-        - fine_reversal_ps
-        - min_pulse_ps
-        - duty_error_ps
-        - CPU s
-      * - ss_hot
-        - 4.3544
-        - 1.0771 (1.0504, 1.0919)
-        - 16.44
-        - 522.74
-        - 12.82
-        - 142.2
-      * - ss_cold
-        - 4.1823
-        - 1.2254 (1.1978, 1.2566)
-        - 34.38
-        - 527.62
-        - 24.50
-        - 130.1
-      * - ff_hot
-        - 2.9109
-        - 1.1151 (1.0598, 1.1463)
-        - 12.56
-        - 523.45
-        - 8.85
-        - 134.3
-
-   Every corner reads gate_errors 0, and swap_shift_ps is 518.5 at ss_cold,
-   534.1 at ss_hot and 521.3 at ff_hot. Runs: ``signoff sim
-   signoff/culvo.toml dline`` at tt and ff_cold before, and at ff_cold
-   after. The tt, ss_cold, ss_hot and ff_hot runs after are the same
-   deck under the corner headers that ``signoff sim`` writes. All on the
-   schematic.
-
-Strobe-line figures at ss_cold from an older circuit
-   The range of 4.666 UI at ss_cold in the table of the 32-code change no
-   longer holds. The old deck with device bypass gives 4.177 UI there
-   today, and the new deck 4.182 UI, while tt and ff_cold still agree with
-   that table. Run: the old dline deck with bypass at ss_cold.
-
-Transient tolerance trtol 10 in the strobe-line bench
-   With trtol 10 the new deck ran at ff_cold in 141 CPU s, but range_ui
-   read 2.736 instead of 2.522 and the tap 91.2 ps instead of 84.1 ps,
-   because the delay error grows along the line. The deck keeps the
-   default trtol. Run: the new dline deck at ff_cold with trtol 10.
+Hand-made corner runs of the strobe-line bench at 1.8 V
+   Runs made in a separate folder with the corner header of ``signoff
+   sim`` and the ngspice start-up file of the signoff folder gave range_ui
+   2.73 at ff_cold, against 2.52 from ``signoff sim``. In those runs the
+   deck's own ``.param vdd=1.8`` overrode the corner's, most likely through
+   the HSPICE compatibility mode that the start-up file sets, so v(vdd)
+   read 1.8 V at every corner. The figures and CPU times of ff_hot, ss_hot
+   and ss_cold are therefore taken from ``signoff sim`` only, and such
+   hand-made runs are used only to compare options with each other. Runs:
+   the old and new dline decks at ff_cold in a separate folder and with
+   ``signoff sim``.
