@@ -122,7 +122,7 @@ vsweep_c3 sweep_c3 0 pulse(0 {vdd} 107.6n 50p 50p 49.55n 99.2n 1)
 set num_threads=1
 save v(vdd) v(strobe_p) v(strobe_n) v(clk) v(clkb)
 * Device bypass skips the model evaluation of a transistor whose bias has not moved, which
-* takes about 40 % off the run. No code's delay moved by more than 2.3 ps with it at ss_cold.
+* takes about 40 % off the run. No code's delay moved by more than 2.3 ps with it at ss, -40 C.
 option klu bypass=1 vntol=1e-5 abstol=1e-10
 tran 5p 157.5n 0 20p
 set wr_singlescale

@@ -1524,8 +1524,54 @@ Strobe-line bench cut to 157.5 ns with device bypass
    extremes moved by 2.5 and 2.9 ps (3.4 and 2.7 %), the worst reversal by
    6.3 ps and the duty error by 2.6 ps. Single codes moved by up to 7 ps in
    delay and 8.5 ps in clkb lag, against the 4 to 5 ps that two runs
-   reaching a code from different codes already differed by. The ff_cold
-   run still costs 207.5 CPU s against 150.
+   reaching a code from different codes already differed by.
+
+   The other corners read as follows after the change. At ss_cold the
+   earlier 32-code run gave range_ui 4.6659, a worst reversal of 40.6 ps
+   and a duty error of 21.4 ps for 412 CPU s. There every sampled clk edge
+   lies within 3.6 ps of the edge one period later, so the slots are long
+   enough.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - range_ui
+        - fine_range_taps (least, most)
+        - fine_reversal_ps
+        - min_pulse_ps
+        - duty_error_ps
+        - swap_shift_ps
+        - CPU s
+      * - ss_hot
+        - 4.7008
+        - 1.0590 (1.0396, 1.0744)
+        - 13.75
+        - 519.42
+        - 12.75
+        - 534.65
+        - 64.8
+      * - ss_cold
+        - 4.6720
+        - 1.2128 (1.1875, 1.2467)
+        - 38.75
+        - 537.97
+        - 22.66
+        - 519.93
+        - 102.8
+      * - ff_hot
+        - 2.7505
+        - 1.1279 (1.0920, 1.1474)
+        - 14.51
+        - 519.03
+        - 7.19
+        - 527.52
+        - 103.9
+
+   Every corner reads gate_errors 0. The ff_cold run still costs 207.5 CPU
+   s against 150, and the other four fit. Runs: ``signoff sim
+   signoff/culvo.toml dline`` at every corner after the change, and at tt
+   and ff_cold before it. All on the schematic.
 
 Hand-made corner runs of the strobe-line bench at 1.8 V
    Runs made in a separate folder with the corner header of ``signoff
