@@ -1382,8 +1382,8 @@ Strobe-line bench cut to 157.5 ns with device bypass
    Each option below was run over the first 20 ns of the old deck and
    compared with the same window at the default settings (1,469 points, 35
    to 39 CPU s on the shared machine). These short runs and the profile
-   carried the ff models at -40 C with a 1.8 V supply (see the next note). The shift is the largest move
-   of a clk or clkb edge.
+   carried the ff models at -40 C with a 1.8 V supply (see the next note).
+   The shift is the largest move of a clk or clkb edge.
 
    .. list-table::
       :header-rows: 1
@@ -1437,7 +1437,11 @@ Strobe-line bench cut to 157.5 ns with device bypass
    4.2 ps. With trtol 10 as well, the new deck at the same 1.8 V, ff and
    -40 C took 141.3 CPU s against 241.6 s at the default settings. It moved
    range_ui by 0.2 %, but the worst reversal by 5.1 ps and swap_shift_ps by
-   10.3 ps, so the deck keeps the default trtol.
+   10.3 ps, so the deck keeps the default trtol for now. A hand-made run at
+   the real ff_cold supply with trtol 10 took 138.1 CPU s and kept every
+   figure within 2 % or 2 ps of the old deck's at ff_cold except
+   min_pulse_ps (3.6 ps, 0.7 %) and swap_shift_ps (4.9 ps, 0.9 %). It has
+   not been run at the other corners.
 
    The deck holds 157.5 ns instead of 238.5 ns. The gated part has five
    changes 9 ns apart instead of seven code changes and two swap windows
@@ -1516,7 +1520,7 @@ Strobe-line bench cut to 157.5 ns with device bypass
         - 0
       * - CPU s
         - 309.5
-        - 163.9
+        - 116.9
         - 454.2
         - 207.5
 
@@ -1569,7 +1573,9 @@ Strobe-line bench cut to 157.5 ns with device bypass
         - 103.9
 
    Every corner reads gate_errors 0. The ff_cold run still costs 207.5 CPU
-   s against 150, and the other four fit. Runs: ``signoff sim
+   s against 150, and the other four fit. CPU time depends on the load of
+   the shared machine, because the same tt run took 163.9 CPU s beside
+   seven other simulations and 116.9 s beside two. Runs: ``signoff sim
    signoff/culvo.toml dline`` at every corner after the change, and at tt
    and ff_cold before it. All on the schematic.
 
