@@ -1574,8 +1574,8 @@ Strobe-line bench cut to 157.5 ns with device bypass
 
    Every corner reads gate_errors 0. The ff_cold run still costs 207.5 CPU
    s against 150, and the other four fit. CPU time depends on the load of
-   the shared machine, because the same tt run took 163.9 CPU s beside
-   seven other simulations and 116.9 s beside two. Runs: ``signoff sim
+   the shared machine, because the same tt run took 163.9 CPU s with a load
+   average near 8 and 116.9 s near 3. Runs: ``signoff sim
    signoff/culvo.toml dline`` at every corner after the change, and at tt
    and ff_cold before it. All on the schematic.
 
