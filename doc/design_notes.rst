@@ -1522,7 +1522,7 @@ Strobe-line bench cut to 157.5 ns with device bypass
         - 309.5
         - 116.9
         - 454.2
-        - 207.5
+        - 148.9
 
    At tt every figure stays within 2 % or 2 ps. At ff_cold the fine range
    extremes moved by 2.5 and 2.9 ps (3.4 and 2.7 %), the worst reversal by
@@ -1572,10 +1572,12 @@ Strobe-line bench cut to 157.5 ns with device bypass
         - 527.52
         - 103.9
 
-   Every corner reads gate_errors 0. The ff_cold run still costs 207.5 CPU
-   s against 150, and the other four fit. CPU time depends on the load of
-   the shared machine, because the same tt run took 163.9 CPU s with a load
-   average near 8 and 116.9 s near 3. Runs: ``signoff sim
+   Every corner reads gate_errors 0, and every corner fits the 150 CPU s,
+   ff_cold only just. CPU time depends on the load of the shared machine.
+   The same ff_cold run took 207.5 CPU s with a load average near 8 and
+   148.9 s near 3, and the same tt run 163.9 and 116.9 s, with identical
+   figures. The CPU times in the tables are those near 3, except the
+   old deck's, whose load is not known. Runs: ``signoff sim
    signoff/culvo.toml dline`` at every corner after the change, and at tt
    and ff_cold before it. All on the schematic.
 
