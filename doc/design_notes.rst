@@ -1576,8 +1576,8 @@ Strobe-line bench cut to 157.5 ns with device bypass
    ff_cold only just. CPU time depends on the load of the shared machine.
    The same ff_cold run took 207.5 CPU s with a load average near 8 and
    148.9 s near 3, and the same tt run 163.9 and 116.9 s, with identical
-   figures. The CPU times in the tables are those near 3, except the
-   old deck's, whose load is not known. Runs: ``signoff sim
+   figures. The other CPU times after the change were taken at a load
+   average of 3 to 5. The old deck's load is not known. Runs: ``signoff sim
    signoff/culvo.toml dline`` at every corner after the change, and at tt
    and ff_cold before it. All on the schematic.
 
