@@ -1369,7 +1369,7 @@ CPU seconds from the decks
    prints cpu_s from the user and system times of its own process in
    ``/proc``, read with a shell command inside the control section. Run:
    ``signoff sim signoff/culvo.toml channel --corner tt``.
-=======
+
 Lane decks and the drawn amplifier
 ----------------------------------
 
@@ -1435,6 +1435,22 @@ Peaking at ss_cold_hv traced to the second stage
    overall response comes from the input gate's pole, which sits on top of
    both. At ss_cold_hv that pole is at 3.9 GHz, so the second stage's
    peaking reaches the output.
+=======
+
+Strobe-line bench cut to 157.5 ns with device bypass
+   Every block of the strobe path switches on every strobe edge, so the
+   deck's cost follows the simulated time and the Newton iterations a time
+   point. Of the old deck's 18,198 steps at ff_cold, 5,544 sat at the 20 ps
+   limit and 3,409 were under 5 ps, most of them after the strobe source's
+   corners. We profiled the first 30 ns with ``rusage all``. It took 2,211
+   time points, rejected 262 and ran 13,164 iterations, six a point, and
+   the model evaluation took 43 of the 53 CPU s.
+
+   Each option below was run over the first 20 ns of the old deck and
+   compared with the same window at the default settings (1,469 points, 35
+   to 39 CPU s on the shared machine). These short runs and the profile
+   carried the ff models at -40 C with a 1.8 V supply (see the next note).
+   The shift is the largest move of a clk or clkb edge.
 
    .. list-table::
       :header-rows: 1
@@ -1822,7 +1838,7 @@ Detailed routing slow to converge
    and met2 should shorten the early passes. The antenna repair after
    routing then started a second detailed route. Run: ``signoff sim
    signoff/culvo.toml flow``.
-=======
+
       * - Change
         - ss_cold_hv peaking (dB)
         - ss_hot bandwidth (GHz)
@@ -1891,3 +1907,208 @@ Diffusion gate resistors not adopted
    specification gates the active-inductor loads through res_high_po, and it
    raised the peaking at ff_hot from 0.12 to 0.88 dB. The peaking row at
    ss_cold_hv stays open with its figure.
+=======
+      * - Option
+        - CPU s
+        - Points
+        - Largest shift (ps)
+      * - method=gear
+        - 37.1
+        - 1,879
+        - 9.3
+      * - reltol 3e-3
+        - 39.9
+        - 1,355
+        - 9.7
+      * - vntol 1e-5, abstol 1e-10
+        - 38.4
+        - 1,469
+        - 0.1
+      * - rshunt 1e12
+        - 35.3
+        - 1,469
+        - 0.2
+      * - bypass=1
+        - 26.3
+        - 1,471
+        - 2.2
+      * - bypass=1, vntol 1e-5, abstol 1e-10
+        - 23.6
+        - 1,476
+        - 2.2
+      * - the same with a 30 ps limit
+        - 19.6
+        - 1,462
+        - 5.4
+      * - the same with trtol 10
+        - 14.8
+        - 1,385
+        - 7.3
+      * - amplifier held still (DC inputs)
+        - 31.6
+        - 1,396
+        - 4.2
+
+   The deck now uses device bypass with vntol 1e-5 and abstol 1e-10. On the
+   new schedule with the ss models at -40 C and 1.8 V, bypass changed no
+   code's delay by more than 2.3 ps and cut the run from 221.5 to 130.1
+   CPU s. The slicers and flops keep switching, because holding the
+   amplifier still moved clk edges by up to 3.6 ps and clkb edges by up to
+   4.2 ps. With trtol 10 as well, the new deck at the same 1.8 V, ff and
+   -40 C took 141.3 CPU s against 241.6 s at the default settings. It moved
+   range_ui by 0.2 %, but the worst reversal by 5.1 ps and swap_shift_ps by
+   10.3 ps, so the deck keeps the default trtol for now. A hand-made run at
+   the real ff_cold supply with trtol 10 took 138.1 CPU s and kept every
+   figure within 2 % or 2 ps of the old deck's at ff_cold except
+   min_pulse_ps (3.6 ps, 0.7 %) and swap_shift_ps (4.9 ps, 0.9 %). It has
+   not been run at the other corners.
+
+   The deck holds 157.5 ns instead of 238.5 ns. The gated part has five
+   changes 9 ns apart instead of seven code changes and two swap windows
+   12 ns apart. It covers the jump to the end of the row, (0,0) to (15,7),
+   and back, and one tap up and one tap down with every bit toggling, (7,7)
+   to (8,0) and back. The jump through half the row, (0,0) to (7,7), stays
+   as the way in. Swap turns on with the jump back and off with the next
+   change, so it still moves only while the gate is shut. The one-bit
+   coarse step (0,0) to (1,0) and the coarse-only steps (8,0) to (15,0) and
+   (15,0) to (0,0) are no longer gated. En now falls 3.1 to 3.9 ns ahead of
+   a change instead of 4.0 to 5.0 ns, because at ff_cold the gate had shut
+   within 1.6 ns of en falling. The sweep gives a coarse step 3.2 ns and a
+   fine step 3 ns. A coarse code is still timed on the clk pulse 2 to 3 ns
+   after its step. A fine code is timed 1.5 to 2.5 ns after, because in the
+   old runs a fine step reached clk 0.5 to 0.65 ns after it at ff_cold and
+   0.75 to 0.9 ns after it at tt. The gated part now has about 15 whole
+   clock pulses, so the post program asks for at least 10.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt after
+        - ff_cold before
+        - ff_cold after
+      * - range_ui
+        - 3.4214
+        - 3.4157
+        - 2.5201
+        - 2.5225
+      * - tap_ps
+        - 114.05
+        - 113.86
+        - 84.00
+        - 84.08
+      * - fine_range_taps
+        - 1.1226
+        - 1.1333
+        - 1.0716
+        - 1.0892
+      * - fine_range_min_taps
+        - 1.0987
+        - 1.1046
+        - 0.9993
+        - 1.0333
+      * - fine_range_max_taps
+        - 1.1571
+        - 1.1612
+        - 1.1247
+        - 1.1546
+      * - fine_reversal_ps
+        - 20.37
+        - 19.83
+        - 10.11
+        - 16.39
+      * - min_pulse_ps
+        - 526.65
+        - 528.01
+        - 507.22
+        - 511.53
+      * - duty_error_ps
+        - 15.25
+        - 16.98
+        - 18.75
+        - 16.14
+      * - swap_shift_ps
+        - 516.68
+        - 521.01
+        - 512.09
+        - 514.12
+      * - gate_errors
+        - 0
+        - 0
+        - 0
+        - 0
+      * - CPU s
+        - 309.5
+        - 116.9
+        - 454.2
+        - 148.9
+
+   At tt every figure stays within 2 % or 2 ps. At ff_cold the fine range
+   extremes moved by 2.5 and 2.9 ps (3.4 and 2.7 %), the worst reversal by
+   6.3 ps and the duty error by 2.6 ps. Single codes moved by up to 7 ps in
+   delay and 8.5 ps in clkb lag, against the 4 to 5 ps that two runs
+   reaching a code from different codes already differed by.
+
+   The other corners read as follows after the change. At ss_cold the
+   earlier 32-code run gave range_ui 4.6659, a worst reversal of 40.6 ps
+   and a duty error of 21.4 ps for 412 CPU s. There every sampled clk edge
+   lies within 3.6 ps of the edge one period later, so the slots are long
+   enough.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - range_ui
+        - fine_range_taps (least, most)
+        - fine_reversal_ps
+        - min_pulse_ps
+        - duty_error_ps
+        - swap_shift_ps
+        - CPU s
+      * - ss_hot
+        - 4.7008
+        - 1.0590 (1.0396, 1.0744)
+        - 13.75
+        - 519.42
+        - 12.75
+        - 534.65
+        - 64.8
+      * - ss_cold
+        - 4.6720
+        - 1.2128 (1.1875, 1.2467)
+        - 38.75
+        - 537.97
+        - 22.66
+        - 519.93
+        - 102.8
+      * - ff_hot
+        - 2.7505
+        - 1.1279 (1.0920, 1.1474)
+        - 14.51
+        - 519.03
+        - 7.19
+        - 527.52
+        - 103.9
+
+   Every corner reads gate_errors 0, and every corner fits the 150 CPU s,
+   ff_cold only just. CPU time depends on the load of the shared machine.
+   The same ff_cold run took 207.5 CPU s with a load average near 8 and
+   148.9 s near 3, and the same tt run 163.9 and 116.9 s, with identical
+   figures. The other CPU times after the change were taken at a load
+   average of 3 to 5. The old deck's load is not known. Runs: ``signoff sim
+   signoff/culvo.toml dline`` at every corner after the change, and at tt
+   and ff_cold before it. All on the schematic.
+
+Hand-made corner runs of the strobe-line bench at 1.8 V
+   Runs made in a separate folder with the corner header of ``signoff
+   sim`` and the ngspice start-up file of the signoff folder gave range_ui
+   2.73 at ff_cold, against 2.52 from ``signoff sim``. In those runs the
+   deck's own ``.param vdd=1.8`` overrode the corner's, most likely through
+   the HSPICE compatibility mode that the start-up file sets, so v(vdd)
+   read 1.8 V at every corner. The figures and CPU times of ff_hot, ss_hot
+   and ss_cold are therefore taken from ``signoff sim`` only, and such
+   hand-made runs are used only to compare options with each other. Runs:
+   the old and new dline decks at ff_cold in a separate folder and with
+   ``signoff sim``.
