@@ -11,8 +11,10 @@ is a transistor netlist on the kit's 1.8 V devices.
 Every figure below says where it comes from. *Schematic* means a simulation
 of the hand-written netlists with estimated wire loads. *Extracted* means
 the drawn read amplifier's netlist from its layout, with its wiring
-capacitance. Only the amplifier is drawn, and the slice benches still
-simulate its schematic. *Model* means the bit-by-bit C++ model around the Verilated
+capacitance. Only the amplifier is drawn, and every slice bench (amp,
+offset, model, lane) simulates its extracted netlist for both copies. signoff
+labels those values schematic, because the other blocks of each bench have no
+layout. *Model* means the bit-by-bit C++ model around the Verilated
 logic, whose block figures come from ngspice runs at the same corner.
 
 Operating conditions
@@ -844,9 +846,41 @@ named fail. Every phase has a word-clock time-out. Its testbench
 and closes the calibration and training loops around them. It passes 26
 cases with 0 failures, and the reset test counts 0 unknown outputs. Normal
 training takes 6,216 word clocks there. Yosys's generic synthesis gives
-16,809 cells (``tests/logic/synth.sh``). A sky130hd mapping of the previous
-delay search gave about 15,200 cells, and the present one has not been
-mapped.
+16,809 cells (``tests/logic/synth.sh``).
+
+The logic goes through the stock OpenROAD flow on sky130hd (``make flow``,
+``flow/``), timed at the kit's slow view (ss, 1.60 V, 100 °C) and fast view
+(ff, 1.95 V, -40 °C) with 5 % early and late derates. Outputs to the
+serialiser are constrained against ck250_tx with the launch window that the
+serialiser bench proves, and q0 to q7 against ck250_rx with culvo_des's delays
+from its timing bench. The flow's ``make lvs`` fails as installed and is left
+out. The run recorded in ``runs/flow.txt`` gives these figures.
+
+.. list-table:: Logic through the flow (routed, ``make flow``, outside CI)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells after synthesis, area
+     - 15,897 cells, 171,034 um2
+   * - Cells after routing (flops, repair buffers)
+     - 19,130 (3,123, 1,609), 212,295 um2 in a 378,600 um2 core
+   * - Route violations
+     - 0
+   * - Hold slack, slow and fast view
+     - 0.39 ns, 0.11 ns
+   * - Setup slack, slow and fast view
+     - -28.31 ns, -2.83 ns
+   * - Read capture from culvo_des, setup (slow) and hold (fast)
+     - 0.58 ns, 1.72 ns
+   * - CPU
+     - 7,156 s
+
+The logic does not yet run at 125 MHz. Eye training's window search, the
+PRBS error count summed over sixteen lanes and the bit-slip search take up to
+36 ns in one 8 ns clk_word cycle at the slow view, so they need a sequential
+search and a registered error count. One run of the flow costs more than CI's
+whole budget allows, so the flow rows stand in ``signoff/pending``.
 
 .. list-table:: Registers (8-bit address, 32-bit data)
    :header-rows: 1
@@ -912,6 +946,48 @@ mapped.
    * - 7 to 10
      - time-out in strobe calibration, lane calibration, eye training or
        alignment
+
+IBIS model
+----------
+
+``ibis/culvo.ibs`` is an IBIS 5.0 file for one data slice, written by the
+C++ writer in ``ibis/`` from ngspice runs of the schematic (``make ibis``).
+Pin DQ is an I/O model (``culvo_dq``: culvo_drv at slew code 2, culvo_pad,
+the read amplifier's input and 20 fF of wire), and pins RDQS_t and RDQS_c are
+an input model (``culvo_rdqs``). The typ, min and max columns come from tt,
+ss_hot and ff_cold. The package is empty, because the interposer channel
+starts at the bump. V-I tables sweep the pin through 1 ohm with the driver
+high, low and disabled, and [Pullup] and [Pulldown] have the disabled
+current subtracted. [Ramp] and the waveforms come from 50 ohm fixtures to
+ground and to Vcc, and C_comp from the pin's admittance at 1 GHz. CI
+rebuilds the file and fails if it differs from the committed one, and a test
+reads it with pyibis-ami's IBIS parser.
+
+The ``ibis`` bench drives the write channel from the file's column for its
+corner and compares the eye at the memory pad with the transistor driver
+over PRBS7 (schematic, ``signoff sim`` before CI).
+
+.. list-table:: IBIS-driven write eye against the transistors
+   :header-rows: 1
+
+   * - Corner
+     - Height error
+     - Width error
+   * - tt
+     - 0.02 to 0.07 %
+     - 0.47 %
+   * - ss_hot
+     - 0.02 to 0.07 %
+     - 1.17 %
+   * - ff_cold
+     - 0.02 to 0.07 %
+     - 1.01 %
+
+C_comp errs high (563 fF for DQ at tt), because the file models the
+amplifier's input with its gate tied to VDD, as the lane decks do. The V-I
+tables stop about 1 V beyond each rail, where the ESD diodes clamp the pad,
+rather than at -Vcc and 2 Vcc. Vinl and Vinh (0.78 and 1.02 V) come from the
+VREF range and the offset row, not from a measurement.
 
 Known limits
 ------------
