@@ -172,9 +172,9 @@ slice's whole energy per bit in each mode, and ``energy_pj_per_bit`` is
 their sum. A pin carries one direction at a time, so the sum bounds the
 energy per bit of any mix of reads and writes. The write figure includes the
 charge into the channel and the memory-end pad, and the shared VREF ladder
-is counted whole in this one slice. At tt (lane bench in CI) the write mode
-takes 2.50, 2.36 and 2.11 pJ/bit from vdd_tx, vdd_rx and vdd_stb, and the
-read mode 0.59, 2.91 and 5.28 pJ/bit.
+is counted whole in this one slice. At tt (lane bench in CI of commit
+40cdbef) the write mode takes 2.63, 2.38 and 2.14 pJ/bit from vdd_tx,
+vdd_rx and vdd_stb, and the read mode 0.59, 2.95 and 5.21 pJ/bit.
 
 Lane results
 ------------
@@ -217,10 +217,10 @@ would find it.
      - Specification
      - Source
    * - Trained VREF code / delay code (coarse x 8 + fine)
-     - 31 / 69
+     - 54 / 35
      - 31 / 30
      - 31 / 33
-     - 31 / 27
+     - 49 / 26
      - 31 / 58
      - 
      - model
@@ -233,7 +233,7 @@ would find it.
      - 0 max / 127 min
      - schematic
    * - PRBS7 read errors / bits compared
-     - 0 / 136
+     - 0 / 128
      - 0 / 136
      - 0 / 136
      - 0 / 136
@@ -249,91 +249,96 @@ would find it.
      - 
      - 
    * - Read eye height at the slicer threshold and decision instants (mV)
-     - 795
-     - 1141
-     - 544
-     - 610
-     - 1238
+     - 785
+     - 1097
+     - 547
+     - 653
+     - 1232
      - 120 min at ss
      - schematic
    * - Read eye width at the slicer threshold (UI)
-     - 0.941
-     - 0.959
-     - 0.909
-     - 0.919
-     - 0.969
+     - 0.915
+     - 0.946
+     - 0.951
+     - 0.957
+     - 0.952
      - 0.55 min at ss
      - schematic
    * - Read eye height at its best phase (mV)
-     - 926
-     - 1174
-     - 611
-     - 728
-     - 1389
+     - 886
+     - 1127
+     - 603
+     - 748
+     - 1341
      - 
      - schematic
    * - Model against transistors, height / width (%)
-     - 2.8 / 3.6
-     - 0.7 / 0.8
-     - 2.9 / 6.7
-     - 3.1 / 5.0
-     - 1.7 / 0.6
+     - 4.9 / 5.5
+     - 1.0 / 3.1
+     - 1.8 / 0.8
+     - 1.4 / 1.0
+     - 2.4 / 3.1
      - 20 max
      - model and schematic
+   * - Model against transistors, worse sampling margin (ps)
+     - 46.6
+     - 86.9
+     - 65.2
+     - 8.4
+     - 16.2
+     - 25 max
+     - model and schematic
    * - Sampling margin, early / late (ps)
-     - 242 / 213
-     - 285 / 177
-     - 240 / 191
-     - 222 / 226
-     - 244 / 236
+     - 244 / 199
+     - 286 / 171
+     - 257 / 197
+     - 227 / 242
+     - 239 / 230
      - 
      - schematic
    * - Slicer decision delay, rising / falling slicer (ps)
-     - 42 / 43
-     - 90 / 91
-     - 82 / 78
+     - 43 / 43
+     - 95 / 97
+     - 83 / 79
      - 16 / 17
-     - 26 / 32
+     - 27 / 33
      - 
      - schematic
    * - DQ pad to slicer input, rising / falling DQ (ps)
-     - 150.0 / 139.2
-     - 172.8 / 169.6
-     - 177.2 / 156.4
-     - 134.7 / 113.7
-     - 126.4 / 124.6
+     - 177.6 / 158.1
+     - 207.4 / 202.8
+     - 186.9 / 185.4
+     - 133.8 / 134.7
+     - 154.1 / 145.1
      - 
      - schematic
    * - Energy per bit, write mode + read mode (pJ)
-     - 15.74
-     - 15.09
-     - 11.85
-     - 16.63
-     - 21.60
+     - 15.89
+     - 15.22
+     - 12.02
+     - 16.94
+     - 21.94
      - 48 max at tt
      - schematic
    * - CPU seconds: model, read deck, write deck
-     - 386, 920, 296
-     - 368, 928, 296
-     - 389, 906, 290
-     - 489, 1169, 306
-     - 402, 982, 298
+     - 162, 583, 302
+     - 173, 564, 277
+     - 153, 568, 282
+     - 180, 669, 345
+     - 155, 585, 309
      - 
      - 
    * - CPU seconds a simulated read bit
-     - 5.51
-     - 5.55
-     - 5.43
-     - 7.00
-     - 5.88
+     - 3.49
+     - 3.38
+     - 3.40
+     - 4.01
+     - 3.51
      - 
      - 
 
-tt energy write tx/rx/stb 2.50/2.36/2.11 read 0.59/2.91/5.28
-tt sampler phase 317.5
-
-Source: the lane bench in ``signoff run signoff/culvo.toml`` (CI) on the
-committed files. The model comparison takes the transistor eye's height
+Source: the lane bench in ``signoff run signoff/culvo.toml`` (CI of commit
+40cdbef), on the extracted amplifier and the schematic of every other block. The model comparison takes the transistor eye's height
 at its best phase, because that is where the model takes its own, and the
 eye row takes it at the decision instants.
 
@@ -992,27 +997,46 @@ VREF range and the offset row, not from a measurement.
 Known limits
 ------------
 
-- The amplifier's rise and fall delays from pad to slicer input differ by
-  at most 6.8 ps on the schematic at the five corners (amp bench), but by
-  11.7 ps at ss_cold on the drawn amplifier, against the plan's 10 ps. Its
-  kickback at the decision is 32.0 mV at tt and 45.4 mV at ff_cold,
-  against 30 mV.
-- The drawn amplifier's bandwidth at ss_hot is 1.56 GHz, 56 MHz over its
-  row and well short of the plan's 2.0 GHz.
+These are the figures that miss a row or a budget today. Each stands in
+``signoff/pending`` with its reason, and figures name the run that gave them.
+
+- The model's sampling instants sit away from the transistors': the worse
+  margin difference is 46.6, 86.9 and 65.2 ps at tt, ss_hot and ss_cold
+  against 25 ps (CI of 40cdbef, row model_margin). The model's decision
+  delays come from a bench clock and a VREF source behind 3 kohm rather than
+  from culvo_clk and culvo_vref, so its late margin is too wide at the slow
+  corners.
+- The pad-to-slicer delays of rising and falling DQ differ by 19.5 ps at tt
+  in the lane (rising slower) and by 12.5 ps at ss_cold in the amp bench
+  (falling slower), both on the extracted amplifier, against the plan's
+  10 ps. Training then picks VREF code 54 at tt and 49 at ff_cold, outside
+  the plan's 16 to 47, although the flag stays clear.
+- The drawn amplifier's bandwidth at ss_hot is 1.56 GHz, 61 MHz over its
+  row and short of the plan's 2.0 GHz. Its tails are 5 and 25 mV out of
+  saturation at ss_hot on the schematic.
+- At the crossed corners the amplifier gives 10.51 dB at ff, 1.89 V,
+  -40 °C with high resistors and capacitors, and peaks by 1.76 dB at ss,
+  1.89 V, -40 °C with high ones. The peaking row was met before the limit
+  reference took its resistor-ratio share. Its tails leave saturation at the
+  low-resistance and fs crossings, and its edge delays spread by up to
+  34 ps.
+- The slicer's kickback at the decision is 32 mV at tt and 45 mV at ff_cold
+  against the old 30 mV budget. The disturbance at the other slicer's
+  sampling instant, which is what a decision sees, is not measured yet.
+- The strobe path's duty error is 36.6 ps at sf_cold and its fine range
+  0.914 taps at three crossings (by hand), against 25 ps and one tap.
+- The out-of-range flag's guard band is not measured.
 - The trim keeps gain and delay only near the middle of its range. At codes
   9 and 119 the gain falls to 9.2 and 10.6 dB at tt (``amp_trim``, tt
-  only). The range at ss_cold was 55.6 mV against the plan's 60 mV before
-  the last amplifier change and has not been measured since, because
-  ``amp_trim`` had not finished there after an hour.
-- The amplifier's tails are 5 and 25 mV out of saturation at ss_hot.
+  only, before the limit reference change).
 - The slicer decides in 258 to 351 ps at 5 mV at tt and the slow corners,
   against the plan's 250 ps.
-- The logic is about 16,800 generic cells, against the plan's 8,000
-  sky130hd cells.
+- The logic misses setup by 28.3 ns at the slow view and 2.8 ns at the fast
+  one in the flow (``runs/flow.txt``), and is about twice the plan's 8,000
+  cells. The flow runs outside CI because one run costs about 7,200 CPU s.
+- The lane costs about 1,100 to 1,280 CPU s a corner in CI against the
+  plan's 600, and CI printed 10,602 CPU s for commit 40cdbef against the
+  aim of 10,000.
 - A lane run proves no low error rate: it compares 128 to 136 bits a
   direction.
-- Only the read amplifier is drawn, and the lane, model, offset and amp
-  rows of the slice still run on its schematic. Its wiring slows both
-  edges by 20 to 40 ps and widens the DCD by 8 to 9 ps at ss_hot and
-  ss_cold.
 - No ESD clamping run.

@@ -1291,9 +1291,9 @@ Model bench over its CPU budget
    Model bench before and after, schematic, run side by side with other
    work on the machine:
 
-   ==============================  ===============  =
+   ==============================  ===============  ===============
    Figure                          tt               ss_cold
-   ==============================  ===============  =
+   ==============================  ===============  ===============
    Block runs, CPU s               250 / 135        242 / 137
    Strobe run, CPU s               195 / 103        192 / 106
    Whole bench (cpu_s)             271 / 166        270 / 161
@@ -1386,71 +1386,6 @@ Write aggressors from ideal sources
    without error (table, extracted amplifier). Runs: the lane at tt,
    ss_cold and ff_cold, and the write deck alone at ss_hot and ff_hot on
    the fixed codes.
-=======
-Stagger nodes that did not settle within a bit
-   The history behind the ss_hot IBIS error above was in culvo_drv's
-   stagger nodes. Each was a weak inverter loaded with MIM capacitors
-   through transmission gates, and at ss_hot those gates have several
-   kilohms at mid-rail, so the capacitors followed their node with time
-   constants of hundreds of ps. A transistor deck of the driver, pad and
-   channel (the drv bench's loads) with single 1s, single 0s and a 1010 run
-   showed lag3 ending a one-bit pulse 531 mV short of its rail at code 2 and
-   1.2 V short at code 0 (ss_hot), with its capacitor node 843 mV and 1.3 V
-   short, and lag3 still 297 mV short at ff_cold, code 2. Falling edges at
-   the host pad moved by 83 ps with the bits before them at code 2 and by
-   188 ps at code 0. Smaller loads alone do not help, because the unsettled
-   swing was what shaped the edge. In a trial with the capacitors at 0.35
-   and their switches at 0.6 of their size (the deck then carried the IBIS
-   bench's pin load), a capacitor node at ss_hot still fell 355 mV short,
-   while code 2 at ff_cold had already dropped to 48 ps against the 60 ps
-   floor.
-
-   Each of segments 1 to 3 now has a delay cell. Data charges a ramp node
-   through an always-on leg and two legs enabled by slew0 and slew1, against
-   k units of NMOS and PMOS gate capacitance. A small restoring inverter
-   drives the lag inverter and closes a completion stack that takes the ramp
-   to the rail, and the stack is also gated by data, so it lets go at the
-   next edge. The code now changes drive only, and no switch sits between a
-   node and its load. We chose gate capacitance over MIM because it falls at
-   the slow corner and does not follow the capacitor corner. On the deck
-   above, with the same legs, MIM loads that gave code 2 a 56 ps edge at
-   ff_cold gave 112 ps at ss_hot, and gate loads that gave 56 ps gave 98 ps,
-   which leaves room at both ends of the 60 to 120 ps window. The data
-   inverter went from 4.2/2.1 to 6/3 um to drive the cells.
-
-   On the same deck every ramp and lag node now ends each bit within 43 mV
-   of its rail at every code and corner (ramp 3 at code 0, ss_cold), and
-   lag0 within 29 mV. The host-pad edges at code 2 move by at most 4.9 ps
-   with the bits before them (ss_hot). The codes are closer together than
-   before, and at ff_cold the far-end rising edge is now 15 ps slower than
-   the falling one at code 2, so the transistor write eye of the ibis bench
-   narrowed at tt and ff_cold. Figures (schematic):
-=======
-Peaking at ss_cold_hv traced to the second stage
-   The amplifier was split at its internal nodes in AC copies of the amp
-   deck (schematic, DQ at VREF), which give the input gate (pin to g1p and
-   g1n), stage 1 (to s1p and s1m) and stage 2 (to the outputs) on their
-   own. On its own the second stage peaks by 4 to 5 dB near 3 GHz at every
-   corner, and the first stage by 0.1 dB hot and 0.6 dB cold. The flat
-   overall response comes from the input gate's pole, which sits on top of
-   both. At ss_cold_hv that pole is at 3.9 GHz, so the second stage's
-   peaking reaches the output.
-=======
-
-Strobe-line bench cut to 157.5 ns with device bypass
-   Every block of the strobe path switches on every strobe edge, so the
-   deck's cost follows the simulated time and the Newton iterations a time
-   point. Of the old deck's 18,198 steps at ff_cold, 5,544 sat at the 20 ps
-   limit and 3,409 were under 5 ps, most of them after the strobe source's
-   corners. We profiled the first 30 ns with ``rusage all``. It took 2,211
-   time points, rejected 262 and ran 13,164 iterations, six a point, and
-   the model evaluation took 43 of the 53 CPU s.
-
-   Each option below was run over the first 20 ns of the old deck and
-   compared with the same window at the default settings (1,469 points, 35
-   to 39 CPU s on the shared machine). These short runs and the profile
-   carried the ff models at -40 C with a 1.8 V supply (see the next note).
-   The shift is the largest move of a clk or clkb edge.
 
    .. list-table::
       :header-rows: 1
@@ -1491,66 +1426,6 @@ VREF ladder a fifth of the read deck
    VREF also lost the stripes' poly capacitance: sixteen slices moved it
    by 10.4 mV at ff_hot with the old 0.5 pF at the switch output and by
    10.0 mV with 2.6 pF, so that capacitor is now 3.9 pF.
-
-      * - Corner
-        - Gate gds (mS)
-        - Gate pole (GHz)
-        - Stage 1 peak (dB)
-        - Stage 2 peak (dB)
-        - Peaking (dB)
-        - Bandwidth (GHz)
-      * - ss_cold_hv
-        - 4.72
-        - 3.91
-        - 0.58
-        - 5.20
-        - 1.76
-        - 3.09
-      * - ss_cold
-        - 2.82
-        - 2.16
-        - 0.43
-        - 4.96
-        - 0.79
-        - 2.50
-      * - ss_hot
-        - 3.11
-        - 2.52
-        - 0.09
-        - 4.06
-        - 0.30
-        - 2.05
-      * - tt
-        - 3.69
-        - 2.97
-        - 0.27
-        - 4.40
-        - 0.67
-        - 2.66
-      * - ff_cold_hrc
-        - 1.52
-        - 1.15
-        - 0.74
-        - 4.70
-        - 0.00
-        - 2.04
-
-   The gate is this open at ss_cold_hv for two reasons. At 1.89 V the
-   limit loop reaches its target (lim at 1.762 V), while at ss_cold it runs
-   out of supply (lim at 1.636 V) and the gate stays nearly shut. The other
-   is DIBL. The replica runs at about 0.82 V of Vds and the input gate near
-   0 V, and the threshold gap between them is 31 mV at ss_cold_hv but 75 mV
-   at ff_cold_hrc. The gate is therefore 30 mV above threshold at VREF at
-   ss_cold_hv and 15 mV below it at ff_cold_hrc, with the same dV within
-   13 mV. A single dV can't serve both, because the gate's pole must come
-   down to about 2 GHz at ss_cold_hv while ff_cold_hrc already leans on
-   the stages' peaking to reach 2.04 GHz. Runs: AC copies of the amp deck at
-   each corner in the table, about 19 CPU s each, and ``signoff sim
-   signoff/culvo_cross.toml amp --corner ss_cold_hv`` (1.76 dB, 89 CPU s).
-
-Attempts at the ss_cold_hv peaking
-   None of these met every row, so the amplifier is unchanged. Figures are
-   schematic, from the AC copies of the amp deck.
 
    .. list-table::
       :header-rows: 1
@@ -1666,6 +1541,7 @@ Lane decks over their CPU budget
         - 487
         - 576
         - 484
+
    With the VREF ladder's stripes cut and the write aggressors on
    culvo_drv, the decks on the drawn amplifier cost as below, still about
    twice the budget. CPU seconds on this shared machine vary by up to a
@@ -1715,6 +1591,48 @@ Lane decks over their CPU budget
    all``, the lane at tt (schematic amplifier before, drawn after),
    ss_cold and ff_cold, and its read and write decks with ``trtol=14`` on
    the same trained codes at tt and ss_cold.
+
+Stagger nodes that did not settle within a bit
+   The history behind the ss_hot IBIS error above was in culvo_drv's
+   stagger nodes. Each was a weak inverter loaded with MIM capacitors
+   through transmission gates, and at ss_hot those gates have several
+   kilohms at mid-rail, so the capacitors followed their node with time
+   constants of hundreds of ps. A transistor deck of the driver, pad and
+   channel (the drv bench's loads) with single 1s, single 0s and a 1010 run
+   showed lag3 ending a one-bit pulse 531 mV short of its rail at code 2 and
+   1.2 V short at code 0 (ss_hot), with its capacitor node 843 mV and 1.3 V
+   short, and lag3 still 297 mV short at ff_cold, code 2. Falling edges at
+   the host pad moved by 83 ps with the bits before them at code 2 and by
+   188 ps at code 0. Smaller loads alone do not help, because the unsettled
+   swing was what shaped the edge. In a trial with the capacitors at 0.35
+   and their switches at 0.6 of their size (the deck then carried the IBIS
+   bench's pin load), a capacitor node at ss_hot still fell 355 mV short,
+   while code 2 at ff_cold had already dropped to 48 ps against the 60 ps
+   floor.
+
+   Each of segments 1 to 3 now has a delay cell. Data charges a ramp node
+   through an always-on leg and two legs enabled by slew0 and slew1, against
+   k units of NMOS and PMOS gate capacitance. A small restoring inverter
+   drives the lag inverter and closes a completion stack that takes the ramp
+   to the rail, and the stack is also gated by data, so it lets go at the
+   next edge. The code now changes drive only, and no switch sits between a
+   node and its load. We chose gate capacitance over MIM because it falls at
+   the slow corner and does not follow the capacitor corner. On the deck
+   above, with the same legs, MIM loads that gave code 2 a 56 ps edge at
+   ff_cold gave 112 ps at ss_hot, and gate loads that gave 56 ps gave 98 ps,
+   which leaves room at both ends of the 60 to 120 ps window. The data
+   inverter went from 4.2/2.1 to 6/3 um to drive the cells.
+
+   On the same deck every ramp and lag node now ends each bit within 43 mV
+   of its rail at every code and corner (ramp 3 at code 0, ss_cold), and
+   lag0 within 29 mV. The host-pad edges at code 2 move by at most 4.9 ps
+   with the bits before them (ss_hot). The codes are closer together than
+   before, and at ff_cold the far-end rising edge is now 15 ps slower than
+   the falling one at code 2, so the transistor write eye of the ibis bench
+   narrowed at tt and ff_cold. Figures (schematic):
+
+   .. list-table::
+      :header-rows: 1
 
       * - Figure (bench)
         - Corner
@@ -1839,6 +1757,82 @@ Detailed routing slow to converge
    routing then started a second detailed route. Run: ``signoff sim
    signoff/culvo.toml flow``.
 
+Peaking at ss_cold_hv traced to the second stage
+   The amplifier was split at its internal nodes in AC copies of the amp
+   deck (schematic, DQ at VREF), which give the input gate (pin to g1p and
+   g1n), stage 1 (to s1p and s1m) and stage 2 (to the outputs) on their
+   own. On its own the second stage peaks by 4 to 5 dB near 3 GHz at every
+   corner, and the first stage by 0.1 dB hot and 0.6 dB cold. The flat
+   overall response comes from the input gate's pole, which sits on top of
+   both. At ss_cold_hv that pole is at 3.9 GHz, so the second stage's
+   peaking reaches the output.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Gate gds (mS)
+        - Gate pole (GHz)
+        - Stage 1 peak (dB)
+        - Stage 2 peak (dB)
+        - Peaking (dB)
+        - Bandwidth (GHz)
+      * - ss_cold_hv
+        - 4.72
+        - 3.91
+        - 0.58
+        - 5.20
+        - 1.76
+        - 3.09
+      * - ss_cold
+        - 2.82
+        - 2.16
+        - 0.43
+        - 4.96
+        - 0.79
+        - 2.50
+      * - ss_hot
+        - 3.11
+        - 2.52
+        - 0.09
+        - 4.06
+        - 0.30
+        - 2.05
+      * - tt
+        - 3.69
+        - 2.97
+        - 0.27
+        - 4.40
+        - 0.67
+        - 2.66
+      * - ff_cold_hrc
+        - 1.52
+        - 1.15
+        - 0.74
+        - 4.70
+        - 0.00
+        - 2.04
+
+   The gate is this open at ss_cold_hv for two reasons. At 1.89 V the
+   limit loop reaches its target (lim at 1.762 V), while at ss_cold it runs
+   out of supply (lim at 1.636 V) and the gate stays nearly shut. The other
+   is DIBL. The replica runs at about 0.82 V of Vds and the input gate near
+   0 V, and the threshold gap between them is 31 mV at ss_cold_hv but 75 mV
+   at ff_cold_hrc. The gate is therefore 30 mV above threshold at VREF at
+   ss_cold_hv and 15 mV below it at ff_cold_hrc, with the same dV within
+   13 mV. A single dV can't serve both, because the gate's pole must come
+   down to about 2 GHz at ss_cold_hv while ff_cold_hrc already leans on
+   the stages' peaking to reach 2.04 GHz. Runs: AC copies of the amp deck at
+   each corner in the table, about 19 CPU s each, and ``signoff sim
+   signoff/culvo_cross.toml amp --corner ss_cold_hv`` (1.76 dB, 89 CPU s).
+
+Attempts at the ss_cold_hv peaking
+   None of these met every row, so the amplifier is unchanged. Figures are
+   schematic, from the AC copies of the amp deck.
+
+   .. list-table::
+      :header-rows: 1
+
       * - Change
         - ss_cold_hv peaking (dB)
         - ss_hot bandwidth (GHz)
@@ -1899,15 +1893,24 @@ Detailed routing slow to converge
    of the amp deck at ss_cold_hv, ss_hot, ss_cold and ff_cold_hrc for each
    change, about 19 CPU s each.
 
-Diffusion gate resistors not adopted
-   Replacing the four load gate resistors with n+ diffusion (res_generic_nd,
-   0.5 um wide, 7 and 8.6 um long) held Rg·gm in the cold and gave 0.78 dB at
-   ss_cold_hv with every crossing's bandwidth above 1.98 GHz (``signoff sim
-   signoff/culvo_cross.toml amp``). It was not adopted, because the
-   specification gates the active-inductor loads through res_high_po, and it
-   raised the peaking at ff_hot from 0.12 to 0.88 dB. The peaking row at
-   ss_cold_hv stays open with its figure.
-=======
+Strobe-line bench cut to 157.5 ns with device bypass
+   Every block of the strobe path switches on every strobe edge, so the
+   deck's cost follows the simulated time and the Newton iterations a time
+   point. Of the old deck's 18,198 steps at ff_cold, 5,544 sat at the 20 ps
+   limit and 3,409 were under 5 ps, most of them after the strobe source's
+   corners. We profiled the first 30 ns with ``rusage all``. It took 2,211
+   time points, rejected 262 and ran 13,164 iterations, six a point, and
+   the model evaluation took 43 of the 53 CPU s.
+
+   Each option below was run over the first 20 ns of the old deck and
+   compared with the same window at the default settings (1,469 points, 35
+   to 39 CPU s on the shared machine). These short runs and the profile
+   carried the ff models at -40 C with a 1.8 V supply (see the next note).
+   The shift is the largest move of a clk or clkb edge.
+
+   .. list-table::
+      :header-rows: 1
+
       * - Option
         - CPU s
         - Points
@@ -2112,3 +2115,12 @@ Hand-made corner runs of the strobe-line bench at 1.8 V
    hand-made runs are used only to compare options with each other. Runs:
    the old and new dline decks at ff_cold in a separate folder and with
    ``signoff sim``.
+
+Diffusion gate resistors not adopted
+   Replacing the four load gate resistors with n+ diffusion (res_generic_nd,
+   0.5 um wide, 7 and 8.6 um long) held Rg·gm in the cold and gave 0.78 dB at
+   ss_cold_hv with every crossing's bandwidth above 1.98 GHz (``signoff sim
+   signoff/culvo_cross.toml amp``). It was not adopted, because the
+   specification gates the active-inductor loads through res_high_po, and it
+   raised the peaking at ff_hot from 0.12 to 0.88 dB. The peaking row at
+   ss_cold_hv stays open with its figure.

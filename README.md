@@ -16,39 +16,40 @@ Culvo is the host-side data-pin PHY slice of an HBM-style interface on SKY130 (s
 
 ## Results
 
-The lane bench runs the whole transistor slice, schematic with estimated wire loads, at all five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) with both aggressors switching. At each corner it first trains the logic on the model and then runs on the codes that the logic found. Figures from the lane bench in CI (`signoff run signoff/culvo.toml`):
+The lane bench runs the whole transistor slice at all five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) with both aggressors switching, each driven by its own culvo_drv. The read amplifier is simulated from its drawn layout (merged extracted netlist) for both copies, and every other block from its schematic with estimated wire loads. At each corner the lane first trains the logic on the model and then runs on the codes that the logic found. Figures from CI of commit 40cdbef (`signoff run signoff/culvo.toml`). signoff's tables call these values schematic, because only the amplifier of each bench has a layout, and `scripts/drawn_in_slice.sh` checks that every amp, offset, model and lane run held the extracted amplifier.
 
 | Figure | Value | Specification |
 |---|---|---|
 | PRBS7 write, errors in bits compared (159 simulated), every corner | 0 in 128 | 0, at least 127 bits |
 | PRBS7 read, errors in bits compared (167 simulated), every corner | 0 in 128 to 136 | 0, at least 127 bits |
-| Read eye at the slicer threshold and decision instants, height (ss_hot / ss_cold) | 1141 / 544 mV | 120 mV at ss |
-| Read eye at the slicer threshold, width (ss_hot / ss_cold) | 0.959 / 0.909 UI | 0.55 UI at ss |
-| Model against transistors, eye height and width, worst corner | 3.1 %, 6.7 % | 20 % |
-| Energy per bit (write mode + read mode, all three supplies metered in both, tt) | 15.74 pJ | 48 pJ at tt |
+| Read eye at the slicer threshold and decision instants, height (ss_hot / ss_cold) | 1097 / 547 mV | 120 mV at ss |
+| Read eye at the slicer threshold, width (ss_hot / ss_cold) | 0.946 / 0.951 UI | 0.55 UI at ss |
+| Model against transistors, eye height and width, worst corner | 4.9 %, 5.5 % (tt) | 20 % |
+| Model against transistors, worse sampling margin (tt / ss_hot / ss_cold / ff_cold / ff_hot) | 46.6 / 86.9 / 65.2 / 8.4 / 16.2 ps | 25 ps, not met |
+| Energy per bit (write mode + read mode, all three supplies metered in both, tt) | 15.89 pJ | 48 pJ at tt |
 
-Block figures from their own benches in CI (schematic):
+Block figures from their own benches in the same CI run:
 
 | Figure | Value | Specification |
 |---|---|---|
 | Channel loss at 1 GHz, coupling, pad (channel, tt) | 2.05 dB, 10.1 %, 203 fF | 2.0 dB, 10 %, 200 fF |
-| Far-end crosstalk, quiet victim, real drivers (xtalk, ff_cold / ff_hot) | 3.41 / 3.22 % | 12 % max |
-| Write eye width, driver of `ibis/culvo.ibs` against the transistors (ibis, tt / ss_hot / ff_cold) | 0.47 / 1.17 / 1.01 % | 20 % |
+| Far-end crosstalk, quiet victim, real drivers (xtalk, ff_cold / ff_hot) | 3.40 / 3.21 % | 12 % max |
+| Write eye, driver of `ibis/culvo.ibs` against the transistors, height and width (ibis, worst of tt, ss_hot, ff_cold) | 0.07 %, 1.17 % | 20 % |
 | VREF range and steps (vref, tt) | 0.7956 to 1.0044 V, 64 | 0.80 to 1.00 V, 64 |
 | Strobe delay range (dline, ff_cold / ff_hot) | 2.52 / 2.75 UI | 1 UI min |
-| Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_hot) | 14.9 dB, 2.05 GHz, 0.29 dB | 12 dB, 1.5 GHz, 1 dB |
-| Amplifier gain, bandwidth, peaking into two clocked slicers (amp, ss_cold) | 12.8 dB, 2.50 GHz, 0.78 dB | 12 dB, 1.5 GHz, 1 dB |
-| Offset after trim, worse slicer, 30 samples (offset, tt) | -0.20 to 4.59 mV | 12 mV max |
-| Drawn amplifier on its extracted netlist, bandwidth into two clocked slicers (culvo_amp, ss_hot / ss_cold) | 1.56 / 1.89 GHz | 1.5 GHz min |
+| Amplifier gain, bandwidth, peaking into two clocked slicers, extracted (amp, ss_hot) | 14.9 dB, 1.56 GHz, 0 dB | 12 dB, 1.5 GHz, 1 dB |
+| Amplifier gain, bandwidth, peaking into two clocked slicers, extracted (amp, ss_cold) | 12.8 dB, 1.90 GHz, 0.22 dB | 12 dB, 1.5 GHz, 1 dB |
+| Offset after trim, worse slicer, 30 samples, extracted amplifier (offset, tt) | 0.38 to 4.89 mV (untrimmed sigma 2.99 mV) | 12 mV max |
+| Drawn amplifier alone on its extracted netlist, bandwidth (culvo_amp, ss_hot / ss_cold) | 1.56 / 1.90 GHz | 1.5 GHz min |
 | Logic testbench: failures, cases, unknown outputs after reset (logic) | 0, 26, 0 | 0, at least 4, 0 |
-| Training on the model, word clocks until 16 lanes pass (model, worst corner) | 6461 (ff_hot) | 40,000 max |
+| Training on the model, word clocks until 16 lanes pass (model, worst corner) | 6105 (ff_cold) | 40,000 max |
 | Eye centre 0.12 V outside the VREF range flagged (model) | every corner | every corner |
 
-A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2) and its extracted netlist, 1.08 pF of wiring, meets the bandwidth row of `signoff/culvo_amp.toml` (1.56 GHz at ss_hot and 1.89 GHz at ss_cold). The slice's benches in `signoff/culvo.toml` simulate that netlist too. The drawn amplifier's DCD at ss_cold (11.7 ps) and the slicer's kickback at tt and ff_cold (32 and 45 mV) miss the plan's budgets, and the crossed corners in `signoff/culvo_cross.toml` show the amplifier short of gain at ff, 1.89 V, -40 °C with high resistors and capacitors, and peaking by 1.76 dB at ss, 1.89 V, -40 °C with high ones. These stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure.
+A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2, 1.08 pF of wiring) and signs off alone in `signoff/culvo_amp.toml` (SIGNOFF PASS). Its limit reference now takes part of dV from a resistor ratio, so the crossed corners of `signoff/culvo_cross.toml` meet the bandwidth row everywhere (0.63 GHz before at ff, 1.89 V, -40 °C with high resistors and capacitors). The same change made the response peak by 1.76 dB at ss, 1.89 V, -40 °C with high resistors and capacitors, a crossed row that was met before. That, the gain at ff_cold_hrc, the model's sampling margins, the DCD of 19.5 ps at tt in the lane, the slicer's kickback, the lane's CPU and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure.
 
 The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, recorded in `runs/flow.txt`, outside CI) at the kit's slow view (ss, 1.60 V, 100 °C) and fast view (ff, 1.95 V, -40 °C) with a 5 % derate. Yosys maps it to 15,897 cells (171,034 um2), about twice the plan's 8,000. It routes with 0 violations and meets hold at both views (0.39 and 0.11 ns), but the worst setup slack is -28.31 ns at the slow view and -2.83 ns at the fast one, because eye training's window search, the PRBS error count and the bit-slip search take up to 36 ns in one 8 ns clk_word cycle. The run took 7,156 CPU s against the plan's 900, more than an hour on two threads of a busy machine, so it is not a bench of CI and its rows stand in `signoff/pending`. Pin access (about 600 CPU s in global and again in detailed routing) and detailed routing take most of it.
 
-CI took 3,483 s (58 minutes) on an otherwise idle 8-core machine for commit eec9d18, against an aim of 30 minutes, and 19,011 CPU seconds in all, so a 2-core machine would need well over an hour and a half. Most of it is the lane at five corners: its model's block runs, then a read deck of about 930 to 1,140 CPU s (5.5 to 6.8 s a simulated bit under CI's load, against the plan's 2) and a write deck of about 300 s.
+CI of commit 40cdbef in a clean clone on an otherwise idle 8-core machine, with signoff running eight benches at once, took 1,955 s and printed 10,602 CPU s. The lane is most of it: 917 to 1,103 CPU s of decks and 153 to 180 of model a corner, against the plan's 600 in all.
 
 ## Set-up and use
 
