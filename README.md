@@ -58,7 +58,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | Command | What it does |
 |---|---|
 | `make lane` | builds the lane runner and runs the whole transistor lane at tt: the model's block runs and training, then a write run, a read run, two short energy runs and two decision-delay runs on the trained codes (about 30 minutes on a busy machine) |
-| `make check` | builds everything, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make check` | builds everything, runs the unit tests, then `signoff run` on every configuration in `signoff/` with half the cores (`JOBS`, two at least, because the lane and model benches run two ngspice processes each), and checks that the slice's runs held the extracted amplifier |
 | `make lane CORNER=ss_cold` | the lane at another corner |
 | `make sweep-codes` | a read sweep over the coarse delay taps on the fixed codes of `lane/codes.txt`, as the first lane was brought up (about 20 minutes on 8 cores) |
 | `make block-timing` | the deserialiser and serialiser timing benches at all five corners, recorded in `runs/` |
