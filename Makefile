@@ -4,10 +4,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 BIN := build/bin
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-# signoff's -j counts benches, and the lane and model benches run two ngspice processes each, so
-# half the cores (two at least) keeps the machine from running more processes than it has cores.
-# With -j 8 on eight cores the same decks cost 20 to 50 % more CPU seconds.
-JOBS ?= $(shell n=$$(( $$(nproc) / 2 )); [ $$n -lt 2 ] && n=2; echo $$n)
+JOBS ?= $(shell nproc)
 
 .PHONY: all check test signoff lane bringup sweep-codes block-timing plots clean
 

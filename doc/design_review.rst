@@ -577,10 +577,13 @@ compared with the transistors.
        10 ps step limit instead of 5 ps. The logic bench's lane model
        resolves a byte of samples at once. Before and after figures are in
        the design notes.
-     - The CPU seconds printed by ``.ci/run`` and each bench's ``cpu_s``.
-       The lane decks still cost 892 to 1,001 CPU s a corner against the
-       plan's 450, because the strobe path's edges set the time step
-       (``lane_cpu`` in ``signoff/pending``).
+     - The CPU seconds printed by ``.ci/run``: 10,602 in CI of commit
+       40cdbef, still over the 10,000 aimed at. Each bench's ``cpu_s``:
+       the lane's decks cost 917 to 1,103 CPU s a corner and its model 153
+       to 180, against 600 for the whole bench, because the strobe path's
+       edges set the time step. The model bench, dline and xtalk are also
+       over their budgets under CI's load (``lane_cpu`` and ``bench_cpu``
+       in ``signoff/pending``). This finding stays open.
    * - CR-10
      - culvo_drv's stagger nodes did not finish their swing within a bit
        at ss_hot (lag3 531 mV short at code 2), because their MIM loads sat

@@ -49,7 +49,7 @@ A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout
 
 The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, recorded in `runs/flow.txt`, outside CI) at the kit's slow view (ss, 1.60 V, 100 °C) and fast view (ff, 1.95 V, -40 °C) with a 5 % derate. Yosys maps it to 15,897 cells (171,034 um2), about twice the plan's 8,000. It routes with 0 violations and meets hold at both views (0.39 and 0.11 ns), but the worst setup slack is -28.31 ns at the slow view and -2.83 ns at the fast one, because eye training's window search, the PRBS error count and the bit-slip search take up to 36 ns in one 8 ns clk_word cycle. The run took 7,156 CPU s against the plan's 900, more than an hour on two threads of a busy machine, so it is not a bench of CI and its rows stand in `signoff/pending`. Pin access (about 600 CPU s in global and again in detailed routing) and detailed routing take most of it.
 
-CI of commit 40cdbef in a clean clone on an otherwise idle 8-core machine, with signoff running eight benches at once, took 1,955 s and printed 10,602 CPU s. The lane is most of it: 917 to 1,103 CPU s of decks and 153 to 180 of model a corner, against the plan's 600 in all.
+CI of commit 40cdbef in a clean clone on an otherwise idle 8-core machine, with signoff running eight benches at once, took 1,955 s and printed 10,602 CPU s, against the aim of 10,000. The lane is most of it: 917 to 1,103 CPU s of decks and 153 to 180 of model a corner, against the plan's 600 in all. A second clean-clone run of the same circuits with signoff on four benches at once (commit 4eb16e4) took 3,054 s and printed 11,252 CPU s, so sharing the cores less did not lower the CPU, and `make check` runs as many benches at once as there are cores.
 
 ## Set-up and use
 
@@ -58,7 +58,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | Command | What it does |
 |---|---|
 | `make lane` | builds the lane runner and runs the whole transistor lane at tt: the model's block runs and training, then a write run, a read run, two short energy runs and two decision-delay runs on the trained codes (about 30 minutes on a busy machine) |
-| `make check` | builds everything, runs the unit tests, then `signoff run` on every configuration in `signoff/` with half the cores (`JOBS`, two at least, because the lane and model benches run two ngspice processes each), and checks that the slice's runs held the extracted amplifier |
+| `make check` | builds everything, runs the unit tests, then `signoff run` on every configuration in `signoff/` and checks that the slice's runs held the extracted amplifier |
 | `make lane CORNER=ss_cold` | the lane at another corner |
 | `make sweep-codes` | a read sweep over the coarse delay taps on the fixed codes of `lane/codes.txt`, as the first lane was brought up (about 20 minutes on 8 cores) |
 | `make block-timing` | the deserialiser and serialiser timing benches at all five corners, recorded in `runs/` |
