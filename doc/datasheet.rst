@@ -1015,7 +1015,7 @@ These are the figures that miss a row or a budget today. Each stands in
   row and short of the plan's 2.0 GHz. Its tails are 5 and 25 mV out of
   saturation at ss_hot on the schematic.
 - At the crossed corners the amplifier gives 10.51 dB at ff, 1.89 V,
-  -40 °C with high resistors and capacitors, and peaks by 1.76 dB at ss,
+  -40 °C with high resistors and capacitors, and peaks by 1.81 dB at ss,
   1.89 V, -40 °C with high ones. The peaking row was met before the limit
   reference took its resistor-ratio share. Its tails leave saturation at the
   low-resistance and fs crossings, and its edge delays spread by up to

@@ -45,7 +45,7 @@ Block figures from their own benches in the same CI run:
 | Training on the model, word clocks until 16 lanes pass (model, worst corner) | 6105 (ff_cold) | 40,000 max |
 | Eye centre 0.12 V outside the VREF range flagged (model) | every corner | every corner |
 
-A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2, 1.08 pF of wiring) and signs off alone in `signoff/culvo_amp.toml` (SIGNOFF PASS). Its limit reference now takes part of dV from a resistor ratio, so the crossed corners of `signoff/culvo_cross.toml` meet the bandwidth row everywhere (0.63 GHz before at ff, 1.89 V, -40 °C with high resistors and capacitors). The same change made the response peak by 1.76 dB at ss, 1.89 V, -40 °C with high resistors and capacitors, a crossed row that was met before. That, the gain at ff_cold_hrc, the model's sampling margins, the DCD of 19.5 ps at tt in the lane, the slicer's kickback, the lane's CPU and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure.
+A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2, 1.08 pF of wiring) and signs off alone in `signoff/culvo_amp.toml` (SIGNOFF PASS). Its limit reference now takes part of dV from a resistor ratio, so the crossed corners of `signoff/culvo_cross.toml` meet the bandwidth row everywhere (0.63 GHz before at ff, 1.89 V, -40 °C with high resistors and capacitors). The same change made the response peak by 1.81 dB at ss, 1.89 V, -40 °C with high resistors and capacitors, a crossed row that was met before. That, the gain at ff_cold_hrc, the model's sampling margins, the DCD of 19.5 ps at tt in the lane, the slicer's kickback, the lane's CPU and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure.
 
 The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, recorded in `runs/flow.txt`, outside CI) at the kit's slow view (ss, 1.60 V, 100 °C) and fast view (ff, 1.95 V, -40 °C) with a 5 % derate. Yosys maps it to 15,897 cells (171,034 um2), about twice the plan's 8,000. It routes with 0 violations and meets hold at both views (0.39 and 0.11 ns), but the worst setup slack is -28.31 ns at the slow view and -2.83 ns at the fast one, because eye training's window search, the PRBS error count and the bit-slip search take up to 36 ns in one 8 ns clk_word cycle. The run took 7,156 CPU s against the plan's 900, more than an hour on two threads of a busy machine, so it is not a bench of CI and its rows stand in `signoff/pending`. Pin access (about 600 CPU s in global and again in detailed routing) and detailed routing take most of it.
 
