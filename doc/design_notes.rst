@@ -2124,3 +2124,132 @@ Diffusion gate resistors not adopted
    specification gates the active-inductor loads through res_high_po, and it
    raised the peaking at ff_hot from 0.12 to 0.88 dB. The peaking row at
    ss_cold_hv stays open with its figure.
+
+Device bypass in the lane decks
+   ngspice's device bypass skips the evaluation of a transistor whose bias
+   has not moved. Over the first 30 ns of the read deck at tt it cut the
+   matrix load time from 112 to 86 s with the same time points (4,492 and
+   4,481). Whole lanes on the trained codes, four at a time, were compared
+   with CI of the same circuits (commit 6d66bb0, drawn amplifier):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Lane figure
+        - tt, CI
+        - tt, bypass
+        - tt, bypass, vntol 1e-5, abstol 1e-10
+        - ss_cold, CI
+        - ss_cold, bypass
+        - ss_cold, bypass, vntol 1e-5, abstol 1e-10
+      * - Read eye height, mV
+        - 785.0
+        - 767.9
+        - 751.4
+        - 546.7
+        - 556.6
+        - 549.7
+      * - Read eye width, UI
+        - 0.9150
+        - 0.9139
+        - 0.9101
+        - 0.9512
+        - 0.9547
+        - 0.9530
+      * - Margins early / late, ps
+        - 244.2 / 199.3
+        - 243.3 / 200.1
+        - 240.7 / 199.5
+        - 257.0 / 196.9
+        - 253.6 / 199.1
+        - 252.1 / 199.6
+      * - Delay rise / fall, ps
+        - 177.6 / 158.1
+        - 179.1 / 159.5
+        - 181.4 / 160.7
+        - 186.9 / 185.4
+        - 184.6 / 184.0
+        - 186.0 / 184.9
+      * - Write eye height, mV / width, UI / phase, ps
+        - 1794 / 0.9309 / 212.5
+        - 1794 / 0.9308 / 212.5
+        - 1794 / 0.9309 / 212.5
+        - 1683 / 0.8918 / 192.5
+        - 1683 / 0.8917 / 192.5
+        - 1683 / 0.8917 / 192.5
+      * - Energy, pJ/bit
+        - 15.89
+        - 15.83
+        - 15.77
+        - 12.02
+        - 12.10
+        - 12.07
+      * - CPU s, read / write deck
+        - 640 / 315
+        - 535 / 245
+        - 544 / 230
+        - 636 / 304
+        - 534 / 245
+        - 507 / 225
+
+   In the read deck bypass moved the eye height by 2.2 % at tt and the
+   early margin by 3.4 ps at ss_cold, more than the 2 % and 2 ps that a
+   solver setting may move, because the amplifier's bias devices are frozen
+   while their nodes drift by less than the tolerance. The read deck runs
+   without it. The write deck and the two energy runs take plain bypass,
+   which left every write figure within 0.1 ps and 0.01 UI and the energies
+   within 1 %. Runs: ``signoff sim signoff/culvo.toml lane`` at tt and
+   ss_cold with each setting, and the first 30 ns of the tt read deck with
+   ``rusage all``.
+
+   Two further trials on the same 30 ns found nothing to take. Holding the
+   delay line's taps beyond the selected one still (tap 6's input tied low
+   in a scratch copy) left the time points at 4,493, so the taps do not set
+   the step. A 15 ps step limit took 11 % fewer points but only 2 % fewer
+   Newton iterations, because the truncation error then rejects more
+   steps.
+
+Lane decks start sooner
+   The read deck opened the strobe gate at 6 ns and the write deck released
+   its reset at 3 ns, so 36 and 31 of their simulated bits came before the
+   first compared word. Both decks start from their operating point, so the
+   read deck now releases the deserialiser's reset at 1.0 ns and opens the
+   gate at 1.5 ns, and the write deck releases its reset at 1.0 ns, which
+   brings the first capture to 8 ns (the run checks it against its own
+   ck250_tx). The decks simulate 158 and 155 bits instead of 167 and 159.
+   The compared bits move along the pattern, so the figures move a little:
+   at tt the read eye height is 785.1 mV (785.0 before), the margins 242.2
+   and 199.2 ps (244.2 and 199.3) and the write width 0.932 UI (0.931), and
+   at ss_cold 546.4 mV (546.7), 255.2 and 196.9 ps (257.0 and 196.9) and
+   0.896 UI (0.892). Runs: ``signoff sim signoff/culvo.toml lane`` at tt and
+   ss_cold, against CI of commit 6d66bb0.
+
+Block runs simulated once a corner
+   The model bench and the lane bench both run the model's block runs at
+   every corner, with the same decks, header and cells, so CI simulated
+   each corner's block runs twice (about 200 CPU s each). The model now
+   keeps each corner's block figures in ``build/model_cache`` under a key of
+   its binary, the header, the cell netlist without comments, every file
+   of ``circuits/`` and ``benches/``, and the corner. A run that finds its
+   key takes the figures, and one that starts while another is simulating
+   the same key waits on the key's lock. Two model runs at tt, the second
+   started 20 s after the first, printed the same figures line for line,
+   with 227.2 and 25.6 CPU s. The model fault changes culvo_slicer, so its
+   runs never find a key of the clean tree. Runs: ``signoff sim
+   signoff/culvo.toml model --corner tt`` twice from the same tree.
+
+Device bypass in the crosstalk bench
+   With bypass, fext_pct read 3.39613 % at ff_cold (3.39582 % in CI) and
+   3.21032 % at ff_hot (3.21051 %), and the bench took 163 and 139 CPU s
+   against 196 and 182 s in CI under a different load. Runs: ``signoff sim
+   signoff/culvo.toml xtalk`` at ff_cold and ff_hot.
+
+CPU seconds that follow the machine's load
+   The same 30 ns of the tt read deck took 183 CPU s with one other run on
+   the machine and about 300 s with a flow run and three other simulations
+   beside it. Its subcircuit expansion alone took 36.8 and 76.0 s, and each
+   Newton iteration 6.0 and 8.7 ms (the later deck starts its strobe sooner
+   and took 4 % more iterations, 19,390 against 18,583). CPU seconds on this
+   machine therefore carry up to half again of load, and a bench's figure
+   against its budget is worth reading with the load of its run. Runs: the
+   first 30 ns of both read decks with ``rusage all``.

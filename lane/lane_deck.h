@@ -23,20 +23,22 @@ struct DeckSetup {
 // write run: the slice drives DQ, the memory end is a pad and a sampler
 struct WritePlan {
     // ck1g rises at 0.5 ns + k ns. culvo_ser's first ck250_tx edge is the third ck1g edge after a
-    // reset released 0.2 to 0.95 ns behind a ck1g edge, so 3.0 ns puts it near 6.0 ns and the
-    // capture of word 0 near 10.0 ns. The run checks this against its own ck250_tx.
-    double reset_release = 3e-9;
-    double first_capture = 10e-9;
+    // reset released 0.2 to 0.95 ns behind a ck1g edge, so 1.0 ns puts it near 4.0 ns and the
+    // capture of word 0 near 8.0 ns. The run checks this against its own ck250_tx.
+    double reset_release = 1e-9;
+    double first_capture = 8e-9;
     double launch_delay = 1.2e-9;
     int words = 0;
     double stop = 0;
 };
 
 // read run: the memory end drives DQ and RDQS through its own impedance
+// The deck starts from its operating point, so the strobe gate opens half a nanosecond after
+// the deserialiser's reset is released.
 struct ReadPlan {
-    double data_start = 2e-9;
-    double reset_release = 4e-9;
-    double enable = 6e-9;
+    double data_start = 0.5e-9;
+    double reset_release = 1e-9;
+    double enable = 1.5e-9;
     int bits = 0;
     double stop = 0;
 };

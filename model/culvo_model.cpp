@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <stdexcept>
 #include <string>
@@ -16,9 +17,11 @@
 #include "block_runs.h"
 #include "eyes.h"
 #include "figures.h"
+#include "run_cache.h"
 #include "training.h"
 
 using namespace culvo;
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -186,6 +189,35 @@ std::optional<ScanMargins> scan_delay(const BlockFigures &f, const std::vector<L
     }
 }
 
+// The model and lane benches both need the block figures of every corner. The first run of a
+// key simulates and keeps its figures under build/model_cache, and a run that finds them there
+// takes them. A run waits on the key's lock while another is simulating it.
+BlockFigures cached_blocks(const RunSetup &setup) {
+    std::vector<std::string> files{"/proc/self/exe"};
+    std::vector<std::string> sources;
+    for (const char *folder : {"/circuits", "/benches"})
+        for (const auto &entry : fs::directory_iterator(setup.root + folder))
+            if (entry.path().extension() == ".sp") sources.push_back(entry.path().string());
+    std::sort(sources.begin(), sources.end());
+    files.insert(files.end(), sources.begin(), sources.end());
+    const std::string key = input_key(files, {setup.header, setup.netlist}, setup.corner + " " + std::to_string(setup.vdd));
+
+    const std::string cache = (fs::path(setup.root).lexically_normal() / "build" / "model_cache").string();
+    fs::create_directories(cache);
+    FileLock lock(cache + "/" + key + ".lock");
+    const std::string kept = cache + "/" + key + ".txt";
+    if (fs::exists(kept)) {
+        BlockFigures f = read_figures(kept);
+        f.cpu_seconds = 0;
+        std::printf("block runs: taken from %s, simulated earlier with the same inputs\n", kept.c_str());
+        return f;
+    }
+    BlockFigures f = run_blocks(setup);
+    write_figures(f, kept + ".new");
+    fs::rename(kept + ".new", kept);
+    return f;
+}
+
 int run(const Options &options) {
     BlockFigures f;
     if (options.figures.empty()) {
@@ -198,7 +230,7 @@ int run(const Options &options) {
         setup.vdd = options.place.vdd;
         setup.jobs = options.jobs;
         setup.reuse = options.reuse;
-        f = run_blocks(setup);
+        f = options.reuse ? run_blocks(setup) : cached_blocks(setup);
         write_figures(f, options.place.dir + "/model_figures.txt");
         // the model works from the file, as a later run with --figures would
         f = read_figures(options.place.dir + "/model_figures.txt");

@@ -14,6 +14,7 @@
 #include "../model/block_runs.h"
 #include "../model/eyes.h"
 #include "../model/figures.h"
+#include "../model/run_cache.h"
 
 using namespace culvo;
 namespace fs = std::filesystem;
@@ -477,6 +478,37 @@ void test_margin_scan() {
     }
 }
 
+// block-run cache key: comments in the SPICE files are ignored, any other change counts
+void test_input_key() {
+    const fs::path dir = fs::temp_directory_path() / "culvo_test_key";
+    fs::create_directories(dir);
+    auto put = [&](const std::string &name, const std::string &text) {
+        std::ofstream(dir / name) << text;
+        return (dir / name).string();
+    };
+    const std::string deck = put("deck.sp", "xa a b c cell\n");
+    const std::string cells = put("cells.spice", "* The cells of bench model\n.subckt cell a b c\nr1 a b 1k\n.ends\n");
+    const std::string renamed = put("renamed.spice", "* The cells of bench lane\n.subckt cell a b c\nr1 a b 1k\n.ends\n");
+    const std::string resized = put("resized.spice", "* The cells of bench model\n.subckt cell a b c\nr1 a b 2k\n.ends\n");
+    const std::string moved = put("moved.sp", "xa a c b cell\n");
+
+    const std::string key = input_key({deck}, {cells}, "tt 1.8");
+    CHECK(key.size() == 16);
+    CHECK(input_key({deck}, {cells}, "tt 1.8") == key);
+    CHECK(input_key({deck}, {renamed}, "tt 1.8") == key);
+    CHECK(input_key({deck}, {resized}, "tt 1.8") != key);
+    CHECK(input_key({moved}, {cells}, "tt 1.8") != key);
+    CHECK(input_key({deck}, {cells}, "ss_cold 1.8") != key);
+
+    // a comment in a plain file still counts, since those files are hashed byte for byte
+    const std::string commented = put("commented.sp", "* note\nxa a b c cell\n");
+    CHECK(input_key({commented}, {cells}, "tt 1.8") != key);
+
+    CHECK_THROWS(input_key({(dir / "missing.sp").string()}, {cells}, "tt 1.8"), "cannot read");
+    CHECK_THROWS(input_key({deck}, {(dir / "missing.spice").string()}, "tt 1.8"), "cannot read");
+    fs::remove_all(dir);
+}
+
 }  // namespace
 
 int main() {
@@ -489,6 +521,7 @@ int main() {
         test_eyes();
         test_spread();
         test_margin_scan();
+        test_input_key();
     } catch (const std::exception &error) {
         ++failed;
         std::printf("FAIL uncaught: %s\n", error.what());
