@@ -17,6 +17,29 @@ labels those values schematic, because the other blocks of each bench have no
 layout. *Model* means the bit-by-bit C++ model around the Verilated
 logic, whose block figures come from ngspice runs at the same corner.
 
+Block diagram
+-------------
+
+One slice, with the supply domain of each group on the right. The logic drives
+d0 to d7 and the static codes, and reads q0 to q7 on ck250_rx.
+
+.. code-block:: text
+
+   d0..d7, ck1g --> culvo_ser (8:1) --> culvo_drv --+                        vdd_tx
+                                                     |
+                                         DQ <--> culvo_pad
+                                                     |
+   VREF code --> culvo_vref --> inn   culvo_amp   inp <--+                    vdd_rx
+                                          |
+                           +--------------+--------------+
+                           v                             v
+                   culvo_slicer (clk)            culvo_slicer (clkb)
+                           |                             |
+                           +-----> culvo_des (1:8) <-----+ --> q0..q7, ck250_rx
+
+   RDQS_t, RDQS_c --> culvo_pad x2 --> culvo_amp (strobe copy)              vdd_stb
+     --> culvo_c2c --> culvo_dly (coarse, fine) --> culvo_clk (en, swap) --> clk, clkb
+
 Operating conditions
 --------------------
 
