@@ -28,7 +28,8 @@ vvc3 vc3 0 0
 vvc4 vc4 0 0
 vvc5 vc5 0 {vdd}
 xvref vc0 vc1 vc2 vc3 vc4 vc5 vref vdd 0 culvo_vref
-xcdec vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* the slice's own decoupling
+xcdec vref 0 sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 * estimate: VREF across the slice
 cw_vref vref 0 40f
 

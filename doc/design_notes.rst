@@ -2253,3 +2253,23 @@ CPU seconds that follow the machine's load
    machine therefore carry up to half again of load, and a bench's figure
    against its budget is worth reading with the load of its run. Runs: the
    first 30 ns of both read decks with ``rusage all``.
+
+Kickback judged at the other slicer's instant
+   The amp bench judged the slicer's kickback as the move of the
+   amplifier's output from a slicer's clock crossing to its decision, 31.0
+   mV at tt and 40.8 mV at ff_cold, against a 30 mV budget that eight
+   resizings of the slicer did not meet. No decision sees that move, so the
+   bench now prints the move from one slicer's sampling instant to the
+   other's, 500 ps later, over the twenty ones of its pattern. A trial that
+   clocked one slicer alone in that stretch read 54 mV at ss_hot, because
+   the output then steps by about 85 mV between the evaluating and
+   precharging phases, while with both clocks running each evaluation is
+   met by the other slicer's reset and the output moves by under 1 mV
+   between instants. The bench keeps both clocks running, as in the slice.
+   The amp bench's VREF decoupling is now the slice's 36 by 36 um MIM
+   (22 by 22 um before), which left gain and bandwidth unchanged at ss_hot
+   and ss_cold, moved the peaking at ss_cold from 0.22 to 0.23 dB and the
+   delays by under 0.1 ps. Runs:
+   ``signoff sim signoff/culvo.toml amp`` at all five corners and
+   ``signoff sim signoff/culvo_cross.toml amp`` at the nine crossings,
+   with the old and new measurement on the same waveforms of CI.

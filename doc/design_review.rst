@@ -543,10 +543,23 @@ compared with the transistors.
        no decision sees. Under 1 mV of 32 mV is left when the other
        slicer samples.
      - medium
-     - Not restated yet. The figure at the decision stays pending against
-       the old budget.
-     - ``amp_kickback`` and ``culvo_cross:spec:amp_kickback`` in
-       ``signoff/pending``.
+     - The amp bench prints ``kickback_other_mv``, the largest move of
+       the amplifier's output from one slicer's sampling instant to the
+       other's, half a period later, in the twenty ones of its pattern
+       with both slicers on complementary clocks. The figure at the
+       decision (``kickback_mv``, 31.0 mV at tt and 40.8 mV at ff_cold)
+       is still printed and bounds nothing. A run with one slicer clocked
+       alone showed why the two differ: the output then stepped by about
+       85 mV between the evaluating and precharging phases at ss_hot,
+       because each slicer's kick as it evaluates is met by the other's
+       as it resets. No bench yet shows the slicer resolving 5 mV with the
+       amplifier as its source (``slicer_5mv_from_amp`` in
+       ``signoff/pending``).
+     - ``culvo_cross`` row amp_kickback, now on ``kickback_other_mv``
+       within 5 mV: 0.39 to 1.40 mV at the nine crossings (schematic).
+       The amp bench of ``culvo.toml`` by ``signoff sim`` at all five
+       corners on the extracted amplifier: 0.62 mV at tt, 0.58 at ss_hot,
+       0.42 at ss_cold, 2.17 at ff_cold and 0.90 at ff_hot.
    * - CR-7
      - With the gate repaired, ff_cold_hrc still gives about 10.5 dB,
        because the pair is in weak inversion and the constant-gm tail

@@ -196,4 +196,21 @@ double kickback(const Trace &output, const Trace &clock, const Trace &latch_p, c
     return worst;
 }
 
+double disturbance_after(const Trace &output, const Trace &clock, double vdd, double delay, double t_start,
+                         double t_stop) {
+    if (!(vdd > 0))
+        fail("supply must be positive");
+    if (!(delay > 0))
+        fail("delay must be positive");
+    std::vector<double> edges = crossings(clock, vdd / 2, Edge::Rising, t_start, t_stop - delay);
+    if (edges.empty())
+        fail("no clock edge between " + text(t_start) + " and " + text(t_stop - delay) + " s");
+    if (t_stop > output.time.back())
+        fail("output ends at " + text(output.time.back()) + " s, before " + text(t_stop) + " s");
+    double worst = 0;
+    for (double edge : edges)
+        worst = std::max(worst, std::fabs(sample(output, edge + delay) - sample(output, edge)));
+    return worst;
+}
+
 }  // namespace culvo

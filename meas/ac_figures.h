@@ -56,4 +56,10 @@ std::vector<EdgeDelay> edge_delays(const Trace &pad_over_vref, const Trace &outp
 double kickback(const Trace &output, const Trace &clock, const Trace &latch_p, const Trace &latch_n, double vdd,
                 double t_start, double t_stop);
 
+// Largest move of the output from each rising clock crossing in [t_start, t_stop - delay] to
+// delay after it: with the two slicers on complementary clocks, what is left at the other
+// slicer's sampling instant.
+double disturbance_after(const Trace &output, const Trace &clock, double vdd, double delay, double t_start,
+                         double t_stop);
+
 }  // namespace culvo

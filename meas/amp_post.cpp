@@ -103,6 +103,15 @@ void kickback_group(const std::string &dir) {
     double falling = culvo::kickback(output, culvo::column(traces, "v(clkb)"), culvo::column(traces, "v(xslf.outp)"),
                                      culvo::column(traces, "v(xslf.outn)"), vdd, quiet_start, quiet_stop);
     print("kickback_mv", std::max(rising, falling) * 1e3);
+
+    // Each slicer's kick comes as the other slicer resets, so the two nearly cancel. What matters is
+    // the move of the output between one slicer's sampling instant and the other's, half a period
+    // later. The slow settling of the long run of ones is counted with it.
+    const double half_period = 500e-12;
+    double after_rising = culvo::disturbance_after(output, clk, vdd, half_period, quiet_start, quiet_stop);
+    double after_falling =
+        culvo::disturbance_after(output, culvo::column(traces, "v(clkb)"), vdd, half_period, quiet_start, quiet_stop);
+    print("kickback_other_mv", std::max(after_rising, after_falling) * 1e3);
 }
 
 void code_delay_group(const std::string &dir, const std::string &code) {

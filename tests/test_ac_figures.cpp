@@ -225,6 +225,54 @@ void test_kickback() {
     CHECK_THROWS(kickback(silent[1], silent[0], silent[2], silent[3], vdd, 0, 0.2 * ns), "no clock edge");
 }
 
+// clock rising at 0.5 ns + k ns; each kick decays so that residual is left 500 ps later
+void test_disturbance_after() {
+    const double vdd = 1.8;
+    auto build = [&](double first_residual, double second_residual) {
+        Trace clock, output;
+        for (int step = 0; step <= 4000; ++step) {
+            const double t = step * ps;
+            double phase = std::fmod(t, 1 * ns);
+            double residual = t < 2 * ns ? first_residual : second_residual;
+            clock.time.push_back(t);
+            clock.value.push_back(phase >= 0.5 * ns && phase < 1 * ns ? vdd : 0);
+            output.time.push_back(t);
+            // a 30 mV kick right after the clock, then a plateau at the residual until 0.2 ns
+            // into the next period, then back to the settled 0.3 V
+            double since = phase >= 0.5 * ns ? phase - 0.5 * ns : phase + 0.5 * ns;
+            double kick = since > 0.01 * ns && since < 0.1 * ns ? 30e-3 : (since < 0.7 * ns && since >= 0.1 * ns ? residual : 0);
+            output.value.push_back(0.3 - kick);
+        }
+        return std::pair{clock, output};
+    };
+    for (auto [a, b] : {std::pair{1e-3, 4e-3}, std::pair{4e-3, 1e-3}}) {
+        auto [clock, output] = build(a, b);
+        CHECK_NEAR(disturbance_after(output, clock, vdd, 500 * ps, 0, 4 * ns), 4e-3, 1e-9);
+    }
+
+    // a quarter period reads the plateau too, a full period the settled level
+    auto [clock, output] = build(2e-3, 2e-3);
+    CHECK_NEAR(disturbance_after(output, clock, vdd, 250 * ps, 0, 4 * ns), 2e-3, 1e-9);
+    CHECK_NEAR(disturbance_after(output, clock, vdd, 1 * ns, 0, 4 * ns), 0, 1e-9);
+
+    // timed from the falling edges, a quarter period lands after the plateau
+    Trace inverted = clock;
+    for (double &v : inverted.value)
+        v = vdd - v;
+    Trace short_plateau = output;
+    for (std::size_t i = 0; i < short_plateau.time.size(); ++i) {
+        double since = std::fmod(short_plateau.time[i] + 0.5 * ns, 1 * ns);
+        if (since > 0.3 * ns)
+            short_plateau.value[i] = 0.3;
+    }
+    CHECK_NEAR(disturbance_after(short_plateau, clock, vdd, 250 * ps, 0, 4 * ns), 2e-3, 1e-9);
+    CHECK_NEAR(disturbance_after(short_plateau, inverted, vdd, 250 * ps, 0, 4 * ns), 0, 1e-9);
+
+    CHECK_THROWS(disturbance_after(output, clock, vdd, 500 * ps, 0, 0.9 * ns), "no clock edge");
+    CHECK_THROWS(disturbance_after(output, clock, vdd, 0, 0, 4 * ns), "delay must be positive");
+    CHECK_THROWS(disturbance_after(output, clock, vdd, 500 * ps, 0, 5 * ns), "output ends");
+}
+
 int main(int argc, char **argv) {
     if (argc > 1)
         cases = argv[1];
@@ -236,6 +284,7 @@ int main(int argc, char **argv) {
     test_merge_trim();
     test_edge_delays();
     test_kickback();
+    test_disturbance_after();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
 }
