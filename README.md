@@ -69,6 +69,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `make layout` | draws the read amplifier with Magic into `build/layout/culvo_amp.gds`, fails on any error of Magic's own DRC, and extracts it into `build/layout/culvo_amp.spice` with its fingers merged (part of `make all`) |
 | `make layout-png` | the committed `doc/plots/culvo_amp_layout.png` from that GDS, drawn by KLayout |
 | `make plots CORNER=ss_cold` | the committed plots in `doc/plots/`: channel loss from a fresh AC run, and the read eye, training trace and margin scan from the last `make lane` at that corner (needs `apt-get install gnuplot-nox`) |
+| `make ci-rows COMMIT=abc1234` | after `make check` on that commit, writes `doc/ci_rows.rst`, the datasheet's table of every specification row at every corner, from `build/signoff/culvo/spec/values.csv` |
 
 `.ci/run` does the same as `make check` from a clean clone, after installing g++ and make from Debian if they are missing and pyibis-ami from PyPI into `build/venv`, whose IBIS parser reads `ibis/culvo.ibs` in the tests.
 
