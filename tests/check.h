@@ -37,6 +37,16 @@ inline void check_throws(const std::function<void()> &body, const std::string &n
     check(false, std::string(text) + " did not throw", file, line);
 }
 
+// one test function, counted as failed when it throws
+inline void run_test(const char *name, void (*test)()) {
+    try {
+        test();
+    } catch (const std::exception &error) {
+        ++failed;
+        std::printf("FAIL %s: unexpected exception: %s\n", name, error.what());
+    }
+}
+
 #define CHECK(condition) check((condition), #condition, __FILE__, __LINE__)
 #define CHECK_NEAR(got, want, tolerance) check_near((got), (want), (tolerance), #got, __FILE__, __LINE__)
 #define CHECK_THROWS(expression, needle) \

@@ -317,15 +317,6 @@ void test_timing_window_bad_input() {
     CHECK_THROWS(des_timing_report(fixture("des_timing_missing.txt")), ":0:");
 }
 
-void run(const char *name, void (*test)()) {
-    try {
-        test();
-    } catch (const std::exception &error) {
-        ++failed;
-        std::printf("FAIL %s: unexpected exception: %s\n", name, error.what());
-    }
-}
-
 }  // namespace
 
 int main() {
@@ -335,17 +326,17 @@ int main() {
         return 2;
     }
 
-    run("fext_known_answer", test_fext_known_answer);
-    run("fext_worst_in_both_orders", test_fext_worst_in_both_orders);
-    run("fext_bad_input", test_fext_bad_input);
-    run("unwrap_known_answer", test_unwrap_known_answer);
-    run("fine_span_extremes_in_both_orders", test_fine_span_extremes_in_both_orders);
-    run("unwrap_bad_input", test_unwrap_bad_input);
-    run("narrowest_pulse", test_narrowest_pulse);
-    run("dline_report_known_answer", test_dline_report_known_answer);
-    run("dline_report_bad_input", test_dline_report_bad_input);
-    run("timing_window_known_answer", test_timing_window_known_answer);
-    run("timing_window_bad_input", test_timing_window_bad_input);
+    run_test("fext_known_answer", test_fext_known_answer);
+    run_test("fext_worst_in_both_orders", test_fext_worst_in_both_orders);
+    run_test("fext_bad_input", test_fext_bad_input);
+    run_test("unwrap_known_answer", test_unwrap_known_answer);
+    run_test("fine_span_extremes_in_both_orders", test_fine_span_extremes_in_both_orders);
+    run_test("unwrap_bad_input", test_unwrap_bad_input);
+    run_test("narrowest_pulse", test_narrowest_pulse);
+    run_test("dline_report_known_answer", test_dline_report_known_answer);
+    run_test("dline_report_bad_input", test_dline_report_bad_input);
+    run_test("timing_window_known_answer", test_timing_window_known_answer);
+    run_test("timing_window_bad_input", test_timing_window_bad_input);
 
     fs::remove_all(scratch);
     std::printf("test_bench_figures: %d passed, %d failed\n", passed, failed);

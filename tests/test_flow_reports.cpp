@@ -139,31 +139,22 @@ void test_run_bad_input() {
     CHECK_THROWS(flow_figures((scratch / "nothing").string(), "culvo_phy"), "cannot read");
 }
 
-void run(const char *name, void (*test)()) {
-    try {
-        test();
-    } catch (const std::exception &error) {
-        ++failed;
-        std::printf("FAIL %s: unexpected exception: %s\n", name, error.what());
-    }
-}
-
 } // namespace
 
 int main() {
     scratch = fs::temp_directory_path() / ("culvo_flow_reports_" + std::to_string(::getpid()));
 
-    run("slacks_known_answer", test_slacks_known_answer);
-    run("slacks_bad_input", test_slacks_bad_input);
-    run("derate_known_answer", test_derate_known_answer);
-    run("derate_smaller_in_both_orders", test_derate_smaller_in_both_orders);
-    run("derate_bad_input", test_derate_bad_input);
-    run("route_known_answer", test_route_known_answer);
-    run("route_bad_input", test_route_bad_input);
-    run("cpu_known_answer", test_cpu_known_answer);
-    run("cpu_bad_input", test_cpu_bad_input);
-    run("run_known_answer", test_run_known_answer);
-    run("run_bad_input", test_run_bad_input);
+    run_test("slacks_known_answer", test_slacks_known_answer);
+    run_test("slacks_bad_input", test_slacks_bad_input);
+    run_test("derate_known_answer", test_derate_known_answer);
+    run_test("derate_smaller_in_both_orders", test_derate_smaller_in_both_orders);
+    run_test("derate_bad_input", test_derate_bad_input);
+    run_test("route_known_answer", test_route_known_answer);
+    run_test("route_bad_input", test_route_bad_input);
+    run_test("cpu_known_answer", test_cpu_known_answer);
+    run_test("cpu_bad_input", test_cpu_bad_input);
+    run_test("run_known_answer", test_run_known_answer);
+    run_test("run_bad_input", test_run_bad_input);
 
     fs::remove_all(scratch);
     std::printf("test_flow_reports: %d passed, %d failed\n", passed, failed);
