@@ -2124,3 +2124,132 @@ Diffusion gate resistors not adopted
    specification gates the active-inductor loads through res_high_po, and it
    raised the peaking at ff_hot from 0.12 to 0.88 dB. The peaking row at
    ss_cold_hv stays open with its figure.
+
+Full-adder cells three times slower than plain gates
+   At the slow view every counter and sum of the logic ran through the
+   kit's full-adder cells, which the flow's synthesis maps from each adder
+   (``ADDER_MAP_FILE``). Their carry takes about 1 ns a bit there. A
+   registered 16-bit accumulator of a 9-bit value reached 10.7 ns through
+   them and 3.3 ns when ABC mapped the same adder from plain gates, and a
+   16-bit population count 7.5 against 4.5 ns. The flow's configuration now
+   leaves adders to ABC. Run: Yosys and OpenSTA on the four small test
+   modules (accumulators of 16 and 8 bits, a population count, a 20-bit
+   incrementer) with the ss Liberty, schematic netlist.
+
+Whole-table searches in one word clock
+   After the first flow run the placed design (flow up to ``place``,
+   OpenSTA with placement parasitics) still missed by 27.8 ns at the slow
+   view, in the same places as before: the run walk's table lookup behind
+   the widest-window search, the error count of the selected lane, the
+   per-lane ones sum and the bit-slip search. The searches now keep their
+   result as they go. The widest grid level and the widest single code
+   are updated as each level ends, the pass map shifts down a point a
+   clock while run_width counts the current run, and the run walk looks its
+   next code up in a register before it steps, so it takes two clocks a
+   code. The ones of the order points pass through three registers (lane,
+   four lanes, word) before the total, and a short wait state lets them
+   drain before the crossing order is taken. The error counter of the
+   selected lane counts each word into a register before it adds it. With
+   these the worst placed slack went to -3.9 ns. Run: ``make place`` in a
+   separate work folder of the flow, OpenSTA on ``3_place.odb``.
+
+Read pointer fanning out to the whole read word
+   The FIFO read was combinational, so the read pointer and raw_valid drove
+   256 four-way selects and their gating before any checker saw the word.
+   repair_design builds that fanout as chains of small buffers, and at the
+   slow view the pointer alone took 10 ns to reach the checkers of some
+   lanes. The word read is now registered in the gearbox. This adds one word
+   clock of read latency, so eye training waits read_latency + 2 words
+   after the strobe, the lane calibration settles read_latency + 3 words and
+   the alignment waits two words more, which keeps every check on the same
+   words as before. Run: placement as above.
+
+Time-out compare in front of the halt
+   The sequencer compared its 16-bit phase counter with the phase's limit,
+   and the time-out halts eye training and both calibrations, about 600
+   flops. The compare and that fanout cost 11 ns at the slow view. The
+   counter now counts down from the limit, and left_zero holds
+   ``phase_left == 0`` in a flop, set a clock ahead. Run: placement as above
+   (-3.85 ns before, paths from phase_left).
+
+FIFO slot enables decoded from the pointer
+   Each of the four slots was enabled by the write pointer decoded with
+   byte_phase, into 256 enables a slot within one ck250_rx period. That
+   missed by 0.5 ns at placement and by 10.9 ns on the netlist before
+   buffering. The enables are now four flops set half a word ahead. The
+   low byte is taken on every falling edge, because a slot only takes it on
+   the edge after a low byte, which removes byte_phase's fanout of 128.
+   Run: placement and CTS as above.
+
+Register bus behind the hold buffers
+   The core's inputs carry no hold margin of their own, so hold repair put
+   delay buffers on reg_addr and reg_write (about 1.3 ns each at the slow
+   view) at several points of the write decode, and override_bits missed
+   setup by 0.48 ns after CTS. The read multiplexer from reg_addr to
+   reg_rdata, a path from pin to pin, missed by 3 ns at placement, and by
+   0.19 ns after CTS once it started from an address flop behind the
+   1.86 ns clk_word tree. Writes are now taken into flops at the pins and
+   act a clock later, and the read multiplexer ends in reg_rdata's flops,
+   so read data follows the address by a clock. The testbench's register
+   read waits for that edge. Run: ``make cts`` as above, OpenSTA with
+   propagated clocks.
+
+Write byte select from the word clock's tree
+   After CTS the clk_word tree took 1.84 ns and the ck250_tx tree 0.85 ns,
+   so mid_word, made from the clk_word toggle, reached the 128 byte selects
+   of ser_d 0.54 ns late at the slow view. The select is now mid_word of the
+   edge before, held in a ck250_tx flop and inverted. The word itself left
+   0.59 ns after the 1.9 ns that the serialiser bench proves: 0.96 ns of
+   clock tree, 1.08 ns from the reset flop and 0.34 ns in the port buffer.
+   ser_d lost its reset, which took the flop to 0.80 ns and the miss to
+   0.20 ns, and the flow no longer buffers output ports. ser_d reads the
+   zeroed tx_hold while in reset. Run: ``make cts`` as above.
+
+Training codes move with the schedule in the model
+   On the same block figures, the model trained with the new logic chose
+   other codes than with the old one at three of five corners, although the
+   logic testbench gives the same codes, flags and fail codes in all 26
+   cases. The model draws its noise and jitter in the order of the slicer
+   decisions and the memory's PRBS7 runs on absolute time, so one word
+   clock more anywhere moves both under every later point, and marginal
+   points at an eye edge or a level's width can change. The old logic with
+   one gate word per point (CTRL's gate_words 1 instead of 0) moves the
+   codes in the same way. The figures are the old model binary, the old
+   logic with one gate word and the new logic, each on the block figures of
+   one earlier model run a corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Old logic, VREF, delay
+        - Old logic, one gate word
+        - New logic
+      * - tt
+        - 31, (4, 3)
+        - 31, (8, 5)
+        - 31, (4, 2)
+      * - ss_hot
+        - 31, (7, 0)
+        - 31, (3, 6)
+        - 31, (3, 6)
+      * - ss_cold
+        - 31, (4, 1)
+        - 31, (4, 1)
+        - 31, (4, 1)
+      * - ff_cold
+        - 13, (9, 3)
+        - 27, (9, 3)
+        - 31, (3, 3)
+      * - ff_hot
+        - 31, (7, 2)
+        - 31, (7, 2)
+        - 31, (7, 2)
+
+   Every run trained 16 lanes without a bit error after training and
+   flagged the eye centre outside the range on both sides. The delay at
+   ss_hot, and at tt with one gate word, lies 22 and 30 points from the old
+   one. The final VREF is the middle of the run of codes within one point
+   of the widest, so one point more or less at a code near the end of that
+   run can move it by several codes, as at ff_cold. Runs: ``build/bin/culvo_model --figures`` at the
+   five corners for each logic, model.

@@ -17,21 +17,36 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# adders
+# The kit's full-adder cells ripple at about 1 ns a bit at the slow corner, three times the carry
+# chain that ABC maps from plain gates (16-bit accumulator 10.7 against 3.3 ns), so synthesis leaves
+# adders to ABC.
+export ADDER_MAP_FILE =
+
 # floorplan
-export CORE_UTILIZATION = 45
+# Setup repair grows the cells by about an eighth (186,000 to 210,000 um2 in a trial at 45 %), so the
+# core starts at 40 % to leave detailed routing about the room it had before.
+export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
 # repair
-# The worst clk_word paths are several periods long at the slow corner and no repair reaches
-# them. A first run spent 405 s of CTS's 442 s on setup repair, which took the worst slack from
-# -28.0 to -21.1 ns with 3152 of 3156 endpoints still failing. The flow therefore places without
-# timing, repairs hold alone after the tree and skips the repair after global routing, with
-# 0.1 ns of hold margin to cover the routed parasitics.
+# Placement stays without timing, and setup and hold are repaired once after the clock tree, with
+# margins meant to cover the step from placement to routed parasitics. The repair after global
+# routing is skipped to save runtime.
 export GPL_TIMING_DRIVEN = 0
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL = $(CULVO_ROOT)/flow/post_cts.tcl
+export SKIP_CTS_REPAIR_TIMING = 0
 export SKIP_INCREMENTAL_REPAIR = 1
-export HOLD_SLACK_MARGIN = 0.1
+# ser_d must change between 0.4 ns after ck250_tx at the fast view and 1.9 ns at the slow one. With
+# 0.1 ns of hold margin one bit still missed setup by 0.02 ns after CTS, so hold gets 0.05 ns.
+export SETUP_SLACK_MARGIN = 0.2
+export HOLD_SLACK_MARGIN = 0.05
+
+# ports
+export PRE_IO_PLACEMENT_TCL = $(CULVO_ROOT)/flow/io_pins.tcl
+
+# Outputs leave straight from their last cell. A port buffer cost 0.26 to 0.47 ns, and ser_d has
+# only 1.9 ns after ck250_tx for its own clock tree and flop.
+export BUFFER_PORTS_ARGS = -inputs
 
 # worst slack of each corner, read by the flow bench
 export POST_FINAL_REPORT_TCL = $(CULVO_ROOT)/flow/corner_report.tcl

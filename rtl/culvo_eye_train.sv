@@ -6,7 +6,7 @@
 // next to each of its edges. The first level with an open eye is scanned at every point, and later
 // levels walk out from the edges found before. VREF codes 0, 9 ... 63 come first, then single codes
 // around the widest, and the final VREF is the middle of the run of codes within one fine step of
-// the widest width.
+// the widest width. The searches over the pass map and the widths take a point or a code a clock.
 module culvo_eye_train #(parameter int LANES = 16) (
   input  logic              clk,
   input  logic              rst_n,
@@ -53,7 +53,7 @@ module culvo_eye_train #(parameter int LANES = 16) (
 
   typedef enum logic [4:0] {
     IDLE, LEVEL_START, GATE, SET_CODE, RELEASE, WAIT, CHECK, ADVANCE, FIND, FIND_END,
-    LEVEL_DONE, GRID_DONE, NEXT_WINDOW, RUN_START, RUN_DOWN, RUN_UP, RUN_END
+    TALLY, LEVEL_DONE, GRID_DONE, NEXT_WINDOW, RUN_START, RUN_DOWN, RUN_UP, RUN_END
   } state_t;
 
   typedef enum logic [2:0] {COARSE, FINE, LEFT, RIGHT, INSIDE, ORDER, CENTRE} sweep_t;
@@ -79,6 +79,8 @@ module culvo_eye_train #(parameter int LANES = 16) (
   logic [6:0]  scan_index;
   logic        in_run;
   logic [6:0]  run_start;
+  logic [6:0]  run_width;
+  logic [6:0]  found_width;
   logic        eye_found;
   logic [6:0]  level_left;
   logic [6:0]  level_right;
@@ -99,11 +101,20 @@ module culvo_eye_train #(parameter int LANES = 16) (
   logic [3:0]       window_index;
   logic [2*WINDOW:0][6:0] window_width;
   logic [2*WINDOW:0] window_measured;
+  logic [2:0]       grid_best;
+  logic [6:0]       grid_best_width;
+  logic [3:0]       window_best;
+  logic [6:0]       window_best_width;
   logic [5:0]       best_code;
   logic [1:0]       order_low;
   logic [1:0]       order_high;
   logic [6:0]       walk_code;
+  logic [7:0]       walk_slot;
+  logic             walk_looked;
+  logic             walk_measured;
+  logic [6:0]       walk_width;
   logic [6:0]       run_max;
+  logic [1:0]       tally_wait;
 
   // point result
   logic        point_pass;
@@ -127,7 +138,10 @@ module culvo_eye_train #(parameter int LANES = 16) (
 
   // first tap inside the eye, checked at fine code 0
   logic [6:0] inside_first;
-  assign inside_first = 7'(7'd7 * (7'(level_left / 7'd7) + 7'd1));
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) inside_first <= '0;
+    else        inside_first <= 7'(7'd7 * (7'(level_left / 7'd7) + 7'd1));
 
   // width of the level just measured
   logic [6:0] level_width;
@@ -138,62 +152,36 @@ module culvo_eye_train #(parameter int LANES = 16) (
   assign level_sum = {1'b0, level_left} + {1'b0, level_right};
   assign level_centre = 7'(level_sum >> 1);
 
-  // widest grid level, first of equals
-  function automatic logic [9:0] widest_grid(input logic [7:0][6:0] width);
-    logic [2:0] best;
-    logic [6:0] widest;
-    best = '0;
-    widest = width[0];
-    for (int i = 1; i < 8; i++)
-      if (width[i] > widest) begin
-        best = 3'(i);
-        widest = width[i];
-      end
-    return {best, widest};
-  endfunction
-
-  // widest single code, the grid level in the middle to start
-  function automatic logic [10:0] widest_window(input logic [2*WINDOW:0][6:0] width,
-                                                input logic [2*WINDOW:0] measured);
-    logic [3:0] best;
-    logic [6:0] widest;
-    best = 4'(WINDOW);
-    widest = width[WINDOW];
-    for (int i = 0; i <= 2*WINDOW; i++)
-      if (measured[i] && width[i] > widest) begin
-        best = 4'(i);
-        widest = width[i];
-      end
-    return {best, widest};
-  endfunction
-
-  // width at a code met while walking the run: window, grid or not measured
-  function automatic logic [7:0] walk_lookup(input logic [6:0] code, input logic [5:0] centre,
-                                             input logic [2*WINDOW:0][6:0] window,
-                                             input logic [2*WINDOW:0] measured,
-                                             input logic [7:0][6:0] grid);
-    logic [7:0] slot;
-    slot = 8'(code) - 8'(centre) + 8'(WINDOW);
-    if (slot <= 8'(2*WINDOW) && measured[slot[3:0]])
-      return {1'b1, window[slot[3:0]]};
-    for (int i = 0; i < 8; i++)
-      if (code == 7'(9 * i))
-        return {1'b1, grid[i]};
-    return '0;
-  endfunction
-
-  logic [2:0] grid_best;
-  logic [6:0] grid_best_width;
-  logic [3:0] window_best;
-  logic [6:0] window_best_width;
+  // Width at the next code of the run walk: window, grid or not measured. It is registered, so each
+  // step of the walk takes two clocks.
   logic [6:0] walk_next;
-  logic       walk_measured;
-  logic [6:0] walk_width;
+  logic [7:0] walk_next_slot;
+  logic       next_in_window;
+  logic       next_on_grid;
+  logic [2:0] next_grid;
 
-  assign {grid_best, grid_best_width} = widest_grid(grid_width);
-  assign {window_best, window_best_width} = widest_window(window_width, window_measured);
   assign walk_next = (state == RUN_DOWN) ? walk_code - 7'd1 : walk_code + 7'd1;
-  assign {walk_measured, walk_width} = walk_lookup(walk_next, best_code, window_width, window_measured, grid_width);
+  assign walk_next_slot = (state == RUN_DOWN) ? walk_slot - 8'd1 : walk_slot + 8'd1;
+  assign next_in_window = walk_next_slot <= 8'(2*WINDOW) && window_measured[walk_next_slot[3:0]];
+
+  always_comb begin
+    next_on_grid = 1'b0;
+    next_grid = '0;
+    for (int i = 0; i < 8; i++)
+      if (walk_next == 7'(9 * i)) begin
+        next_on_grid = 1'b1;
+        next_grid = 3'(i);
+      end
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      walk_measured <= 1'b0;
+      walk_width    <= '0;
+    end else begin
+      walk_measured <= next_in_window || next_on_grid;
+      walk_width    <= next_in_window ? window_width[walk_next_slot[3:0]] : grid_width[next_grid];
+    end
 
   // VREF code of a window slot, which may fall outside 0..63
   logic [7:0] window_code;
@@ -206,36 +194,37 @@ module culvo_eye_train #(parameter int LANES = 16) (
 
   // Ones received at the order points. The last word of a point drops its two latest bits, so every
   // lane counts 254 bits, two whole PRBS7 periods with exactly 128 ones when nothing is missed. Each
-  // lane's count is registered and the sixteen are summed a cycle later, for timing.
-  logic [15:0] count_mask;
+  // lane's count is registered, then four sums of four lanes, then the word's total, for timing.
+  logic        trim_top;
   logic [LANES-1:0][4:0] lane_ones;
-  logic        ones_valid;
+  logic [3:0][6:0] quad_ones;
   logic [8:0]  word_ones;
+  logic [2:0]  ones_valid;
 
-  assign count_mask = (words == last_word) ? 16'h3FFF : 16'hFFFF;
-
-  function automatic logic [4:0] ones_in(input logic [15:0] bits);
-    logic [4:0] total;
-    total = '0;
-    for (int i = 0; i < 16; i++)
-      total = total + 5'(bits[i]);
-    return total;
+  // the mask acts on the sum of the top pair, so it is off the first adder level
+  function automatic logic [4:0] ones_in(input logic [15:0] bits, input logic drop_top);
+    logic [1:0] pairs [8];
+    logic [2:0] quads [4];
+    for (int i = 0; i < 8; i++)
+      pairs[i] = 2'(bits[2*i]) + 2'(bits[2*i + 1]);
+    for (int i = 0; i < 4; i++)
+      quads[i] = 3'(pairs[2*i]) + 3'(drop_top && i == 3 ? 2'd0 : pairs[2*i + 1]);
+    return (5'(quads[0]) + 5'(quads[1])) + (5'(quads[2]) + 5'(quads[3]));
   endfunction
-
-  always_comb begin
-    word_ones = '0;
-    for (int k = 0; k < LANES; k++)
-      word_ones = word_ones + 9'(lane_ones[k]);
-  end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       lane_ones  <= '0;
-      ones_valid <= 1'b0;
+      quad_ones  <= '0;
+      word_ones  <= '0;
+      ones_valid <= '0;
     end else begin
-      ones_valid <= state == CHECK && counting && word_valid && stall != 6'(STALL_LIMIT) && !halt;
+      ones_valid <= {ones_valid[1:0], state == CHECK && counting && word_valid && stall != 6'(STALL_LIMIT) && !halt};
       for (int k = 0; k < LANES; k++)
-        lane_ones[k] <= ones_in(raw_word[16*k +: 16] & count_mask);
+        lane_ones[k] <= ones_in(raw_word[16*k +: 16], trim_top);
+      for (int q = 0; q < 4; q++)
+        quad_ones[q] <= (7'(lane_ones[4*q]) + 7'(lane_ones[4*q + 1])) + (7'(lane_ones[4*q + 2]) + 7'(lane_ones[4*q + 3]));
+      word_ones <= (9'(quad_ones[0]) + 9'(quad_ones[1])) + (9'(quad_ones[2]) + 9'(quad_ones[3]));
     end
 
   logic walk_qualifies;
@@ -273,6 +262,8 @@ module culvo_eye_train #(parameter int LANES = 16) (
       scan_index      <= '0;
       in_run          <= 1'b0;
       run_start       <= '0;
+      run_width       <= '0;
+      found_width     <= '0;
       eye_found       <= 1'b0;
       level_left      <= '0;
       level_right     <= '0;
@@ -289,11 +280,19 @@ module culvo_eye_train #(parameter int LANES = 16) (
       window_index    <= '0;
       window_width    <= '0;
       window_measured <= '0;
+      grid_best         <= '0;
+      grid_best_width   <= '0;
+      window_best       <= '0;
+      window_best_width <= '0;
       best_code       <= '0;
       order_low       <= '0;
       order_high      <= '0;
       walk_code       <= '0;
+      walk_slot       <= '0;
+      walk_looked     <= 1'b0;
       run_max         <= '0;
+      tally_wait      <= '0;
+      trim_top        <= 1'b0;
       vref_code       <= 6'd32;
       dly_coarse      <= '0;
       dly_fine        <= '0;
@@ -312,7 +311,7 @@ module culvo_eye_train #(parameter int LANES = 16) (
       done <= 1'b0;
       fail <= 1'b0;
 
-      if (ones_valid)
+      if (ones_valid[2])
         ones_seen <= ones_seen + 16'(word_ones);
 
       if (halt)
@@ -376,7 +375,7 @@ module culvo_eye_train #(parameter int LANES = 16) (
 
         RELEASE: begin
           strobe_en <= 1'b1;
-          count     <= read_latency + 8'd1;
+          count     <= read_latency + 8'd2;
           stall     <= '0;
           state     <= WAIT;
         end
@@ -392,12 +391,14 @@ module culvo_eye_train #(parameter int LANES = 16) (
               count <= count - 8'd1;
             else begin
               words       <= '0;
+              trim_top    <= 1'b0;
               lane_failed <= '0;
               state       <= CHECK;
             end
           end else if (word_valid) begin
             lane_failed <= lane_failed | lane_error;
             words       <= words + 5'd1;
+            trim_top    <= words + 5'd1 == last_word;
             if (words == last_word)
               state <= ADVANCE;
           end
@@ -494,8 +495,10 @@ module culvo_eye_train #(parameter int LANES = 16) (
             ORDER:
               if (target + 7'd1 != level_left)
                 target <= target + 7'd1;
-              else
-                state <= LEVEL_DONE;
+              else begin
+                tally_wait <= 2'd1;
+                state      <= TALLY;
+              end
 
             default: begin
               state <= IDLE;
@@ -509,20 +512,24 @@ module culvo_eye_train #(parameter int LANES = 16) (
           endcase
         end
 
-        // widest run of passes between two fails
+        // Widest run of passes between two fails. The map shifts down a point a clock, and run_width
+        // holds the current run's last index less its first.
         FIND: begin
-          if (pass_map[scan_index]) begin
+          pass_map <= pass_map >> 1;
+          if (pass_map[0]) begin
             if (!in_run) begin
               in_run    <= 1'b1;
               run_start <= scan_index;
-            end
+              run_width <= '0;
+            end else
+              run_width <= run_width + 7'd1;
           end else if (in_run) begin
             in_run <= 1'b0;
-            if (run_start != 0 &&
-                (!eye_found || scan_index - 7'd1 - run_start > level_right - level_left)) begin
+            if (run_start != 0 && (!eye_found || run_width > found_width)) begin
               eye_found   <= 1'b1;
               level_left  <= run_start;
               level_right <= scan_index - 7'd1;
+              found_width <= run_width;
             end
           end
           scan_index <= scan_index + 7'd1;
@@ -548,10 +555,21 @@ module culvo_eye_train #(parameter int LANES = 16) (
               state <= LEVEL_DONE;
           end
 
+        // the last order words leave the ones pipeline
+        TALLY:
+          if (tally_wait != 0)
+            tally_wait <= tally_wait - 2'd1;
+          else
+            state <= LEVEL_DONE;
+
         LEVEL_DONE: begin
           case (stage)
             GRID: begin
               grid_width[grid_index] <= level_width;
+              if (grid_index == 0 || level_width > grid_best_width) begin
+                grid_best       <= grid_index;
+                grid_best_width <= level_width;
+              end
               if (level_vref == 6'd0)
                 order_low <= eye_found ? crossing_order(ones_sent, ones_seen) : 2'b00;
               if (level_vref == 6'd63)
@@ -565,6 +583,10 @@ module culvo_eye_train #(parameter int LANES = 16) (
             end
 
             SINGLE: begin
+              if (level_width > window_best_width) begin
+                window_best       <= window_index;
+                window_best_width <= level_width;
+              end
               window_width[window_index]    <= level_width;
               window_measured[window_index] <= 1'b1;
               window_index                  <= window_index + 4'd1;
@@ -599,6 +621,8 @@ module culvo_eye_train #(parameter int LANES = 16) (
             best_code               <= 6'(9 * grid_best);
             window_width[WINDOW]    <= grid_best_width;
             window_measured[WINDOW] <= 1'b1;
+            window_best             <= 4'(WINDOW);
+            window_best_width       <= grid_best_width;
             window_index            <= '0;
             stage                   <= SINGLE;
             state                   <= NEXT_WINDOW;
@@ -615,30 +639,42 @@ module culvo_eye_train #(parameter int LANES = 16) (
             state      <= LEVEL_START;
           end
 
-        // run of codes within one fine step of the widest
+        // run of codes within one fine step of the widest, a lookup and a step each
         RUN_START: begin
-          run_max   <= window_best_width;
-          walk_code <= 7'(best_code) + 7'(window_best) - 7'(WINDOW);
-          vref_low  <= 6'(7'(best_code) + 7'(window_best) - 7'(WINDOW));
-          vref_high <= 6'(7'(best_code) + 7'(window_best) - 7'(WINDOW));
-          state     <= RUN_DOWN;
+          run_max     <= window_best_width;
+          walk_code   <= 7'(best_code) + 7'(window_best) - 7'(WINDOW);
+          walk_slot   <= 8'(window_best);
+          walk_looked <= 1'b0;
+          vref_low    <= 6'(7'(best_code) + 7'(window_best) - 7'(WINDOW));
+          vref_high   <= 6'(7'(best_code) + 7'(window_best) - 7'(WINDOW));
+          state       <= RUN_DOWN;
         end
 
         RUN_DOWN:
-          if (walk_code == 7'd0 || (walk_measured && !walk_qualifies)) begin
-            walk_code <= 7'(vref_high);
-            state     <= RUN_UP;
+          if (!walk_looked)
+            walk_looked <= 1'b1;
+          else if (walk_code == 7'd0 || (walk_measured && !walk_qualifies)) begin
+            walk_code   <= 7'(vref_high);
+            walk_slot   <= 8'(vref_high) - 8'(best_code) + 8'(WINDOW);
+            walk_looked <= 1'b0;
+            state       <= RUN_UP;
           end else begin
-            walk_code <= walk_next;
+            walk_code   <= walk_next;
+            walk_slot   <= walk_next_slot;
+            walk_looked <= 1'b0;
             if (walk_measured)
               vref_low <= walk_next[5:0];
           end
 
         RUN_UP:
-          if (walk_code == 7'd63 || (walk_measured && !walk_qualifies))
+          if (!walk_looked)
+            walk_looked <= 1'b1;
+          else if (walk_code == 7'd63 || (walk_measured && !walk_qualifies))
             state <= RUN_END;
           else begin
-            walk_code <= walk_next;
+            walk_code   <= walk_next;
+            walk_slot   <= walk_next_slot;
+            walk_looked <= 1'b0;
             if (walk_measured)
               vref_high <= walk_next[5:0];
           end

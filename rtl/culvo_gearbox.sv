@@ -1,10 +1,10 @@
 // Gearboxes between clk_word and the 250 MHz clocks of culvo_ser and culvo_des
 //
-// clk_word rises with ck250_tx, so each write word is taken on the ck250_tx edge halfway through its
-// cycle and sent low byte first. Read bytes are captured on the falling edge of ck250_rx, paired and
-// written to a 4-word FIFO. The reader starts as soon as a word shows through the pointer
-// synchroniser, about two words behind the writer, and read_restart with every des_rst_n pulse
-// re-centres it that way.
+// Each write word is held on clk_word and sent low byte first, the low byte on the ck250_tx edge halfway
+// through the word and the high byte on the next one. Read bytes are captured on the falling edge of
+// ck250_rx, paired and written to a 4-word FIFO. The reader starts as soon as a word shows through the
+// pointer synchroniser, about two words behind the writer, and read_restart with every des_rst_n pulse
+// re-centres it that way. The word read is registered before it reaches the checkers.
 module culvo_gearbox #(parameter int LANES = 16) (
   input  logic                  clk_word,
   input  logic                  rst_n,
@@ -30,18 +30,24 @@ module culvo_gearbox #(parameter int LANES = 16) (
   logic       tx_rst_n;
   logic       toggle_seen;
   logic       mid_word;
-  logic [LANES*8-1:0] high_bytes;
-  logic [LANES*8-1:0] tx_low;
-  logic [LANES*8-1:0] tx_high;
+  logic       mid_seen;
+  logic [LANES*16-1:0] tx_hold;
+  logic [LANES*8-1:0]  tx_low;
+  logic [LANES*8-1:0]  tx_high;
 
   for (genvar k = 0; k < LANES; k++) begin : g_tx
-    assign tx_low[8*k +: 8]  = tx_word[16*k +: 8];
-    assign tx_high[8*k +: 8] = tx_word[16*k + 8 +: 8];
+    assign tx_low[8*k +: 8]  = tx_hold[16*k +: 8];
+    assign tx_high[8*k +: 8] = tx_hold[16*k + 8 +: 8];
   end
 
   always_ff @(posedge clk_word or negedge rst_n)
-    if (!rst_n) word_toggle <= 1'b0;
-    else        word_toggle <= ~word_toggle;
+    if (!rst_n) begin
+      word_toggle <= 1'b0;
+      tx_hold     <= '0;
+    end else begin
+      word_toggle <= ~word_toggle;
+      tx_hold     <= tx_word;
+    end
 
   always_ff @(posedge ck250_tx or negedge rst_n)
     if (!rst_n) tx_reset_sync <= '0;
@@ -53,20 +59,27 @@ module culvo_gearbox #(parameter int LANES = 16) (
   always_ff @(posedge ck250_tx or negedge tx_rst_n)
     if (!tx_rst_n) begin
       toggle_seen <= 1'b0;
-      ser_d       <= '0;
-      high_bytes  <= '0;
+      mid_seen    <= 1'b0;
     end else begin
       toggle_seen <= word_toggle;
-      ser_d       <= mid_word ? tx_low : high_bytes;
-      if (mid_word)
-        high_bytes <= tx_high;
+      mid_seen    <= mid_word;
     end
 
+  // The byte select is mid_word of the edge before, inverted, because mid_word itself comes from the
+  // clk_word tree and was late for 128 selects at the slow corner. The high byte is taken on the edge
+  // where tx_hold changes, so it is the byte of the held word. ser_d has no reset, which would slow
+  // its clock-to-output, and reads the zeroed tx_hold while in reset.
+  always_ff @(posedge ck250_tx)
+    ser_d <= mid_seen ? tx_high : tx_low;
+
   // read capture, FIFO write
+  // The slot enables are flops set a half word ahead, because a decoded pointer reaching 1024 enables
+  // within one ck250_rx period was too slow at the slow corner.
   logic               byte_phase;
   logic [LANES*8-1:0] low_bytes;
   logic [2:0]         write_ptr;
   logic [2:0]         write_gray;
+  logic [3:0]         slot_write;
   logic [LANES*16-1:0] fifo [4];
   logic [LANES*16-1:0] byte_pair;
 
@@ -80,19 +93,23 @@ module culvo_gearbox #(parameter int LANES = 16) (
       low_bytes  <= '0;
       write_ptr  <= '0;
       write_gray <= '0;
+      slot_write <= '0;
     end else begin
       byte_phase <= ~byte_phase;
-      if (!byte_phase)
-        low_bytes <= des_q;
-      else begin
+      slot_write <= byte_phase ? 4'd0 : 4'd1 << write_ptr[1:0];
+      // every byte passes through low_bytes, and a slot takes it on the edge after a low byte
+      low_bytes  <= des_q;
+      if (byte_phase) begin
         write_ptr  <= write_ptr + 3'd1;
         write_gray <= (write_ptr + 3'd1) ^ ((write_ptr + 3'd1) >> 1);
       end
     end
 
-  always_ff @(negedge ck250_rx)
-    if (byte_phase)
-      fifo[write_ptr[1:0]] <= byte_pair;
+  for (genvar i = 0; i < 4; i++) begin : g_slot
+    always_ff @(negedge ck250_rx)
+      if (slot_write[i])
+        fifo[i] <= byte_pair;
+  end
 
   // FIFO read, a word on raw_word for every clk_word cycle once started
   logic [2:0] gray_meta;
@@ -100,15 +117,10 @@ module culvo_gearbox #(parameter int LANES = 16) (
   logic [2:0] write_seen;
   logic [2:0] read_ptr;
   logic       reading;
+  logic       word_ready;
 
   assign write_seen = {gray_sync[2], ^gray_sync[2:1], ^gray_sync};
-  assign raw_valid = reading | (write_seen != read_ptr);
-
-  // slots are not reset, so nothing leaves before the first word
-  logic [1:0] read_slot;
-
-  assign read_slot = read_ptr[1:0];
-  assign raw_word = raw_valid ? fifo[read_slot] : '0;
+  assign word_ready = reading | (write_seen != read_ptr);
 
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
@@ -124,10 +136,24 @@ module culvo_gearbox #(parameter int LANES = 16) (
     end else begin
       gray_meta <= write_gray;
       gray_sync <= gray_meta;
-      if (raw_valid) begin
+      if (word_ready) begin
         reading  <= 1'b1;
         read_ptr <= read_ptr + 3'd1;
       end
+    end
+
+  // read register; slots are not reset, so nothing leaves before the first word
+  logic read_restart_seen;
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      raw_word          <= '0;
+      raw_valid         <= 1'b0;
+      read_restart_seen <= 1'b1;
+    end else begin
+      raw_word          <= word_ready ? fifo[read_ptr[1:0]] : '0;
+      raw_valid         <= word_ready;
+      read_restart_seen <= read_restart;
     end
 
   // bit slip over the last two words, bit 0 earliest
@@ -148,7 +174,7 @@ module culvo_gearbox #(parameter int LANES = 16) (
     if (!rst_n) begin
       last_word  <= '0;
       last_valid <= 1'b0;
-    end else if (read_restart) begin
+    end else if (read_restart_seen) begin
       last_valid <= 1'b0;
     end else begin
       if (raw_valid)

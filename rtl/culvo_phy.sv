@@ -260,7 +260,7 @@ module culvo_phy #(parameter int LANES = 16) (
     .rst_n        (rst_word_n),
     .start        (lane_cal_start),
     .halt         (cal_halt),
-    .settle_words (read_latency + 8'd2),
+    .settle_words (read_latency + 8'd3),
     .sample       (cal_samples),
     .sample_valid (raw_valid),
     .set_enable   (lane_set & ~busy),
@@ -330,13 +330,24 @@ module culvo_phy #(parameter int LANES = 16) (
   // bit errors of the lane picked in CTRL; reselecting costs a few false counts, so clear after it
   logic [15:0] unused_gen_word;
   logic        unused_flags;
+  logic [15:0] select_word;
+  logic        select_valid;
+
+  always_ff @(posedge clk_word or negedge rst_word_n)
+    if (!rst_word_n) begin
+      select_word  <= '0;
+      select_valid <= 1'b0;
+    end else begin
+      select_word  <= raw_word[16*lane_select +: 16];
+      select_valid <= raw_valid;
+    end
 
   culvo_prbs7 #(.COUNTER(1'b1), .COUNT_BITS(16)) u_prbs_count (
     .clk         (clk_word),
     .rst_n       (rst_word_n),
     .gen_word    (unused_gen_word),
-    .check_word  (raw_word[16*lane_select +: 16]),
-    .check_valid (raw_valid),
+    .check_word  (select_word),
+    .check_valid (select_valid),
     .count_clear (count_clear),
     .word_error  (unused_flags),
     .error_count (lane_errors)

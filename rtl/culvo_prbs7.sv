@@ -56,23 +56,34 @@ module culvo_prbs7 #(
     if (!rst_n)           history <= '0;
     else if (check_valid) history <= check_word[15:9];
 
-  // bit error counter, saturating
+  // bit error counter, saturating, with each word's count registered first
   if (COUNTER) begin : g_counter
     logic [4:0]          word_count;
+    logic                word_counted;
     logic [COUNT_BITS:0] count_sum;
 
-    always_comb begin
-      word_count = '0;
-      for (int i = 0; i < 16; i++)
-        word_count = word_count + {4'd0, error_bits[i]};
-    end
+    function automatic logic [4:0] ones_in(input logic [15:0] bits);
+      logic [2:0] nibbles [4];
+      for (int i = 0; i < 4; i++)
+        nibbles[i] = (3'(bits[4*i]) + 3'(bits[4*i + 1])) + (3'(bits[4*i + 2]) + 3'(bits[4*i + 3]));
+      return (5'(nibbles[0]) + 5'(nibbles[1])) + (5'(nibbles[2]) + 5'(nibbles[3]));
+    endfunction
+
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        word_count   <= '0;
+        word_counted <= 1'b0;
+      end else begin
+        word_count   <= ones_in(error_bits);
+        word_counted <= check_valid;
+      end
 
     assign count_sum = {1'b0, error_count} + (COUNT_BITS + 1)'(word_count);
 
     always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n)           error_count <= '0;
-      else if (count_clear) error_count <= '0;
-      else if (check_valid) error_count <= count_sum[COUNT_BITS] ? '1 : count_sum[COUNT_BITS-1:0];
+      if (!rst_n)            error_count <= '0;
+      else if (count_clear)  error_count <= '0;
+      else if (word_counted) error_count <= count_sum[COUNT_BITS] ? '1 : count_sum[COUNT_BITS-1:0];
   end else begin : g_no_counter
     logic unused_count;
     assign unused_count = ^{count_clear, error_bits};

@@ -1,4 +1,9 @@
 // Register block on clk_word, 8-bit address and 32-bit data
+//
+// Writes are taken into flops at the pins and act a clock later, and read data leaves from flops a
+// clock after the address. The core's pins have no hold margin of their own, and hold buffers in
+// front of the write decode, or the clock tree in front of the read multiplexer, left too little of
+// the word clock.
 module culvo_regs #(parameter int LANES = 16) (
   input  logic              clk,
   input  logic              rst_n,
@@ -70,9 +75,23 @@ module culvo_regs #(parameter int LANES = 16) (
   localparam logic [7:0] ADDR_ERROR_LANES  = 8'h24;
 
   logic [20:0] override_bits;
+  logic [7:0]  addr;
+  logic [23:0] wdata;
+  logic        write;
   logic        unused_wdata;
 
   assign unused_wdata = ^reg_wdata[31:24];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      addr  <= '0;
+      wdata <= '0;
+      write <= 1'b0;
+    end else begin
+      addr  <= reg_addr;
+      wdata <= reg_wdata[23:0];
+      write <= reg_write;
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -95,29 +114,29 @@ module culvo_regs #(parameter int LANES = 16) (
       start       <= 1'b0;
       count_clear <= 1'b0;
       lane_set    <= 1'b0;
-      if (reg_write)
-        case (reg_addr)
+      if (write)
+        case (addr)
           ADDR_CTRL: begin
-            start        <= reg_wdata[0];
-            oe_enable    <= reg_wdata[1];
-            slew         <= reg_wdata[3:2];
-            idle_pattern <= reg_wdata[5:4];
-            tx_prbs      <= reg_wdata[6];
-            override_enable     <= reg_wdata[7];
-            count_clear  <= reg_wdata[8];
-            lane_select  <= reg_wdata[15:12];
+            start        <= wdata[0];
+            oe_enable    <= wdata[1];
+            slew         <= wdata[3:2];
+            idle_pattern <= wdata[5:4];
+            tx_prbs      <= wdata[6];
+            override_enable     <= wdata[7];
+            count_clear  <= wdata[8];
+            lane_select  <= wdata[15:12];
           end
           ADDR_OVERRIDE:
-            override_bits <= reg_wdata[20:0];
+            override_bits <= wdata[20:0];
           ADDR_WAITS: begin
-            read_latency <= reg_wdata[7:0];
-            gate_words   <= reg_wdata[15:8];
-            vref_settle  <= reg_wdata[23:16];
+            read_latency <= wdata[7:0];
+            gate_words   <= wdata[15:8];
+            vref_settle  <= wdata[23:16];
           end
           ADDR_LANE: begin
             lane_set      <= 1'b1;
-            lane_set_trim <= reg_wdata[6:0];
-            lane_set_slip <= reg_wdata[11:8];
+            lane_set_trim <= wdata[6:0];
+            lane_set_slip <= wdata[11:8];
           end
           default: ;
         endcase
@@ -132,32 +151,37 @@ module culvo_regs #(parameter int LANES = 16) (
   assign override_cal       = override_bits[19];
   assign override_cal_stb   = override_bits[20];
 
-  logic [6:0] eye_width;
+  logic [6:0]  eye_width;
+  logic [31:0] read_word;
   assign eye_width = right_edge - left_edge;
 
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reg_rdata <= '0;
+    else        reg_rdata <= read_word;
+
   always_comb begin
-    reg_rdata = '0;
+    read_word = '0;
     case (reg_addr)
       ADDR_CTRL:
-        reg_rdata = {16'd0, lane_select, 3'd0, 1'b0, override_enable, tx_prbs, idle_pattern, slew, oe_enable, 1'b0};
+        read_word = {16'd0, lane_select, 3'd0, 1'b0, override_enable, tx_prbs, idle_pattern, slew, oe_enable, 1'b0};
       ADDR_STATUS:
-        reg_rdata = {17'd0, phase, 3'd0, vref_out_of_range, fail_code, 1'b0, train_fail, train_done, busy};
+        read_word = {17'd0, phase, 3'd0, vref_out_of_range, fail_code, 1'b0, train_fail, train_done, busy};
       ADDR_RESULT:
-        reg_rdata = {1'b0, eye_width, 1'b0, strobe_trim, 1'b0, dly_fine, dly_coarse, 2'd0, vref_code};
+        read_word = {1'b0, eye_width, 1'b0, strobe_trim, 1'b0, dly_fine, dly_coarse, 2'd0, vref_code};
       ADDR_MARGIN:
-        reg_rdata = {2'd0, vref_high, 2'd0, vref_low, 1'b0, right_edge, 1'b0, left_edge};
+        read_word = {2'd0, vref_high, 2'd0, vref_low, 1'b0, right_edge, 1'b0, left_edge};
       ADDR_OVERRIDE:
-        reg_rdata = {11'd0, override_bits};
+        read_word = {11'd0, override_bits};
       ADDR_WAITS:
-        reg_rdata = {8'd0, vref_settle, gate_words, read_latency};
+        read_word = {8'd0, vref_settle, gate_words, read_latency};
       ADDR_FAIL_LANES:
-        reg_rdata = 32'(fail_lanes);
+        read_word = 32'(fail_lanes);
       ADDR_TRAIN_CLOCKS:
-        reg_rdata = {12'd0, train_clocks};
+        read_word = {12'd0, train_clocks};
       ADDR_LANE:
-        reg_rdata = {lane_errors, 4'd0, lane_slip, 1'b0, lane_trim};
+        read_word = {lane_errors, 4'd0, lane_slip, 1'b0, lane_trim};
       ADDR_ERROR_LANES:
-        reg_rdata = 32'(error_lanes);
+        read_word = 32'(error_lanes);
       default: ;
     endcase
   end

@@ -2,7 +2,8 @@
 //
 // After CTRL.start we calibrate the strobe copy, then the data lanes, then train the eye, and last
 // set each lane's bit slip on the known word from the memory end. Each phase has its own word-clock
-// time-out, and training ends in done or in one of the named fails below.
+// time-out, and training ends in done or in one of the named fails below. The known-word match is
+// registered, so the alignment waits count two words more than the read path alone.
 module culvo_sequencer #(parameter int LANES = 16) (
   input  logic                 clk,
   input  logic                 rst_n,
@@ -76,27 +77,31 @@ module culvo_sequencer #(parameter int LANES = 16) (
   localparam logic [2:0] PHASE_DONE       = 3'd5;
   localparam logic [2:0] PHASE_FAIL       = 3'd6;
 
-  logic [15:0]      phase_clock;
+  logic [15:0]      phase_left;
+  logic             left_zero;
   logic [7:0]       step_count;
   logic [3:0]       slip_try;
   logic [1:0]       match_words;
   logic [LANES-1:0] locked;
   logic [LANES-1:0] matching;
   logic [LANES-1:0] lane_match;
+  logic             match_valid;
   logic             timed_out;
 
-  always_comb
-    for (int k = 0; k < LANES; k++)
-      lane_match[k] = (rx_word[16*k +: 16] == KNOWN_WORD);
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      lane_match  <= '0;
+      match_valid <= 1'b0;
+    end else begin
+      for (int k = 0; k < LANES; k++)
+        lane_match[k] <= rx_word[16*k +: 16] == KNOWN_WORD;
+      match_valid <= rx_valid;
+    end
 
-  always_comb
-    case (phase)
-      PHASE_STROBE_CAL: timed_out = phase_clock == 16'(LIMIT_STROBE_CAL);
-      PHASE_LANE_CAL:   timed_out = phase_clock == 16'(LIMIT_LANE_CAL);
-      PHASE_EYE:        timed_out = phase_clock == 16'(LIMIT_EYE);
-      PHASE_ALIGN:      timed_out = phase_clock == 16'(LIMIT_ALIGN);
-      default:          timed_out = 1'b0;
-    endcase
+  // Word clocks left in the phase, loaded as each timed phase begins. left_zero is phase_left == 0 kept
+  // in a flop, because the time-out halts most of the logic and a compare in front of that fanout was
+  // too slow.
+  assign timed_out = phase >= PHASE_STROBE_CAL && phase <= PHASE_ALIGN && left_zero;
 
   assign busy = (phase != PHASE_IDLE) && (phase != PHASE_DONE) && (phase != PHASE_FAIL);
   assign train_done = (phase == PHASE_DONE);
@@ -123,7 +128,8 @@ module culvo_sequencer #(parameter int LANES = 16) (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase            <= PHASE_IDLE;
-      phase_clock      <= '0;
+      phase_left       <= '0;
+      left_zero        <= 1'b1;
       step_count       <= '0;
       slip_try         <= '0;
       match_words      <= '0;
@@ -143,13 +149,15 @@ module culvo_sequencer #(parameter int LANES = 16) (
       strobe_cal_start <= 1'b0;
       lane_cal_start   <= 1'b0;
       eye_start        <= 1'b0;
-      phase_clock      <= phase_clock + 16'd1;
+      phase_left       <= phase_left - 16'd1;
+      left_zero        <= phase_left == 16'd1;
       if (busy && train_clocks != '1)
         train_clocks <= train_clocks + 20'd1;
 
       if (start && !busy) begin
         phase            <= PHASE_STROBE_CAL;
-        phase_clock      <= '0;
+        phase_left       <= 16'(LIMIT_STROBE_CAL);
+        left_zero        <= 1'b0;
         train_clocks     <= '0;
         fail_code        <= '0;
         fail_lanes       <= '0;
@@ -176,7 +184,8 @@ module culvo_sequencer #(parameter int LANES = 16) (
               cal_stb   <= 1'b0;
             end else begin
               phase       <= PHASE_LANE_CAL;
-              phase_clock <= '0;
+              phase_left  <= 16'(LIMIT_LANE_CAL);
+              left_zero   <= 1'b0;
               step_count  <= '0;
               cal_stb     <= 1'b0;
               cal         <= 1'b1;
@@ -197,7 +206,8 @@ module culvo_sequencer #(parameter int LANES = 16) (
               fail_lanes <= lane_cal_fail;
             end else begin
               phase       <= PHASE_EYE;
-              phase_clock <= '0;
+              phase_left  <= 16'(LIMIT_EYE);
+              left_zero   <= 1'b0;
               eye_start   <= 1'b1;
             end
           end
@@ -205,9 +215,10 @@ module culvo_sequencer #(parameter int LANES = 16) (
         PHASE_EYE:
           if (eye_done) begin
             phase       <= PHASE_ALIGN;
-            phase_clock <= '0;
+            phase_left  <= 16'(LIMIT_ALIGN);
+            left_zero   <= 1'b0;
             mem_pattern <= 2'd2;
-            step_count  <= read_latency + 8'd8;
+            step_count  <= read_latency + 8'd10;
             slip_try    <= '0;
             locked      <= '0;
             slip        <= '0;
@@ -228,7 +239,7 @@ module culvo_sequencer #(parameter int LANES = 16) (
             step_count  <= step_count - 8'd1;
             matching    <= '1;
             match_words <= '0;
-          end else if (rx_valid) begin
+          end else if (match_valid) begin
             matching    <= matching & lane_match;
             match_words <= match_words + 2'd1;
             if (match_words == 2'd1) begin
@@ -242,7 +253,7 @@ module culvo_sequencer #(parameter int LANES = 16) (
               end else begin
                 locked     <= locked | (matching & lane_match);
                 slip_try   <= slip_try + 4'd1;
-                step_count <= 8'd2;
+                step_count <= 8'd4;
                 for (int k = 0; k < LANES; k++)
                   if (!(locked[k] || (matching[k] && lane_match[k])))
                     slip[4*k +: 4] <= slip_try + 4'd1;

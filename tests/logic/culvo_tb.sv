@@ -106,7 +106,7 @@ module culvo_tb;
         $fflush();
       end
 
-  // register access between clock edges
+  // register access between clock edges; read data follows the address by a clock
   task automatic write_reg(input logic [7:0] addr, input logic [31:0] data);
     @(negedge clk_word);
     reg_addr  = addr;
@@ -119,6 +119,7 @@ module culvo_tb;
   task automatic read_reg(input logic [7:0] addr, output logic [31:0] data);
     @(negedge clk_word);
     reg_addr = addr;
+    @(posedge clk_word);
     #1;
     data = reg_rdata;
   endtask
@@ -207,11 +208,14 @@ module culvo_tb;
     else
       slot_tag[dut.u_gearbox.write_ptr[1:0]] = (model.des_tag < low_tag) ? model.des_tag : low_tag;
 
+  // the gearbox registers the word it reads, so its tag reaches the checkers a clock later
+  longint read_tag;
+
   always @(posedge clk_word) begin : checked_words
     longint tag;
     if (latency_open) latency_words++;
     if (dut.raw_valid) begin
-      tag = slot_tag[dut.u_gearbox.read_ptr[1:0]];
+      tag = read_tag;
       if (latency_open && tag > change_time) begin
         latency_open = 1'b0;
         if (latency_words > latency_max) latency_max = latency_words;
@@ -223,6 +227,7 @@ module culvo_tb;
       end
       previous_tag = tag;
     end
+    read_tag = slot_tag[dut.u_gearbox.read_ptr[1:0]];
   end
 
   // lane model settings
