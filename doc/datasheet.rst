@@ -850,16 +850,19 @@ named fail. Every phase has a word-clock time-out. Its testbench
 (``tests/logic/``, bench ``logic``) runs sixteen behavioural lanes in Icarus
 and closes the calibration and training loops around them. It passes 26
 cases with 0 failures, and the reset test counts 0 unknown outputs. Normal
-training takes 6,216 word clocks there. Yosys's generic synthesis gives
-16,809 cells (``tests/logic/synth.sh``).
+training takes 6,534 word clocks there. Yosys's generic synthesis gives
+16,066 cells (``tests/logic/synth.sh``). The register bus is taken into
+flops at the pins, so a write acts one word clock later, and read data
+leaves from flops one word clock after the address.
 
 The logic goes through the stock OpenROAD flow on sky130hd (``make flow``,
 ``flow/``), timed at the kit's slow view (ss, 1.60 V, 100 °C) and fast view
 (ff, 1.95 V, -40 °C) with 5 % early and late derates. Outputs to the
 serialiser are constrained against ck250_tx with the launch window that the
 serialiser bench proves, and q0 to q7 against ck250_rx with culvo_des's delays
-from its timing bench. The flow's ``make lvs`` fails as installed and is left
-out. The run recorded in ``runs/flow.txt`` gives these figures.
+from its timing bench. The slices' pins are placed on one edge of the core.
+The flow's ``make lvs`` fails as installed and is left out. The run recorded
+in ``runs/flow.txt`` (logic of commit 728e2b0) gives these figures.
 
 .. list-table:: Logic through the flow (routed, ``make flow``, outside CI)
    :header-rows: 1
@@ -867,25 +870,29 @@ out. The run recorded in ``runs/flow.txt`` gives these figures.
    * - Figure
      - Value
    * - Cells after synthesis, area
-     - 15,897 cells, 171,034 um2
-   * - Cells after routing (flops, repair buffers)
-     - 19,130 (3,123, 1,609), 212,295 um2 in a 378,600 um2 core
+     - 17,018 cells, 185,683 um2
+   * - Cell area after routing
+     - 229,808 um2, 50 % of the core
    * - Route violations
      - 0
    * - Hold slack, slow and fast view
-     - 0.39 ns, 0.11 ns
+     - 0.36 ns, 0.06 ns
    * - Setup slack, slow and fast view
-     - -28.31 ns, -2.83 ns
+     - -0.50 ns, 1.12 ns
    * - Read capture from culvo_des, setup (slow) and hold (fast)
-     - 0.58 ns, 1.72 ns
+     - 1.17 ns, 1.58 ns
+   * - Write word to culvo_ser, setup (slow) and hold (fast)
+     - 0.008 ns, 0.063 ns
    * - CPU
-     - 7,156 s
+     - 9,639 s
 
-The logic does not yet run at 125 MHz. Eye training's window search, the
-PRBS error count summed over sixteen lanes and the bit-slip search take up to
-36 ns in one 8 ns clk_word cycle at the slow view, so they need a sequential
-search and a registered error count. One run of the flow costs more than CI's
-whole budget allows, so the flow rows stand in ``signoff/pending``.
+The logic does not yet meet 125 MHz at the slow view. 33 endpoints miss by
+up to 0.50 ns there after routing, the worst reg_rdata's flops behind the
+hold buffers on reg_addr, because the setup repair after CTS kept only
+0.2 ns for the routed parasitics. The read capture and write word figures
+are from OpenSTA on the routed database with its extracted parasitics. One
+run of the flow costs more than CI's whole budget allows, so the flow rows
+stand in ``signoff/pending``.
 
 .. list-table:: Registers (8-bit address, 32-bit data)
    :header-rows: 1
@@ -1031,9 +1038,9 @@ These are the figures that miss a row or a budget today. Each stands in
   only, before the limit reference change).
 - The slicer decides in 258 to 351 ps at 5 mV at tt and the slow corners,
   against the plan's 250 ps.
-- The logic misses setup by 28.3 ns at the slow view and 2.8 ns at the fast
-  one in the flow (``runs/flow.txt``), and is about twice the plan's 8,000
-  cells. The flow runs outside CI because one run costs about 7,200 CPU s.
+- The logic misses setup by 0.50 ns at the slow view in the flow
+  (``runs/flow.txt``), and is about twice the plan's 8,000 cells. The flow
+  runs outside CI because one run costs about 9,600 CPU s.
 - The lane costs about 1,100 to 1,280 CPU s a corner in CI against the
   plan's 600, and CI printed 10,602 CPU s for commit 40cdbef against the
   aim of 10,000.

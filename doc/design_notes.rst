@@ -2157,7 +2157,7 @@ Read pointer fanning out to the whole read word
    The FIFO read was combinational, so the read pointer and raw_valid drove
    256 four-way selects and their gating before any checker saw the word.
    repair_design builds that fanout as chains of small buffers, and at the
-   slow view the pointer alone took 10 ns to reach the checkers of some
+   slow view the pointer took more than 10 ns to reach the selects of some
    lanes. The word read is now registered in the gearbox. This adds one word
    clock of read latency, so eye training waits read_latency + 2 words
    after the strobe, the lane calibration settles read_latency + 3 words and
@@ -2167,7 +2167,8 @@ Read pointer fanning out to the whole read word
 Time-out compare in front of the halt
    The sequencer compared its 16-bit phase counter with the phase's limit,
    and the time-out halts eye training and both calibrations, about 600
-   flops. The compare and that fanout cost 11 ns at the slow view. The
+   flops. Through the compare and that fanout the counter's flops reached
+   the lane calibration's counts after 11 ns at the slow view. The
    counter now counts down from the limit, and left_zero holds
    ``phase_left == 0`` in a flop, set a clock ahead. Run: placement as above
    (-3.85 ns before, paths from phase_left).
@@ -2251,5 +2252,33 @@ Training codes move with the schedule in the model
    ss_hot, and at tt with one gate word, lies 22 and 30 points from the old
    one. The final VREF is the middle of the run of codes within one point
    of the widest, so one point more or less at a code near the end of that
-   run can move it by several codes, as at ff_cold. Runs: ``build/bin/culvo_model --figures`` at the
-   five corners for each logic, model.
+   run can move it by several codes, as at ff_cold. Runs:
+   ``build/bin/culvo_model --figures`` at the five corners for each logic,
+   model.
+
+FIFO slot enables chained across the die
+   After CTS the slot enables still missed by 0.26 ns at the slow view.
+   Each enable reached its 256 flops through a chain of twelve buffers,
+   most likely because the flow had spread the pins, and with them the
+   slots' flops, around the whole core. The slices' pins (ser_d, des_q,
+   both 250 MHz clocks and the static codes) now go on the bottom edge,
+   towards the analog slices (``flow/io_pins.tcl``). After CTS only one
+   ser_d bit then missed, by 0.02 ns. Run: ``make cts`` as above, before
+   and after the pin edges.
+
+Routed setup short of the CTS margin at the slow view
+   ``make flow`` on commit 728e2b0 routed with 0 violations and met hold at
+   both views (0.36 and 0.06 ns) and setup at the fast one (1.12 ns), but
+   missed setup at the slow view by 0.50 ns on 33 endpoints, against
+   -28.31 ns before. The worst path runs from reg_addr through a hold delay
+   gate (1.44 ns), the port buffer and the address decode into reg_rdata's
+   flops, and the other 32 miss by 0.13 ns at most, in the eye training's
+   and calibrations' state flops and the slips. The setup repair after CTS
+   worked on placement parasitics with a 0.2 ns margin, and the repair
+   after global routing is skipped, so nothing took the routed parasitics
+   into account. ser_d met its 1.9 ns by 8 ps and its hold by 63 ps. The
+   run cost 9,639 CPU s, 8,276 of them in detailed routing: the first pass
+   of 37 minutes on two threads went from 11,960 violations to 0, then the
+   antenna repair started three more, each with its own pin access of
+   about 4.5 minutes. Run: ``make flow`` (``NUM_CORES=2``), and OpenSTA on
+   ``6_final.odb`` with ``6_final.spef``.

@@ -219,11 +219,13 @@ module culvo_eye_train #(parameter int LANES = 16) (
       word_ones  <= '0;
       ones_valid <= '0;
     end else begin
-      ones_valid <= {ones_valid[1:0], state == CHECK && counting && word_valid && stall != 6'(STALL_LIMIT) && !halt};
+      ones_valid <= {ones_valid[1:0],
+                     state == CHECK && counting && word_valid && stall != 6'(STALL_LIMIT) && !halt};
       for (int k = 0; k < LANES; k++)
         lane_ones[k] <= ones_in(raw_word[16*k +: 16], trim_top);
       for (int q = 0; q < 4; q++)
-        quad_ones[q] <= (7'(lane_ones[4*q]) + 7'(lane_ones[4*q + 1])) + (7'(lane_ones[4*q + 2]) + 7'(lane_ones[4*q + 3]));
+        quad_ones[q] <= (7'(lane_ones[4*q]) + 7'(lane_ones[4*q + 1]))
+                      + (7'(lane_ones[4*q + 2]) + 7'(lane_ones[4*q + 3]));
       word_ones <= (9'(quad_ones[0]) + 9'(quad_ones[1])) + (9'(quad_ones[2]) + 9'(quad_ones[3]));
     end
 
@@ -280,9 +282,9 @@ module culvo_eye_train #(parameter int LANES = 16) (
       window_index    <= '0;
       window_width    <= '0;
       window_measured <= '0;
-      grid_best         <= '0;
-      grid_best_width   <= '0;
-      window_best       <= '0;
+      grid_best       <= '0;
+      grid_best_width <= '0;
+      window_best     <= '0;
       window_best_width <= '0;
       best_code       <= '0;
       order_low       <= '0;
@@ -512,8 +514,8 @@ module culvo_eye_train #(parameter int LANES = 16) (
           endcase
         end
 
-        // Widest run of passes between two fails. The map shifts down a point a clock, and run_width
-        // holds the current run's last index less its first.
+        // Widest run of passes between two fails. The map shifts down a point a clock, and
+        // run_width holds the current run's last index less its first.
         FIND: begin
           pass_map <= pass_map >> 1;
           if (pass_map[0]) begin

@@ -1,10 +1,11 @@
 // Gearboxes between clk_word and the 250 MHz clocks of culvo_ser and culvo_des
 //
-// Each write word is held on clk_word and sent low byte first, the low byte on the ck250_tx edge halfway
-// through the word and the high byte on the next one. Read bytes are captured on the falling edge of
-// ck250_rx, paired and written to a 4-word FIFO. The reader starts as soon as a word shows through the
-// pointer synchroniser, about two words behind the writer, and read_restart with every des_rst_n pulse
-// re-centres it that way. The word read is registered before it reaches the checkers.
+// Each write word is held on clk_word and sent low byte first, the low byte on the ck250_tx edge
+// halfway through the word and the high byte on the next one. Read bytes are captured on the
+// falling edge of ck250_rx, paired and written to a 4-word FIFO. The reader starts as soon as a
+// word shows through the pointer synchroniser, about two words behind the writer, and read_restart
+// with every des_rst_n pulse re-centres it that way. The word read is registered before the
+// checkers.
 module culvo_gearbox #(parameter int LANES = 16) (
   input  logic                  clk_word,
   input  logic                  rst_n,
@@ -65,16 +66,16 @@ module culvo_gearbox #(parameter int LANES = 16) (
       mid_seen    <= mid_word;
     end
 
-  // The byte select is mid_word of the edge before, inverted, because mid_word itself comes from the
-  // clk_word tree and was late for 128 selects at the slow corner. The high byte is taken on the edge
-  // where tx_hold changes, so it is the byte of the held word. ser_d has no reset, which would slow
-  // its clock-to-output, and reads the zeroed tx_hold while in reset.
+  // The byte select is mid_word of the edge before, inverted, because mid_word itself comes from
+  // the clk_word tree and was late for 128 selects at the slow corner. The high byte is taken on
+  // the edge where tx_hold changes, so it is the byte of the held word. ser_d has no reset, which
+  // would slow its clock-to-output, and reads the zeroed tx_hold while in reset.
   always_ff @(posedge ck250_tx)
     ser_d <= mid_seen ? tx_high : tx_low;
 
   // read capture, FIFO write
-  // The slot enables are flops set a half word ahead, because a decoded pointer reaching 1024 enables
-  // within one ck250_rx period was too slow at the slow corner.
+  // The slot enables are flops set a half word ahead, because a decoded pointer reaching 1024
+  // enables within one ck250_rx period was too slow at the slow corner.
   logic               byte_phase;
   logic [LANES*8-1:0] low_bytes;
   logic [2:0]         write_ptr;

@@ -2,8 +2,8 @@
 //
 // After CTRL.start we calibrate the strobe copy, then the data lanes, then train the eye, and last
 // set each lane's bit slip on the known word from the memory end. Each phase has its own word-clock
-// time-out, and training ends in done or in one of the named fails below. The known-word match is
-// registered, so the alignment waits count two words more than the read path alone.
+// time-out, and training ends in done or in one of the named fails below. The word read and the
+// known-word match are each registered, so the alignment waits are two words longer.
 module culvo_sequencer #(parameter int LANES = 16) (
   input  logic                 clk,
   input  logic                 rst_n,
@@ -98,9 +98,9 @@ module culvo_sequencer #(parameter int LANES = 16) (
       match_valid <= rx_valid;
     end
 
-  // Word clocks left in the phase, loaded as each timed phase begins. left_zero is phase_left == 0 kept
-  // in a flop, because the time-out halts most of the logic and a compare in front of that fanout was
-  // too slow.
+  // Word clocks left in the phase, loaded as each timed phase begins. left_zero holds
+  // phase_left == 0 in a flop, because the time-out halts most of the logic and a compare in front
+  // of that fanout was too slow.
   assign timed_out = phase >= PHASE_STROBE_CAL && phase <= PHASE_ALIGN && left_zero;
 
   assign busy = (phase != PHASE_IDLE) && (phase != PHASE_DONE) && (phase != PHASE_FAIL);

@@ -47,7 +47,7 @@ Block figures from their own benches in the same CI run:
 
 A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2, 1.08 pF of wiring) and signs off alone in `signoff/culvo_amp.toml` (SIGNOFF PASS). Its limit reference now takes part of dV from a resistor ratio, so the crossed corners of `signoff/culvo_cross.toml` meet the bandwidth row everywhere (0.63 GHz before at ff, 1.89 V, -40 °C with high resistors and capacitors). The same change made the response peak by 1.81 dB at ss, 1.89 V, -40 °C with high resistors and capacitors, a crossed row that was met before. That, the gain at ff_cold_hrc, the model's sampling margins, the DCD of 19.5 ps at tt in the lane, the slicer's kickback, the lane's CPU and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure.
 
-The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, recorded in `runs/flow.txt`, outside CI) at the kit's slow view (ss, 1.60 V, 100 °C) and fast view (ff, 1.95 V, -40 °C) with a 5 % derate. Yosys maps it to 15,897 cells (171,034 um2), about twice the plan's 8,000. It routes with 0 violations and meets hold at both views (0.39 and 0.11 ns), but the worst setup slack is -28.31 ns at the slow view and -2.83 ns at the fast one, because eye training's window search, the PRBS error count and the bit-slip search take up to 36 ns in one 8 ns clk_word cycle. The run took 7,156 CPU s against the plan's 900, more than an hour on two threads of a busy machine, so it is not a bench of CI and its rows stand in `signoff/pending`. Pin access (about 600 CPU s in global and again in detailed routing) and detailed routing take most of it.
+The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, recorded in `runs/flow.txt`, outside CI) at the kit's slow view (ss, 1.60 V, 100 °C) and fast view (ff, 1.95 V, -40 °C) with a 5 % derate. Yosys maps it to 17,018 cells (185,683 um2), about twice the plan's 8,000. The searches of eye training now step through their tables, and the FIFO read, the counts, the time-out and the register bus are registered, so the run of commit 728e2b0 routes with 0 violations, meets hold at both views (0.36 and 0.06 ns) and setup at the fast view (1.12 ns), and misses setup at the slow view by 0.50 ns on 33 endpoints (-28.31 ns before). The run took 9,639 CPU s against the plan's 900, 86 minutes on two threads of a busy machine, so it is not a bench of CI and its rows stand in `signoff/pending`. Detailed routing takes most of it (138 CPU minutes in four passes, three of them after antenna repair), and pin access costs about 575 CPU s in global routing and again in each pass.
 
 CI of commit 40cdbef in a clean clone on an otherwise idle 8-core machine, with signoff running eight benches at once, took 1,955 s and printed 10,602 CPU s, against the aim of 10,000. The lane is most of it: 917 to 1,103 CPU s of decks and 153 to 180 of model a corner, against the plan's 600 in all. A second clean-clone run of the same circuits with signoff on four benches at once (commit 4eb16e4) took 3,054 s and printed 11,252 CPU s, so sharing the cores less did not lower the CPU, and `make check` runs as many benches at once as there are cores.
 
@@ -62,7 +62,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `make lane CORNER=ss_cold` | the lane at another corner |
 | `make sweep-codes` | a read sweep over the coarse delay taps on the fixed codes of `lane/codes.txt`, as the first lane was brought up (about 20 minutes on 8 cores) |
 | `make block-timing` | the deserialiser and serialiser timing benches at all five corners, recorded in `runs/` |
-| `make flow` | runs the logic through the stock OpenROAD flow (`$FLOW_HOME`) on sky130hd into `build/flow` with two threads, at the kit's slow and fast Liberty corners with a 5 % derate, and prints its slack, derate, route violations and CPU seconds (about 7,200 CPU s; the record is `runs/flow.txt`) |
+| `make flow` | runs the logic through the stock OpenROAD flow (`$FLOW_HOME`) on sky130hd into `build/flow` with two threads, at the kit's slow and fast Liberty corners with a 5 % derate, and prints its slack, derate, route violations and CPU seconds (about 9,600 CPU s; the record is `runs/flow.txt`) |
 | `make crossed` | every bench of `signoff/culvo_cross.toml` at all nine crossed corners, by hand, into `build/crossed_corners.txt` (CI judges that configuration's rows at their own corners; the record is `runs/crossed_corners.txt`) |
 | `make bringup` | the lane decks on behavioural leaf blocks (`bringup/`) and 4 words, a quick check of the benches |
 | `make ibis` | writes `ibis/culvo.ibs`, the IBIS 5.0 file of the DQ pin (I/O at slew code 2) and the RDQS pins (inputs), from ngspice sweeps and edges at tt, ss_hot and ff_cold in about 45 CPU s; `make all` writes the same file into `build/ibis/`, and signoff's rebuilt check holds the two equal |
@@ -82,7 +82,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `meas/` | the measurement library (C++): waveform reader, bit compare, eye, margins, energy, and the benches' post programs (`amp_post`, `bench_post`) |
 | `rtl/` | the SystemVerilog logic for sixteen slices |
 | `ibis/` | the IBIS writer (C++) with the committed `culvo.ibs`, and the bench that drives the channel from that file |
-| `flow/` | the logic's flow set-up for the stock OpenROAD flow (design configuration, SDC, two hooks) and the C++ reader of its reports |
+| `flow/` | the logic's flow set-up for the stock OpenROAD flow (design configuration, SDC, pin edges and corner report hooks) and the C++ reader of its reports |
 | `model/` | the bit-by-bit C++ model around the Verilated logic, with its block runs |
 | `tests/` | unit tests of the measurement code, the model and the channel's inverse-FFT check, with their inputs in `tests/cases/`; the logic testbench in `tests/logic/`; planted faults in `tests/faults/` |
 | `signoff/` | `culvo.toml`, the locked `culvo.limits.toml` and `culvo_amp.limits.toml`, `culvo_cross.toml` with the crossed corners and their rows, and the pending list |
