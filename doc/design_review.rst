@@ -106,7 +106,11 @@ First review
      - ``benches/ser_timing.sp`` at tt, ss_hot and ff_cold (``make
        block-timing``, results in ``runs/ser_timing.txt``: capture setup at
        least 1924 ps with a 1.9 ns launch, hold at least 505 ps with a 0.4 ns
-       launch, no bit error). The flow rows are pending.
+       launch, no bit error). In the routed logic of commit 728e2b0 (``make
+       flow``, ``runs/flow.txt``) ser_d meets that launch window by 8 ps at
+       the slow view and its hold by 63 ps at the fast one. The flow rows
+       are pending, because setup at the slow view misses by 0.50 ns
+       elsewhere and the flow is not a bench of CI.
    * - DR-10
      - One 6-bit trim leaves half the two slicers' offset difference and has
        too small a window over temperature.
@@ -193,8 +197,11 @@ Second review
      - The logic captures q on the falling edge of ck250_rx, and the flow
        constrains these inputs with culvo_des's delays at slow and fast.
      - The lane and the logic (culvo_gearbox) take read words on the
-       falling edge of ck250_rx. The flow and its input constraints are not
-       built yet.
+       falling edge of ck250_rx. The flow constrains q0 to q7 with
+       culvo_des's delays (127 ps latest, 39 ps earliest), and the routed
+       logic of commit 728e2b0 captures them with 1.17 ns of setup at the
+       slow view and 1.58 ns of hold at the fast one (``runs/flow.txt``).
+       The FIFO slot enables are flops.
 
 Lane review
 -----------
