@@ -32,6 +32,8 @@ constexpr double kReadSettle = 3 * kWordPeriod;
 // the idle half of each direction settles in a few words and draws a steady power
 constexpr int kBesideWords = 2;
 
+constexpr int kFallbackSourceSteps = 40;
+
 struct Options {
     RunPlace place;
     std::string codes_file, model_file;
@@ -274,23 +276,45 @@ int run_lane(const Options &options, const DeckSetup &setup, const std::optional
     const double beside_write_stop = beside_write_start + kBesideWords * kWordPeriod + kUi;
 
     // longest first
+    std::map<std::string, std::function<std::string(const DeckSetup &)>> writers;
     if (options.read) {
-        write_file(dir + "/read.sp", read_deck(setup, read, pattern, dir + "/read.txt"));
         decks.push_back(dir + "/read.sp");
+        writers[decks.back()] = [&](const DeckSetup &d) { return read_deck(d, read, pattern, dir + "/read.txt"); };
     }
     if (options.write) {
-        write_file(dir + "/write.sp", write_deck(setup, write, pattern, dir + "/write.txt"));
         decks.push_back(dir + "/write.sp");
+        writers[decks.back()] = [&](const DeckSetup &d) { return write_deck(d, write, pattern, dir + "/write.txt"); };
     }
     if (both) {
-        write_file(dir + "/beside_read.sp", write_half_in_read_deck(setup, beside_read, dir + "/beside_read.txt"));
-        write_file(dir + "/beside_write.sp",
-                   read_half_in_write_deck(setup, beside_write_stop, pattern, dir + "/beside_write.txt"));
         decks.push_back(dir + "/beside_read.sp");
+        writers[decks.back()] = [&](const DeckSetup &d) {
+            return write_half_in_read_deck(d, beside_read, dir + "/beside_read.txt");
+        };
         decks.push_back(dir + "/beside_write.sp");
+        writers[decks.back()] = [&](const DeckSetup &d) {
+            return read_half_in_write_deck(d, beside_write_stop, pattern, dir + "/beside_write.txt");
+        };
     }
+    for (const auto &deck : decks) write_file(deck, writers[deck](setup));
     std::map<std::string, double> cpu;
     if (!options.reuse) cpu = run_ngspice(decks, options.jobs);
+
+    // At ff_cold the read deck's gmin and source stepping can both miss the operating point, and
+    // ngspice's transient operating point then fails as well (VREF code 54). With 40 source steps
+    // the transient operating point is reached, so a deck that found none is run once more so.
+    std::vector<std::string> again;
+    for (const auto &deck : decks)
+        if (!options.reuse && operating_point_failed(deck + ".log")) again.push_back(deck);
+    if (!again.empty()) {
+        DeckSetup stepped = setup;
+        stepped.source_steps = kFallbackSourceSteps;
+        for (const auto &deck : again) {
+            std::printf("%s found no operating point, run again with srcsteps=%d\n",
+                        deck.substr(deck.rfind('/') + 1).c_str(), kFallbackSourceSteps);
+            write_file(deck, writers[deck](stepped));
+        }
+        for (const auto &[deck, seconds] : run_ngspice(again, options.jobs)) cpu[deck] += seconds;
+    }
     for (const auto &deck : decks) check_ngspice_log(deck + ".log");
 
     // each slicer's decision delay, from the read run's own clock edges

@@ -178,10 +178,12 @@ void control_step(std::ostringstream &deck, const std::string &node, double at, 
 // Device bypass skips a transistor whose bias has not moved. It left the write figures within
 // 0.1 ps and the energies within 1 % at tt and ss_cold, but in the read deck it moved the eye
 // height by 2.2 % at tt and the early margin by 3.4 ps at ss_cold, so the read deck runs without.
-void control_block(std::ostringstream &deck, double stop, const std::string &wave_file,
+void control_block(std::ostringstream &deck, const DeckSetup &setup, double stop, const std::string &wave_file,
                    const std::vector<std::string> &vectors, bool bypass, double max_step = 10e-12) {
     deck << "\n.control\nset num_threads=1\n";
-    deck << "option method=gear maxord=2 klu noopiter gminsteps=20" << (bypass ? " bypass=1" : "") << "\n";
+    deck << "option method=gear maxord=2 klu noopiter gminsteps=20" << (bypass ? " bypass=1" : "");
+    if (setup.source_steps > 0) deck << " srcsteps=" << setup.source_steps;
+    deck << "\n";
     deck << "tran 10p " << number(stop) << " 0 " << number(max_step) << "\n";
     deck << "linearize";
     for (const auto &vector : vectors) deck << " " << vector;
@@ -258,7 +260,7 @@ std::string write_deck(const DeckSetup &setup, const WritePlan &plan, const std:
     host_driver(deck, "agg2", "agg2_near", "vdd_agg", rotated(line_bits, kAggressorShift2), aggressor_start, 3, vdd);
     logic_loads(deck, false);
 
-    control_block(deck, plan.stop, wave_file, {"v(dq_far)", "v(dq_pad)", "v(ck250_tx)", "i(vtx)", "i(vrx)", "i(vstb)"},
+    control_block(deck, setup, plan.stop, wave_file, {"v(dq_far)", "v(dq_pad)", "v(ck250_tx)", "i(vtx)", "i(vrx)", "i(vstb)"},
                   true);
     return deck.str();
 }
@@ -309,7 +311,7 @@ std::string read_deck(const DeckSetup &setup, const ReadPlan &plan, const std::v
     deck << "xdoff dq_core vdd_tx 0 culvo_drv_off\n";
     logic_loads(deck, true);
 
-    control_block(deck, plan.stop, wave_file,
+    control_block(deck, setup, plan.stop, wave_file,
                   {"v(xrx.amp_p)", "v(xrx.amp_n)", "v(xrx.clk)", "v(xrx.clkb)", "v(xrx.xslr.outp)",
                    "v(xrx.xslr.outn)", "v(xrx.xslf.outp)", "v(xrx.xslf.outn)", "v(xrx.vref)", "v(q0)", "v(q1)",
                    "v(q2)", "v(q3)", "v(q4)", "v(q5)", "v(q6)", "v(q7)", "v(ck250_rx)", "v(dq_pad)", "i(vtx)",
@@ -352,7 +354,7 @@ std::string read_half_in_write_deck(const DeckSetup &setup, double stop, const s
     dq_pad(deck);
     logic_loads(deck, true);
 
-    control_block(deck, stop, wave_file, {"v(dq_pad)", "i(vtx)", "i(vrx)", "i(vstb)"}, true, kMeteringStep);
+    control_block(deck, setup, stop, wave_file, {"v(dq_pad)", "i(vtx)", "i(vrx)", "i(vstb)"}, true, kMeteringStep);
     return deck.str();
 }
 
@@ -373,7 +375,7 @@ std::string write_half_in_read_deck(const DeckSetup &setup, const WritePlan &pla
     deck << "rdq dq_core 0 1k\n";
     logic_loads(deck, false);
 
-    control_block(deck, plan.stop, wave_file, {"v(ck250_tx)", "i(vtx)", "i(vrx)", "i(vstb)"}, true, kMeteringStep);
+    control_block(deck, setup, plan.stop, wave_file, {"v(ck250_tx)", "i(vtx)", "i(vrx)", "i(vstb)"}, true, kMeteringStep);
     return deck.str();
 }
 

@@ -18,6 +18,7 @@ struct DeckSetup {
     std::vector<std::string> extra_includes;
     double vdd = 1.8;
     Codes codes;
+    int source_steps = 0;  // ngspice's srcsteps for the operating point, 0 for its default
 };
 
 // write run: the slice drives DQ, the memory end is a pad and a sampler

@@ -700,6 +700,18 @@ ModelResult read_model_result(const std::string &path) {
     return result;
 }
 
+bool operating_point_failed(const std::string &path) {
+    std::ifstream log(path);
+    if (!log)
+        fail_at(path, 0, "cannot open ngspice log");
+    std::string line;
+    while (std::getline(log, line))
+        if (line.find("Transient op failed") != std::string::npos ||
+            line.find("operating point could not be simulated") != std::string::npos)
+            return true;
+    return false;
+}
+
 void check_ngspice_log(const std::string &path) {
     std::ifstream log(path);
     if (!log)

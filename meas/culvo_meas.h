@@ -167,6 +167,10 @@ ModelResult read_model_result(const std::string &path);
 // exit 0 after a convergence failure.
 void check_ngspice_log(const std::string &path);
 
+// Whether an ngspice batch log ended because no method reached the operating point. Throws
+// when the log cannot be opened.
+bool operating_point_failed(const std::string &path);
+
 // Where and at which corner a command bench runs: signoff's SIGNOFF_HEADER, SIGNOFF_NETLIST,
 // SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD, each of which --header, --netlist, --dir,
 // --corner and --vdd can replace.

@@ -791,6 +791,11 @@ void test_ngspice_log() {
     CHECK(true);
     CHECK_THROWS(check_ngspice_log(fixture("lane_log_aborted.txt")), fixture("lane_log_aborted.txt") + ":");
     CHECK_THROWS(check_ngspice_log(fixture("lane_log_aborted.txt")), "Timestep too small");
+    CHECK(operating_point_failed(fixture("lane_log_no_op.txt")));
+    CHECK_THROWS(check_ngspice_log(fixture("lane_log_no_op.txt")), "Transient op failed");
+    CHECK(!operating_point_failed(fixture("lane_log_done.txt")));
+    CHECK(!operating_point_failed(fixture("lane_log_aborted.txt")));
+    CHECK_THROWS(operating_point_failed(fixture("no_such_log.txt")), "cannot open");
     CHECK_THROWS(check_ngspice_log(fixture("lane_absent.txt")), ":0:");
     std::string cut = write_file("log_cut.txt", "Circuit: * culvo lane, read\n\nInitial Transient Solution\n");
     CHECK_THROWS(check_ngspice_log(cut), "no finished analysis");
