@@ -196,8 +196,8 @@ their sum. A pin carries one direction at a time, so the sum bounds the
 energy per bit of any mix of reads and writes. The write figure includes the
 charge into the channel and the memory-end pad, and the shared VREF ladder
 is counted whole in this one slice. At tt (lane bench in CI of commit
-40cdbef) the write mode takes 2.63, 2.38 and 2.14 pJ/bit from vdd_tx,
-vdd_rx and vdd_stb, and the read mode 0.59, 2.95 and 5.21 pJ/bit.
+02d3f21) the write mode takes 2.63, 2.38 and 2.13 pJ/bit from vdd_tx,
+vdd_rx and vdd_stb, and the read mode 0.59, 2.93 and 5.30 pJ/bit.
 
 Lane results
 ------------
@@ -208,7 +208,7 @@ trains the logic on the model, then runs the write and read decks of the
 transistor slice on the codes that the logic found for lane 7, the lane
 that the slice stands for (it carries no drawn offset or skew). Both
 aggressors switch, driven by their own culvo_drv. Each direction compares
-128 to 136 bits (write 128 of 159 simulated, read 128 to 136 of 167), so a run shows these bits
+128 to 136 bits (write 128 of 155 simulated, read 128 to 136 of 158), so a run shows these bits
 error-free and proves no error rate. The waveforms are the deterministic
 transient of the schematic with estimated wire loads. ngspice adds no
 device noise, and the sources have no jitter. The read comparison starts
@@ -240,10 +240,10 @@ would find it.
      - Specification
      - Source
    * - Trained VREF code / delay code (coarse x 8 + fine)
-     - 54 / 35
+     - 31 / 69
      - 31 / 30
      - 31 / 33
-     - 49 / 26
+     - 51 / 27
      - 31 / 58
      - 
      - model
@@ -257,111 +257,111 @@ would find it.
      - schematic
    * - PRBS7 read errors / bits compared
      - 0 / 128
-     - 0 / 136
-     - 0 / 136
-     - 0 / 136
      - 0 / 128
+     - 0 / 128
+     - 0 / 136
+     - 0 / 136
      - 0 max / 127 min
      - schematic
    * - Bits simulated, write / read
-     - 159 / 167
-     - 159 / 167
-     - 159 / 167
-     - 159 / 167
-     - 159 / 167
+     - 155 / 158
+     - 155 / 158
+     - 155 / 158
+     - 155 / 158
+     - 155 / 158
      - 
      - 
    * - Read eye height at the slicer threshold and decision instants (mV)
-     - 785
-     - 1097
-     - 547
-     - 653
-     - 1232
+     - 806
+     - 1098
+     - 546
+     - 654
+     - 1233
      - 120 min at ss
      - schematic
    * - Read eye width at the slicer threshold (UI)
-     - 0.915
+     - 0.955
      - 0.946
-     - 0.951
-     - 0.957
+     - 0.948
+     - 0.952
      - 0.952
      - 0.55 min at ss
      - schematic
    * - Read eye height at its best phase (mV)
-     - 886
+     - 909
      - 1127
      - 603
-     - 748
-     - 1341
+     - 747
+     - 1340
      - 
      - schematic
    * - Model against transistors, height / width (%)
-     - 4.9 / 5.5
+     - 2.2 / 0.3
      - 1.0 / 3.1
-     - 1.8 / 0.8
-     - 1.4 / 1.0
-     - 2.4 / 3.1
+     - 1.7 / 1.1
+     - 0.8 / 1.6
+     - 2.4 / 3.2
      - 20 max
      - model and schematic
    * - Model against transistors, worse sampling margin (ps)
-     - 46.6
-     - 86.9
+     - 31.5
+     - 85.5
      - 65.2
-     - 8.4
-     - 16.2
+     - 9.4
+     - 17.7
      - 25 max
      - model and schematic
    * - Sampling margin, early / late (ps)
-     - 244 / 199
-     - 286 / 171
-     - 257 / 197
-     - 227 / 242
-     - 239 / 230
+     - 247 / 216
+     - 283 / 172
+     - 255 / 197
+     - 238 / 229
+     - 239 / 229
      - 
      - schematic
    * - Slicer decision delay, rising / falling slicer (ps)
      - 43 / 43
-     - 95 / 97
+     - 94 / 94
      - 83 / 79
      - 16 / 17
-     - 27 / 33
+     - 28 / 35
      - 
      - schematic
    * - DQ pad to slicer input, rising / falling DQ (ps)
-     - 177.6 / 158.1
-     - 207.4 / 202.8
-     - 186.9 / 185.4
-     - 133.8 / 134.7
-     - 154.1 / 145.1
+     - 167.7 / 163.8
+     - 207.2 / 202.9
+     - 186.5 / 185.5
+     - 133.5 / 134.6
+     - 153.8 / 145.2
      - 
      - schematic
    * - Energy per bit, write mode + read mode (pJ)
-     - 15.89
-     - 15.22
+     - 15.96
+     - 15.24
      - 12.02
-     - 16.94
-     - 21.94
+     - 16.99
+     - 21.95
      - 48 max at tt
      - schematic
    * - CPU seconds: model, read deck, write deck
-     - 162, 583, 302
-     - 173, 564, 277
-     - 153, 568, 282
-     - 180, 669, 345
-     - 155, 585, 309
+     - 293, 779, 365
+     - 270, 757, 317
+     - 281, 771, 339
+     - 363, 855, 386
+     - 291, 807, 371
      - 
      - 
    * - CPU seconds a simulated read bit
-     - 3.49
-     - 3.38
-     - 3.40
-     - 4.01
-     - 3.51
+     - 4.93
+     - 4.79
+     - 4.88
+     - 5.41
+     - 5.11
      - 
      - 
 
 Source: the lane bench in ``signoff run signoff/culvo.toml`` (CI of commit
-40cdbef), on the extracted amplifier and the schematic of every other block. The model comparison takes the transistor eye's height
+02d3f21), on the extracted amplifier and the schematic of every other block. The model comparison takes the transistor eye's height
 at its best phase, because that is where the model takes its own, and the
 eye row takes it at the decision instants.
 
@@ -380,6 +380,17 @@ first error, so its margins are estimates for that run length only.
 
 The channel's loss against frequency is in ``plots/channel_loss.png``.
 
+
+Specification rows in CI
+------------------------
+
+Every row of the specification that CI judged, at each corner where it
+judges it, as signoff wrote them into ``values.csv``. The table is made by
+``make ci-rows`` from that file. signoff labels a value schematic while any
+cell of its bench has no layout, so the amp, offset, model and lane values
+say schematic although their runs simulate the extracted amplifier.
+
+.. include:: ci_rows.rst
 
 Block figures
 -------------
@@ -439,13 +450,22 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 120.9 / 121.4 / 120.1
      - 
    * - 
-     - kickback_mv
+     - kickback_mv, at the deciding slicer's own decision
      - 32.0
      - 1.1
      - 15.2
      - 45.4
      - 9.9
      - 
+   * - 
+     - kickback_other_mv, left at the other slicer's sampling instant
+       (extracted amplifier, VREF on the slice's 36 um MIM)
+     - 0.62
+     - 0.58
+     - 0.42
+     - 2.17
+     - 0.90
+     - 5 max (plan)
    * - 
      - out_cm_v
      - 0.813
@@ -708,7 +728,9 @@ sixteen lanes with their neighbours' crosstalk, seeded offsets (8 mV
 amplifier, 5 mV slicer) and skews (5 ps), 3 ps rms random jitter and 2.0 mV
 rms noise at the slicer input. Lane 7, the lane the transistor slice stands
 for, has no seeded offset or skew. Figures below are from the model bench
-in ``signoff run signoff/culvo.toml`` (CI) on the committed files.
+in ``signoff run signoff/culvo.toml`` (CI of commit 02d3f21). The model
+keeps each corner's block figures under a key of their inputs, so in that
+run the lane bench simulated the block runs and the model bench took them.
 
 .. list-table::
    :header-rows: 1
@@ -721,11 +743,11 @@ in ``signoff run signoff/culvo.toml`` (CI) on the committed files.
      - ff_hot
      - Specification
    * - Training, word clocks until 16 lanes pass PRBS7
-     - 5453
-     - 5261
-     - 5261
-     - 5437
-     - 6461
+     - 5781
+     - 5577
+     - 6282
+     - 6454
+     - 5979
      - 40,000 max
    * - Lanes trained
      - 16
@@ -742,39 +764,41 @@ in ``signoff run signoff/culvo.toml`` (CI) on the committed files.
      - yes
      - yes
    * - Flag set on the nominal channel
+     - yes
      - no
      - no
-     - no
-     - no
+     - yes
      - no
      - 
    * - Combined eye width at 1e-12, estimate
+     - 0.828 UI
      - 0.850 UI
-     - 0.842 UI
+     - 0.834 UI
      - 0.843 UI
-     - 0.839 UI
-     - 0.850 UI
+     - 0.857 UI
      - 0.45 UI (stretch)
    * - Sampling margin of lane 7 from the margin scan, early / late, estimate
+     - 225 / 248 ps
+     - 233 / 257 ps
+     - 227 / 262 ps
+     - 236 / 238 ps
      - 243 / 247 ps
-     - 233 / 232 ps
-     - 226 / 264 ps
-     - 237 / 250 ps
-     - 243 / 246 ps
      - 
-   * - Block runs, CPU seconds
-     - 402
-     - 358
-     - 378
-     - 493
-     - 397
+   * - Block runs, CPU seconds (simulated in the lane bench, taken by the model bench)
+     - 293
+     - 270
+     - 281
+     - 363
+     - 291
      - 
 
 The 1e-12 width is an estimate from 254 PRBS7 bits a lane, extrapolated by
 a dual-Dirac model (Q = 7.03) with the jitter and noise above. It is not a
 measured error rate. The out-of-range flag is set at every corner when the
-eye centre is moved 0.12 V past either end of the VREF range, and it stays
-clear on the nominal channel. Before the last amplifier change the rising
+eye centre is moved 0.12 V past either end of the VREF range. On the nominal
+channel it is also set at tt and ff_cold, where the slicer's balanced level
+lies near the top of the range, while all sixteen lanes train (CI of
+02d3f21). Before the last amplifier change the rising
 edge reached the slicer 12 to 35 ps after the falling one at ss_hot,
 ss_cold and ff_cold, which put the slicer's balanced level below VREF code
 0 and set the flag on the nominal channel there.
@@ -821,9 +845,9 @@ weakest, which costs about 30 CPU minutes a run. The worst figures over all nine
      - -0.054 / -0.108 (ss_hot_lrc)
      - 0 min
    * - 
-     - delay_spread_ps / kickback_mv
-     - 34.2 (ss_cold_hv) / 43.6 (sf_cold)
-     - 10 / 30 max
+     - delay_spread_ps / kickback_other_mv
+     - 34.7 (ss_cold_hv) / 1.40 (ss_hot_lrc)
+     - 10 / 5 max
    * - Deserialiser (des_timing)
      - shift hold (ps), word errors
      - 23.6, 0 (sf_cold)
@@ -1031,16 +1055,19 @@ These are the figures that miss a row or a budget today. Each stands in
 ``signoff/pending`` with its reason, and figures name the run that gave them.
 
 - The model's sampling instants sit away from the transistors': the worse
-  margin difference is 46.6, 86.9 and 65.2 ps at tt, ss_hot and ss_cold
-  against 25 ps (CI of 40cdbef, row model_margin). The model's decision
+  margin difference is 31.5, 85.5 and 65.2 ps at tt, ss_hot and ss_cold
+  against 25 ps (CI of 02d3f21, row model_margin). The model's decision
   delays come from a bench clock and a VREF source behind 3 kohm rather than
   from culvo_clk and culvo_vref, so its late margin is too wide at the slow
-  corners.
-- The pad-to-slicer delays of rising and falling DQ differ by 19.5 ps at tt
-  in the lane (rising slower) and by 12.5 ps at ss_cold in the amp bench
-  (falling slower), both on the extracted amplifier, against the plan's
-  10 ps. Training then picks VREF code 54 at tt and 49 at ff_cold, outside
-  the plan's 16 to 47, although the flag stays clear.
+  corners. Block runs that take them from culvo_clk's own edges met the row
+  at every corner by ``signoff sim`` but cost twice the CPU, and are held
+  back (design notes).
+- The pad-to-slicer delays of rising and falling DQ differ by 12.5 ps at
+  ss_cold in the amp bench (falling slower) on the extracted amplifier,
+  against the plan's 10 ps. In the lane on the trained codes they differ by
+  8.6 ps at the most (ff_hot, CI of 02d3f21). Training picks VREF code 51 at
+  ff_cold, outside the plan's 16 to 47, and sets the flag on the nominal
+  channel at tt and ff_cold.
 - The drawn amplifier's bandwidth at ss_hot is 1.56 GHz, 61 MHz over its
   row and short of the plan's 2.0 GHz. Its tails are 5 and 25 mV out of
   saturation at ss_hot on the schematic.
@@ -1050,12 +1077,14 @@ These are the figures that miss a row or a budget today. Each stands in
   reference took its resistor-ratio share. Its tails leave saturation at the
   low-resistance and fs crossings, and its edge delays spread by up to
   34 ps.
-- The slicer's kickback at the decision is 32 mV at tt and 45 mV at ff_cold
-  against the old 30 mV budget. The disturbance at the other slicer's
-  sampling instant, which is what a decision sees, is not measured yet.
+- The slicer's kickback is now judged at the other slicer's sampling
+  instant, where it is 0.4 to 2.2 mV at the five corners and the nine
+  crossings against 5 mV. No bench yet shows the slicer resolving 5 mV with
+  the amplifier as its source.
 - The strobe path's duty error is 36.6 ps at sf_cold and its fine range
   0.914 taps at three crossings (by hand), against 25 ps and one tap.
-- The out-of-range flag's guard band is not measured.
+- The out-of-range flag's guard band is not measured, and after a failed
+  training the model still prints eye figures taken at VREF code 32.
 - The trim keeps gain and delay only near the middle of its range. At codes
   9 and 119 the gain falls to 9.2 and 10.6 dB at tt (``amp_trim``, tt
   only, before the limit reference change).
@@ -1064,9 +1093,11 @@ These are the figures that miss a row or a budget today. Each stands in
 - The logic misses setup by 0.50 ns at the slow view in the flow
   (``runs/flow.txt``), and is about twice the plan's 8,000 cells. The flow
   runs outside CI because one run costs about 9,600 CPU s.
-- The lane costs about 1,100 to 1,280 CPU s a corner in CI against the
-  plan's 600, and CI printed 10,602 CPU s for commit 40cdbef against the
-  aim of 10,000.
+- The lane costs 1,142 to 1,312 CPU s of decks and 270 to 363 of block
+  runs a corner in CI against the plan's 600, and CI printed 12,969 CPU s
+  for commit 02d3f21 against the aim of 10,000, on a machine that ran
+  unchanged decks about a third slower than for commit 40cdbef (10,602 CPU
+  s).
 - A lane run proves no low error rate: it compares 128 to 136 bits a
   direction.
 - No ESD clamping run.

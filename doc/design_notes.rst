@@ -2428,3 +2428,22 @@ Routed setup short of the CTS margin at the slow view
    antenna repair started three more, each with its own pin access of
    about 4.5 minutes. Run: ``make flow`` (``NUM_CORES=2``), and OpenSTA on
    ``6_final.odb`` with ``6_final.spef``.
+
+Model decision delays on culvo_clk, not taken for CPU
+   A version of the block runs that replays clk and clkb edges recorded in
+   the strobe run into the decision runs, steps the slicer input about the
+   amplifier's mean level under data, loads the strobe run's clocks with
+   culvo_des and feeds the edge run from culvo_vref with the slice's
+   decoupling met row model_margin at all five corners by ``signoff sim``
+   on the old logic: 2.2, 19.2, 15.2, 11.2 and 12.3 ps at tt, ss_hot,
+   ss_cold, ff_cold and ff_hot, against 46.6, 86.9, 65.2, 8.4 and 16.2 ps in
+   CI of 40cdbef. Its block runs cost 290 to 415 CPU s a corner beside other
+   work, about twice the plan's 150, most of it the strobe run with
+   culvo_des (224 to 283 s) and the ladder in the edge run (34 to 56 s).
+   The model bench, the lane and the model fault run them at every corner,
+   so CI would have passed its 10,000 CPU s, and the version stays off the
+   main line (branch wip-mtime) until the strobe run is cheaper. Device
+   bypass in that strobe run cut it to 152 CPU s but moved clkb edges by
+   15 ps on average, and was rejected. Runs: ``signoff sim
+   signoff/culvo.toml lane`` at all five corners and ``model`` at tt and
+   ss_cold on that branch.

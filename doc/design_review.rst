@@ -509,9 +509,13 @@ compared with the transistors.
        at ss_hot, and its late margin 233 against 177 ps. No locked row
        compared the margins.
      - high
-     - Not repaired yet. The lane prints ``model_margin_error_ps``, the
-       worse of the early and late margin differences at the trained code,
-       from margins that the model now writes into its result.
+     - Not repaired on the main line. The lane prints
+       ``model_margin_error_ps``, the worse of the early and late margin
+       differences at the trained code, from margins that the model writes
+       into its result. A repair that measures the decision delays on
+       culvo_clk's replayed edges with culvo_vref met the row at all five
+       corners, but doubled the block runs' CPU, and is held back (design
+       notes).
      - Row model_margin, listed in ``signoff/pending`` with its figure.
    * - CR-3
      - prbs_write, prbs_read and the amp rows name the extracted amplifier
@@ -598,12 +602,16 @@ compared with the transistors.
        resolves a byte of samples at once. Before and after figures are in
        the design notes.
      - The CPU seconds printed by ``.ci/run``: 10,602 in CI of commit
-       40cdbef, still over the 10,000 aimed at. Each bench's ``cpu_s``:
-       the lane's decks cost 917 to 1,103 CPU s a corner and its model 153
-       to 180, against 600 for the whole bench, because the strobe path's
-       edges set the time step. The model bench, dline and xtalk are also
-       over their budgets under CI's load (``lane_cpu`` and ``bench_cpu``
-       in ``signoff/pending``). This finding stays open.
+       40cdbef and 12,969 in CI of 02d3f21, over the 10,000 aimed at. Since
+       40cdbef the lane's write and energy decks take device bypass, both
+       lane decks start sooner, the crosstalk bench takes bypass and the
+       block runs are simulated once a corner, but CI of 02d3f21 ran
+       unchanged decks a third to a half slower (dline 351 against 221 CPU
+       s at ff_cold). Each bench's ``cpu_s``: the lane's decks cost 1,142
+       to 1,312 CPU s a corner and its block runs 270 to 363, against 600
+       for the whole bench, because the strobe path's edges set the time
+       step; dline and xtalk are over their 150 (``lane_cpu`` and
+       ``bench_cpu`` in ``signoff/pending``). This finding stays open.
    * - CR-10
      - culvo_drv's stagger nodes did not finish their swing within a bit
        at ss_hot (lag3 531 mV short at code 2), because their MIM loads sat

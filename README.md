@@ -16,17 +16,17 @@ Culvo is the host-side data-pin PHY slice of an HBM-style interface on SKY130 (s
 
 ## Results
 
-The lane bench runs the whole transistor slice at all five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) with both aggressors switching, each driven by its own culvo_drv. The read amplifier is simulated from its drawn layout (merged extracted netlist) for both copies, and every other block from its schematic with estimated wire loads. At each corner the lane first trains the logic on the model and then runs on the codes that the logic found. Figures from CI of commit 40cdbef (`signoff run signoff/culvo.toml`). signoff's tables call these values schematic, because only the amplifier of each bench has a layout, and `scripts/drawn_in_slice.sh` checks that every amp, offset, model and lane run held the extracted amplifier.
+The lane bench runs the whole transistor slice at all five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) with both aggressors switching, each driven by its own culvo_drv. The read amplifier is simulated from its drawn layout (merged extracted netlist) for both copies, and every other block from its schematic with estimated wire loads. At each corner the lane first trains the logic on the model and then runs on the codes that the logic found. Figures from CI of commit 02d3f21 (`signoff run signoff/culvo.toml`); `doc/ci_rows.rst` lists every row at every corner of that run. signoff's tables call these values schematic, because only the amplifier of each bench has a layout, and `scripts/drawn_in_slice.sh` checks that every amp, offset, model and lane run held the extracted amplifier.
 
 | Figure | Value | Specification |
 |---|---|---|
-| PRBS7 write, errors in bits compared (159 simulated), every corner | 0 in 128 | 0, at least 127 bits |
-| PRBS7 read, errors in bits compared (167 simulated), every corner | 0 in 128 to 136 | 0, at least 127 bits |
-| Read eye at the slicer threshold and decision instants, height (ss_hot / ss_cold) | 1097 / 547 mV | 120 mV at ss |
-| Read eye at the slicer threshold, width (ss_hot / ss_cold) | 0.946 / 0.951 UI | 0.55 UI at ss |
-| Model against transistors, eye height and width, worst corner | 4.9 %, 5.5 % (tt) | 20 % |
-| Model against transistors, worse sampling margin (tt / ss_hot / ss_cold / ff_cold / ff_hot) | 46.6 / 86.9 / 65.2 / 8.4 / 16.2 ps | 25 ps, not met |
-| Energy per bit (write mode + read mode, all three supplies metered in both, tt) | 15.89 pJ | 48 pJ at tt |
+| PRBS7 write, errors in bits compared (155 simulated), every corner | 0 in 128 | 0, at least 127 bits |
+| PRBS7 read, errors in bits compared (158 simulated), every corner | 0 in 128 to 136 | 0, at least 127 bits |
+| Read eye at the slicer threshold and decision instants, height (ss_hot / ss_cold) | 1098 / 546 mV | 120 mV at ss |
+| Read eye at the slicer threshold, width (ss_hot / ss_cold) | 0.946 / 0.948 UI | 0.55 UI at ss |
+| Model against transistors, eye height and width, worst corner | 2.4 % (ff_hot), 3.2 % (ff_hot) | 20 % |
+| Model against transistors, worse sampling margin (tt / ss_hot / ss_cold / ff_cold / ff_hot) | 31.5 / 85.5 / 65.2 / 9.4 / 17.7 ps | 25 ps, not met |
+| Energy per bit (write mode + read mode, all three supplies metered in both, tt) | 15.96 pJ | 48 pJ at tt |
 
 Block figures from their own benches in the same CI run:
 
@@ -38,18 +38,18 @@ Block figures from their own benches in the same CI run:
 | VREF range and steps (vref, tt) | 0.7956 to 1.0044 V, 64 | 0.80 to 1.00 V, 64 |
 | Strobe delay range (dline, ff_cold / ff_hot) | 2.52 / 2.75 UI | 1 UI min |
 | Amplifier gain, bandwidth, peaking into two clocked slicers, extracted (amp, ss_hot) | 14.9 dB, 1.56 GHz, 0 dB | 12 dB, 1.5 GHz, 1 dB |
-| Amplifier gain, bandwidth, peaking into two clocked slicers, extracted (amp, ss_cold) | 12.8 dB, 1.90 GHz, 0.22 dB | 12 dB, 1.5 GHz, 1 dB |
+| Amplifier gain, bandwidth, peaking into two clocked slicers, extracted (amp, ss_cold) | 12.8 dB, 1.90 GHz, 0.23 dB | 12 dB, 1.5 GHz, 1 dB |
 | Offset after trim, worse slicer, 30 samples, extracted amplifier (offset, tt) | 0.38 to 4.89 mV (untrimmed sigma 2.99 mV) | 12 mV max |
 | Drawn amplifier alone on its extracted netlist, bandwidth (culvo_amp, ss_hot / ss_cold) | 1.56 / 1.90 GHz | 1.5 GHz min |
 | Logic testbench: failures, cases, unknown outputs after reset (logic) | 0, 26, 0 | 0, at least 4, 0 |
-| Training on the model, word clocks until 16 lanes pass (model, worst corner) | 6105 (ff_cold) | 40,000 max |
+| Training on the model, word clocks until 16 lanes pass (model, worst corner) | 6454 (ff_cold) | 40,000 max |
 | Eye centre 0.12 V outside the VREF range flagged (model) | every corner | every corner |
 
-A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2, 1.08 pF of wiring) and signs off alone in `signoff/culvo_amp.toml` (SIGNOFF PASS). Its limit reference now takes part of dV from a resistor ratio, so the crossed corners of `signoff/culvo_cross.toml` meet the bandwidth row everywhere (0.63 GHz before at ff, 1.89 V, -40 °C with high resistors and capacitors). The same change made the response peak by 1.81 dB at ss, 1.89 V, -40 °C with high resistors and capacitors, a crossed row that was met before. That, the gain at ff_cold_hrc, the model's sampling margins, the DCD of 19.5 ps at tt in the lane, the slicer's kickback, the lane's CPU and the flow stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) defines each figure.
+A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2, 1.08 pF of wiring) and signs off alone in `signoff/culvo_amp.toml` (SIGNOFF PASS). Its limit reference now takes part of dV from a resistor ratio, so the crossed corners of `signoff/culvo_cross.toml` meet the bandwidth row everywhere (0.63 GHz before at ff, 1.89 V, -40 °C with high resistors and capacitors). The same change made the response peak by 1.81 dB at ss, 1.89 V, -40 °C with high resistors and capacitors, a crossed row that was met before. That, the gain at ff_cold_hrc, the model's sampling margins, the amplifier's DCD of 12.5 ps at ss_cold in the amp bench, the lane's CPU and the flow stand in `signoff/pending` with their reasons. The slicer's kickback is now judged where a decision sees it, at the other slicer's sampling instant, and is within 2.2 mV everywhere. The datasheet (`doc/datasheet.rst`) defines each figure.
 
 The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, recorded in `runs/flow.txt`, outside CI) at the kit's slow view (ss, 1.60 V, 100 °C) and fast view (ff, 1.95 V, -40 °C) with a 5 % derate. Yosys maps it to 17,018 cells (185,683 um2), about twice the plan's 8,000. The searches of eye training now step through their tables, and the FIFO read, the counts, the time-out and the register bus are registered, so the run of commit 728e2b0 routes with 0 violations, meets hold at both views (0.36 and 0.06 ns) and setup at the fast view (1.12 ns), and misses setup at the slow view by 0.50 ns on 33 endpoints (-28.31 ns before). The run took 9,639 CPU s against the plan's 900, 86 minutes on two threads of a busy machine, so it is not a bench of CI and its rows stand in `signoff/pending`. Detailed routing takes most of it (138 CPU minutes in four passes, three of them after antenna repair), and pin access costs about 575 CPU s in global routing and again in each pass.
 
-CI of commit 40cdbef in a clean clone on an otherwise idle 8-core machine, with signoff running eight benches at once, took 1,955 s and printed 10,602 CPU s, against the aim of 10,000. The lane is most of it: 917 to 1,103 CPU s of decks and 153 to 180 of model a corner, against the plan's 600 in all. A second clean-clone run of the same circuits with signoff on four benches at once (commit 4eb16e4) took 3,054 s and printed 11,252 CPU s, so sharing the cores less did not lower the CPU, and `make check` runs as many benches at once as there are cores.
+CI of commit 02d3f21 in a clean clone on an otherwise idle 8-core machine, with signoff running eight benches at once, took 2,582 s and printed 12,969 CPU s, against the aim of 10,000. The write and energy decks of the lane now run with device bypass, both lane decks start sooner, the crosstalk bench takes bypass too, and the model keeps each corner's block figures under a key of their inputs, so the lane and the model bench simulate them once between them (design notes). The same CI ran decks that did not change a third to a half slower than CI of commit 40cdbef, which printed 10,602 CPU s in 1,955 s: dline took 351 against 221 CPU s at ff_cold and the amp bench 126 against 97 at ss_cold, so the aim is not shown met. The lane is most of it: 1,142 to 1,312 CPU s of decks and 270 to 363 of block runs a corner, against the plan's 600 in all. `make check` runs as many benches at once as there are cores.
 
 ## Set-up and use
 
