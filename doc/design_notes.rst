@@ -2345,8 +2345,12 @@ CPU seconds that follow the machine's load
    Newton iteration 6.0 and 8.7 ms (the later deck starts its strobe sooner
    and took 4 % more iterations, 19,390 against 18,583). CPU seconds on this
    machine therefore carry up to half again of load, and a bench's figure
-   against its budget is worth reading with the load of its run. Runs: the
-   first 30 ns of both read decks with ``rusage all``.
+   against its budget is worth reading with the load of its run. The
+   machine's own speed moves as well: the same deck, alone on an otherwise
+   idle machine after CI of 02d3f21, took 238 CPU s with the same 18,583
+   iterations (expansion 59.5 s, device evaluation 137.6 s), against 183 s
+   in the morning beside one other run. Runs: the first 30 ns of both read
+   decks with ``rusage all``, and the first again alone.
 
 Kickback judged at the other slicer's instant
    The amp bench judged the slicer's kickback as the move of the
