@@ -2451,3 +2451,18 @@ Model decision delays on culvo_clk, not taken for CPU
    15 ps on average, and was rejected. Runs: ``signoff sim
    signoff/culvo.toml lane`` at all five corners and ``model`` at tt and
    ss_cold on that branch.
+
+Read deck without an operating point at ff_cold
+   With the held-back block runs above, training at ff_cold chose VREF code
+   54, and the read deck found no operating point: spice3 gmin stepping,
+   source stepping and ngspice's transient operating point all failed. A
+   plain ``op`` of the same deck converged by source stepping, and one run
+   before the transient did too, but the transient's own operating point
+   still failed. With ``srcsteps=40`` it completed. The lane now runs a deck
+   once more with 40 source steps when its log shows no operating point
+   (``operating_point_failed``, with a test on a stored log), so decks that
+   converge keep their settings. At VREF 51, which the main line trains at
+   ff_cold, the read deck reached its point by source stepping on the first
+   run. Runs: ``signoff sim signoff/culvo.toml lane --corner ff_cold`` on the
+   held-back branch and on the main line, and operating points of that read
+   deck with each option set.
