@@ -459,7 +459,8 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 
    * - 
      - kickback_other_mv, left at the other slicer's sampling instant
-       (extracted amplifier, VREF on the slice's 36 um MIM)
+       (``signoff sim`` of commit 2384e9f, extracted amplifier, VREF on the
+       slice's 36 um MIM)
      - 0.62
      - 0.58
      - 0.42
@@ -834,11 +835,11 @@ weakest, which costs about 30 CPU minutes a run. The worst figures over all nine
      - yes
    * - Read amplifier (amp)
      - gain_db / bandwidth_ghz
-     - 10.51 / 2.04 (ff_cold_hrc)
+     - 10.51 / 2.03 (ff_cold_hrc)
      - 12 / 1.5 min
    * - 
      - peaking_db
-     - 1.76 (ss_cold_hv)
+     - 1.82 (ss_cold_hv)
      - 1 max
    * - 
      - tail_margin1_v / tail_margin2_v
@@ -869,14 +870,14 @@ weakest, which costs about 30 CPU minutes a run. The worst figures over all nine
      - 1924 (ss_hot_lrc) / 505 (ff_cold_hrc)
      - no row
 
-The amplifier meets its bandwidth at all nine crossings (2.04 GHz at the
+The amplifier meets its bandwidth at all nine crossings (2.03 GHz at the
 least, at ff_cold_hrc) but misses its gain there. Its response peaks by
-1.76 dB at ss_cold_hv, where the input gates conduct most at VREF. Its
+1.82 dB at ss_cold_hv, where the input gates conduct most at VREF. Its
 tails leave saturation with slow transistors and low passives and at both
-fs crossings. Its delay spread misses at all nine and its kickback at
-three, as both do at the locked corners. The amplifier figures are from
-``signoff sim signoff/culvo_cross.toml amp`` at each crossing on the
-present amplifier and slicer. At sf_cold the converter alone gives
+fs crossings. Its delay spread misses at all nine, as it does at the locked
+corners, and its kickback at the other slicer's instant is within 1.40 mV
+at all nine. The amplifier figures in the text and the worst-crossing
+column are from CI of commit 02d3f21 (``culvo_cross``, schematic). At sf_cold the converter alone gives
 -25.2 ps of duty error, more than the 25 ps allowed for the whole strobe
 path. These rows stand in ``signoff/pending``. The strobe-path bench
 (dline) was run by hand at all nine and has no row there, because it costs
