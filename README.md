@@ -49,7 +49,7 @@ A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout
 
 The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, recorded in `runs/flow.txt`, outside CI) at the kit's slow view (ss, 1.60 V, 100 °C) and fast view (ff, 1.95 V, -40 °C) with a 5 % derate. Yosys maps it to 17,018 cells (185,683 um2), about twice the plan's 8,000. The searches of eye training now step through their tables, and the FIFO read, the counts, the time-out and the register bus are registered, so the run of commit 728e2b0 routes with 0 violations, meets hold at both views (0.36 and 0.06 ns) and setup at the fast view (1.12 ns), and misses setup at the slow view by 0.50 ns on 33 endpoints (-28.31 ns before). The run took 9,639 CPU s against the plan's 900, 86 minutes on two threads of a busy machine, so it is not a bench of CI and its rows stand in `signoff/pending`. Detailed routing takes most of it (138 CPU minutes in four passes, three of them after antenna repair), and pin access costs about 575 CPU s in global routing and again in each pass.
 
-CI of commit 02d3f21 in a clean clone on an otherwise idle 8-core machine, with signoff running eight benches at once, took 2,582 s and printed 12,969 CPU s, against the aim of 10,000. The write and energy decks of the lane now run with device bypass, both lane decks start sooner, the crosstalk bench takes bypass too, and the model keeps each corner's block figures under a key of their inputs, so the lane and the model bench simulate them once between them (design notes). The same CI ran decks that did not change a third to a half slower than CI of commit 40cdbef, which printed 10,602 CPU s in 1,955 s: dline took 351 against 221 CPU s at ff_cold and the amp bench 126 against 97 at ss_cold, so the aim is not shown met. The lane is most of it: 1,142 to 1,312 CPU s of decks and 270 to 363 of block runs a corner, against the plan's 600 in all. `make check` runs as many benches at once as there are cores.
+CI of commit 02d3f21 in a clean clone on an otherwise idle 8-core machine, with signoff running eight benches at once, took 2,582 s and printed 12,969 CPU s, against the aim of 10,000. The write and energy decks of the lane now run with device bypass, both lane decks start sooner, the crosstalk bench takes bypass too, and the model keeps each corner's block figures under a key of their inputs, so the lane and the model bench simulate them once between them (design notes). The same CI ran decks that did not change a third to a half slower than CI of commit 40cdbef, which printed 10,602 CPU s in 1,955 s: dline took 351 against 221 CPU s at ff_cold and the amp bench 126 against 97 at ss_cold, so the aim is not shown met. A second clean-clone CI of the same code (commit 3e7c8bc, documents only since 02d3f21) passed in 2,064 s and printed 10,176 CPU s, still 1.8 % over the aim. The lane is most of it: 1,142 to 1,312 CPU s of decks and 270 to 363 of block runs a corner, against the plan's 600 in all. `make check` runs as many benches at once as there are cores.
 
 ## Set-up and use
 
