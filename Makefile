@@ -18,8 +18,8 @@ all: $(ALL)
 $(BIN):
 	mkdir -p $@
 
-$(BIN)/culvo_lane: lane/culvo_lane.cpp lane/lane_deck.cpp lane/lane_deck.h meas/culvo_meas.cpp meas/culvo_meas.h | $(BIN)
-	$(CXX) $(CXXFLAGS) -o $@ lane/culvo_lane.cpp lane/lane_deck.cpp meas/culvo_meas.cpp
+$(BIN)/culvo_lane: lane/culvo_lane.cpp lane/lane_deck.cpp lane/lane_deck.h meas/culvo_meas.cpp meas/culvo_meas.h meas/decision_deck.cpp meas/decision_deck.h | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ lane/culvo_lane.cpp lane/lane_deck.cpp meas/culvo_meas.cpp meas/decision_deck.cpp
 
 $(BIN)/eye_dump: lane/eye_dump.cpp lane/lane_deck.h meas/culvo_meas.cpp meas/culvo_meas.h | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ lane/eye_dump.cpp meas/culvo_meas.cpp

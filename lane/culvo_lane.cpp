@@ -137,26 +137,15 @@ std::vector<std::string> write_delay_decks(const DeckSetup &setup, const std::ma
         std::vector<double> edges = crossings(clock, vdd / 2, Edge::Rising, window.start, window.stop);
         if (edges.empty()) throw std::runtime_error(std::string("read: the ") + slicer + " slicer's clock never rises");
         const std::string deck = base + "_" + slicer + ".sp";
-        write_file(deck, decision_delay_deck(setup, clock, edges.front(), common_mode, base + "_" + slicer + ".txt"));
+        const DecisionDeckSetup replay{setup.header, setup.netlist, setup.extra_includes, setup.vdd};
+        write_file(deck, decision_delay_deck(replay, clock, edges.front(), common_mode, 1, base + "_" + slicer + ".txt"));
         decks.push_back(deck);
     }
     return decks;
 }
 
 DecisionDelays read_delays(const std::string &base) {
-    DecisionDelays delays{};
-    for (const char *slicer : {"rising", "falling"}) {
-        const std::string file = base + "_" + slicer + ".txt";
-        std::map<std::string, double> values = read_name_values(file);
-        auto found = values.find("decision_delay");
-        if (found == values.end()) throw std::runtime_error(file + ": no decision_delay");
-
-        // the sweep spans -150 to 200 ps, so a result at its ends means the decision lies outside it
-        if (found->second < -149e-12 || found->second > 199e-12)
-            throw std::runtime_error(file + ": decision delay at the end of the sweep");
-        (std::string(slicer) == "rising" ? delays.rising : delays.falling) = found->second;
-    }
-    return delays;
+    return DecisionDelays{read_decision_delay(base + "_rising.txt"), read_decision_delay(base + "_falling.txt")};
 }
 
 ReadResult measure_read(const std::map<std::string, Trace> &traces, const ReadPlan &plan,
@@ -331,7 +320,7 @@ int run_lane(const Options &options, const DeckSetup &setup, const std::optional
     }
 
     SupplyEnergy write_energy, read_energy;
-    double centre_height_mv = NAN, eye_width_ui = NAN;
+    double height_mv = NAN, eye_width_ui = NAN;
     std::optional<Margins> lane_margins;
     if (options.write) {
         WriteResult w = measure_write(dir + "/write.txt", write, pattern, setup.vdd);
@@ -352,12 +341,11 @@ int run_lane(const Options &options, const DeckSetup &setup, const std::optional
         print("eye_width_ui", r.eye.width_ui);
         eye_width_ui = r.eye.width_ui;
 
-        // the model's eye is taken at its best phase, so it is compared with this one
         print("eye_centre_height_mv", r.eye.height * 1e3);
-        centre_height_mv = r.eye.height * 1e3;
         lane_margins = r.margins;
         if (r.margins) {
             print("eye_height_mv", *r.height * 1e3);
+            height_mv = *r.height * 1e3;
             print("margin_early_ps", r.margins->left * 1e12);
             print("margin_late_ps", r.margins->right * 1e12);
         } else {
@@ -389,7 +377,7 @@ int run_lane(const Options &options, const DeckSetup &setup, const std::optional
     }
 
     if (model) {
-        print_measured("model_height_error_pct", [&] { return error_pct(model->eye_height_mv, centre_height_mv); });
+        print_measured("model_height_error_pct", [&] { return error_pct(model->eye_height_mv, height_mv); });
         print_measured("model_width_error_pct", [&] { return error_pct(model->eye_width_ui, eye_width_ui); });
         print_measured("model_margin_error_ps", [&] {
             if (!model->margins) throw std::runtime_error("the model took no sampling margins");

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "../meas/culvo_meas.h"
+#include "../meas/decision_deck.h"
 
 namespace culvo {
 
@@ -55,12 +56,6 @@ std::string read_deck(const DeckSetup &setup, const ReadPlan &plan, const std::v
 std::string read_half_in_write_deck(const DeckSetup &setup, double stop, const std::vector<int> &bits,
                                     const std::string &wave_file);
 std::string write_half_in_read_deck(const DeckSetup &setup, const WritePlan &plan, const std::string &wave_file);
-
-// One slicer's decision delay, found by moving a sharp 100 mV step across one rising edge
-// of its clock recorded in the read run. The deck writes "decision_delay = seconds after the
-// clock's mid-level crossing" to result_file.
-std::string decision_delay_deck(const DeckSetup &setup, const Trace &clock, double crossing, double common_mode,
-                                const std::string &result_file);
 
 // PWL voltage source with linear edges, one value a bit
 std::string pwl_source(const std::string &name, const std::string &node, const std::vector<int> &bits,

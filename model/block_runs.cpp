@@ -12,6 +12,7 @@
 #include <stdexcept>
 
 #include "../meas/culvo_meas.h"
+#include "../meas/decision_deck.h"
 
 namespace culvo {
 
@@ -34,14 +35,6 @@ constexpr double kAggressor2Rise = 27 * ns, kAggressor2Fall = 33 * ns;
 constexpr double kEdgeStop = 39 * ns;
 constexpr double kResponseStart = -0.25 * ns;
 constexpr double kResponseEnd = 5.5 * ns;
-
-// decision sweep: 21 edges a slicer, 4 ps apart, around a guessed decision delay
-constexpr int kSweepSteps = 21;
-constexpr double kSweepStep = 4 * ps;
-constexpr double kDecisionGuess = 30 * ps;
-constexpr int kSweepFirstRise = 4;
-constexpr int kSweepFirstFall = 28;
-constexpr double kSweepStop = 52 * ns;
 
 // strobe run: a missing RDQS pulse marks the absolute delay, then one slot a delay code with the
 // clock gate open, the fine codes stepped after coarse codes 0 and 15
@@ -116,19 +109,23 @@ std::string bits(const std::string &prefix, int width) {
     return text;
 }
 
-// the read path of culvo_slice from the DQ pad to both slicers, VREF at code 32
 // code 32 of the ladder, which spans 44.2 to 55.8 % of VDD in 63 steps
 double vref_level(double vdd) { return vdd * (0.442 + 0.116 * 32 / 63); }
 
-void read_path(std::ostringstream &deck, double vdd) {
+// VREF from the ladder at code 32, decoupled at the amplifier as in culvo_slice_rx
+void slice_vref(std::ostringstream &deck) {
+    deck << "xvref" << bits("vref", 6) << " vref vdd 0 culvo_vref\n";
+    deck << "xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=36 l=36\n";
+    deck << "cw_vref vref 0 40f\n";
+    code_inputs(deck, "vref", 32, 6);
+}
+
+// the read path of culvo_slice from the DQ pad to both slicers
+void read_path(std::ostringstream &deck) {
     deck << "\n* host pad, bias, VREF and the read path, as in culvo_slice\n";
     deck << "xpdq dq_pad dq_core vdd 0 culvo_pad\n";
     deck << "xbias ibias_dq ibias_stb vdd 0 culvo_bias\n";
-    deck << "* VREF at code 32 from a bench level behind the ladder's output resistance (estimate), because\n"
-            "* the ladder's transistors, static in this run, would double its cost\n";
-    deck << "vvref vref_level 0 " << number(vref_level(vdd)) << "\nrvref vref_level vref 3k\n";
-    deck << "* the slice's own VREF decoupling at its amplifier, as in culvo_slice_rx\n";
-    deck << "xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22\n";
+    slice_vref(deck);
     deck << "xamp dq_core vref vref amp_p amp_n ibias_dq" << bits("trim", 7) << " cal vdd 0 culvo_amp\n";
     deck << "xslr amp_p amp_n clk d_r d_rb vdd 0 culvo_slicer\n";
     deck << "xslf amp_p amp_n clkb d_f d_fb vdd 0 culvo_slicer\n";
@@ -137,7 +134,7 @@ void read_path(std::ostringstream &deck, double vdd) {
             "pd=17.38 ps=34.76\n";
     deck << "* wire estimates of culvo_slice, and the deserialiser's first flops (estimate)\n";
     deck << "cw_dq_core dq_core 0 20f\ncw_ibias_dq ibias_dq 0 15f\ncw_ibias_stb ibias_stb 0 15f\n";
-    deck << "cw_vref vref 0 40f\ncw_amp_p amp_p 0 10f\ncw_amp_n amp_n 0 10f\n";
+    deck << "cw_amp_p amp_p 0 10f\ncw_amp_n amp_n 0 10f\n";
     deck << "cw_d_r d_r 0 8f\ncw_d_f d_f 0 8f\n";
     code_inputs(deck, "trim", 64, 7);
     deck << "rc_cal cal 0 1k\n";
@@ -201,52 +198,16 @@ std::string edge_deck(const RunSetup &s) {
     memory_line(deck, "agg1", "agg1_far", {{kAggressor1Rise, v}, {kAggressor1Fall, 0}});
     memory_line(deck, "agg2", "agg2_far", {{kAggressor2Rise, v}, {kAggressor2Fall, 0}});
     channel(deck);
-    read_path(deck, v);
+    read_path(deck);
     bench_clocks(deck, v);
     control(deck, kEdgeStop, s.dir + "/edge.txt", {"v(dq_pad)", "v(amp_p)", "v(amp_n)", "v(vref)", "v(clk)"}, false);
-    return deck.str();
-}
-
-// DQ edges placed so that the slicer input crosses zero at clock + guess + offset
-std::vector<std::pair<double, double>> sweep_edges(double delay_rise, double delay_fall, double vdd) {
-    std::vector<std::pair<double, double>> edges;
-    int level = 0;
-    for (int part = 0; part < 2; ++part) {
-        int first = part == 0 ? kSweepFirstRise : kSweepFirstFall;
-        double clock = 0.275 * ns + (part == 0 ? 0 : 0.5 * ns);
-        for (int k = 0; k < kSweepSteps; ++k) {
-            double offset = (k - kSweepSteps / 2) * kSweepStep;
-            level = 1 - level;
-            double t = clock + (first + k) * kPeriod + kDecisionGuess + offset - (level ? delay_rise : delay_fall);
-            edges.push_back({t, level ? vdd : 0});
-        }
-        if (level) {
-            level = 0;
-            edges.push_back({clock + (first + kSweepSteps + 1) * kPeriod, 0});
-        }
-    }
-    return edges;
-}
-
-std::string sweep_deck(const RunSetup &s, double delay_rise, double delay_fall) {
-    std::ostringstream deck;
-    preamble(deck, s, "* culvo model block run: DQ-edge sweep for the slicers' decision delay", true);
-    const double v = s.vdd;
-    deck << "\n* memory end, aggressors quiet\n";
-    memory_line(deck, "dq", "dq_far", sweep_edges(delay_rise, delay_fall, v));
-    memory_line(deck, "agg1", "agg1_far", {});
-    memory_line(deck, "agg2", "agg2_far", {});
-    channel(deck);
-    read_path(deck, v);
-    bench_clocks(deck, v);
-    control(deck, kSweepStop, s.dir + "/sweep.txt",
-            {"v(amp_p)", "v(amp_n)", "v(clk)", "v(clkb)", "v(d_r)", "v(d_f)"});
     return deck.str();
 }
 
 std::string strobe_deck(const RunSetup &s, const StrobePlan &plan) {
     std::ostringstream deck;
     preamble(deck, s, "* culvo model block run: strobe path over every delay code", true);
+    deck << ".include " << s.root << "/circuits/culvo_des.sp\n";
     const double v = s.vdd;
 
     // RDQS_t rises at every whole ns from kStrobeStart, except for the marker pulse
@@ -285,12 +246,13 @@ std::string strobe_deck(const RunSetup &s, const StrobePlan &plan) {
     deck << "xslf slicer_p slicer_n clkb d_f d_fb vdd 0 culvo_slicer\n";
     deck << "vslp slicer_p_src 0 1.05\nvsln slicer_n_src 0 0.95\n";
     deck << "rslp slicer_p_src slicer_p 1k\nrsln slicer_n_src slicer_n 1k\n";
-    deck << "* wire estimates of culvo_slice, and the deserialiser's clock pins (estimate: eight flops on clk,\n"
-            "* two on clkb)\n";
+    deck << "* the deserialiser on both slicer clocks, as in culvo_slice_rx\n";
+    deck << "xdes d_r d_f clk clkb rst_n q0 q1 q2 q3 q4 q5 q6 q7 ck250_rx vdd 0 culvo_des\ncl_ck250_rx ck250_rx 0 5f\n";
+    deck << "* wire estimates of culvo_slice\n";
     deck << "cw_rdqs_t rdqs_t 0 20f\ncw_rdqs_c rdqs_c 0 20f\ncw_ibias_dq ibias_dq 0 15f\n"
             "cw_ibias_stb ibias_stb 0 15f\ncw_stb_p stb_p 0 8f\ncw_stb_n stb_n 0 8f\n"
             "cw_stb_cmos stb_cmos 0 8f\ncw_stb_dly stb_dly 0 8f\ncw_clk clk 0 30f\ncw_clkb clkb 0 30f\n"
-            "cdes_clk clk 0 30f\ncdes_clkb clkb 0 8f\ncw_d_r d_r 0 8f\ncw_d_f d_f 0 8f\n";
+            "cw_d_r d_r 0 5f\ncw_d_f d_f 0 5f\n";
     code_inputs(deck, "strim", 64, 7);
     deck << "rc_cal_stb cal_stb 0 1k\nrc_swap swap 0 1k\n";
 
@@ -343,7 +305,7 @@ std::string dc_deck(const RunSetup &s) {
     deck << "\nxbias ibias_dq ibias_stb vdd 0 culvo_bias\n";
     deck << "xstrobe_bias ibias_stb ibias_stb 0 0 sky130_fd_pr__nfet_01v8 w=16.8 l=0.5 nf=2 ad=2.436 as=4.872 "
             "pd=17.38 ps=34.76\n";
-    deck << "vvref vref_level 0 " << number(vref_level(v)) << "\nrvref vref_level vref 3k\n";
+    slice_vref(deck);
     deck << "vin dq_core 0 " << number(0.5 * v) << "\n";
     deck << "xamp dq_core vref vref amp_p amp_n ibias_dq" << bits("trim", 7) << " cal vdd 0 culvo_amp\n";
     deck << "xslr amp_p amp_n clk d_r d_rb vdd 0 culvo_slicer\n";
@@ -353,7 +315,10 @@ std::string dc_deck(const RunSetup &s) {
         deck << "vtrim" << bit << " trim" << bit << " 0 " << (bit == 6 ? number(v) : "0") << "\n";
     deck << "vcal cal 0 " << number(v) << "\n";
 
-    deck << "\n.control\nset num_threads=1\noption klu\n";
+    // Under the compatibility mode that the benches run in, every point of the dc sweep falls back to
+    // gmin stepping, and the older stepping reaches the same points (within 1 nV) in two thirds of
+    // the time.
+    deck << "\n.control\nset num_threads=1\noption klu noopiter gminsteps=20\n";
     deck << "op\nlet level = v(amp_p) - v(amp_n)\necho \"figure trim_probe " << kTrimProbes - 2 << " $&level\"\n";
     deck << "let level = (v(amp_p) + v(amp_n)) / 2\necho \"figure amp_output_level 0 $&level\"\n";
     deck << "let level = v(vref)\necho \"figure vref_run 0 $&level\"\n";
@@ -533,11 +498,7 @@ Trace without_kickback(const Trace &trace, const Kickback &kick) {
     return clean;
 }
 
-struct EdgeResult {
-    double delay_rise = 0, delay_fall = 0;  // memory source to slicer-input crossing
-};
-
-EdgeResult measure_edges(const std::string &wave, BlockFigures &f) {
+void measure_edges(const std::string &wave, BlockFigures &f) {
     auto traces = read_wrdata(wave);
     const Trace &pad = column(traces, "v(dq_pad)");
     Trace raw = difference(column(traces, "v(amp_p)"), column(traces, "v(amp_n)"));
@@ -577,45 +538,46 @@ EdgeResult measure_edges(const std::string &wave, BlockFigures &f) {
         first_crossing(slicer, 0, Edge::Falling, kVictimFall, kAggressor1Rise, "slicer input, falling DQ");
     f.pad_to_slicer_rise = slicer_up - pad_up;
     f.pad_to_slicer_fall = slicer_down - pad_down;
-    return EdgeResult{slicer_up - kVictimRise, slicer_down - kVictimFall};
 }
 
-void measure_sweep(const std::string &wave, BlockFigures &f) {
+// The amplifier's mean output level under data, over the victim's high and low halves of the
+// edge run, which are equally long
+double output_common_mode(const std::string &wave) {
     auto traces = read_wrdata(wave);
-    Trace input = difference(column(traces, "v(amp_p)"), column(traces, "v(amp_n)"));
-    const double half = 0.5 * f.vdd;
-    for (int part = 0; part < 2; ++part) {
-        const Trace &clock = column(traces, part == 0 ? "v(clk)" : "v(clkb)");
-        const Trace &decision = column(traces, part == 0 ? "v(d_r)" : "v(d_f)");
-        int first = part == 0 ? kSweepFirstRise : kSweepFirstFall;
-        double phase = 0.275 * ns + (part == 0 ? 0 : 0.5 * ns);
-        std::vector<double> clocks = crossings(clock, half, Edge::Rising, 0, kSweepStop);
-        std::vector<double> offsets;
-        std::vector<bool> took_new;
-        int level = 0;
-        for (int k = 0; k < kSweepSteps; ++k) {
-            level = 1 - level;
-            double nominal = phase + (first + k) * kPeriod;
-            auto nearest = std::min_element(clocks.begin(), clocks.end(), [&](double a, double b) {
-                return std::fabs(a - nominal) < std::fabs(b - nominal);
-            });
-            if (nearest == clocks.end() || std::fabs(*nearest - nominal) > 0.2 * ns)
-                fail("decision sweep: no slicer clock near " + number(nominal / ns) + " ns");
-            double t_clock = *nearest;
-            std::vector<double> cross = crossings(input, 0, level ? Edge::Rising : Edge::Falling,
-                                                  t_clock - 0.4 * ns, t_clock + 0.45 * ns);
-            if (cross.empty())
-                fail("decision sweep: slicer input does not cross zero near " + number(t_clock / ns) + " ns");
-            double t_cross = *std::min_element(cross.begin(), cross.end(), [&](double a, double b) {
-                return std::fabs(a - t_clock - kDecisionGuess) < std::fabs(b - t_clock - kDecisionGuess);
-            });
-            int q = sample(decision, t_clock + 0.85 * ns) > half ? 1 : 0;
-            offsets.push_back(t_cross - t_clock);
-            took_new.push_back((q == level) == (f.slicer_polarity > 0));
-        }
-        double delay = decision_delay(offsets, took_new);
-        (part == 0 ? f.decision_delay_rise : f.decision_delay_fall) = delay;
-    }
+    return 0.5 * (mean(column(traces, "v(amp_p)"), kVictimRise, kAggressor1Rise) +
+                  mean(column(traces, "v(amp_n)"), kVictimRise, kAggressor1Rise));
+}
+
+// The clock edges that the decision runs replay: clk's rising edge for the strobe pulse two
+// periods after the marker, and clkb's next rising edge, both while delay code 0 still holds
+struct ReplayEdges {
+    Trace clk, clkb;
+    double clk_edge = 0, clkb_edge = 0;
+};
+
+ReplayEdges replay_edges(const std::string &wave, double vdd) {
+    auto traces = read_wrdata(wave);
+    ReplayEdges out;
+    out.clk = column(traces, "v(clk)");
+    out.clkb = column(traces, "v(clkb)");
+    std::vector<double> edges = crossings(out.clk, 0.5 * vdd, Edge::Rising, 0, kFirstSlot + kCoarseSlot);
+    double after_gap = -1;
+    for (std::size_t k = 1; k < edges.size(); ++k)
+        if (edges[k] < kFirstSlot && edges[k] - edges[k - 1] > 1.5 * kPeriod)
+            after_gap = edges[k];
+    if (after_gap < 0)
+        fail("strobe run: no gap in clk for the missing RDQS pulse");
+    auto next = std::find_if(edges.begin(), edges.end(), [&](double t) { return t > after_gap + 1.5 * kPeriod; });
+    if (next == edges.end())
+        fail("strobe run: no clk edge two periods after the marker");
+    out.clk_edge = *next;
+    std::vector<double> later = crossings(out.clkb, 0.5 * vdd, Edge::Rising, out.clk_edge, out.clk_edge + kPeriod);
+    if (later.empty())
+        fail("strobe run: no clkb edge after clk's at " + number(out.clk_edge / ns) + " ns");
+    out.clkb_edge = later.front();
+    if (out.clkb_edge + 0.5 * ns > kFirstSlot + kCoarseSlot)
+        fail("strobe run: the replayed clock edges reach past delay code 0");
+    return out;
 }
 
 void measure_slicer(const std::string &wave, BlockFigures &f) {
@@ -736,26 +698,6 @@ void measure_strobe(const std::string &wave, const StrobePlan &plan, BlockFigure
 
 }  // namespace
 
-double decision_delay(const std::vector<double> &offsets, const std::vector<bool> &took_new) {
-    if (offsets.size() != took_new.size() || offsets.empty())
-        fail("decision_delay: needs one decision an offset");
-    double latest_taken = -1, earliest_missed = 1;
-    bool any_taken = false, any_missed = false;
-    for (std::size_t k = 0; k < offsets.size(); ++k) {
-        if (took_new[k]) {
-            latest_taken = any_taken ? std::max(latest_taken, offsets[k]) : offsets[k];
-            any_taken = true;
-        } else {
-            earliest_missed = any_missed ? std::min(earliest_missed, offsets[k]) : offsets[k];
-            any_missed = true;
-        }
-    }
-    if (!any_taken || !any_missed)
-        fail("decision_delay: the sweep never crosses the decision instant");
-    // where the two overlap, noise near the threshold, the middle of the overlap stands
-    return 0.5 * (latest_taken + earliest_missed);
-}
-
 double flip_level(const std::vector<double> &levels, const std::vector<int> &decisions, int wanted) {
     if (levels.size() != decisions.size() || levels.size() < 2)
         fail("flip_level: needs one decision a level");
@@ -858,19 +800,30 @@ BlockFigures run_blocks(const RunSetup &s) {
     run({dc, vref});
     measure_dc(dc, vref, s.dir + "/gain.txt", f);
 
-    const std::string edge = s.dir + "/edge.sp", slicer = s.dir + "/slicer.sp";
+    // the edge, slicer and strobe runs stand alone
+    const std::string edge = s.dir + "/edge.sp", slicer = s.dir + "/slicer.sp", strobe = s.dir + "/strobe.sp";
+    StrobePlan plan = strobe_plan(s.vdd);
     write_file(edge, edge_deck(s));
     write_file(slicer, slicer_deck(s, f.amp_output_level));
-    run({edge, slicer});
-    measure_slicer(s.dir + "/slicer.txt", f);
-    EdgeResult edges = measure_edges(s.dir + "/edge.txt", f);
-
-    StrobePlan plan = strobe_plan(s.vdd);
-    const std::string strobe = s.dir + "/strobe.sp", sweep = s.dir + "/sweep.sp";
     write_file(strobe, strobe_deck(s, plan));
-    write_file(sweep, sweep_deck(s, edges.delay_rise, edges.delay_fall));
-    run({strobe, sweep});
-    measure_sweep(s.dir + "/sweep.txt", f);
+    run({strobe, edge, slicer});
+    measure_slicer(s.dir + "/slicer.txt", f);
+    measure_edges(s.dir + "/edge.txt", f);
+
+    // Each slicer's decision delay on the strobe run's own clock edges, with the slicer input
+    // stepped about the amplifier's output level under data, as the lane measures its own
+    const ReplayEdges replay = replay_edges(s.dir + "/strobe.txt", s.vdd);
+    const double common_mode = output_common_mode(s.dir + "/edge.txt");
+    const DecisionDeckSetup cells{s.header, s.netlist, {}, s.vdd};
+    const std::string rising = s.dir + "/decision_rising", falling = s.dir + "/decision_falling";
+    const int polarity = f.slicer_polarity > 0 ? 1 : -1;
+    write_file(rising + ".sp",
+               decision_delay_deck(cells, replay.clk, replay.clk_edge, common_mode, polarity, rising + ".txt"));
+    write_file(falling + ".sp",
+               decision_delay_deck(cells, replay.clkb, replay.clkb_edge, common_mode, polarity, falling + ".txt"));
+    run({rising + ".sp", falling + ".sp"});
+    f.decision_delay_rise = read_decision_delay(rising + ".txt");
+    f.decision_delay_fall = read_decision_delay(falling + ".txt");
     measure_strobe(s.dir + "/strobe.txt", plan, f);
     return f;
 }

@@ -44,11 +44,6 @@ StrobePlan strobe_plan(double vdd);
 
 // measurement steps, kept apart so that the tests can feed them known waveforms
 
-// Decision delay of one slicer from a DQ-edge sweep: offsets are the slicer-input crossing
-// minus the clock crossing, took_new whether the slicer took the value after the edge.
-// The result is the offset where the decision changes over.
-double decision_delay(const std::vector<double> &offsets, const std::vector<bool> &took_new);
-
 // Input of a slicer's flip on a slow ramp: levels in the order applied, one decision each.
 // Returns the level midway between the last decision before and the first after the flip.
 double flip_level(const std::vector<double> &levels, const std::vector<int> &decisions, int wanted);

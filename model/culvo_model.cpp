@@ -94,6 +94,7 @@ double clk_phase(const BlockFigures &f, int code) {
 
 struct EyeFigures {
     Eye lane{};
+    double height_at_decisions = 0;  // the lane's eye height at its own decision instants
     double combined = 0;
     double slope = 0;
 };
@@ -117,12 +118,24 @@ EyeFigures eyes_at(const BlockFigures &f, const std::vector<LaneSpread> &spread,
         eyes.push_back(eye(traces[k], threshold, kBitTime, t0 + kBitTime, t1 - kBitTime, pattern));
     }
     out.lane = eye(traces[kLaneUnderTest], 0, kBitTime, t0 + kBitTime, t1 - kBitTime, pattern);
+
+    // each slicer's decision instants at the trained code, as the scan and training take them
+    const int code = trained.coarse * 8 + trained.fine;
+    std::vector<double> instants;
+    for (long k = 0; kMemoryPhase + k * kBitTime < t1; ++k) {
+        const bool rising = k % 2 == 0;
+        const double t = kMemoryPhase + k * kBitTime +
+                         (rising ? f.strobe_pad_rise + f.decision_rise[code] : f.strobe_pad_fall + f.decision_fall[code]);
+        if (t > t0 + kBitTime && t < t1 - kBitTime)
+            instants.push_back(t);
+    }
+    out.height_at_decisions = height_at_instants(traces[kLaneUnderTest], 0, out.lane, pattern, instants, kBitTime);
     out.combined = combined_width(eyes, kBitTime);
     out.slope = crossing_slope(traces[kLaneUnderTest], 0);
     return out;
 }
 
-void write_result(const std::string &path, const TrainResult &r, const Eye &lane,
+void write_result(const std::string &path, const TrainResult &r, const EyeFigures &eyes,
                   const std::optional<ScanMargins> &margins) {
     std::ofstream out(path);
     out << "vref = " << r.vref << "\n";
@@ -133,9 +146,9 @@ void write_result(const std::string &path, const TrainResult &r, const Eye &lane
     out << "swap = " << r.swap << "\n";
     out << "slew = " << r.slew << "\n";
     char text[64];
-    std::snprintf(text, sizeof text, "%.4f", lane.height * 1e3);
+    std::snprintf(text, sizeof text, "%.4f", eyes.height_at_decisions * 1e3);
     out << "eye_height_mv = " << text << "\n";
-    std::snprintf(text, sizeof text, "%.5f", lane.width_ui);
+    std::snprintf(text, sizeof text, "%.5f", eyes.lane.width_ui);
     out << "eye_width_ui = " << text << "\n";
     if (margins) {
         std::snprintf(text, sizeof text, "%.3f", margins->early * 1e12);
@@ -158,8 +171,10 @@ void write_trace(const TrainResult &trained, const std::string &path) {
         throw std::runtime_error("cannot write " + path);
 }
 
-// Every delay code at the trained VREF and trims, on the lane that the transistor lane simulates,
-// with the stated jitter and noise; the sampling margins of the trained code come from it.
+// Every delay code at the trained VREF and trims, on the lane that the transistor lane simulates.
+// The scan written for the margin plot carries the stated jitter and noise. The margins of the
+// trained code come from a second scan without them, because the transistor lane they are held
+// to is silent (ngspice's devices make no noise in a transient run).
 std::optional<ScanMargins> scan_delay(const BlockFigures &f, const std::vector<LaneSpread> &spread,
                                       const TrainResult &trained, const std::string &path) {
     Impairments stated;
@@ -178,8 +193,13 @@ std::optional<ScanMargins> scan_delay(const BlockFigures &f, const std::vector<L
         std::printf("margins not taken from the scan, because the scan runs with swap at 0\n");
         return std::nullopt;
     }
+    Impairments quiet;
+    quiet.jitter = 0;
+    quiet.noise = 0;
+    const std::vector<ScanPoint> silent = margin_scan(f, spread, quiet, trained.vref, trained.trims, kLaneUnderTest,
+                                                      kScanBits, kMemoryPhase, prbs_bit);
     try {
-        ScanMargins margins = scan_margins(scan, trained.coarse * 8 + trained.fine);
+        ScanMargins margins = scan_margins(silent, trained.coarse * 8 + trained.fine);
         print("model_margin_early_ps", margins.early * 1e12);
         print("model_margin_late_ps", margins.late * 1e12);
         return margins;
@@ -287,30 +307,25 @@ int run(const Options &options) {
     }
     print("out_of_range_flagged", flagged == 2 ? 1 : 0);
 
-    // the eyes at the trained codes, or at VREF code 32 and the trims found when training failed
-    TrainResult codes = nominal;
-    if (!nominal.done) {
-        codes.vref = 32;
-        codes.coarse = codes.fine = 0;
-        if (codes.trims.empty())
-            codes.trims.assign(kLanes, 64);
-        std::printf("eyes below are at VREF code 32, because training did not finish\n");
-    }
-    EyeFigures eyes = eyes_at(f, setup.spread, codes);
-    Impairments stated;
-    print("model_eye_height_mv", eyes.lane.height * 1e3);
-    print("model_eye_width_ui", eyes.lane.width_ui);
-    print("combined_eye_ui", eyes.combined);
-    double at_rate = width_at_1e12(eyes.combined * kBitTime, stated.jitter, stated.noise, eyes.slope) / kBitTime;
-    std::printf("eye_width_1e12_ui is an estimate from %d PRBS7 bits a lane with %.0f ps rms random jitter and "
-                "%.1f mV rms noise at the slicer input, dual-Dirac Q %.3f\n",
-                kEyeBits, stated.jitter * 1e12, stated.noise * 1e3, kQ1e12);
-    print("eye_width_1e12_ui", at_rate);
+    // the eyes at the trained codes; a training that did not finish leaves no codes to judge
     if (nominal.done) {
+        EyeFigures eyes = eyes_at(f, setup.spread, nominal);
+        Impairments stated;
+        print("model_eye_height_mv", eyes.height_at_decisions * 1e3);
+        print("model_eye_centre_height_mv", eyes.lane.height * 1e3);
+        print("model_eye_width_ui", eyes.lane.width_ui);
+        print("combined_eye_ui", eyes.combined);
+        double at_rate = width_at_1e12(eyes.combined * kBitTime, stated.jitter, stated.noise, eyes.slope) / kBitTime;
+        std::printf("eye_width_1e12_ui is an estimate from %d PRBS7 bits a lane with %.0f ps rms random jitter and "
+                    "%.1f mV rms noise at the slicer input, dual-Dirac Q %.3f\n",
+                    kEyeBits, stated.jitter * 1e12, stated.noise * 1e3, kQ1e12);
+        print("eye_width_1e12_ui", at_rate);
         const std::optional<ScanMargins> margins =
             scan_delay(f, setup.spread, nominal, options.place.dir + "/margin_scan.txt");
-        write_result(options.place.dir + "/model_result.txt", nominal, eyes.lane, margins);
+        write_result(options.place.dir + "/model_result.txt", nominal, eyes, margins);
         write_trace(nominal, options.place.dir + "/training_trace.txt");
+    } else {
+        std::printf("no eye figures: training did not finish (fail code %d)\n", nominal.fail_code);
     }
     print("cpu_s", f.cpu_seconds + own_cpu_seconds());
     return 0;

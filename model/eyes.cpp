@@ -160,17 +160,33 @@ ScanMargins scan_margins(const std::vector<ScanPoint> &scan, int chosen) {
     if (at->errors != 0)
         throw std::runtime_error("scan_margins: the chosen code " + std::to_string(chosen) + " has errors");
 
-    // the nearest failing decision on each side, whatever the code order
-    double early = -1, late = -1;
+    // On each side the eye's edge is taken midway between the nearest failing decision and the
+    // passing decision next to it, whatever the code order, so a coarse scan step biases neither side.
+    double early_fail = 0, late_fail = 0;
+    bool early_found = false, late_found = false;
     for (const ScanPoint &p : scan) {
         if (p.errors == 0)
             continue;
-        const double distance = p.decision - at->decision;
-        if (distance < 0 && (early < 0 || -distance < early))
-            early = -distance;
-        if (distance > 0 && (late < 0 || distance < late))
-            late = distance;
+        if (p.decision < at->decision && (!early_found || p.decision > early_fail)) {
+            early_fail = p.decision;
+            early_found = true;
+        }
+        if (p.decision > at->decision && (!late_found || p.decision < late_fail)) {
+            late_fail = p.decision;
+            late_found = true;
+        }
     }
+    double early_pass = at->decision, late_pass = at->decision;
+    for (const ScanPoint &p : scan) {
+        if (p.errors != 0)
+            continue;
+        if (early_found && p.decision > early_fail && p.decision < early_pass)
+            early_pass = p.decision;
+        if (late_found && p.decision < late_fail && p.decision > late_pass)
+            late_pass = p.decision;
+    }
+    const double early = early_found ? at->decision - 0.5 * (early_fail + early_pass) : -1;
+    const double late = late_found ? 0.5 * (late_fail + late_pass) - at->decision : -1;
     if (early < 0 || late < 0)
         throw std::runtime_error("scan_margins: no failing code on the " + std::string(early < 0 ? "early" : "late") +
                                  " side of the scan");

@@ -56,8 +56,9 @@ std::vector<ScanPoint> margin_scan(const BlockFigures &figures, const std::vecto
 long best_alignment_errors(const std::vector<int> &decisions, long first_edge, const std::function<int(long)> &bit,
                            int max_lag);
 
-// Time from the chosen code's decision to the nearest failing code's on each side (early:
-// towards smaller decision times). Throws when the chosen code fails or no code fails on a side.
+// Time from the chosen code's decision to the eye's edge on each side (early: towards smaller
+// decision times), the edge lying midway between the nearest failing decision and the passing one
+// next to it. Throws when the chosen code fails or no code fails on a side.
 struct ScanMargins {
     double early = 0, late = 0;
 };

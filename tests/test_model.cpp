@@ -11,6 +11,7 @@
 #include <vector>
 
 #include "../model/analog.h"
+#include "../meas/decision_deck.h"
 #include "../model/block_runs.h"
 #include "../model/eyes.h"
 #include "../model/figures.h"
@@ -223,19 +224,35 @@ void test_crosstalk() {
 }
 
 void test_block_measurements() {
-    // decision delay: taken while the crossing is under 7 ps after the clock, in either order
-    std::vector<double> offsets;
-    std::vector<bool> took;
-    for (int k = -10; k <= 10; ++k) {
-        offsets.push_back(k * 2 * ps);
-        took.push_back(k * 2 * ps < 7 * ps);
-    }
-    CHECK_NEAR(decision_delay(offsets, took), 7 * ps, 1.01 * ps);
-    std::vector<double> reversed(offsets.rbegin(), offsets.rend());
-    std::vector<bool> reversed_took(took.rbegin(), took.rend());
-    CHECK_NEAR(decision_delay(reversed, reversed_took), 7 * ps, 1.01 * ps);
-    CHECK_THROWS(decision_delay(offsets, std::vector<bool>(offsets.size(), true)), "never crosses");
-    CHECK_THROWS(decision_delay(offsets, {true}), "one decision");
+    // decision deck: the step rises on inp for a slicer of polarity 1 and falls for -1
+    Trace edge{{0, 1e-9, 1.2e-9, 2e-9}, {0, 0, 1.8, 1.8}};
+    const DecisionDeckSetup cells{"h.spice", "c.spice", {}, 1.8};
+    const std::string forward = decision_delay_deck(cells, edge, 1.1e-9, 0.9, 1, "r.txt");
+    const std::string backward = decision_delay_deck(cells, edge, 1.1e-9, 0.9, -1, "r.txt");
+    CHECK(forward.find("vp p_src 0 pwl(0 0.875 ") != std::string::npos);
+    CHECK(forward.find("vn n_src 0 pwl(0 0.925 ") != std::string::npos);
+    CHECK(backward.find("vp p_src 0 pwl(0 0.925 ") != std::string::npos);
+    CHECK(backward.find("vn n_src 0 pwl(0 0.875 ") != std::string::npos);
+    CHECK_THROWS(decision_delay_deck(cells, edge, 1.1e-9, 0.9, 0, "r.txt"), "polarity");
+
+    // decision delay as a decision deck writes it
+    const std::string delay_file = "build/test_model_decision.txt";
+    auto write_delay = [&](const std::string &text) {
+        std::ofstream out(delay_file);
+        out << text;
+    };
+    write_delay("decision_delay = 4.25e-11\n");
+    CHECK_NEAR(read_decision_delay(delay_file), 42.5 * ps, 0.01 * ps);
+    write_delay("decision_delay = -1.4999e-10\n");
+    CHECK_THROWS(read_decision_delay(delay_file), "end of the sweep");
+    write_delay("decision_delay = 1.9999e-10\n");
+    CHECK_THROWS(read_decision_delay(delay_file), "end of the sweep");
+    write_delay("delay = 4e-11\n");
+    CHECK_THROWS(read_decision_delay(delay_file), "no decision_delay");
+    write_delay("decision_delay = fast\n");
+    CHECK_THROWS(read_decision_delay(delay_file), "not a finite number");
+    std::remove(delay_file.c_str());
+    CHECK_THROWS(read_decision_delay(delay_file), "cannot open");
 
     // slicer flip on a ramp
     std::vector<double> levels, falling;
@@ -443,12 +460,18 @@ void test_margin_scan() {
     for (int code = 0; code < 12; ++code)
         scan.push_back(ScanPoint{code, code * 10 * ps, code == 2 || code == 9 ? 3L : 0L, 100});
     ScanMargins m = scan_margins(scan, 5);
-    CHECK_NEAR(m.early, 30 * ps, 1e-15);
-    CHECK_NEAR(m.late, 40 * ps, 1e-15);
+    CHECK_NEAR(m.early, 25 * ps, 1e-15);
+    CHECK_NEAR(m.late, 35 * ps, 1e-15);
     std::vector<ScanPoint> reversed(scan.rbegin(), scan.rend());
     m = scan_margins(reversed, 5);
-    CHECK_NEAR(m.early, 30 * ps, 1e-15);
-    CHECK_NEAR(m.late, 40 * ps, 1e-15);
+    CHECK_NEAR(m.early, 25 * ps, 1e-15);
+    CHECK_NEAR(m.late, 35 * ps, 1e-15);
+    // a passing code beyond the failing one does not count
+    scan[0].errors = 0;
+    scan[11].errors = 0;
+    m = scan_margins(scan, 5);
+    CHECK_NEAR(m.early, 25 * ps, 1e-15);
+    CHECK_NEAR(m.late, 35 * ps, 1e-15);
     CHECK_THROWS(scan_margins(scan, 9), "has errors");
     CHECK_THROWS(scan_margins(scan, 10), "late");
     CHECK_THROWS(scan_margins(scan, 40), "not in the scan");
