@@ -2433,28 +2433,77 @@ Routed setup short of the CTS margin at the slow view
    about 4.5 minutes. Run: ``make flow`` (``NUM_CORES=2``), and OpenSTA on
    ``6_final.odb`` with ``6_final.spef``.
 
-Model decision delays on culvo_clk, not taken for CPU
-   A version of the block runs that replays clk and clkb edges recorded in
-   the strobe run into the decision runs, steps the slicer input about the
-   amplifier's mean level under data, loads the strobe run's clocks with
-   culvo_des and feeds the edge run from culvo_vref with the slice's
-   decoupling met row model_margin at all five corners by ``signoff sim``
-   on the old logic: 2.2, 19.2, 15.2, 11.2 and 12.3 ps at tt, ss_hot,
-   ss_cold, ff_cold and ff_hot, against 46.6, 86.9, 65.2, 8.4 and 16.2 ps in
-   CI of 40cdbef. Its block runs cost 290 to 415 CPU s a corner beside other
-   work, about twice the plan's 150, most of it the strobe run with
-   culvo_des (224 to 283 s) and the ladder in the edge run (34 to 56 s).
-   The model bench, the lane and the model fault run them at every corner,
-   so CI would have passed its 10,000 CPU s, and the version stays off the
-   main line (branch wip-mtime) until the strobe run is cheaper. Device
-   bypass in that strobe run cut it to 152 CPU s but moved clkb edges by
-   15 ps on average, and was rejected. Runs: ``signoff sim
-   signoff/culvo.toml lane`` at all five corners and ``model`` at tt and
-   ss_cold on that branch.
+Model decision delays on culvo_clk's own edges
+   The model's block runs clocked the slicers from a bench pulse with
+   50 ps edges through 100 ohm and fed VREF from a level behind 3 kohm, so
+   at ss_hot the model decided 52 ps after the clock crossing where the lane
+   decided 90 ps after it, and row model_margin missed by 85.5 ps at ss_hot
+   and 65.2 ps at ss_cold in CI of 02d3f21. Three changes, each measured
+   with ``signoff sim signoff/culvo.toml lane``:
+
+   * The edge run takes VREF from culvo_vref at code 32 with the slice's
+     36 by 36 um MIM, and the decision delay comes from the lane's own
+     method (a 100 mV step bisected across one replayed clock edge, about
+     the amplifier's mean output under data), on the strobe run's clk and
+     clkb edges. The error fell to 18.7 ps at tt but stayed at 55.2 ps at
+     ss_hot, where the rising slicer decided 82 ps after its clock against
+     99 ps in the lane.
+   * The strobe run carried 30 fF and 8 fF in place of culvo_des's clock
+     pins. With culvo_des itself the clk edge at ss_hot rose in 198 ps
+     (10 to 90 %) instead of 156 ps and crossed 20 ps later (clkb 9 ps).
+     The errors became 3.5, 26.8 and 29.2 ps at tt, ss_hot and ss_cold. The
+     strobe run costs about three quarters more for it.
+   * The model's margins came from the first failing code on each side of
+     the scan, with the stated jitter and noise, so each side read up to
+     one fine step (about 14 ps) wide. The margins for the row now come
+     from a scan without jitter and noise, the eye's edge taken midway
+     between the last passing and the first failing code, since the
+     transistor lane is noiseless. The errors are 6.8, 15.5, 16.9 and 8.8 ps
+     at tt, ss_hot, ss_cold and ff_hot.
+
+   The model's eye height for row model_eye_height is now taken at its own
+   decision instants and compared with the lane's height at its decisions
+   (2.5 to 3.6 % apart at those corners). A slicer measured backwards gets
+   its decision step the other way, so the planted model fault still ends
+   in a failed training rather than a failed block run (``signoff sim
+   ... model --corner tt`` on a patched copy: trained_bits 0).
+
+dc sweep under the benches' compatibility mode
+   signoff runs ngspice with compatibility modes hs and a, under which every
+   point of the model's dc gain sweep fell back to dynamic gmin stepping
+   (one point does outside signoff). With culvo_vref in that deck it took
+   10.6 CPU s against 4.1 s. The older stepping (``noopiter gminsteps=20``)
+   gave the same 101 points within 1 nV and the same trim probes in 7.2 s.
+   Run: the dc deck at tt with a .spiceinit setting ngbehavior=hsa.
+
+Energy deck without an operating point under bypass
+   With the trained codes at ff_cold (VREF 49) the read half's energy deck
+   beside a write found no operating point: with device bypass both gmin
+   and source stepping failed, and with 40 source steps the transient
+   operating point ran for over six CPU minutes without an end. Without
+   bypass, source stepping reached the point at once, while 40 source steps
+   without bypass failed. That deck now runs without bypass, which cost it
+   5 % more at tt (4.74 against 4.52 CPU s) and moved its mean supply
+   currents by under 0.1 %. Any deck without an operating point is run
+   again without bypass, and then once more with 40 source steps as well.
+   Runs: ``op`` of that deck with each option set, the deck at tt with and
+   without bypass, and the lane at ff_cold.
+
+Offset bench on culvo_vref, not taken
+   With VREF from culvo_vref at code 32 and the slice's 36 by 36 um MIM in
+   place of the level behind 3 kohm, each offset sample fell back to
+   dynamic gmin stepping in 36 of its operating points and took 22.7 CPU s
+   against 3.0 s, the 30 samples 777 CPU s, and sample 9 stopped with a
+   time step too small at the ladder's decoder (xvref.code2_t). With the
+   older gmin stepping the operating point was not found at all and
+   ngspice's transient operating point ran on. The bench keeps its level
+   behind 3 kohm, and the pending list says so. Run: ``signoff sim
+   signoff/culvo.toml offset --corner tt`` with the ladder, and samples 1
+   and 9 alone with each option set.
 
 Read deck without an operating point at ff_cold
-   With the held-back block runs above, training at ff_cold chose VREF code
-   54, and the read deck found no operating point: spice3 gmin stepping,
+   With a trial version of the block runs, training at ff_cold chose VREF
+   code 54, and the read deck found no operating point: spice3 gmin stepping,
    source stepping and ngspice's transient operating point all failed. A
    plain ``op`` of the same deck converged by source stepping, and one run
    before the transient did too, but the transient's own operating point
@@ -2464,5 +2513,5 @@ Read deck without an operating point at ff_cold
    converge keep their settings. At VREF 51, which the main line trains at
    ff_cold, the read deck reached its point by source stepping on the first
    run. Runs: ``signoff sim signoff/culvo.toml lane --corner ff_cold`` on the
-   held-back branch and on the main line, and operating points of that read
+   trial version and on the main line, and operating points of that read
    deck with each option set.

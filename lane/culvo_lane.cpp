@@ -288,21 +288,30 @@ int run_lane(const Options &options, const DeckSetup &setup, const std::optional
     std::map<std::string, double> cpu;
     if (!options.reuse) cpu = run_ngspice(decks, options.jobs);
 
-    // At ff_cold the read deck's gmin and source stepping can both miss the operating point, and
-    // ngspice's transient operating point then fails as well (VREF code 54). With 40 source steps
-    // the transient operating point is reached, so a deck that found none is run once more so.
+    // A deck that finds no operating point is run again, first without device bypass and then
+    // also with 40 source steps. With bypass, gmin and source stepping both missed the point of
+    // the energy deck at ff_cold (VREF code 49) and the transient operating point ran on for
+    // minutes, while without it source stepping reached it. At VREF code 54 the read deck, which
+    // runs without bypass, needed the 40 source steps.
     std::vector<std::string> again;
     for (const auto &deck : decks)
         if (!options.reuse && operating_point_failed(deck + ".log")) again.push_back(deck);
-    if (!again.empty()) {
-        DeckSetup stepped = setup;
-        stepped.source_steps = kFallbackSourceSteps;
+    for (int source_steps : {0, kFallbackSourceSteps}) {
+        if (again.empty()) break;
+        DeckSetup fallback = setup;
+        fallback.bypass = false;
+        fallback.source_steps = source_steps;
         for (const auto &deck : again) {
-            std::printf("%s found no operating point, run again with srcsteps=%d\n",
-                        deck.substr(deck.rfind('/') + 1).c_str(), kFallbackSourceSteps);
-            write_file(deck, writers[deck](stepped));
+            std::printf("%s found no operating point, run again without bypass%s\n",
+                        deck.substr(deck.rfind('/') + 1).c_str(),
+                        source_steps > 0 ? (" and with srcsteps=" + std::to_string(source_steps)).c_str() : "");
+            write_file(deck, writers[deck](fallback));
         }
         for (const auto &[deck, seconds] : run_ngspice(again, options.jobs)) cpu[deck] += seconds;
+        std::vector<std::string> still;
+        for (const auto &deck : again)
+            if (operating_point_failed(deck + ".log")) still.push_back(deck);
+        again = still;
     }
     for (const auto &deck : decks) check_ngspice_log(deck + ".log");
 

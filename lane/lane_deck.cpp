@@ -181,7 +181,7 @@ void control_step(std::ostringstream &deck, const std::string &node, double at, 
 void control_block(std::ostringstream &deck, const DeckSetup &setup, double stop, const std::string &wave_file,
                    const std::vector<std::string> &vectors, bool bypass, double max_step = 10e-12) {
     deck << "\n.control\nset num_threads=1\n";
-    deck << "option method=gear maxord=2 klu noopiter gminsteps=20" << (bypass ? " bypass=1" : "");
+    deck << "option method=gear maxord=2 klu noopiter gminsteps=20" << (bypass && setup.bypass ? " bypass=1" : "");
     if (setup.source_steps > 0) deck << " srcsteps=" << setup.source_steps;
     deck << "\n";
     deck << "tran 10p " << number(stop) << " 0 " << number(max_step) << "\n";
@@ -354,7 +354,9 @@ std::string read_half_in_write_deck(const DeckSetup &setup, double stop, const s
     dq_pad(deck);
     logic_loads(deck, true);
 
-    control_block(deck, setup, stop, wave_file, {"v(dq_pad)", "i(vtx)", "i(vrx)", "i(vstb)"}, true, kMeteringStep);
+    // Without bypass: it saved 5 % here at tt, and with it the operating point at ff_cold (VREF
+    // code 49) was found by neither gmin nor source stepping.
+    control_block(deck, setup, stop, wave_file, {"v(dq_pad)", "i(vtx)", "i(vrx)", "i(vstb)"}, false, kMeteringStep);
     return deck.str();
 }
 

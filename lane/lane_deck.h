@@ -20,6 +20,7 @@ struct DeckSetup {
     double vdd = 1.8;
     Codes codes;
     int source_steps = 0;  // ngspice's srcsteps for the operating point, 0 for its default
+    bool bypass = true;    // device bypass where a deck allows it
 };
 
 // write run: the slice drives DQ, the memory end is a pad and a sampler
