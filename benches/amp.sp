@@ -156,6 +156,28 @@ alter vvc5 dc = $vref_code_v
 alter vcode dc = 64
 tran 5p 26n 0 10p
 wrdata tran.txt v(dq_pad) v(vref) v(outp) v(outn) v(clk) v(clkb) v(xslr.outp) v(xslr.outn) v(xslf.outp) v(xslf.outn)
+
+* both slicers on the amplifier at +5 mV and then -5 mV of its output
+* A first run finds the output at both slicers' sampling instants with the clocks running (from
+* 4.41 ns), with DQ on VREF and then 2 mV above it from 6 ns. DQ then goes where that slope puts the
+* output 5 mV either side of zero, and steps at 8 ns. The output still creeps back towards zero
+* over the following nanoseconds (3.4 to 3.8 mV at ss_hot), so the post prints the smallest output
+* at any sampling instant with the decisions.
+let dq_step = $vref_v + 0.002
+alter @vdq[pwl] = [ 0 $vref_v 6n $vref_v 6.06n $&dq_step ]
+tran 5p 8n 0 10p
+let out_diff = v(outp) - v(outn)
+meas tran at_vref_rising find out_diff at=5.43n
+meas tran at_vref_falling find out_diff at=5.93n
+meas tran at_step_rising find out_diff at=7.43n
+meas tran at_step_falling find out_diff at=7.93n
+let offset_out = (at_vref_rising + at_vref_falling) / 2
+let slope = (at_step_rising + at_step_falling - at_vref_rising - at_vref_falling) / 2 / 0.002
+let dq_plus = $vref_v + (0.005 - offset_out) / slope
+let dq_minus = $vref_v + (-0.005 - offset_out) / slope
+alter @vdq[pwl] = [ 0 $&dq_plus 8n $&dq_plus 8.06n $&dq_minus ]
+tran 5p 12.5n 0 10p
+wrdata slicers_5mv.txt v(clk) v(clkb) v(xslr.outp) v(xslr.outn) v(xslf.outp) v(xslf.outn) v(outp) v(outn)
 echo "out_cm_v = $out_cm_v"
 if $?drawn_amp = 0
   echo "tail_margin1_v = $tail_margin1_v"

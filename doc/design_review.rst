@@ -509,14 +509,17 @@ compared with the transistors.
        at ss_hot, and its late margin 233 against 177 ps. No locked row
        compared the margins.
      - high
-     - Not repaired on the main line. The lane prints
-       ``model_margin_error_ps``, the worse of the early and late margin
-       differences at the trained code, from margins that the model writes
-       into its result. A repair that measures the decision delays on
-       culvo_clk's replayed edges with culvo_vref met the row at all five
-       corners, but doubled the block runs' CPU, and is held back (design
-       notes).
-     - Row model_margin, listed in ``signoff/pending`` with its figure.
+     - The model's decision delays are measured as the lane measures its
+       own, by a 100 mV step bisected across one clk and one clkb edge that
+       the strobe run recorded with culvo_des as their load, and the edge
+       run takes VREF from culvo_vref with the slice's MIM. The margins for
+       the row come from a scan without the stated jitter and noise, each
+       eye edge midway between the last passing and the first failing code.
+       The lane prints ``model_margin_error_ps``, the worse of the early and
+       late differences at the trained code. By ``signoff sim`` the row
+       reads 6.8, 15.5, 16.9, 5.5 and 8.8 ps at tt, ss_hot, ss_cold, ff_cold
+       and ff_hot (design notes).
+     - Row model_margin at the five corners of ``culvo.toml``.
    * - CR-3
      - prbs_write, prbs_read and the amp rows name the extracted amplifier
        but were judged on its schematic. The read deck's operating point

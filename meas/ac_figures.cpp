@@ -213,4 +213,33 @@ double disturbance_after(const Trace &output, const Trace &clock, double vdd, do
     return worst;
 }
 
+SlicerDecisions slicer_decisions(const Trace &clock, const Trace &outp, const Trace &outn, double vdd, bool positive,
+                                 double half_period, double t_start, double t_stop) {
+    if (!(vdd > 0))
+        fail("supply must be positive");
+    if (!(half_period > 0))
+        fail("half period must be positive");
+    std::vector<double> edges = crossings(clock, vdd / 2, Edge::Rising, t_start, t_stop - half_period);
+    if (edges.empty())
+        fail("no clock edge between " + text(t_start) + " and " + text(t_stop - half_period) + " s");
+    if (t_stop > outp.time.back() || t_stop > outn.time.back())
+        fail("slicer outputs end before " + text(t_stop) + " s");
+    SlicerDecisions result;
+    for (double edge : edges) {
+        std::vector<double> p_falls = crossings(outp, vdd / 2, Edge::Falling, edge, edge + half_period);
+        std::vector<double> n_falls = crossings(outn, vdd / 2, Edge::Falling, edge, edge + half_period);
+        const double p_fall = p_falls.empty() ? INFINITY : p_falls.front();
+        const double n_fall = n_falls.empty() ? INFINITY : n_falls.front();
+        const double taken = positive ? n_fall : p_fall;
+        const double other = positive ? p_fall : n_fall;
+        ++result.decisions;
+        if (!std::isfinite(taken) || other < taken) {
+            ++result.wrong;
+            continue;
+        }
+        result.resolve = std::max(result.resolve, taken - edge);
+    }
+    return result;
+}
+
 }  // namespace culvo

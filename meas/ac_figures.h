@@ -62,4 +62,16 @@ double kickback(const Trace &output, const Trace &clock, const Trace &latch_p, c
 double disturbance_after(const Trace &output, const Trace &clock, double vdd, double delay, double t_start,
                          double t_stop);
 
+// Decisions of one StrongARM slicer on each rising clock crossing in [t_start, t_stop - half
+// period]: the side that falls through half the supply first is its decision (outn for a
+// positive input). A decision is wrong when the other side falls first or neither falls within
+// the half period. resolve is the latest fall after its clock crossing.
+struct SlicerDecisions {
+    long decisions = 0;
+    long wrong = 0;
+    double resolve = 0;
+};
+SlicerDecisions slicer_decisions(const Trace &clock, const Trace &outp, const Trace &outn, double vdd, bool positive,
+                                 double half_period, double t_start, double t_stop);
+
 }  // namespace culvo

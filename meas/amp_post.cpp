@@ -1,5 +1,6 @@
 // Figures of the amp bench from the files its deck writes into its run folder
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
@@ -8,6 +9,7 @@
 #include <iostream>
 #include <map>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "ac_figures.h"
@@ -114,6 +116,36 @@ void kickback_group(const std::string &dir) {
     print("kickback_other_mv", std::max(after_rising, after_falling) * 1e3);
 }
 
+// Both slicers with the amplifier's output held 5 mV above zero until 8 ns, then 5 mV below.
+// The clocks start at 4.41 ns, and decisions within 1.3 ns of the step are left out.
+// level is the smallest output, signed as the data, at any sampling instant.
+void slicer_5mv_group(const std::string &dir) {
+    auto traces = load(dir, "slicers_5mv.txt");
+    const culvo::Trace &clk = culvo::column(traces, "v(clk)");
+    const double vdd = *std::max_element(clk.value.begin(), clk.value.end());
+    const double half_period = 500e-12;
+    const culvo::Trace output = culvo::difference(culvo::column(traces, "v(outp)"), culvo::column(traces, "v(outn)"));
+    long decisions = 0, wrong = 0;
+    double resolve = 0, level = INFINITY;
+    for (const char *slicer : {"xslr", "xslf"}) {
+        const culvo::Trace &clock = culvo::column(traces, std::string(slicer) == "xslr" ? "v(clk)" : "v(clkb)");
+        const culvo::Trace &outp = culvo::column(traces, std::string("v(") + slicer + ".outp)");
+        const culvo::Trace &outn = culvo::column(traces, std::string("v(") + slicer + ".outn)");
+        for (auto [positive, start, stop] : {std::tuple{true, 5.3e-9, 8e-9}, std::tuple{false, 9.3e-9, 12.5e-9}}) {
+            culvo::SlicerDecisions d = culvo::slicer_decisions(clock, outp, outn, vdd, positive, half_period, start, stop);
+            for (double edge : culvo::crossings(clock, vdd / 2, culvo::Edge::Rising, start, stop - half_period))
+                level = std::min(level, (positive ? 1 : -1) * culvo::sample(output, edge));
+            decisions += d.decisions;
+            wrong += d.wrong;
+            resolve = std::max(resolve, d.resolve);
+        }
+    }
+    print("slicer_5mv_decisions", decisions);
+    print("slicer_5mv_wrong", wrong);
+    print("slicer_5mv_resolve_ps", resolve * 1e12);
+    print("slicer_5mv_level_mv", level * 1e3);
+}
+
 void code_delay_group(const std::string &dir, const std::string &code) {
     std::vector<culvo::EdgeDelay> delays = delays_of(load(dir, "tran_code" + code + ".txt"));
     auto rise = [](const culvo::EdgeDelay &e) { return e.rising; };
@@ -166,6 +198,7 @@ int main(int argc, char **argv) {
         if (!ac_only) {
             groups.push_back({"delay", [&] { delay_group(dir); }});
             groups.push_back({"kickback", [&] { kickback_group(dir); }});
+            groups.push_back({"slicers at 5 mV", [&] { slicer_5mv_group(dir); }});
         }
     }
     int status = 0;

@@ -8,6 +8,7 @@
 #include <functional>
 #include <limits>
 #include <stdexcept>
+#include <tuple>
 #include <string>
 #include <vector>
 
@@ -273,6 +274,59 @@ void test_disturbance_after() {
     CHECK_THROWS(disturbance_after(output, clock, vdd, 500 * ps, 0, 5 * ns), "output ends");
 }
 
+
+// a StrongARM whose n side falls 200 ps after each clock crossing at 0.5 ns + k ns, except
+// that one edge may fall late or on the wrong side
+void test_slicer_decisions() {
+    const double vdd = 1.8;
+    auto build = [&](int odd_edge, double odd_delay, bool odd_swapped) {
+        Trace clock, outp, outn;
+        for (int step = 0; step <= 5000; ++step) {
+            const double t = step * ps;
+            const double phase = std::fmod(t, 1 * ns);
+            const int edge = static_cast<int>(t / ns);
+            const double delay = edge == odd_edge ? odd_delay : 200 * ps;
+            const bool swapped = edge == odd_edge && odd_swapped;
+            const bool evaluating = phase >= 0.5 * ns;
+            const bool fallen = evaluating && phase - 0.5 * ns >= delay;
+            clock.time.push_back(t);
+            clock.value.push_back(evaluating ? vdd : 0);
+            outp.time.push_back(t);
+            outn.time.push_back(t);
+            outp.value.push_back(fallen && swapped ? 0 : vdd);
+            outn.value.push_back(fallen && !swapped ? 0 : vdd);
+        }
+        return std::tuple{clock, outp, outn};
+    };
+
+    auto [clock, outp, outn] = build(-1, 0, false);
+    SlicerDecisions right = slicer_decisions(clock, outp, outn, vdd, true, 500 * ps, 0, 5 * ns);
+    CHECK(right.decisions == 4 && right.wrong == 0);
+    CHECK_NEAR(right.resolve, 200 * ps, 2 * ps);
+    SlicerDecisions inverted = slicer_decisions(clock, outp, outn, vdd, false, 500 * ps, 0, 5 * ns);
+    CHECK(inverted.wrong == 4);
+
+    // the slowest decision sets the resolve time, wherever it lies
+    for (int odd : {0, 3}) {
+        auto [c, p, n] = build(odd, 350 * ps, false);
+        SlicerDecisions slow = slicer_decisions(c, p, n, vdd, true, 500 * ps, 0, 5 * ns);
+        CHECK(slow.wrong == 0);
+        CHECK_NEAR(slow.resolve, 350 * ps, 2 * ps);
+    }
+
+    // a decision past the half period or on the wrong side counts as wrong
+    auto [c1, p1, n1] = build(2, 480 * ps, false);
+    SlicerDecisions late = slicer_decisions(c1, p1, n1, vdd, true, 450 * ps, 0, 5 * ns);
+    CHECK(late.wrong == 1);
+    CHECK_NEAR(late.resolve, 200 * ps, 2 * ps);
+    auto [c2, p2, n2] = build(2, 200 * ps, true);
+    CHECK(slicer_decisions(c2, p2, n2, vdd, true, 500 * ps, 0, 5 * ns).wrong == 1);
+
+    CHECK_THROWS(slicer_decisions(clock, outp, outn, vdd, true, 500 * ps, 0, 6 * ns), "end before");
+    CHECK_THROWS(slicer_decisions(clock, outp, outn, vdd, true, 500 * ps, 0.6 * ns, 1.4 * ns), "no clock edge");
+    CHECK_THROWS(slicer_decisions(clock, outp, outn, 0, true, 500 * ps, 0, 5 * ns), "supply");
+}
+
 int main(int argc, char **argv) {
     if (argc > 1)
         cases = argv[1];
@@ -285,6 +339,7 @@ int main(int argc, char **argv) {
     test_edge_delays();
     test_kickback();
     test_disturbance_after();
+    run_test("slicer_decisions", test_slicer_decisions);
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
 }
