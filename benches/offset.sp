@@ -175,12 +175,15 @@ if $inside_v > 0
   if abs($threshold_f - $vref_v) > abs(untrimmed)
     let untrimmed = $threshold_f - $vref_v
   end
+  let before_r = ($threshold_r - $vref_v) * 1e3
+  let before_f = ($threshold_f - $vref_v) * 1e3
+  echo "slicer offsets before trim, mV: $&before_r $&before_f"
   let untrimmed_mv = untrimmed * 1e3
   set untrimmed_mv = $&untrimmed_mv
 
   * binary search as the calibration runs it, one operating point a step with cal asserted
-  * A step's bit stays set while fewer than half of the 32 votes (16 from each slicer) are
-  * high, so a split vote counts as high.
+  * A step's bit is cleared only when more than half of the 32 votes (16 from each slicer) are
+  * high, as culvo_offset_cal decides, so a split vote keeps it.
   alter vcal dc = $supply_v
   set code_v = 0
   foreach bit_v 64 32 16 8 4 2 1
@@ -191,7 +194,7 @@ if $inside_v > 0
     let calibrated = v(outp) - v(outn)
     let high = (calibrated gt $level_r) + (calibrated gt $level_f)
     set high_v = $&high
-    if $high_v = 0
+    if $high_v < 2
       set code_v = $trial_v
     end
   end
@@ -239,6 +242,8 @@ if $inside_v > 0
     end
     let dq = $start_v + $low_i * 0.5m + ($target_v - $low_d) * 0.5m / ($high_d - $low_d)
     let offset = dq - $vref_v
+    let offset_mv = offset * 1e3
+    echo "slicer offset after trim, mV: $&offset_mv"
     if abs(offset) > abs($worse_v)
       set worse_v = $&offset
     end

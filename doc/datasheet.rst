@@ -361,22 +361,29 @@ would find it.
      - 
 
 Source: the lane bench in ``signoff run signoff/culvo.toml`` (CI of commit
-02d3f21), on the extracted amplifier and the schematic of every other block. The model comparison takes the transistor eye's height
-at its best phase, because that is where the model takes its own, and the
-eye row takes it at the decision instants.
+02d3f21), on the extracted amplifier and the schematic of every other block.
+The model's eye height is compared with the transistor eye's height at the
+decision instants, where each takes its own.
 
 The read eye at ss_cold, with each slicer's decision instants marked, the
 eye search of the logic on the model at the same corner and the model's
-margin scan around the trained delay code are below. The scan runs every
-delay code at the trained VREF and trims on lane 7 with 3 ps rms jitter
-and 2 mV rms noise, 508 bits a code, and counts a code as failing at its
-first error, so its margins are estimates for that run length only.
+bathtub around the trained delay code are below, all from one ``make lane
+CORNER=ss_cold`` and ``make plots CORNER=ss_cold``. The bathtub's points
+are the model's margin scan: every delay code at the trained VREF and trims
+on lane 7 with 3 ps rms jitter and 2 mV rms noise, 508 bits a code, split by
+the slicer that decided. A code with no error has no point, so the scan
+reaches down to about 4e-3 only. The curves are dual-Dirac estimates built
+on each slicer's eye edges from the same scan without jitter and noise,
+spread by the stated jitter and the noise over the crossing's slope (3.0 ps
+rms in all). They are estimates, not measured rates. The falling slicer's
+late edge lies beyond the plot, because with the latency fitted to each
+code its errors stop short of the rising slicer's.
 
 .. image:: plots/read_eye_ss_cold.png
 
 .. image:: plots/training_ss_cold.png
 
-.. image:: plots/margin_scan_ss_cold.png
+.. image:: plots/bathtub_ss_cold.png
 
 The channel's loss against frequency is in ``plots/channel_loss.png``.
 

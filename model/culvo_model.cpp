@@ -171,35 +171,65 @@ void write_trace(const TrainResult &trained, const std::string &path) {
         throw std::runtime_error("cannot write " + path);
 }
 
+// Each slicer's eye edges in a scan without jitter and noise, from the trained code's decision
+// (early edge negative), or NaN where that slicer fails on no code of a side
+std::pair<double, double> slicer_edges(std::vector<ScanPoint> scan, int chosen, bool rising) {
+    for (ScanPoint &p : scan)
+        p.errors = rising ? p.errors_rising : p.errors_falling;
+    try {
+        const ScanMargins m = scan_margins(scan, chosen);
+        return {-m.early, m.late};
+    } catch (const std::exception &) {
+        return {NAN, NAN};
+    }
+}
+
 // Every delay code at the trained VREF and trims, on the lane that the transistor lane simulates.
-// The scan written for the margin plot carries the stated jitter and noise. The margins of the
-// trained code come from a second scan without them, because the transistor lane they are held
-// to is silent (ngspice's devices make no noise in a transient run).
+// The scan written for the bathtub carries the stated jitter and noise, with each slicer's errors.
+// The margins of the trained code come from a second scan without them, because the transistor
+// lane they are held to is silent (ngspice's devices make no noise in a transient run), and that
+// scan's edges head the file for the plot's dual-Dirac curves.
 std::optional<ScanMargins> scan_delay(const BlockFigures &f, const std::vector<LaneSpread> &spread,
-                                      const TrainResult &trained, const std::string &path) {
+                                      const TrainResult &trained, double slope, const std::string &path) {
     Impairments stated;
     stated.seed = kNoiseSeed;
+    const int chosen = trained.coarse * 8 + trained.fine;
     const std::vector<ScanPoint> scan = margin_scan(f, spread, stated, trained.vref, trained.trims, kLaneUnderTest,
                                                     kScanBits, kMemoryPhase, prbs_bit);
+    print("margin_scan_bits", kScanBits);
+    std::vector<ScanPoint> silent;
+    if (trained.swap == 0) {
+        Impairments quiet;
+        quiet.jitter = 0;
+        quiet.noise = 0;
+        silent = margin_scan(f, spread, quiet, trained.vref, trained.trims, kLaneUnderTest, kScanBits, kMemoryPhase,
+                             prbs_bit);
+    }
+
     std::ofstream out(path);
-    out << "# code decision_ps errors bits\n";
+    const double sigma = std::sqrt(stated.jitter * stated.jitter + std::pow(stated.noise / slope, 2));
+    double trained_decision = NAN;
     for (const ScanPoint &p : scan)
-        out << p.code << " " << p.decision * 1e12 << " " << p.errors << " " << p.bits << "\n";
+        if (p.code == chosen) trained_decision = p.decision;
+    const auto rising = silent.empty() ? std::pair<double, double>{NAN, NAN} : slicer_edges(silent, chosen, true);
+    const auto falling = silent.empty() ? std::pair<double, double>{NAN, NAN} : slicer_edges(silent, chosen, false);
+    out << "# trained_ps " << trained_decision * 1e12 << " sigma_ps " << sigma * 1e12 << " jitter_ps "
+        << stated.jitter * 1e12 << " noise_mv " << stated.noise * 1e3 << "\n";
+    out << "# quiet edges from the trained decision, ps: rising " << rising.first * 1e12 << " "
+        << rising.second * 1e12 << " falling " << falling.first * 1e12 << " " << falling.second * 1e12 << "\n";
+    out << "# code decision_ps errors bits errors_rising errors_falling\n";
+    for (const ScanPoint &p : scan)
+        out << p.code << " " << p.decision * 1e12 << " " << p.errors << " " << p.bits << " " << p.errors_rising << " "
+            << p.errors_falling << "\n";
     if (!out)
         throw std::runtime_error("cannot write " + path);
 
-    print("margin_scan_bits", kScanBits);
     if (trained.swap != 0) {
         std::printf("margins not taken from the scan, because the scan runs with swap at 0\n");
         return std::nullopt;
     }
-    Impairments quiet;
-    quiet.jitter = 0;
-    quiet.noise = 0;
-    const std::vector<ScanPoint> silent = margin_scan(f, spread, quiet, trained.vref, trained.trims, kLaneUnderTest,
-                                                      kScanBits, kMemoryPhase, prbs_bit);
     try {
-        ScanMargins margins = scan_margins(silent, trained.coarse * 8 + trained.fine);
+        ScanMargins margins = scan_margins(silent, chosen);
         print("model_margin_early_ps", margins.early * 1e12);
         print("model_margin_late_ps", margins.late * 1e12);
         return margins;
@@ -321,7 +351,7 @@ int run(const Options &options) {
                     kEyeBits, stated.jitter * 1e12, stated.noise * 1e3, kQ1e12);
         print("eye_width_1e12_ui", at_rate);
         const std::optional<ScanMargins> margins =
-            scan_delay(f, setup.spread, nominal, options.place.dir + "/margin_scan.txt");
+            scan_delay(f, setup.spread, nominal, eyes.slope, options.place.dir + "/margin_scan.txt");
         write_result(options.place.dir + "/model_result.txt", nominal, eyes, margins);
         write_trace(nominal, options.place.dir + "/training_trace.txt");
     } else {

@@ -101,21 +101,31 @@ double pad_crossing_level(const BlockFigures &f) {
     return low_level + swing * 0.5 * (low + high);
 }
 
-long best_alignment_errors(const std::vector<int> &decisions, long first_edge, const std::function<int(long)> &bit,
-                           int max_lag) {
+AlignmentErrors best_alignment(const std::vector<int> &decisions, long first_edge, const std::function<int(long)> &bit,
+                               int max_lag) {
     if (decisions.empty())
         throw std::runtime_error("best_alignment_errors: no decisions");
     if (max_lag < 0 || first_edge < 0)
         throw std::runtime_error("best_alignment_errors: the first edge and the lags must not be negative");
-    long best = -1;
+    AlignmentErrors best{-1, 0, 0};
     for (int lag = 0; lag <= max_lag; ++lag) {
-        long errors = 0;
-        for (std::size_t k = 0; k < decisions.size(); ++k)
-            errors += decisions[k] != bit(first_edge + static_cast<long>(k) + lag);
-        if (best < 0 || errors < best)
-            best = errors;
+        AlignmentErrors here{0, 0, 0};
+        for (std::size_t k = 0; k < decisions.size(); ++k) {
+            const long edge = first_edge + static_cast<long>(k);
+            if (decisions[k] == bit(edge + lag))
+                continue;
+            ++here.errors;
+            ++(edge % 2 == 0 ? here.rising : here.falling);
+        }
+        if (best.errors < 0 || here.errors < best.errors)
+            best = here;
     }
     return best;
+}
+
+long best_alignment_errors(const std::vector<int> &decisions, long first_edge, const std::function<int(long)> &bit,
+                           int max_lag) {
+    return best_alignment(decisions, first_edge, bit, max_lag).errors;
 }
 
 std::vector<ScanPoint> margin_scan(const BlockFigures &f, const std::vector<LaneSpread> &spread,
@@ -146,8 +156,11 @@ std::vector<ScanPoint> margin_scan(const BlockFigures &f, const std::vector<Lane
         point.code = code;
         point.decision = f.strobe_pad_rise + f.decision_rise[code];
         point.bits = bits;
-        point.errors = best_alignment_errors(decisions, kFirstEdge, [&](long n) { return source(lane, n); },
-                                             kMaxLag);
+        const AlignmentErrors found =
+            best_alignment(decisions, kFirstEdge, [&](long n) { return source(lane, n); }, kMaxLag);
+        point.errors = found.errors;
+        point.errors_rising = found.rising;
+        point.errors_falling = found.falling;
         scan.push_back(point);
     }
     return scan;

@@ -43,6 +43,7 @@ struct ScanPoint {
     double decision = 0;  // s from the rising strobe edge at the memory to the decision
     long errors = 0;
     long bits = 0;
+    long errors_rising = 0, errors_falling = 0;  // on rising and falling strobe edges
 };
 
 // Every delay code with swap at 0, the lane's own threshold and trim, and seeded jitter and noise.
@@ -55,6 +56,14 @@ std::vector<ScanPoint> margin_scan(const BlockFigures &figures, const std::vecto
 // comes after its strobe edge, so it sees a later bit).
 long best_alignment_errors(const std::vector<int> &decisions, long first_edge, const std::function<int(long)> &bit,
                            int max_lag);
+
+// The same, with the mismatches at the best lag split by the strobe edge that decided them
+// (rising: even edges).
+struct AlignmentErrors {
+    long errors = 0, rising = 0, falling = 0;
+};
+AlignmentErrors best_alignment(const std::vector<int> &decisions, long first_edge, const std::function<int(long)> &bit,
+                               int max_lag);
 
 // Time from the chosen code's decision to the eye's edge on each side (early: towards smaller
 // decision times), the edge lying midway between the nearest failing decision and the passing one

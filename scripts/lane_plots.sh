@@ -26,11 +26,20 @@ gnuplot -e "data='build/plots/eye_$corner.txt'; out='doc/plots/read_eye_$corner.
 gnuplot -e "data='$run/model/training_trace.txt'; out='doc/plots/training_$corner.png'; \
   label='eye search of the logic on the model, $corner, 16 lanes'" scripts/plot_training.gp
 
-# margin scan around the trained code
-code=$(( $(figure coarse "$run/model/model_result.txt") * 8 + $(figure fine "$run/model/model_result.txt") ))
-trained=$(awk -v code="$code" '$1 == code { print $2 }' "$run/model/margin_scan.txt")
-[ -n "$trained" ] || { echo "lane_plots: code $code is not in the margin scan" >&2; exit 1; }
-bits=$(awk '!/^#/ { print $4; exit }' "$run/model/margin_scan.txt")
-gnuplot -e "data='$run/model/margin_scan.txt'; out='doc/plots/margin_scan_$corner.png'; trained=$trained; \
-  label='margin scan on the model, $corner, lane 7, $bits bits a code, 3 ps rms jitter, 2 mV rms noise'" \
-  scripts/plot_margin.gp
+# bathtub around the trained code, from the margin scan and the edges of its quiet twin
+scan="$run/model/margin_scan.txt"
+header() {
+    value=$(awk -v key="$1" '/^#/ { for (i = 2; i < NF; ++i) if ($i == key) { print $(i + 1); exit } }' "$scan")
+    [ -n "$value" ] || { echo "lane_plots: no $1 in $scan" >&2; exit 1; }
+    echo "$value"
+}
+edges=$(awk '/^# quiet edges/ { print $(NF - 4), $(NF - 3), $(NF - 1), $NF; exit }' "$scan")
+set -- $edges
+[ $# -eq 4 ] || { echo "lane_plots: no quiet edges in $scan" >&2; exit 1; }
+bits=$(awk '!/^#/ { print $4; exit }' "$scan")
+jitter=$(header jitter_ps)
+noise=$(header noise_mv)
+gnuplot -e "data='$scan'; out='doc/plots/bathtub_$corner.png'; trained=$(header trained_ps); \
+  sigma=$(header sigma_ps); rl=$1; rr=$2; fl=$3; fr=$4; bits=$bits; \
+  label='bathtub on the model, $corner, lane 7, $bits bits a code, $jitter ps rms jitter, $noise mV rms noise'" \
+  scripts/plot_bathtub.gp

@@ -452,6 +452,13 @@ void test_margin_scan() {
     decisions[150] ^= 1;
     CHECK(best_alignment_errors(decisions, 30, bit, 8) == 2);
     CHECK(best_alignment_errors(decisions, 30, bit, 2) > 50);
+    // flips on edges 47 (falling), 180 and 50 (rising); one edge later the parities swap
+    decisions[20] ^= 1;
+    AlignmentErrors split = best_alignment(decisions, 30, bit, 8);
+    CHECK(split.errors == 3 && split.rising == 2 && split.falling == 1);
+    AlignmentErrors shifted = best_alignment(decisions, 31, [&](long n) { return bit(n - 1); }, 8);
+    CHECK(shifted.errors == 3 && shifted.rising == 1 && shifted.falling == 2);
+    decisions[20] ^= 1;
     CHECK_THROWS(best_alignment_errors(decisions, 30, bit, -1), "must not be negative");
     CHECK_THROWS(best_alignment_errors({}, 30, bit, 8), "no decisions");
 
