@@ -375,9 +375,10 @@ the slicer that decided. A code with no error has no point, so the scan
 reaches down to about 4e-3 only. The curves are dual-Dirac estimates built
 on each slicer's eye edges from the same scan without jitter and noise,
 spread by the stated jitter and the noise over the crossing's slope (3.0 ps
-rms in all). They are estimates, not measured rates. The falling slicer's
-late edge lies beyond the plot, because with the latency fitted to each
-code its errors stop short of the rising slicer's.
+rms in all). They are estimates, not measured rates. In the scan without
+jitter and noise the falling slicer fails on no code between +210 and
++705 ps, so its late curve lies beyond the plot. Why it does not fail with
+the rising slicer there is not known yet.
 
 .. image:: plots/read_eye_ss_cold.png
 
