@@ -2515,3 +2515,36 @@ Read deck without an operating point at ff_cold
    run. Runs: ``signoff sim signoff/culvo.toml lane --corner ff_cold`` on the
    trial version and on the main line, and operating points of that read
    deck with each option set.
+
+Offset trim that leaves one slicer farther from zero
+   Some offset samples ended the calibration with the worse slicer farther
+   from zero than before it. The offset bench now prints each slicer's
+   offset before and after the trim. In all 30 samples at tt the slicer
+   nearer zero after the trim sits within 0.78 mV of it, under one trim
+   step (0.95 mV at the input), and every search ended next to a flip, so
+   neither the step nor the search is the cause. The cause is the vote of
+   both slicers: the trim lands where one slicer flips, and the other stays
+   off by the two slicers' own offset difference (0.25 to 4.25 mV over the
+   30 samples). Where that difference exceeds the untrimmed offset, the
+   trim makes the worse slicer worse. The bench also counted a split vote
+   the other way from culvo_offset_cal, which keeps a bit unless more than
+   16 of the 32 votes are high. With the logic's rule 1 of 30 samples ends
+   worse than untrimmed and the largest trimmed offset is 3.71 mV, against 5
+   of 30 and 4.89 mV with the bench's old rule on the same samples. A trim
+   for each slicer would remove the difference, but the slice has one trim
+   for its amplifier. Runs: ``signoff sim signoff/culvo.toml offset
+   --corner tt`` with each rule.
+
+Slicers resolving 5 mV from the amplifier
+   The amp bench now holds DQ where the amplifier's output sits 5 mV either
+   side of zero at the slicers' sampling instants, found from a run on
+   VREF and one 2 mV above it with the clocks running, and checks every
+   decision of both slicers (11 a run). A first version moved DQ by the
+   small-signal gain at 1 MHz, which put only 0.7 mV at the sampling
+   instants at ss_hot, because the output creeps back towards zero for
+   nanoseconds after a step. With the two-level run the output sits 3.4 to
+   5.1 mV from zero at the instants over the five corners, and all
+   decisions are right, at the slowest 266 ps after the clock at ss_hot.
+   Runs: ``signoff sim signoff/culvo.toml amp`` at the five corners, and at
+   the nine crossings of ``culvo_cross.toml``.
+
