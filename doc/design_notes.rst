@@ -2544,7 +2544,7 @@ Slicers resolving 5 mV from the amplifier
    instants at ss_hot, because the output creeps back towards zero for
    nanoseconds after a step. With the two-level run the output sits 3.4 to
    5.1 mV from zero at the instants over the five corners, and all
-   decisions are right, at the slowest 266 ps after the clock at ss_hot.
+   decisions are right, at the slowest 254 ps after the clock at ss_hot.
    Runs: ``signoff sim signoff/culvo.toml amp`` at the five corners, and at
    the nine crossings of ``culvo_cross.toml``.
 
