@@ -400,7 +400,8 @@ int run_lane(const Options &options, const DeckSetup &setup, const std::optional
 }
 
 // The model's block runs and training at this corner, in a folder of their own. The lane
-// then runs on the codes that the logic found for the lane it simulates.
+// then runs on the codes that the logic found for the lane it simulates. The guard band search
+// is left to the model bench, because the lane needs only the codes.
 ModelResult train_on_model(const Options &options, const std::string &self) {
     const std::string dir = options.place.dir + "/model";
     std::string mkdir = "mkdir -p '" + dir + "'";
@@ -408,7 +409,7 @@ ModelResult train_on_model(const Options &options, const std::string &self) {
     const std::string program = self.substr(0, self.rfind('/') + 1) + "culvo_model";
     Job model{{program, "--header", absolute_path(options.place.header), "--netlist", absolute_path(options.place.netlist), "--dir", dir,
                "--corner", options.place.corner, "--vdd", std::to_string(options.place.vdd), "--jobs",
-               std::to_string(options.jobs)},
+               std::to_string(options.jobs), "--no-guard-band"},
               dir + "/model.log", ""};
     if (!options.reuse) {
         std::map<std::string, double> cpu = run_jobs({model}, 1);

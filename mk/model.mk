@@ -1,10 +1,10 @@
 # Bit-by-bit model around the Verilated logic, and its unit tests
 MODEL_DIR := build/model
 MODEL_SOURCES := model/culvo_model.cpp model/training.cpp model/analog.cpp model/eyes.cpp model/block_runs.cpp \
-  model/figures.cpp model/run_cache.cpp meas/culvo_meas.cpp meas/decision_deck.cpp
+  model/figures.cpp model/run_cache.cpp model/outcome.cpp meas/culvo_meas.cpp meas/decision_deck.cpp
 MODEL_HEADERS := $(wildcard model/*.h) meas/culvo_meas.h meas/decision_deck.h
 MODEL_RTL := $(sort $(wildcard rtl/*.sv))
-MODEL_UNITS := model/analog.cpp model/eyes.cpp model/block_runs.cpp model/figures.cpp model/run_cache.cpp \
+MODEL_UNITS := model/analog.cpp model/eyes.cpp model/block_runs.cpp model/figures.cpp model/run_cache.cpp model/outcome.cpp \
   meas/culvo_meas.cpp meas/decision_deck.cpp
 
 ALL += $(BIN)/culvo_model $(BIN)/test_model

@@ -17,6 +17,7 @@
 #include "block_runs.h"
 #include "eyes.h"
 #include "figures.h"
+#include "outcome.h"
 #include "run_cache.h"
 #include "training.h"
 
@@ -31,6 +32,11 @@ constexpr unsigned kSpreadSeed = 2026;
 constexpr unsigned kNoiseSeed = 17;
 constexpr double kMemoryPhase = 0.37e-9;
 constexpr double kBeyondRange = 0.12;  // V past the VREF range for the flag runs
+
+// guard band search: 40 mV inside the range end to the flag runs' distance in 5 steps of halving,
+// 5 mV at the end
+constexpr double kGuardClear = -0.04;
+constexpr int kGuardSteps = 5;
 constexpr int kEyeBits = 2 * 127;
 constexpr long kScanBits = 4 * 127;
 
@@ -40,6 +46,7 @@ struct Options {
     int jobs = 2;
     bool blocks_only = false;
     bool reuse = false;
+    bool guard_band = true;
 };
 
 void print(const std::string &name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
@@ -270,9 +277,16 @@ int run(const Options &options) {
                 nominal.done ? "done" : (nominal.failed ? "failed" : "timed out"), nominal.fail_code, nominal.vref,
                 nominal.coarse, nominal.fine, nominal.swap, nominal.strobe_trim, kLaneUnderTest,
                 nominal.trims.empty() ? -1 : nominal.trims[kLaneUnderTest]);
-    for (int k = 0; k < kLanes; ++k)
-        std::printf("lane %d: trim %d, %ld errors in %ld PRBS7 bits after training\n", k,
-                    nominal.trims.empty() ? -1 : nominal.trims[k], nominal.lane_errors[k], nominal.lane_bits[k]);
+    // each lane's result as the logic's STATUS and FAIL_LANES registers give it
+    for (int k = 0; k < kLanes && !nominal.registers_read; ++k)
+        std::printf("lane %d: no result, training did not end\n", k);
+    for (int k = 0; k < kLanes && nominal.registers_read; ++k) {
+        std::printf("lane %d: %s, trim %d", k, lane_outcome(nominal.status, nominal.fail_lanes, k).c_str(),
+                    nominal.trims.empty() ? -1 : nominal.trims[k]);
+        if (nominal.done)
+            std::printf(", %ld errors in %ld PRBS7 bits after training", nominal.lane_errors[k], nominal.lane_bits[k]);
+        std::printf("\n");
+    }
     if (nominal.done)
         print("train_word_clocks", nominal.word_clocks);
     print("trained_bits", nominal.passing_lanes);
@@ -306,6 +320,33 @@ int run(const Options &options) {
         flagged += r.out_of_range ? 1 : 0;
     }
     print("out_of_range_flagged", flagged == 2 ? 1 : 0);
+
+    // Guard band at each end: the smallest distance of the balanced level beyond the end that
+    // sets the flag. Only the flag matters here, so each run stops when the VREF grid ends.
+    if (options.guard_band) {
+        const double cpu_before = own_cpu_seconds();
+        int runs = 0;
+        for (int side = 0; side < 2; ++side) {
+            auto flags = [&](double beyond) {
+                TrainSetup shifted = setup;
+                shifted.stop_after_grid = true;
+                shifted.memory_offset =
+                    side == 0 ? f.vref_table[63] + beyond - centre : f.vref_table[0] - beyond - centre;
+                return train(f, shifted).out_of_range;
+            };
+            try {
+                const FlagOnset onset = flag_onset(flags, kGuardClear, kBeyondRange, kGuardSteps);
+                runs += onset.runs;
+                print(side == 0 ? "flag_guard_above_mv" : "flag_guard_below_mv", onset.distance * 1e3);
+                print("flag_guard_resolution_mv", onset.resolution * 1e3);
+            } catch (const std::exception &error) {
+                std::printf("guard band %s the range not measured: %s\n", side == 0 ? "above" : "below", error.what());
+            }
+        }
+        std::printf("guard band: balanced level beyond each end of the VREF range, %d trainings up to the VREF grid\n",
+                    runs);
+        print("flag_guard_cpu_s", own_cpu_seconds() - cpu_before);
+    }
 
     // the eyes at the trained codes; a training that did not finish leaves no codes to judge
     if (nominal.done) {
@@ -351,6 +392,8 @@ Options parse(int argc, char **argv) {
             options.blocks_only = true;
         else if (arg == "--reuse")
             options.reuse = true;
+        else if (arg == "--no-guard-band")
+            options.guard_band = false;
         else
             throw std::runtime_error("unknown argument " + arg);
     }

@@ -21,6 +21,8 @@ constexpr uint16_t kKnownWord = 0x0B3D;
 constexpr int kResetWords = 4;
 constexpr int kStartWord = 8;
 constexpr uint8_t kControl = 0x00;
+constexpr uint8_t kStatus = 0x04;
+constexpr uint8_t kFailLanes = 0x18;
 constexpr uint32_t kStart = 0x9;  // CTRL.start, keeping slew code 2 in bits 3:2
 
 // the memory takes a new pattern at a word boundary at least this far ahead
@@ -112,6 +114,8 @@ TrainResult train(const BlockFigures &f, const TrainSetup &setup) {
     long done_word = -1;
     long checked = 0;
     bool check_prbs = false;
+    uint8_t read_address = kControl;
+    bool grid_started = false;
     std::vector<std::vector<int>> received(kLanes);
 
     top->rst_n = 0;
@@ -219,7 +223,7 @@ TrainResult train(const BlockFigures &f, const TrainSetup &setup) {
             ++word;
             top->rst_n = word > kResetWords;
             top->reg_write = word == kStartWord;
-            top->reg_addr = kControl;
+            top->reg_addr = read_address;
             top->reg_wdata = kStart;
             if (word == kStartWord)
                 start_word = word;
@@ -240,8 +244,7 @@ TrainResult train(const BlockFigures &f, const TrainSetup &setup) {
         top->eval();
     };
 
-    const long limit = kStartWord + setup.word_limit;
-    while (word < limit) {
+    auto step = [&]() {
         double t_core = (half + 1) * kHalfTx;
         double t_strobe = kMemoryPhase + strobe * kBitTime;
         double t_clock = pending.empty() ? 1e9 : pending.top().time;
@@ -253,6 +256,22 @@ TrainResult train(const BlockFigures &f, const TrainSetup &setup) {
             strobe_edge(t_strobe);
         } else {
             core_edge();
+        }
+    };
+
+    const long limit = kStartWord + setup.word_limit;
+    while (word < limit) {
+        step();
+
+        // The flag is set when the grid of VREF codes 0, 9 ... 63 ends, and the single codes that
+        // follow are never multiples of 9, so the first of them shows the flag final.
+        if (setup.stop_after_grid && start_word >= 0 && done_word < 0) {
+            grid_started |= top->vref_code == 0;
+            if (grid_started && top->vref_code % 9 != 0) {
+                result.out_of_range = top->vref_out_of_range;
+                top->final();
+                return result;
+            }
         }
 
         if (done_word >= 0 && !check_prbs) {
@@ -274,6 +293,21 @@ TrainResult train(const BlockFigures &f, const TrainSetup &setup) {
         }
         if (check_prbs && checked >= setup.check_words)
             break;
+    }
+
+    // Result registers over the bus once training has ended. Read data leaves a flop a clock after
+    // the address, and the address is taken at a word edge, so each read waits three words.
+    if (done_word >= 0 && !setup.stop_after_grid) {
+        auto read_register = [&](uint8_t address) {
+            read_address = address;
+            const long until = word + 3;
+            while (word < until)
+                step();
+            return static_cast<uint32_t>(top->reg_rdata);
+        };
+        result.status = read_register(kStatus);
+        result.fail_lanes = read_register(kFailLanes);
+        result.registers_read = true;
     }
     top->final();
 

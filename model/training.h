@@ -1,6 +1,7 @@
 // Training of the Verilated culvo_phy against the analog model, bit by bit
 #pragma once
 
+#include <cstdint>
 #include <vector>
 
 #include "analog.h"
@@ -14,6 +15,7 @@ struct TrainSetup {
     double memory_offset = 0;      // V added to the memory's levels
     long word_limit = 60000;       // clk_word cycles before the bench gives up
     long check_words = 64;         // PRBS7 words a lane checked after training
+    bool stop_after_grid = false;  // end once the flag is decided, with no result registers read
 };
 
 // a point of the eye search, from the word clock on which the logic set it
@@ -34,6 +36,11 @@ struct TrainResult {
     std::vector<long> lane_bits;
     int passing_lanes = 0;
     std::vector<TracePoint> trace;  // every change of VREF or delay code until done
+
+    // read over the register bus after training
+    bool registers_read = false;
+    uint32_t status = 0;
+    uint32_t fail_lanes = 0;
 };
 
 TrainResult train(const BlockFigures &figures, const TrainSetup &setup);

@@ -15,6 +15,7 @@
 #include "../model/block_runs.h"
 #include "../model/eyes.h"
 #include "../model/figures.h"
+#include "../model/outcome.h"
 #include "../model/run_cache.h"
 
 using namespace culvo;
@@ -532,6 +533,78 @@ void test_input_key() {
     fs::remove_all(dir);
 }
 
+
+// STATUS as culvo_regs packs it: busy, done, fail, fail code, flag, phase
+uint32_t status_word(bool done, bool failed, int code, int phase) {
+    return (done ? 2u : 0u) | (failed ? 4u : 0u) | (static_cast<uint32_t>(code) << 4) |
+           (static_cast<uint32_t>(phase) << 12);
+}
+
+void test_lane_outcomes() {
+    CHECK(lane_outcome(status_word(true, false, 0, 5), 0, 3) == "passed");
+    CHECK(lane_outcome(status_word(true, false, 0, 5) | 0x100, 0, 15) == "passed");
+
+    // lane calibration names its lanes, other fails keep their code
+    const uint32_t calibration = status_word(false, true, 2, 6);
+    CHECK(lane_outcome(calibration, 0x0020, 5) == "calibration fail");
+    CHECK(lane_outcome(calibration, 0x0020, 4) == "fail code 2 (lane calibration)");
+    CHECK(lane_outcome(status_word(false, true, 3, 6), 0x0200, 9) == "fail code 3 (dead lane), lane named in FAIL_LANES");
+    CHECK(lane_outcome(status_word(false, true, 3, 6), 0x0200, 8) == "fail code 3 (dead lane)");
+    CHECK(lane_outcome(status_word(false, true, 1, 6), 0, 0) == "fail code 1 (strobe calibration)");
+    CHECK(lane_outcome(status_word(false, true, 10, 6), 0, 0) == "fail code 10 (alignment time-out)");
+
+    // registers that an ended training never holds
+    CHECK_THROWS(lane_outcome(status_word(false, false, 0, 3) | 1u, 0, 0), "has not ended");
+    CHECK_THROWS(lane_outcome(status_word(true, true, 0, 5), 0, 0), "done and failed");
+    CHECK_THROWS(lane_outcome(status_word(false, true, 11, 6), 0, 0), "not one of the sequencer's");
+    CHECK_THROWS(lane_outcome(status_word(false, true, 0, 6), 0, 0), "not one of the sequencer's");
+    CHECK_THROWS(lane_outcome(status_word(true, false, 4, 5), 0, 0), "fail code or failed lanes");
+    CHECK_THROWS(lane_outcome(0xFFFFFFFFu, 0, 0), "never drive");
+    CHECK_THROWS(lane_outcome(status_word(false, true, 2, 6), 0x10000, 0), "above lane 15");
+    CHECK_THROWS(lane_outcome(status_word(true, false, 0, 5), 0, 16), "out of range");
+}
+
+void test_flag_onset() {
+    // a flag that sets 23 mV beyond the end: 160 mV in 5 steps leaves 5 mV
+    int calls = 0;
+    auto at_23mv = [&](double beyond) {
+        ++calls;
+        return beyond >= 0.023;
+    };
+    FlagOnset onset = flag_onset(at_23mv, -0.04, 0.12, 5);
+    CHECK_NEAR(onset.distance, 0.025, 1e-12);
+    CHECK_NEAR(onset.resolution, 0.005, 1e-12);
+    CHECK(onset.runs == 5 && calls == 5);
+
+    // an onset inside the range, and a bracket in the other order, flagged towards smaller distances
+    onset = flag_onset([](double beyond) { return beyond >= -0.017; }, -0.04, 0.12, 6);
+    CHECK(onset.distance >= -0.017 && onset.distance + 0.017 <= 0.0025);
+    onset = flag_onset([](double beyond) { return beyond <= 0.05; }, 0.10, 0.0, 4);
+    CHECK(onset.distance <= 0.05 && 0.05 - onset.distance <= 0.00625);
+
+    // twice the onset moves the answer by more than the resolution
+    const FlagOnset doubled = flag_onset([](double beyond) { return beyond >= 0.046; }, -0.04, 0.12, 5);
+    CHECK(doubled.distance - onset.resolution > 0.025);
+
+    // every step flagged: the clear end is tried once more and holds
+    calls = 0;
+    onset = flag_onset(
+        [&](double beyond) {
+            ++calls;
+            return beyond > -0.039;
+        },
+        -0.04, 0.12, 3);
+    CHECK_NEAR(onset.distance, -0.02, 1e-12);
+    CHECK(onset.runs == 4 && calls == 4);
+
+    // ends that contradict their roles, and garbled brackets
+    CHECK_THROWS(flag_onset([](double) { return true; }, -0.04, 0.12, 5), "already set at the clear");
+    CHECK_THROWS(flag_onset([](double) { return false; }, -0.04, 0.12, 5), "not set at the flagged");
+    CHECK_THROWS(flag_onset(at_23mv, std::nan(""), 0.12, 5), "finite");
+    CHECK_THROWS(flag_onset(at_23mv, 0.12, 0.12, 5), "differ");
+    CHECK_THROWS(flag_onset(at_23mv, -0.04, 0.12, 0), "at least one");
+}
+
 }  // namespace
 
 int main() {
@@ -545,6 +618,8 @@ int main() {
         test_spread();
         test_margin_scan();
         test_input_key();
+        run_test("test_lane_outcomes", test_lane_outcomes);
+        run_test("test_flag_onset", test_flag_onset);
     } catch (const std::exception &error) {
         ++failed;
         std::printf("FAIL uncaught: %s\n", error.what());
