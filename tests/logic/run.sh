@@ -50,10 +50,12 @@ cat "$work"/run_*.log | grep -v ' = '
 cat "$work"/run_*.log | awk -F' = ' '
   /^failures = [0-9]+$/ { failures += $2 }
   /^cases = [0-9]+$/ { cases += $2 }
+  /^listed_misses = [0-9]+$/ { misses += $2 }
   /^reset_unknowns = [0-9]+$/ { reset = $2 }
   END {
     print "failures = " failures
     print "cases = " cases
+    print "listed_misses = " misses
     print "reset_unknowns = " reset
   }'
 
