@@ -804,6 +804,90 @@ edge reached the slicer 12 to 35 ps after the falling one at ss_hot,
 ss_cold and ff_cold, which put the slicer's balanced level below VREF code
 0 and set the flag on the nominal channel there.
 
+After training the model reads the logic's STATUS and FAIL_LANES registers
+over the register bus and prints one line a lane: ``passed``,
+``calibration fail`` for a lane that lane calibration names, or the fail
+code with its name (for example ``fail code 3 (dead lane)``). A training
+that fails leaves no eye figures.
+
+Out-of-range flag guard band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We state the flag's guard band on the slicer's balanced level
+(``balanced_vref_v``), the pad level at which the slicer sees the rising and
+falling edges of DQ equally late. The guard band at an end of the VREF range
+is the smallest distance by which the balanced level must pass that end
+before training sets ``vref_out_of_range``. The model bench finds it by
+bisection of the memory end's offset, in five steps from 40 mV inside the end
+to 120 mV beyond it, so each figure is the smallest flagged distance found
+and lies at most 5 mV above the onset. A negative figure means that the flag
+is set while the balanced level is still inside the range. For example, at tt
+the flag stays clear with the balanced level 20 mV under code 63 (0.984 V)
+and is set from 15 mV under it (0.989 V). Each run of the search stops as
+soon as the VREF grid ends, because the flag is final from then on.
+
+The figures below are from the model bench by ``signoff sim
+signoff/culvo.toml model`` at each corner on commit 3e3e46b
+(``flag_guard_above_mv``, ``flag_guard_below_mv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - VREF range
+     - 0.796 to 1.004 V
+     - 0.756 to 0.954 V
+     - 0.756 to 0.954 V
+     - 0.835 to 1.055 V
+     - 0.835 to 1.055 V
+   * - Balanced level of the nominal channel
+     - 1.049 V
+     - 0.812 V
+     - 0.924 V
+     - 1.083 V
+     - 0.955 V
+   * - Flag set, balanced level beyond code 63 by at least
+     - -15 mV
+     - -10 mV
+     - -30 mV
+     - -10 mV
+     - -10 mV
+   * - Flag set, balanced level beyond code 0 by at least
+     - 60 mV
+     - 95 mV
+     - 100 mV
+     - 55 mV
+     - 65 mV
+   * - Flag set on the nominal channel
+     - yes
+     - no
+     - yes
+     - yes
+     - no
+   * - CPU seconds of the search (10 trainings)
+     - 37
+     - 40
+     - 37
+     - 32
+     - 59
+
+On the balanced level, the window in which the flag stays clear therefore
+sits 33 to 65 mV lower than the VREF range. The flag is set 10 to 30 mV before
+the balanced level reaches the top of the range, and only 55 to 100 mV past
+the bottom. The nominal channel is flagged where its balanced level lies
+above the top of the range or within 30 mV under it (tt, ss_cold and
+ff_cold), although all sixteen lanes train there. We do not take this for
+correct: on the transistors at tt the falling edge reaches the slicer before
+the rising one, and the model has it 19 ps after (Known limits and design
+notes). The row's case, 0.12 V beyond the range, is flagged at every corner.
+The lane bench runs the model for its codes only, so it leaves the search
+out.
+
 Crossed corners
 ---------------
 
@@ -898,7 +982,12 @@ named fail. Every phase has a word-clock time-out. Its testbench
 (``tests/logic/``, bench ``logic``) runs sixteen behavioural lanes in Icarus
 and closes the calibration and training loops around them. It passes 26
 cases with 0 failures, and the reset test counts 0 unknown outputs. Normal
-training takes 6,534 word clocks there. Yosys's generic synthesis gives
+training takes 6,534 word clocks there. Two cases were added since, 10 mV
+either side of the model's flag onset at the top of the VREF range at tt.
+The outer one is a listed miss, because the bench's lane model leaves the
+flag clear there. A listed miss is printed as such and counted in
+``listed_misses``, not in ``failures``. On commit 2d74b96 the bench gave 0
+failures in 28 cases with 1 listed miss (``tests/logic/run.sh``). Yosys's generic synthesis gives
 16,066 cells (``tests/logic/synth.sh``). The register bus is taken into
 flops at the pins, so a write acts one word clock later, and read data
 leaves from flops one word clock after the address.
@@ -1084,8 +1173,12 @@ These are the figures that miss a row or a budget today. Each stands in
   the amplifier as its source.
 - The strobe path's duty error is 36.6 ps at sf_cold and its fine range
   0.914 taps at three crossings (by hand), against 25 ps and one tap.
-- The out-of-range flag's guard band is not measured, and after a failed
-  training the model still prints eye figures taken at VREF code 32.
+- The model sets the out-of-range flag on the nominal channel at tt,
+  ss_cold and ff_cold (model bench by ``signoff sim`` on commit 3e3e46b),
+  where all sixteen lanes train. In the model the falling edge of DQ reaches
+  the slicer 19.3 ps after the rising one at tt, while in the lane at tt on
+  the trained codes it comes 3.9 ps before it (CI of 02d3f21). On the
+  balanced level the flag is set 10 to 30 mV inside the top of the range.
 - The trim keeps gain and delay only near the middle of its range. At codes
   9 and 119 the gain falls to 9.2 and 10.6 dB at tt (``amp_trim``, tt
   only, before the limit reference change).

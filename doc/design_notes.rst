@@ -1003,6 +1003,20 @@ Asynchronous and synchronous use of one reset
    in synchronous logic. A separate ``read_restart`` flop now serves the
    synchronous side. Run: ``tests/logic/lint.sh``.
 
+Guard band cases of the logic bench
+   Symptom: of the two logic bench cases placed 10 mV either side of the
+   model's flag onset at tt (crossing 30 and 5 mV under VREF code 63, pad
+   edge rate), the outer one ends with the flag clear where the model sets
+   it. Cause: the bench's lane model places a lane's edges by its crossing
+   level with a fixed ISI shift, without the spread of PRBS7 edges that the
+   model has, and its own case "crossing near code 63" (9.9 mV under) expects
+   the flag clear there and gets it. The model sets the flag from 15 mV under
+   (Flag window away from the balanced level, under Model). Fix: the case
+   stays in the bench as a listed miss. ``culvo_tb.sv`` names it in
+   ``listed``, prints it as ``MISS (listed)``, and counts it in
+   ``listed_misses`` instead of ``failures``. Run: the logic bench on commit
+   2d74b96 (0 failures, 28 cases, 1 listed miss).
+
 Model
 -----
 
@@ -1121,6 +1135,54 @@ Logic bench over its CPU budget
    because Icarus runs the loop of ``prbs_step`` in each of them every word
    clock. Runs: the four groups of the logic bench, two at a time, with and
    without the logic fault's patch and with the old and the new lane model.
+
+Flag on the nominal channel
+   Symptom: the nominal training sets vref_out_of_range at tt and ff_cold in
+   CI of 02d3f21, and at tt, ss_cold and ff_cold in the model bench on commit
+   3e3e46b, while all sixteen lanes train and pass PRBS7. Cause: in the
+   model's edge run the falling DQ edge reaches the slicer input 19.3 ps
+   after the rising one at tt (151.7 and 171.0 ps from the pad's crossing of
+   VREF), 13.1 ps at ss_cold and 17.5 ps at ff_cold, against 2.8 and 7.0 ps
+   at ss_hot and ff_hot. The pad moves about 13 mV a ps, so VREF can't
+   balance that, and the balanced level lies at 1.049 V at tt, 45 mV over the
+   top of the range (1.083 V at ff_cold, 0.924 V at ss_cold). The crossing
+   order is then the same at VREF codes 0 and 63, and the logic sets the flag
+   as it was designed to. The logic is right about the model's edges, but the
+   model is wrong about the transistors'. The lane's read deck at tt on the
+   trained codes (trim 63, VREF 31, CI of 02d3f21) has 167.7 ps rising and
+   163.8 ps falling, so the falling edge comes first there. We reran the
+   model's edge deck at tt by hand to find the difference
+   (``runs/edge_delays_tt.txt``). It stays at 18 to 21 ps with the edges
+   moved against the slicer clocks, and at 11 to 24 ps edge by edge in a
+   pattern with runs of 1 to 7 UI. It moves with the data trim code instead,
+   by about 3.5 ps a code: 1.9 ps at code 60, 10.1 ps at 63, 19.7 ps at 64
+   (the edge run's code) and 42.5 ps at 72. The trim adds about 5.5 mV a code
+   at the amplifier's output, where the edge is slow, but the model takes its
+   edge shapes at code 64 and moves only the pad threshold, by 0.95 mV a code
+   (the output step over the dc gain). At the lane's own codes the edge deck
+   still gives 10.4 ps, 14 ps away from the lane, and we have not found the
+   rest. Fix: none yet. A copy of the model that adds each lane's trim step
+   to its slicer input instead of its pad threshold still set the flag at tt
+   (guard band 0 and 45 mV, margins 235 and 237 ps), and it is not committed
+   because nothing yet holds it to the transistors on the other lanes. The
+   row ``flag_guard_band`` in ``signoff/pending`` keeps it. Runs: the model
+   bench by ``signoff sim`` at the five corners on commit 3e3e46b, the hand
+   runs of ``runs/edge_delays_tt.txt``, and that copy with ``--figures`` on
+   the tt block figures.
+
+Flag window away from the balanced level
+   Symptom: on the balanced level the flag is set from 15 mV inside the top
+   of the range at tt, but only from 60 mV beyond the bottom, and the other
+   corners give -10 to -30 mV and 55 to 100 mV. Cause: not found. A copy of
+   the model that trained at 13 distances a side (-60 to +80 mV) showed the
+   flag turning on once at each end at tt and ff_cold, at the same places as
+   the bisection, so the search is not misled by a flag that comes and goes.
+   The balanced level comes from two isolated edges, while the logic's
+   crossing order counts the misses of every PRBS7 edge over 14 points, and
+   an offset of 33 to 65 mV between them is 2.5 to 5 ps at the pad. Fix:
+   none. The guard band is stated on the balanced level as measured. Runs:
+   the model bench by ``signoff sim`` at the five corners on commit 3e3e46b,
+   and the scan copy at tt and ff_cold.
 
 IBIS
 ----

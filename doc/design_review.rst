@@ -583,12 +583,30 @@ compared with the transistors.
      - ``culvo_cross:spec:amp_gain`` in ``signoff/pending`` with its
        figure.
    * - CR-8
-     - The out-of-range flag's guard band is not stated, and a failed
-       training still printed eye figures.
+     - At tt with the slicer's balanced level at 1.02 V, training ended at
+       VREF 31 with no flag, at a combined eye of 0.922 UI against 0.941 UI
+       at VREF 63, while the row's case puts the centre 0.12 V beyond the
+       range. The smallest offset that sets the flag was not measured, a
+       failed training printed no lane's result and still printed eye
+       figures, and the nominal training set the flag at tt and ff_cold.
      - low
-     - Not repaired yet.
-     - Training rows in CI at every corner. The guard band is not
-       measured.
+     - The model bench finds the flag's onset at each end of the range by
+       a 5-step bisection of the memory end's offset (5 mV) and prints
+       ``flag_guard_above_mv`` and ``flag_guard_below_mv``. On the
+       balanced level the flag is set from 10 to 30 mV inside the top of
+       the range and from 55 to 100 mV beyond the bottom. After training
+       the model prints each lane's result from STATUS and FAIL_LANES, and
+       a failed training prints no eye figure. The flag on the nominal
+       channel (now tt, ss_cold and ff_cold) is not repaired. It follows
+       from the model's falling edges reaching the slicer 19 ps after the
+       rising ones at tt, where the lane has them 3.9 ps before, and stands
+       in ``signoff/pending`` (row ``flag_guard_band``).
+     - The model bench by ``signoff sim`` at the five corners on commit
+       3e3e46b (guard band, lane results). Logic bench cases "flag guard
+       band, 10 mV in" (passes) and "flag guard band, 10 mV out" (a listed
+       miss, because the bench's lane model leaves the flag clear 5 mV
+       under code 63). Unit tests of ``flag_onset`` and ``lane_outcome``
+       in ``tests/test_model.cpp``.
    * - CR-9
      - CI used 10,582 CPU s on an idle eight-core machine, which leaves no
        room on two cores.
