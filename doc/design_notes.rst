@@ -1177,6 +1177,9 @@ Flag window away from the balanced level
    the model that trained at 13 distances a side (-60 to +80 mV) showed the
    flag turning on once at each end at tt and ff_cold, at the same places as
    the bisection, so the search is not misled by a flag that comes and goes.
+   Whole trainings at tt 20 and 15 mV under code 63 and 55 and 60 mV beyond
+   code 0 gave the same flags as the search's runs, which stop when the VREF
+   grid ends.
    The balanced level comes from two isolated edges, while the logic's
    crossing order counts the misses of every PRBS7 edge over 14 points, and
    an offset of 33 to 65 mV between them is 2.5 to 5 ps at the pad. Fix:

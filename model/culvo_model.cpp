@@ -326,6 +326,7 @@ int run(const Options &options) {
     if (options.guard_band) {
         const double cpu_before = own_cpu_seconds();
         int runs = 0;
+        double resolution = 0;
         for (int side = 0; side < 2; ++side) {
             auto flags = [&](double beyond) {
                 TrainSetup shifted = setup;
@@ -337,14 +338,18 @@ int run(const Options &options) {
             try {
                 const FlagOnset onset = flag_onset(flags, kGuardClear, kBeyondRange, kGuardSteps);
                 runs += onset.runs;
-                print(side == 0 ? "flag_guard_above_mv" : "flag_guard_below_mv", onset.distance * 1e3);
-                print("flag_guard_resolution_mv", onset.resolution * 1e3);
+                // a step that lands on 0 can leave about 1e-18 V of rounding, so the figure is rounded to 0.01 mV
+                print(side == 0 ? "flag_guard_above_mv" : "flag_guard_below_mv",
+                      std::round(onset.distance * 1e5) / 1e2);
+                resolution = onset.resolution;
             } catch (const std::exception &error) {
                 std::printf("guard band %s the range not measured: %s\n", side == 0 ? "above" : "below", error.what());
             }
         }
         std::printf("guard band: balanced level beyond each end of the VREF range, %d trainings up to the VREF grid\n",
                     runs);
+        if (resolution > 0)
+            print("flag_guard_resolution_mv", resolution * 1e3);
         print("flag_guard_cpu_s", own_cpu_seconds() - cpu_before);
     }
 
