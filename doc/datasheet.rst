@@ -851,13 +851,13 @@ signoff/culvo.toml model`` at each corner on commit 3e3e46b
      - 0.924 V
      - 1.083 V
      - 0.955 V
-   * - Flag set, balanced level beyond code 63 by at least
+   * - Flag onset, balanced level past code 63
      - -15 mV
      - -10 mV
      - -30 mV
      - -10 mV
      - -10 mV
-   * - Flag set, balanced level beyond code 0 by at least
+   * - Flag onset, balanced level past code 0
      - 60 mV
      - 95 mV
      - 100 mV
@@ -877,10 +877,10 @@ signoff/culvo.toml model`` at each corner on commit 3e3e46b
      - 59
 
 On the balanced level, the window in which the flag stays clear therefore
-sits 33 to 65 mV lower than the VREF range. The flag is set 10 to 30 mV before
-the balanced level reaches the top of the range, and only 55 to 100 mV past
-the bottom. The nominal channel is flagged where its balanced level lies
-above the top of the range or within 30 mV under it (tt, ss_cold and
+sits 33 to 65 mV lower than the VREF range. The flag is set 10 to 30 mV
+before the balanced level reaches the top of the range, and only 55 to 100
+mV past the bottom. The nominal channel is flagged where its balanced level
+lies above the top of the range or within 30 mV under it (tt, ss_cold and
 ff_cold), although all sixteen lanes train there. We do not take this for
 correct: on the transistors at tt the falling edge reaches the slicer before
 the rising one, and the model has it 19 ps after (Known limits and design
@@ -987,10 +987,10 @@ either side of the model's flag onset at the top of the VREF range at tt.
 The outer one is a listed miss, because the bench's lane model leaves the
 flag clear there. A listed miss is printed as such and counted in
 ``listed_misses``, not in ``failures``. On commit 2d74b96 the bench gave 0
-failures in 28 cases with 1 listed miss (``tests/logic/run.sh``). Yosys's generic synthesis gives
-16,066 cells (``tests/logic/synth.sh``). The register bus is taken into
-flops at the pins, so a write acts one word clock later, and read data
-leaves from flops one word clock after the address.
+failures in 28 cases with 1 listed miss (``tests/logic/run.sh``). Yosys's
+generic synthesis gives 16,066 cells (``tests/logic/synth.sh``). The
+register bus is taken into flops at the pins, so a write acts one word clock
+later, and read data leaves from flops one word clock after the address.
 
 The logic goes through the stock OpenROAD flow on sky130hd (``make flow``,
 ``flow/``), timed at the kit's slow view (ss, 1.60 V, 100 °C) and fast view
