@@ -1150,8 +1150,9 @@ Flag on the nominal channel
    as it was designed to. The logic is right about the model's edges, but the
    model is wrong about the transistors'. The lane's read deck at tt on the
    trained codes (trim 63, VREF 31, CI of 02d3f21) has 167.7 ps rising and
-   163.8 ps falling, so the falling edge comes first there. We reran the
-   model's edge deck at tt by hand to find the difference
+   163.8 ps falling, so the falling edge comes first there, and the lane
+   bench by ``signoff sim`` at tt on commit 4007f2b gave 167.0 and 163.7 ps.
+   We reran the model's edge deck at tt by hand to find the difference
    (``runs/edge_delays_tt.txt``). It stays at 18 to 21 ps with the edges
    moved against the slicer clocks, and at 11 to 24 ps edge by edge in a
    pattern with runs of 1 to 7 UI. It moves with the data trim code instead,
@@ -1166,9 +1167,10 @@ Flag on the nominal channel
    (guard band 0 and 45 mV, margins 235 and 237 ps), and it is not committed
    because nothing yet holds it to the transistors on the other lanes. The
    row ``flag_guard_band`` in ``signoff/pending`` keeps it. Runs: the model
-   bench by ``signoff sim`` at the five corners on commit 3e3e46b, the hand
-   runs of ``runs/edge_delays_tt.txt``, and that copy with ``--figures`` on
-   the tt block figures.
+   bench by ``signoff sim`` at the five corners on commit 3e3e46b, the lane
+   bench at tt on commit 4007f2b, the hand runs of
+   ``runs/edge_delays_tt.txt``, and that copy with ``--figures`` on the tt
+   block figures.
 
 Flag window away from the balanced level
    Symptom: on the balanced level the flag is set from 15 mV inside the top
