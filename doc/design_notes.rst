@@ -1162,11 +1162,12 @@ Flag on the nominal channel
    edge shapes at code 64 and moves only the pad threshold, by 0.95 mV a code
    (the output step over the dc gain). At the lane's own codes the edge deck
    still gives 10.4 ps, 14 ps away from the lane. Adding the write driver's
-   load (culvo_drv_off) on the pad, or switching both aggressors with the
-   victim in either direction, leaves 10.1 to 10.3 ps, and we have not found
-   the rest. Fix: none yet. A copy of the model that adds each lane's trim
-   step to its slicer input instead of its pad threshold still set the flag
-   at tt (guard band 0 and 45 mV, margins 235 and 237 ps), and it is not
+   load (culvo_drv_off) on the pad or the strobe amplifier on the shared bias
+   and VREF, switching both aggressors with the victim in either direction,
+   or holding the slicer clocks still leaves 10.1 to 12.9 ps, and we have not
+   found the rest. Fix: none yet. A copy of the model that adds each lane's
+   trim step to its slicer input instead of its pad threshold still set the
+   flag at tt (guard band 0 and 45 mV, margins 235 and 237 ps), and it is not
    committed because nothing yet holds it to the transistors on the other
    lanes. The row ``flag_guard_band`` in ``signoff/pending`` keeps it. Runs:
    the model bench by ``signoff sim`` at the five corners on commit 3e3e46b,
