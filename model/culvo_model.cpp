@@ -352,8 +352,11 @@ int run(const Options &options) {
     print("out_of_range_flagged", flagged == 2 ? 1 : 0);
 
     // Guard band at each end: the smallest distance of the balanced level beyond the end that
-    // sets the flag. Only the flag matters here, so each run stops when the VREF grid ends.
-    if (options.guard_band) {
+    // sets the flag. Only the flag matters here, so each run stops when the VREF grid ends. A lane
+    // that does not train on the nominal channel has no guard band to state.
+    if (options.guard_band && !nominal.done)
+        std::printf("guard band not measured: the nominal training did not finish\n");
+    if (options.guard_band && nominal.done) {
         const double cpu_before = own_cpu_seconds();
         int runs = 0;
         double resolution = 0;
