@@ -1152,14 +1152,6 @@ Known limits
 These are the figures that miss a row or a budget today. Each stands in
 ``signoff/pending`` with its reason, and figures name the run that gave them.
 
-- The model's sampling instants sit away from the transistors': the worse
-  margin difference is 31.5, 85.5 and 65.2 ps at tt, ss_hot and ss_cold
-  against 25 ps (CI of 02d3f21, row model_margin). The model's decision
-  delays come from a bench clock and a VREF source behind 3 kohm rather than
-  from culvo_clk and culvo_vref, so its late margin is too wide at the slow
-  corners. Block runs that take them from culvo_clk's own edges met the row
-  at every corner by ``signoff sim`` but cost twice the CPU, and are held
-  back (design notes).
 - The pad-to-slicer delays of rising and falling DQ differ by 12.5 ps at
   ss_cold in the amp bench (falling slower) on the extracted amplifier,
   against the plan's 10 ps. In the lane on the trained codes they differ by
@@ -1175,10 +1167,6 @@ These are the figures that miss a row or a budget today. Each stands in
   reference took its resistor-ratio share. Its tails leave saturation at the
   low-resistance and fs crossings, and its edge delays spread by up to
   34 ps.
-- The slicer's kickback is now judged at the other slicer's sampling
-  instant, where it is 0.4 to 2.2 mV at the five corners and the nine
-  crossings against 5 mV. No bench yet shows the slicer resolving 5 mV with
-  the amplifier as its source.
 - The strobe path's duty error is 36.6 ps at sf_cold and its fine range
   0.914 taps at three crossings (by hand), against 25 ps and one tap.
 - The model sets the out-of-range flag on the nominal channel at tt,
