@@ -1,4 +1,4 @@
-Culvo strobe C2C: delay, duty-cycle error and current over input common mode
+Culvo strobe C2C pair: delay, duty-cycle error and current over input common mode
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuits/culvo_c2c.sp
 .include circuits/culvo_dly.sp
@@ -17,66 +17,90 @@ rneg neg_s neg 1k
 * case 1: common mode 0.75 V
 vsup1 vdd1 0 {vdd}
 xsource1 inp1 inn1 strobe_source cm=0.75 swing=0.3
-xc2c1 inp1 inn1 out1 vdd1 0 culvo_c2c
+xc2ct1 inp1 inn1 outt1 vdd1 0 culvo_c2c
+xc2cc1 inn1 inp1 outc1 vdd1 0 culvo_c2c
 cw_inp1 inp1 0 5f
 cw_inn1 inn1 0 5f
-cw_out1 out1 0 8f
-xdly1 out1 code_low code_low code_low code_low code_low code_low code_low dly_out1 vdd_dly 0 culvo_dly
-cw_dly_out1 dly_out1 0 8f
+cw_outt1 outt1 0 8f
+cw_outc1 outc1 0 8f
+xdlyt1 outt1 code_low code_low code_low code_low code_low code_low code_low dly_outt1 vdd_dly 0 culvo_dly
+xdlyc1 outc1 code_low code_low code_low code_low code_low code_low code_low dly_outc1 vdd_dly 0 culvo_dly
+cw_dly_outt1 dly_outt1 0 8f
+cw_dly_outc1 dly_outc1 0 8f
 
 * case 2: common mode 1.0 V
 vsup2 vdd2 0 {vdd}
 xsource2 inp2 inn2 strobe_source cm=1.0 swing=0.3
-xc2c2 inp2 inn2 out2 vdd2 0 culvo_c2c
+xc2ct2 inp2 inn2 outt2 vdd2 0 culvo_c2c
+xc2cc2 inn2 inp2 outc2 vdd2 0 culvo_c2c
 cw_inp2 inp2 0 5f
 cw_inn2 inn2 0 5f
-cw_out2 out2 0 8f
-xdly2 out2 code_low code_low code_low code_low code_low code_low code_low dly_out2 vdd_dly 0 culvo_dly
-cw_dly_out2 dly_out2 0 8f
+cw_outt2 outt2 0 8f
+cw_outc2 outc2 0 8f
+xdlyt2 outt2 code_low code_low code_low code_low code_low code_low code_low dly_outt2 vdd_dly 0 culvo_dly
+xdlyc2 outc2 code_low code_low code_low code_low code_low code_low code_low dly_outc2 vdd_dly 0 culvo_dly
+cw_dly_outt2 dly_outt2 0 8f
+cw_dly_outc2 dly_outc2 0 8f
 
 * case 3: common mode 1.3 V
 vsup3 vdd3 0 {vdd}
 xsource3 inp3 inn3 strobe_source cm=1.3 swing=0.3
-xc2c3 inp3 inn3 out3 vdd3 0 culvo_c2c
+xc2ct3 inp3 inn3 outt3 vdd3 0 culvo_c2c
+xc2cc3 inn3 inp3 outc3 vdd3 0 culvo_c2c
 cw_inp3 inp3 0 5f
 cw_inn3 inn3 0 5f
-cw_out3 out3 0 8f
-xdly3 out3 code_low code_low code_low code_low code_low code_low code_low dly_out3 vdd_dly 0 culvo_dly
-cw_dly_out3 dly_out3 0 8f
+cw_outt3 outt3 0 8f
+cw_outc3 outc3 0 8f
+xdlyt3 outt3 code_low code_low code_low code_low code_low code_low code_low dly_outt3 vdd_dly 0 culvo_dly
+xdlyc3 outc3 code_low code_low code_low code_low code_low code_low code_low dly_outc3 vdd_dly 0 culvo_dly
+cw_dly_outt3 dly_outt3 0 8f
+cw_dly_outc3 dly_outc3 0 8f
 
 * case 4: common mode 0.75 V
 vsup4 vdd4 0 {vdd}
 xsource4 inp4 inn4 strobe_source cm=0.75 swing=0.8
-xc2c4 inp4 inn4 out4 vdd4 0 culvo_c2c
+xc2ct4 inp4 inn4 outt4 vdd4 0 culvo_c2c
+xc2cc4 inn4 inp4 outc4 vdd4 0 culvo_c2c
 cw_inp4 inp4 0 5f
 cw_inn4 inn4 0 5f
-cw_out4 out4 0 8f
-xdly4 out4 code_low code_low code_low code_low code_low code_low code_low dly_out4 vdd_dly 0 culvo_dly
-cw_dly_out4 dly_out4 0 8f
+cw_outt4 outt4 0 8f
+cw_outc4 outc4 0 8f
+xdlyt4 outt4 code_low code_low code_low code_low code_low code_low code_low dly_outt4 vdd_dly 0 culvo_dly
+xdlyc4 outc4 code_low code_low code_low code_low code_low code_low code_low dly_outc4 vdd_dly 0 culvo_dly
+cw_dly_outt4 dly_outt4 0 8f
+cw_dly_outc4 dly_outc4 0 8f
 
 * case 5: common mode 1.0 V
 vsup5 vdd5 0 {vdd}
 xsource5 inp5 inn5 strobe_source cm=1.0 swing=0.8
-xc2c5 inp5 inn5 out5 vdd5 0 culvo_c2c
+xc2ct5 inp5 inn5 outt5 vdd5 0 culvo_c2c
+xc2cc5 inn5 inp5 outc5 vdd5 0 culvo_c2c
 cw_inp5 inp5 0 5f
 cw_inn5 inn5 0 5f
-cw_out5 out5 0 8f
-xdly5 out5 code_low code_low code_low code_low code_low code_low code_low dly_out5 vdd_dly 0 culvo_dly
-cw_dly_out5 dly_out5 0 8f
+cw_outt5 outt5 0 8f
+cw_outc5 outc5 0 8f
+xdlyt5 outt5 code_low code_low code_low code_low code_low code_low code_low dly_outt5 vdd_dly 0 culvo_dly
+xdlyc5 outc5 code_low code_low code_low code_low code_low code_low code_low dly_outc5 vdd_dly 0 culvo_dly
+cw_dly_outt5 dly_outt5 0 8f
+cw_dly_outc5 dly_outc5 0 8f
 
 * case 6: common mode 1.3 V
 vsup6 vdd6 0 {vdd}
 xsource6 inp6 inn6 strobe_source cm=1.3 swing=0.8
-xc2c6 inp6 inn6 out6 vdd6 0 culvo_c2c
+xc2ct6 inp6 inn6 outt6 vdd6 0 culvo_c2c
+xc2cc6 inn6 inp6 outc6 vdd6 0 culvo_c2c
 cw_inp6 inp6 0 5f
 cw_inn6 inn6 0 5f
-cw_out6 out6 0 8f
-xdly6 out6 code_low code_low code_low code_low code_low code_low code_low dly_out6 vdd_dly 0 culvo_dly
-cw_dly_out6 dly_out6 0 8f
+cw_outt6 outt6 0 8f
+cw_outc6 outc6 0 8f
+xdlyt6 outt6 code_low code_low code_low code_low code_low code_low code_low dly_outt6 vdd_dly 0 culvo_dly
+xdlyc6 outc6 code_low code_low code_low code_low code_low code_low code_low dly_outc6 vdd_dly 0 culvo_dly
+cw_dly_outt6 dly_outt6 0 8f
+cw_dly_outc6 dly_outc6 0 8f
 
 * wire loads above are estimates
-* Each converter drives its own delay line at code 0, on a separate supply so that
-* the converter's current is measured alone.
+* The converters of each case sit on swapped inputs, as in culvo_slice_rx, and each drives its own
+* delay line at code 0 on a separate supply, so that the pair's current is measured alone.
 vsup_dly vdd_dly 0 {vdd}
 rcode_low code_low 0 1k
 
@@ -86,19 +110,22 @@ tran 1p 8n 0 5p
 
 let delay = vector(6)
 let duty = vector(6)
+let high = vector(6)
 let current = vector(6)
 let failed = 0
 let index = 0
 foreach k 1 2 3 4 5 6
   let half = v(vdd$k)[0]/2
   let differential = v(inp$k) - v(inn$k)
-  let output = v(out$k)
+  let output = v(outt$k)
+  let other = v(outc$k)
 
   * A failed measure keeps its preset, which the checks below catch.
   let in_rise = -1
   let out_rise = -1
   let in_fall = -1
   let out_fall = -1
+  let other_rise = -1
   let supply = 1
 
   * fifth cycle, at the C2C pins
@@ -107,6 +134,7 @@ foreach k 1 2 3 4 5 6
   meas tran out_rise when output=$&half rise=1 td=$&in_rise > /dev/null
   meas tran in_fall when differential=0 fall=5 > /dev/null
   meas tran out_fall when output=$&half fall=1 td=$&in_fall > /dev/null
+  meas tran other_rise when other=$&half rise=1 td=$&in_fall > /dev/null
   meas tran supply avg i(vsup$k) from=4n to=7n > /dev/null
   if out_rise le in_rise
     let failed = failed + 1
@@ -114,12 +142,18 @@ foreach k 1 2 3 4 5 6
   if out_fall le in_fall
     let failed = failed + 1
   end
+  if other_rise le in_fall
+    let failed = failed + 1
+  end
   if supply ge 0
     let failed = failed + 1
   end
 
+  * The slicers sample on the rising outputs of the two converters, so the duty error is the
+  * spacing of those edges less half a period. One converter's own high time is kept beside it.
   let delay[index] = ((out_rise - in_rise) + (out_fall - in_fall))/2*1e12
-  let duty[index] = (out_fall - out_rise - 500p)*1e12
+  let duty[index] = (other_rise - out_rise - 500p)*1e12
+  let high[index] = (out_fall - out_rise - 500p)*1e12
   let current[index] = -supply*1e6
   let index = index + 1
 end
@@ -135,6 +169,12 @@ let duty_error_ps = duty_high
 if abs(duty_low) > abs(duty_high)
   let duty_error_ps = duty_low
 end
+let high_high = vecmax(high)
+let high_low = vecmin(high)
+let high_error_ps = high_high
+if abs(high_low) > abs(high_high)
+  let high_error_ps = high_low
+end
 let current_ua = vecmax(current)
 
 if failed > 0
@@ -142,6 +182,7 @@ if failed > 0
 else
   echo "delay_ps = $&delay_ps"
   echo "duty_error_ps = $&duty_error_ps"
+  echo "high_error_ps = $&high_error_ps"
   echo "current_ua = $&current_ua"
   echo "delay_cm075_ps = $&delay_cm075_ps"
   echo "delay_cm100_ps = $&delay_cm100_ps"
@@ -151,8 +192,9 @@ let index = 0
 foreach k 1 2 3 4 5 6
   let case_delay = delay[index]
   let case_duty = duty[index]
+  let case_high = high[index]
   let case_current = current[index]
-  echo "case $k: delay $&case_delay ps, duty error $&case_duty ps, supply $&case_current uA"
+  echo "case $k: delay $&case_delay ps, duty error $&case_duty ps, high time error $&case_high ps, supply $&case_current uA"
   let index = index + 1
 end
 .endc

@@ -1,5 +1,8 @@
-Culvo strobe path from culvo_c2c to the slicer clocks, with gated and swept delay codes
+Culvo strobe path from the RDQS pads to the slicer clocks, with gated and swept delay codes
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include circuits/culvo_pad.sp
+.include circuits/culvo_bias.sp
+.include circuits/culvo_amp.sp
 .include circuits/culvo_c2c.sp
 .include circuits/culvo_dly.sp
 .include circuits/culvo_clk.sp
@@ -9,20 +12,41 @@ Culvo strobe path from culvo_c2c to the slicer clocks, with gated and swept dela
 
 vsupply vdd 0 {vdd}
 
-* strobe amplifier output, 1 GHz, 300 mV differential at 1.0 V, 80 ps edges behind 1 kohm a side
-vstrobe_p strobe_p_src 0 pulse(0.85 1.15 0.3n 80p 80p 420p 1n)
-vstrobe_n strobe_n_src 0 pulse(1.15 0.85 0.3n 80p 80p 420p 1n)
-rstrobe_p strobe_p_src strobe_p 1k
-rstrobe_n strobe_n_src strobe_n 1k
+* memory end, 1 GHz RDQS_t and RDQS_c with 60 ps edges through 40 ohm into the host pads
+vstrobe_p strobe_p 0 pulse(0 {vdd} 0.3n 60p 60p 440p 1n)
+vstrobe_n strobe_n 0 pulse({vdd} 0 0.3n 60p 60p 440p 1n)
+rstrobe_p strobe_p rdqs_t_pad 40
+rstrobe_n strobe_n rdqs_c_pad 40
 
-* strobe path as in the slice
-xc2c strobe_p strobe_n stb_cmos vdd 0 culvo_c2c
-xdly stb_cmos coarse0 coarse1 coarse2 coarse3 fine0 fine1 fine2 stb_dly vdd 0 culvo_dly
-xclk stb_dly en swap rst_n clk clkb vdd 0 culvo_clk
+* strobe path as in culvo_slice_rx
+xpst rdqs_t_pad rdqs_t vdd 0 culvo_pad
+xpsc rdqs_c_pad rdqs_c vdd 0 culvo_pad
+xbias ibias_dq ibias_stb vdd 0 culvo_bias
+xamps rdqs_t rdqs_c vcal stb_p stb_n ibias_stb strim0 strim1 strim2 strim3 strim4 strim5 strim6
++ cal_stb vdd 0 culvo_amp
+xc2ct stb_p stb_n stb_t vdd 0 culvo_c2c
+xc2cc stb_n stb_p stb_c vdd 0 culvo_c2c
+xdlyt stb_t coarse0 coarse1 coarse2 coarse3 fine0 fine1 fine2 stb_dly_t vdd 0 culvo_dly
+xdlyc stb_c coarse0 coarse1 coarse2 coarse3 fine0 fine1 fine2 stb_dly_c vdd 0 culvo_dly
+xclk stb_dly_t stb_dly_c en swap rst_n clk clkb vdd 0 culvo_clk
+
+* bias load and static inputs of the strobe amplifier
+* The data amplifier's mirror input device stands in for its bias load. vcal only matters
+* with cal_stb high, so a bench level at mid-supply holds it, and the trim sits at mid-code.
+xdata_bias ibias_dq ibias_dq 0 0 sky130_fd_pr__nfet_01v8 w=16.8 l=0.5 nf=2 ad=2.436 as=4.872 pd=17.38 ps=34.76
+vvcal vcal 0 {vdd/2}
+rstrim0 strim0 0 1k
+rstrim1 strim1 0 1k
+rstrim2 strim2 0 1k
+rstrim3 strim3 0 1k
+rstrim4 strim4 0 1k
+rstrim5 strim5 0 1k
+rstrim6 strim6 vdd 1k
+rcal_stb cal_stb 0 1k
 
 * slicers and deserialiser flops on clk and clkb
 * The amplifier output toggles every 3.5 ns, so both slicers and every flop keep switching.
-* The flops are the eleven of culvo_des that clk and clkb clock, wired as there. Its load
+* The flops are the sixteen of culvo_des that clk and clkb clock, wired as there. Its load
 * flops and word clock buffer hang on ck250_rx and are left out to keep the run affordable.
 vamp_p amp_p_src 0 pulse(0.975 1.025 0.1n 60p 60p 1.69n 3.5n)
 vamp_n amp_n_src 0 pulse(1.025 0.975 0.1n 60p 60p 1.69n 3.5n)
@@ -41,12 +65,23 @@ xodd2 odd1 clk vdd odd2 odd2_b vdd 0 culvo_dff
 xodd3 odd2 clk vdd odd3 odd3_b vdd 0 culvo_dff
 xdiv0 div1_b clkb rst_n div0 div0_b vdd 0 culvo_dff
 xdiv1 div0 clkb rst_n div1 div1_b vdd 0 culvo_dff
+xclkb_load0 0 clkb vdd clkb_load0 clkb_load0_b vdd 0 culvo_dff
+xclkb_load1 0 clkb vdd clkb_load1 clkb_load1_b vdd 0 culvo_dff
+xclkb_load2 0 clkb vdd clkb_load2 clkb_load2_b vdd 0 culvo_dff
+xclkb_load3 0 clkb vdd clkb_load3 clkb_load3_b vdd 0 culvo_dff
+xclkb_load4 0 clkb vdd clkb_load4 clkb_load4_b vdd 0 culvo_dff
 
 * wire estimates as in the slice and culvo_des
-cw_strobe_p strobe_p 0 8f
-cw_strobe_n strobe_n 0 8f
-cw_stb_cmos stb_cmos 0 8f
-cw_stb_dly stb_dly 0 8f
+cw_rdqs_t rdqs_t 0 20f
+cw_rdqs_c rdqs_c 0 20f
+cw_ibias_dq ibias_dq 0 15f
+cw_ibias_stb ibias_stb 0 15f
+cw_stb_p stb_p 0 8f
+cw_stb_n stb_n 0 8f
+cw_stb_t stb_t 0 8f
+cw_stb_c stb_c 0 8f
+cw_stb_dly_t stb_dly_t 0 8f
+cw_stb_dly_c stb_dly_c 0 8f
 cw_clk clk 0 30f
 cw_clkb clkb 0 30f
 cw_amp_p amp_p 0 10f

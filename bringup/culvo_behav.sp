@@ -83,9 +83,9 @@ r1 b vss 50
 b2 out vss v = v(b)
 .ends culvo_dly
 
-.subckt culvo_clk in en swap rst_n clk clkb vdd vss
-b1 a vss v = (v(en) > 0.9 && v(rst_n) > 0.9) ? ((v(swap) > 0.9) ? 1.8 - v(in) : v(in)) : 0
-b2 b vss v = (v(en) > 0.9 && v(rst_n) > 0.9) ? ((v(swap) > 0.9) ? v(in) : 1.8 - v(in)) : 0
+.subckt culvo_clk in_t in_c en swap rst_n clk clkb vdd vss
+b1 a vss v = (v(en) > 0.9 && v(rst_n) > 0.9) ? ((v(swap) > 0.9) ? v(in_c) : v(in_t)) : 0
+b2 b vss v = (v(en) > 0.9 && v(rst_n) > 0.9) ? ((v(swap) > 0.9) ? v(in_t) : v(in_c)) : 0
 r1 a clk 100
 r2 b clkb 100
 .ends culvo_clk

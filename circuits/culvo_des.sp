@@ -27,6 +27,16 @@ xodd3 odd2 clk vdd odd3 odd3_b vdd vss culvo_dff
 xdiv0 div1_b clkb rst_n div0 div0_b vdd vss culvo_dff
 xdiv1 div0 clkb rst_n div1 div1_b vdd vss culvo_dff
 
+* clkb dummy loads
+* clk clocks eight flops and clkb three, so five flops with their data held low are hung on
+* clkb. Each slicer clock then drives the same load, and its rising edge leaves culvo_clk with
+* the same delay.
+xclkb_load0 vss clkb vdd clkb_load0 clkb_load0_b vdd vss culvo_dff
+xclkb_load1 vss clkb vdd clkb_load1 clkb_load1_b vdd vss culvo_dff
+xclkb_load2 vss clkb vdd clkb_load2 clkb_load2_b vdd vss culvo_dff
+xclkb_load3 vss clkb vdd clkb_load3 clkb_load3_b vdd vss culvo_dff
+xclkb_load4 vss clkb vdd clkb_load4 clkb_load4_b vdd vss culvo_dff
+
 * word clock buffer
 * A flop output alone took 480 ps to bring ck250_rx to mid-rail, which put the load
 * edge back next to the shift edge. The last stage drives the load clocks and spine, about 75 fF.

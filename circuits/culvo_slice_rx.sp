@@ -29,9 +29,14 @@ xpst rdqs_t_pad rdqs_t vdd_stb vss culvo_pad
 xpsc rdqs_c_pad rdqs_c vdd_stb vss culvo_pad
 xamps rdqs_t rdqs_c vref stb_p stb_n ibias_stb strim0 strim1 strim2 strim3 strim4 strim5 strim6
 + cal_stb vdd_stb vss culvo_amp
-xc2c stb_p stb_n stb_cmos vdd_stb vss culvo_c2c
-xdly stb_cmos coarse0 coarse1 coarse2 coarse3 fine0 fine1 fine2 stb_dly vdd_stb vss culvo_dly
-xclk stb_dly en swap rst_n_rx clk clkb vdd_stb vss culvo_clk
+* Two converters on swapped inputs, each with its own delay line on the shared code, give clk
+* and clkb from rising edges of matched paths, so the converter's duty error never reaches
+* the odd sampling point.
+xc2ct stb_p stb_n stb_t vdd_stb vss culvo_c2c
+xc2cc stb_n stb_p stb_c vdd_stb vss culvo_c2c
+xdlyt stb_t coarse0 coarse1 coarse2 coarse3 fine0 fine1 fine2 stb_dly_t vdd_stb vss culvo_dly
+xdlyc stb_c coarse0 coarse1 coarse2 coarse3 fine0 fine1 fine2 stb_dly_c vdd_stb vss culvo_dly
+xclk stb_dly_t stb_dly_c en swap rst_n_rx clk clkb vdd_stb vss culvo_clk
 
 * wire estimates between blocks
 * strobe pads to the strobe amplifier, about 100 um on metal 3
@@ -45,8 +50,10 @@ cw_amp_p amp_p vss 10f
 cw_amp_n amp_n vss 10f
 cw_stb_p stb_p vss 8f
 cw_stb_n stb_n vss 8f
-cw_stb_cmos stb_cmos vss 8f
-cw_stb_dly stb_dly vss 8f
+cw_stb_t stb_t vss 8f
+cw_stb_c stb_c vss 8f
+cw_stb_dly_t stb_dly_t vss 8f
+cw_stb_dly_c stb_dly_c vss 8f
 * slicer clocks fan out to a slicer and the deserialiser flops
 cw_clk clk vss 30f
 cw_clkb clkb vss 30f

@@ -57,6 +57,20 @@ Fext worst_fext(const std::vector<Excursion> &victims, double swing) {
     return worst;
 }
 
+double worst_offset(const std::vector<double> &values, double nominal) {
+    if (values.empty())
+        fail("worst_offset: no values");
+    double worst = 0;
+    for (std::size_t k = 0; k < values.size(); ++k) {
+        double offset = values[k] - nominal;
+        if (!std::isfinite(offset))
+            fail("worst_offset: value " + std::to_string(k) + " is not finite");
+        if (std::fabs(offset) > std::fabs(worst))
+            worst = offset;
+    }
+    return worst;
+}
+
 DelayTable unwrap_delays(const std::vector<double> &phases, double period) {
     if (!(period > 0) || !std::isfinite(period))
         fail("unwrap_delays: period must be positive");
@@ -279,11 +293,12 @@ Report dline_report(const std::string &file) {
     DelayTable table = unwrap_delays(phases, strobe_period);
     FineSpan span = fine_span(table.delay, coarse_codes, fine_steps);
 
+    // clk and clkb come from matched paths, so only their rising edges are held to half a period;
+    // clk's high time is the slicer's evaluation time and is printed beside it
     Report report;
-    double duty_error = 0;
+    const double duty_error = worst_offset(clkb_lag, 0.5 * strobe_period);
+    const double high_error = worst_offset(high_time, 0.5 * strobe_period);
     for (int code = 0; code < codes; ++code) {
-        duty_error = std::max(duty_error, std::fabs(high_time[code] - 0.5 * strobe_period));
-        duty_error = std::max(duty_error, std::fabs(clkb_lag[code] - 0.5 * strobe_period));
         char row[120];
         const int coarse = code / fine_steps, fine = fine_ends[code % fine_steps];
         std::snprintf(row, sizeof row, "code %3d (%2d,%d) delay %8.2f ps, clk high %7.2f ps, clkb after %7.2f ps",
@@ -299,6 +314,7 @@ Report dline_report(const std::string &file) {
                       {"fine_reversal_ps", table.reversal / ps},
                       {"min_pulse_ps", narrowest / ps},
                       {"duty_error_ps", duty_error / ps},
+                      {"clk_high_error_ps", high_error / ps},
                       {"swap_shift_ps", swap_shift / ps},
                       {"gate_errors", static_cast<double>(gate_errors)}};
     return report;

@@ -50,6 +50,9 @@ struct FineSpan {
 
 FineSpan fine_span(const std::vector<double> &delay, int coarse_codes, int fine_codes);
 
+// the value's offset from nominal that is largest in size, with its sign
+double worst_offset(const std::vector<double> &values, double nominal);
+
 // High pulses are timed between crossings of low and low pulses between
 // crossings of high, so a runt that reaches either level counts.
 struct Pulses {
@@ -84,7 +87,8 @@ struct Report {
 Report xtalk_report(const std::vector<std::string> &files);
 
 // dline: v(clk), v(clkb), v(strobe_p), v(strobe_n) and v(vdd) on the deck's code schedule, which
-// steps fine codes 0 and 7 at every coarse code
+// steps fine codes 0 and 7 at every coarse code. The duty error is the odd sampling point's offset,
+// clkb's rise after clk's less half a period, worst over the stepped codes.
 Report dline_report(const std::string &file);
 
 // des_timing: clocks, slicer outputs, shift and load nets and q0 to q7 of the des_timing deck

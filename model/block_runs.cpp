@@ -238,9 +238,10 @@ std::string strobe_deck(const RunSetup &s, const StrobePlan &plan) {
     deck << "* vcal only matters with cal_stb high, so a bench level at mid-supply holds it\n";
     deck << "vvcal vref 0 " << number(0.5 * v) << "\n";
     deck << "xamps rdqs_t rdqs_c vref stb_p stb_n ibias_stb" << bits("strim", 7) << " cal_stb vdd 0 culvo_amp\n";
-    deck << "xc2c stb_p stb_n stb_cmos vdd 0 culvo_c2c\n";
-    deck << "xdly stb_cmos" << bits("coarse", 4) << bits("fine", 3) << " stb_dly vdd 0 culvo_dly\n";
-    deck << "xclk stb_dly en swap rst_n clk clkb vdd 0 culvo_clk\n";
+    deck << "xc2ct stb_p stb_n stb_t vdd 0 culvo_c2c\nxc2cc stb_n stb_p stb_c vdd 0 culvo_c2c\n";
+    deck << "xdlyt stb_t" << bits("coarse", 4) << bits("fine", 3) << " stb_dly_t vdd 0 culvo_dly\n";
+    deck << "xdlyc stb_c" << bits("coarse", 4) << bits("fine", 3) << " stb_dly_c vdd 0 culvo_dly\n";
+    deck << "xclk stb_dly_t stb_dly_c en swap rst_n clk clkb vdd 0 culvo_clk\n";
     deck << "* slicer clock loads, slicers deciding a fixed 100 mV\n";
     deck << "xslr slicer_p slicer_n clk d_r d_rb vdd 0 culvo_slicer\n";
     deck << "xslf slicer_p slicer_n clkb d_f d_fb vdd 0 culvo_slicer\n";
@@ -251,7 +252,7 @@ std::string strobe_deck(const RunSetup &s, const StrobePlan &plan) {
     deck << "* wire estimates of culvo_slice\n";
     deck << "cw_rdqs_t rdqs_t 0 20f\ncw_rdqs_c rdqs_c 0 20f\ncw_ibias_dq ibias_dq 0 15f\n"
             "cw_ibias_stb ibias_stb 0 15f\ncw_stb_p stb_p 0 8f\ncw_stb_n stb_n 0 8f\n"
-            "cw_stb_cmos stb_cmos 0 8f\ncw_stb_dly stb_dly 0 8f\ncw_clk clk 0 30f\ncw_clkb clkb 0 30f\n"
+            "cw_stb_t stb_t 0 8f\ncw_stb_c stb_c 0 8f\ncw_stb_dly_t stb_dly_t 0 8f\ncw_stb_dly_c stb_dly_c 0 8f\ncw_clk clk 0 30f\ncw_clkb clkb 0 30f\n"
             "cw_d_r d_r 0 5f\ncw_d_f d_f 0 5f\n";
     code_inputs(deck, "strim", 64, 7);
     deck << "rc_cal_stb cal_stb 0 1k\nrc_swap swap 0 1k\n";

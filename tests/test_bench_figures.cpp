@@ -12,6 +12,7 @@
 #include <set>
 #include <stdexcept>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include <unistd.h>
@@ -184,6 +185,23 @@ void test_fine_span_extremes_in_both_orders() {
     }
 }
 
+void test_worst_offset_known_answer() {
+    CHECK_NEAR(worst_offset({510 * ps, 488 * ps, 503 * ps}, 500 * ps), -12 * ps, 1e-18);
+    CHECK_NEAR(worst_offset({500 * ps}, 500 * ps), 0, 1e-18);
+}
+
+void test_worst_offset_in_both_orders() {
+    for (const auto &values : {std::vector<double>{524 * ps, 479 * ps}, std::vector<double>{479 * ps, 524 * ps}})
+        CHECK_NEAR(worst_offset(values, 500 * ps), 24 * ps, 1e-18);
+    for (const auto &values : {std::vector<double>{521 * ps, 476 * ps}, std::vector<double>{476 * ps, 521 * ps}})
+        CHECK_NEAR(worst_offset(values, 500 * ps), -24 * ps, 1e-18);
+}
+
+void test_worst_offset_bad_input() {
+    CHECK_THROWS(worst_offset({}, 500 * ps), "no values");
+    CHECK_THROWS(worst_offset({500 * ps, std::nan("")}, 500 * ps), "value 1");
+}
+
 void test_unwrap_bad_input() {
     CHECK_THROWS(unwrap_delays({0.1 * ns}, 1 * ns), "at least two");
     CHECK_THROWS(unwrap_delays({0.1 * ns, 1.2 * ns}, 1 * ns), "code 1");
@@ -213,8 +231,9 @@ void test_narrowest_pulse() {
 std::string synthetic_dline(int slow_coarse) {
     const double stop = 157.5 * ns;
     Wave clk, clkb, strobe_p, strobe_n;
-    std::vector<std::pair<double, double>> clock_pulses;
-    auto clock_pulse = [&](double rise, double high) { clock_pulses.push_back({rise, high}); };
+    // rise, high time and clkb's rise after clk's
+    std::vector<std::tuple<double, double, double>> clock_pulses;
+    auto clock_pulse = [&](double rise, double high, double lag) { clock_pulses.push_back({rise, high, lag}); };
     for (int m = 0; m < 157; ++m) {
         strobe_p.pulse(0.3 * ns + m * ns, 0.8 * ns + m * ns, 0.3);
         strobe_n.pulse(0.8 * ns + m * ns, 1.3 * ns + m * ns, 0.3);
@@ -230,10 +249,11 @@ std::string synthetic_dline(int slow_coarse) {
         }
         if (shut || (rise > 25 * ns && rise < 31 * ns) || rise + 1 * ns > 58 * ns)
             continue;
-        clock_pulse(rise, m == 45 ? 150 * ps : 510 * ps);
+        double high = m == 45 ? 150 * ps : 510 * ps;
+        clock_pulse(rise, high, high);
     }
     for (int m = 26; m < 30; ++m)
-        clock_pulse(m * ns + 0.1 * ns, 510 * ps);
+        clock_pulse(m * ns + 0.1 * ns, 510 * ps, 510 * ps);
 
     // code sweep over fine codes 0 and 7 of every coarse code
     // Edges before the line settles come 200 ps early, so a pulse timed too early shows.
@@ -248,14 +268,14 @@ std::string synthetic_dline(int slow_coarse) {
         for (int m = 50; m < 157; ++m) {
             double rise = m * ns + 0.65 * ns + delay;
             if (rise >= from && rise < to)
-                clock_pulse(rise < settled ? rise - 200 * ps : rise, 510 * ps);
+                clock_pulse(rise < settled ? rise - 200 * ps : rise, 510 * ps, 496 * ps);
         }
     }
 
     std::sort(clock_pulses.begin(), clock_pulses.end());
-    for (auto [rise, high] : clock_pulses) {
+    for (auto [rise, high, lag] : clock_pulses) {
         clk.pulse(rise, rise + high);
-        clkb.pulse(rise + high, rise + 1 * ns);
+        clkb.pulse(rise + lag, rise + 1 * ns);
     }
 
     std::map<std::string, Trace> traces{{"v(clk)", clk.trace(stop)},
@@ -275,7 +295,8 @@ void test_dline_report_known_answer() {
     CHECK_NEAR(figure(report, "fine_range_taps"), (15 * 84.0 + 98.0) / 80.0 / 16, 1e-5);
     CHECK_NEAR(figure(report, "fine_reversal_ps"), 18, 1e-3);
     CHECK_NEAR(figure(report, "min_pulse_ps"), 156, 1e-3);
-    CHECK_NEAR(figure(report, "duty_error_ps"), 10, 1e-3);
+    CHECK_NEAR(figure(report, "duty_error_ps"), -4, 1e-3);
+    CHECK_NEAR(figure(report, "clk_high_error_ps"), 10, 1e-3);
     CHECK_NEAR(figure(report, "swap_shift_ps"), 500, 1e-3);
     CHECK_NEAR(figure(report, "gate_errors"), 0, 0);
     CHECK(report.notes.size() == 32);
@@ -331,6 +352,9 @@ int main() {
     run_test("fext_bad_input", test_fext_bad_input);
     run_test("unwrap_known_answer", test_unwrap_known_answer);
     run_test("fine_span_extremes_in_both_orders", test_fine_span_extremes_in_both_orders);
+    run_test("worst_offset_known_answer", test_worst_offset_known_answer);
+    run_test("worst_offset_in_both_orders", test_worst_offset_in_both_orders);
+    run_test("worst_offset_bad_input", test_worst_offset_bad_input);
     run_test("unwrap_bad_input", test_unwrap_bad_input);
     run_test("narrowest_pulse", test_narrowest_pulse);
     run_test("dline_report_known_answer", test_dline_report_known_answer);
