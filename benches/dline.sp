@@ -156,9 +156,11 @@ vsweep_c3 sweep_c3 0 pulse(0 {vdd} 107.6n 50p 50p 49.55n 99.2n 1)
 .control
 set num_threads=1
 save v(vdd) v(strobe_p) v(strobe_n) v(clk) v(clkb)
-* Device bypass skips the model evaluation of a transistor whose bias has not moved, which
-* takes about 40 % off the run. No code's delay moved by more than 2.3 ps with it at ss, -40 C.
-option klu bypass=1 vntol=1e-5 abstol=1e-10
+* The older gmin stepping finds culvo_bias's working point, as in the model's strobe run. The
+* default search left the bias starting up at fs, -40 C, and the strobe amplifier died out.
+* Device bypass is left off, because with it no stepping found a point at ff, -40 C with high
+* passives.
+option klu noopiter gminsteps=20 vntol=1e-5 abstol=1e-10
 tran 5p 157.5n 0 20p
 set wr_singlescale
 set wr_vecnames

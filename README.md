@@ -10,7 +10,7 @@ Culvo is the host-side data-pin PHY slice of an HBM-style interface on SKY130 (s
  read                                                                      memory end (bench)
  q[7:0] <-- culvo_des 1:8 <-- 2x culvo_slicer <-- culvo_amp <-- culvo_pad ==== DQ ==== 200 fF pad <-- 40 ohm source
    ck250_rx <--'        clk, clkb ^          VREF ^ culvo_vref (64 steps)
-                                  culvo_clk <-- culvo_dly <-- culvo_c2c <-- culvo_amp copy <-- pads <== RDQS_t/c
+                                  culvo_clk <-- 2x culvo_dly <-- 2x culvo_c2c <-- culvo_amp copy <-- pads <== RDQS_t/c
  culvo_bias (constant gm) --> both amplifiers
 ```
 
