@@ -5,7 +5,7 @@
 * clk follows in_t and clkb follows in_c, each from its own converter and delay line, so both
 * slicers sample on rising edges of matched paths and the strobe's duty cycle drops out. The two
 * branches are identical and carry equal loads, so nothing couples a falling edge of one phase
-* into the other.
+* into the other. 1.68/0.84, the old input buffer's size, keeps each delay line's load low.
 xpibt in_t_b in_t vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xnibt in_t_b in_t vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpibc in_c_b in_c vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94

@@ -38,7 +38,8 @@ d0 to d7 and the static codes, and reads q0 to q7 on ck250_rx.
                            +-----> culvo_des (1:8) <-----+ --> q0..q7, ck250_rx
 
    RDQS_t, RDQS_c --> culvo_pad x2 --> culvo_amp (strobe copy)              vdd_stb
-     --> culvo_c2c --> culvo_dly (coarse, fine) --> culvo_clk (en, swap) --> clk, clkb
+     +-> culvo_c2c (inp, inn) --> culvo_dly (coarse, fine) --> in_t --+
+     +-> culvo_c2c (inn, inp) --> culvo_dly (coarse, fine) --> in_c --+--> culvo_clk (en, swap) --> clk, clkb
 
 Operating conditions
 --------------------
@@ -171,14 +172,16 @@ with two changes noted below.
      - /4 divider on clkb, word clock buffered inside
    * - culvo_c2c
      - inp inn out vdd vss
-     - LVT NMOS pair with mirrored outputs and a weak latch
+     - LVT NMOS pair with mirrored outputs and a weak latch, two per slice
+       on swapped inputs so that only rising outputs time the slicers
    * - culvo_dly
      - in coarse0..coarse3 fine0..fine2 out vdd vss
      - spans at least 2 UI at the fast corners rather than one, so that the
        eye search can stay in one swap state
    * - culvo_clk
-     - in en swap rst_n clk clkb vdd vss
-     - glitch-free gate retimed on the delayed strobe, swap, splitter
+     - in_t in_c en swap rst_n clk clkb vdd vss
+     - glitch-free gate retimed on the delayed strobe, swap, clk from the
+       rising edges of in_t and clkb from those of in_c
 
 Energy per bit
 --------------
@@ -197,7 +200,11 @@ energy per bit of any mix of reads and writes. The write figure includes the
 charge into the channel and the memory-end pad, and the shared VREF ladder
 is counted whole in this one slice. At tt (lane bench in CI of commit
 02d3f21) the write mode takes 2.63, 2.38 and 2.13 pJ/bit from vdd_tx,
-vdd_rx and vdd_stb, and the read mode 0.59, 2.93 and 5.30 pJ/bit.
+vdd_rx and vdd_stb, and the read mode 0.59, 2.93 and 5.30 pJ/bit. The
+second strobe converter and delay line raise vdd_stb to 2.50 pJ/bit in
+write mode and 8.17 pJ/bit in read mode, and the sum from 15.78 to
+19.26 pJ/bit (``signoff sim`` of the lane at tt on commit 68ad0ec, against
+the same run on commit 399aa94).
 
 Lane results
 ------------
@@ -547,45 +554,54 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 3.41
      - 3.22
      - 12 max at ff
-   * - Strobe path (dline)
+   * - Strobe path (dline) (c)
      - range_ui
      - 3.42
-     - 4.71
+     - 4.69
      - 4.67
      - 2.52
      - 2.75
      - 1.0 min at ff
    * - 
      - tap_ps / fine range (taps)
-     - 114 / 1.12
-     - 157 / 1.05
+     - 114 / 1.13
+     - 156 / 1.07
      - 156 / 1.21
      - 84 / 1.08
      - 92 / 1.13
      - 
    * - 
      - fine_reversal_ps / min_pulse_ps
-     - 20.7 / 530
-     - 11.6 / 524
-     - 40.6 / 534
-     - 13.3 / 510
-     - 15.3 / 522
+     - 18.4 / 550
+     - 14.8 / 570
+     - 37.8 / 543
+     - 12.9 / 532
+     - 14.7 / 564
      - 
    * - 
-     - duty_error_ps (converter to slicer clocks, fine codes 0 and 7) / swap_shift_ps
-     - 15.2 / 517
-     - 11.0 / 534
-     - 21.4 / 514
-     - 18.0 / 510
-     - 8.4 / 526
+     - duty_error_ps (clkb's rise after clk's less 500 ps, RDQS pads to
+       slicer clocks, fine codes 0 and 7) / swap_shift_ps
+     - 12.9 / 512
+     - 8.7 / 503
+     - 17.3 / 514
+     - 12.1 / 509
+     - 4.9 / 503
+     - -25 to 25
+   * - 
+     - clk_high_error_ps (clk's high time less 500 ps)
+     - -21.6
+     - -29.7
+     - -33.1
+     - -25.0
+     - -18.3
      - 
-   * - Strobe converter (c2c)
-     - delay_ps / duty_error_ps
-     - 203 / -4.1
-     - 257 / 16.1
-     - 235 / -13.3
-     - 158 / -6.6
-     - 186 / 14.1
+   * - Strobe converter pair (c2c) (c)
+     - delay_ps / duty_error_ps of the pair / high_error_ps of one converter
+     - 206 / 0 / -4.6
+     - 261 / 0 / 16.8
+     - 239 / 0 / -13.9
+     - 162 / 0 / -6.8
+     - 190 / 0 / 14.3
      - 
    * - Slicer (slicer)
      - tcq_ps / decide_ps at 5 mV, worst common mode
@@ -635,6 +651,14 @@ been run again.
 (b) From the amplifier before its limit reference took a resistor-ratio
 current, which changed the input gates' limit and the sinks' current. These
 have not been run again.
+
+(c) From ``signoff sim`` of commit 68ad0ec, with the converter pair and the
+dline bench starting at the RDQS pads. The dline bench before it started
+at the converter's input, so its duty error had no strobe amplifier in it
+and took the worse of clk's high time and clkb's lag (15.2, 11.0, 21.4,
+18.0 and 8.4 ps at the five corners). The pair's duty error is 0 on the
+schematic because its two converters are identical. A single converter's
+delay was 3 to 4 ps shorter, because it alone loaded the source.
 
 The deserialiser and serialiser timing benches answer review findings DR-2,
 DR-9 and LR-6. ``make block-timing`` runs them at all five corners and
@@ -862,9 +886,13 @@ weakest, which costs about 30 CPU minutes a run. The worst figures over all nine
      - 3.43 (ff_cold_hrc, the one crossing run again with the present driver)
      - 12 max
    * - Strobe converter (c2c)
-     - duty_error_ps
-     - -25.2 (sf_cold), +23.9 (fs_hot)
-     - -25 to 25
+     - duty_error_ps of the pair / high_error_ps of one converter
+     - 0 at all nine / -25.2 (sf_cold), +23.9 (fs_hot)
+     - -25 to 25 / none
+   * - Strobe path (dline)
+     - duty_error_ps / fine range, least (taps)
+     - 12.5 (fs_cold) / 0.919 (ss_hot_lrc, fs_hot)
+     - -25 to 25 / 1.0 min (plan)
    * - Serialiser (ser_timing)
      - capture setup / hold (ps)
      - 1924 (ss_hot_lrc) / 505 (ff_cold_hrc)
@@ -877,15 +905,16 @@ tails leave saturation with slow transistors and low passives and at both
 fs crossings. Its delay spread misses at all nine, as it does at the locked
 corners, and its kickback at the other slicer's instant is within 1.40 mV
 at all nine. The amplifier figures in the text and the worst-crossing
-column are from CI of commit 02d3f21 (``culvo_cross``, schematic). At sf_cold the converter alone gives
--25.2 ps of duty error, more than the 25 ps allowed for the whole strobe
-path. These rows stand in ``signoff/pending``. The strobe-path bench
-(dline) was run by hand at all nine and has no row there, because it costs
-about 440 CPU s a corner. Its fine range falls short of one tap at
-ss_hot_lrc, fs_cold and fs_hot (0.914 taps at the least, so up to about
-11 ps of the delay axis is not reached), and its duty error over fine
-codes 0 and 7 is 36.6 ps at sf_cold and 26.6 ps at sf_hot, against the
-plan's 25 ps. These also stand in ``signoff/pending``.
+column are from CI of commit 02d3f21 (``culvo_cross``, schematic). These
+rows stand in ``signoff/pending``. The slicer clocks come from two
+converters on swapped inputs, so a single converter's duty error (-25.2 ps
+at sf_cold) no longer reaches them. The strobe-path bench (dline) has a row
+at all nine crossings. From the RDQS pads, the odd sampling point sits -3.7
+to 12.5 ps from half a period, and a run costs 43 to 78 CPU s (``signoff
+sim`` of commit 68ad0ec). Its fine range still falls short of one tap at
+ss_hot_lrc, fs_hot and fs_cold (0.919 taps at the least, so up to about
+10 ps of the delay axis is not reached), which also stands in
+``signoff/pending``.
 
 Logic
 -----
@@ -1082,8 +1111,8 @@ These are the figures that miss a row or a budget today. Each stands in
   instant, where it is 0.4 to 2.2 mV at the five corners and the nine
   crossings against 5 mV. No bench yet shows the slicer resolving 5 mV with
   the amplifier as its source.
-- The strobe path's duty error is 36.6 ps at sf_cold and its fine range
-  0.914 taps at three crossings (by hand), against 25 ps and one tap.
+- The strobe delay line's fine range is 0.919 taps at ss_hot_lrc and
+  fs_hot and 0.958 taps at fs_cold, against one tap.
 - The out-of-range flag's guard band is not measured, and after a failed
   training the model still prints eye figures taken at VREF code 32.
 - The trim keeps gain and delay only near the middle of its range. At codes

@@ -465,6 +465,58 @@ No output at ss_cold
    against the 80 to 100 ps planned. Run: ``signoff sim signoff/culvo.toml c2c
    --corner ss_cold``.
 
+Odd sampling point moved by the strobe's duty cycle
+   Both slicers took the two edges of one strobe, so every picosecond of
+   duty error moved the odd sampling point against the even one, and no
+   delay code could correct it. culvo_c2c alone gave -25.2 ps at sf_cold,
+   because its rising output passes one mirror and its falling output two,
+   and the strobe path 36.6 ps at sf_cold and 26.6 ps at sf_hot. In
+   culvo_clk, clk also carried eight flop clock pins of culvo_des and clkb
+   three. We now build the two slicer clocks from rising edges only. A
+   second culvo_c2c sits on swapped inputs, each converter drives its own
+   culvo_dly on the shared code, and culvo_clk makes clk from the first
+   line and clkb from the second through two identical buffer branches.
+   The phase splitter, its pass gate and the weak cross-coupled pair are
+   gone. Five flops with their data held low hang on clkb in culvo_des,
+   so both clocks drive the same load. The odd sampling point then sits
+   -3.7 to 12.5 ps from half a period at the nine crossings. What is left
+   is mostly the strobe amplifier's own duty error, which no later stage
+   can tell from the strobe. At tt its output crossed zero 508.8 ps after
+   a rising crossing against 500.1 ps at the pads (a probe of the dline
+   deck). Each clock's high time still follows one
+   converter (clk is high 440 ps at sf_cold), which only sets how long a
+   slicer evaluates. The c2c bench now drives a pair in each case and
+   prints the second converter's rise after the first one's, less half a
+   period. On the schematic that is 0 ps, since the two are identical, so
+   only their mismatch, which no bench simulates, can move it. One
+   converter's own high-time error stays in the bench as
+   ``high_error_ps`` (-4.6 ps at tt). The second converter and line cost
+   energy: at tt the lane's sum rose from 15.78 to 19.26 pJ/bit, and
+   vdd_stb in read mode from 5.11 to 8.17 pJ/bit. Runs: ``signoff sim
+   signoff/culvo_cross.toml dline`` at all nine crossings, ``signoff sim
+   signoff/culvo.toml dline`` and ``c2c`` at all five corners, and the
+   lane at tt before and after.
+
+Strobe amplifier dying out in the strobe-path bench
+   With the RDQS pads and the strobe amplifier in the dline bench, fs_cold
+   showed no slicer clock for the first 27 ns and a swap shift of 0 ps.
+   ngspice's default search had put culvo_bias near its start-up point, and
+   in the transient the amplifier's output sank to 0.6 V with 20 mV of
+   swing, where the converters stop. The bench now finds its operating
+   point with the older gmin stepping, as the model's strobe run does.
+   With device bypass on, no stepping found a point at ff_cold_hrc, so the
+   bench runs without it. Runs: ``signoff sim signoff/culvo_cross.toml
+   dline --corner fs_cold,ff_cold_hrc`` and an operating point of each deck.
+
+Fine range still short of a tap at three crossings
+   The converter pair leaves the delay line alone, so its fine range is
+   as before: 0.919 taps at ss_hot_lrc and fs_hot and 0.958 at fs_cold,
+   against 1.32 at sf_cold. Scaling the fine banks by the 1.09 that the
+   short crossings need would take the long ones to about 1.44 taps, past
+   the 0.3 taps of overlap that training tolerates, so a fix needs a fine
+   stage whose range tracks the tap across process skew. Not changed.
+   Run: dline at all nine crossings as above.
+
 VREF ladder
 -----------
 
@@ -826,6 +878,21 @@ Duplicated lines from the lane runner
    unflushed buffer. The runner flushes before it forks. Run: the lane at
    ss_cold.
 
+Lane with the converter pair
+   On commit 399aa94 the lane at ff_cold trained VREF 49, and the energy
+   deck of the read half found no operating point. Its rerun with 40
+   source steps was still in ngspice's transient operating point after
+   10 CPU minutes and was stopped, so that run has no figures. With the
+   converter pair, training chose VREF 31 there, the same deck needed the
+   rerun and passed. At all five corners both directions had 0 errors.
+   The worse sampling margin at ss_cold fell from 214.7 to 198.9 ps while
+   the two margins together grew from 449 to 465 ps, because training
+   stopped 1.7 fine steps earlier (code 33 against 30). model_margin_error
+   moved from 6.8, 15.5 and 16.9 ps to 7.8, 17.1 and 14.8 ps at tt, ss_hot
+   and ss_cold, and was 3.5 ps at ff_cold and 13.4 ps at ff_hot. Runs:
+   ``signoff sim signoff/culvo.toml lane`` at each corner on 399aa94 and on
+   68ad0ec.
+
 Crossed corners
 ---------------
 
@@ -851,8 +918,9 @@ Converter duty error at sf_cold
    -25 ps of duty error over its six cases, and -25.2 ps at 1.3 V common
    mode with +-150 mV, more than the 25 ps allowed for the whole strobe path. At
    fs_hot it is +23.9 ps, while the other seven crossings stay within 17 ps.
-   The error follows the skew between the converter's NMOS and PMOS. Not
-   changed yet. Runs: the c2c bench at all nine crossings and ``signoff run
+   The error follows the skew between the converter's NMOS and PMOS. The
+   converter pair (Strobe converter above) keeps it off the sampling
+   edges. Runs: the c2c bench at all nine crossings and ``signoff run
    signoff/culvo_cross.toml``.
 
 Benches

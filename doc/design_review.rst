@@ -546,9 +546,16 @@ compared with the transistors.
        path 36.6 ps, against 25 ps. Both slicers take the two edges of
        one strobe, so the odd sampling point moves.
      - medium
-     - Not repaired yet.
-     - ``culvo_cross:spec:c2c_duty_error`` and ``crossed_dline`` in
-       ``signoff/pending``.
+     - Two culvo_c2c on swapped inputs, each with its own culvo_dly on the
+       shared code, and culvo_clk makes clk and clkb from the rising edges
+       of the two lines through identical branches. Five dummy flops on
+       clkb in culvo_des match clk's eight clock pins. The dline bench now
+       starts at the RDQS pads with the strobe amplifier and prints the
+       odd sampling point's offset as ``duty_error_ps``.
+     - Row strobe_duty_error in ``culvo.toml`` (five corners) and in
+       ``culvo_cross.toml`` (nine crossings), row c2c_duty_error (the
+       converter pair) at sf_cold and fs_hot, and the unit tests of
+       ``worst_offset`` and ``dline_report``.
    * - CR-6
      - The kickback budget measured the excursion at the decision, which
        no decision sees. Under 1 mV of 32 mV is left when the other

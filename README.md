@@ -26,7 +26,7 @@ The lane bench runs the whole transistor slice at all five corners (tt, ss_hot, 
 | Read eye at the slicer threshold, width (ss_hot / ss_cold) | 0.946 / 0.948 UI | 0.55 UI at ss |
 | Model against transistors, eye height and width, worst corner | 2.4 % (ff_hot), 3.2 % (ff_hot) | 20 % |
 | Model against transistors, worse sampling margin (tt / ss_hot / ss_cold / ff_cold / ff_hot) | 31.5 / 85.5 / 65.2 / 9.4 / 17.7 ps | 25 ps, not met |
-| Energy per bit (write mode + read mode, all three supplies metered in both, tt) | 15.96 pJ | 48 pJ at tt |
+| Energy per bit (write mode + read mode, all three supplies metered in both, tt) | 15.96 pJ (19.26 pJ with the strobe converter pair, `signoff sim` of commit 68ad0ec) | 48 pJ at tt |
 
 Block figures from their own benches in the same CI run:
 
