@@ -838,9 +838,10 @@ resistors and capacitors (cold and hot), fast transistors with high ones
 (cold), and both skewed processes at both temperature ends at low supply.
 Every bench in it has been run at all nine by hand (``make crossed`` does
 this), and ``runs/crossed_corners.txt`` keeps the figures (schematic). To
-keep CI short, the amplifier and slicer rows are judged at all nine and the
-other rows only at the crossings where those runs found their block
-weakest, which costs about 30 CPU minutes a run. The worst figures over all nine are below.
+keep CI short, the amplifier, slicer and strobe-path rows are judged at all
+nine and the other rows only at the crossings where those runs found their
+block weakest. That cost about 30 CPU minutes a run before the strobe-path
+row, which adds 43 to 78 CPU s a crossing. The worst figures over all nine are below.
 
 .. list-table::
    :header-rows: 1
