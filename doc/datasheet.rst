@@ -888,11 +888,13 @@ row, which adds 43 to 78 CPU s a crossing. The worst figures over all nine are b
      - 12 max
    * - Strobe converter (c2c)
      - duty_error_ps of the pair / high_error_ps of one converter
-     - 0 at all nine / -25.2 (sf_cold), +23.9 (fs_hot)
+     - 0 at all nine / -25.2 (sf_cold), +23.9 (fs_hot), ``signoff sim`` of
+       commit 68ad0ec
      - -25 to 25 / none
    * - Strobe path (dline)
      - duty_error_ps / fine range, least (taps)
-     - 12.5 (fs_cold) / 0.919 (ss_hot_lrc, fs_hot)
+     - 12.5 (fs_cold) / 0.919 (ss_hot_lrc, fs_hot), ``signoff sim`` of
+       commit 68ad0ec
      - -25 to 25 / 1.0 min (plan)
    * - Serialiser (ser_timing)
      - capture setup / hold (ps)

@@ -479,13 +479,13 @@ Odd sampling point moved by the strobe's duty cycle
    The phase splitter, its pass gate and the weak cross-coupled pair are
    gone. Five flops with their data held low hang on clkb in culvo_des,
    so both clocks drive the same load. The odd sampling point then sits
-   -3.7 to 12.5 ps from half a period at the nine crossings. What is left
+   -3.7 to 12.5 ps from half a period at the nine crossings and 4.9 to
+   17.3 ps at the five corners (17.3 ps at ss_cold). What is left
    is mostly the strobe amplifier's own duty error, which no later stage
    can tell from the strobe. At tt its output crossed zero 508.8 ps after
    a rising crossing against 500.1 ps at the pads (a probe of the dline
-   deck). Each clock's high time still follows one
-   converter (clk is high 440 ps at sf_cold), which only sets how long a
-   slicer evaluates. The c2c bench now drives a pair in each case and
+   deck). Each clock's high time still follows one converter (clk is high
+   440 ps at sf_cold), which only sets how long a slicer evaluates. The c2c bench now drives a pair in each case and
    prints the second converter's rise after the first one's, less half a
    period. On the schematic that is 0 ps, since the two are identical, so
    only their mismatch, which no bench simulates, can move it. One
@@ -886,8 +886,9 @@ Lane with the converter pair
    converter pair, training chose VREF 31 there, the same deck needed the
    rerun and passed. At all five corners both directions had 0 errors.
    The worse sampling margin at ss_cold fell from 214.7 to 198.9 ps while
-   the two margins together grew from 449 to 465 ps, because training
-   stopped 1.7 fine steps earlier (code 33 against 30). model_margin_error
+   the two margins together grew from 449 to 465 ps, because the trained
+   code now sits 34 ps from the centre of the transistors' eye against
+   10 ps before. model_margin_error
    moved from 6.8, 15.5 and 16.9 ps to 7.8, 17.1 and 14.8 ps at tt, ss_hot
    and ss_cold, and was 3.5 ps at ff_cold and 13.4 ps at ff_hot. Runs:
    ``signoff sim signoff/culvo.toml lane`` at each corner on 399aa94 and on
