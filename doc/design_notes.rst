@@ -888,9 +888,10 @@ Lane with the converter pair
    The worse sampling margin at ss_cold fell from 214.7 to 198.9 ps while
    the two margins together grew from 449 to 465 ps, because the trained
    code now sits 34 ps from the centre of the transistors' eye against
-   10 ps before. model_margin_error
-   moved from 6.8, 15.5 and 16.9 ps to 7.8, 17.1 and 14.8 ps at tt, ss_hot
-   and ss_cold, and was 3.5 ps at ff_cold and 13.4 ps at ff_hot. Runs:
+   10 ps before. model_margin_error moved from 6.8, 15.5, 16.9 and 8.8 ps
+   to 7.8, 17.1, 14.8 and 13.4 ps at tt, ss_hot, ss_cold and ff_hot, and
+   was 3.5 ps at ff_cold. The sum of energy per bit rose by 2.5 to 4.2
+   pJ/bit at the four corners with both runs. Runs:
    ``signoff sim signoff/culvo.toml lane`` at each corner on 399aa94 and on
    68ad0ec.
 
