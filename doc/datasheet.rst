@@ -656,7 +656,9 @@ have not been run again.
 dline bench starting at the RDQS pads. The dline bench before it started
 at the converter's input, so its duty error had no strobe amplifier in it
 and took the worse of clk's high time and clkb's lag (15.2, 11.0, 21.4,
-18.0 and 8.4 ps at the five corners). The pair's duty error is 0 on the
+18.0 and 8.4 ps at the five corners). The present bench on commit 399aa94,
+with one converter, gives 9.5, 16.2, 21.7, 10.1 and -10.4 ps, and -28.8 ps
+at sf_cold. The pair's duty error is 0 on the
 schematic because its two converters are identical. A single converter's
 delay was 3 to 4 ps shorter, because it alone loaded the source.
 

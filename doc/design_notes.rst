@@ -480,7 +480,9 @@ Odd sampling point moved by the strobe's duty cycle
    gone. Five flops with their data held low hang on clkb in culvo_des,
    so both clocks drive the same load. The odd sampling point then sits
    -3.7 to 12.5 ps from half a period at the nine crossings and 4.9 to
-   17.3 ps at the five corners (17.3 ps at ss_cold). What is left
+   17.3 ps at the five corners (17.3 ps at ss_cold). The same bench on
+   commit 399aa94 gave -28.8 to 15.9 ps at the crossings and -10.4 to
+   21.7 ps at the corners. What is left
    is mostly the strobe amplifier's own duty error, which no later stage
    can tell from the strobe. At tt its output crossed zero 508.8 ps after
    a rising crossing against 500.1 ps at the pads (a probe of the dline
@@ -492,10 +494,11 @@ Odd sampling point moved by the strobe's duty cycle
    converter's own high-time error stays in the bench as
    ``high_error_ps`` (-4.6 ps at tt). The second converter and line cost
    energy: at tt the lane's sum rose from 15.78 to 19.26 pJ/bit, and
-   vdd_stb in read mode from 5.11 to 8.17 pJ/bit. Runs: ``signoff sim
+   vdd_stb in read mode from 5.11 to 8.17 pJ/bit. A dline run costs about
+   twice as much (41 to 91 CPU s against 26 to 42 s). Runs: ``signoff sim
    signoff/culvo_cross.toml dline`` at all nine crossings, ``signoff sim
-   signoff/culvo.toml dline`` and ``c2c`` at all five corners, and the
-   lane at tt before and after.
+   signoff/culvo.toml dline`` and ``c2c`` at all five corners, dline
+   and the lane on 399aa94 and on 68ad0ec.
 
 Strobe amplifier dying out in the strobe-path bench
    With the RDQS pads and the strobe amplifier in the dline bench, fs_cold
