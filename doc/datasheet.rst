@@ -628,12 +628,14 @@ All block figures are schematic, from ``signoff sim signoff/culvo.toml BENCH
      - 82 / 63
      - 
    * - Deserialiser (des_timing)
-     - odd retime setup / shift hold / load setup (ps)
-     - 425 / 30.8 / 696
-     - 411 / 37.8 / 744
-     - 409 / 28.9 / 743
-     - 437 / 25.4 / 657
-     - 433 / 31.7 / 670
+     - odd retime setup / shift hold / load setup (ps), with the five
+       dummy flops on clkb (``signoff sim`` of commit 68ad0ec, as ``make
+       block-timing`` runs it)
+     - 419 / 30.5 / 701
+     - 406 / 37.3 / 749
+     - 403 / 28.7 / 749
+     - 430 / 25.1 / 662
+     - 428 / 31.7 / 674
      - 
    * - Serialiser (ser_timing)
      - capture setup / hold (ps)
@@ -878,7 +880,7 @@ row, which adds 43 to 78 CPU s a crossing. The worst figures over all nine are b
      - 10 / 5 max
    * - Deserialiser (des_timing)
      - shift hold (ps), word errors
-     - 23.6, 0 (sf_cold)
+     - 23.3, 0 (sf_cold, ``signoff sim`` of commit 68ad0ec, 23.4 on 399aa94)
      - 0 min, 0
    * - Driver (drv)
      - rout_ohm / edge_ps (code 2)
