@@ -709,6 +709,15 @@ Strobe-path bench over its CI budget
         - 19.0 / 18.0
         - 1096 / 574
 
+Dummy clkb loads in the deserialiser bench
+   The five flops on clkb slow the bench's clkb edge. At the five corners
+   the odd retime setup fell by 5 to 7 ps (403 ps at the least, ss_cold)
+   and the load hold by up to 5 ps, and at sf_cold the shift hold went from
+   23.4 to 23.3 ps. Every window stays open and no word was wrong. Runs:
+   ``signoff sim signoff/culvo.toml des_timing`` at all five corners and
+   ``signoff sim signoff/culvo_cross.toml des_timing --corner sf_cold`` on
+   399aa94 and on 68ad0ec.
+
 Channel
 -------
 
@@ -897,15 +906,6 @@ Lane with the converter pair
    pJ/bit at the four corners with both runs. Runs:
    ``signoff sim signoff/culvo.toml lane`` at each corner on 399aa94 and on
    68ad0ec.
-
-Dummy clkb loads in the deserialiser bench
-   The five flops on clkb slow the bench's clkb edge. At the five corners
-   the odd retime setup fell by 5 to 7 ps (403 ps at the least, ss_cold)
-   and the load hold by up to 5 ps, and at sf_cold the shift hold went from
-   23.4 to 23.3 ps. Every window stays open and no word was wrong. Runs:
-   ``signoff sim signoff/culvo.toml des_timing`` at all five corners and
-   ``signoff sim signoff/culvo_cross.toml des_timing --corner sf_cold`` on
-   399aa94 and on 68ad0ec.
 
 Crossed corners
 ---------------
