@@ -514,7 +514,8 @@ Strobe amplifier dying out in the strobe-path bench
 Fine range still short of a tap at three crossings
    The converter pair leaves the delay line alone, so its fine range is
    as before: 0.919 taps at ss_hot_lrc and fs_hot and 0.958 at fs_cold,
-   against 1.32 at sf_cold. Scaling the fine banks by the 1.09 that the
+   against 1.32 at sf_cold. At ff_cold one tap's range reads 0.991 taps
+   (0.973 on 399aa94 with the same bench). Scaling the fine banks by the 1.09 that the
    short crossings need would take the long ones to about 1.44 taps, past
    the 0.3 taps of overlap that training tolerates, so a fix needs a fine
    stage whose range tracks the tap across process skew. Not changed.
