@@ -764,7 +764,18 @@ ngspice at the corner under test, then runs the Verilated logic against
 sixteen lanes with their neighbours' crosstalk, seeded offsets (8 mV
 amplifier, 5 mV slicer) and skews (5 ps), 3 ps rms random jitter and 2.0 mV
 rms noise at the slicer input. Lane 7, the lane the transistor slice stands
-for, has no seeded offset or skew. Figures below are from the model bench
+for, has no seeded offset or skew.
+
+The block runs take the read path from the DQ pad through the amplifier to
+both slicers with VREF from culvo_vref at code 32 and the slice's MIM, and
+the strobe path from the RDQS pads through culvo_clk with culvo_des on its
+clocks, stepping every coarse code and the fine codes of two coarse rows.
+Each slicer's decision delay is found as the lane finds its own: a 100 mV
+step about the amplifier's output level under data, bisected across one
+clk or clkb edge that the strobe run recorded. The model's sampling margins
+for row model_margin come from a scan of every delay code without jitter and
+noise, because the transistor lane is noiseless, and its eye height for row
+model_eye_height is taken at its own decision instants. Figures below are from the model bench
 in ``signoff run signoff/culvo.toml`` (CI of commit 02d3f21). The model
 keeps each corner's block figures under a key of their inputs, so in that
 run the lane bench simulated the block runs and the model bench took them.
