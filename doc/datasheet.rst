@@ -1235,6 +1235,12 @@ These are the figures that miss a row or a budget today. Each stands in
   for commit 02d3f21 against the aim of 10,000, on a machine that ran
   unchanged decks about a third slower than for commit 40cdbef (10,602 CPU
   s).
+- The deserialiser's shift hold (23.3 ps at sf_cold, ``runs/des_timing.txt``)
+  is taken with every flop on one lumped clock node. No run adds the clock
+  wire's skew or shifts against the data's direction.
+- The offset bench takes VREF from a level behind 3 kohm. With culvo_vref in
+  its place each sample cost seven times the CPU and one stopped on a time
+  step too small (design notes).
 - A lane run proves no low error rate: it compares 128 to 136 bits a
   direction.
 - No ESD clamping run.
