@@ -900,8 +900,9 @@ and closes the calibration and training loops around them. It passes 26
 cases with 0 failures, and the reset test counts 0 unknown outputs. Normal
 training takes 6,534 word clocks there. Yosys's generic synthesis gives
 16,066 cells (``tests/logic/synth.sh``). The register bus is taken into
-flops at the pins, so a write acts one word clock later, and read data
-leaves from flops one word clock after the address.
+flops at the pins, so a write acts one word clock later. The read
+multiplexer runs from the address flops into reg_rdata's flops, so read data
+follows the address by two word clocks.
 
 The logic goes through the stock OpenROAD flow on sky130hd (``make flow``,
 ``flow/``), timed at the kit's slow view (ss, 1.60 V, 100 °C) and fast view

@@ -1,9 +1,9 @@
 // Register block on clk_word, 8-bit address and 32-bit data
 //
-// Writes are taken into flops at the pins and act a clock later, and read data leaves from flops a
-// clock after the address. The core's pins have no hold margin of their own, and hold buffers in
-// front of the write decode, or the clock tree in front of the read multiplexer, left too little of
-// the word clock.
+// The whole register bus is taken into flops at the pins. Writes act a clock later, and the read
+// multiplexer runs from the address flops into reg_rdata's flops, so read data follows the address
+// by two clocks. The core's pins have no hold margin of their own, and hold buffers in front of the
+// write decode or the read multiplexer left too little of the word clock.
 module culvo_regs #(parameter int LANES = 16) (
   input  logic              clk,
   input  logic              rst_n,
@@ -161,7 +161,7 @@ module culvo_regs #(parameter int LANES = 16) (
 
   always_comb begin
     read_word = '0;
-    case (reg_addr)
+    case (addr)
       ADDR_CTRL:
         read_word = {16'd0, lane_select, 3'd0, 1'b0, override_enable, tx_prbs, idle_pattern, slew, oe_enable, 1'b0};
       ADDR_STATUS:

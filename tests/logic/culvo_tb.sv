@@ -106,7 +106,7 @@ module culvo_tb;
         $fflush();
       end
 
-  // register access between clock edges; read data follows the address by a clock
+  // register access between clock edges; read data follows the address by two clocks
   task automatic write_reg(input logic [7:0] addr, input logic [31:0] data);
     @(negedge clk_word);
     reg_addr  = addr;
@@ -119,6 +119,7 @@ module culvo_tb;
   task automatic read_reg(input logic [7:0] addr, output logic [31:0] data);
     @(negedge clk_word);
     reg_addr = addr;
+    @(posedge clk_word);
     @(posedge clk_word);
     #1;
     data = reg_rdata;
