@@ -23,23 +23,36 @@ export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # adders to ABC.
 export ADDER_MAP_FILE =
 
-# floorplan
+# floorplan and placement
 # Setup repair grows the cells by about an eighth (186,000 to 210,000 um2 in a trial at 45 %), so the
-# core starts at 40 % to leave detailed routing about the room it had before.
+# core starts at 40 %. Detailed routing spent most of its time on met1 and met2 shorts between
+# abutting cells, so placement spreads the cells further and keeps a site free on each side.
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.55
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# global routing
+# met1 and met2 carry less, to move wires up to met3 and met4, which were a fifth to a quarter full
+export FASTROUTE_TCL = $(CULVO_ROOT)/flow/fastroute.tcl
 
 # repair
-# Placement stays without timing, and setup and hold are repaired once after the clock tree, with
-# margins meant to cover the step from placement to routed parasitics. The repair after global
-# routing is skipped to save runtime.
+# Placement stays without timing. Setup and hold are repaired after the clock tree and again on
+# the global routes, because the repair after CTS alone left 33 endpoints up to 0.50 ns short on
+# the routed parasitics.
 export GPL_TIMING_DRIVEN = 0
 export SKIP_CTS_REPAIR_TIMING = 0
-export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_INCREMENTAL_REPAIR = 0
 # ser_d must change between 0.4 ns after ck250_tx at the fast view and 1.9 ns at the slow one. With
 # 0.1 ns of hold margin one bit still missed setup by 0.02 ns after CTS, so hold gets 0.05 ns.
 export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.05
+
+# antennas
+# Diodes go in on the global routes with a 15 % margin on the ratio. Every repair after detailed
+# routing starts another detailed route with its own pin access, so at most one is allowed.
+export POST_GLOBAL_ROUTE_TCL = $(CULVO_ROOT)/flow/antenna_margin.tcl
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 1
 
 # ports
 export PRE_IO_PLACEMENT_TCL = $(CULVO_ROOT)/flow/io_pins.tcl
