@@ -32,10 +32,6 @@ export PLACE_DENSITY = 0.55
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# global routing
-# met1 and met2 carry less, to move wires up to met3 and met4, which were a fifth to a quarter full
-export FASTROUTE_TCL = $(CULVO_ROOT)/flow/fastroute.tcl
-
 # repair
 # Placement stays without timing. Setup and hold are repaired after the clock tree and again on
 # the global routes, because the repair after CTS alone left 33 endpoints up to 0.50 ns short on

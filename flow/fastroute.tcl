@@ -1,7 +1,0 @@
-# Routing layers and their capacity for global routing
-set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.2
-set_global_routing_layer_adjustment met1 0.4
-set_global_routing_layer_adjustment met2 0.3
-
-set_routing_layers -clock $::env(MIN_CLK_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
-set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
