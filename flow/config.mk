@@ -33,10 +33,10 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # repair
-# Placement stays without timing. Setup and hold are repaired after the clock tree and again on
-# the global routes, because the repair after CTS alone left 33 endpoints up to 0.50 ns short on
-# the routed parasitics.
-export GPL_TIMING_DRIVEN = 0
+# Placement is timing driven, to keep each ser_d flop near its pin and the FIFO's slots around
+# their enables. Setup and hold are repaired after the clock tree and again on the global routes,
+# because the repair after CTS alone left 33 endpoints up to 0.50 ns short on the routed parasitics.
+export GPL_TIMING_DRIVEN = 1
 export SKIP_CTS_REPAIR_TIMING = 0
 export SKIP_INCREMENTAL_REPAIR = 0
 # ser_d must change between 0.4 ns after ck250_tx at the fast view and 1.9 ns at the slow one. With
@@ -45,7 +45,7 @@ export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.05
 
 # antennas
-# Diodes go in on the global routes with a 15 % margin on the ratio. Every repair after detailed
+# Diodes go in on the global routes with a 25 % margin on the ratio. Every repair after detailed
 # routing starts another detailed route with its own pin access, so at most one is allowed.
 export POST_GLOBAL_ROUTE_TCL = $(CULVO_ROOT)/flow/antenna_margin.tcl
 export MAX_REPAIR_ANTENNAS_ITER_DRT = 1
