@@ -45,9 +45,9 @@ export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.05
 
 # antennas
-# Diodes go in on the global routes with a 25 % margin on the ratio. Every repair after detailed
-# routing starts another detailed route with its own pin access, so at most one is allowed.
-export POST_GLOBAL_ROUTE_TCL = $(CULVO_ROOT)/flow/antenna_margin.tcl
+# Every repair after detailed routing starts another detailed route with its own pin access, so
+# at most one is allowed. A second repair on the global routes with a margin on the ratio ended
+# in congestion that global routing could not clear, so diodes go in there without margin.
 export MAX_REPAIR_ANTENNAS_ITER_DRT = 1
 
 # ports
