@@ -2466,3 +2466,115 @@ Read deck without an operating point at ff_cold
    run. Runs: ``signoff sim signoff/culvo.toml lane --corner ff_cold`` on the
    held-back branch and on the main line, and operating points of that read
    deck with each option set.
+
+Read multiplexer behind the address pins' hold buffers
+   In the run of commit 728e2b0 the worst slow-view path went from reg_addr
+   through a hold delay gate of 1.44 ns into the read multiplexer and
+   reg_rdata's flops. reg_addr has no hold margin of its own, so hold repair
+   has to delay it, and the read multiplexer sat behind that delay. The read
+   multiplexer now decodes the address flops that the writes already used,
+   so only those eight flops wait behind the hold gates. Read data follows
+   reg_addr by two word clocks instead of one, and the testbench's register
+   read waits for the second edge. The model never reads a register. The
+   logic testbench passed 26 cases with 0 failures and 0 unknown outputs
+   after reset, and the crossing-order fault patch still failed 13 of them.
+   reg_rdata's flops met setup by 0.13 ns in flow run 2 below. Runs: ``make
+   flow`` and ``tests/logic/run.sh``, on the product and on a patched copy.
+
+Flow runs toward timing closure and the CPU plan
+   Five runs of ``make flow`` on the logic of commit b61d81e closed timing
+   and cut the CPU. Each ran on three threads (``NUM_CORES=3``, pinned to
+   three cores) while other simulations shared the machine, and its CPU is
+   the user and system time of ``/usr/bin/time`` around ``flow/run.sh``.
+   Each run's change is given against the run before it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run, commit of ``flow/``
+        - Change
+        - Setup slow / fast, ns
+        - Hold slow / fast, ns
+        - Route violations
+        - CPU, s
+        - Wall, min
+      * - 728e2b0 (before)
+        - repair after CTS only, density 0.60, no padding, five antenna
+          repairs after routing allowed
+        - -0.504 / 1.124
+        - 0.364 / 0.061
+        - 0
+        - 9,639
+        - 86 (two threads)
+      * - 1, 238551b
+        - repair on the global routes, density 0.55 with one site of
+          padding, met1 and met2 adjustments 0.4 and 0.3, diodes with a
+          15 % margin, one antenna repair after routing
+        - stopped in global routing
+        -
+        -
+        - 580
+        - 7
+      * - 2, 9ca930a
+        - stock layer adjustments
+        - -0.095 / 1.098
+        - 0.367 / 0.083
+        - 0
+        - 4,069
+        - 29
+      * - 3, 69fed9b
+        - timing-driven placement, diodes with a 25 % margin
+        - stopped in global routing
+        -
+        -
+        - 808
+        - 9
+      * - 4, 58eb634
+        - no diodes with margin
+        - 0.042 / 1.154
+        - 0.546 / 0.051
+        - 0
+        - 3,415
+        - 27
+
+Antenna diodes in congested global routes
+   Runs 1 and 3 stopped in global routing with GRT-0232 (routing congestion
+   too high) while diodes went in. In run 1 the stock antenna repair placed
+   396 diodes on routes whose met1 and met2 we had cut to 60 and 70 % of
+   their tracks (layer adjustments 0.4 and 0.3), to move wires up to met3
+   and met4, and the incremental route could not clear the overflow. In run
+   3 the stock repair passed, and our second repair with a 25 % margin on
+   the antenna ratio stopped after 270 more diodes. With a 15 % margin (run
+   2) detailed routing still left 48 violating nets for the repair after
+   it, and without the second repair (run 4) it left 42, so the margin
+   bought nothing and is gone. The layer adjustments are the kit's 0.2
+   again. Run: ``make flow``, global routing logs of runs 1 to 4.
+
+Write word and slot enables stretched by the spread placement
+   Run 2 missed setup at the slow view by 0.095 ns on 40 endpoints, 36 of
+   them ser_d outputs and 4 the data enables of the FIFO's slot 3. The worst
+   ser_d flop was clocked 0.90 ns after ck250_tx and took 0.99 ns to its
+   pin, because it drove 0.06 pF of wire. The slot enable reached its 256
+   flops through a chain of eleven buffers. Placement without timing spread
+   the cells at a density of 0.55 with a site of padding, and nothing pulled
+   these flops towards their pins and loads. The repair on the global routes
+   had already sized the ser_d flops up to dfxtp_4 and could do no more.
+   With timing-driven placement, the stock setting, the worst ser_d met
+   setup by 0.04 ns and the slot enables by 0.97 ns in run 4. Run: ``make
+   flow`` runs 2 and 4, OpenSTA on each ``6_final.odb`` with its SPEF.
+
+Detailed routing still most of the flow's CPU
+   Run 4 cost 3,415 CPU s against 9,639 for commit 728e2b0, and detailed
+   routing is still 2,669 of them. Its first pass went from 10,230
+   violations to 0 in eight iterations and 2,137 CPU s, most of it in the
+   first four (714, 511, 501 and 269 s), which were mostly met1 shorts and
+   spacing. Pin access took 91 CPU s before it, against about 575 s in each
+   pass of the run of 728e2b0. The stock flow allows five antenna repairs
+   after routing, each followed by another detailed route with its own pin
+   access, and that run used three. We now allow one. In run 4 it put 43
+   diodes on the 42 violating nets and routed again in 257 CPU s, which left
+   5 nets over their ratio (tx_word[49], tx_word[123], tx_word[195] and two
+   internal nets). The rest of run 4 was placement 278 CPU s (timing-driven
+   global placement 166 s), global routing with its repair 288 s, and
+   synthesis, floorplan, CTS and the final report 165 s together. Run:
+   ``make flow`` run 4, ``logs/*/*.log``.

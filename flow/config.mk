@@ -24,11 +24,11 @@ export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export ADDER_MAP_FILE =
 
 # floorplan and placement
-# Setup repair grows the cells by about an eighth (186,000 to 210,000 um2 in a trial at 45 %), so the
-# core starts at 40 %. Detailed routing spent most of its time on met1 and met2 shorts between
-# abutting cells, so placement spreads the cells further and keeps a site free on each side.
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.55
+# Detailed routing spends most of its time on met1 shorts and spacing between close cells, so the
+# core starts at 35 % and placement spreads the cells and keeps a site free on each side. Repair
+# grows the cells by about a fifth (185,000 to 227,000 um2).
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.50
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
