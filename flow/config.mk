@@ -25,10 +25,10 @@ export ADDER_MAP_FILE =
 
 # floorplan and placement
 # Detailed routing spends most of its time on met1 shorts and spacing between close cells, so the
-# core starts at 35 % and placement spreads the cells and keeps a site free on each side. Repair
-# grows the cells by about a fifth (185,000 to 227,000 um2).
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.50
+# core starts at 30 % and placement spreads the cells and keeps a site free on each side. Repair
+# grows the cells by about a quarter (185,000 to 231,000 um2).
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.45
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
