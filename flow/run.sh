@@ -3,7 +3,7 @@
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}
-cores=${NUM_CORES:-2}
+cores=${NUM_CORES:-3}
 
 if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
   echo "flow: FLOW_HOME does not hold the OpenROAD flow" >&2

@@ -13,6 +13,6 @@ $(BIN)/flow_figures: flow/flow_figures.cpp $(FLOW_READERS) | $(BIN)
 $(BIN)/test_flow_reports: tests/test_flow_reports.cpp tests/check.h $(FLOW_READERS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tests/test_flow_reports.cpp flow/flow_reports.cpp
 
-# a fresh run into build/flow, two threads
+# a fresh run into build/flow, three threads
 flow: $(BIN)/flow_figures
 	flow/run.sh
