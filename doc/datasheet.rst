@@ -899,7 +899,7 @@ named fail. Every phase has a word-clock time-out. Its testbench
 and closes the calibration and training loops around them. It passes 26
 cases with 0 failures, and the reset test counts 0 unknown outputs. Normal
 training takes 6,534 word clocks there. Yosys's generic synthesis gives
-16,066 cells (``tests/logic/synth.sh``). The register bus is taken into
+16,055 cells (``tests/logic/synth.sh``). The register bus is taken into
 flops at the pins, so a write acts one word clock later. The read
 multiplexer runs from the address flops into reg_rdata's flops, so read data
 follows the address by two word clocks.
@@ -910,8 +910,11 @@ The logic goes through the stock OpenROAD flow on sky130hd (``make flow``,
 serialiser are constrained against ck250_tx with the launch window that the
 serialiser bench proves, and q0 to q7 against ck250_rx with culvo_des's delays
 from its timing bench. The slices' pins are placed on one edge of the core.
-The flow's ``make lvs`` fails as installed and is left out. The run recorded
-in ``runs/flow.txt`` (logic of commit 728e2b0) gives these figures.
+Placement is timing driven on a core started at 30 % utilisation, and setup
+and hold are repaired after CTS and again on the global routes. The flow's
+``make lvs`` fails as installed and is left out. The run recorded in
+``runs/flow.txt`` (logic of commit b61d81e, flow of commit 73e9b90, three
+threads) gives these figures.
 
 .. list-table:: Logic through the flow (routed, ``make flow``, outside CI)
    :header-rows: 1
@@ -919,29 +922,32 @@ in ``runs/flow.txt`` (logic of commit 728e2b0) gives these figures.
    * - Figure
      - Value
    * - Cells after synthesis, area
-     - 17,018 cells, 185,683 um2
+     - 17,004 cells, 185,195 um2
    * - Cell area after routing
-     - 229,808 um2, 50 % of the core
+     - 231,210 um2, 38 % of the core
    * - Route violations
      - 0
-   * - Hold slack, slow and fast view
-     - 0.36 ns, 0.06 ns
+   * - Nets over their antenna ratio after routing
+     - 2
    * - Setup slack, slow and fast view
-     - -0.50 ns, 1.12 ns
+     - 0.04 ns, 1.16 ns
+   * - Hold slack, slow and fast view
+     - 0.60 ns, 0.08 ns
    * - Read capture from culvo_des, setup (slow) and hold (fast)
-     - 1.17 ns, 1.58 ns
+     - 1.43 ns, 1.51 ns
    * - Write word to culvo_ser, setup (slow) and hold (fast)
-     - 0.008 ns, 0.063 ns
-   * - CPU
-     - 9,639 s
+     - 0.04 ns, 0.08 ns
+   * - CPU, user and system
+     - 2,498 s
 
-The logic does not yet meet 125 MHz at the slow view. 33 endpoints miss by
-up to 0.50 ns there after routing, the worst reg_rdata's flops behind the
-hold buffers on reg_addr, because the setup repair after CTS kept only
-0.2 ns for the routed parasitics. The read capture and write word figures
-are from OpenSTA on the routed database with its extracted parasitics. One
-run of the flow costs more than CI's whole budget allows, so the flow rows
-stand in ``signoff/pending``.
+The logic meets every clock at both views after routing. The slow view's
+setup is set by the write word to culvo_ser, whose flops must drive their
+pins within the 1.9 ns that the serialiser bench proves, and the fast
+view's hold by the same word leaving no earlier than 0.4 ns. The read
+capture and write word figures are from OpenSTA on the routed database with
+its extracted parasitics. One run costs nearly three times the plan's 900
+CPU s, three quarters of it in detailed routing, so the flow stays outside
+CI and its rows stand in ``signoff/pending``.
 
 .. list-table:: Registers (8-bit address, 32-bit data)
    :header-rows: 1
@@ -1092,9 +1098,9 @@ These are the figures that miss a row or a budget today. Each stands in
   only, before the limit reference change).
 - The slicer decides in 258 to 351 ps at 5 mV at tt and the slow corners,
   against the plan's 250 ps.
-- The logic misses setup by 0.50 ns at the slow view in the flow
-  (``runs/flow.txt``), and is about twice the plan's 8,000 cells. The flow
-  runs outside CI because one run costs about 9,600 CPU s.
+- The logic is about twice the plan's 8,000 cells, and one run of the flow
+  (``runs/flow.txt``) costs 2,498 CPU s against the plan's 900, so the flow
+  runs outside CI. Two nets stay over their antenna ratio after routing.
 - The lane costs 1,142 to 1,312 CPU s of decks and 270 to 363 of block
   runs a corner in CI against the plan's 600, and CI printed 12,969 CPU s
   for commit 02d3f21 against the aim of 10,000, on a machine that ran

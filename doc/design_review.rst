@@ -106,11 +106,12 @@ First review
      - ``benches/ser_timing.sp`` at tt, ss_hot and ff_cold (``make
        block-timing``, results in ``runs/ser_timing.txt``: capture setup at
        least 1924 ps with a 1.9 ns launch, hold at least 505 ps with a 0.4 ns
-       launch, no bit error). In the routed logic of commit 728e2b0 (``make
-       flow``, ``runs/flow.txt``) ser_d meets that launch window by 8 ps at
-       the slow view and its hold by 63 ps at the fast one. The flow rows
-       are pending, because setup at the slow view misses by 0.50 ns
-       elsewhere and the flow is not a bench of CI.
+       launch, no bit error). In the routed logic of the run in
+       ``runs/flow.txt`` (``make flow``, logic of commit b61d81e, flow of
+       commit 73e9b90) ser_d meets that launch window by 43 ps at the slow
+       view and its hold by 79 ps at the fast one. Every slack row of the
+       flow is met there, and the rows stay pending because the flow is not
+       a bench of CI.
    * - DR-10
      - One 6-bit trim leaves half the two slicers' offset difference and has
        too small a window over temperature.
@@ -199,8 +200,8 @@ Second review
      - The lane and the logic (culvo_gearbox) take read words on the
        falling edge of ck250_rx. The flow constrains q0 to q7 with
        culvo_des's delays (127 ps latest, 39 ps earliest), and the routed
-       logic of commit 728e2b0 captures them with 1.17 ns of setup at the
-       slow view and 1.58 ns of hold at the fast one (``runs/flow.txt``).
+       logic of the run in ``runs/flow.txt`` captures them with 1.43 ns of
+       setup at the slow view and 1.51 ns of hold at the fast one.
        The FIFO slot enables are flops.
 
 Lane review

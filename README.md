@@ -47,7 +47,7 @@ Block figures from their own benches in the same CI run:
 
 A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2, 1.08 pF of wiring) and signs off alone in `signoff/culvo_amp.toml` (SIGNOFF PASS). Its limit reference now takes part of dV from a resistor ratio, so the crossed corners of `signoff/culvo_cross.toml` meet the bandwidth row everywhere (0.63 GHz before at ff, 1.89 V, -40 °C with high resistors and capacitors). The same change made the response peak by 1.81 dB at ss, 1.89 V, -40 °C with high resistors and capacitors, a crossed row that was met before. That, the gain at ff_cold_hrc, the model's sampling margins, the amplifier's DCD of 12.5 ps at ss_cold in the amp bench, the lane's CPU and the flow stand in `signoff/pending` with their reasons. The slicer's kickback is now judged where a decision sees it, at the other slicer's sampling instant, and is within 2.2 mV everywhere. The datasheet (`doc/datasheet.rst`) defines each figure.
 
-The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, recorded in `runs/flow.txt`, outside CI) at the kit's slow view (ss, 1.60 V, 100 °C) and fast view (ff, 1.95 V, -40 °C) with a 5 % derate. Yosys maps it to 17,018 cells (185,683 um2), about twice the plan's 8,000. The searches of eye training now step through their tables, and the FIFO read, the counts, the time-out and the register bus are registered, so the run of commit 728e2b0 routes with 0 violations, meets hold at both views (0.36 and 0.06 ns) and setup at the fast view (1.12 ns), and misses setup at the slow view by 0.50 ns on 33 endpoints (-28.31 ns before). The run took 9,639 CPU s against the plan's 900, 86 minutes on two threads of a busy machine, so it is not a bench of CI and its rows stand in `signoff/pending`. Detailed routing takes most of it (138 CPU minutes in four passes, three of them after antenna repair), and pin access costs about 575 CPU s in global routing and again in each pass.
+The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, recorded in `runs/flow.txt`, outside CI) at the kit's slow view (ss, 1.60 V, 100 °C) and fast view (ff, 1.95 V, -40 °C) with a 5 % derate. Yosys maps it to 17,004 cells (185,195 um2), about twice the plan's 8,000. The register read now decodes the address flops, so read data follows reg_addr by two word clocks, and the flow places with timing and repairs again on the global routes. The run of commit 73e9b90 routes with 0 violations and meets setup (0.04 and 1.16 ns) and hold (0.60 and 0.08 ns) at both views, where the run of commit 728e2b0 missed setup at the slow view by 0.50 ns. It took 2,498 CPU s against that run's 9,639 and the plan's 900, 18 minutes on three threads of a busy machine, so the flow is still not a bench of CI and its rows stand in `signoff/pending`. Detailed routing is three quarters of it. The flow now spreads the cells wider and allows one antenna repair after routing instead of five, and two nets stay over their antenna ratio (design notes).
 
 CI of commit 02d3f21 in a clean clone on an otherwise idle 8-core machine, with signoff running eight benches at once, took 2,582 s and printed 12,969 CPU s, against the aim of 10,000. The write and energy decks of the lane now run with device bypass, both lane decks start sooner, the crosstalk bench takes bypass too, and the model keeps each corner's block figures under a key of their inputs, so the lane and the model bench simulate them once between them (design notes). The same CI ran decks that did not change a third to a half slower than CI of commit 40cdbef, which printed 10,602 CPU s in 1,955 s: dline took 351 against 221 CPU s at ff_cold and the amp bench 126 against 97 at ss_cold, so the aim is not shown met. A second clean-clone CI of the same code (commit 3e7c8bc, documents only since 02d3f21) passed in 2,064 s and printed 10,176 CPU s, still 1.8 % over the aim. The lane is most of it: 1,142 to 1,312 CPU s of decks and 270 to 363 of block runs a corner, against the plan's 600 in all. `make check` runs as many benches at once as there are cores.
 
@@ -62,7 +62,7 @@ The project needs the tools of this machine: ngspice 45, the SKY130 kit under `$
 | `make lane CORNER=ss_cold` | the lane at another corner |
 | `make sweep-codes` | a read sweep over the coarse delay taps on the fixed codes of `lane/codes.txt`, as the first lane was brought up (about 20 minutes on 8 cores) |
 | `make block-timing` | the deserialiser and serialiser timing benches at all five corners, recorded in `runs/` |
-| `make flow` | runs the logic through the stock OpenROAD flow (`$FLOW_HOME`) on sky130hd into `build/flow` with two threads, at the kit's slow and fast Liberty corners with a 5 % derate, and prints its slack, derate, route violations and CPU seconds (about 9,600 CPU s; the record is `runs/flow.txt`) |
+| `make flow` | runs the logic through the stock OpenROAD flow (`$FLOW_HOME`) on sky130hd into `build/flow` with three threads, at the kit's slow and fast Liberty corners with a 5 % derate, and prints its slack, derate, route violations and CPU seconds (about 2,500 CPU s; the record is `runs/flow.txt`) |
 | `make crossed` | every bench of `signoff/culvo_cross.toml` at all nine crossed corners, by hand, into `build/crossed_corners.txt` (CI judges that configuration's rows at their own corners; the record is `runs/crossed_corners.txt`) |
 | `make bringup` | the lane decks on behavioural leaf blocks (`bringup/`) and 4 words, a quick check of the benches |
 | `make ibis` | writes `ibis/culvo.ibs`, the IBIS 5.0 file of the DQ pin (I/O at slew code 2) and the RDQS pins (inputs), from ngspice sweeps and edges at tt, ss_hot and ff_cold in about 45 CPU s; `make all` writes the same file into `build/ibis/`, and signoff's rebuilt check holds the two equal |
