@@ -2482,11 +2482,13 @@ Read multiplexer behind the address pins' hold buffers
    flow`` and ``tests/logic/run.sh``, on the product and on a patched copy.
 
 Flow runs toward timing closure and the CPU plan
-   Five runs of ``make flow`` on the logic of commit b61d81e closed timing
+   Six runs of ``make flow`` on the logic of commit b61d81e closed timing
    and cut the CPU. Each ran on three threads (``NUM_CORES=3``, pinned to
-   three cores) while other simulations shared the machine, and its CPU is
-   the user and system time of ``/usr/bin/time`` around ``flow/run.sh``.
-   Each run's change is given against the run before it.
+   three cores) while other simulations shared the machine. Their CPU is the
+   user and system time of ``/usr/bin/time`` around ``flow/run.sh``, which
+   is 15 to 20 s more than the sum of the step logs that ``flow_figures``
+   prints as cpu_s. Each run's change is given against the run before it.
+   Run 6 is the one recorded in ``runs/flow.txt``.
 
    .. list-table::
       :header-rows: 1
@@ -2499,12 +2501,13 @@ Flow runs toward timing closure and the CPU plan
         - CPU, s
         - Wall, min
       * - 728e2b0 (before)
-        - repair after CTS only, density 0.60, no padding, five antenna
-          repairs after routing allowed
+        - repair after CTS only, placement without timing at density
+          0.60 on a 40 % core, no padding, up to five antenna repairs after
+          routing
         - -0.504 / 1.124
         - 0.364 / 0.061
         - 0
-        - 9,639
+        - 9,639 (step logs)
         - 86 (two threads)
       * - 1, 238551b
         - repair on the global routes, density 0.55 with one site of
@@ -2516,7 +2519,7 @@ Flow runs toward timing closure and the CPU plan
         - 580
         - 7
       * - 2, 9ca930a
-        - stock layer adjustments
+        - the kit's layer adjustments
         - -0.095 / 1.098
         - 0.367 / 0.083
         - 0
@@ -2536,6 +2539,25 @@ Flow runs toward timing closure and the CPU plan
         - 0
         - 3,415
         - 27
+      * - 5, 61e5360
+        - core at 35 %, density 0.50
+        - 0.151 / 1.198
+        - 0.448 / 0.042
+        - 0
+        - 2,846
+        - 21
+      * - 6, 73e9b90
+        - core at 30 %, density 0.45
+        - 0.043 / 1.157
+        - 0.595 / 0.079
+        - 0
+        - 2,498
+        - 18
+
+   Run 5 kept 0.15 ns of setup at the slow view and run 6 only 0.04 ns, both
+   on ser_d. Run 6 is recorded because it meets every row for 348 CPU s
+   less. Should a change to the logic eat that margin, the settings of run
+   5 are the ones to go back to.
 
 Antenna diodes in congested global routes
    Runs 1 and 3 stopped in global routing with GRT-0232 (routing congestion
@@ -2563,18 +2585,49 @@ Write word and slot enables stretched by the spread placement
    setup by 0.04 ns and the slot enables by 0.97 ns in run 4. Run: ``make
    flow`` runs 2 and 4, OpenSTA on each ``6_final.odb`` with its SPEF.
 
-Detailed routing still most of the flow's CPU
-   Run 4 cost 3,415 CPU s against 9,639 for commit 728e2b0, and detailed
-   routing is still 2,669 of them. Its first pass went from 10,230
-   violations to 0 in eight iterations and 2,137 CPU s, most of it in the
-   first four (714, 511, 501 and 269 s), which were mostly met1 shorts and
-   spacing. Pin access took 91 CPU s before it, against about 575 s in each
-   pass of the run of 728e2b0. The stock flow allows five antenna repairs
-   after routing, each followed by another detailed route with its own pin
-   access, and that run used three. We now allow one. In run 4 it put 43
-   diodes on the 42 violating nets and routed again in 257 CPU s, which left
-   5 nets over their ratio (tx_word[49], tx_word[123], tx_word[195] and two
-   internal nets). The rest of run 4 was placement 278 CPU s (timing-driven
-   global placement 166 s), global routing with its repair 288 s, and
-   synthesis, floorplan, CTS and the final report 165 s together. Run:
-   ``make flow`` run 4, ``logs/*/*.log``.
+Flow CPU still three times the plan
+   The plan gives the flow 900 CPU s. Runs 4, 5 and 6 took 3,415, 2,846 and
+   2,498, against 9,639 for commit 728e2b0, so the plan's figure is missed
+   after three attempts and we take it as out of reach for this logic. In
+   run 6 detailed routing took 1,927 CPU s, the steps before it 480 and the
+   final report and fill 75. Even a flow without detailed routing would
+   spend more than half the plan, so the plan needs a logic of about its
+   own 8,000 cells rather than 17,004.
+
+   Most of detailed routing is its first pass, which starts from thousands
+   of met1 shorts and spacing violations between close cells. A wider core
+   and a lower placement density shortened it run by run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Core, density
+        - Violations after iteration 0
+        - First pass, CPU s
+        - Detailed routing, CPU s
+      * - 4
+        - 40 %, 0.55
+        - 10,230
+        - 2,137
+        - 2,669
+      * - 5
+        - 35 %, 0.50
+        - 9,228
+        - 1,515
+        - 2,146
+      * - 6
+        - 30 %, 0.45
+        - 8,717
+        - 1,306
+        - 1,927
+
+   Pin access took 85 CPU s before the first pass of run 6, against about
+   575 s in each pass of the run of 728e2b0. The stock flow allows five
+   antenna repairs after routing, each followed by another detailed route
+   with its own pin access, and that run used three. We now allow one. In
+   run 6 it put 37 diodes on the 36 violating nets and routed again in 439
+   CPU s with its pin access, which left 2 nets over their ratio (the input
+   des_q[99] and one internal net). The write word's setup slack fell from
+   0.15 to 0.04 ns between runs 5 and 6 as the core grew, so we stopped at
+   30 %. Run: ``make flow`` runs 4 to 6, ``logs/*/*.log``.
