@@ -2514,8 +2514,8 @@ Flow runs toward timing closure and the CPU plan
           padding, met1 and met2 adjustments 0.4 and 0.3, diodes with a
           15 % margin, one antenna repair after routing
         - stopped in global routing
-        -
-        -
+        - not reached
+        - not reached
         - 580
         - 7
       * - 2, 9ca930a
@@ -2528,8 +2528,8 @@ Flow runs toward timing closure and the CPU plan
       * - 3, 69fed9b
         - timing-driven placement, diodes with a 25 % margin
         - stopped in global routing
-        -
-        -
+        - not reached
+        - not reached
         - 808
         - 9
       * - 4, 58eb634
