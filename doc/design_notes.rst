@@ -2482,8 +2482,8 @@ Read multiplexer behind the address pins' hold buffers
    flow`` and ``tests/logic/run.sh``, on the product and on a patched copy.
 
 Flow runs toward timing closure and the CPU plan
-   Six runs of ``make flow`` on the logic of commit b61d81e closed timing
-   and cut the CPU. Each ran on three threads (``NUM_CORES=3``, pinned to
+   Six runs of ``flow/run.sh``, the script of ``make flow``, on the logic
+   of commit b61d81e closed timing and cut the CPU. Each ran on three threads (``NUM_CORES=3``, pinned to
    three cores) while other simulations shared the machine. Their CPU is the
    user and system time of ``/usr/bin/time`` around ``flow/run.sh``, which
    is 15 to 20 s more than the sum of the step logs that ``flow_figures``
@@ -2591,8 +2591,8 @@ Flow CPU still three times the plan
    after three attempts and we take it as out of reach for this logic. In
    run 6 detailed routing took 1,927 CPU s, the steps before it 480 and the
    final report and fill 75. Even a flow without detailed routing would
-   spend more than half the plan, so the plan needs a logic of about its
-   own 8,000 cells rather than 17,004.
+   spend more than half the plan, so meeting it would take a logic nearer
+   the plan's own 8,000 cells than 17,004.
 
    Most of detailed routing is its first pass, which starts from thousands
    of met1 shorts and spacing violations between close cells. A wider core
