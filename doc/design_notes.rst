@@ -2701,3 +2701,167 @@ Slicers resolving 5 mV from the amplifier
    Runs: ``signoff sim signoff/culvo.toml amp`` at the five corners, and at
    the nine crossings of ``culvo_cross.toml``.
 
+Read multiplexer behind the address pins' hold buffers
+   In the run of commit 728e2b0 the worst slow-view path went from reg_addr
+   through a hold delay gate of 1.44 ns into the read multiplexer and
+   reg_rdata's flops. reg_addr has no hold margin of its own, so hold repair
+   has to delay it, and the read multiplexer sat behind that delay. The read
+   multiplexer now decodes the address flops that the writes already used,
+   so only those eight flops wait behind the hold gates. Read data follows
+   reg_addr by two word clocks instead of one, and the testbench's register
+   read waits for the second edge. The model never reads a register. The
+   logic testbench passed 26 cases with 0 failures and 0 unknown outputs
+   after reset, and the crossing-order fault patch still failed 13 of them.
+   reg_rdata's flops met setup by 0.13 ns in flow run 2 below. Runs: ``make
+   flow`` and ``tests/logic/run.sh``, on the product and on a patched copy.
+
+Flow runs toward timing closure and the CPU plan
+   Six runs of ``flow/run.sh``, the script of ``make flow``, on the logic
+   of commit b61d81e closed timing and cut the CPU. Each ran on three threads (``NUM_CORES=3``, pinned to
+   three cores) while other simulations shared the machine. Their CPU is the
+   user and system time of ``/usr/bin/time`` around ``flow/run.sh``, which
+   is 15 to 20 s more than the sum of the step logs that ``flow_figures``
+   prints as cpu_s. Each run's change is given against the run before it.
+   Run 6 is the one recorded in ``runs/flow.txt``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run, commit of ``flow/``
+        - Change
+        - Setup slow / fast, ns
+        - Hold slow / fast, ns
+        - Route violations
+        - CPU, s
+        - Wall, min
+      * - 728e2b0 (before)
+        - repair after CTS only, placement without timing at density
+          0.60 on a 40 % core, no padding, up to five antenna repairs after
+          routing
+        - -0.504 / 1.124
+        - 0.364 / 0.061
+        - 0
+        - 9,639 (step logs)
+        - 86 (two threads)
+      * - 1, 238551b
+        - repair on the global routes, density 0.55 with one site of
+          padding, met1 and met2 adjustments 0.4 and 0.3, diodes with a
+          15 % margin, one antenna repair after routing
+        - stopped in global routing
+        - not reached
+        - not reached
+        - 580
+        - 7
+      * - 2, 9ca930a
+        - the kit's layer adjustments
+        - -0.095 / 1.098
+        - 0.367 / 0.083
+        - 0
+        - 4,069
+        - 29
+      * - 3, 69fed9b
+        - timing-driven placement, diodes with a 25 % margin
+        - stopped in global routing
+        - not reached
+        - not reached
+        - 808
+        - 9
+      * - 4, 58eb634
+        - no diodes with margin
+        - 0.042 / 1.154
+        - 0.546 / 0.051
+        - 0
+        - 3,415
+        - 27
+      * - 5, 61e5360
+        - core at 35 %, density 0.50
+        - 0.151 / 1.198
+        - 0.448 / 0.042
+        - 0
+        - 2,846
+        - 21
+      * - 6, 73e9b90
+        - core at 30 %, density 0.45
+        - 0.043 / 1.157
+        - 0.595 / 0.079
+        - 0
+        - 2,498
+        - 18
+
+   Run 5 kept 0.15 ns of setup at the slow view and run 6 only 0.04 ns, both
+   on ser_d. Run 6 is recorded because it meets every row for 348 CPU s
+   less. Should a change to the logic eat that margin, the settings of run
+   5 are the ones to go back to.
+
+Antenna diodes in congested global routes
+   Runs 1 and 3 stopped in global routing with GRT-0232 (routing congestion
+   too high) while diodes went in. In run 1 the stock antenna repair placed
+   396 diodes on routes whose met1 and met2 we had cut to 60 and 70 % of
+   their tracks (layer adjustments 0.4 and 0.3), to move wires up to met3
+   and met4, and the incremental route could not clear the overflow. In run
+   3 the stock repair passed, and our second repair with a 25 % margin on
+   the antenna ratio stopped after 270 more diodes. With a 15 % margin (run
+   2) detailed routing still left 48 violating nets for the repair after
+   it, and without the second repair (run 4) it left 42, so the margin
+   bought nothing and is gone. The layer adjustments are the kit's 0.2
+   again. Run: ``make flow``, global routing logs of runs 1 to 4.
+
+Write word and slot enables stretched by the spread placement
+   Run 2 missed setup at the slow view by 0.095 ns on 40 endpoints, 36 of
+   them ser_d outputs and 4 the data enables of the FIFO's slot 3. The worst
+   ser_d flop was clocked 0.90 ns after ck250_tx and took 0.99 ns to its
+   pin, because it drove 0.06 pF of wire. The slot enable reached its 256
+   flops through a chain of eleven buffers. Placement without timing spread
+   the cells at a density of 0.55 with a site of padding, and nothing pulled
+   these flops towards their pins and loads. The repair on the global routes
+   had already sized the ser_d flops up to dfxtp_4 and could do no more.
+   With timing-driven placement, the stock setting, the worst ser_d met
+   setup by 0.04 ns and the slot enables by 0.97 ns in run 4. Run: ``make
+   flow`` runs 2 and 4, OpenSTA on each ``6_final.odb`` with its SPEF.
+
+Flow CPU still three times the plan
+   The plan gives the flow 900 CPU s. Runs 4, 5 and 6 took 3,415, 2,846 and
+   2,498, against 9,639 for commit 728e2b0, so the plan's figure is missed
+   after three attempts and we take it as out of reach for this logic. In
+   run 6 detailed routing took 1,927 CPU s, the steps before it 480 and the
+   final report and fill 75. Even a flow without detailed routing would
+   spend more than half the plan, so meeting it would take a logic nearer
+   the plan's own 8,000 cells than 17,004.
+
+   Most of detailed routing is its first pass, which starts from thousands
+   of met1 shorts and spacing violations between close cells. A wider core
+   and a lower placement density shortened it run by run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Core, density
+        - Violations after iteration 0
+        - First pass, CPU s
+        - Detailed routing, CPU s
+      * - 4
+        - 40 %, 0.55
+        - 10,230
+        - 2,137
+        - 2,669
+      * - 5
+        - 35 %, 0.50
+        - 9,228
+        - 1,515
+        - 2,146
+      * - 6
+        - 30 %, 0.45
+        - 8,717
+        - 1,306
+        - 1,927
+
+   Pin access took 85 CPU s before the first pass of run 6, against about
+   575 s in each pass of the run of 728e2b0. The stock flow allows five
+   antenna repairs after routing, each followed by another detailed route
+   with its own pin access, and that run used three. We now allow one. In
+   run 6 it put 37 diodes on the 36 violating nets and routed again in 439
+   CPU s with its pin access, which left 2 nets over their ratio (the input
+   des_q[99] and one internal net). The write word's setup slack fell from
+   0.15 to 0.04 ns between runs 5 and 6 as the core grew, so we stopped at
+   30 %. Run: ``make flow`` runs 4 to 6, ``logs/*/*.log``.

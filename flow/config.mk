@@ -23,23 +23,32 @@ export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # adders to ABC.
 export ADDER_MAP_FILE =
 
-# floorplan
-# Setup repair grows the cells by about an eighth (186,000 to 210,000 um2 in a trial at 45 %), so the
-# core starts at 40 % to leave detailed routing about the room it had before.
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+# floorplan and placement
+# Detailed routing spends most of its time on met1 shorts and spacing between close cells, so the
+# core starts at 30 % and placement spreads the cells and keeps a site free on each side. Repair
+# grows the cells by about a quarter (185,000 to 231,000 um2).
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.45
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # repair
-# Placement stays without timing, and setup and hold are repaired once after the clock tree, with
-# margins meant to cover the step from placement to routed parasitics. The repair after global
-# routing is skipped to save runtime.
-export GPL_TIMING_DRIVEN = 0
+# Placement is timing driven, to keep each ser_d flop near its pin and the FIFO's slots around
+# their enables. Setup and hold are repaired after the clock tree and again on the global routes,
+# because the repair after CTS alone left 33 endpoints up to 0.50 ns short on the routed parasitics.
+export GPL_TIMING_DRIVEN = 1
 export SKIP_CTS_REPAIR_TIMING = 0
-export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_INCREMENTAL_REPAIR = 0
 # ser_d must change between 0.4 ns after ck250_tx at the fast view and 1.9 ns at the slow one. With
 # 0.1 ns of hold margin one bit still missed setup by 0.02 ns after CTS, so hold gets 0.05 ns.
 export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.05
+
+# antennas
+# Every repair after detailed routing starts another detailed route with its own pin access, so
+# at most one is allowed. A second repair on the global routes with a margin on the ratio ended
+# in congestion that global routing could not clear, so diodes go in there without margin.
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 1
 
 # ports
 export PRE_IO_PLACEMENT_TCL = $(CULVO_ROOT)/flow/io_pins.tcl
