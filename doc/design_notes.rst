@@ -2865,3 +2865,22 @@ Flow CPU still three times the plan
    des_q[99] and one internal net). The write word's setup slack fell from
    0.15 to 0.04 ns between runs 5 and 6 as the core grew, so we stopped at
    30 %. Run: ``make flow`` runs 4 to 6, ``logs/*/*.log``.
+
+Duty row on three held delay codes
+   With the duty row on the dline bench, CI would have run that bench at
+   all five corners and nine crossings, each run 157.5 ns of the whole
+   strobe path with its sixteen flops: 483 and 341 CPU s at ff_cold and
+   ff_hot with the image's ngspice, about 6,000 CPU s in all against CI's
+   10,000. The duty bench (``benches/duty.sp``) holds the same strobe path
+   and loads on codes (0,0), (8,3) and (15,7) for 32 ns and takes clkb's
+   rise after clk's on three to four clk pulses of each. It took 16 to 29
+   CPU s a run with the session's ngspice against 41 to 91 s for dline. Its
+   duty error is 5.0 to 14.4 ps at the five corners and -2.8 to 9.1 ps at
+   the nine crossings, where the dline bench, worst over its 32 stepped
+   codes, read 4.9 to 17.3 and -3.7 to 12.5 ps. dline keeps the range row
+   at ff_cold and ff_hot, and ``make crossed`` still runs it at the
+   crossings by hand. Runs: ``signoff sim signoff/culvo.toml duty`` at the
+   five corners and ``signoff sim signoff/culvo_cross.toml duty`` at the
+   nine crossings; the dline figures from the runs of the converter pair
+   above.
+

@@ -320,6 +320,46 @@ Report dline_report(const std::string &file) {
     return report;
 }
 
+Report duty_report(const std::string &file) {
+    // the gate opens by 9.4 ns, and a code reaches clk within 4 ns of being set
+    struct Held {
+        const char *code;
+        double from, to;
+    };
+    const Held held[] = {{"(0,0)", 10 * ns, 14 * ns}, {"(8,3)", 19 * ns, 23 * ns}, {"(15,7)", 28 * ns, 31 * ns}};
+    Traces traces = read_wrdata(file);
+    const double half = 0.5 * supply(traces);
+    const Trace &clk = column(traces, "v(clk)");
+    const Trace &clkb = column(traces, "v(clkb)");
+    const double stop = clk.time.back();
+    if (stop < 31.9 * ns)
+        fail("duty: the run ends at " + std::to_string(stop / ns) + " ns, before 32 ns");
+
+    Report report;
+    std::vector<double> lags, highs;
+    for (const Held &h : held) {
+        std::vector<double> rises = crossings(clk, half, Edge::Rising, h.from, h.to);
+        if (rises.size() < 3)
+            fail(std::string("duty: fewer than three clk pulses for code ") + h.code);
+        std::vector<double> code_lags;
+        for (double up : rises) {
+            std::string where = std::string(" for code ") + h.code;
+            double down = first(crossings(clk, half, Edge::Falling, up, stop), "clk fall" + where);
+            double other = first(crossings(clkb, half, Edge::Rising, up, stop), "clkb rise" + where);
+            code_lags.push_back(other - up);
+            highs.push_back(down - up);
+        }
+        char row[100];
+        std::snprintf(row, sizeof row, "code %s: clkb after clk %.2f ps at worst", h.code,
+                      (worst_offset(code_lags, 0.5 * strobe_period) + 0.5 * strobe_period) / ps);
+        report.notes.push_back(row);
+        lags.insert(lags.end(), code_lags.begin(), code_lags.end());
+    }
+    report.figures = {{"duty_error_ps", worst_offset(lags, 0.5 * strobe_period) / ps},
+                      {"clk_high_error_ps", worst_offset(highs, 0.5 * strobe_period) / ps}};
+    return report;
+}
+
 Report des_timing_report(const std::string &file) {
     Traces traces = read_wrdata(file);
     const double half = 0.5 * supply(traces);

@@ -91,6 +91,11 @@ Report xtalk_report(const std::vector<std::string> &files);
 // clkb's rise after clk's less half a period, worst over the stepped codes.
 Report dline_report(const std::string &file);
 
+// duty: v(clk), v(clkb) and v(vdd) of the duty deck, which holds delay codes (0,0), (8,3) and
+// (15,7) in turn. The duty error is clkb's rise after clk's less half a strobe period, worst over
+// the clk pulses timed for each code; clk's high time is held to the same half period.
+Report duty_report(const std::string &file);
+
 // des_timing: clocks, slicer outputs, shift and load nets and q0 to q7 of the des_timing deck
 Report des_timing_report(const std::string &file);
 

@@ -1,4 +1,4 @@
-// Post program of the xtalk, dline and des_timing benches
+// Post program of the xtalk, dline, duty and des_timing benches
 #include "bench_figures.h"
 
 #include <cmath>
@@ -11,7 +11,7 @@ using namespace culvo;
 
 int main(int argc, char **argv) {
     if (argc < 2 || argc > 3) {
-        std::fprintf(stderr, "usage: bench_post xtalk|dline|des_timing [RUN_DIR]\n");
+        std::fprintf(stderr, "usage: bench_post xtalk|dline|duty|des_timing [RUN_DIR]\n");
         return 2;
     }
     const std::string bench = argv[1];
@@ -32,6 +32,8 @@ int main(int argc, char **argv) {
             report = xtalk_report({dir + "/xtalk_code2.txt", dir + "/xtalk_code3.txt"});
         else if (bench == "dline")
             report = dline_report(dir + "/dline.txt");
+        else if (bench == "duty")
+            report = duty_report(dir + "/duty.txt");
         else if (bench == "des_timing")
             report = des_timing_report(dir + "/des_timing.txt");
         else

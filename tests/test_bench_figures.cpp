@@ -309,6 +309,44 @@ void test_dline_report_bad_input() {
     CHECK_THROWS(dline_report(fixture("xtalk_code2.txt")), "'v(clk)'");
 }
 
+// synthetic duty run: clk rises at 0.6 ns + k ns with a 505 ps high time; clkb rises 500 ps
+// after it except on one pulse of the given code window, where it lags by lag
+std::string synthetic_duty(double odd_at, double lag, double stop = 32 * ns) {
+    Wave clk, clkb;
+    for (int m = 7; (m + 1) * ns < stop; ++m) {
+        const double rise = m * ns + 0.6 * ns;
+        clk.pulse(rise, rise + 505 * ps);
+        const double after = std::fabs(rise - odd_at) < 0.1 * ns ? lag : 500 * ps;
+        clkb.pulse(rise + after, rise + 1 * ns);
+    }
+    std::map<std::string, Trace> traces{{"v(clk)", clk.trace(stop)},
+                                        {"v(clkb)", clkb.trace(stop)},
+                                        {"v(vdd)", Trace{{0, stop}, {1.8, 1.8}}}};
+    return write_waves("duty_" + std::to_string(static_cast<int>(odd_at / ps)) + ".txt", traces, stop);
+}
+
+void test_duty_report() {
+    // a 30 ps late clkb in the first code's window and a 20 ps early one in the last code's, in
+    // both orders of size
+    for (auto [first_lag, last_lag, want] :
+         {std::tuple{530 * ps, 480 * ps, 30.0}, std::tuple{510 * ps, 460 * ps, -40.0}}) {
+        Report one = duty_report(synthetic_duty(11.6 * ns, first_lag));
+        Report two = duty_report(synthetic_duty(29.6 * ns, last_lag));
+        const double worst = std::fabs(figure(one, "duty_error_ps")) > std::fabs(figure(two, "duty_error_ps"))
+                                 ? figure(one, "duty_error_ps")
+                                 : figure(two, "duty_error_ps");
+        CHECK_NEAR(worst, want, 1e-3);
+    }
+    Report plain = duty_report(synthetic_duty(40 * ns, 0));
+    CHECK_NEAR(figure(plain, "duty_error_ps"), 0, 1e-3);
+    CHECK_NEAR(figure(plain, "clk_high_error_ps"), 5, 1e-3);
+    CHECK(plain.notes.size() == 3);
+
+    CHECK_THROWS(duty_report(synthetic_duty(40 * ns, 0, 25 * ns)), "before 32 ns");
+    CHECK_THROWS(duty_report(fixture("dline_missing.txt")), "dline_missing.txt:0:");
+    CHECK_THROWS(duty_report(fixture("xtalk_code2.txt")), "'v(clk)'");
+}
+
 // flop timing
 
 void test_timing_window_known_answer() {
@@ -359,6 +397,7 @@ int main() {
     run_test("narrowest_pulse", test_narrowest_pulse);
     run_test("dline_report_known_answer", test_dline_report_known_answer);
     run_test("dline_report_bad_input", test_dline_report_bad_input);
+    run_test("duty_report", test_duty_report);
     run_test("timing_window_known_answer", test_timing_window_known_answer);
     run_test("timing_window_bad_input", test_timing_window_bad_input);
 
