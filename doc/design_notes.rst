@@ -2884,3 +2884,19 @@ Duty row on three held delay codes
    nine crossings; the dline figures from the runs of the converter pair
    above.
 
+Model fault that keeps the block runs
+   The model fault crossed the gates of culvo_slicer's input pair, which
+   changed every block run's netlist, so CI simulated the block runs a
+   sixth time at every corner for it: 267 to 372 CPU s of strobe run alone
+   at each corner with the image's ngspice, once the strobe path had two
+   converters and lines and culvo_des. The block-run cache is now keyed on
+   the sources that write and measure the decks (``block_runs``,
+   ``figures``, the measurement code and the model's make file) with the
+   circuits, benches, cells and corner, not on the whole binary, and the
+   fault reverses the sign of the model's data decisions in
+   ``model/analog.cpp`` while calibration still decides right. On a copy of
+   the tree with the lane's cache the patched model took its block figures
+   from the cache and failed training with fail code 3 and trained_bits 0
+   in 6.8 CPU s at tt. Runs: ``signoff sim signoff/culvo.toml model
+   --corner tt`` on the tree and on the patched copy.
+

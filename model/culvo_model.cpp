@@ -248,9 +248,15 @@ std::optional<ScanMargins> scan_delay(const BlockFigures &f, const std::vector<L
 
 // The model and lane benches both need the block figures of every corner. The first run of a
 // key simulates and keeps its figures under build/model_cache, and a run that finds them there
-// takes them. A run waits on the key's lock while another is simulating it.
+// takes them. A run waits on the key's lock while another is simulating it. The key holds the
+// sources that write the decks and measure them, not the whole binary, so a change to the
+// training or the eye code keeps the figures.
 BlockFigures cached_blocks(const RunSetup &setup) {
-    std::vector<std::string> files{"/proc/self/exe"};
+    std::vector<std::string> files;
+    for (const char *source : {"/model/block_runs.cpp", "/model/block_runs.h", "/model/figures.cpp", "/model/figures.h",
+                               "/meas/culvo_meas.cpp", "/meas/culvo_meas.h", "/meas/decision_deck.cpp",
+                               "/meas/decision_deck.h", "/mk/model.mk"})
+        files.push_back(setup.root + source);
     std::vector<std::string> sources;
     for (const char *folder : {"/circuits", "/benches"})
         for (const auto &entry : fs::directory_iterator(setup.root + folder))
