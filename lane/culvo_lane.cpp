@@ -288,11 +288,13 @@ int run_lane(const Options &options, const DeckSetup &setup, const std::optional
     std::map<std::string, double> cpu;
     if (!options.reuse) cpu = run_ngspice(decks, options.jobs);
 
-    // A deck that finds no operating point is run again, first without device bypass and then
-    // also with 40 source steps. With bypass, gmin and source stepping both missed the point of
-    // the energy deck at ff_cold (VREF code 49) and the transient operating point ran on for
-    // minutes, while without it source stepping reached it. At VREF code 54 the read deck, which
-    // runs without bypass, needed the 40 source steps.
+    // A deck that finds no operating point is run again without device bypass, first with
+    // ngspice's own dynamic gmin stepping and then with the older stepping and 40 source steps.
+    // With bypass, gmin and source stepping both missed the point of the read half's energy deck at
+    // ff_cold (VREF code 49); without it, the older stepping reached that deck's point at ff_cold
+    // (VREF 31) in some runs and not in others, and ngspice's transient operating point then ran
+    // for minutes, while dynamic gmin stepping reached it. At VREF code 54 the read deck needed
+    // the 40 source steps.
     std::vector<std::string> again;
     for (const auto &deck : decks)
         if (!options.reuse && operating_point_failed(deck + ".log")) again.push_back(deck);
@@ -300,11 +302,13 @@ int run_lane(const Options &options, const DeckSetup &setup, const std::optional
         if (again.empty()) break;
         DeckSetup fallback = setup;
         fallback.bypass = false;
+        fallback.dynamic_gmin = source_steps == 0;
         fallback.source_steps = source_steps;
         for (const auto &deck : again) {
-            std::printf("%s found no operating point, run again without bypass%s\n",
+            std::printf("%s found no operating point, run again without bypass and %s\n",
                         deck.substr(deck.rfind('/') + 1).c_str(),
-                        source_steps > 0 ? (" and with srcsteps=" + std::to_string(source_steps)).c_str() : "");
+                        source_steps > 0 ? ("with srcsteps=" + std::to_string(source_steps)).c_str()
+                                         : "with dynamic gmin stepping");
             write_file(deck, writers[deck](fallback));
         }
         for (const auto &[deck, seconds] : run_ngspice(again, options.jobs)) cpu[deck] += seconds;

@@ -181,7 +181,8 @@ void control_step(std::ostringstream &deck, const std::string &node, double at, 
 void control_block(std::ostringstream &deck, const DeckSetup &setup, double stop, const std::string &wave_file,
                    const std::vector<std::string> &vectors, bool bypass, double max_step = 10e-12) {
     deck << "\n.control\nset num_threads=1\n";
-    deck << "option method=gear maxord=2 klu noopiter gminsteps=20" << (bypass && setup.bypass ? " bypass=1" : "");
+    deck << "option method=gear maxord=2 klu" << (setup.dynamic_gmin ? "" : " noopiter gminsteps=20")
+         << (bypass && setup.bypass ? " bypass=1" : "");
     if (setup.source_steps > 0) deck << " srcsteps=" << setup.source_steps;
     deck << "\n";
     deck << "tran 10p " << number(stop) << " 0 " << number(max_step) << "\n";

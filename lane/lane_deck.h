@@ -21,6 +21,7 @@ struct DeckSetup {
     Codes codes;
     int source_steps = 0;  // ngspice's srcsteps for the operating point, 0 for its default
     bool bypass = true;    // device bypass where a deck allows it
+    bool dynamic_gmin = false;  // ngspice's own operating-point search instead of the older gmin stepping
 };
 
 // write run: the slice drives DQ, the memory end is a pad and a sampler
