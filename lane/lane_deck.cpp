@@ -355,9 +355,12 @@ std::string read_half_in_write_deck(const DeckSetup &setup, double stop, const s
     dq_pad(deck);
     logic_loads(deck, true);
 
-    // Without bypass: it saved 5 % here at tt, and with it the operating point at ff_cold (VREF
-    // code 49) was found by neither gmin nor source stepping.
-    control_block(deck, setup, stop, wave_file, {"v(dq_pad)", "i(vtx)", "i(vrx)", "i(vstb)"}, false, kMeteringStep);
+    // Without bypass, which saved 5 % here at tt, and with ngspice's own dynamic gmin stepping. With
+    // the older stepping both gmin and source stepping missed this deck's operating point at ff_cold
+    // with the image's ngspice, and its transient operating point then ran on without an end.
+    DeckSetup own = setup;
+    own.dynamic_gmin = true;
+    control_block(deck, own, stop, wave_file, {"v(dq_pad)", "i(vtx)", "i(vrx)", "i(vstb)"}, false, kMeteringStep);
     return deck.str();
 }
 
