@@ -2637,10 +2637,20 @@ Energy deck without an operating point under bypass
    bypass, source stepping reached the point at once, while 40 source steps
    without bypass failed. That deck now runs without bypass, which cost it
    5 % more at tt (4.74 against 4.52 CPU s) and moved its mean supply
-   currents by under 0.1 %. Any deck without an operating point is run
-   again without bypass, and then once more with 40 source steps as well.
-   Runs: ``op`` of that deck with each option set, the deck at tt with and
-   without bypass, and the lane at ff_cold.
+   currents by under 0.1 %. In a clean-clone CI of commit 404ef92 with the
+   image's ngspice, after training moved to VREF 31 at ff_cold, the same
+   deck without bypass still missed its point by both steppings, and the
+   transient operating point then ran for over seven CPU minutes until the
+   run was stopped. Run alone with the same settings it found the point by
+   source stepping, and a second stock lane at ff_cold hung in the same
+   place, so the older stepping does not find this point reliably. With
+   ngspice's own dynamic gmin stepping the deck reached its point and
+   finished in 44.7 CPU s with the image's ngspice, so the energy deck now
+   uses that. Any other deck without an operating point is run again
+   without bypass with dynamic gmin stepping, and then with the older
+   stepping and 40 source steps. Runs: ``op`` of that deck with each option
+   set, the deck at tt with and without bypass, CI of 404ef92, the lane at
+   ff_cold with the image's ngspice, and the deck alone with each search.
 
 Offset bench on culvo_vref, not taken
    With VREF from culvo_vref at code 32 and the slice's 36 by 36 um MIM in
