@@ -247,11 +247,11 @@ would find it.
      - Specification
      - Source
    * - Trained VREF code / delay code (coarse x 8 + fine)
-     - 31 / 69
-     - 31 / 30
-     - 31 / 33
-     - 51 / 27
+     - 31 / 36
      - 31 / 58
+     - 31 / 33
+     - 31 / 29
+     - 31 / 62
      - 
      - model
    * - PRBS7 write errors / bits compared
@@ -260,15 +260,15 @@ would find it.
      - 0 / 128
      - 0 / 128
      - 0 / 128
-     - 0 max / 127 min
+     - 0, at least 127
      - schematic
    * - PRBS7 read errors / bits compared
-     - 0 / 128
+     - 0 / 136
      - 0 / 128
      - 0 / 128
      - 0 / 136
      - 0 / 136
-     - 0 max / 127 min
+     - 0, at least 127
      - schematic
    * - Bits simulated, write / read
      - 155 / 158
@@ -277,98 +277,94 @@ would find it.
      - 155 / 158
      - 155 / 158
      - 
-     - 
+     - schematic
    * - Read eye height at the slicer threshold and decision instants (mV)
-     - 806
-     - 1098
-     - 546
-     - 654
-     - 1233
+     - 840
+     - 1113
+     - 587
+     - 678
+     - 1264
      - 120 min at ss
      - schematic
    * - Read eye width at the slicer threshold (UI)
-     - 0.955
+     - 0.957
      - 0.946
-     - 0.948
-     - 0.952
-     - 0.952
+     - 0.954
+     - 0.964
+     - 0.951
      - 0.55 min at ss
      - schematic
    * - Read eye height at its best phase (mV)
-     - 909
-     - 1127
-     - 603
-     - 747
-     - 1340
+     - 910
+     - 1120
+     - 602
+     - 755
+     - 1341
      - 
      - schematic
-   * - Model against transistors, height / width (%)
-     - 2.2 / 0.3
-     - 1.0 / 3.1
-     - 1.7 / 1.1
-     - 0.8 / 1.6
-     - 2.4 / 3.2
+   * - Model against transistors, height at the decisions / width (%)
+     - 1.3 / 1.1
+     - 2.8 / 3.0
+     - 0.6 / 0.0
+     - 6.7 / 1.3
+     - 0.2 / 2.7
      - 20 max
      - model and schematic
    * - Model against transistors, worse sampling margin (ps)
-     - 31.5
-     - 85.5
-     - 65.2
-     - 9.4
-     - 17.7
+     - 7.8
+     - 17.1
+     - 14.8
+     - 3.5
+     - 13.4
      - 25 max
      - model and schematic
    * - Sampling margin, early / late (ps)
-     - 247 / 216
-     - 283 / 172
-     - 255 / 197
-     - 238 / 229
-     - 239 / 229
+     - 224 / 244
+     - 234 / 226
+     - 199 / 266
+     - 229 / 248
+     - 246 / 220
      - 
      - schematic
    * - Slicer decision delay, rising / falling slicer (ps)
-     - 43 / 43
-     - 94 / 94
-     - 83 / 79
-     - 16 / 17
-     - 28 / 35
+     - 44 / 43
+     - 96 / 95
+     - 83 / 83
+     - 16 / 16
+     - 30 / 29
      - 
      - schematic
    * - DQ pad to slicer input, rising / falling DQ (ps)
-     - 167.7 / 163.8
-     - 207.2 / 202.9
-     - 186.5 / 185.5
-     - 133.5 / 134.6
-     - 153.8 / 145.2
+     - 167.1 / 163.6
+     - 207.3 / 203.1
+     - 184.8 / 185.0
+     - 132.8 / 136.5
+     - 154.0 / 145.2
      - 
      - schematic
    * - Energy per bit, write mode + read mode (pJ)
-     - 15.96
-     - 15.24
-     - 12.02
-     - 16.99
-     - 21.95
+     - 19.26
+     - 18.01
+     - 14.77
+     - 20.82
+     - 26.26
      - 48 max at tt
      - schematic
-   * - CPU seconds: model, read deck, write deck
-     - 293, 779, 365
-     - 270, 757, 317
-     - 281, 771, 339
-     - 363, 855, 386
-     - 291, 807, 371
-     - 
-     - 
-   * - CPU seconds a simulated read bit
-     - 4.93
-     - 4.79
-     - 4.88
-     - 5.41
-     - 5.11
+   * - CPU seconds with the machine's own ngspice: model, read deck, write deck (CI of 404ef92)
+     - 344, 505, 158
+     - 330, 504, 138
+     - 354, 492, 146
+     - not run to the end
+     - 342, 524, 160
      - 
      - 
 
 Source: the lane bench in ``signoff run signoff/culvo.toml`` (CI of commit
-02d3f21), on the extracted amplifier and the schematic of every other block.
+50bc876, with the session's faster build of ngspice, which gave the same
+figures as the machine's own build wherever both ran), on the extracted
+amplifier and the schematic of every other block. Tables further below that
+name an earlier CI were made before the strobe path's converter pair and
+the model's present block runs.
 The model's eye height is compared with the transistor eye's height at the
 decision instants, where each takes its own.
 
@@ -1237,11 +1233,12 @@ These are the figures that miss a row or a budget today. Each stands in
 - The logic is about twice the plan's 8,000 cells, and one run of the flow
   (``runs/flow.txt``) costs 2,498 CPU s against the plan's 900, so the flow
   runs outside CI. Two nets stay over their antenna ratio after routing.
-- The lane costs 1,142 to 1,312 CPU s of decks and 270 to 363 of block
-  runs a corner in CI against the plan's 600, and CI printed 12,969 CPU s
-  for commit 02d3f21 against the aim of 10,000, on a machine that ran
-  unchanged decks about a third slower than for commit 40cdbef (10,602 CPU
-  s).
+- With the image's ngspice, in a clean-clone CI of commit 404ef92 beside
+  other work, the lane cost 678 to 725 CPU s of decks and 330 to 506 of
+  model a corner against the plan's 600, dline 323 and 453 against 150, and
+  the whole run printed 12,814 CPU s against the aim of 10,000. That run
+  stopped the lane at ff_cold by hand after its energy deck hung, which the
+  lane now avoids.
 - The deserialiser's shift hold (23.3 ps at sf_cold, ``runs/des_timing.txt``)
   is taken with every flop on one lumped clock node. No run adds the clock
   wire's skew or shifts against the data's direction.

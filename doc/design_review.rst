@@ -631,16 +631,16 @@ compared with the transistors.
        resolves a byte of samples at once. Before and after figures are in
        the design notes.
      - The CPU seconds printed by ``.ci/run``: 10,602 in CI of commit
-       40cdbef and 12,969 in CI of 02d3f21, over the 10,000 aimed at. Since
-       40cdbef the lane's write and energy decks take device bypass, both
-       lane decks start sooner, the crosstalk bench takes bypass and the
-       block runs are simulated once a corner, but CI of 02d3f21 ran
-       unchanged decks a third to a half slower (dline 351 against 221 CPU
-       s at ff_cold). Each bench's ``cpu_s``: the lane's decks cost 1,142
-       to 1,312 CPU s a corner and its block runs 270 to 363, against 600
-       for the whole bench, because the strobe path's edges set the time
-       step; dline and xtalk are over their 150 (``lane_cpu`` and
-       ``bench_cpu`` in ``signoff/pending``). This finding stays open.
+       40cdbef, 12,969 in CI of 02d3f21 and 12,814 in a clean-clone CI of
+       404ef92 with the machine's own ngspice beside other work, whose lane
+       at ff_cold hung in an operating point and was stopped by hand. The
+       final CI of 50bc876 ran the session's faster build of ngspice in 722 s
+       and 3,846 CPU s. The lane's decks cost 678 to 725 CPU s a corner and
+       its model 330 to 506 with the machine's ngspice, against 600 for the
+       whole bench, and dline 323 and 453 against 150 (``lane_cpu`` and
+       ``bench_cpu`` in ``signoff/pending``). The model fault now takes the
+       block runs from the cache, and the duty row runs a 32 ns deck instead
+       of dline at fourteen corners. This finding stays open.
    * - CR-10
      - culvo_drv's stagger nodes did not finish their swing within a bit
        at ss_hot (lag3 531 mV short at code 2), because their MIM loads sat

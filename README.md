@@ -16,17 +16,17 @@ Culvo is the host-side data-pin PHY slice of an HBM-style interface on SKY130 (s
 
 ## Results
 
-The lane bench runs the whole transistor slice at all five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) with both aggressors switching, each driven by its own culvo_drv. The read amplifier is simulated from its drawn layout (merged extracted netlist) for both copies, and every other block from its schematic with estimated wire loads. At each corner the lane first trains the logic on the model and then runs on the codes that the logic found. Figures from CI of commit 02d3f21 (`signoff run signoff/culvo.toml`); `doc/ci_rows.rst` lists every row at every corner of that run. signoff's tables call these values schematic, because only the amplifier of each bench has a layout, and `scripts/drawn_in_slice.sh` checks that every amp, offset, model and lane run held the extracted amplifier.
+The lane bench runs the whole transistor slice at all five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) with both aggressors switching, each driven by its own culvo_drv. The read amplifier is simulated from its drawn layout (merged extracted netlist) for both copies, and every other block from its schematic with estimated wire loads. At each corner the lane first trains the logic on the model and then runs on the codes that the logic found. Figures from CI of commit 50bc876 (`signoff run signoff/culvo.toml`); `doc/ci_rows.rst` lists every row at every corner of that run. signoff's tables call these values schematic, because only the amplifier of each bench has a layout, and `scripts/drawn_in_slice.sh` checks that every amp, offset, model and lane run held the extracted amplifier.
 
 | Figure | Value | Specification |
 |---|---|---|
 | PRBS7 write, errors in bits compared (155 simulated), every corner | 0 in 128 | 0, at least 127 bits |
 | PRBS7 read, errors in bits compared (158 simulated), every corner | 0 in 128 to 136 | 0, at least 127 bits |
-| Read eye at the slicer threshold and decision instants, height (ss_hot / ss_cold) | 1098 / 546 mV | 120 mV at ss |
-| Read eye at the slicer threshold, width (ss_hot / ss_cold) | 0.946 / 0.948 UI | 0.55 UI at ss |
-| Model against transistors, eye height and width, worst corner | 2.4 % (ff_hot), 3.2 % (ff_hot) | 20 % |
-| Model against transistors, worse sampling margin (tt / ss_hot / ss_cold / ff_cold / ff_hot) | 31.5 / 85.5 / 65.2 / 9.4 / 17.7 ps | 25 ps, not met |
-| Energy per bit (write mode + read mode, all three supplies metered in both, tt) | 15.96 pJ (19.26 pJ with the strobe converter pair, `signoff sim` of commit 68ad0ec) | 48 pJ at tt |
+| Read eye at the slicer threshold and decision instants, height (ss_hot / ss_cold) | 1113 / 587 mV | 120 mV at ss |
+| Read eye at the slicer threshold, width (ss_hot / ss_cold) | 0.946 / 0.954 UI | 0.55 UI at ss |
+| Model against transistors, eye height at the decisions and width, worst corner | 6.7 % (ff_cold), 3.0 % (ss_hot) | 20 % |
+| Model against transistors, worse sampling margin (tt / ss_hot / ss_cold / ff_cold / ff_hot) | 7.8 / 17.1 / 14.8 / 3.5 / 13.4 ps | 25 ps |
+| Energy per bit (write mode + read mode, all three supplies metered in both, tt) | 19.26 pJ (7.52 + 11.74) | 48 pJ at tt |
 
 Block figures from their own benches in the same CI run:
 
@@ -39,17 +39,19 @@ Block figures from their own benches in the same CI run:
 | Strobe delay range (dline, ff_cold / ff_hot) | 2.52 / 2.75 UI | 1 UI min |
 | Amplifier gain, bandwidth, peaking into two clocked slicers, extracted (amp, ss_hot) | 14.9 dB, 1.56 GHz, 0 dB | 12 dB, 1.5 GHz, 1 dB |
 | Amplifier gain, bandwidth, peaking into two clocked slicers, extracted (amp, ss_cold) | 12.8 dB, 1.90 GHz, 0.23 dB | 12 dB, 1.5 GHz, 1 dB |
-| Offset after trim, worse slicer, 30 samples, extracted amplifier (offset, tt) | 0.38 to 4.89 mV (untrimmed sigma 2.99 mV) | 12 mV max |
+| Offset after trim, worse slicer, 30 samples, extracted amplifier (offset, tt) | 0.38 to 3.71 mV (untrimmed sigma 2.99 mV) | 12 mV max |
+| Strobe duty error at the slicer clocks, RDQS pads to culvo_clk (duty, five corners / nine crossings) | 5.0 to 14.4 ps / -2.8 to 9.1 ps | 25 ps |
+| Both slicers on the amplifier at about 5 mV (3.4 to 5.1 mV at the instants), wrong decisions (amp, five corners) | 0 of 11 a corner | 0 |
 | Drawn amplifier alone on its extracted netlist, bandwidth (culvo_amp, ss_hot / ss_cold) | 1.56 / 1.90 GHz | 1.5 GHz min |
-| Logic testbench: failures, cases, unknown outputs after reset (logic) | 0, 26, 0 | 0, at least 4, 0 |
-| Training on the model, word clocks until 16 lanes pass (model, worst corner) | 6454 (ff_cold) | 40,000 max |
+| Logic testbench: failures, cases, unknown outputs after reset (logic) | 0, 28 (1 listed miss), 0 | 0, at least 4, 0 |
+| Training on the model, word clocks until 16 lanes pass (model, worst corner) | 6837 (ff_hot) | 40,000 max |
 | Eye centre 0.12 V outside the VREF range flagged (model) | every corner | every corner |
 
-A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2, 1.08 pF of wiring) and signs off alone in `signoff/culvo_amp.toml` (SIGNOFF PASS). Its limit reference now takes part of dV from a resistor ratio, so the crossed corners of `signoff/culvo_cross.toml` meet the bandwidth row everywhere (0.63 GHz before at ff, 1.89 V, -40 °C with high resistors and capacitors). The same change made the response peak by 1.81 dB at ss, 1.89 V, -40 °C with high resistors and capacitors, a crossed row that was met before. That, the gain at ff_cold_hrc, the model's sampling margins, the amplifier's DCD of 12.5 ps at ss_cold in the amp bench, the lane's CPU and the flow stand in `signoff/pending` with their reasons. The slicer's kickback is now judged where a decision sees it, at the other slicer's sampling instant, and is within 2.2 mV everywhere. The datasheet (`doc/datasheet.rst`) defines each figure.
+A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2, 1.08 pF of wiring) and signs off alone in `signoff/culvo_amp.toml` (SIGNOFF PASS). Its limit reference takes part of dV from a resistor ratio, so the crossed corners of `signoff/culvo_cross.toml` meet the bandwidth row everywhere, but the same change made the response peak by 1.82 dB at ss, 1.89 V, -40 °C with high resistors and capacitors, a crossed row that was met before. That, the gain at ff_cold_hrc, the tails and delay spread at the crossings, the amplifier's DCD in the amp bench, the delay line's fine range at three crossings, the nominal out-of-range flag, the lane's CPU and the flow stand in `signoff/pending` with their reasons. The model's decision delays now come from culvo_clk's own edges with culvo_des as their load and VREF from culvo_vref, so its sampling margins agree with the transistors' within 25 ps at every corner. Both sampling phases now come from rising edges of two matched converters and delay lines, which holds the strobe's duty error within 25 ps at every corner and crossing (duty bench) for 2.5 to 4.2 pJ/bit more. The amp bench shows both slicers deciding right with the amplifier's output held about 5 mV either side of zero at every corner. The datasheet (`doc/datasheet.rst`) defines each figure.
 
 The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, recorded in `runs/flow.txt`, outside CI) at the kit's slow view (ss, 1.60 V, 100 °C) and fast view (ff, 1.95 V, -40 °C) with a 5 % derate. Yosys maps it to 17,004 cells (185,195 um2), about twice the plan's 8,000. The register read now decodes the address flops, so read data follows reg_addr by two word clocks, and the flow places with timing and repairs again on the global routes. The run of commit 73e9b90 routes with 0 violations and meets setup (0.04 and 1.16 ns) and hold (0.60 and 0.08 ns) at both views, where the run of commit 728e2b0 missed setup at the slow view by 0.50 ns. It took 2,498 CPU s against that run's 9,639 and the plan's 900, 18 minutes on three threads of a busy machine, so the flow is still not a bench of CI and its rows stand in `signoff/pending`. Detailed routing is three quarters of it. The flow now spreads the cells wider and allows one antenna repair after routing instead of five, and two nets stay over their antenna ratio (design notes).
 
-CI of commit 02d3f21 in a clean clone on an otherwise idle 8-core machine, with signoff running eight benches at once, took 2,582 s and printed 12,969 CPU s, against the aim of 10,000. The write and energy decks of the lane now run with device bypass, both lane decks start sooner, the crosstalk bench takes bypass too, and the model keeps each corner's block figures under a key of their inputs, so the lane and the model bench simulate them once between them (design notes). The same CI ran decks that did not change a third to a half slower than CI of commit 40cdbef, which printed 10,602 CPU s in 1,955 s: dline took 351 against 221 CPU s at ff_cold and the amp bench 126 against 97 at ss_cold, so the aim is not shown met. A second clean-clone CI of the same code (commit 3e7c8bc, documents only since 02d3f21) passed in 2,064 s and printed 10,176 CPU s, still 1.8 % over the aim. The lane is most of it: 1,142 to 1,312 CPU s of decks and 270 to 363 of block runs a corner, against the plan's 600 in all. `make check` runs as many benches at once as there are cores.
+The final CI of this state, commit 50bc876, in a clean clone with an empty HOME on an otherwise idle 8-core machine, passed in 722 s and printed 3,846 CPU s. It ran the session's build of ngspice 45, which this machine uses when `FARM_NGSPICE` is 1 and which ran the lane's decks and block runs about three times faster than the machine's own build; a hand-in's CI runs the latter. The last clean-clone CI with the machine's own ngspice (`FARM_NGSPICE=0`, commit 404ef92, the same benches but for the two operating-point changes since) ran eight benches at once beside other work and printed 12,814 CPU s, against the aim of 10,000. Its lane at ff_cold hung in ngspice's transient operating point of the read half's energy deck and was stopped by hand after seven CPU minutes there; that deck now finds its point by dynamic gmin stepping (44.7 CPU s alone with that ngspice). In that run the lane cost 678 to 725 CPU s of decks and 330 to 506 of model a corner, against the plan's 600 in all, most of the model in the strobe run (236 to 342 CPU s), which now holds two converters, two delay lines and culvo_des; dline cost 323 and 453, the duty bench 62 to 104 and the amp bench 83 to 119 a corner. So the aim of 10,000 CPU s is not shown met (`lane_cpu` and `bench_cpu` in `signoff/pending`). `make check` runs as many benches at once as there are cores.
 
 ## Set-up and use
 
