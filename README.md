@@ -51,7 +51,7 @@ A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout
 
 The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, recorded in `runs/flow.txt`, outside CI) at the kit's slow view (ss, 1.60 V, 100 °C) and fast view (ff, 1.95 V, -40 °C) with a 5 % derate. Yosys maps it to 17,004 cells (185,195 um2), about twice the plan's 8,000. The register read now decodes the address flops, so read data follows reg_addr by two word clocks, and the flow places with timing and repairs again on the global routes. The run of commit 73e9b90 routes with 0 violations and meets setup (0.04 and 1.16 ns) and hold (0.60 and 0.08 ns) at both views, where the run of commit 728e2b0 missed setup at the slow view by 0.50 ns. It took 2,498 CPU s against that run's 9,639 and the plan's 900, 18 minutes on three threads of a busy machine, so the flow is still not a bench of CI and its rows stand in `signoff/pending`. Detailed routing is three quarters of it. The flow now spreads the cells wider and allows one antenna repair after routing instead of five, and two nets stay over their antenna ratio (design notes).
 
-The final CI of this state, commit 50bc876, in a clean clone with an empty HOME on an otherwise idle 8-core machine, passed in 722 s and printed 3,846 CPU s. It ran the session's build of ngspice 45, which this machine uses when `FARM_NGSPICE` is 1 and which ran the lane's decks and block runs about three times faster than the machine's own build; a hand-in's CI runs the latter. The last clean-clone CI with the machine's own ngspice (`FARM_NGSPICE=0`, commit 404ef92, the same benches but for the two operating-point changes since) ran eight benches at once beside other work and printed 12,814 CPU s, against the aim of 10,000. Its lane at ff_cold hung in ngspice's transient operating point of the read half's energy deck and was stopped by hand after seven CPU minutes there; that deck now finds its point by dynamic gmin stepping (44.7 CPU s alone with that ngspice). In that run the lane cost 678 to 725 CPU s of decks and 330 to 506 of model a corner, against the plan's 600 in all, most of the model in the strobe run (236 to 342 CPU s), which now holds two converters, two delay lines and culvo_des; dline cost 323 and 453, the duty bench 62 to 104 and the amp bench 83 to 119 a corner. So the aim of 10,000 CPU s is not shown met (`lane_cpu` and `bench_cpu` in `signoff/pending`). `make check` runs as many benches at once as there are cores.
+The final CI of this state, commit 50bc876, in a clean clone with an empty HOME on an otherwise idle 8-core machine, passed in 722 s and printed 3,846 CPU s. It ran the session's build of ngspice 45, which this machine uses when `FARM_NGSPICE` is 1 and which ran the lane's decks and block runs about three times faster than the machine's own build; a hand-in's CI runs the latter. The last clean-clone CI with the machine's own ngspice (`FARM_NGSPICE=0`, commit 404ef92, the same benches but for the two operating-point changes since) ran eight benches at once beside other work and printed 12,814 CPU s, against the aim of 10,000. Its lane at ff_cold hung in ngspice's transient operating point of the read half's energy deck and was stopped by hand after seven CPU minutes there; that deck now finds its point by dynamic gmin stepping (44.7 CPU s alone with that ngspice). In that run the lane cost 678 to 725 CPU s of decks and 330 to 506 of model a corner, against the plan's 600 in all, most of the model in the strobe run (236 to 342 CPU s), which now holds two converters, two delay lines and culvo_des; dline cost 323 and 453, the duty bench 62 to 104 and the amp bench 83 to 119 a corner. A clean-clone CI of commit b91bab2 (documents only since 50bc876) with the machine's own ngspice on the otherwise idle machine then passed in 1,909 s and printed 11,630 CPU s, its lane at ff_cold complete. So the aim of 10,000 CPU s is not met (`lane_cpu` and `bench_cpu` in `signoff/pending`). `make check` runs as many benches at once as there are cores.
 
 ## Set-up and use
 
