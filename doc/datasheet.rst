@@ -1238,7 +1238,8 @@ These are the figures that miss a row or a budget today. Each stands in
   model a corner against the plan's 600, dline 323 and 453 against 150, and
   the whole run printed 12,814 CPU s against the aim of 10,000. That run
   stopped the lane at ff_cold by hand after its energy deck hung, which the
-  lane now avoids.
+  lane now avoids. A clean-clone CI of b91bab2 with the same ngspice on the
+  otherwise idle machine passed in 1,909 s and printed 11,630 CPU s.
 - The deserialiser's shift hold (23.3 ps at sf_cold, ``runs/des_timing.txt``)
   is taken with every flop on one lumped clock node. No run adds the clock
   wire's skew or shifts against the data's direction.
