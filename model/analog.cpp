@@ -310,4 +310,12 @@ int DataPath::decide_calibration(int lane, bool rising, int trim) {
     return (level > 0) == (f_.slicer_polarity > 0) ? 1 : 0;
 }
 
+int strobe_copy_level(const BlockFigures &f, int code, int previous) {
+    if (code >= f.strobe_level_rise)
+        return 1;
+    if (code <= f.strobe_level_fall)
+        return 0;
+    return previous ? 1 : 0;
+}
+
 }  // namespace culvo

@@ -113,4 +113,8 @@ double shape_crossing(const Response &shape, double share);
 // Normalised copy of a response: 0 at its start, 1 at its end.
 Response normalised(const Response &response);
 
+// The strobe copy's level at the slice's pin with cal_stb high: high from the level run's rising
+// code up, low from its falling code down, and between them as it was.
+int strobe_copy_level(const BlockFigures &figures, int code, int previous);
+
 }  // namespace culvo

@@ -47,6 +47,12 @@ constexpr double kFineSlot = 2.2 * ns;
 constexpr double kCoarseSlot = 3.1 * ns;
 constexpr int kFineRows[] = {0, 15};
 
+// level run: the strobe copy's calibration level over a window of trim codes about the data
+// amplifier's balance, up then down, after a settling time at code 64
+constexpr double kLevelStart = 6 * ns;
+constexpr double kLevelSlot = 4 * ns;
+constexpr double kLevelRead = 0.5 * ns;
+
 // slicer ramp: 0.25 mV a decision over +-6 mV, up then down
 constexpr int kRampSteps = 49;
 constexpr double kRampStep = 0.25e-3;
@@ -84,6 +90,18 @@ std::string stepped_source(const std::string &name, const std::string &node,
     line << ")\n";
     return line.str();
 }
+
+// trim codes of the level run: the window up, then down
+std::vector<int> level_codes(int first) {
+    std::vector<int> codes;
+    for (int k = 0; k < kLevelCodes; ++k)
+        codes.push_back(first + k);
+    for (int k = kLevelCodes; k-- > 0;)
+        codes.push_back(first + k);
+    return codes;
+}
+
+double level_stop() { return kLevelStart + 2 * kLevelCodes * kLevelSlot + 0.2 * ns; }
 
 void preamble(std::ostringstream &deck, const RunSetup &setup, const std::string &title, bool channel) {
     deck << title << "\n";
@@ -266,6 +284,73 @@ std::string strobe_deck(const RunSetup &s, const StrobePlan &plan) {
         deck << "r" << node << " " << node << "_src " << node << " 1k\n";
     }
     control(deck, plan.stop, s.dir + "/strobe.txt", {"v(rdqs_t_pad)", "v(rdqs_c_pad)", "v(clk)", "v(clkb)"});
+    return deck.str();
+}
+
+// The strobe copy's calibration level as the logic reads it, at culvo_slice's stb_level pin with
+// cal_stb high. The whole slice is here, its write half idle and DQ held low. RDQS keeps running,
+// because the memory's strobe does not stop for the calibration.
+std::string level_deck(const RunSetup &s, int first) {
+    std::ostringstream deck;
+    preamble(deck, s, "* culvo model block run: the strobe copy's calibration level at the slice's pin", true);
+    for (const char *parent : {"culvo_ser", "culvo_des", "culvo_slice_tx", "culvo_slice_rx", "culvo_slice"})
+        deck << ".include " << s.root << "/circuits/" << parent << ".sp\n";
+    const double v = s.vdd;
+
+    std::vector<std::pair<double, double>> rise, fall;
+    for (double t = kStrobeStart; t < level_stop(); t += kPeriod) {
+        rise.push_back({t, v});
+        rise.push_back({t + kUi, 0});
+        fall.push_back({t, 0});
+        fall.push_back({t + kUi, v});
+    }
+    deck << "\n* memory end, DQ low and RDQS running, each through 40 ohm into its own pad\n";
+    deck << "vdq dq_src 0 0\nrdq dq_src dq_far " << number(kMemoryOhms) << "\n";
+    deck << "cpad_dq dq_far 0 " << number(kBenchPad) << "\n";
+    deck << "xch agg1_near dq_pad agg2_near agg1_far dq_far agg2_far culvo_channel\n";
+    deck << "ragg1 agg1_far 0 " << number(kMemoryOhms) << "\nragg2 agg2_far 0 " << number(kMemoryOhms) << "\n";
+    deck << "cpad_agg1_near agg1_near 0 " << number(kBenchPad) << "\ncpad_agg2_near agg2_near 0 "
+         << number(kBenchPad) << "\n";
+    deck << stepped_source("vrt", "rt_src", rise, 0, kMemoryEdge);
+    deck << "rrt rt_src rdqs_t_far " << number(kMemoryOhms) << "\n";
+    deck << stepped_source("vrc", "rc_src", fall, v, kMemoryEdge);
+    deck << "rrc rc_src rdqs_c_far " << number(kMemoryOhms) << "\n";
+    deck << "cpad_t rdqs_t_far 0 " << number(kBenchPad) << "\ncpad_c rdqs_c_far 0 " << number(kBenchPad) << "\n";
+    deck << "xlt rdqs_t_pad rdqs_t_far culvo_strobe_line\nxlc rdqs_c_pad rdqs_c_far culvo_strobe_line\n";
+
+    deck << "\n* the slice, one supply for all three of its nets\n";
+    deck << "xslice dq_pad rdqs_t_pad rdqs_c_pad" << bits("d", 8) << " ck1g rst_n_tx ck250_tx" << bits("q", 8)
+         << " ck250_rx stb_level rst_n_rx slew0 slew1 oe cal cal_stb\n+" << bits("vref", 6) << bits("trim", 7)
+         << bits("strim", 7) << bits("coarse", 4) << bits("fine", 3) << " swap en vdd vdd vdd 0 culvo_slice\n";
+    deck << "* logic inputs (estimate)\n";
+    for (const char *load : {"q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "ck250_rx", "stb_level"})
+        deck << "cl_" << load << " " << load << " 0 5f\n";
+    deck << "cl_ck250_tx ck250_tx 0 20f\n";
+
+    deck << "\n* the logic's static outputs during strobe calibration, through 1 kohm\n";
+    code_inputs(deck, "d", 0, 8);
+    code_inputs(deck, "vref", 32, 6);
+    code_inputs(deck, "trim", 64, 7);
+    code_inputs(deck, "coarse", 0, 4);
+    code_inputs(deck, "fine", 0, 3);
+    code_inputs(deck, "slew", 2, 2);
+    deck << "rc_oe oe 0 1k\nrc_rst_n_tx rst_n_tx 0 1k\nrc_rst_n_rx rst_n_rx 0 1k\nrc_cal cal 0 1k\n";
+    deck << "rc_cal_stb cal_stb code_hi 1k\nrc_swap swap 0 1k\nrc_en en 0 1k\n";
+    deck << "* bench clock held low through 50 ohm\nrck ck1g 0 50\n";
+
+    deck << "\n* strobe trim: 64 while the slice settles, then codes " << first << " to " << first + kLevelCodes - 1
+         << " up and back down, " << number(kLevelSlot / ns) << " ns each\n";
+    const std::vector<int> codes = level_codes(first);
+    for (int bit = 0; bit < 7; ++bit) {
+        std::vector<std::pair<double, double>> steps;
+        for (std::size_t k = 0; k < codes.size(); ++k)
+            steps.push_back({kLevelStart + k * kLevelSlot, ((codes[k] >> bit) & 1) ? v : 0});
+        const std::string node = "strim" + std::to_string(bit);
+        deck << stepped_source("v" + node, node + "_src", steps, (64 >> bit) & 1 ? v : 0, kCodeEdge);
+        deck << "r" << node << " " << node << "_src " << node << " 1k\n";
+    }
+    control(deck, level_stop(), s.dir + "/level.txt",
+            {"v(stb_level)", "v(xslice.xrx.stb_p)", "v(xslice.xrx.stb_n)"});
     return deck.str();
 }
 
@@ -628,6 +713,33 @@ void measure_dc(const std::string &deck, const std::string &vref, const std::str
     f.amp_gain = (sample(y, zero[0] + dv) - sample(y, zero[0] - dv)) / (2 * dv);
 }
 
+// Each slot's level and stb_p - stb_n over its last kLevelRead, the level a rail or an error
+void measure_levels(const std::string &wave, int first, BlockFigures &f) {
+    auto traces = read_wrdata(wave);
+    const Trace &level = column(traces, "v(stb_level)");
+    Trace output = difference(column(traces, "v(xslice.xrx.stb_p)"), column(traces, "v(xslice.xrx.stb_n)"));
+    const std::vector<int> codes = level_codes(first);
+    std::vector<int> up, down;
+    f.strobe_output.clear();
+    for (std::size_t k = 0; k < codes.size(); ++k) {
+        const double end = kLevelStart + (k + 1) * kLevelSlot;
+        const double pin = mean(level, end - kLevelRead, end);
+        if (pin > 0.1 * f.vdd && pin < 0.9 * f.vdd)
+            fail("level run: stb_level sits at " + number(pin) + " V at strobe trim " + std::to_string(codes[k]));
+        const int high = pin > 0.5 * f.vdd ? 1 : 0;
+        if (static_cast<int>(k) < kLevelCodes) {
+            up.push_back(high);
+            f.strobe_output.push_back(mean(output, end - kLevelRead, end));
+        } else {
+            down.push_back(high);
+        }
+    }
+    const StrobeFlips flips = strobe_flips(first, up, down);
+    f.strobe_window_first = first;
+    f.strobe_level_rise = flips.rise;
+    f.strobe_level_fall = flips.fall;
+}
+
 // pad crossings of the periodic strobe, nearest to t
 double nearest(const std::vector<double> &times, double t) {
     if (times.empty())
@@ -731,6 +843,51 @@ std::vector<double> trim_table(const std::vector<double> &probes) {
     return out;
 }
 
+int level_window_first(const std::vector<double> &trim_table) {
+    if (static_cast<int>(trim_table.size()) != kTrimCodes)
+        fail("level_window_first: needs the trim table of all 128 codes");
+    int balance = 0;
+    for (int code = 1; code < kTrimCodes; ++code)
+        if (std::fabs(trim_table[code]) < std::fabs(trim_table[balance]))
+            balance = code;
+    return std::clamp(balance - kLevelCodes / 2, 0, kTrimCodes - kLevelCodes);
+}
+
+StrobeFlips strobe_flips(int first, const std::vector<int> &up, const std::vector<int> &down) {
+    if (static_cast<int>(up.size()) != kLevelCodes || static_cast<int>(down.size()) != kLevelCodes)
+        fail("strobe_flips: needs " + std::to_string(kLevelCodes) + " levels each way");
+    if (first < 0 || first + kLevelCodes > kTrimCodes)
+        fail("strobe_flips: the window leaves the trim codes");
+    for (std::size_t k = 0; k < up.size(); ++k)
+        if ((up[k] != 0 && up[k] != 1) || (down[k] != 0 && down[k] != 1))
+            fail("strobe_flips: a level is neither 0 nor 1");
+
+    // the pass's own order: up from first, down from the window's last code
+    auto turn = [&](const std::vector<int> &levels, int from, const char *pass) {
+        int changes = 0, at = -1;
+        for (std::size_t k = 1; k < levels.size(); ++k)
+            if (levels[k] != levels[k - 1]) {
+                ++changes;
+                at = static_cast<int>(k);
+            }
+        if (changes > 1)
+            fail(std::string("strobe_flips: the level changes ") + std::to_string(changes) + " times on the way " + pass);
+        if (changes == 1 && levels[at] != from)
+            fail(std::string("strobe_flips: the level turns the wrong way on the way ") + pass);
+        return at;
+    };
+    StrobeFlips out;
+    const int last = first + kLevelCodes - 1;
+    const int rise_at = turn(up, 1, "up");
+    out.rise = rise_at >= 0 ? first + rise_at : (up.front() == 1 ? 0 : kTrimCodes);
+    const int fall_at = turn(down, 0, "down");
+    out.fall = fall_at >= 0 ? last - fall_at : (down.front() == 0 ? kTrimCodes - 1 : -1);
+    if (out.fall >= out.rise)
+        fail("strobe_flips: the level turns low going down at code " + std::to_string(out.fall) +
+             ", at or above where it turned high going up (" + std::to_string(out.rise) + ")");
+    return out;
+}
+
 std::vector<double> compose_delays(const std::map<int, double> &measured) {
     const int first = kFineRows[0] * 8, last = kFineRows[1] * 8;
     for (int coarse = 0; coarse < 16; ++coarse)
@@ -807,7 +964,11 @@ BlockFigures run_blocks(const RunSetup &s) {
     write_file(edge, edge_deck(s));
     write_file(slicer, slicer_deck(s, f.amp_output_level));
     write_file(strobe, strobe_deck(s, plan));
-    run({strobe, edge, slicer});
+    const std::string levels = s.dir + "/level.sp";
+    const int first = level_window_first(f.trim_table);
+    write_file(levels, level_deck(s, first));
+    run({strobe, edge, slicer, levels});
+    measure_levels(s.dir + "/level.txt", first, f);
     measure_slicer(s.dir + "/slicer.txt", f);
     measure_edges(s.dir + "/edge.txt", f);
 

@@ -53,6 +53,20 @@ double flip_level(const std::vector<double> &levels, const std::vector<int> &dec
 constexpr int kTrimProbes = 14;
 std::vector<double> trim_table(const std::vector<double> &probes);
 
+// Level run: the strobe copy's calibration level at kLevelCodes trim codes from the window's first,
+// which sits about the data amplifier's balance in the trim table, read going up and then down.
+int level_window_first(const std::vector<double> &trim_table);
+
+// Where the level turns high on the way up and low on the way down, from its 0/1 readings in the
+// order taken. Codes outside the window read as the nearer end of it, so rise is 0 when the level
+// is high throughout the upward pass and kTrimCodes when it never turns high, and fall is
+// kTrimCodes - 1 or -1 likewise. Throws on a level that changes more than once in a pass or on
+// passes that contradict each other (fall at or above rise).
+struct StrobeFlips {
+    int rise = 0, fall = 0;
+};
+StrobeFlips strobe_flips(int first, const std::vector<int> &up, const std::vector<int> &down);
+
 // Every delay code from the coarse codes at fine 0 and the fine codes at coarse 0 and 15. The fine
 // stage sits after the tap mux, so its steps are taken between those two rows by coarse code.
 std::vector<double> compose_delays(const std::map<int, double> &measured);

@@ -86,6 +86,8 @@ void print_blocks(const BlockFigures &f) {
     print("decision_code0_fall_ps", f.decision_fall[0] / ps);
     print("decision_range_ui", (f.decision_rise[kDelayCodes - 1] - f.decision_rise[0]) / kBitTime);
     print("fine_row_difference_ps", f.fine_row_difference / ps);
+    print("strobe_level_rise_code", f.strobe_level_rise);
+    print("strobe_level_fall_code", f.strobe_level_fall);
 }
 
 // every lane sends PRBS7, lane k delayed by 8k bits
@@ -326,6 +328,17 @@ int run(const Options &options) {
     if (nominal.done)
         print("train_word_clocks", nominal.word_clocks);
     print("trained_bits", nominal.passing_lanes);
+    print("strobe_trim", nominal.strobe_trim);
+
+    // the strobe copy's output at the trained strobe trim in the level run, input-referred by the
+    // amplifier's dc gain; a code outside the run's window has no figure
+    const int window = nominal.strobe_trim - static_cast<int>(f.strobe_window_first);
+    if (window >= 0 && window < kLevelCodes)
+        print("strobe_cal_residual_mv", f.strobe_output[window] / f.amp_gain * 1e3);
+    else
+        std::printf("no strobe_cal_residual_mv: strobe trim %d is outside the level run's codes %d to %d\n",
+                    nominal.strobe_trim, static_cast<int>(f.strobe_window_first),
+                    static_cast<int>(f.strobe_window_first) + kLevelCodes - 1);
     print("nominal_out_of_range", nominal.out_of_range);
 
     // Eye centre pushed past each end of the VREF range. The middle of the pad's swing, the level

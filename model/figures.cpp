@@ -14,7 +14,7 @@ namespace culvo {
 
 namespace {
 
-constexpr int kVersion = 1;
+constexpr int kVersion = 2;
 
 [[noreturn]] void fail_at(const std::string &path, long line, const std::string &reason) {
     throw std::runtime_error(path + ":" + std::to_string(line) + ": " + reason);
@@ -53,7 +53,7 @@ const char *const kScalars[] = {
     "vdd", "vref_run", "response_start", "response_step", "response_points", "pad_to_slicer_rise",
     "pad_to_slicer_fall", "kickback_clock", "amp_gain", "amp_offset", "amp_output_level", "slicer_offset",
     "slicer_sensitivity", "slicer_polarity", "strobe_pad_rise", "strobe_pad_fall", "decision_delay_rise", "decision_delay_fall",
-    "fine_row_difference", "cpu_seconds"};
+    "fine_row_difference", "strobe_window_first", "strobe_level_rise", "strobe_level_fall", "cpu_seconds"};
 
 Response *response_of(BlockFigures &f, const std::string &name) {
     std::map<std::string, Response *> table = {
@@ -90,6 +90,9 @@ double *scalar_of(BlockFigures &f, const std::string &name) {
         {"decision_delay_rise", &f.decision_delay_rise},
         {"decision_delay_fall", &f.decision_delay_fall},
         {"fine_row_difference", &f.fine_row_difference},
+        {"strobe_window_first", &f.strobe_window_first},
+        {"strobe_level_rise", &f.strobe_level_rise},
+        {"strobe_level_fall", &f.strobe_level_fall},
         {"cpu_seconds", &f.cpu_seconds}};
     auto found = table.find(name);
     return found == table.end() ? nullptr : found->second;
@@ -145,6 +148,7 @@ void write_figures(const BlockFigures &f, const std::string &path) {
     list("decision_fall", f.decision_fall);
     list("kickback_low", f.kickback_low);
     list("kickback_high", f.kickback_high);
+    list("strobe_output", f.strobe_output);
     for (const char *name : kResponses)
         list(name, response_of(const_cast<BlockFigures &>(f), name)->values);
 
@@ -249,11 +253,13 @@ BlockFigures read_figures(const std::string &path) {
     f.decision_fall = need("decision_fall", kDelayCodes);
     f.kickback_low = need("kickback_low", kKickbackBins);
     f.kickback_high = need("kickback_high", kKickbackBins);
+    f.strobe_output = need("strobe_output", kLevelCodes);
 
     // nothing left over
     std::map<std::string, bool> known = {{"version", true}, {"corner", true}, {"trim_table", true},
                                          {"vref_table", true}, {"decision_rise", true}, {"decision_fall", true},
-                                         {"kickback_low", true}, {"kickback_high", true}};
+                                         {"kickback_low", true}, {"kickback_high", true},
+                                         {"strobe_output", true}};
     for (const char *name : kScalars)
         known[name] = true;
     for (const char *name : kResponses)
@@ -269,6 +275,13 @@ BlockFigures read_figures(const std::string &path) {
             fail_at(path, where["vref_table"], "vref_table does not rise at code " + std::to_string(code));
     if (f.slicer_polarity != 1 && f.slicer_polarity != -1)
         fail_at(path, where["slicer_polarity"], "slicer_polarity must be 1 or -1");
+    const double first = f.strobe_window_first;
+    if (first != std::floor(first) || first < 0 || first + kLevelCodes > kTrimCodes)
+        fail_at(path, where["strobe_window_first"], "strobe_window_first must be a code with the window inside 0 to 127");
+    if (f.strobe_level_rise != std::floor(f.strobe_level_rise) || f.strobe_level_fall != std::floor(f.strobe_level_fall) ||
+        f.strobe_level_rise < 0 || f.strobe_level_rise > kTrimCodes || f.strobe_level_fall < -1 ||
+        f.strobe_level_fall >= f.strobe_level_rise)
+        fail_at(path, where["strobe_level_rise"], "strobe_level_rise and strobe_level_fall must be codes with fall below rise");
     if (!(f.amp_gain > 0))
         fail_at(path, where["amp_gain"], "amp_gain must be positive");
     return f;

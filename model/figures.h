@@ -10,6 +10,7 @@ constexpr int kVrefCodes = 64;
 constexpr int kTrimCodes = 128;
 constexpr int kDelayCodes = 128;
 constexpr int kKickbackBins = 200;
+constexpr int kLevelCodes = 13;  // trim codes of the strobe copy's level run
 
 // A waveform on a uniform grid: value k is at start + k * step.
 struct Response {
@@ -58,6 +59,12 @@ struct BlockFigures {
     std::vector<double> decision_rise, decision_fall;
     double decision_delay_rise = 0, decision_delay_fall = 0;
     double fine_row_difference = 0;  // largest fine step difference between coarse codes 0 and 15
+
+    // strobe copy with cal_stb high, at the slice's stb_level pin: trim codes where the level
+    // turns high going up and low going down, and stb_p - stb_n going up from the window's first code
+    double strobe_window_first = 0;
+    double strobe_level_rise = 0, strobe_level_fall = 0;
+    std::vector<double> strobe_output;
 
     double cpu_seconds = 0;
 };

@@ -136,7 +136,7 @@ TrainResult train(const BlockFigures &f, const TrainSetup &setup) {
         vref = top->vref_code;
         if (changed)
             path.set_codes(vref, trims, setup.memory_offset);
-        top->stb_level = top->cal_stb ? (f.trim_table[top->strobe_trim] > 0) : 0;
+        top->stb_level = top->cal_stb ? strobe_copy_level(f, top->strobe_trim, top->stb_level) : 0;
     };
 
     auto slicer_clock = [&](const ClockEvent &event) {

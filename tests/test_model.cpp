@@ -73,6 +73,11 @@ BlockFigures synthetic() {
     f.kickback_low.assign(kKickbackBins, 0);
     f.kickback_high.assign(kKickbackBins, 0);
     f.kickback_clock = 0.25 * ns;
+    f.strobe_window_first = 58;
+    f.strobe_level_rise = 65;
+    f.strobe_level_fall = 63;
+    for (int k = 0; k < kLevelCodes; ++k)
+        f.strobe_output.push_back(5e-3 * (58 + k - 64.5));
     f.cpu_seconds = 1;
     return f;
 }
@@ -119,6 +124,61 @@ void test_figure_file() {
     CHECK_THROWS(read_figures(variant("amp_gain = 4\n", "amp_gain = nan\n")), "not a finite number");
     CHECK_THROWS(read_figures(variant("amp_gain = 4\n", "amp_gain = -4\n")), "amp_gain must be positive");
     CHECK_THROWS(read_figures(variant("slicer_polarity = 1\n", "slicer_polarity = 0\n")), "1 or -1");
+    CHECK_NEAR(back.strobe_level_rise, 65, 0);
+    CHECK_NEAR(back.strobe_output[12], 5e-3 * 5.5, 1e-12);
+    CHECK_THROWS(read_figures(variant("strobe_level_fall = 63\n", "strobe_level_fall = 65\n")), "fall below rise");
+    CHECK_THROWS(read_figures(variant("strobe_window_first = 58\n", "strobe_window_first = 120\n")),
+                 "window inside");
+    CHECK_THROWS(read_figures(variant("strobe_output = ", "strobe_output = 1 ")), "needs 13");
+}
+
+// The level run's flips: known answers, a pass that turns twice or the wrong way, passes that
+// contradict each other, and the model's level with its hysteresis taken from both sides
+void test_strobe_level() {
+    const std::vector<int> up = {0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1};
+    const std::vector<int> down = {1, 1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0};
+    StrobeFlips flips = strobe_flips(58, up, down);
+    CHECK(flips.rise == 65);
+    CHECK(flips.fall == 62);
+
+    // stuck low or high throughout: never high, or high at every code
+    const std::vector<int> low(kLevelCodes, 0), high(kLevelCodes, 1);
+    flips = strobe_flips(58, low, low);
+    CHECK(flips.rise == kTrimCodes && flips.fall == kTrimCodes - 1);
+    flips = strobe_flips(58, high, high);
+    CHECK(flips.rise == 0 && flips.fall == -1);
+
+    std::vector<int> twice = up;
+    twice[2] = 1;
+    CHECK_THROWS(strobe_flips(58, twice, down), "changes 3 times");
+    std::vector<int> backward(up.rbegin(), up.rend());
+    CHECK_THROWS(strobe_flips(58, backward, down), "wrong way on the way up");
+    CHECK_THROWS(strobe_flips(58, up, low), "at or above");
+    CHECK_THROWS(strobe_flips(58, std::vector<int>(up.begin(), up.end() - 1), down), "needs 13");
+    std::vector<int> garbled = up;
+    garbled[4] = 2;
+    CHECK_THROWS(strobe_flips(58, garbled, down), "neither 0 nor 1");
+    CHECK_THROWS(strobe_flips(120, up, down), "leaves the trim codes");
+
+    // hysteresis between fall 62 and rise 65: the band keeps the previous level
+    BlockFigures f = synthetic();
+    f.strobe_level_rise = 65;
+    f.strobe_level_fall = 62;
+    CHECK(strobe_copy_level(f, 65, 0) == 1);
+    CHECK(strobe_copy_level(f, 62, 1) == 0);
+    CHECK(strobe_copy_level(f, 64, 0) == 0);
+    CHECK(strobe_copy_level(f, 63, 1) == 1);
+    CHECK(strobe_copy_level(f, 127, 0) == 1 && strobe_copy_level(f, 0, 1) == 0);
+
+    // window about the code nearest balance, kept inside the codes
+    std::vector<double> table;
+    for (int code = 0; code < kTrimCodes; ++code)
+        table.push_back(2e-3 * (code - 70.2));
+    CHECK(level_window_first(table) == 64);
+    for (double &v : table)
+        v += 2e-3 * 69;
+    CHECK(level_window_first(table) == 0);
+    CHECK_THROWS(level_window_first({1, 2}), "all 128 codes");
 }
 
 void test_superposition() {
@@ -621,6 +681,7 @@ int main() {
         test_crosstalk();
         test_block_measurements();
         test_strobe_plan();
+        test_strobe_level();
         test_eyes();
         test_spread();
         test_margin_scan();
