@@ -17,8 +17,8 @@ rneg neg_s neg 1k
 * case 1: common mode 0.75 V
 vsup1 vdd1 0 {vdd}
 xsource1 inp1 inn1 strobe_source cm=0.75 swing=0.3
-xc2ct1 inp1 inn1 outt1 vdd1 0 culvo_c2c
-xc2cc1 inn1 inp1 outc1 vdd1 0 culvo_c2c
+xc2ct1 inp1 inn1 outt1 0 levelt1 vdd1 0 culvo_c2c
+xc2cc1 inn1 inp1 outc1 0 levelc1 vdd1 0 culvo_c2c
 cw_inp1 inp1 0 5f
 cw_inn1 inn1 0 5f
 cw_outt1 outt1 0 8f
@@ -31,8 +31,8 @@ cw_dly_outc1 dly_outc1 0 8f
 * case 2: common mode 1.0 V
 vsup2 vdd2 0 {vdd}
 xsource2 inp2 inn2 strobe_source cm=1.0 swing=0.3
-xc2ct2 inp2 inn2 outt2 vdd2 0 culvo_c2c
-xc2cc2 inn2 inp2 outc2 vdd2 0 culvo_c2c
+xc2ct2 inp2 inn2 outt2 0 levelt2 vdd2 0 culvo_c2c
+xc2cc2 inn2 inp2 outc2 0 levelc2 vdd2 0 culvo_c2c
 cw_inp2 inp2 0 5f
 cw_inn2 inn2 0 5f
 cw_outt2 outt2 0 8f
@@ -45,8 +45,8 @@ cw_dly_outc2 dly_outc2 0 8f
 * case 3: common mode 1.3 V
 vsup3 vdd3 0 {vdd}
 xsource3 inp3 inn3 strobe_source cm=1.3 swing=0.3
-xc2ct3 inp3 inn3 outt3 vdd3 0 culvo_c2c
-xc2cc3 inn3 inp3 outc3 vdd3 0 culvo_c2c
+xc2ct3 inp3 inn3 outt3 0 levelt3 vdd3 0 culvo_c2c
+xc2cc3 inn3 inp3 outc3 0 levelc3 vdd3 0 culvo_c2c
 cw_inp3 inp3 0 5f
 cw_inn3 inn3 0 5f
 cw_outt3 outt3 0 8f
@@ -59,8 +59,8 @@ cw_dly_outc3 dly_outc3 0 8f
 * case 4: common mode 0.75 V
 vsup4 vdd4 0 {vdd}
 xsource4 inp4 inn4 strobe_source cm=0.75 swing=0.8
-xc2ct4 inp4 inn4 outt4 vdd4 0 culvo_c2c
-xc2cc4 inn4 inp4 outc4 vdd4 0 culvo_c2c
+xc2ct4 inp4 inn4 outt4 0 levelt4 vdd4 0 culvo_c2c
+xc2cc4 inn4 inp4 outc4 0 levelc4 vdd4 0 culvo_c2c
 cw_inp4 inp4 0 5f
 cw_inn4 inn4 0 5f
 cw_outt4 outt4 0 8f
@@ -73,8 +73,8 @@ cw_dly_outc4 dly_outc4 0 8f
 * case 5: common mode 1.0 V
 vsup5 vdd5 0 {vdd}
 xsource5 inp5 inn5 strobe_source cm=1.0 swing=0.8
-xc2ct5 inp5 inn5 outt5 vdd5 0 culvo_c2c
-xc2cc5 inn5 inp5 outc5 vdd5 0 culvo_c2c
+xc2ct5 inp5 inn5 outt5 0 levelt5 vdd5 0 culvo_c2c
+xc2cc5 inn5 inp5 outc5 0 levelc5 vdd5 0 culvo_c2c
 cw_inp5 inp5 0 5f
 cw_inn5 inn5 0 5f
 cw_outt5 outt5 0 8f
@@ -87,8 +87,8 @@ cw_dly_outc5 dly_outc5 0 8f
 * case 6: common mode 1.3 V
 vsup6 vdd6 0 {vdd}
 xsource6 inp6 inn6 strobe_source cm=1.3 swing=0.8
-xc2ct6 inp6 inn6 outt6 vdd6 0 culvo_c2c
-xc2cc6 inn6 inp6 outc6 vdd6 0 culvo_c2c
+xc2ct6 inp6 inn6 outt6 0 levelt6 vdd6 0 culvo_c2c
+xc2cc6 inn6 inp6 outc6 0 levelc6 vdd6 0 culvo_c2c
 cw_inp6 inp6 0 5f
 cw_inn6 inn6 0 5f
 cw_outt6 outt6 0 8f

@@ -24,8 +24,8 @@ xpsc rdqs_c_pad rdqs_c vdd 0 culvo_pad
 xbias ibias_dq ibias_stb vdd 0 culvo_bias
 xamps rdqs_t rdqs_c vcal stb_p stb_n ibias_stb strim0 strim1 strim2 strim3 strim4 strim5 strim6
 + cal_stb vdd 0 culvo_amp
-xc2ct stb_p stb_n stb_t vdd 0 culvo_c2c
-xc2cc stb_n stb_p stb_c vdd 0 culvo_c2c
+xc2ct stb_p stb_n stb_t cal_stb stb_level vdd 0 culvo_c2c
+xc2cc stb_n stb_p stb_c 0 stb_level_c vdd 0 culvo_c2c
 xdlyt stb_t coarse0 coarse1 coarse2 coarse3 fine0 fine1 fine2 stb_dly_t vdd 0 culvo_dly
 xdlyc stb_c coarse0 coarse1 coarse2 coarse3 fine0 fine1 fine2 stb_dly_c vdd 0 culvo_dly
 xclk stb_dly_t stb_dly_c en swap rst_n clk clkb vdd 0 culvo_clk
@@ -43,6 +43,8 @@ rstrim4 strim4 0 1k
 rstrim5 strim5 0 1k
 rstrim6 strim6 vdd 1k
 rcal_stb cal_stb 0 1k
+* the logic input on the calibration level (estimate)
+cl_stb_level stb_level 0 5f
 
 * slicers and deserialiser flops on clk and clkb
 * The amplifier output toggles every 3.5 ns, so both slicers and every flop keep switching.

@@ -69,10 +69,13 @@ a4 zs behav_low
 a5 zr behav_low
 .ends culvo_slicer
 
-.subckt culvo_c2c inp inn out vdd vss
+.subckt culvo_c2c inp inn out cal level vdd vss
 b1 t vss v = v(inp) > v(inn) ? 1.8 : 0
 r1 t out 1k
 c1 out vss 30f
+b2 l vss v = v(cal) > 0.9 && v(inp) > v(inn) ? 1.8 : 0
+r2 l level 1k
+c2 level vss 5f
 .ends culvo_c2c
 
 .subckt culvo_dly in coarse0 coarse1 coarse2 coarse3 fine0 fine1 fine2 out vdd vss

@@ -1,5 +1,5 @@
 * culvo_c2c: strobe differential to CMOS, out high when inp > inn
-.subckt culvo_c2c inp inn out vdd vss
+.subckt culvo_c2c inp inn out cal level vdd vss
 
 * tail reference
 * Set by a poly resistor rather than self-biased, because a bias taken from an inverter
@@ -50,4 +50,16 @@ xno out b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 * matching load on a
 xpd dummy a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnd dummy a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* calibration level
+* Taken from the matching inverter, whose output is the complement of out, so the strobe's timing
+* path keeps its load. The NOR holds level low unless cal is high, so it stays still while the
+* strobe runs. Minimum sizes, to keep the load on dummy small: it drives a static level into a
+* few fF of logic input.
+xpcb cal_b cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xncb cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpl1 level_mid dummy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xpl2 level cal_b level_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xnl1 level dummy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnl2 level cal_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends culvo_c2c

@@ -1,6 +1,6 @@
 * culvo_slice_rx: read half of the slice, from the DQ pad's core net and the RDQS pads to the deserialiser (parent netlist)
 .subckt culvo_slice_rx dq_core rdqs_t_pad rdqs_c_pad
-+ q0 q1 q2 q3 q4 q5 q6 q7 ck250_rx rst_n_rx cal cal_stb
++ q0 q1 q2 q3 q4 q5 q6 q7 ck250_rx stb_level rst_n_rx cal cal_stb
 + vref0 vref1 vref2 vref3 vref4 vref5
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + strim0 strim1 strim2 strim3 strim4 strim5 strim6
@@ -32,8 +32,10 @@ xamps rdqs_t rdqs_c vref stb_p stb_n ibias_stb strim0 strim1 strim2 strim3 strim
 * Two converters on swapped inputs, each with its own delay line on the shared code, give clk
 * and clkb from rising edges of matched paths, so the converter's duty error never reaches
 * the odd sampling point.
-xc2ct stb_p stb_n stb_t vdd_stb vss culvo_c2c
-xc2cc stb_n stb_p stb_c vdd_stb vss culvo_c2c
+* The true converter's level goes to the logic for the strobe calibration. The other's level gate
+* is held off and only matches the load.
+xc2ct stb_p stb_n stb_t cal_stb stb_level vdd_stb vss culvo_c2c
+xc2cc stb_n stb_p stb_c vss stb_level_c vdd_stb vss culvo_c2c
 xdlyt stb_t coarse0 coarse1 coarse2 coarse3 fine0 fine1 fine2 stb_dly_t vdd_stb vss culvo_dly
 xdlyc stb_c coarse0 coarse1 coarse2 coarse3 fine0 fine1 fine2 stb_dly_c vdd_stb vss culvo_dly
 xclk stb_dly_t stb_dly_c en swap rst_n_rx clk clkb vdd_stb vss culvo_clk

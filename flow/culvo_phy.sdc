@@ -49,7 +49,7 @@ set_output_delay -clock clk_word -max [expr {0.2 * $word_period}] $core_outputs
 set_output_delay -clock clk_word -min 0 $core_outputs
 
 # asynchronous inputs
-# rst_n is released through the reset synchroniser, and stb_level (culvo_c2c's static output
+# rst_n is released through the reset synchroniser, and stb_level (lane 0's slice pin, static
 # during strobe calibration) enters through a two-flop synchroniser. Both get a bound of one word
 # clock and no hold or removal check.
 set async_inputs [get_ports {rst_n stb_level}]

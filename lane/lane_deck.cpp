@@ -46,7 +46,7 @@ const std::vector<std::string> &write_half_ports() {
 const std::vector<std::string> &read_half_ports() {
     static const std::vector<std::string> ports = {
         "dq_core", "rdqs_t_pad", "rdqs_c_pad", "q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "ck250_rx",
-        "rst_n_rx", "cal", "cal_stb", "vref0", "vref1", "vref2", "vref3", "vref4", "vref5", "trim0", "trim1",
+        "stb_level", "rst_n_rx", "cal", "cal_stb", "vref0", "vref1", "vref2", "vref3", "vref4", "vref5", "trim0", "trim1",
         "trim2", "trim3", "trim4", "trim5", "trim6", "strim0", "strim1", "strim2", "strim3", "strim4", "strim5",
         "strim6", "coarse0", "coarse1", "coarse2", "coarse3", "fine0", "fine1", "fine2", "swap", "en", "vdd_rx",
         "vdd_stb", "0"};
@@ -120,7 +120,7 @@ void instance(std::ostringstream &deck, const char *name, const std::vector<std:
 void logic_loads(std::ostringstream &deck, bool read) {
     deck << "\n* logic inputs\n";
     if (read)
-        for (const char *load : {"q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "ck250_rx"})
+        for (const char *load : {"q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "ck250_rx", "stb_level"})
             deck << "cl_" << load << " " << load << " 0 5f\n";
     else
         deck << "cl_ck250_tx ck250_tx 0 20f\n";

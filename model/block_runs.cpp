@@ -190,13 +190,13 @@ void channel(std::ostringstream &deck) {
 // the clk edges moved by about 8 ps on average. The edge run keeps the default, because the model
 // takes its waveforms as they are.
 void control(std::ostringstream &deck, double stop, const std::string &wave, const std::vector<std::string> &vectors,
-             bool relaxed = true) {
+             bool relaxed = true, double step = 10 * ps) {
     deck << "\n.control\nset num_threads=1\noption klu noopiter gminsteps=20" << (relaxed ? " reltol=5e-3" : "")
          << "\n";
     deck << "save";
     for (const auto &v : vectors)
         deck << " " << v;
-    deck << "\ntran 10p " << number(stop) << "\n";
+    deck << "\ntran " << number(step) << " " << number(stop) << "\n";
     deck << "linearize";
     for (const auto &v : vectors)
         deck << " " << v;
@@ -256,7 +256,8 @@ std::string strobe_deck(const RunSetup &s, const StrobePlan &plan) {
     deck << "* vcal only matters with cal_stb high, so a bench level at mid-supply holds it\n";
     deck << "vvcal vref 0 " << number(0.5 * v) << "\n";
     deck << "xamps rdqs_t rdqs_c vref stb_p stb_n ibias_stb" << bits("strim", 7) << " cal_stb vdd 0 culvo_amp\n";
-    deck << "xc2ct stb_p stb_n stb_t vdd 0 culvo_c2c\nxc2cc stb_n stb_p stb_c vdd 0 culvo_c2c\n";
+    deck << "xc2ct stb_p stb_n stb_t cal_stb stb_level vdd 0 culvo_c2c\nxc2cc stb_n stb_p stb_c 0 stb_level_c vdd 0 culvo_c2c\n";
+    deck << "cl_stb_level stb_level 0 5f\n";
     deck << "xdlyt stb_t" << bits("coarse", 4) << bits("fine", 3) << " stb_dly_t vdd 0 culvo_dly\n";
     deck << "xdlyc stb_c" << bits("coarse", 4) << bits("fine", 3) << " stb_dly_c vdd 0 culvo_dly\n";
     deck << "xclk stb_dly_t stb_dly_c en swap rst_n clk clkb vdd 0 culvo_clk\n";
@@ -287,56 +288,39 @@ std::string strobe_deck(const RunSetup &s, const StrobePlan &plan) {
     return deck.str();
 }
 
-// The strobe copy's calibration level as the logic reads it, at culvo_slice's stb_level pin with
-// cal_stb high. The whole slice is here, its write half idle and DQ held low. RDQS keeps running,
-// because the memory's strobe does not stop for the calibration.
+// The strobe copy's calibration level as the logic reads it, at the stb_level pin of the read half
+// of culvo_slice with cal_stb high, with DQ held low and RDQS parked. The write half is left out,
+// as in the lane's read decks, because ngspice's netlist expansion grows faster than the netlist
+// and the whole slice took twice the CPU for nothing that the level sees.
 std::string level_deck(const RunSetup &s, int first) {
     std::ostringstream deck;
-    preamble(deck, s, "* culvo model block run: the strobe copy's calibration level at the slice's pin", true);
-    for (const char *parent : {"culvo_ser", "culvo_des", "culvo_slice_tx", "culvo_slice_rx", "culvo_slice"})
+    preamble(deck, s, "* culvo model block run: the strobe copy's calibration level at the slice's pin", false);
+    for (const char *parent : {"culvo_des", "culvo_slice_rx"})
         deck << ".include " << s.root << "/circuits/" << parent << ".sp\n";
     const double v = s.vdd;
 
-    std::vector<std::pair<double, double>> rise, fall;
-    for (double t = kStrobeStart; t < level_stop(); t += kPeriod) {
-        rise.push_back({t, v});
-        rise.push_back({t + kUi, 0});
-        fall.push_back({t, 0});
-        fall.push_back({t + kUi, v});
-    }
-    deck << "\n* memory end, DQ low and RDQS running, each through 40 ohm into its own pad\n";
-    deck << "vdq dq_src 0 0\nrdq dq_src dq_far " << number(kMemoryOhms) << "\n";
-    deck << "cpad_dq dq_far 0 " << number(kBenchPad) << "\n";
-    deck << "xch agg1_near dq_pad agg2_near agg1_far dq_far agg2_far culvo_channel\n";
-    deck << "ragg1 agg1_far 0 " << number(kMemoryOhms) << "\nragg2 agg2_far 0 " << number(kMemoryOhms) << "\n";
-    deck << "cpad_agg1_near agg1_near 0 " << number(kBenchPad) << "\ncpad_agg2_near agg2_near 0 "
-         << number(kBenchPad) << "\n";
-    deck << stepped_source("vrt", "rt_src", rise, 0, kMemoryEdge);
-    deck << "rrt rt_src rdqs_t_far " << number(kMemoryOhms) << "\n";
-    deck << stepped_source("vrc", "rc_src", fall, v, kMemoryEdge);
-    deck << "rrc rc_src rdqs_c_far " << number(kMemoryOhms) << "\n";
-    deck << "cpad_t rdqs_t_far 0 " << number(kBenchPad) << "\ncpad_c rdqs_c_far 0 " << number(kBenchPad) << "\n";
-    deck << "xlt rdqs_t_pad rdqs_t_far culvo_strobe_line\nxlc rdqs_c_pad rdqs_c_far culvo_strobe_line\n";
+    deck << "\n* memory end, DQ low, RDQS_t low and RDQS_c high, each through 40 ohm, on the host pads with the\n"
+            "* memory's own 200 fF, since the channel carries only static levels here\n";
+    deck << "rdq dq_pad 0 " << number(kMemoryOhms) << "\n";
+    deck << "rrt rdqs_t_pad 0 " << number(kMemoryOhms) << "\nrrc rdqs_c_pad code_hi " << number(kMemoryOhms) << "\n";
+    deck << "cpad_dq dq_pad 0 " << number(kBenchPad) << "\ncpad_t rdqs_t_pad 0 " << number(kBenchPad)
+         << "\ncpad_c rdqs_c_pad 0 " << number(kBenchPad) << "\n";
 
-    deck << "\n* the slice, one supply for all three of its nets\n";
-    deck << "xslice dq_pad rdqs_t_pad rdqs_c_pad" << bits("d", 8) << " ck1g rst_n_tx ck250_tx" << bits("q", 8)
-         << " ck250_rx stb_level rst_n_rx slew0 slew1 oe cal cal_stb\n+" << bits("vref", 6) << bits("trim", 7)
-         << bits("strim", 7) << bits("coarse", 4) << bits("fine", 3) << " swap en vdd vdd vdd 0 culvo_slice\n";
+    deck << "\n* DQ pad and the read half of culvo_slice\n";
+    deck << "xpdq dq_pad dq_core vdd 0 culvo_pad\ncw_dq_core dq_core 0 20f\n";
+    deck << "xrx dq_core rdqs_t_pad rdqs_c_pad" << bits("q", 8) << " ck250_rx stb_level rst_n_rx cal cal_stb\n+"
+         << bits("vref", 6) << bits("trim", 7) << bits("strim", 7) << bits("coarse", 4) << bits("fine", 3)
+         << " swap en vdd vdd 0 culvo_slice_rx\n";
     deck << "* logic inputs (estimate)\n";
     for (const char *load : {"q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "ck250_rx", "stb_level"})
         deck << "cl_" << load << " " << load << " 0 5f\n";
-    deck << "cl_ck250_tx ck250_tx 0 20f\n";
 
     deck << "\n* the logic's static outputs during strobe calibration, through 1 kohm\n";
-    code_inputs(deck, "d", 0, 8);
     code_inputs(deck, "vref", 32, 6);
     code_inputs(deck, "trim", 64, 7);
     code_inputs(deck, "coarse", 0, 4);
     code_inputs(deck, "fine", 0, 3);
-    code_inputs(deck, "slew", 2, 2);
-    deck << "rc_oe oe 0 1k\nrc_rst_n_tx rst_n_tx 0 1k\nrc_rst_n_rx rst_n_rx 0 1k\nrc_cal cal 0 1k\n";
-    deck << "rc_cal_stb cal_stb code_hi 1k\nrc_swap swap 0 1k\nrc_en en 0 1k\n";
-    deck << "* bench clock held low through 50 ohm\nrck ck1g 0 50\n";
+    deck << "rc_rst_n_rx rst_n_rx 0 1k\nrc_cal cal 0 1k\nrc_cal_stb cal_stb code_hi 1k\nrc_swap swap 0 1k\nrc_en en 0 1k\n";
 
     deck << "\n* strobe trim: 64 while the slice settles, then codes " << first << " to " << first + kLevelCodes - 1
          << " up and back down, " << number(kLevelSlot / ns) << " ns each\n";
@@ -349,8 +333,9 @@ std::string level_deck(const RunSetup &s, int first) {
         deck << stepped_source("v" + node, node + "_src", steps, (64 >> bit) & 1 ? v : 0, kCodeEdge);
         deck << "r" << node << " " << node << "_src " << node << " 1k\n";
     }
-    control(deck, level_stop(), s.dir + "/level.txt",
-            {"v(stb_level)", "v(xslice.xrx.stb_p)", "v(xslice.xrx.stb_n)"});
+    // static levels, so a 100 ps step serves
+    control(deck, level_stop(), s.dir + "/level.txt", {"v(stb_level)", "v(xrx.stb_p)", "v(xrx.stb_n)"}, true,
+            100 * ps);
     return deck.str();
 }
 
@@ -717,7 +702,7 @@ void measure_dc(const std::string &deck, const std::string &vref, const std::str
 void measure_levels(const std::string &wave, int first, BlockFigures &f) {
     auto traces = read_wrdata(wave);
     const Trace &level = column(traces, "v(stb_level)");
-    Trace output = difference(column(traces, "v(xslice.xrx.stb_p)"), column(traces, "v(xslice.xrx.stb_n)"));
+    Trace output = difference(column(traces, "v(xrx.stb_p)"), column(traces, "v(xrx.stb_n)"));
     const std::vector<int> codes = level_codes(first);
     std::vector<int> up, down;
     f.strobe_output.clear();

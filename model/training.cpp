@@ -186,7 +186,7 @@ TrainResult train(const BlockFigures &f, const TrainSetup &setup) {
     auto strobe_edge = [&](double t) {
         bool rising = strobe % 2 == 0;
         ++strobe;
-        // with cal_stb high the strobe copy's inputs sit on VREF, so no edge comes through
+        // RDQS is parked during strobe calibration, so no edge reaches the slicers
         if (top->cal_stb)
             return;
         int code = top->dly_coarse * 8 + top->dly_fine;
