@@ -39,6 +39,7 @@ d0 to d7 and the static codes, and reads q0 to q7 on ck250_rx.
 
    RDQS_t, RDQS_c --> culvo_pad x2 --> culvo_amp (strobe copy)              vdd_stb
      +-> culvo_c2c (inp, inn) --> culvo_dly (coarse, fine) --> in_t --+
+     |        +--> level (cal = cal_stb) --> stb_level                |
      +-> culvo_c2c (inn, inp) --> culvo_dly (coarse, fine) --> in_c --+--> culvo_clk (en, swap) --> clk, clkb
 
 Operating conditions
@@ -98,6 +99,10 @@ Pins of the slice
    * - ck250_rx, rst_n_rx
      - out, in
      - 250 MHz read word clock and deserialiser reset
+   * - stb_level
+     - out
+     - strobe copy's calibration level: high while cal_stb is high and the
+       strobe amplifier's output is positive, low whenever cal_stb is low
    * - slew0, slew1, oe
      - in
      - driver slew code (default 2) and output enable
@@ -126,7 +131,7 @@ Blocks
 ------
 
 Each block is one subcircuit in ``circuits/``. The ports follow the plan,
-with two changes noted below.
+with the changes noted below.
 
 .. list-table::
    :header-rows: 1
@@ -171,9 +176,13 @@ with two changes noted below.
      - d_r d_f clk clkb rst_n q0..q7 ck250_rx vdd vss
      - /4 divider on clkb, word clock buffered inside
    * - culvo_c2c
-     - inp inn out vdd vss
+     - inp inn out cal level vdd vss
      - LVT NMOS pair with mirrored outputs and a weak latch, two per slice
-       on swapped inputs so that only rising outputs time the slicers
+       on swapped inputs so that only rising outputs time the slicers.
+       ``cal`` and ``level`` are new: level is the converter's static
+       output gated by cal, taken from the latch's matching inverter so
+       that out keeps its load. In the slice only the true converter's
+       level is used, and the other's gate is held off as a matching load
    * - culvo_dly
      - in coarse0..coarse3 fine0..fine2 out vdd vss
      - spans at least 2 UI at the fast corners rather than one, so that the
@@ -769,9 +778,11 @@ clocks, stepping every coarse code and the fine codes of two coarse rows.
 Each slicer's decision delay is found as the lane finds its own: a 100 mV
 step about the amplifier's output level under data, bisected across one
 clk or clkb edge that the strobe run recorded. The model's sampling margins
-for row model_margin come from a scan of every delay code without jitter and
-noise, because the transistor lane is noiseless, and its eye height for row
-model_eye_height is taken at its own decision instants. Figures below are from the model bench
+for row model_margin are taken as the lane takes its own: from the model's
+eye without jitter and noise (the transistor lane is noiseless) at the
+slicer's threshold, at both slicers' decision instants of the trained code,
+each side's smaller margin. Its eye height for row model_eye_height is
+taken at its own decision instants. Figures below are from the model bench
 in ``signoff run signoff/culvo.toml`` (CI of commit 02d3f21). The model
 keeps each corner's block figures under a key of their inputs, so in that
 run the lane bench simulated the block runs and the model bench took them.
@@ -846,6 +857,76 @@ lies near the top of the range, while all sixteen lanes train (CI of
 edge reached the slicer 12 to 35 ps after the falling one at ss_hot,
 ss_cold and ff_cold, which put the slicer's balanced level below VREF code
 0 and set the flag on the nominal channel there.
+
+Strobe calibration
+~~~~~~~~~~~~~~~~~~
+
+The strobe copy is calibrated on the level that the slice itself gives
+the logic. A level run at each corner holds culvo_slice_rx, the read half
+of culvo_slice as every lane deck holds it, with cal_stb high, DQ low and
+RDQS parked (RDQS_t low, RDQS_c high) through the memory's 40 ohm. It
+steps the strobe trim over 13 codes about the data amplifier's balance,
+4 ns a code, up and then back down, and reads ``stb_level`` at the end of
+each code. In the model the strobe copy's level turns high at the first
+code that read high going up and low at the first that read low going
+down, and keeps its state between the two. The logic's strobe calibration
+then runs on that level, and ``strobe_cal_residual_mv`` is the strobe
+amplifier's output at the trained trim in the level run, divided by the
+amplifier's dc gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model, level run)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - Specification
+   * - Level turns high going up, low going down (strobe trim)
+     - 65, 64
+     - 64, 62
+     - 66, 65
+     - 65, 64
+     - 65, 64
+     - 
+   * - Trained strobe trim
+     - 64
+     - 63
+     - 65
+     - 64
+     - 64
+     - 
+   * - Strobe copy's offset after calibration, input-referred
+     - 0.01 mV
+     - -1.49 mV
+     - 0.81 mV
+     - 0.00 mV
+     - -0.39 mV
+     - 12 mV max
+   * - Level run, CPU seconds
+     - 64
+     - 45
+     - 48
+     - 145
+     - 47
+     - 
+
+The figures are from ``signoff sim signoff/culvo.toml model`` at each corner
+on the circuits and model of commit a138293, five runs at once on one
+machine. RDQS must stay parked while cal_stb is high. In a level run of the
+whole slice at tt with RDQS running at 1 GHz (the level deck of commit
+500d01f on the new circuits), the strobe amplifier's output swung by about
+±450 mV with each strobe edge, because the edges couple through the closed
+60 um input gates onto its stage-1 gates, and ``stb_level`` toggled with it.
+
+The logic reads ``stb_level`` from lane 0's slice only. Every slice takes
+the same ``strobe_trim`` and ``cal_stb``, and the ``stb_level`` pins of
+lanes 1 to 15 are left open. Their strobe copies therefore keep their own
+offset less lane 0's, which shifts their clk and clkb edges against each
+other. No run here measures that, because the model and the lane hold one
+strobe path.
 
 After training the model reads the logic's STATUS and FAIL_LANES registers
 over the register bus and prints one line a lane: ``passed``,

@@ -521,6 +521,40 @@ Fine range still short of a tap at three crossings
    stage whose range tracks the tap across process skew. Not changed.
    Run: dline at all nine crossings as above.
 
+No level for the strobe calibration
+   The logic's strobe calibration votes on ``stb_level``, but no netlist
+   carried it. culvo_slice_rx and culvo_slice had no such pin, and the
+   model made the level from the sign of the trim table, so no run read
+   it from the slice. A level run of the slice with cal_stb high, stepping
+   the strobe trim about the balance, failed on those netlists ("Too many
+   parameters for subcircuit type culvo_slice", row strobe_cal_residual not
+   measured at tt). culvo_c2c now has ports cal and level: a NOR of cal's
+   complement and the output of the latch's matching inverter, which is
+   the complement of out, so out keeps its load. The true converter's
+   level leaves culvo_slice_rx and culvo_slice as ``stb_level``. With
+   0.84 um pull-ups in the NOR the model's out-of-range flag at ff_hot was
+   lost: the training 0.12 V above the range ended with the flag clear,
+   though the decision table had moved by 0.04 ps and the same training
+   on the old block figures set it. So that row rests on a margin far
+   below anything the block runs resolve, and it stands only because the
+   NOR now has minimum devices, which load the matching inverter least.
+   With them, at tt, the converter's delay moved from 206.48 to 206.43 ps
+   (c2c bench), the duty bench's duty error from 10.25 to 9.91 ps and
+   dline's range from 3.4201 to 3.4202 UI. The first level run held the whole culvo_slice with RDQS
+   running and took 437 CPU s at tt. About 95 s of a run that size is
+   ngspice's subcircuit expansion, which grows faster than the netlist
+   (38 s for the read half alone, 5 s for the write half alone), and the
+   strobe edges forced 10 ps steps. With RDQS running the strobe
+   amplifier's output swung by about ±450 mV at every edge, because the
+   edges couple through the closed input gates, and ``stb_level`` averaged
+   1.18 V at the first code. The run now holds the read half with RDQS
+   parked and takes 45 to 145 CPU s a corner, and the datasheet requires
+   RDQS parked during strobe calibration. Runs: ``signoff sim
+   signoff/culvo.toml model`` at tt on commit 500d01f, at every corner on
+   commit a138293 and with the wider NOR before it, the same at ff_hot on
+   commit 86e4677, and ``signoff sim`` of c2c, duty and dline at tt on
+   86e4677 and a138293.
+
 VREF ladder
 -----------
 
@@ -1319,6 +1353,25 @@ C_comp on the heavy side
    112 fF for the real input. C_comp therefore errs high by about 150 fF, as
    the load in the lane decks does. Run: an AC deck at tt of the pad with and
    without culvo_amp_in and culvo_drv_off.
+
+Model margins stepped over the eye's edge
+   Once training read the strobe level from the slice, the lane bench at
+   ss_hot in CI of commit a138293 printed no ``model_margin_error_ps``:
+   "scan_margins: no failing code on the early side of the scan". The
+   block figures had moved by 0.02 ps, but the training, 5,577 word clocks
+   against 5,605 before, centred on delay code 32 instead of 58, one UI
+   earlier. The model took its margins midway between the last passing
+   and the first failing code of a scan without jitter and noise. The
+   eye is 0.974 UI wide there, so its closed part spans about 13 ps while
+   the codes step by 11 to 25 ps, and on the early side of code 32 no code
+   landed in it. The model now takes its margins as the lane takes its
+   own: from its noiseless eye at the slicer's threshold, at both slicers'
+   decision instants of the trained code. At ss_hot that gives 227.2 and
+   256.8 ps against the lane's 219.2 and 237.6 ps, an error of 19.2 ps.
+   The code scan stays for the bathtub plot. Runs: ``signoff sim
+   signoff/culvo.toml lane`` at ss_hot on a138293, ``culvo_model
+   --figures`` on that run's block figures, and the model at ss_hot on
+   commit 86e4677.
 
 Read amplifier limit reference
 ------------------------------

@@ -513,9 +513,9 @@ compared with the transistors.
      - The model's decision delays are measured as the lane measures its
        own, by a 100 mV step bisected across one clk and one clkb edge that
        the strobe run recorded with culvo_des as their load, and the edge
-       run takes VREF from culvo_vref with the slice's MIM. The margins for
-       the row come from a scan without the stated jitter and noise, each
-       eye edge midway between the last passing and the first failing code.
+       run takes VREF from culvo_vref with the slice's MIM. The model takes
+       its margins for the row as the lane does, from its eye without
+       jitter and noise at both slicers' decision instants.
        The lane prints ``model_margin_error_ps``, the worse of the early and
        late differences at the trained code. By ``signoff sim`` the row
        reads 6.8, 15.5, 16.9, 5.5 and 8.8 ps at tt, ss_hot, ss_cold, ff_cold
@@ -656,3 +656,9 @@ compared with the transistors.
        1.01 % by ``signoff sim``). No bench prints the stagger nodes'
        residual swing; the deck in the design notes shows every node within
        43 mV of its rail at the end of each bit.
+   * - CR-11
+     - No pin carried the strobe copy's level, so a chip's strobe
+       calibration ends in fail code 1.
+     - high
+     - culvo_c2c's gated level leaves culvo_slice as ``stb_level``.
+     - Row strobe_cal_residual (model level run).

@@ -8,6 +8,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -106,6 +107,8 @@ struct EyeFigures {
     double height_at_decisions = 0;  // the lane's eye height at its own decision instants
     double combined = 0;
     double slope = 0;
+    std::optional<Margins> margins;  // the lane's sampling margins at its own decision instants
+    std::string margin_error;        // why they were not taken
 };
 
 EyeFigures eyes_at(const BlockFigures &f, const std::vector<LaneSpread> &spread, const TrainResult &trained) {
@@ -139,13 +142,24 @@ EyeFigures eyes_at(const BlockFigures &f, const std::vector<LaneSpread> &spread,
             instants.push_back(t);
     }
     out.height_at_decisions = height_at_instants(traces[kLaneUnderTest], 0, out.lane, pattern, instants, kBitTime);
+    // the margins for row model_margin, taken as the transistor lane takes its own; the eye
+    // runs with swap at 0, so a lane trained with swap set has none
+    if (trained.swap != 0) {
+        out.margin_error = "the eye runs with swap at 0";
+    } else {
+        try {
+            out.margins = eye_margins(out.lane, f, code, kMemoryPhase, t0 + kBitTime, t1 - kBitTime);
+        } catch (const std::exception &error) {
+            out.margin_error = error.what();
+        }
+    }
     out.combined = combined_width(eyes, kBitTime);
     out.slope = crossing_slope(traces[kLaneUnderTest], 0);
     return out;
 }
 
 void write_result(const std::string &path, const TrainResult &r, const EyeFigures &eyes,
-                  const std::optional<ScanMargins> &margins) {
+                  const std::optional<Margins> &margins) {
     std::ofstream out(path);
     out << "vref = " << r.vref << "\n";
     out << "trim = " << r.trims[kLaneUnderTest] << "\n";
@@ -160,9 +174,9 @@ void write_result(const std::string &path, const TrainResult &r, const EyeFigure
     std::snprintf(text, sizeof text, "%.5f", eyes.lane.width_ui);
     out << "eye_width_ui = " << text << "\n";
     if (margins) {
-        std::snprintf(text, sizeof text, "%.3f", margins->early * 1e12);
+        std::snprintf(text, sizeof text, "%.3f", margins->left * 1e12);
         out << "margin_early_ps = " << text << "\n";
-        std::snprintf(text, sizeof text, "%.3f", margins->late * 1e12);
+        std::snprintf(text, sizeof text, "%.3f", margins->right * 1e12);
         out << "margin_late_ps = " << text << "\n";
     }
     if (!out)
@@ -195,11 +209,11 @@ std::pair<double, double> slicer_edges(std::vector<ScanPoint> scan, int chosen, 
 
 // Every delay code at the trained VREF and trims, on the lane that the transistor lane simulates.
 // The scan written for the bathtub carries the stated jitter and noise, with each slicer's errors.
-// The margins of the trained code come from a second scan without them, because the transistor
-// lane they are held to is silent (ngspice's devices make no noise in a transient run), and that
-// scan's edges head the file for the plot's dual-Dirac curves.
-std::optional<ScanMargins> scan_delay(const BlockFigures &f, const std::vector<LaneSpread> &spread,
-                                      const TrainResult &trained, double slope, const std::string &path) {
+// A second scan without them gives each slicer's eye edges, which head the file for the plot's
+// dual-Dirac curves; a slicer that fails on no code of a side has NaN there, because the scan
+// steps by whole codes. The margins of row model_margin come from the eye instead (eyes_at).
+void scan_delay(const BlockFigures &f, const std::vector<LaneSpread> &spread,
+                const TrainResult &trained, double slope, const std::string &path) {
     Impairments stated;
     stated.seed = kNoiseSeed;
     const int chosen = trained.coarse * 8 + trained.fine;
@@ -232,20 +246,6 @@ std::optional<ScanMargins> scan_delay(const BlockFigures &f, const std::vector<L
             << p.errors_falling << "\n";
     if (!out)
         throw std::runtime_error("cannot write " + path);
-
-    if (trained.swap != 0) {
-        std::printf("margins not taken from the scan, because the scan runs with swap at 0\n");
-        return std::nullopt;
-    }
-    try {
-        ScanMargins margins = scan_margins(silent, chosen);
-        print("model_margin_early_ps", margins.early * 1e12);
-        print("model_margin_late_ps", margins.late * 1e12);
-        return margins;
-    } catch (const std::exception &error) {
-        std::printf("margins not measured: %s\n", error.what());
-        return std::nullopt;
-    }
 }
 
 // The model and lane benches both need the block figures of every corner. The first run of a
@@ -418,9 +418,14 @@ int run(const Options &options) {
                     "%.1f mV rms noise at the slicer input, dual-Dirac Q %.3f\n",
                     kEyeBits, stated.jitter * 1e12, stated.noise * 1e3, kQ1e12);
         print("eye_width_1e12_ui", at_rate);
-        const std::optional<ScanMargins> margins =
-            scan_delay(f, setup.spread, nominal, eyes.slope, options.place.dir + "/margin_scan.txt");
-        write_result(options.place.dir + "/model_result.txt", nominal, eyes, margins);
+        if (eyes.margins) {
+            print("model_margin_early_ps", eyes.margins->left * 1e12);
+            print("model_margin_late_ps", eyes.margins->right * 1e12);
+        } else {
+            std::printf("margins not measured: %s\n", eyes.margin_error.c_str());
+        }
+        scan_delay(f, setup.spread, nominal, eyes.slope, options.place.dir + "/margin_scan.txt");
+        write_result(options.place.dir + "/model_result.txt", nominal, eyes, eyes.margins);
         write_trace(nominal, options.place.dir + "/training_trace.txt");
     } else {
         std::printf("no eye figures: training did not finish (fail code %d)\n", nominal.fail_code);

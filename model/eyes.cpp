@@ -128,6 +128,29 @@ long best_alignment_errors(const std::vector<int> &decisions, long first_edge, c
     return best_alignment(decisions, first_edge, bit, max_lag).errors;
 }
 
+std::vector<double> decision_instants(const BlockFigures &f, int code, bool rising, double memory_phase,
+                                      double from, double to) {
+    if (code < 0 || code >= static_cast<int>(f.decision_rise.size()) ||
+        code >= static_cast<int>(f.decision_fall.size()))
+        throw std::runtime_error("decision_instants: delay code " + std::to_string(code) + " has no decision delay");
+    const double after = rising ? f.strobe_pad_rise + f.decision_rise[code] : f.strobe_pad_fall + f.decision_fall[code];
+    std::vector<double> instants;
+    for (long k = rising ? 0 : 1; memory_phase + k * kBitTime + after < to; k += 2) {
+        const double t = memory_phase + k * kBitTime + after;
+        if (t > from)
+            instants.push_back(t);
+    }
+    if (instants.empty())
+        throw std::runtime_error("decision_instants: no decision in the window");
+    return instants;
+}
+
+Margins eye_margins(const Eye &eye, const BlockFigures &f, int code, double memory_phase, double from,
+                    double to) {
+    return worst(decision_margins(eye, decision_instants(f, code, true, memory_phase, from, to), kBitTime),
+                 decision_margins(eye, decision_instants(f, code, false, memory_phase, from, to), kBitTime));
+}
+
 std::vector<ScanPoint> margin_scan(const BlockFigures &f, const std::vector<LaneSpread> &spread,
                                    const Impairments &impairments, int vref, const std::vector<int> &trims,
                                    int lane, long bits, double memory_phase, const BitSource &source) {

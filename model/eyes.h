@@ -28,6 +28,16 @@ double width_at_1e12(double width, double jitter, double noise, double slope);
 // Median slope of a trace where it crosses the threshold.
 double crossing_slope(const Trace &trace, double threshold);
 
+// One slicer's decision instants at a delay code, inside (from, to): memory strobe edge k
+// (rising for even k) at memory_phase + k UI, plus that edge's strobe pad and decision delays.
+std::vector<double> decision_instants(const BlockFigures &figures, int code, bool rising, double memory_phase,
+                                      double from, double to);
+
+// Sampling margins of a delay code on a noiseless eye at the slicer's threshold, as the lane
+// takes its own: each side's smaller margin over both slicers' decision instants in (from, to).
+Margins eye_margins(const Eye &eye, const BlockFigures &figures, int code, double memory_phase, double from,
+                    double to);
+
 // Pad level at which the slicer input's rising and falling crossings come equally late after
 // their memory edges, which is the eye centre as the slicer sees it. Where they never balance
 // it is 2 % of the swing from the rail on the late edge's side.

@@ -569,6 +569,50 @@ void test_margin_scan() {
     }
 }
 
+// decision instants of each slicer and the eye margins over both, with unequal rising and falling delays
+void test_eye_margins() {
+    BlockFigures f = synthetic();
+    f.strobe_pad_fall = 40 * ps;
+    for (int code = 0; code < kDelayCodes; ++code)
+        f.decision_fall[code] = 1 * ns + code * 10 * ps + 7 * ps;
+    // rising: edges 0, 2, 4 ... at 0.5 ns a UI, plus 30 ps and 1.02 ns; falling: odd edges, plus 40 ps and 1.027 ns
+    std::vector<double> rising = decision_instants(f, 2, true, 0, 0, 10 * ns);
+    CHECK(rising.size() == 9);
+    CHECK_NEAR(rising.front(), 1050 * ps, 1e-15);
+    CHECK_NEAR(rising[1] - rising[0], 1 * ns, 1e-15);
+    std::vector<double> falling = decision_instants(f, 2, false, 0, 0, 10 * ns);
+    CHECK(falling.size() == 9);
+    CHECK_NEAR(falling.front(), 1567 * ps, 1e-15);
+    // the window bounds both ends, and the memory phase moves every instant
+    std::vector<double> window = decision_instants(f, 2, true, 100 * ps, 2 * ns, 4 * ns);
+    CHECK(window.size() == 2);
+    CHECK_NEAR(window.front(), 2150 * ps, 1e-15);
+
+    // open from 0.9 to 1.3 ns in each UI: rising decides at 1.05 (150 ps early, 250 late), falling at
+    // 1.067 (167 early, 233 late), so the early side is the rising slicer's and the late the falling's
+    Eye open{0.3, 0.8, 1.1 * ns, 0.9 * ns, 1.3 * ns, 0, 10, 0};
+    Margins m = eye_margins(open, f, 2, 0, 0, 10 * ns);
+    CHECK_NEAR(m.left, 150 * ps, 1e-15);
+    CHECK_NEAR(m.right, 233 * ps, 1e-15);
+    // with the delays the other way round the sides change slicer
+    BlockFigures swapped = f;
+    std::swap(swapped.decision_rise, swapped.decision_fall);
+    std::swap(swapped.strobe_pad_rise, swapped.strobe_pad_fall);
+    m = eye_margins(open, swapped, 2, 0, 0, 10 * ns);
+    CHECK_NEAR(m.left, 150 * ps, 1e-15);
+    CHECK_NEAR(m.right, 233 * ps, 1e-15);
+    m = eye_margins(open, f, 5, 0, 0, 10 * ns);
+    CHECK_NEAR(m.left, 180 * ps, 1e-15);
+    CHECK_NEAR(m.right, 203 * ps, 1e-15);
+
+    Eye closed = open;
+    closed.width_ui = 0;
+    CHECK_THROWS(eye_margins(closed, f, 2, 0, 0, 10 * ns), "closed");
+    CHECK_THROWS(decision_instants(f, kDelayCodes, true, 0, 0, 10 * ns), "no decision delay");
+    CHECK_THROWS(decision_instants(f, -1, true, 0, 0, 10 * ns), "no decision delay");
+    CHECK_THROWS(decision_instants(f, 2, false, 0, 5 * ns, 5.2 * ns), "no decision");
+}
+
 // block-run cache key: comments in the SPICE files are ignored, any other change counts
 void test_input_key() {
     const fs::path dir = fs::temp_directory_path() / "culvo_test_key";
@@ -685,6 +729,7 @@ int main() {
         test_eyes();
         test_spread();
         test_margin_scan();
+        test_eye_margins();
         test_input_key();
         run_test("test_lane_outcomes", test_lane_outcomes);
         run_test("test_flag_onset", test_flag_onset);

@@ -43,6 +43,7 @@ Block figures from their own benches in the same CI run:
 | Strobe duty error at the slicer clocks, RDQS pads to culvo_clk (duty, five corners / nine crossings) | 5.0 to 14.4 ps / -2.8 to 9.1 ps | 25 ps |
 | Both slicers on the amplifier at about 5 mV (3.4 to 5.1 mV at the instants), wrong decisions (amp, five corners) | 0 of 11 a corner | 0 |
 | Drawn amplifier alone on its extracted netlist, bandwidth (culvo_amp, ss_hot / ss_cold) | 1.56 / 1.90 GHz | 1.5 GHz min |
+| Strobe copy's offset after the logic's calibration on the slice's `stb_level` pin, input-referred (model level run, five corners) | -1.49 to 0.81 mV | 12 mV max |
 | Logic testbench: failures, cases, unknown outputs after reset (logic) | 0, 28 (1 listed miss), 0 | 0, at least 4, 0 |
 | Training on the model, word clocks until 16 lanes pass (model, worst corner) | 6837 (ff_hot) | 40,000 max |
 | Eye centre 0.12 V outside the VREF range flagged (model) | every corner | every corner |
