@@ -257,7 +257,7 @@ would find it.
      - Source
    * - Trained VREF code / delay code (coarse x 8 + fine)
      - 31 / 36
-     - 31 / 58
+     - 31 / 32
      - 31 / 33
      - 31 / 29
      - 31 / 62
@@ -290,57 +290,57 @@ would find it.
    * - Read eye height at the slicer threshold and decision instants (mV)
      - 840
      - 1113
-     - 587
+     - 586
      - 678
-     - 1264
+     - 1265
      - 120 min at ss
      - schematic
    * - Read eye width at the slicer threshold (UI)
      - 0.957
      - 0.946
-     - 0.954
+     - 0.953
      - 0.964
      - 0.951
      - 0.55 min at ss
      - schematic
    * - Read eye height at its best phase (mV)
      - 910
-     - 1120
-     - 602
+     - 1119
+     - 599
      - 755
-     - 1341
+     - 1342
      - 
      - schematic
    * - Model against transistors, height at the decisions / width (%)
      - 1.3 / 1.1
-     - 2.8 / 3.0
-     - 0.6 / 0.0
+     - 2.9 / 3.0
+     - 0.4 / 0.0
      - 6.7 / 1.3
-     - 0.2 / 2.7
+     - 0.1 / 2.7
      - 20 max
      - model and schematic
    * - Model against transistors, worse sampling margin (ps)
-     - 7.8
-     - 17.1
-     - 14.8
-     - 3.5
-     - 13.4
+     - 2.1
+     - 19.2
+     - 10.8
+     - 3.0
+     - 15.6
      - 25 max
      - model and schematic
    * - Sampling margin, early / late (ps)
-     - 224 / 244
-     - 234 / 226
-     - 199 / 266
-     - 229 / 248
-     - 246 / 220
+     - 223 / 242
+     - 219 / 238
+     - 194 / 262
+     - 227 / 246
+     - 247 / 220
      - 
      - schematic
    * - Slicer decision delay, rising / falling slicer (ps)
-     - 44 / 43
-     - 96 / 95
+     - 43 / 44
+     - 96 / 91
      - 83 / 83
      - 16 / 16
-     - 30 / 29
+     - 29 / 30
      - 
      - schematic
    * - DQ pad to slicer input, rising / falling DQ (ps)
@@ -352,25 +352,24 @@ would find it.
      - 
      - schematic
    * - Energy per bit, write mode + read mode (pJ)
-     - 19.26
-     - 18.01
+     - 19.25
+     - 17.81
      - 14.77
      - 20.82
-     - 26.26
+     - 26.25
      - 48 max at tt
      - schematic
-   * - CPU seconds with the machine's own ngspice: model, read deck, write deck (CI of 404ef92)
-     - 344, 505, 158
-     - 330, 504, 138
-     - 354, 492, 146
-     - not run to the end
-     - 342, 524, 160
+   * - CPU seconds with the machine's own ngspice: model, read deck, write deck
+     - 460, 526, 143
+     - 423, 506, 137
+     - 459, 508, 139
+     - 667, 597, 146
+     - 440, 547, 146
      - 
      - 
 
-Source: the lane bench in ``signoff run signoff/culvo.toml`` (CI of commit
-50bc876, with the session's faster build of ngspice, which gave the same
-figures as the machine's own build wherever both ran), on the extracted
+Source: the lane bench in ``signoff run signoff/culvo.toml`` (clean-clone
+CI of commit 981336f with the machine's own ngspice), on the extracted
 amplifier and the schematic of every other block. Tables further below that
 name an earlier CI were made before the strobe path's converter pair and
 the model's present block runs.
@@ -783,7 +782,7 @@ eye without jitter and noise (the transistor lane is noiseless) at the
 slicer's threshold, at both slicers' decision instants of the trained code,
 each side's smaller margin. Its eye height for row model_eye_height is
 taken at its own decision instants. Figures below are from the model bench
-in ``signoff run signoff/culvo.toml`` (CI of commit 02d3f21). The model
+in ``signoff run signoff/culvo.toml`` (clean-clone CI of commit 981336f). The model
 keeps each corner's block figures under a key of their inputs, so in that
 run the lane bench simulated the block runs and the model bench took them.
 
@@ -798,11 +797,11 @@ run the lane bench simulated the block runs and the model bench took them.
      - ff_hot
      - Specification
    * - Training, word clocks until 16 lanes pass PRBS7
-     - 5781
+     - 6582
      - 5577
      - 6282
-     - 6454
-     - 5979
+     - 6558
+     - 6854
      - 40,000 max
    * - Lanes trained
      - 16
@@ -826,25 +825,25 @@ run the lane bench simulated the block runs and the model bench took them.
      - no
      - 
    * - Combined eye width at 1e-12, estimate
-     - 0.828 UI
-     - 0.850 UI
-     - 0.834 UI
-     - 0.843 UI
-     - 0.857 UI
+     - 0.822 UI
+     - 0.848 UI
+     - 0.829 UI
+     - 0.826 UI
+     - 0.852 UI
      - 0.45 UI (stretch)
-   * - Sampling margin of lane 7 from the margin scan, early / late, estimate
-     - 225 / 248 ps
-     - 233 / 257 ps
-     - 227 / 262 ps
-     - 236 / 238 ps
-     - 243 / 247 ps
+   * - Sampling margin of lane 7 at its decision instants, early / late
+     - 225 / 241 ps
+     - 227 / 257 ps
+     - 205 / 264 ps
+     - 226 / 243 ps
+     - 251 / 235 ps
      - 
    * - Block runs, CPU seconds (simulated in the lane bench, taken by the model bench)
-     - 293
-     - 270
-     - 281
-     - 363
-     - 291
+     - 435
+     - 399
+     - 435
+     - 642
+     - 415
      - 
 
 The 1e-12 width is an estimate from 254 PRBS7 bits a lane, extrapolated by
@@ -853,7 +852,7 @@ measured error rate. The out-of-range flag is set at every corner when the
 eye centre is moved 0.12 V past either end of the VREF range. On the nominal
 channel it is also set at tt and ff_cold, where the slicer's balanced level
 lies near the top of the range, while all sixteen lanes train (CI of
-02d3f21). Before the last amplifier change the rising
+981336f). Before the last amplifier change the rising
 edge reached the slicer 12 to 35 ps after the falling one at ss_hot,
 ss_cold and ff_cold, which put the slicer's balanced level below VREF code
 0 and set the flag on the nominal channel there.
@@ -906,16 +905,17 @@ amplifier's dc gain.
      - -0.39 mV
      - 12 mV max
    * - Level run, CPU seconds
+     - 80
+     - 55
      - 64
-     - 45
-     - 48
-     - 145
-     - 47
+     - 179
+     - 60
      - 
 
-The figures are from ``signoff sim signoff/culvo.toml model`` at each corner
-on the circuits and model of commit a138293, five runs at once on one
-machine. RDQS must stay parked while cal_stb is high. In a level run of the
+The figures are from the clean-clone CI of commit 981336f (``signoff run
+signoff/culvo.toml``, the level run inside the lane bench's block runs);
+``signoff sim signoff/culvo.toml model`` at each corner on commit a138293
+gave the same codes and offsets. RDQS must stay parked while cal_stb is high. In a level run of the
 whole slice at tt with RDQS running at 1 GHz (the level deck of commit
 500d01f on the new circuits), the strobe amplifier's output swung by about
 ±450 mV with each strobe edge, because the edges couple through the closed
@@ -1314,13 +1314,12 @@ These are the figures that miss a row or a budget today. Each stands in
 - The logic is about twice the plan's 8,000 cells, and one run of the flow
   (``runs/flow.txt``) costs 2,498 CPU s against the plan's 900, so the flow
   runs outside CI. Two nets stay over their antenna ratio after routing.
-- With the image's ngspice, in a clean-clone CI of commit 404ef92 beside
-  other work, the lane cost 678 to 725 CPU s of decks and 330 to 506 of
-  model a corner against the plan's 600, dline 323 and 453 against 150, and
-  the whole run printed 12,814 CPU s against the aim of 10,000. That run
-  stopped the lane at ff_cold by hand after its energy deck hung, which the
-  lane now avoids. A clean-clone CI of b91bab2 with the same ngspice on the
-  otherwise idle machine passed in 1,909 s and printed 11,630 CPU s.
+- With the machine's own ngspice, the clean-clone CI of commit 981336f on
+  an otherwise idle machine printed 11,308 CPU s against the aim of 10,000.
+  The lane cost 682 to 732 CPU s of decks a corner (1,217 at ff_cold, 459
+  of them in the read half's energy deck in write mode) and 423 to 667 of
+  model, against the plan's 600 in all. In CI of commit 404ef92 dline cost
+  323 and 453 CPU s against 150.
 - The deserialiser's shift hold (23.3 ps at sf_cold, ``runs/des_timing.txt``)
   is taken with every flop on one lumped clock node. No run adds the clock
   wire's skew or shifts against the data's direction.

@@ -549,11 +549,18 @@ No level for the strobe calibration
    edges couple through the closed input gates, and ``stb_level`` averaged
    1.18 V at the first code. The run now holds the read half with RDQS
    parked and takes 45 to 145 CPU s a corner, and the datasheet requires
-   RDQS parked during strobe calibration. Runs: ``signoff sim
+   RDQS parked during strobe calibration. In CI the duty bench's error at
+   ss_cold then read 18.32 ps against 14.44 ps on commit 86e4677. The
+   NOR's devices with both inputs tied, so that dummy carries no new
+   load, gave 18.29 ps, and the bench with a 5 ps time step limit in place
+   of 20 ps gave 13.34 ps on 86e4677 and 13.76 ps with the NOR: the 3.9 ps
+   is the bench's time step meeting a changed netlist, and the converter's
+   own change there is 0.4 ps. Runs: ``signoff sim
    signoff/culvo.toml model`` at tt on commit 500d01f, at every corner on
    commit a138293 and with the wider NOR before it, the same at ff_hot on
-   commit 86e4677, and ``signoff sim`` of c2c, duty and dline at tt on
-   86e4677 and a138293.
+   commit 86e4677, ``signoff sim`` of c2c, duty and dline at tt on
+   86e4677 and a138293, of duty at ss_cold on both and on copies with the
+   NOR's inputs tied and with the 5 ps step, and CI of commit 981336f.
 
 VREF ladder
 -----------

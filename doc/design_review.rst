@@ -517,9 +517,9 @@ compared with the transistors.
        its margins for the row as the lane does, from its eye without
        jitter and noise at both slicers' decision instants.
        The lane prints ``model_margin_error_ps``, the worse of the early and
-       late differences at the trained code. By ``signoff sim`` the row
-       reads 6.8, 15.5, 16.9, 5.5 and 8.8 ps at tt, ss_hot, ss_cold, ff_cold
-       and ff_hot (design notes).
+       late differences at the trained code. In CI of commit 981336f the
+       row reads 2.1, 19.2, 10.8, 3.0 and 15.6 ps at tt, ss_hot, ss_cold,
+       ff_cold and ff_hot (design notes).
      - Row model_margin at the five corners of ``culvo.toml``.
    * - CR-3
      - prbs_write, prbs_read and the amp rows name the extracted amplifier
@@ -633,11 +633,12 @@ compared with the transistors.
      - The CPU seconds printed by ``.ci/run``: 10,602 in CI of commit
        40cdbef, 12,969 in CI of 02d3f21 and 12,814 in a clean-clone CI of
        404ef92 with the machine's own ngspice beside other work, whose lane
-       at ff_cold hung in an operating point and was stopped by hand. The
-       final CI of 50bc876 ran the session's faster build of ngspice in 722 s
-       and 3,846 CPU s. The lane's decks cost 678 to 725 CPU s a corner and
-       its model 330 to 506 with the machine's ngspice, against 600 for the
-       whole bench, and dline 323 and 453 against 150 (``lane_cpu`` and
+       at ff_cold hung in an operating point and was stopped by hand, and
+       11,308 in a clean-clone CI of 981336f. CI of 50bc876 ran a faster
+       build of ngspice in 722 s and 3,846 CPU s. With the machine's
+       ngspice the lane's decks cost 682 to 732 CPU s a corner (1,217 at
+       ff_cold) and its model 423 to 667, against 600 for the whole
+       bench, and dline 323 and 453 against 150 (``lane_cpu`` and
        ``bench_cpu`` in ``signoff/pending``). The model fault now takes the
        block runs from the cache, and the duty row runs a 32 ns deck instead
        of dline at fourteen corners. This finding stays open.

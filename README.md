@@ -16,17 +16,17 @@ Culvo is the host-side data-pin PHY slice of an HBM-style interface on SKY130 (s
 
 ## Results
 
-The lane bench runs the whole transistor slice at all five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) with both aggressors switching, each driven by its own culvo_drv. The read amplifier is simulated from its drawn layout (merged extracted netlist) for both copies, and every other block from its schematic with estimated wire loads. At each corner the lane first trains the logic on the model and then runs on the codes that the logic found. Figures from CI of commit 50bc876 (`signoff run signoff/culvo.toml`); `doc/ci_rows.rst` lists every row at every corner of that run. signoff's tables call these values schematic, because only the amplifier of each bench has a layout, and `scripts/drawn_in_slice.sh` checks that every amp, offset, model and lane run held the extracted amplifier.
+The lane bench runs the whole transistor slice at all five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) with both aggressors switching, each driven by its own culvo_drv. The read amplifier is simulated from its drawn layout (merged extracted netlist) for both copies, and every other block from its schematic with estimated wire loads. At each corner the lane first trains the logic on the model and then runs on the codes that the logic found. Figures from the clean-clone CI of commit 981336f (`signoff run signoff/culvo.toml`, the machine's own ngspice); `doc/ci_rows.rst` lists every row at every corner of that run. signoff's tables call these values schematic, because only the amplifier of each bench has a layout, and `scripts/drawn_in_slice.sh` checks that every amp, offset, model and lane run held the extracted amplifier.
 
 | Figure | Value | Specification |
 |---|---|---|
 | PRBS7 write, errors in bits compared (155 simulated), every corner | 0 in 128 | 0, at least 127 bits |
 | PRBS7 read, errors in bits compared (158 simulated), every corner | 0 in 128 to 136 | 0, at least 127 bits |
-| Read eye at the slicer threshold and decision instants, height (ss_hot / ss_cold) | 1113 / 587 mV | 120 mV at ss |
-| Read eye at the slicer threshold, width (ss_hot / ss_cold) | 0.946 / 0.954 UI | 0.55 UI at ss |
+| Read eye at the slicer threshold and decision instants, height (ss_hot / ss_cold) | 1113 / 586 mV | 120 mV at ss |
+| Read eye at the slicer threshold, width (ss_hot / ss_cold) | 0.946 / 0.953 UI | 0.55 UI at ss |
 | Model against transistors, eye height at the decisions and width, worst corner | 6.7 % (ff_cold), 3.0 % (ss_hot) | 20 % |
-| Model against transistors, worse sampling margin (tt / ss_hot / ss_cold / ff_cold / ff_hot) | 7.8 / 17.1 / 14.8 / 3.5 / 13.4 ps | 25 ps |
-| Energy per bit (write mode + read mode, all three supplies metered in both, tt) | 19.26 pJ (7.52 + 11.74) | 48 pJ at tt |
+| Model against transistors, worse sampling margin (tt / ss_hot / ss_cold / ff_cold / ff_hot) | 2.1 / 19.2 / 10.8 / 3.0 / 15.6 ps | 25 ps |
+| Energy per bit (write mode + read mode, all three supplies metered in both, tt) | 19.25 pJ (7.51 + 11.74) | 48 pJ at tt |
 
 Block figures from their own benches in the same CI run:
 
@@ -40,19 +40,19 @@ Block figures from their own benches in the same CI run:
 | Amplifier gain, bandwidth, peaking into two clocked slicers, extracted (amp, ss_hot) | 14.9 dB, 1.56 GHz, 0 dB | 12 dB, 1.5 GHz, 1 dB |
 | Amplifier gain, bandwidth, peaking into two clocked slicers, extracted (amp, ss_cold) | 12.8 dB, 1.90 GHz, 0.23 dB | 12 dB, 1.5 GHz, 1 dB |
 | Offset after trim, worse slicer, 30 samples, extracted amplifier (offset, tt) | 0.38 to 3.71 mV (untrimmed sigma 2.99 mV) | 12 mV max |
-| Strobe duty error at the slicer clocks, RDQS pads to culvo_clk (duty, five corners / nine crossings) | 5.0 to 14.4 ps / -2.8 to 9.1 ps | 25 ps |
+| Strobe duty error at the slicer clocks, RDQS pads to culvo_clk (duty, five corners / nine crossings) | 4.7 to 18.3 ps / -2.6 to 10.5 ps | 25 ps |
 | Both slicers on the amplifier at about 5 mV (3.4 to 5.1 mV at the instants), wrong decisions (amp, five corners) | 0 of 11 a corner | 0 |
 | Drawn amplifier alone on its extracted netlist, bandwidth (culvo_amp, ss_hot / ss_cold) | 1.56 / 1.90 GHz | 1.5 GHz min |
 | Strobe copy's offset after the logic's calibration on the slice's `stb_level` pin, input-referred (model level run, five corners) | -1.49 to 0.81 mV | 12 mV max |
 | Logic testbench: failures, cases, unknown outputs after reset (logic) | 0, 28 (1 listed miss), 0 | 0, at least 4, 0 |
-| Training on the model, word clocks until 16 lanes pass (model, worst corner) | 6837 (ff_hot) | 40,000 max |
+| Training on the model, word clocks until 16 lanes pass (model, worst corner) | 6854 (ff_hot) | 40,000 max |
 | Eye centre 0.12 V outside the VREF range flagged (model) | every corner | every corner |
 
 A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout/culvo_amp.tcl`, `doc/plots/culvo_amp_layout.png`, 10,809 um2, 1.08 pF of wiring) and signs off alone in `signoff/culvo_amp.toml` (SIGNOFF PASS). Its limit reference takes part of dV from a resistor ratio, so the crossed corners of `signoff/culvo_cross.toml` meet the bandwidth row everywhere, but the same change made the response peak by 1.82 dB at ss, 1.89 V, -40 °C with high resistors and capacitors, a crossed row that was met before. That, the gain at ff_cold_hrc, the tails and delay spread at the crossings, the amplifier's DCD in the amp bench, the delay line's fine range at three crossings, the nominal out-of-range flag, the lane's CPU and the flow stand in `signoff/pending` with their reasons. The model's decision delays now come from culvo_clk's own edges with culvo_des as their load and VREF from culvo_vref, so its sampling margins agree with the transistors' within 25 ps at every corner. Both sampling phases now come from rising edges of two matched converters and delay lines, which holds the strobe's duty error within 25 ps at every corner and crossing (duty bench) for 2.5 to 4.2 pJ/bit more. The amp bench shows both slicers deciding right with the amplifier's output held about 5 mV either side of zero at every corner. The datasheet (`doc/datasheet.rst`) defines each figure.
 
 The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, recorded in `runs/flow.txt`, outside CI) at the kit's slow view (ss, 1.60 V, 100 °C) and fast view (ff, 1.95 V, -40 °C) with a 5 % derate. Yosys maps it to 17,004 cells (185,195 um2), about twice the plan's 8,000. The register read now decodes the address flops, so read data follows reg_addr by two word clocks, and the flow places with timing and repairs again on the global routes. The run of commit 73e9b90 routes with 0 violations and meets setup (0.04 and 1.16 ns) and hold (0.60 and 0.08 ns) at both views, where the run of commit 728e2b0 missed setup at the slow view by 0.50 ns. It took 2,498 CPU s against that run's 9,639 and the plan's 900, 18 minutes on three threads of a busy machine, so the flow is still not a bench of CI and its rows stand in `signoff/pending`. Detailed routing is three quarters of it. The flow now spreads the cells wider and allows one antenna repair after routing instead of five, and two nets stay over their antenna ratio (design notes).
 
-The final CI of this state, commit 50bc876, in a clean clone with an empty HOME on an otherwise idle 8-core machine, passed in 722 s and printed 3,846 CPU s. It ran the session's build of ngspice 45, which this machine uses when `FARM_NGSPICE` is 1 and which ran the lane's decks and block runs about three times faster than the machine's own build; a hand-in's CI runs the latter. The last clean-clone CI with the machine's own ngspice (`FARM_NGSPICE=0`, commit 404ef92, the same benches but for the two operating-point changes since) ran eight benches at once beside other work and printed 12,814 CPU s, against the aim of 10,000. Its lane at ff_cold hung in ngspice's transient operating point of the read half's energy deck and was stopped by hand after seven CPU minutes there; that deck now finds its point by dynamic gmin stepping (44.7 CPU s alone with that ngspice). In that run the lane cost 678 to 725 CPU s of decks and 330 to 506 of model a corner, against the plan's 600 in all, most of the model in the strobe run (236 to 342 CPU s), which now holds two converters, two delay lines and culvo_des; dline cost 323 and 453, the duty bench 62 to 104 and the amp bench 83 to 119 a corner. A clean-clone CI of commit b91bab2 (documents only since 50bc876) with the machine's own ngspice on the otherwise idle machine then passed in 1,909 s and printed 11,630 CPU s, its lane at ff_cold complete. So the aim of 10,000 CPU s is not met (`lane_cpu` and `bench_cpu` in `signoff/pending`). `make check` runs as many benches at once as there are cores.
+The last clean-clone CI, of commit 981336f (the strobe level pin and the model's level run), with an empty HOME and the machine's own ngspice on an otherwise idle 8-core machine, passed in 2,119 s and printed 11,308 CPU s, against the aim of 10,000. Its lane cost 682 to 732 CPU s of decks a corner and 1,217 at ff_cold, where the read half's energy deck in write mode took 459 s in ngspice's transient operating point, and 423 to 667 of model a corner, against the plan's 600 in all. Most of the model is the strobe run (272 to 309 CPU s), which holds two converters, two delay lines and culvo_des, and the strobe level run (55 to 179). An earlier CI of commit 50bc876 with another build of ngspice 45, about three times faster on the lane's decks and block runs, passed in 722 s and printed 3,846 CPU s; CI here runs the machine's own build. So the aim of 10,000 CPU s is not met (`lane_cpu` and `bench_cpu` in `signoff/pending`). `make check` runs as many benches at once as there are cores.
 
 ## Set-up and use
 
