@@ -131,16 +131,11 @@ EyeFigures eyes_at(const BlockFigures &f, const std::vector<LaneSpread> &spread,
     }
     out.lane = eye(traces[kLaneUnderTest], 0, kBitTime, t0 + kBitTime, t1 - kBitTime, pattern);
 
-    // each slicer's decision instants at the trained code, as the scan and training take them
+    // both slicers' decision instants at the trained code, as the scan and training take them
     const int code = trained.coarse * 8 + trained.fine;
-    std::vector<double> instants;
-    for (long k = 0; kMemoryPhase + k * kBitTime < t1; ++k) {
-        const bool rising = k % 2 == 0;
-        const double t = kMemoryPhase + k * kBitTime +
-                         (rising ? f.strobe_pad_rise + f.decision_rise[code] : f.strobe_pad_fall + f.decision_fall[code]);
-        if (t > t0 + kBitTime && t < t1 - kBitTime)
-            instants.push_back(t);
-    }
+    std::vector<double> instants = decision_instants(f, code, true, kMemoryPhase, t0 + kBitTime, t1 - kBitTime);
+    const std::vector<double> falling = decision_instants(f, code, false, kMemoryPhase, t0 + kBitTime, t1 - kBitTime);
+    instants.insert(instants.end(), falling.begin(), falling.end());
     out.height_at_decisions = height_at_instants(traces[kLaneUnderTest], 0, out.lane, pattern, instants, kBitTime);
     // the margins for row model_margin, taken as the transistor lane takes its own; the eye
     // runs with swap at 0, so a lane trained with swap set has none
