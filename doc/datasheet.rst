@@ -359,7 +359,7 @@ would find it.
      - 26.25
      - 48 max at tt
      - schematic
-   * - CPU seconds with the machine's own ngspice: model, read deck, write deck
+   * - CPU seconds: model, read deck, write deck
      - 460, 526, 143
      - 423, 506, 137
      - 459, 508, 139
@@ -369,7 +369,7 @@ would find it.
      - 
 
 Source: the lane bench in ``signoff run signoff/culvo.toml`` (clean-clone
-CI of commit 981336f with the machine's own ngspice), on the extracted
+CI of commit 981336f), on the extracted
 amplifier and the schematic of every other block. Tables further below that
 name an earlier CI were made before the strobe path's converter pair and
 the model's present block runs.
@@ -1314,12 +1314,12 @@ These are the figures that miss a row or a budget today. Each stands in
 - The logic is about twice the plan's 8,000 cells, and one run of the flow
   (``runs/flow.txt``) costs 2,498 CPU s against the plan's 900, so the flow
   runs outside CI. Two nets stay over their antenna ratio after routing.
-- With the machine's own ngspice, the clean-clone CI of commit 981336f on
-  an otherwise idle machine printed 11,308 CPU s against the aim of 10,000.
+- The clean-clone CI of commit 981336f printed 11,308 CPU s against the
+  aim of 10,000.
   The lane cost 682 to 732 CPU s of decks a corner (1,217 at ff_cold, 459
   of them in the read half's energy deck in write mode) and 423 to 667 of
-  model, against the plan's 600 in all. In CI of commit 404ef92 dline cost
-  323 and 453 CPU s against 150.
+  model, against the plan's 600 in all. In CI of commit 615cf87 dline cost
+  321 and 451 CPU s against 150.
 - The deserialiser's shift hold (23.3 ps at sf_cold, ``runs/des_timing.txt``)
   is taken with every flop on one lumped clock node. No run adds the clock
   wire's skew or shifts against the data's direction.

@@ -631,14 +631,11 @@ compared with the transistors.
        resolves a byte of samples at once. Before and after figures are in
        the design notes.
      - The CPU seconds printed by ``.ci/run``: 10,602 in CI of commit
-       40cdbef, 12,969 in CI of 02d3f21 and 12,814 in a clean-clone CI of
-       404ef92 with the machine's own ngspice beside other work, whose lane
-       at ff_cold hung in an operating point and was stopped by hand, and
-       11,308 in a clean-clone CI of 981336f. CI of 50bc876 ran a faster
-       build of ngspice in 722 s and 3,846 CPU s. With the machine's
-       ngspice the lane's decks cost 682 to 732 CPU s a corner (1,217 at
-       ff_cold) and its model 423 to 667, against 600 for the whole
-       bench, and dline 323 and 453 against 150 (``lane_cpu`` and
+       40cdbef, 12,969 in CI of 02d3f21, 11,308 in a clean-clone CI of
+       981336f and 11,085 in one of 615cf87. In CI of 981336f the lane's
+       decks cost 682 to 732 CPU s a corner (1,217 at ff_cold) and its
+       model 423 to 667, against 600 for the whole bench; in CI of
+       615cf87 dline cost 321 and 451 against 150 (``lane_cpu`` and
        ``bench_cpu`` in ``signoff/pending``). The model fault now takes the
        block runs from the cache, and the duty row runs a 32 ns deck instead
        of dline at fourteen corners. This finding stays open.

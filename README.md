@@ -52,7 +52,7 @@ A run of 128 bits proves no low error rate. The read amplifier is drawn (`layout
 
 The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, recorded in `runs/flow.txt`, outside CI) at the kit's slow view (ss, 1.60 V, 100 °C) and fast view (ff, 1.95 V, -40 °C) with a 5 % derate. Yosys maps it to 17,004 cells (185,195 um2), about twice the plan's 8,000. The register read now decodes the address flops, so read data follows reg_addr by two word clocks, and the flow places with timing and repairs again on the global routes. The run of commit 73e9b90 routes with 0 violations and meets setup (0.04 and 1.16 ns) and hold (0.60 and 0.08 ns) at both views, where the run of commit 728e2b0 missed setup at the slow view by 0.50 ns. It took 2,498 CPU s against that run's 9,639 and the plan's 900, 18 minutes on three threads of a busy machine, so the flow is still not a bench of CI and its rows stand in `signoff/pending`. Detailed routing is three quarters of it. The flow now spreads the cells wider and allows one antenna repair after routing instead of five, and two nets stay over their antenna ratio (design notes).
 
-The last clean-clone CI, of commit 981336f (the strobe level pin and the model's level run), with an empty HOME and the machine's own ngspice on an otherwise idle 8-core machine, passed in 2,119 s and printed 11,308 CPU s, against the aim of 10,000. Its lane cost 682 to 732 CPU s of decks a corner and 1,217 at ff_cold, where the read half's energy deck in write mode took 459 s in ngspice's transient operating point, and 423 to 667 of model a corner, against the plan's 600 in all. Most of the model is the strobe run (272 to 309 CPU s), which holds two converters, two delay lines and culvo_des, and the strobe level run (55 to 179). An earlier CI of commit 50bc876 with another build of ngspice 45, about three times faster on the lane's decks and block runs, passed in 722 s and printed 3,846 CPU s; CI here runs the machine's own build. So the aim of 10,000 CPU s is not met (`lane_cpu` and `bench_cpu` in `signoff/pending`). `make check` runs as many benches at once as there are cores.
+The clean-clone CI of commit 981336f (the strobe level pin and the model's level run) passed in 2,119 s and printed 11,308 CPU s, against the aim of 10,000. Its lane cost 682 to 732 CPU s of decks a corner and 1,217 at ff_cold, where the read half's energy deck in write mode took 459 s in ngspice's transient operating point, and 423 to 667 of model a corner, against the plan's 600 in all. Most of the model is the strobe run (272 to 309 CPU s), which holds two converters, two delay lines and culvo_des, and the strobe level run (55 to 179). So the aim of 10,000 CPU s is not met (`lane_cpu` and `bench_cpu` in `signoff/pending`). `make check` runs as many benches at once as there are cores.
 
 ## Set-up and use
 
